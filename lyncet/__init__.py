@@ -1,0 +1,1 @@
+"""Lyncet ring PLL: measurements, benches and phase-domain model."""
