@@ -1,0 +1,69 @@
+# Lyncet build, benches and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+PYTHON ?= python3
+KIT_LIB := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
+CELLS := bias pfd pump_p pump_i ring clkbuf divider_front divn
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+
+.PHONY: all setup netlists lock test pytest signoff pending behavioural benches bench-bias bench-pfd bench-clkbuf plots clean
+
+all: netlists
+
+# Python package and test tools
+setup:
+	$(PYTHON) -m pip install --quiet -e ".[test,plot]"
+
+# Leaf schematics to SPICE
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
+	@test -s $@
+
+# Typical-corner closed loop on transistors
+lock: setup netlists
+	signoff sim signoff/lyncet.toml lock --corner $(CORNER)
+
+# What CI runs
+test: setup netlists pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Print the open items whatever the verdict, and keep the verdict's exit code
+signoff: netlists
+	signoff run signoff/lyncet.toml; status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Ideal loop for debugging the lock bench only
+behavioural:
+	@mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/lyncet_behavioural.sp > behavioural.log
+	$(PYTHON) -m lyncet.lockmeasure build/behavioural/behavioural
+
+# Small block decks at one corner
+benches: bench-bias bench-pfd bench-clkbuf
+
+bench-%: netlists
+	@mkdir -p build/benches
+	sed -e '1a .lib $(KIT_LIB) $(CORNER)' -e '1a .param vdd=$(VDD)' -e '1a .temp $(TEMP)' benches/$*.sp > build/benches/$*.spice
+	ngspice -b build/benches/$*.spice | tee build/benches/$*.log | grep -E '^[a-z_0-9]+ *= '
+
+# Plots for the datasheet
+plots:
+	$(PYTHON) -m lyncet.plot_tuning build/signoff/lyncet/spec/ring/tt/tuning.csv doc/plots/ring_tuning_tt.png
+	$(PYTHON) -m lyncet.plot_lock build/signoff/lyncet/spec/lock/tt/lock_errors.csv doc/plots/lock_transient_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+"""Divider start-up bench: output cycles before the count is right"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lyncet.divider_post import CODES, PHASES, cycle_lengths, input_period, ratio_at
+from lyncet.measure import crossings
+from lyncet.spice import read_wrdata
+
+CONFIRM = 2
+NAMES = ["divck", "fb", *CODES, *(f"on_{phase}" for phase in PHASES), *(f"s{phase}" for phase in PHASES)]
+
+
+def cycles_until_right(fb_rises, period, ratio, start, end):
+    """Output cycles from power-up until every later cycle has the ratio's length.
+
+    The time before the first FB edge counts as whole cycles of the ratio. The count must then hold for at least
+    CONFIRM cycles before the run ends, or the whole run counts as wrong.
+    """
+    cycle = ratio * period
+    total = int((end - start) // cycle)
+    if total < 2 + CONFIRM:
+        raise ValueError(f"the run holds {total} cycles of ratio {ratio}, too few to judge")
+    if len(fb_rises) < CONFIRM + 1:
+        return total
+    lengths = cycle_lengths(np.asarray(fb_rises), period)
+    wrong = np.nonzero(lengths != ratio)[0]
+    first = wrong[-1] + 1 if len(wrong) else 0
+    if len(lengths) - first < CONFIRM:
+        return total
+    return first + int((fb_rises[0] - start) // cycle)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        sys.exit(f"divider_startup_post: {missing.args[0]} is not set; run it through signoff")
+    level = vdd / 2
+    paths = sorted(folder.glob("divider_startup_*.dat"), key=lambda path: int(path.stem.rsplit("_", 1)[1]))
+    if not paths or [path.name for path in paths] != [f"divider_startup_{case}.dat" for case in range(1, len(paths) + 1)]:
+        raise RuntimeError(f"{folder} holds no complete set of divider_startup_N.dat files")
+
+    # judge each case from power-up
+    worst = 0
+    for case, path in enumerate(paths, 1):
+        print(f"reading {path}")
+        waves = read_wrdata(path, NAMES)
+        time = waves["divck"][0]
+        period = input_period(crossings(*waves["divck"], level, 1))
+        ratios = ratio_at({name: waves[name] for name in CODES}, time[len(time) // 2 :], level)
+        if len(set(ratios.tolist())) != 1:
+            raise RuntimeError(f"case {case} changes its ratio during the run")
+        ratio = int(ratios[0])
+        start = [phase.upper() for phase in PHASES if waves[f"on_{phase}"][1][0] > level]
+        asked = [phase.upper() for phase in PHASES if waves[f"s{phase}"][1][0] > level]
+        fb_rises = crossings(*waves["fb"], level, 1)
+        cycles = cycles_until_right(fb_rises, period, ratio, time[0], time[-1])
+        print(f"case {case}: ratio {ratio}, latches set at power-up: {' '.join(start) or 'none'}, "
+              f"pointer asks for {' '.join(asked) or 'none'}, "
+              f"{len(fb_rises)} FB edges, right after {cycles} output cycles")
+        worst = max(worst, cycles)
+    print(f"worst_cycles = {worst}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"divider_startup_post: {error}")

@@ -1,0 +1,408 @@
+"""Detector and pump bench"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice
+
+REFERENCE_HZ = 25e6
+PERIOD = 1 / REFERENCE_HZ
+TARGET_HZ = 800e6
+VI_START = 0.85
+VI_RANGE = (0.45, 1.25)
+STEP_V = 0.05
+PCODE = 8
+ICODE = 8
+BANDS = range(16)
+
+# pump runs: first REF edge, cycles left out while the bias lines settle, cycles at a lone offset
+FIRST_EDGE = 10e-9
+SETTLE_CYCLES = 8
+CHECK_CYCLES = 2
+SAMPLE_LEAD = 3e-9
+EDGE = 100e-12
+PRESET_END = 3e-9
+PUMP_MAX_STEP = 100e-12
+
+# search: the opening sweep of offsets, a tolerance on the root, and a bound on the runs
+OPENING_PS = (-40.0, -24.0, -8.0, 8.0, 24.0, 40.0)
+TOLERANCE_PS = 1.0
+MOST_RUNS = 4
+
+# ring runs
+RING_STOP = 24e-9
+RING_SKIP = 8e-9
+SWEEP_STOP = 20e-9
+SWEEP_SKIP = 6e-9
+RING_STEP = 12e-12
+
+BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1"]
+PUMP_VECTORS = ["vp", "vi", "vmid", "pump_p_current", "pump_i_current"]
+RING_VECTORS = ["clkout"]
+
+
+def kit_cells_missing(netlist):
+    """Kit cells that the bench or the cells use and the cells' netlist does not define."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    defined = set(re.findall(r"(?m)^\.subckt\s+(\S+)", text))
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*(?:\n|$)", text)) | {name.lower() for name in BENCH_CELLS}
+    missing = sorted(used - defined)
+    return spice.kit_cells(missing) if missing else ""
+
+
+def static_bits(prefix, value, width=4):
+    """DC sources into kit buffers for a static code, MSB first."""
+    lines = []
+    for bit in reversed(range(width)):
+        level = "{vdd}" if (value >> bit) & 1 else "0"
+        lines.append(f"v{prefix}{bit} {prefix}{bit}_source 0 {level}")
+        lines.append(f"x{prefix}{bit} {prefix}{bit}_source vss vss vdd vdd {prefix}{bit} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def common_lines(header, netlist):
+    return [
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        kit_cells_missing(netlist),
+        "vdd_bench vdd 0 {vdd}",
+        "vss vss 0 0",
+
+        # bias enabled through a kit tie cell
+        "xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1",
+        "xbias vdd vss tie_hi iring ipu iiu vmid bias",
+    ]
+
+
+# Ring: band, lock point and gains
+
+def ring_deck(header, netlist, vdd, settings, stop):
+    """One ngspice run per (band, vi, vp step) setting, each written to ring_INDEX."""
+    lines = ["* Lyncet pump bench: ring gain", *common_lines(header, netlist)]
+    lines += [
+        # pump diodes stand in on IPU and IIU
+        "xipu ipu ipu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
+        "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
+
+        # band bits through kit buffers; VI from a source, VP from VMID plus a step
+        *(f"vband{bit} band{bit}_source 0 0\n"
+          f"xband{bit} band{bit}_source vss vss vdd vdd band{bit} sky130_fd_sc_hd__buf_1" for bit in range(4)),
+        f"vvi vi_source 0 {VI_START}",
+        "rvi vi_source vi 100",
+        "evp vp_level 0 vmid 0 1",
+        "vstep vp_source vp_level 0",
+        "rvp vp_source vp 100",
+
+        # ring, buffer and loads: 200 fF clock root and a divider input stand-in
+        "xring vdd vss vi vp band3 band2 band1 band0 iring outp outn ring",
+        "xclkbuf vdd vss outp outn divck clkout clkbuf",
+        "xroot clkout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "xdivn vss divck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "xdivp vdd divck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, (band, vi, step) in enumerate(settings):
+        lines += [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(4)]
+        lines += [
+            f"alter vvi dc = {vi:.6f}",
+            f"alter vstep dc = {step:.6f}",
+            f"tran {RING_STEP * 1e12:g}p {stop * 1e9:g}n 0 {RING_STEP * 1e12:g}p",
+            f"wrdata ring_{index} v(clkout)",
+            f"echo ring run {index}: band {band} vi {vi:.4f} vp step {step:+.3f}",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_frequencies(header, netlist, folder, vdd, settings, name, stop=RING_STOP, skip=RING_SKIP):
+    """Frequency in Hz of each setting's CLKOUT after start-up."""
+    deck = ring_deck(header, netlist, vdd, settings, stop)
+    outputs = [f"ring_{index}" for index in range(len(settings))]
+    spice.run(deck, folder, name, minutes=10, outputs=outputs)
+    result = []
+    for index, output in enumerate(outputs):
+        time, clock = spice.read_wrdata(folder / output, RING_VECTORS)["clkout"]
+        if clock[time >= skip].max() < 0.9 * vdd or clock[time >= skip].min() > 0.1 * vdd:
+            raise RuntimeError(f"{output}: CLKOUT does not swing, the ring does not run")
+        result.append(measure.frequency(time, clock, vdd / 2, skip))
+    return result
+
+
+def pick_band(frequencies, target=TARGET_HZ):
+    """The band whose frequency at VI_START lies nearest the target."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise ValueError("band frequencies must be positive numbers")
+    return int(np.argmin(np.abs(np.log(frequencies / target))))
+
+
+def lock_point(vi_low, f_low, vi_high, f_high, target=TARGET_HZ):
+    """VI at the target frequency, by a straight line through two runs; outside the VI range raises."""
+    if not (vi_high > vi_low and f_high > f_low):
+        raise ValueError(f"the ring does not speed up with VI ({f_low / 1e6:.1f} MHz at {vi_low} V, "
+                         f"{f_high / 1e6:.1f} MHz at {vi_high} V)")
+    vi = vi_low + (target - f_low) * (vi_high - vi_low) / (f_high - f_low)
+    if not VI_RANGE[0] <= vi <= VI_RANGE[1]:
+        raise ValueError(f"{target / 1e6:g} MHz needs VI = {vi:.3f} V, outside {VI_RANGE[0]} to {VI_RANGE[1]} V")
+    return vi
+
+
+# Detector and pumps
+
+def cycle_offsets(offsets_ps):
+    """FB offset of every reference cycle in one run: settling cycles at the middle offset, then each offset once,
+    or a lone offset for CHECK_CYCLES."""
+    offsets = [float(value) for value in offsets_ps]
+    if not offsets or not all(np.isfinite(offsets)):
+        raise ValueError(f"offsets must be finite numbers, not {offsets_ps}")
+    measured = offsets * CHECK_CYCLES if len(offsets) == 1 else offsets
+    return [float(np.median(offsets))] * SETTLE_CYCLES + measured
+
+
+def clock_source(name, node, edges):
+    """A PWL clock with 100 ps edges and a half-period high time, rising at each of edges."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {{vdd}}", f"{edge + PERIOD / 2:.6e} {{vdd}}",
+                   f"{edge + PERIOD / 2 + EDGE:.6e} 0"]
+    return f"v{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def pump_deck(header, netlist, vi_lock, offsets_ps):
+    """Detector, both pumps and bias in one transient, FB offset changed cycle by cycle, written to pump_trace."""
+    cycles = cycle_offsets(offsets_ps)
+    ref_edges = [FIRST_EDGE + index * PERIOD for index in range(len(cycles) + 1)]
+    fb_edges = [edge + offset * 1e-12 for edge, offset in zip(ref_edges, cycles + cycles[-1:])]
+    stop = ref_edges[-1] - SAMPLE_LEAD + 1e-9
+    lines = ["* Lyncet pump bench: detector and pumps", *common_lines(header, netlist)]
+    lines += [
+        ".options reltol=1e-4",
+
+        # pump supplies apart, to split the power
+        "vpump_p vdd_pump_p 0 {vdd}",
+        "vpump_i vdd_pump_i 0 {vdd}",
+
+        # ring bias stand-in on IRING
+        "xiring iring iring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1",
+
+        # REF and FB: 100 ps edges through 100 Ohm
+        clock_source("ref", "ref_source", ref_edges),
+        "rref ref_source ref 100",
+        clock_source("fb", "fb_source", fb_edges),
+        "rfb fb_source fb 100",
+        "xpfd vdd vss ref fb tie_hi up upb dn dnb pfd",
+
+        # static codes; force and hold inputs low
+        *static_bits("pcode", PCODE),
+        *static_bits("icode", ICODE),
+        "xpump_p vdd_pump_p vss up upb dn dnb tie_lo tie_lo pcode3 pcode2 pcode1 pcode0 ipu vmid vp pump_p",
+        "xpump_i vdd_pump_i vss up upb dn dnb tie_lo tie_lo tie_lo icode3 icode2 icode1 icode0 iiu vmid vi vilo vihi "
+        "pump_i",
+
+        # ring input stand-ins on VP and VI, flag loads
+        "xvp_load vss vp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5",
+        "xvi_load vss vi vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5",
+        "xvilo_load vilo vss vss vdd vdd vilo_buffered sky130_fd_sc_hd__buf_1",
+        "xvihi_load vihi vss vss vdd vdd vihi_buffered sky130_fd_sc_hd__buf_1",
+
+        # preset VI to the lock point through a switch that opens before the first edge; an .ic on VI once led the
+        # operating point to a false solution
+        f"vvi_preset vi_preset 0 {vi_lock:.6f}",
+        "spreset vi_preset vi preset_control 0 preset_switch",
+        f"vpreset_control preset_control 0 pwl(0 1 {PRESET_END * 1e9:g}n 1 {PRESET_END * 1e9 + 0.1:g}n 0)",
+        ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14",
+        ".control",
+        "set num_threads=1",
+        f"tran 20p {stop * 1e9:.4f}n 0 {PUMP_MAX_STEP * 1e12:g}p",
+        "let pump_p_current = -i(vpump_p)",
+        "let pump_i_current = -i(vpump_i)",
+        "wrdata pump_trace v(vp) v(vi) v(vmid) pump_p_current pump_i_current",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cycle_drifts(time, vi, cycles):
+    """Change of VI over each measured cycle (those after the settling cycles), sampled ahead of the REF edges."""
+    time = np.asarray(time, dtype=float)
+    vi = np.asarray(vi, dtype=float)
+    samples = FIRST_EDGE + np.arange(SETTLE_CYCLES, cycles + 1) * PERIOD - SAMPLE_LEAD
+    if cycles <= SETTLE_CYCLES or samples[0] < time[0] or samples[-1] > time[-1]:
+        raise ValueError("the waveform does not cover the measured cycles")
+    return np.diff(np.interp(samples, time, vi))
+
+
+def zero_charge_offset(evaluate, opening=OPENING_PS, tolerance=TOLERANCE_PS, most_runs=MOST_RUNS):
+    """Offset in ps at which the net charge per cycle is zero.
+
+    evaluate takes a list of offsets and returns the net charge (or VI drift) per cycle at each. The first call
+    sweeps the opening offsets, and a straight-line fit gives the slope and a first root. Each later call tries
+    one offset. Until two lone runs bracket the root, the next offset steps along the fitted slope, which noise
+    on single points can't tilt; then it is interpolated between the nearest bracketing pair, because the
+    detector can make the slope near the root steeper than the sweep's. The charge must rise with the offset,
+    since a later FB edge leaves UP on longer. Returns (offset, slope, runs); raises when the search does not
+    converge within most_runs calls.
+    """
+    opening = [float(value) for value in opening]
+    if len(opening) < 2:
+        raise ValueError("the opening sweep needs at least two offsets")
+    charges = np.asarray(evaluate(opening), dtype=float)
+    if charges.shape != (len(opening),) or not np.all(np.isfinite(charges)):
+        raise ValueError(f"the charge function gave {charges} for {len(opening)} offsets")
+    slope, intercept = np.polyfit(opening, charges, 1)
+    if not slope > 0:
+        raise RuntimeError(f"net charge does not rise with the FB delay (slope {slope:.3g} per ps): "
+                           "detector or pump sense is wrong")
+    guess = -intercept / slope
+    runs, lone = 1, []
+    while runs < most_runs:
+        result = np.asarray(evaluate([guess]), dtype=float)
+        runs += 1
+        if result.shape != (1,) or not np.isfinite(result[0]):
+            raise ValueError(f"the charge function gave {result} at {guess:.2f} ps")
+        charge = float(result[0])
+        lone.append((guess, charge))
+
+        # interpolate inside the nearest bracket, else step along the sweep's slope
+        above = [point for point in lone if point[1] > 0]
+        below = [point for point in lone if point[1] < 0]
+        local, bracket = slope, None
+        if above and below:
+            (x_above, q_above), (x_below, q_below) = min(above, key=lambda p: p[1]), max(below, key=lambda p: p[1])
+            if x_above > x_below:
+                local, bracket = (q_above - q_below) / (x_above - x_below), (x_below, q_below)
+        if abs(charge / local) < tolerance:
+            return guess, slope, runs
+        guess = bracket[0] - bracket[1] / local if bracket else guess - charge / slope
+    raise RuntimeError(f"the zero-charge search did not converge in {most_runs} runs (last step to {guess:.2f} ps)")
+
+
+def phasor(time, value, frequency, start):
+    """Complex amplitude of the component at frequency over one period from start, after removing a straight line.
+
+    The line through both ends takes out the drift of a node that integrates, so only the periodic ripple is left.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    stop = start + 1 / frequency
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise ValueError("a waveform needs two equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds a value that is not finite")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"the period from {start} s lies outside the waveform")
+
+    # resample one period on a uniform grid
+    points = 4096
+    grid = start + np.arange(points + 1) * (stop - start) / points
+    uniform = np.interp(grid, time, value)
+    uniform = uniform - (uniform[0] + (uniform[-1] - uniform[0]) * (grid - start) / (stop - start))
+    uniform = uniform[:-1] - np.mean(uniform[:-1])
+    return 2 * np.mean(uniform * np.exp(-2j * np.pi * frequency * (grid[:-1] - start)))
+
+
+def spur_dbc(kvp_hz_per_v, vp_phasor, kvi_hz_per_v, vi_phasor, reference_hz=REFERENCE_HZ):
+    """Reference sideband from the ripple on both control inputs, added with their phases, in dBc.
+
+    The frequency deviation at the reference rate is kvp*VP1 + kvi*VI1; narrowband FM puts each sideband at
+    beta/2 with beta the peak deviation over the reference frequency.
+    """
+    values = [kvp_hz_per_v, vp_phasor, kvi_hz_per_v, vi_phasor, reference_hz]
+    if not all(np.isfinite(value) for value in values):
+        raise ValueError("spur inputs must be finite")
+    if not (kvp_hz_per_v > 0 and kvi_hz_per_v > 0 and reference_hz > 0):
+        raise ValueError("gains and reference frequency must be positive")
+    deviation = abs(kvp_hz_per_v * vp_phasor + kvi_hz_per_v * vi_phasor)
+    if deviation <= 0:
+        raise ValueError("no ripple at the reference frequency: the run did not switch the pumps")
+    return 20 * np.log10(deviation / (2 * reference_hz))
+
+
+def main():
+    header, netlist = spice.signoff_files()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+
+    # pick the band for 800 MHz at VI = 0.85 V
+    print(f"pump: ring band sweep at VI = {VI_START} V", flush=True)
+    sweep = ring_frequencies(header, netlist, folder, vdd, [(band, VI_START, 0.0) for band in BANDS], "ring_bands",
+                             SWEEP_STOP, SWEEP_SKIP)
+    band = pick_band(sweep)
+    print(f"pump: band {band} runs at {sweep[band] / 1e6:.1f} MHz", flush=True)
+
+    # find the lock point, then both gains there
+    low, high = VI_START - STEP_V, VI_START + STEP_V
+    f_low, f_high = ring_frequencies(header, netlist, folder, vdd, [(band, low, 0.0), (band, high, 0.0)], "ring_vi")
+    vi_lock = lock_point(low, f_low, high, f_high)
+    settings = [(band, vi_lock, -STEP_V), (band, vi_lock, STEP_V),
+                (band, vi_lock - STEP_V, 0.0), (band, vi_lock + STEP_V, 0.0)]
+    vp_low, vp_high, vi_low, vi_high = ring_frequencies(header, netlist, folder, vdd, settings, "ring_gain")
+    kvp = (vp_high - vp_low) / (2 * STEP_V)
+    kvi = (vi_high - vi_low) / (2 * STEP_V)
+    print(f"pump: lock at VI = {vi_lock:.4f} V, Kvp {kvp / 1e6:.1f} MHz/V, Kvi {kvi / 1e6:.1f} MHz/V", flush=True)
+    if not (kvp > 0 and kvi > 0):
+        raise RuntimeError("a ring gain is not positive")
+
+    # search the zero-charge offset
+    runs = []
+
+    def evaluate(offsets):
+        cycles = len(cycle_offsets(offsets))
+        run_folder = folder / f"pump_{len(runs)}"
+        spice.run(pump_deck(header, netlist, vi_lock, offsets), run_folder, "pump", minutes=10, outputs=["pump_trace"])
+        traces = spice.read_wrdata(run_folder / "pump_trace", PUMP_VECTORS)
+        drifts = cycle_drifts(*traces["vi"], cycles)
+        if len(offsets) == 1:
+            drifts = [float(np.mean(drifts))]
+        for offset, drift in zip(offsets, drifts):
+            print(f"pump: offset {offset:+.3f} ps, VI drift {drift * 1e6:+.3f} uV per cycle", flush=True)
+        runs.append((cycles, traces))
+        return drifts
+
+    offset, slope, count = zero_charge_offset(evaluate)
+    cycles, traces = runs[-1]
+    print(f"pump: zero net charge at {offset:.2f} ps after {count} ngspice runs, "
+          f"{slope * 1e6:.3f} uV per cycle per ps", flush=True)
+
+    # ripple over the last cycle
+    start = FIRST_EDGE + (cycles - 1) * PERIOD - SAMPLE_LEAD
+    time, vp = traces["vp"]
+    vi_time, vi = traces["vi"]
+    vp_phasor = phasor(time, vp, REFERENCE_HZ, start)
+    vi_phasor = phasor(vi_time, vi, REFERENCE_HZ, start)
+    window = (time >= start) & (time <= start + PERIOD)
+    ripple = vp[window].max() - vp[window].min()
+    spur = spur_dbc(kvp, vp_phasor, kvi, vi_phasor)
+
+    # pump supply power over the last cycle
+    powers = {name: measure.average_power(time, traces[f"{name}_current"][1], vdd, start, start + PERIOD)
+              for name in ("pump_p", "pump_i")}
+
+    print(f"band = {band}")
+    print(f"vi_lock_v = {vi_lock:.4f}")
+    print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")
+    print(f"kvi_mhz_per_v = {kvi / 1e6:.2f}")
+    print(f"vp_ripple_mv = {ripple * 1e3:.4f}")
+    print(f"vp_ripple_25mhz_mv = {abs(vp_phasor) * 1e3:.5f}")
+    print(f"vi_ripple_25mhz_mv = {abs(vi_phasor) * 1e3:.5f}")
+    print(f"pump_p_mw = {powers['pump_p'] * 1e3:.4f}")
+    print(f"pump_i_mw = {powers['pump_i'] * 1e3:.4f}")
+    print(f"static_phase_error_ps = {offset:.3f}")
+    print(f"ref_spur_dbc = {spur:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"pump bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

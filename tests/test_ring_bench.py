@@ -1,0 +1,131 @@
+"""Ring bench figures"""
+
+import numpy as np
+import pytest
+
+from lyncet import ring_bench
+
+
+def table_from(function):
+    """A full table {(band, VI): MHz} from function(band, vi)."""
+    return {(band, level): function(band, level) for band in ring_bench.BANDS for level in ring_bench.VI_LEVELS}
+
+
+def geometric(band, level):
+    """Bands 10 % apart, each spanning 40 % over VI."""
+    return 1000.0 / 1.1 ** band * (1 + 0.5 * (level - 0.45))
+
+
+def test_overlap_of_even_bands():
+    print("checking overlap of bands 10 % apart")
+    # f(b + 1, 1.25) / f(b, 0.45) = 1.4 / 1.1
+    expected = 100 * (1.4 / 1.1 - 1)
+    assert ring_bench.overlaps(table_from(geometric)) == pytest.approx([expected] * 15)
+
+
+def test_gap_gives_negative_overlap():
+    print("checking a gap between bands 7 and 8")
+
+    def with_gap(band, level):
+        return geometric(band, level) / (1.6 if band >= 8 else 1.0)
+
+    values = ring_bench.overlaps(table_from(with_gap))
+    expected = 100 * (1.4 / 1.1 / 1.6 - 1)
+    assert values[7] == pytest.approx(expected)
+    assert values[7] < 0
+    assert ring_bench.figures(table_from(with_gap))["overlap_min_pct"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("narrow", [2, 12])
+def test_least_overlap_is_picked_in_either_place(narrow):
+    print(f"checking the narrow pair at band {narrow}")
+
+    def uneven(band, level):
+        value = geometric(band, level)
+        # squeeze the top of band narrow + 1 so its pair with narrow overlaps least
+        if band == narrow + 1 and level == 1.25:
+            value *= 0.85
+        return value
+
+    result = ring_bench.figures(table_from(uneven))
+    expected = 100 * (1.4 * 0.85 / 1.1 - 1)
+    assert result["overlap_min_pct"] == pytest.approx(expected)
+    assert int(np.argmin(ring_bench.overlaps(table_from(uneven)))) == narrow
+
+
+def test_range_figures():
+    print("checking the lowest and highest frequency")
+    result = ring_bench.figures(table_from(geometric))
+    assert result["f_max_mhz"] == pytest.approx(1400.0)
+    assert result["f_min_mhz"] == pytest.approx(1000.0 / 1.1 ** 15)
+
+
+def test_range_picks_extremes_anywhere():
+    print("checking extremes that are not at the table's corners")
+    table = table_from(geometric)
+    table[(5, 0.85)] = 2000.0
+    table[(3, 0.85)] = 100.0
+    result = ring_bench.figures(table)
+    assert result["f_max_mhz"] == 2000.0
+    assert result["f_min_mhz"] == 100.0
+
+
+def test_missing_run_raises():
+    print("checking a missing run")
+    table = table_from(geometric)
+    del table[(9, 0.85)]
+    with pytest.raises(ValueError, match="band 9"):
+        ring_bench.figures(table)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), 0.0, -5.0, float("inf")])
+def test_garbled_frequency_raises(bad):
+    print(f"checking a frequency of {bad}")
+    table = table_from(geometric)
+    table[(4, 1.25)] = bad
+    with pytest.raises(ValueError):
+        ring_bench.overlaps(table)
+
+
+def test_settled_frequency_of_a_sine():
+    print("checking the frequency of an 800 MHz sine")
+    time = np.linspace(0, 45e-9, 20001)
+    value = np.sin(2 * np.pi * 800e6 * time)
+    assert ring_bench.settled_frequency(time, value, 0.0, 15e-9) == pytest.approx(800e6, rel=1e-4)
+
+
+def test_stopped_ring_raises():
+    print("checking a ring that stops")
+    time = np.linspace(0, 45e-9, 20001)
+    value = np.where(time < 10e-9, np.sin(2 * np.pi * 800e6 * time), 0.3)
+    with pytest.raises(RuntimeError, match="does not oscillate"):
+        ring_bench.settled_frequency(time, value, 0.0, 15e-9)
+
+
+def test_drifting_ring_raises():
+    print("checking a ring still drifting after start-up")
+    time = np.linspace(0, 45e-9, 40001)
+    value = np.sin(2 * np.pi * (500e6 * time + 5e15 * time ** 2))
+    with pytest.raises(RuntimeError, match="not settled"):
+        ring_bench.settled_frequency(time, value, 0.0, 15e-9)
+
+
+def test_duty_cycle():
+    print("checking a 30 % duty cycle")
+    time = np.linspace(0, 45e-9, 45001)
+    value = np.where((time * 1e9) % 1.0 < 0.3, 1.8, 0.0)
+    assert ring_bench.high_share(time, value, 0.9, 15e-9) == pytest.approx(0.3, abs=0.005)
+
+
+def test_garbled_run_file_raises(tmp_path):
+    print("checking a garbled wrdata file")
+    path = tmp_path / "run_0_0"
+    path.write_text("0 0.1 0 0.2 0 0.3 0 1e-3\n1e-12 0.1 1e-12 oops 1e-12 0.3 1e-12 1e-3 1e-12 1e-3\n")
+    with pytest.raises(RuntimeError):
+        ring_bench.measure_run(path, 1.8)
+
+
+def test_missing_run_file_raises(tmp_path):
+    print("checking a run file that was not written")
+    with pytest.raises(RuntimeError, match="not written"):
+        ring_bench.measure_run(tmp_path / "run_3_1", 1.8)

@@ -1,0 +1,774 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -400 -360 0 0 {name=p3 lab=UP}
+C {devices/ipin.sym} -400 -340 0 0 {name=p4 lab=UPB}
+C {devices/ipin.sym} -400 -320 0 0 {name=p5 lab=DN}
+C {devices/ipin.sym} -400 -300 0 0 {name=p6 lab=DNB}
+C {devices/ipin.sym} -400 -280 0 0 {name=p7 lab=FUP}
+C {devices/ipin.sym} -400 -260 0 0 {name=p8 lab=FDN}
+C {devices/ipin.sym} -400 -240 0 0 {name=p9 lab=PCODE3}
+C {devices/ipin.sym} -400 -220 0 0 {name=p10 lab=PCODE2}
+C {devices/ipin.sym} -400 -200 0 0 {name=p11 lab=PCODE1}
+C {devices/ipin.sym} -400 -180 0 0 {name=p12 lab=PCODE0}
+C {devices/iopin.sym} -400 -160 0 0 {name=p13 lab=IPU}
+C {devices/iopin.sym} -400 -140 0 0 {name=p14 lab=VMID}
+C {devices/opin.sym} -400 -120 0 0 {name=p15 lab=VP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MREF
+L=1
+W=9.78
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=IPU}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IPU}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
+T {diode on IPU, sized so the port sits near VDD-0.8 V} 40 -60 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 260 0 0 0 {name=xcb0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 220 0 0 0 {name=l5 lab=PCODE0}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=PCODE0B}
+T {code complement} 290 -60 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 520 0 0 0 {name=xcb1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 480 0 0 0 {name=l7 lab=PCODE1}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l8 lab=PCODE1B}
+T {code complement} 550 -60 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 780 0 0 0 {name=xcb2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 740 0 0 0 {name=l9 lab=PCODE2}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=PCODE2B}
+T {code complement} 810 -60 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1040 0 0 0 {name=xcb3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l11 lab=PCODE3}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l12 lab=PCODE3B}
+T {code complement} 1070 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MA
+L=1
+W=6.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 30 0 0 {name=l13 lab=NAS}
+C {devices/lab_pin.sym} 1280 0 0 0 {name=l14 lab=IPU}
+C {devices/lab_pin.sym} 1320 -30 0 0 {name=l15 lab=VDD}
+C {devices/lab_pin.sym} 1320 0 0 0 {name=l16 lab=VDD}
+T {chain unit, 13.8 uA} 1340 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MAS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 30 0 0 {name=l17 lab=NA}
+C {devices/lab_pin.sym} 1540 0 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 1580 -30 0 0 {name=l19 lab=NAS}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l20 lab=VDD}
+T {always-on twin of the code switch} 1600 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=MAX
+L=1
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 30 0 0 {name=l21 lab=NAXS}
+C {devices/lab_pin.sym} 1800 0 0 0 {name=l22 lab=IPU}
+C {devices/lab_pin.sym} 1840 -30 0 0 {name=l23 lab=VDD}
+C {devices/lab_pin.sym} 1840 0 0 0 {name=l24 lab=VDD}
+T {extra leg 0.074 of unit} 1860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=MAXS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 30 0 0 {name=l25 lab=NA}
+C {devices/lab_pin.sym} 2060 0 0 0 {name=l26 lab=PCODE0B}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l27 lab=NAXS}
+C {devices/lab_pin.sym} 2100 0 0 0 {name=l28 lab=VDD}
+T {code switch} 2120 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 0 0 0 {name=MNA
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 -30 0 0 {name=l29 lab=NA}
+C {devices/lab_pin.sym} 2320 0 0 0 {name=l30 lab=NA}
+C {devices/lab_pin.sym} 2360 30 0 0 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 2360 0 0 0 {name=l32 lab=VSS}
+T {stage diode} 2380 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MB
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l33 lab=NBS}
+C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=NA}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 20 260 0 0 {name=l36 lab=VSS}
+T {chain unit} 40 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=MBS
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 230 0 0 {name=l37 lab=NB}
+C {devices/lab_pin.sym} 240 260 0 0 {name=l38 lab=VDD}
+C {devices/lab_pin.sym} 280 290 0 0 {name=l39 lab=NBS}
+C {devices/lab_pin.sym} 280 260 0 0 {name=l40 lab=VSS}
+T {always-on twin of the code switch} 300 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MBX
+L=1
+W=0.614
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 230 0 0 {name=l41 lab=NBXS}
+C {devices/lab_pin.sym} 500 260 0 0 {name=l42 lab=NA}
+C {devices/lab_pin.sym} 540 290 0 0 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l44 lab=VSS}
+T {extra leg 0.1535 of unit} 560 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=MBXS
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 230 0 0 {name=l45 lab=NB}
+C {devices/lab_pin.sym} 760 260 0 0 {name=l46 lab=PCODE1}
+C {devices/lab_pin.sym} 800 290 0 0 {name=l47 lab=NBXS}
+C {devices/lab_pin.sym} 800 260 0 0 {name=l48 lab=VSS}
+T {code switch} 820 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 260 0 0 {name=MPB
+L=1
+W=6.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 290 0 0 {name=l49 lab=NB}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l50 lab=NB}
+C {devices/lab_pin.sym} 1060 230 0 0 {name=l51 lab=VDD}
+C {devices/lab_pin.sym} 1060 260 0 0 {name=l52 lab=VDD}
+T {stage diode} 1080 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 260 0 0 {name=MC
+L=1
+W=6.75
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 290 0 0 {name=l53 lab=NCS}
+C {devices/lab_pin.sym} 1280 260 0 0 {name=l54 lab=NB}
+C {devices/lab_pin.sym} 1320 230 0 0 {name=l55 lab=VDD}
+C {devices/lab_pin.sym} 1320 260 0 0 {name=l56 lab=VDD}
+T {chain unit} 1340 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=MCS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 290 0 0 {name=l57 lab=NC}
+C {devices/lab_pin.sym} 1540 260 0 0 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 1580 230 0 0 {name=l59 lab=NCS}
+C {devices/lab_pin.sym} 1580 260 0 0 {name=l60 lab=VDD}
+T {always-on twin of the code switch} 1600 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 260 0 0 {name=MCX
+L=1
+W=2.231
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 290 0 0 {name=l61 lab=NCXS}
+C {devices/lab_pin.sym} 1800 260 0 0 {name=l62 lab=NB}
+C {devices/lab_pin.sym} 1840 230 0 0 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 1840 260 0 0 {name=l64 lab=VDD}
+T {extra leg 0.3305 of unit} 1860 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 260 0 0 {name=MCXS
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 290 0 0 {name=l65 lab=NC}
+C {devices/lab_pin.sym} 2060 260 0 0 {name=l66 lab=PCODE2B}
+C {devices/lab_pin.sym} 2100 230 0 0 {name=l67 lab=NCXS}
+C {devices/lab_pin.sym} 2100 260 0 0 {name=l68 lab=VDD}
+T {code switch} 2120 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 260 0 0 {name=MNC
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 230 0 0 {name=l69 lab=NC}
+C {devices/lab_pin.sym} 2320 260 0 0 {name=l70 lab=NC}
+C {devices/lab_pin.sym} 2360 290 0 0 {name=l71 lab=VSS}
+C {devices/lab_pin.sym} 2360 260 0 0 {name=l72 lab=VSS}
+T {stage diode} 2380 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MD
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 490 0 0 {name=l73 lab=NDS}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l74 lab=NC}
+C {devices/lab_pin.sym} 20 550 0 0 {name=l75 lab=VSS}
+C {devices/lab_pin.sym} 20 520 0 0 {name=l76 lab=VSS}
+T {chain unit} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MDS
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 490 0 0 {name=l77 lab=VGP}
+C {devices/lab_pin.sym} 240 520 0 0 {name=l78 lab=VDD}
+C {devices/lab_pin.sym} 280 550 0 0 {name=l79 lab=NDS}
+C {devices/lab_pin.sym} 280 520 0 0 {name=l80 lab=VSS}
+T {always-on twin of the code switch} 300 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MDX
+L=1
+W=3.081
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 490 0 0 {name=l81 lab=NDXS}
+C {devices/lab_pin.sym} 500 520 0 0 {name=l82 lab=NC}
+C {devices/lab_pin.sym} 540 550 0 0 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 540 520 0 0 {name=l84 lab=VSS}
+T {extra leg 0.7704 of unit} 560 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MDXS
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 490 0 0 {name=l85 lab=VGP}
+C {devices/lab_pin.sym} 760 520 0 0 {name=l86 lab=PCODE3}
+C {devices/lab_pin.sym} 800 550 0 0 {name=l87 lab=NDXS}
+C {devices/lab_pin.sym} 800 520 0 0 {name=l88 lab=VSS}
+T {code switch} 820 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 520 0 0 {name=MGP
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 550 0 0 {name=l89 lab=VGP}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=l90 lab=VGP}
+C {devices/lab_pin.sym} 1060 490 0 0 {name=l91 lab=SRP}
+C {devices/lab_pin.sym} 1060 520 0 0 {name=l92 lab=VDD}
+T {output PMOS diode, 1/9 of MUP} 1080 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 520 0 0 {name=MGPS
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 550 0 0 {name=l93 lab=SRP}
+C {devices/lab_pin.sym} 1280 520 0 0 {name=l94 lab=VSS}
+C {devices/lab_pin.sym} 1320 490 0 0 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 1320 520 0 0 {name=l96 lab=VDD}
+T {replica of the up source switch} 1340 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 520 0 0 {name=ME
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 550 0 0 {name=l97 lab=VGN}
+C {devices/lab_pin.sym} 1540 520 0 0 {name=l98 lab=VGP}
+C {devices/lab_pin.sym} 1580 490 0 0 {name=l99 lab=SRE}
+C {devices/lab_pin.sym} 1580 520 0 0 {name=l100 lab=VDD}
+T {mirror to the NMOS diode} 1600 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 520 0 0 {name=MES
+L=0.15
+W=1.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 550 0 0 {name=l101 lab=SRE}
+C {devices/lab_pin.sym} 1800 520 0 0 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 1840 490 0 0 {name=l103 lab=VDD}
+C {devices/lab_pin.sym} 1840 520 0 0 {name=l104 lab=VDD}
+T {replica switch} 1860 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=MGN
+L=0.5
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 490 0 0 {name=l105 lab=VGN}
+C {devices/lab_pin.sym} 2060 520 0 0 {name=l106 lab=VGN}
+C {devices/lab_pin.sym} 2100 550 0 0 {name=l107 lab=SRN}
+C {devices/lab_pin.sym} 2100 520 0 0 {name=l108 lab=VSS}
+T {output NMOS diode, 1/9 of MDN} 2120 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 520 0 0 {name=MGNS
+L=0.15
+W=0.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 490 0 0 {name=l109 lab=SRN}
+C {devices/lab_pin.sym} 2320 520 0 0 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 2360 550 0 0 {name=l111 lab=VSS}
+C {devices/lab_pin.sym} 2360 520 0 0 {name=l112 lab=VSS}
+T {replica of the down source switch} 2380 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CGP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 0 750 0 0 {name=l113 lab=VDD}
+C {devices/lab_pin.sym} 0 810 0 0 {name=l114 lab=VGP}
+T {holds VGP while the up clamp returns charge} 30 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 780 0 0 {name=CGN model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {devices/lab_pin.sym} 260 750 0 0 {name=l115 lab=VGN}
+C {devices/lab_pin.sym} 260 810 0 0 {name=l116 lab=VSS}
+T {holds VGN while the down clamp returns charge} 290 720 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 520 780 0 0 {name=xfu VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 480 780 0 0 {name=l117 lab=FUP}
+C {devices/lab_pin.sym} 560 780 0 0 {name=l118 lab=FUPB}
+T {force complement} 550 720 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 780 780 0 0 {name=xfd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 740 780 0 0 {name=l119 lab=FDN}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l120 lab=FDNB}
+T {force complement} 810 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 780 0 0 {name=MUP
+L=0.5
+W=2
+nf=1
+mult=9
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 810 0 0 {name=l121 lab=VP}
+C {devices/lab_pin.sym} 1020 780 0 0 {name=l122 lab=VGP}
+C {devices/lab_pin.sym} 1060 750 0 0 {name=l123 lab=SP}
+C {devices/lab_pin.sym} 1060 780 0 0 {name=l124 lab=VDD}
+T {up source 220 uA at code 8, 9 copies of MGP} 1080 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 780 0 0 {name=MSU
+L=0.15
+W=1.5
+nf=1
+mult=9
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 810 0 0 {name=l125 lab=SP}
+C {devices/lab_pin.sym} 1280 780 0 0 {name=l126 lab=UPB}
+C {devices/lab_pin.sym} 1320 750 0 0 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 1320 780 0 0 {name=l128 lab=VDD}
+T {source switch, away from the output} 1340 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 780 0 0 {name=MFU
+L=0.15
+W=1.5
+nf=1
+mult=9
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 810 0 0 {name=l129 lab=SP}
+C {devices/lab_pin.sym} 1540 780 0 0 {name=l130 lab=FUPB}
+C {devices/lab_pin.sym} 1580 750 0 0 {name=l131 lab=VDD}
+C {devices/lab_pin.sym} 1580 780 0 0 {name=l132 lab=VDD}
+T {forced up} 1600 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1820 780 0 0 {name=MCU
+L=0.15
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 810 0 0 {name=l133 lab=SP}
+C {devices/lab_pin.sym} 1800 780 0 0 {name=l134 lab=UP}
+C {devices/lab_pin.sym} 1840 750 0 0 {name=l135 lab=CPU}
+C {devices/lab_pin.sym} 1840 780 0 0 {name=l136 lab=VDD}
+T {clamp SP to VGP when off: no tail} 1860 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 780 0 0 {name=MCUF
+L=0.15
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 810 0 0 {name=l137 lab=CPU}
+C {devices/lab_pin.sym} 2060 780 0 0 {name=l138 lab=FUP}
+C {devices/lab_pin.sym} 2100 750 0 0 {name=l139 lab=VGP}
+C {devices/lab_pin.sym} 2100 780 0 0 {name=l140 lab=VDD}
+T {clamp off while forced} 2120 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 780 0 0 {name=MDN
+L=0.5
+W=2.6
+nf=1
+mult=9
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 750 0 0 {name=l141 lab=VP}
+C {devices/lab_pin.sym} 2320 780 0 0 {name=l142 lab=VGN}
+C {devices/lab_pin.sym} 2360 810 0 0 {name=l143 lab=SN}
+C {devices/lab_pin.sym} 2360 780 0 0 {name=l144 lab=VSS}
+T {down sink 220 uA at code 8, 9 copies of MGN} 2380 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MSD
+L=0.15
+W=0.6
+nf=1
+mult=9
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=l145 lab=SN}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l146 lab=DN}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l147 lab=VSS}
+C {devices/lab_pin.sym} 20 1040 0 0 {name=l148 lab=VSS}
+T {source switch, away from the output} 40 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=MFD
+L=0.15
+W=0.6
+nf=1
+mult=9
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1010 0 0 {name=l149 lab=SN}
+C {devices/lab_pin.sym} 240 1040 0 0 {name=l150 lab=FDN}
+C {devices/lab_pin.sym} 280 1070 0 0 {name=l151 lab=VSS}
+C {devices/lab_pin.sym} 280 1040 0 0 {name=l152 lab=VSS}
+T {forced down} 300 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 1040 0 0 {name=MCD
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1010 0 0 {name=l153 lab=SN}
+C {devices/lab_pin.sym} 500 1040 0 0 {name=l154 lab=DNB}
+C {devices/lab_pin.sym} 540 1070 0 0 {name=l155 lab=CPD}
+C {devices/lab_pin.sym} 540 1040 0 0 {name=l156 lab=VSS}
+T {clamp SN to VGN when off} 560 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1040 0 0 {name=MCDF
+L=0.15
+W=3
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 1010 0 0 {name=l157 lab=CPD}
+C {devices/lab_pin.sym} 760 1040 0 0 {name=l158 lab=FDNB}
+C {devices/lab_pin.sym} 800 1070 0 0 {name=l159 lab=VGN}
+C {devices/lab_pin.sym} 800 1040 0 0 {name=l160 lab=VSS}
+T {clamp off while forced} 820 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1040 1040 0 0 {name=CW1 value=5f m=1}
+C {devices/lab_pin.sym} 1040 1010 0 0 {name=l161 lab=VP}
+C {devices/lab_pin.sym} 1040 1070 0 0 {name=l162 lab=VSS}
+T {wire load estimate} 1070 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 1040 0 0 {name=CW2 value=2f m=1}
+C {devices/lab_pin.sym} 1300 1010 0 0 {name=l163 lab=UP}
+C {devices/lab_pin.sym} 1300 1070 0 0 {name=l164 lab=VSS}
+T {wire load estimate} 1330 980 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1560 1040 0 0 {name=CW3 value=2f m=1}
+C {devices/lab_pin.sym} 1560 1010 0 0 {name=l165 lab=DN}
+C {devices/lab_pin.sym} 1560 1070 0 0 {name=l166 lab=VSS}
+T {wire load estimate} 1590 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 1040 0 0 {name=RP1
+L=2.23
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1820 1010 0 0 {name=l167 lab=VP}
+C {devices/lab_pin.sym} 1820 1070 0 0 {name=l168 lab=VMID}
+C {devices/lab_pin.sym} 1800 1040 0 0 {name=l169 lab=VSS}
+T {Rp 1.6 kOhm, two 3.2 kOhm in parallel} 1850 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2080 1040 0 0 {name=RP2
+L=2.23
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2080 1010 0 0 {name=l170 lab=VP}
+C {devices/lab_pin.sym} 2080 1070 0 0 {name=l171 lab=VMID}
+C {devices/lab_pin.sym} 2060 1040 0 0 {name=l172 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 1040 0 0 {name=CP model=cap_mim_m3_1 W=28 L=28 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 2340 1010 0 0 {name=l173 lab=VP}
+C {devices/lab_pin.sym} 2340 1070 0 0 {name=l174 lab=VMID}
+T {Cp, Rp*Cp pole near 30 MHz} 2370 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CMID model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1270 0 0 {name=l175 lab=VMID}
+C {devices/lab_pin.sym} 0 1330 0 0 {name=l176 lab=VSS}
+T {local VMID decoupling, 3.6 pF} 30 1240 0 0 0.2 0.2 {}

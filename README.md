@@ -1,0 +1,68 @@
+# Lyncet
+
+Lyncet is a dual-path charge-pump ring PLL on SKY130 that clocks one tile of a many-core accelerator. It
+multiplies a 25 MHz reference by a ratio from 16 to 32 and gives 400 to 800 MHz in 25 MHz steps, so the
+power manager can move a tile's clock for voltage and frequency scaling. Its feedback divider counts 4N + K by
+switching between the four quadrature phases of two divide-by-2 stages, with a retimed 4:1 multiplexer, so the
+ratio can change on any output cycle without a glitch (N. Krishnapura and P. R. Kinget, "A 5.3-GHz
+Programmable Divider for HiPerLAN in 0.25-um CMOS", Sections II and III).
+
+```
+ REF ─► pfd (refbuf, fbbuf) ─UP/DN─┬─► pump_p (PCODE) ─► VP ──┬─ Rp to VMID, Cp    fast input
+                 ▲                 └─► pump_i (ICODE) ─► VI ──┴─ Ci                slow input
+                 │                                           ▼
+                 FB ◄─ divn (÷N, K steps) ◄─ divider_front (÷2, ÷2 quadrature, retimer, 4:1 mux)
+                                                   ▲
+                                   ring (BAND) ─► clkbuf ─┴─ DIVCK        clkbuf ─► CLKOUT (200 fF root)
+ bias ─► IRING, IPU, IIU, VMID
+```
+
+RESULTS_TABLE
+
+## Quick start
+
+On a fresh machine with the design tools and the SKY130 kit in `$PDK_ROOT`:
+
+| Command | What it does |
+|---|---|
+| `make lock` | installs the Python package, netlists every leaf schematic into `build/xschem/`, and runs the typical-corner closed loop on transistors, printing its figures |
+| `make test` | what CI runs: the pytest suite, then `signoff run` on `signoff/lyncet.toml`, then the open items of `signoff/pending` |
+
+Other targets: `make netlists`, `make benches` (the bias, detector and clock-buffer decks at one corner, set by
+`CORNER`, `VDD` and `TEMP`), `make behavioural` (an ideal loop for debugging the lock bench only; no figure of
+the project comes from it) and `make plots`.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges the benches against the specification's limits
+(`signoff help`). `signoff/lyncet.toml` names the leaf blocks and the benches, and includes
+`signoff/lyncet.limits.toml`, an equal copy of the locked limits. The last line of `signoff run` is the verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`, the one list of
+rows not met and parts not built yet, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf schematics: bias, pfd, pump_p, pump_i, ring, clkbuf, divider_front, divn |
+| `spice/` | `divider.spice` and `lyncet_pll.spice`, the hand-written levels above the leaves |
+| `benches/` | ngspice decks |
+| `lyncet/` | Python: measurements, the command benches and plots |
+| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `tests/` | pytest tests, with `cases/` for inputs written here |
+| `doc/` | design review, design notes and plots |
+
+## Blocks
+
+| Block | Ports | Function |
+|---|---|---|
+| bias | VDD VSS EN IRING IPU IIU VMID | beta multiplier with start-up, ring and pump reference currents, VMID = 0.85 V |
+| pfd | VDD VSS REF FB EN UP UPB DN DNB | tristate detector with matched REF and FB buffers, 200 to 250 ps reset delay |
+| pump_p | VDD VSS UP UPB DN DNB FUP FDN PCODE[3:0] IPU VMID VP | proportional pump, geometric 4-bit code, Rp and Cp to VMID |
+| pump_i | VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci, HOLD to VMID, VI range flags |
+| ring | VDD VSS VI VP BAND[3:0] IRING OUTP OUTN | three-stage pseudo-differential ring, 4-bit binary band bank |
+| clkbuf | VDD VSS OUTP OUTN DIVCK CLKOUT | rail-to-rail restore, divider clock and 200 fF clock root |
+| divider_front | VDD VSS RSTB DIVCK SX SY SXB SYB MUXOUT | TSPC ÷2, quadrature ÷2, retimer, 4:1 mux |
+| divn | VDD VSS RSTB MUXOUT DIVN[2:0] DIVK[1:0] SX SY SXB SYB FB | ÷N counter with K phase steps, from kit cells |
+
+The ratio is 4N + K with DIVN = N - 1 (N from 4 to 8) and DIVK = K (0 to 3, and 0 when N is 8).

@@ -1,0 +1,5 @@
+# Divider bench: ratio schedule one cycle late
+
+The first divider bench changed DIVN and DIVK halfway through the output cycle that was meant to run at the new ratio, so divn loaded each ratio one cycle late and the last ratio of the list (32) was never loaded at all. The divider counted every cycle right against what it had loaded, so only the post script's check that every ratio from 16 to 32 was judged caught it.
+
+The bench now changes the codes halfway through the cycle before, so each ratio is in place at the terminal count that loads it, with half a cycle (at least 8 input periods) of room on either side for the corner's delay.
