@@ -66,10 +66,9 @@ xdivk0 divk0_src 0 0 vdd vdd divk0 sky130_fd_sc_hd__buf_1
 xdiv vdd_divider 0 rstb divck divn2 divn1 divn0 divk1 divk0 muxout fb divider
 xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 
-* KLU and device bypass keep the run near four minutes; edge times agree with the default solver within 1 ps.
-* A step of at most tp/8 reads stage delays about 5% long against a 12 ps step, which counts do not feel.
-.options klu bypass=1
-.tran 10p {tp*456} 0 {tp/8}
+* KLU shortens the run; device bypass is left off because it spoils the operating point
+.options klu
+.tran 2p {tp*456} 0 {tp/50}
 
 .control
 set num_threads=1

@@ -50,9 +50,9 @@ xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 + v(xdiv.xcount.xp0.a_1283_21#)={vdd*(1-pointer0)}
 + v(xdiv.xcount.xp0.a_543_47#)={vdd*(1-pointer0)}
 
-* KLU and device bypass for run time; the step as in the counting bench
-.options klu bypass=1
-.tran 10p {tp*89} 0 {tp/8}
+* KLU for run time, 50 steps a period; device bypass is left off because it spoils the operating point
+.options klu
+.tran 2p {tp*89} 0 {tp/50}
 
 .control
 * case 1: ratio 16, X and XB latches set, pointer at X, K = 0

@@ -51,17 +51,20 @@ def main():
         print(f"reading {path}")
         waves = read_wrdata(path, NAMES)
         time = waves["divck"][0]
-        period = input_period(crossings(*waves["divck"], level, 1))
+        clock_rises = crossings(*waves["divck"], level, 1)
+        period = input_period(clock_rises)
         ratios = ratio_at({name: waves[name] for name in CODES}, time[len(time) // 2 :], level)
         if len(set(ratios.tolist())) != 1:
             raise RuntimeError(f"case {case} changes its ratio during the run")
         ratio = int(ratios[0])
-        start = [phase.upper() for phase in PHASES if waves[f"on_{phase}"][1][0] > level]
+        # read the retimer at power-up and at the first DIVCK edge
+        start, settled = ([phase.upper() for phase in PHASES if np.interp(moment, *waves[f"on_{phase}"]) > level]
+                          for moment in (time[0], clock_rises[0]))
         asked = [phase.upper() for phase in PHASES if waves[f"s{phase}"][1][0] > level]
         fb_rises = crossings(*waves["fb"], level, 1)
         cycles = cycles_until_right(fb_rises, period, ratio, time[0], time[-1])
-        print(f"case {case}: ratio {ratio}, latches set at power-up: {' '.join(start) or 'none'}, "
-              f"pointer asks for {' '.join(asked) or 'none'}, "
+        print(f"case {case}: ratio {ratio}, latches set at power-up: {' '.join(start) or 'none'} "
+              f"(at the first DIVCK edge: {' '.join(settled) or 'none'}), pointer asks for {' '.join(asked) or 'none'}, "
               f"{len(fb_rises)} FB edges, right after {cycles} output cycles")
         worst = max(worst, cycles)
     print(f"worst_cycles = {worst}")

@@ -48,6 +48,8 @@ def head(header, netlist, title):
         "vdd_bench vdd_bench 0 {vdd}",
         "xtie vss vss vdd_bench vdd_bench tie_hi tie_lo sky130_fd_sc_hd__conb_1",
         "vss vss 0 0",
+        "* KLU and device bypass cut about a third of the run time; this bench runs no .noise, which KLU breaks",
+        ".options klu bypass=1",
     ])
 
 
@@ -88,19 +90,19 @@ def characterise(header, netlist, folder, target_hz):
             "end",
             ".endc",
             ".end"]
-    text = "\n".join(deck).replace("{vdd}", os.environ.get("SIGNOFF_VDD", "1.8"))
+    text = "\n".join(deck).replace("{vdd}", os.environ["SIGNOFF_VDD"])
     spice.run(text, folder, "bands")
     frequencies = []
     for band in range(16):
         traces = spice.read_wrdata(folder / f"band{band}", ["divck"])
         time, value = traces["divck"]
-        frequencies.append(measure.frequency(time, value, float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2, skip=10e-9))
+        frequencies.append(measure.frequency(time, value, float(os.environ["SIGNOFF_VDD"]) / 2, skip=10e-9))
     frequencies = np.array(frequencies)
     band = int(np.argmin(np.abs(frequencies - target_hz)))
     print(f"presets: band frequencies at VI 0.85 V (MHz): {' '.join(f'{f / 1e6:.0f}' for f in frequencies)}", flush=True)
 
     # interpolate VI in the chosen band
-    vdd = os.environ.get("SIGNOFF_VDD", "1.8")
+    vdd = os.environ["SIGNOFF_VDD"]
     levels = [0.65, 0.85, 1.05]
     sweep = "\n".join(deck).replace("{vdd}", vdd)
     sweep = re.sub(r"(?s)let band = 0.*?\nend\n", "\n".join([

@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 440 260 0 1 {name=l22 lab=RSTB}
 T {reset when both high or EN low} 320 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 260 0 0 {name=MIUN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -70,7 +70,7 @@ C {devices/lab_pin.sym} 740 260 0 1 {name=l26 lab=VSS}
 T {inverter, matches the pass gate} 780 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 260 0 0 {name=MIUP
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1100 230 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1100 260 0 1 {name=l30 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 260 0 0 {name=MTUN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1460 260 0 1 {name=l34 lab=VSS}
 T {always-on pass gate} 1500 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 260 0 0 {name=MTUP
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 1820 230 0 1 {name=l37 lab=QUP}
 C {devices/lab_pin.sym} 1820 260 0 1 {name=l38 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MOUN
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,10 +141,10 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l39 lab=UP}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l40 lab=UA}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l41 lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l42 lab=VSS}
-T {output driver, two pump gates} 60 460 0 0 0.2 0.2 {}
+T {output driver, both pumps: 35 fF of switch gates} 60 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 520 0 0 {name=MOUP
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 380 490 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 380 520 0 1 {name=l46 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 720 520 0 0 {name=MBUN
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 740 520 0 1 {name=l50 lab=VSS}
 T {complement driver} 780 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 520 0 0 {name=MBUP
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 380 750 0 1 {name=l69 lab=VDD}
 C {devices/lab_pin.sym} 380 780 0 1 {name=l70 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 720 780 0 0 {name=MIDN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} 740 780 0 1 {name=l74 lab=VSS}
 T {inverter, matches the pass gate} 780 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 780 0 0 {name=MIDP
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -309,7 +309,7 @@ C {devices/lab_pin.sym} 1100 750 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 1100 780 0 1 {name=l78 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 780 0 0 {name=MTDN
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 1460 780 0 1 {name=l82 lab=VSS}
 T {always-on pass gate} 1500 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=MTDP
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 1820 750 0 1 {name=l85 lab=QDN}
 C {devices/lab_pin.sym} 1820 780 0 1 {name=l86 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MODN
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -362,10 +362,10 @@ C {devices/lab_pin.sym} 20 1010 0 1 {name=l87 lab=DN}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l88 lab=DA}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l89 lab=VSS}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l90 lab=VSS}
-T {output driver, two pump gates} 60 980 0 0 0.2 0.2 {}
+T {output driver, both pumps: 35 fF of switch gates} 60 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1040 0 0 {name=MODP
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -383,7 +383,7 @@ C {devices/lab_pin.sym} 380 1010 0 1 {name=l93 lab=VDD}
 C {devices/lab_pin.sym} 380 1040 0 1 {name=l94 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1040 0 0 {name=MBDN
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 740 1040 0 1 {name=l98 lab=VSS}
 T {complement driver} 780 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1080 1040 0 0 {name=MBDP
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
