@@ -11,7 +11,7 @@ CORNER ?= tt
 VDD ?= 1.8
 TEMP ?= 27
 
-.PHONY: all setup netlists lock test pytest signoff pending behavioural benches bench-bias bench-pfd bench-clkbuf plots clean
+.PHONY: all setup netlists lock test pytest signoff pending behavioural benches plots clean
 
 all: netlists
 

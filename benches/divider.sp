@@ -19,46 +19,47 @@ xclock2 clk_mid 0 0 vdd vdd divck sky130_fd_sc_hd__clkinv_4
 vreset rst_src 0 pwl(0 0 {tp*8} 0 {tp*8+100p} {vdd})
 xreset rst_src 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_1
 
-* Ratio codes, changed halfway through each output cycle: 16 16 18 17 19 21 20 22 24 23 25 27 26 28 30 29 31 32 16
+* Ratio codes, each set halfway through the output cycle before the one it loads: 17 16 18 17 19 21 20 22 24 23 25 27 26 28 30 29 31 32 16
 vdivn2 divn2_src 0 pwl(0 {vdd*0}
-+ {tp*86.5} {vdd*0} {tp*86.5+80p} {vdd*1}
-+ {tp*418} {vdd*1} {tp*418+80p} {vdd*0})
++ {tp*90.5} {vdd*0} {tp*90.5+80p} {vdd*1}
++ {tp*422} {vdd*1} {tp*422+80p} {vdd*0})
 xdivn2 divn2_src 0 0 vdd vdd divn2 sky130_fd_sc_hd__buf_1
 vdivn1 divn1_src 0 pwl(0 {vdd*1}
-+ {tp*86.5} {vdd*1} {tp*86.5+80p} {vdd*0}
-+ {tp*271} {vdd*0} {tp*271+80p} {vdd*1})
++ {tp*90.5} {vdd*1} {tp*90.5+80p} {vdd*0}
++ {tp*275} {vdd*0} {tp*275+80p} {vdd*1})
 xdivn1 divn1_src 0 0 vdd vdd divn1 sky130_fd_sc_hd__buf_1
 vdivn0 divn0_src 0 pwl(0 {vdd*1}
-+ {tp*86.5} {vdd*1} {tp*86.5+80p} {vdd*0}
-+ {tp*148} {vdd*0} {tp*148+80p} {vdd*1}
-+ {tp*171} {vdd*1} {tp*171+80p} {vdd*0}
-+ {tp*194.5} {vdd*0} {tp*194.5+80p} {vdd*1}
-+ {tp*271} {vdd*1} {tp*271+80p} {vdd*0}
-+ {tp*386.5} {vdd*0} {tp*386.5+80p} {vdd*1})
++ {tp*90.5} {vdd*1} {tp*90.5+80p} {vdd*0}
++ {tp*152} {vdd*0} {tp*152+80p} {vdd*1}
++ {tp*175} {vdd*1} {tp*175+80p} {vdd*0}
++ {tp*198.5} {vdd*0} {tp*198.5+80p} {vdd*1}
++ {tp*275} {vdd*1} {tp*275+80p} {vdd*0}
++ {tp*390.5} {vdd*0} {tp*390.5+80p} {vdd*1})
 xdivn0 divn0_src 0 0 vdd vdd divn0 sky130_fd_sc_hd__buf_1
 vdivk1 divk1_src 0 pwl(0 {vdd*0}
-+ {tp*34} {vdd*0} {tp*34+80p} {vdd*1}
-+ {tp*51} {vdd*1} {tp*51+80p} {vdd*0}
-+ {tp*68.5} {vdd*0} {tp*68.5+80p} {vdd*1}
-+ {tp*86.5} {vdd*1} {tp*86.5+80p} {vdd*0}
-+ {tp*127} {vdd*0} {tp*127+80p} {vdd*1}
-+ {tp*148} {vdd*1} {tp*148+80p} {vdd*0}
-+ {tp*171} {vdd*0} {tp*171+80p} {vdd*1}
-+ {tp*194.5} {vdd*1} {tp*194.5+80p} {vdd*0}
-+ {tp*218.5} {vdd*0} {tp*218.5+80p} {vdd*1}
-+ {tp*271} {vdd*1} {tp*271+80p} {vdd*0}
-+ {tp*298} {vdd*0} {tp*298+80p} {vdd*1}
-+ {tp*327} {vdd*1} {tp*327+80p} {vdd*0}
-+ {tp*356.5} {vdd*0} {tp*356.5+80p} {vdd*1}
-+ {tp*386.5} {vdd*1} {tp*386.5+80p} {vdd*0})
++ {tp*38} {vdd*0} {tp*38+80p} {vdd*1}
++ {tp*55} {vdd*1} {tp*55+80p} {vdd*0}
++ {tp*72.5} {vdd*0} {tp*72.5+80p} {vdd*1}
++ {tp*90.5} {vdd*1} {tp*90.5+80p} {vdd*0}
++ {tp*131} {vdd*0} {tp*131+80p} {vdd*1}
++ {tp*152} {vdd*1} {tp*152+80p} {vdd*0}
++ {tp*175} {vdd*0} {tp*175+80p} {vdd*1}
++ {tp*198.5} {vdd*1} {tp*198.5+80p} {vdd*0}
++ {tp*222.5} {vdd*0} {tp*222.5+80p} {vdd*1}
++ {tp*275} {vdd*1} {tp*275+80p} {vdd*0}
++ {tp*302} {vdd*0} {tp*302+80p} {vdd*1}
++ {tp*331} {vdd*1} {tp*331+80p} {vdd*0}
++ {tp*360.5} {vdd*0} {tp*360.5+80p} {vdd*1}
++ {tp*390.5} {vdd*1} {tp*390.5+80p} {vdd*0})
 xdivk1 divk1_src 0 0 vdd vdd divk1 sky130_fd_sc_hd__buf_1
-vdivk0 divk0_src 0 pwl(0 {vdd*0}
-+ {tp*51} {vdd*0} {tp*51+80p} {vdd*1}
-+ {tp*106.5} {vdd*1} {tp*106.5+80p} {vdd*0}
-+ {tp*171} {vdd*0} {tp*171+80p} {vdd*1}
-+ {tp*244.5} {vdd*1} {tp*244.5+80p} {vdd*0}
-+ {tp*327} {vdd*0} {tp*327+80p} {vdd*1}
-+ {tp*386.5} {vdd*1} {tp*386.5+80p} {vdd*0})
+vdivk0 divk0_src 0 pwl(0 {vdd*1}
++ {tp*21.5} {vdd*1} {tp*21.5+80p} {vdd*0}
++ {tp*55} {vdd*0} {tp*55+80p} {vdd*1}
++ {tp*110.5} {vdd*1} {tp*110.5+80p} {vdd*0}
++ {tp*175} {vdd*0} {tp*175+80p} {vdd*1}
++ {tp*248.5} {vdd*1} {tp*248.5+80p} {vdd*0}
++ {tp*331} {vdd*0} {tp*331+80p} {vdd*1}
++ {tp*390.5} {vdd*1} {tp*390.5+80p} {vdd*0})
 xdivk0 divk0_src 0 0 vdd vdd divk0 sky130_fd_sc_hd__buf_1
 
 * Divider, FB into a stand-in of the detector input
@@ -66,9 +67,10 @@ xdivk0 divk0_src 0 0 vdd vdd divk0 sky130_fd_sc_hd__buf_1
 xdiv vdd_divider 0 rstb divck divn2 divn1 divn0 divk1 divk0 muxout fb divider
 xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 
-* KLU shortens the run; device bypass is left off because it spoils the operating point
-.options klu
-.tran 2p {tp*456} 0 {tp/50}
+* KLU shortens the run. The 1 Gohm shunts give the TSPC nodes that float at DC a level, so the operating
+* point converges without gmin stepping; they leak 1.7 nA a node. Device bypass would spoil the operating point.
+.options klu rshunt=1e9
+.tran 2p {tp*466} 0 {tp/50}
 
 .control
 set num_threads=1

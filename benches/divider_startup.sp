@@ -6,7 +6,7 @@
 .param tp={1u/fin_mhz}
 
 * Case 1 levels; the control block alters them for the other cases
-.param code0=0 code1=1 code2=1 code3=0 code4=0 on_x=1 on_y=0 on_xb=1 on_yb=0 pointer1=0 pointer0=0
+.param code0=0 code1=1 code2=1 code3=0 code4=0 on_x=0 on_y=0 on_xb=1 on_yb=0 pointer1=0 pointer0=0
 
 * Supply
 vsupply vdd 0 {vdd}
@@ -50,16 +50,33 @@ xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 + v(xdiv.xcount.xp0.a_1283_21#)={vdd*(1-pointer0)}
 + v(xdiv.xcount.xp0.a_543_47#)={vdd*(1-pointer0)}
 
-* KLU for run time, 50 steps a period; device bypass is left off because it spoils the operating point
-.options klu
+* KLU for run time. The 1 Gohm shunts give the TSPC nodes that float at DC a level, so the operating point
+* converges with the states set below instead of falling back to a transient start. No device bypass.
+.options klu rshunt=1e9
 .tran 2p {tp*89} 0 {tp/50}
 
 .control
-* case 1: ratio 16, X and XB latches set, pointer at X, K = 0
+* case 1: ratio 16, XB latch set alone, pointer at X, K = 0
 run
 wrdata divider_startup_1.dat v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
 destroy all
-* case 2: ratio 17, no latch set, pointer at X, K = 1
+* case 2: ratio 16, X and XB latches set, pointer at X, K = 0
+alterparam code0=0
+alterparam code1=1
+alterparam code2=1
+alterparam code3=0
+alterparam code4=0
+alterparam on_x=1
+alterparam on_y=0
+alterparam on_xb=1
+alterparam on_yb=0
+alterparam pointer1=0
+alterparam pointer0=0
+reset
+run
+wrdata divider_startup_2.dat v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
+destroy all
+* case 3: ratio 17, no latch set, pointer at X, K = 1
 alterparam code0=0
 alterparam code1=1
 alterparam code2=1
@@ -73,9 +90,9 @@ alterparam pointer1=0
 alterparam pointer0=0
 reset
 run
-wrdata divider_startup_2.dat v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
+wrdata divider_startup_3.dat v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
 destroy all
-* case 3: ratio 17, every latch set, pointer at XB, K = 1
+* case 4: ratio 17, every latch set, pointer at XB, K = 1
 alterparam code0=0
 alterparam code1=1
 alterparam code2=1
@@ -89,7 +106,7 @@ alterparam pointer1=1
 alterparam pointer0=1
 reset
 run
-wrdata divider_startup_3.dat v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
+wrdata divider_startup_4.dat v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
 
 .endc
 

@@ -103,14 +103,19 @@ Cases of the second reading
      - The controller closes the loop at ratio 16, where full UP stays near 600 MHz, and then walks to the
        requested ratio. The logic bench checks that the model's ring stays below 1 GHz from every starting
        phase.
-     - Not built yet (``logic-case-c1-close-at-16``). The lock bench starts from a 4 ns error only.
+     - The case holds for the schematic: the pump bench gives Ip Rp = 0.345 V and Kvp = 1.33 GHz/V at tt,
+       so full UP takes the ring from 800 MHz to about 1.26 GHz. Not built yet
+       (``logic-case-c1-close-at-16``). The lock bench starts from a 4 ns error only.
    * - C2
      - Codes calibrated at one temperature are never run at the other. A 15 % ring drift needs VI beyond its
        range, and a 25 % fall in pump current or ring gain drops fc below 1.5 MHz.
      - serious
      - For each process corner the model calibrates at one temperature extreme and runs at the other with
        codes held, with rows for VI, bandwidth, phase margin and relock.
-     - Not built yet (``model-case-c2-temperature-drift``).
+     - The ring bench at tt, -40 and 125 C gives 724 and 773 MHz in band 1 at VI = 0.85 V, a 6.7 % spread,
+       so the ring's drift stays inside the plan's 8 %. Its VI gain above 0.85 V falls from 562 to
+       375 MHz/V from cold to hot, so the loop-gain half of the case holds. Not built yet
+       (``model-case-c2-temperature-drift``).
    * - C3
      - The ratio walk waits for a lock indication that takes 41 us, or for none, so a 16 to 32 walk takes
        0.66 ms or slips cycles.
@@ -131,7 +136,8 @@ Cases of the second reading
      - moderate
      - A second reference-spur row takes 8 mismatch samples from the pump bench, with the same -35 dBc
        limit.
-     - Row ``reference_spur_mismatch`` in the project's configuration.
+     - Row ``reference_spur_mismatch`` in the project's configuration. It holds: of 8 samples at tt the
+       spur spans -67.1 to -34.8 dBc, and one sample misses the limit, so the row is open.
    * - C6
      - A valid request can walk the tile through a ratio marked invalid.
      - moderate

@@ -41,6 +41,11 @@ def main():
     except KeyError as missing:
         sys.exit(f"divider_startup_post: {missing.args[0]} is not set; run it through signoff")
     level = vdd / 2
+    # refuse a run whose operating point skipped the .ic states
+    log = folder / "run.log"
+    if log.is_file() and "Transient op started" in log.read_text(errors="replace"):
+        raise RuntimeError(f"{log} shows a transient start, which ignores .ic: the cases did not start in their states")
+
     paths = sorted(folder.glob("divider_startup_*.dat"), key=lambda path: int(path.stem.rsplit("_", 1)[1]))
     if not paths or [path.name for path in paths] != [f"divider_startup_{case}.dat" for case in range(1, len(paths) + 1)]:
         raise RuntimeError(f"{folder} holds no complete set of divider_startup_N.dat files")

@@ -26,6 +26,18 @@ def ratio_codes(ratio):
     return {"DIVN2": (n - 1) >> 2 & 1, "DIVN1": (n - 1) >> 1 & 1, "DIVN0": (n - 1) & 1, "DIVK1": k >> 1 & 1, "DIVK0": k & 1}
 
 
+def lock_point(levels, frequencies, target_hz):
+    """VI for the target from a straight-line fit of frequency against VI; the ring must speed up with VI."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.size < 2 or levels.shape != frequencies.shape or not np.all(np.isfinite(frequencies)):
+        raise ValueError("lock point needs at least two finite (VI, frequency) pairs")
+    slope, offset = np.polyfit(levels, frequencies, 1)
+    if slope <= 0:
+        raise RuntimeError(f"ring frequency does not rise with VI: {frequencies}")
+    return (target_hz - offset) / slope, slope
+
+
 def bits(name, value, width):
     return {f"{name}{index}": value >> index & 1 for index in range(width)}
 
@@ -48,8 +60,8 @@ def head(header, netlist, title):
         "vdd_bench vdd_bench 0 {vdd}",
         "xtie vss vss vdd_bench vdd_bench tie_hi tie_lo sky130_fd_sc_hd__conb_1",
         "vss vss 0 0",
-        "* KLU and device bypass cut about a third of the run time; this bench runs no .noise, which KLU breaks",
-        ".options klu bypass=1",
+        "* KLU cuts a quarter of the run time; this bench runs no .noise, which KLU breaks",
+        ".options klu",
     ])
 
 
@@ -114,10 +126,7 @@ def characterise(header, netlist, folder, target_hz):
     for index, level in enumerate(levels):
         time, value = spice.read_wrdata(folder / f"vi{index}", ["divck"])["divck"]
         points.append(measure.frequency(time, value, float(vdd) / 2, skip=10e-9))
-    slope, offset = np.polyfit(levels, points, 1)
-    if slope <= 0:
-        raise RuntimeError(f"ring frequency does not rise with VI in band {band}: {points}")
-    vi = (target_hz - offset) / slope
+    vi, slope = lock_point(levels, points, target_hz)
     print(f"presets: band {band}, VI {vi:.3f} V for {target_hz / 1e6:.0f} MHz "
           f"(Kvi {slope / 1e6:.0f} MHz/V)", flush=True)
     if not 0.45 <= vi <= 1.25:
@@ -179,7 +188,7 @@ def main():
     # find the FB edges with the detector held off
     print("pre-run: FB edges with the detector disabled", flush=True)
     names = ["ref", "fb", "vi", "vp", "vmid", "idd"]
-    probe = loop_deck(header, netlist, ratio, band, vi, 1e-6, 5e-9 + 4.5 / FREF, "Lyncet lock bench pre-run")
+    probe = loop_deck(header, netlist, ratio, band, vi, 1e-6, 5e-9 + 2.75 / FREF, "Lyncet lock bench pre-run")
     spice.run(probe.replace("{vdd}", str(vdd)), folder, "prerun")
     time, fb = spice.read_wrdata(folder / "loop", names)["fb"]
     edges = measure.crossings(time, fb, vdd / 2, 1)
@@ -200,9 +209,9 @@ def main():
     fb_edges = measure.crossings(time, traces["fb"][1], vdd / 2, 1)
     result = lockmeasure.evaluate(ref_edges, fb_edges)
 
-    # power of the IP over the last 400 ns
+    # power of the IP over the last 400 ns, up to the last point ngspice wrote
     idd = -traces["idd"][1]
-    power = measure.average_power(time, idd, vdd, stop - 400e-9, stop)
+    power = measure.average_power(time, idd, vdd, time[-1] - 400e-9, time[-1])
 
     # keep the error trace for the plot
     with open(folder / "lock_errors.csv", "w", newline="") as out:

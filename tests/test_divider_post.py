@@ -141,3 +141,23 @@ def test_startup_short_run_raises():
     print("a run shorter than four cycles of the ratio raises")
     with pytest.raises(ValueError):
         divider_startup_post.cycles_until_right(PERIOD * np.array([3, 20, 37]), PERIOD, 17, 0.0, 67 * PERIOD)
+
+
+def test_startup_post_needs_its_files(tmp_path, monkeypatch):
+    print("an empty run folder, or a gap in the case files, must raise")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(RuntimeError):
+        divider_startup_post.main()
+    (tmp_path / "divider_startup_2.dat").write_text("0 0\n")
+    with pytest.raises(RuntimeError):
+        divider_startup_post.main()
+
+
+def test_startup_post_refuses_a_transient_start(tmp_path, monkeypatch):
+    print("a log with ngspice's transient start must raise, since .ic was not applied")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(RuntimeError, match="transient start"):
+        divider_startup_post.main()
