@@ -28,9 +28,9 @@ ff_cold (-40 C, 1.89 V, passives low).
 |---|---|---|---|---|---|---|
 | lock_typical, whole transistor loop locks at 800 MHz | 1 | 1 (settles in 0.32 us) | | | lock | met |
 | lock_phase_steps, locks at 775 MHz, three phase steps a cycle | 1 | 1 (settles in 0.52 us) | | | lock, ratio 31 | met |
-| lock_corners | 1 | 1 | 1 (0.68 us) | FFLOCK | lock | LOCKSTATUS |
-| static_phase_error | ±100 ps | -62.5 ps | -111.4 ps | FFSPE | lock | open |
-| power, analog blocks, 200 fF root | ≤ 28 mW | 3.86 mW | | | lock | met |
+| lock_corners | 1 | 1 | 1 (0.68 us) | 1 (0.52 us) | lock | met |
+| static_phase_error | ±100 ps | -62.5 ps | -111.4 ps | -48.2 ps | lock | open |
+| power, analog blocks, 200 fF root | ≤ 28 mW | 3.86 mW | 3.64 mW | 4.32 mW | lock | met at tt |
 | range_low, lowest band at VI 0.45 V | ≤ 400 MHz | 284.6 MHz | 233.1 MHz | 358.2 MHz | ring | met |
 | range_high, highest band at VI 1.25 V | ≥ 800 MHz | 1048.2 MHz | 888.4 MHz | 1239.3 MHz | ring | met |
 | band_overlap | ≥ 5 % | 29.5 % | 24.0 % | 34.4 % | ring | met |
@@ -38,7 +38,7 @@ ff_cold (-40 C, 1.89 V, passives low).
 | divider_window_corners, least retimer margin | ≥ 100 ps | 334.7 ps | 457.5 ps | 251.6 ps | divider | met |
 | divider_mismatch and divider_window_mismatch, 8 samples | 0, ≥ 100 ps | | 0, 456.4 ps | | divider | met |
 | divider_overspeed, 1 GHz | 0 | | 0 | | divider | met |
-| divider_startup, cycles to a right count | ≤ 2 | STARTTT | STARTSS | STARTFF | divider_startup | STARTSTATUS |
+| divider_startup, cycles to a right count | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
 | reference_spur | ≤ -35 dBc | -43.6 dBc | -68.6 dBc | -39.7 dBc | pump | met |
 | reference_spur_mismatch, 8 samples | ≤ -35 dBc | -34.8 dBc worst | | | pump | open |
 | static_phase_error_mismatch, detector and pumps, 8 samples | ±100 ps | -99.5 ps worst | | | pump | met |

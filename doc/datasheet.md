@@ -46,7 +46,27 @@ for at least one reference cycle after power-up, which sets the pointer and the 
 
 ## Performance
 
-PERFORMANCE_TABLE
+The figures are from the schematic, simulated in ngspice by the benches of `signoff run signoff/lyncet.toml`.
+The README lists every row with its limit. Jitter and phase noise are not given, because ngspice's devices are
+silent in a transient and the estimate from .noise and the ring's impulse sensitivity is not built yet.
+
+| Parameter | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|
+| Lock from a 4 ns phase step at 800 MHz, to within 100 ps | 0.32 us | 0.68 us | 0.52 us | lock |
+| Lock at 775 MHz, three phase steps each output cycle | 0.52 us | | | lock, ratio 31 |
+| Static phase error at the detector inputs | -62.5 ps | -111.4 ps | -48.2 ps | lock |
+| Power of the analog blocks at 800 MHz, 200 fF root | 3.86 mW | 3.64 mW | 4.32 mW | lock |
+| VI at lock, 800 MHz | 0.918 V (band 1) | 1.117 V (band 0) | 0.814 V (band 3) | lock |
+| Ring range over all bands, VI 0.45 to 1.25 V | 285 to 1048 MHz | 233 to 888 MHz | 358 to 1239 MHz | ring |
+| Least overlap of adjacent bands | 29.5 % | 24.0 % | 34.4 % | ring |
+| Reference spur at 800 MHz | -43.6 dBc | -68.6 dBc | -39.7 dBc | pump |
+| Kvp at the 800 MHz band | 1329 MHz/V | 966 MHz/V | 1601 MHz/V | pump |
+| Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
+| Least retimer window margin | 334.7 ps | 457.5 ps | 251.6 ps | divider |
+| Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
+
+The ring bench at tt, -40 and 125 C gives 724 and 773 MHz in band 1 at VI = 0.85 V, so the ring moves 6.7 %
+over temperature at fixed codes.
 
 ## Limitations of this release
 
