@@ -35,8 +35,8 @@ ff_cold (-40 C, 1.89 V, passives low).
 | range_high, highest band at VI 1.25 V | ≥ 800 MHz | 1048.2 MHz | 888.4 MHz | 1239.3 MHz | ring | met |
 | band_overlap | ≥ 5 % | 29.5 % | 24.0 % | 34.4 % | ring | met |
 | divider_corners, miscounts at 800 MHz, ratio changed every cycle | 0 | 0 | 0 | 0 | divider | met |
-| divider_window_corners, least retimer margin | ≥ 100 ps | 334.7 ps | 457.5 ps | 251.6 ps | divider | met |
-| divider_mismatch and divider_window_mismatch, 8 samples | 0, ≥ 100 ps | | 0, 456.4 ps | | divider | met |
+| divider_window_corners, least retimer margin | ≥ 100 ps | 334.4 ps | 457.3 ps | 251.5 ps | divider | met |
+| divider_mismatch and divider_window_mismatch, 8 samples | 0, ≥ 100 ps | | 0, 456.1 ps | | divider | met |
 | divider_overspeed, 1 GHz | 0 | | 0 | | divider | met |
 | divider_startup, cycles to a right count | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
 | reference_spur | ≤ -35 dBc | -43.6 dBc | -68.6 dBc | -39.7 dBc | pump | met |

@@ -62,7 +62,7 @@ silent in a transient and the estimate from .noise and the ring's impulse sensit
 | Reference spur at 800 MHz | -43.6 dBc | -68.6 dBc | -39.7 dBc | pump |
 | Kvp at the 800 MHz band | 1329 MHz/V | 966 MHz/V | 1601 MHz/V | pump |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
-| Least retimer window margin | 334.7 ps | 457.5 ps | 251.6 ps | divider |
+| Least retimer window margin | 334.4 ps | 457.3 ps | 251.5 ps | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
 The ring bench at tt, -40 and 125 C gives 724 and 773 MHz in band 1 at VI = 0.85 V, so the ring moves 6.7 %
