@@ -37,9 +37,12 @@ test: setup netlists pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Print the open items whatever the verdict, and keep the verdict's exit code
+# Sign off every configuration, print the open items whatever the verdict, and keep the worst exit code
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists
-	signoff run signoff/lyncet.toml; status=$$?; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
