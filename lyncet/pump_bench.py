@@ -123,7 +123,7 @@ def ring_frequencies(header, netlist, folder, vdd, settings, name, stop=RING_STO
     """Frequency in Hz of each setting's CLKOUT after start-up."""
     deck = ring_deck(header, netlist, vdd, settings, stop)
     outputs = [f"ring_{index}" for index in range(len(settings))]
-    spice.run(deck, folder, name, minutes=10, outputs=outputs)
+    spice.run(deck, folder, name, outputs=outputs)
     result = []
     for index, output in enumerate(outputs):
         time, clock = spice.read_wrdata(folder / output, RING_VECTORS)["clkout"]
@@ -358,7 +358,7 @@ def main():
     def evaluate(offsets):
         cycles = len(cycle_offsets(offsets))
         run_folder = folder / f"pump_{len(runs)}"
-        spice.run(pump_deck(header, netlist, vi_lock, offsets), run_folder, "pump", minutes=10, outputs=["pump_trace"])
+        spice.run(pump_deck(header, netlist, vi_lock, offsets), run_folder, "pump", outputs=["pump_trace"])
         traces = spice.read_wrdata(run_folder / "pump_trace", PUMP_VECTORS)
         drifts = cycle_drifts(*traces["vi"], cycles)
         if len(offsets) == 1:

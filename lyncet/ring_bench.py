@@ -192,7 +192,7 @@ def main():
     # run every band and VI level in one ngspice process
     outputs = [f"run_{band}_{index}" for band in BANDS for index in range(len(VI_LEVELS))]
     print(f"ring: 16 bands x {len(VI_LEVELS)} VI levels at {vdd} V in one ngspice run", flush=True)
-    spice.run(deck(header, netlist, vdd), folder, "ring", minutes=18, outputs=outputs)
+    spice.run(deck(header, netlist, vdd), folder, "ring", outputs=outputs)
 
     # measure each run after start-up
     table, rows = {}, []

@@ -26,8 +26,11 @@ def signoff_files():
     return header, netlist
 
 
-def run(deck, folder, name, minutes=60, outputs=(), allow=()):
+def run(deck, folder, name, outputs=(), allow=()):
     """Write the deck, run ngspice in batch mode on one thread, and return its log.
+
+    The run is bounded by the deck's own simulated time and steps; the bench's time-out in signoff is the only
+    clock on it.
 
     A non-zero exit, an error line in the log or a missing file of outputs (names in the folder) raises.
     Log lines that match a pattern of allow (for example a measure that a search expects to fail) are let through.
@@ -48,11 +51,9 @@ def run(deck, folder, name, minutes=60, outputs=(), allow=()):
     try:
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  stdin=subprocess.DEVNULL, env=environment, timeout=minutes * 60)
+                                  stdin=subprocess.DEVNULL, env=environment)
     except FileNotFoundError:
         raise RuntimeError("ngspice is not installed or not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"ngspice ran over {minutes} minutes on {path}") from None
 
     # check the log and the outputs
     text = log.read_text(errors="replace")

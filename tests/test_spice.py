@@ -69,7 +69,7 @@ def test_kit_cells_need_the_kit(monkeypatch, tmp_path):
 # Runner on a real ngspice
 
 def test_run_simulates_an_rc_step(tmp_path):
-    log = run(RC_DECK, tmp_path, "rc", minutes=1, outputs=["rc.dat"])
+    log = run(RC_DECK, tmp_path, "rc", outputs=["rc.dat"])
     assert "No. of Data Rows" in log
     waves = read_wrdata(tmp_path / "rc.dat", ["out", "in"])
     time, out = waves["out"]
@@ -149,13 +149,17 @@ def test_run_removes_old_outputs(monkeypatch, tmp_path):
     assert not (tmp_path / "a.dat").exists()
 
 
-def test_run_raises_on_a_time_out(monkeypatch, tmp_path):
-    def slow(command, **options):
-        raise subprocess.TimeoutExpired(command, options["timeout"])
+def test_run_sets_no_clock_on_ngspice(monkeypatch, tmp_path):
+    seen = {}
 
-    monkeypatch.setattr(spice.subprocess, "run", slow)
+    def record(command, **options):
+        seen.update(options)
+        raise FileNotFoundError(command[0])
+
+    monkeypatch.setattr(spice.subprocess, "run", record)
     with pytest.raises(RuntimeError):
-        run("bench\n.end\n", tmp_path, "bench", minutes=0.01)
+        run("bench\n.end\n", tmp_path, "bench")
+    assert "timeout" not in seen
 
 
 def test_run_raises_without_ngspice(monkeypatch, tmp_path):

@@ -1,0 +1,415 @@
+"""Phase-domain model of the Lyncet loop"""
+
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+FREF = 25e6
+PERIOD = 1 / FREF
+CODE_STEP = 1.074
+BANDS = 16
+
+
+# Ring tuning table
+
+@dataclass
+class TuningTable:
+    """Ring frequency over BAND, VI and VP - VMID, measured by the ring's block runs at one corner.
+
+    frequency_hz has the shape (bands, vi points, vp points). Between points the table is interpolated
+    bilinearly, and beyond its ends it is extended along the end slopes.
+    """
+
+    vi: np.ndarray
+    vp: np.ndarray
+    frequency_hz: np.ndarray
+
+    def __post_init__(self):
+        self.vi = np.asarray(self.vi, dtype=float)
+        self.vp = np.asarray(self.vp, dtype=float)
+        self.frequency_hz = np.asarray(self.frequency_hz, dtype=float)
+        if self.vi.ndim != 1 or self.vi.size < 2 or np.any(np.diff(self.vi) <= 0):
+            raise ValueError("the table needs two or more rising VI points")
+        if self.vp.ndim != 1 or self.vp.size < 1 or np.any(np.diff(self.vp) <= 0):
+            raise ValueError("the table needs one or more rising VP points")
+        if self.frequency_hz.shape != (self.frequency_hz.shape[0], self.vi.size, self.vp.size):
+            raise ValueError(f"frequencies of shape {self.frequency_hz.shape} do not fit {self.vi.size} VI "
+                             f"and {self.vp.size} VP points")
+        if not np.all(np.isfinite(self.frequency_hz)) or np.any(self.frequency_hz <= 0):
+            raise ValueError("every frequency in the table must be a positive number")
+
+    @property
+    def bands(self):
+        return self.frequency_hz.shape[0]
+
+    def _check_band(self, band):
+        if not 0 <= int(band) < self.bands:
+            raise ValueError(f"band {band} is outside 0 to {self.bands - 1}")
+        return int(band)
+
+    @staticmethod
+    def _bracket(points, value):
+        index = int(np.clip(np.searchsorted(points, value) - 1, 0, points.size - 2))
+        share = (value - points[index]) / (points[index + 1] - points[index])
+        return index, share
+
+    def _along_vi(self, band, vi):
+        """Frequencies at every VP point for one VI."""
+        index, share = self._bracket(self.vi, vi)
+        rows = self.frequency_hz[band]
+        return rows[index] + share * (rows[index + 1] - rows[index])
+
+    def frequency(self, band, vi, vp=0.0):
+        """Ring frequency in Hz at VI and VP - VMID, in volts."""
+        column = self._along_vi(self._check_band(band), float(vi))
+        if self.vp.size == 1:
+            return float(column[0])
+        index, share = self._bracket(self.vp, float(vp))
+        return float(column[index] + share * (column[index + 1] - column[index]))
+
+    def gains(self, band, vi, vp=0.0, step=0.01):
+        """Kvi and Kvp in Hz/V at one point, by central differences over step volts."""
+        band = self._check_band(band)
+        kvi = (self.frequency(band, vi + step, vp) - self.frequency(band, vi - step, vp)) / (2 * step)
+        kvp = (self.frequency(band, vi, vp + step) - self.frequency(band, vi, vp - step)) / (2 * step)
+        return kvi, kvp
+
+    def lock_vi(self, band, target_hz, vp=0.0):
+        """VI at which the band runs at the target with VP at vp, or NaN when the table's VI range misses it."""
+        band = self._check_band(band)
+        column = np.array([self.frequency(band, level, vp) for level in self.vi])
+        if np.any(np.diff(column) <= 0) or not column[0] <= target_hz <= column[-1]:
+            return math.nan
+        return float(np.interp(target_hz, column, self.vi))
+
+    @classmethod
+    def from_rows(cls, rows):
+        """A table from rows of (band, vi, vp, frequency in Hz); every band needs the same VI and VP points."""
+        rows = [(int(band), float(vi), float(vp), float(hz)) for band, vi, vp, hz in rows]
+        if not rows:
+            raise ValueError("no tuning rows")
+        bands = sorted({row[0] for row in rows})
+        vi = sorted({row[1] for row in rows})
+        vp = sorted({row[2] for row in rows})
+        if bands != list(range(len(bands))):
+            raise ValueError(f"bands {bands} are not 0 to {len(bands) - 1}")
+        grid = np.full((len(bands), len(vi), len(vp)), np.nan)
+        for band, level, offset, hz in rows:
+            grid[band, vi.index(level), vp.index(offset)] = hz
+        if np.any(np.isnan(grid)):
+            raise ValueError("the tuning rows leave a (band, VI, VP) point without a frequency")
+        return cls(np.array(vi), np.array(vp), grid)
+
+    @classmethod
+    def read_csv(cls, path):
+        """A table from a CSV file with columns band, vi_v, vp_v (VP - VMID) and f_mhz."""
+        path = Path(path)
+        with open(path, newline="") as source:
+            reader = csv.DictReader(source)
+            needed = {"band", "vi_v", "vp_v", "f_mhz"}
+            if reader.fieldnames is None or not needed <= set(reader.fieldnames):
+                raise ValueError(f"{path} needs the columns {', '.join(sorted(needed))}")
+            try:
+                rows = [(row["band"], row["vi_v"], row["vp_v"], float(row["f_mhz"]) * 1e6) for row in reader]
+            except (TypeError, ValueError):
+                raise ValueError(f"{path} holds a value that is not a number") from None
+        return cls.from_rows(rows)
+
+    def write_csv(self, path):
+        with open(path, "w", newline="") as out:
+            writer = csv.writer(out)
+            writer.writerow(["band", "vi_v", "vp_v", "f_mhz"])
+            for band in range(self.bands):
+                for i, level in enumerate(self.vi):
+                    for j, offset in enumerate(self.vp):
+                        writer.writerow([band, f"{level:.4f}", f"{offset:.4f}", f"{self.frequency_hz[band, i, j] / 1e6:.4f}"])
+
+
+# Pumps and loop filter
+
+@dataclass
+class Pumps:
+    """Pump currents at every code, the loop filter and the small offsets that set the static phase error.
+
+    proportional_a and integral_a hold the current at each of the 16 codes. offset_s is the detector and pump
+    offset as a time at the detector inputs (positive: the loop settles with FB late). leakage_a is drawn from
+    Ci (positive pulls VI down).
+    """
+
+    proportional_a: np.ndarray
+    integral_a: np.ndarray
+    rp_ohm: float
+    cp_f: float
+    ci_f: float
+    reset_delay_s: float = 230e-12
+    offset_s: float = 0.0
+    leakage_a: float = 0.0
+
+    def __post_init__(self):
+        self.proportional_a = np.asarray(self.proportional_a, dtype=float)
+        self.integral_a = np.asarray(self.integral_a, dtype=float)
+        for name in ("proportional_a", "integral_a"):
+            value = getattr(self, name)
+            if value.shape != (16,) or not np.all(np.isfinite(value)) or np.any(value <= 0):
+                raise ValueError(f"{name} needs 16 positive currents, one a code")
+        if not all(math.isfinite(value) and value > 0 for value in (self.rp_ohm, self.cp_f, self.ci_f)):
+            raise ValueError("Rp, Cp and Ci must be positive")
+        if not (math.isfinite(self.reset_delay_s) and self.reset_delay_s >= 0):
+            raise ValueError("the reset delay must not be negative")
+
+    @classmethod
+    def geometric(cls, unit_p_a, unit_i_a, rp_ohm, cp_f, ci_f, **extra):
+        """Pumps whose codes step by CODE_STEP from the unit current at code 0."""
+        codes = CODE_STEP ** np.arange(16)
+        return cls(unit_p_a * codes, unit_i_a * codes, rp_ohm, cp_f, ci_f, **extra)
+
+    @staticmethod
+    def _code(code):
+        if not 0 <= int(code) <= 15:
+            raise ValueError(f"code {code} is outside 0 to 15")
+        return int(code)
+
+    def ip(self, pcode):
+        return float(self.proportional_a[self._code(pcode)])
+
+    def ii(self, icode):
+        return float(self.integral_a[self._code(icode)])
+
+    @property
+    def tau_s(self):
+        return self.rp_ohm * self.cp_f
+
+
+@dataclass
+class Parameters:
+    """Everything the model takes from one corner's block runs."""
+
+    table: TuningTable
+    pumps: Pumps
+    vi_preset: float = 0.85
+    vi_low: float = 0.45
+    vi_high: float = 1.25
+    corner: str = ""
+
+
+# Controls and state
+
+@dataclass
+class Controls:
+    """The controller's pins as the model sees them; they hold until the next call of advance.
+
+    A new ratio is taken at the divider's next terminal count. force is +1 for FUP, -1 for FDN and 0 for none;
+    it drives both pumps. hold ties VI to the preset. enable low keeps the detector's UP and DN off.
+    """
+
+    ratio: int = 32
+    band: int = 0
+    pcode: int = 8
+    icode: int = 8
+    enable: bool = True
+    force: int = 0
+    hold: bool = False
+
+
+@dataclass
+class State:
+    """Loop state between events.
+
+    time_s counts from the first REF edge. count is the ring cycles since the last FB edge, against the
+    divider's present ratio. vp is VP - VMID.
+    """
+
+    time_s: float = 0.0
+    vi: float = 0.85
+    vp: float = 0.0
+    count: float = 0.0
+    ratio: int = 32
+    up: bool = False
+    dn: bool = False
+    both_since: float = math.nan
+    next_ref: int = 0
+
+
+@dataclass
+class Cycle:
+    """What one call of advance saw: edge times in seconds from the first REF edge, and the last levels."""
+
+    ref_edges: list = field(default_factory=list)
+    fb_edges: list = field(default_factory=list)
+    ring_cycles: float = 0.0
+    vi: float = math.nan
+    vp: float = math.nan
+    peak_hz: float = 0.0
+    vilo: bool = False
+    vihi: bool = False
+
+
+# Event-driven loop
+
+class Loop:
+    """The detector with its reset delay, both pumps, Rp, Cp, Ci, the ring table and the 4N + K divider.
+
+    Between events the currents are constant, so VI ramps, VP relaxes towards I·Rp with Rp·Cp, and the ring
+    phase is integrated in closed form with the table linearised at the segment's start.
+    """
+
+    def __init__(self, parameters, controls=None, vi=None, phase_error_s=0.0):
+        self.parameters = parameters
+        self.controls = controls or Controls()
+        vi = parameters.vi_preset if vi is None else float(vi)
+        self.state = State(vi=vi, ratio=self.controls.ratio)
+
+        # place the first FB edge phase_error_s after the first REF edge at the starting frequency
+        frequency = parameters.table.frequency(self.controls.band, vi, 0.0)
+        lead = phase_error_s % PERIOD
+        self.state.count = self.controls.ratio - frequency * lead
+        if self.state.count < 0:
+            raise ValueError(f"a phase error of {phase_error_s * 1e9:.2f} ns needs more than one FB period")
+
+    # currents in the present detector state
+
+    def _currents(self):
+        pumps, controls, state = self.parameters.pumps, self.controls, self.state
+        if controls.force:
+            drive = float(np.sign(controls.force))
+        elif controls.enable:
+            drive = float(state.up) - float(state.dn)
+        else:
+            drive = 0.0
+        proportional = drive * pumps.ip(controls.pcode)
+        integral = drive * pumps.ii(controls.icode) - pumps.leakage_a
+        if controls.hold:
+            integral = 0.0
+        return proportional, integral
+
+    def _phase(self, elapsed, proportional, integral):
+        """Ring cycles counted over elapsed seconds from the present state, and the frequency then."""
+        parameters, state = self.parameters, self.state
+        table, band, tau = parameters.table, self.controls.band, parameters.pumps.tau_s
+        base = table.frequency(band, state.vi, 0.0)
+        kvi, kvp = table.gains(band, state.vi)
+        slope = integral / parameters.pumps.ci_f
+        target = proportional * parameters.pumps.rp_ohm
+        decay = math.exp(-elapsed / tau)
+        vp_area = target * elapsed + (state.vp - target) * tau * (1 - decay)
+        cycles = base * elapsed + kvi * slope * elapsed ** 2 / 2 + kvp * vp_area
+        frequency = base + kvi * slope * elapsed + kvp * (target + (state.vp - target) * decay)
+        return cycles, frequency
+
+    def _time_to_count(self, remaining, limit, proportional, integral):
+        """Seconds until remaining ring cycles have passed, or None if not within limit."""
+        cycles, _ = self._phase(limit, proportional, integral)
+        if cycles < remaining:
+            return None
+        low, high = 0.0, limit
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self._phase(middle, proportional, integral)[0] < remaining:
+                low = middle
+            else:
+                high = middle
+            if high - low < 1e-15:
+                break
+        return high
+
+    def _move(self, elapsed, proportional, integral):
+        parameters, state = self.parameters, self.state
+        cycles, frequency = self._phase(elapsed, proportional, integral)
+        target = proportional * parameters.pumps.rp_ohm
+        state.vp = target + (state.vp - target) * math.exp(-elapsed / parameters.pumps.tau_s)
+        if self.controls.hold:
+            state.vi = parameters.vi_preset
+        else:
+            state.vi += integral / parameters.pumps.ci_f * elapsed
+        state.count += cycles
+        state.time_s += elapsed
+        return cycles, frequency
+
+    def advance(self, duration, controls=None):
+        """Run the loop for duration seconds with the given controls, and return what happened."""
+        if controls is not None:
+            self.controls = controls
+        if not duration > 0:
+            raise ValueError("the duration must be positive")
+        state, pumps, controls = self.state, self.parameters.pumps, self.controls
+        if controls.hold:
+            state.vi = self.parameters.vi_preset
+        seen = Cycle()
+        end = state.time_s + duration
+        while state.time_s < end - 1e-15:
+            proportional, integral = self._currents()
+
+            # the next event: a REF edge, the detector's reset, or the end
+            ref_time = state.next_ref * PERIOD
+            events = [(end, "end"), (ref_time, "ref")]
+            if state.up and state.dn:
+                events.append((state.both_since + pumps.reset_delay_s, "reset"))
+            when, kind = min(events)
+            limit = max(when - state.time_s, 0.0)
+
+            # an FB edge comes first when the divider reaches its count inside the segment
+            fb_time = self._time_to_count(state.ratio - state.count, limit, proportional, integral)
+            if fb_time is not None and fb_time < limit:
+                limit, kind = fb_time, "fb"
+            cycles, frequency = self._move(limit, proportional, integral)
+            seen.ring_cycles += cycles
+            seen.peak_hz = max(seen.peak_hz, frequency)
+
+            # act on the event
+            if kind == "ref":
+                seen.ref_edges.append(state.time_s)
+                state.next_ref += 1
+                if controls.enable and not state.up:
+                    state.up = True
+                    if state.dn:
+                        state.both_since = state.time_s
+            elif kind == "fb":
+                seen.fb_edges.append(state.time_s)
+                state.count -= state.ratio
+                state.ratio = controls.ratio
+                if controls.enable and not state.dn:
+                    state.dn = True
+                    if state.up:
+                        state.both_since = state.time_s
+            elif kind == "reset":
+                state.up = state.dn = False
+                state.both_since = math.nan
+        if not controls.enable:
+            state.up = state.dn = False
+        seen.vi, seen.vp = state.vi, state.vp
+        seen.vilo, seen.vihi = state.vi < self.parameters.vi_low, state.vi > self.parameters.vi_high
+        return seen
+
+    def cycle(self, controls=None):
+        """One reference period from the present time."""
+        return self.advance(PERIOD, controls)
+
+
+# Loop equations at a lock point
+
+def open_loop(parameters, band, pcode, icode, ratio, vi, frequencies_hz):
+    """L(j2πf) = [G/(1 + sRpCp) + Gi/s]·e^(-sT/2)/(sN), with G = Kvp·Ip·Rp and Gi = Kvi·Ii/Ci."""
+    pumps = parameters.pumps
+    kvi, kvp = parameters.table.gains(band, vi)
+    proportional = kvp * pumps.ip(pcode) * pumps.rp_ohm
+    integral = kvi * pumps.ii(icode) / pumps.ci_f
+    s = 2j * np.pi * np.asarray(frequencies_hz, dtype=float)
+    return (proportional / (1 + s * pumps.tau_s) + integral / s) * np.exp(-s * PERIOD / 2) / (s * ratio)
+
+
+def bandwidth_and_margin(parameters, band, pcode, icode, ratio, vi):
+    """Unity-gain frequency in Hz and phase margin in degrees of the open loop at one lock point."""
+    grid = np.logspace(4, 9, 4001)
+    gain = open_loop(parameters, band, pcode, icode, ratio, vi, grid)
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the open loop has no unity-gain crossing between 10 kHz and 1 GHz")
+    index = below[0]
+    share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    crossing = float(np.exp(np.log(grid[index - 1]) + share * (np.log(grid[index]) - np.log(grid[index - 1]))))
+    phase = float(np.angle(open_loop(parameters, band, pcode, icode, ratio, vi, [crossing])[0], deg=True))
+    return crossing, 180.0 + phase
