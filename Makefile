@@ -9,9 +9,11 @@ CELLS := bias pfd pump_p pump_i ring clkbuf divider_front divn
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt
 VDD ?= 1.8
+comma := ,
 TEMP ?= 27
 
-.PHONY: all setup netlists lock test pytest signoff pending behavioural benches plots clean
+.PHONY: all setup netlists lock test pytest signoff pending behavioural benches plots clean ring-tables loop \
+	model-drift plot-noise
 
 all: netlists
 
@@ -30,6 +32,26 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # Typical-corner closed loop on transistors
 lock: setup netlists
 	signoff sim signoff/lyncet.toml lock --corner $(CORNER)
+
+# Ring tuning tables of the three corners for tests/cases, from the schematic
+RING_TABLE_CORNERS := tt ss_hot ff_cold
+
+ring-tables: setup netlists
+	signoff sim signoff/lyncet.toml ring_table --corner $(subst $(eval) ,$(comma),$(RING_TABLE_CORNERS)) \
+		-j 2 --out build/ring_tables
+
+# Phase-domain model at one corner: block runs, calibration and the loop figures
+loop: setup netlists
+	signoff sim signoff/lyncet.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# Temperature drift after calibration at tt (longer than the loop bench, so outside CI)
+model-drift: setup netlists
+	signoff sim signoff/lyncet.toml loop_drift --corner tt --out build/loop_drift
+
+# Phase noise by source at tt, from the loop bench's run
+plot-noise:
+	$(PYTHON) -m lyncet.plot_noise build/loop/tt/spec/loop/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
+		--run "make loop, tt"
 
 # What CI runs
 test: setup netlists pytest signoff

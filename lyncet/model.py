@@ -108,7 +108,7 @@ class TuningTable:
         """A table from a CSV file with columns band, vi_v, vp_v (VP - VMID) and f_mhz."""
         path = Path(path)
         with open(path, newline="") as source:
-            reader = csv.DictReader(source)
+            reader = csv.DictReader(line for line in source if not line.lstrip().startswith("#"))
             needed = {"band", "vi_v", "vp_v", "f_mhz"}
             if reader.fieldnames is None or not needed <= set(reader.fieldnames):
                 raise ValueError(f"{path} needs the columns {', '.join(sorted(needed))}")
@@ -118,8 +118,11 @@ class TuningTable:
                 raise ValueError(f"{path} holds a value that is not a number") from None
         return cls.from_rows(rows)
 
-    def write_csv(self, path):
+    def write_csv(self, path, comment=""):
+        """Write the table; a comment goes first, on lines that start with '#'."""
         with open(path, "w", newline="") as out:
+            for line in comment.splitlines():
+                out.write(f"# {line}\n")
             writer = csv.writer(out)
             writer.writerow(["band", "vi_v", "vp_v", "f_mhz"])
             for band in range(self.bands):
@@ -231,6 +234,8 @@ class State:
     dn: bool = False
     both_since: float = math.nan
     next_ref: int = 0
+    pending_up: float = math.nan
+    pending_dn: float = math.nan
 
 
 @dataclass
@@ -304,16 +309,21 @@ class Loop:
         cycles, _ = self._phase(limit, proportional, integral)
         if cycles < remaining:
             return None
+
+        # Newton steps on the counted cycles, kept inside a shrinking bracket
         low, high = 0.0, limit
+        guess = min(limit, max(0.0, remaining / max(self._phase(0.0, proportional, integral)[1], 1.0)))
         for _ in range(60):
-            middle = (low + high) / 2
-            if self._phase(middle, proportional, integral)[0] < remaining:
-                low = middle
+            counted, frequency = self._phase(guess, proportional, integral)
+            if counted < remaining:
+                low = guess
             else:
-                high = middle
-            if high - low < 1e-15:
+                high = guess
+            if high - low < 1e-15 or abs(counted - remaining) < 1e-9:
                 break
-        return high
+            step = guess - (counted - remaining) / frequency if frequency > 0 else math.nan
+            guess = step if low < step < high else (low + high) / 2
+        return max(guess, 0.0) if abs(counted - remaining) < 1e-9 else high
 
     def _move(self, elapsed, proportional, integral):
         parameters, state = self.parameters, self.state
@@ -342,9 +352,13 @@ class Loop:
         while state.time_s < end - 1e-15:
             proportional, integral = self._currents()
 
-            # the next event: a REF edge, the detector's reset, or the end
+            # the next event: a REF edge, a detector input delayed by the offset, the detector's reset, or the end
             ref_time = state.next_ref * PERIOD
             events = [(end, "end"), (ref_time, "ref")]
+            if not math.isnan(state.pending_up):
+                events.append((state.pending_up, "up"))
+            if not math.isnan(state.pending_dn):
+                events.append((state.pending_dn, "dn"))
             if state.up and state.dn:
                 events.append((state.both_since + pumps.reset_delay_s, "reset"))
             when, kind = min(events)
@@ -358,18 +372,26 @@ class Loop:
             seen.ring_cycles += cycles
             seen.peak_hz = max(seen.peak_hz, frequency)
 
-            # act on the event
+            # act on the event; a positive offset delays the detector's REF input, a negative one its FB input
             if kind == "ref":
                 seen.ref_edges.append(state.time_s)
                 state.next_ref += 1
-                if controls.enable and not state.up:
-                    state.up = True
-                    if state.dn:
-                        state.both_since = state.time_s
+                state.pending_up = state.time_s + max(pumps.offset_s, 0.0)
+                kind = "up" if pumps.offset_s <= 0 else kind
             elif kind == "fb":
                 seen.fb_edges.append(state.time_s)
                 state.count -= state.ratio
                 state.ratio = controls.ratio
+                state.pending_dn = state.time_s + max(-pumps.offset_s, 0.0)
+                kind = "dn" if pumps.offset_s >= 0 else kind
+            if kind == "up":
+                state.pending_up = math.nan
+                if controls.enable and not state.up:
+                    state.up = True
+                    if state.dn:
+                        state.both_since = state.time_s
+            elif kind == "dn":
+                state.pending_dn = math.nan
                 if controls.enable and not state.dn:
                     state.dn = True
                     if state.up:
@@ -390,14 +412,21 @@ class Loop:
 
 # Loop equations at a lock point
 
-def open_loop(parameters, band, pcode, icode, ratio, vi, frequencies_hz):
-    """L(j2πf) = [G/(1 + sRpCp) + Gi/s]·e^(-sT/2)/(sN), with G = Kvp·Ip·Rp and Gi = Kvi·Ii/Ci."""
+def loop_paths(parameters, band, pcode, icode, ratio, vi, frequencies_hz):
+    """The proportional and integral parts of the open loop, G/(1 + sRpCp) and Gi/s, each times e^(-sT/2)/(sN)."""
     pumps = parameters.pumps
     kvi, kvp = parameters.table.gains(band, vi)
     proportional = kvp * pumps.ip(pcode) * pumps.rp_ohm
     integral = kvi * pumps.ii(icode) / pumps.ci_f
     s = 2j * np.pi * np.asarray(frequencies_hz, dtype=float)
-    return (proportional / (1 + s * pumps.tau_s) + integral / s) * np.exp(-s * PERIOD / 2) / (s * ratio)
+    common = np.exp(-s * PERIOD / 2) / (s * ratio)
+    return proportional / (1 + s * pumps.tau_s) * common, integral / s * common
+
+
+def open_loop(parameters, band, pcode, icode, ratio, vi, frequencies_hz):
+    """L(j2πf) = [G/(1 + sRpCp) + Gi/s]·e^(-sT/2)/(sN), with G = Kvp·Ip·Rp and Gi = Kvi·Ii/Ci."""
+    proportional, integral = loop_paths(parameters, band, pcode, icode, ratio, vi, frequencies_hz)
+    return proportional + integral
 
 
 def bandwidth_and_margin(parameters, band, pcode, icode, ratio, vi):

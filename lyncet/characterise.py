@@ -1,0 +1,511 @@
+"""Block characterisation for the phase-domain model"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model, spice
+
+BANDS = range(16)
+VI_GRID = np.round(np.linspace(0.45, 1.25, 9), 4)
+VP_GRID = (-0.2, 0.0, 0.2)
+DWELL_VI = (0.45, 0.85, 1.25)
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1"]
+
+# Ring schedule, in nominal ring periods of the band unless named in seconds
+START_S = 3e-9
+JUMP_SETTLE_S = 1.0e-9
+RAMP_PERIODS = 6
+SETTLE_S = 2.0e-9
+MEASURE_PERIODS = 2.0
+RAMP_SKIP_S = 0.3e-9
+SETTLED = 0.01
+FLAT = 0.005
+SLOWEST = 2.2
+POINTS_PER_CYCLE = 50
+
+# First guess of the ring period at tt, VI 0.85 V, for the short run that measures it at the corner
+PERIOD_AT_BAND0_S = 1.185e-9
+PERIOD_PER_BAND_S = 0.123e-9
+SPEED_CYCLES = 9
+SPEED_SKIP_CYCLES = 5
+
+# Pumps and filter
+PRESET_VI = 0.85
+CODES = range(16)
+RESISTANCE_HZ = 1e3
+CAPACITANCE_HZ = 10e6
+RESET_DELAY_S = 230e-12
+
+
+# Deck helpers
+
+def ports(netlist_text, cell):
+    """Port names of a subcircuit in the cells' netlist, upper case, in order."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not found:
+        raise RuntimeError(f"the cells' netlist has no subcircuit {cell}")
+    return [word.upper() for word in found.group(1).split() if "=" not in word]
+
+
+def instance(netlist_text, cell, name, nets):
+    """An instance line that connects every port of cell by name; a port missing from nets raises."""
+    names = ports(netlist_text, cell)
+    nets = {key.upper(): value for key, value in nets.items()}
+    missing = [port for port in names if port not in nets]
+    if missing:
+        raise RuntimeError(f"no bench net for port {', '.join(missing)} of {cell}")
+    return f"{name} " + " ".join(nets[port] for port in names) + f" {cell}"
+
+
+def kit_cells_missing(netlist_text, extra=()):
+    defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text))
+    defined = {name.lower() for name in defined}
+    used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*(?:\n|$)", netlist_text.lower()))
+    wanted = sorted((used | {name.lower() for name in [*KIT_CELLS, *extra]}) - defined)
+    return spice.kit_cells(wanted) if wanted else ""
+
+
+def head(header, netlist, title, extra_cells=()):
+    text = Path(netlist).read_text(errors="replace")
+    return [
+        f"* {title}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        kit_cells_missing(text, extra_cells),
+        "vdd_bench vdd 0 {vdd}",
+        "vss vss 0 0",
+        "xtie vss vss vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1",
+    ], text
+
+
+def bias_nets():
+    return {"VDD": "vdd", "VSS": "vss", "EN": "tie_hi", "IRING": "iring", "IPU": "ipu", "IIU": "iiu",
+            "VMID": "vmid"}
+
+
+def ring_nets():
+    return {"VDD": "vdd_ring", "VSS": "vss", "VI": "vi", "VP": "vp", "VMID": "vmid", "IRING": "iring",
+            "OUTP": "outp", "OUTN": "outn", **{f"BAND{bit}": f"band{bit}" for bit in range(4)}}
+
+
+def ring_load_lines(text):
+    """Clock buffer with its 200 fF root and a divider input on DIVCK."""
+    return [
+        instance(text, "clkbuf", "xclkbuf", {"VDD": "vdd", "VSS": "vss", "OUTP": "outp", "OUTN": "outn",
+                                             "DIVCK": "divck", "CLKOUT": "clkout"}),
+        "xroot clkout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "xdivn vss divck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+        "xdivp vdd divck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+    ]
+
+
+def band_lines(vdd):
+    return [f"vband{bit} band{bit}_source 0 0\n"
+            f"xband{bit} band{bit}_source vss vss vdd vdd band{bit} sky130_fd_sc_hd__buf_1" for bit in range(4)]
+
+
+def band_alters(band, vdd):
+    return [f"alter vband{bit} dc = {vdd * ((band >> bit) & 1):g}" for bit in range(4)]
+
+
+# Ring tuning table
+
+def nominal_period(band, speed=(PERIOD_AT_BAND0_S, PERIOD_PER_BAND_S)):
+    """Ring period of a band at VI 0.85 V, VP at VMID, from a straight line in the band number."""
+    return speed[0] + speed[1] * band
+
+
+def ring_schedule(band, period=None):
+    """Segments (kind, start, stop, vi at start, vi at stop, vp, start of measurement) of one band's transient.
+
+    VI is ramped up over its range once at each VP point, lowest VP first, and every ramp starts and ends in a
+    dwell at its own VP, so that its lag can be taken out against settled frequencies. Ramps only rise because the
+    ring settles more slowly when it slows down.
+    """
+    period = nominal_period(band) if period is None else period
+    dwell = SETTLE_S + MEASURE_PERIODS * period
+    ramp = RAMP_PERIODS * period
+    low, high = DWELL_VI[0], DWELL_VI[-1]
+    segments, time = [], 0.0
+    for index, vp in enumerate(VP_GRID):
+        first = START_S + (SLOWEST - 1) * MEASURE_PERIODS * period if index == 0 else JUMP_SETTLE_S
+        for kind, length, vi_start, vi_stop in (("dwell", first + dwell, low, low), ("ramp", ramp, low, high),
+                                               ("dwell", dwell, high, high)):
+            # the first dwell sits at the slowest point, so it is measured over more periods
+            window = MEASURE_PERIODS * period * (SLOWEST if time == 0.0 else 1.0)
+            begin = time + length - window if kind == "dwell" else time + RAMP_SKIP_S
+            segments.append((kind, time, time + length, vi_start, vi_stop, vp, begin))
+            time += length
+    return segments
+
+
+def pwl(points):
+    """ngspice PWL text from (time, value) points."""
+    return "pwl(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
+
+
+def schedule_waveforms(segments):
+    """PWL points of VI and of VP - VMID for a schedule; steps take 20 ps at the start of a segment."""
+    vi, vp = [], []
+    for kind, start, stop, vi_start, vi_stop, level, _ in segments:
+        if not vi:
+            vi.append((start, vi_start))
+        elif vi[-1][1] != vi_start:
+            vi.append((start + 20e-12, vi_start))
+        vi.append((stop, vi_stop))
+        if not vp:
+            vp.append((0.0, level))
+        elif vp[-1][1] != level:
+            vp.append((start + 20e-12, level))
+        vp.append((stop, level))
+    return vi, vp
+
+
+def ring_deck(header, netlist, vdd, schedules, name="ring"):
+    """One transient for each band's schedule {band: (segments, period)}, each written to NAME_BAND."""
+    lines, text = head(header, netlist, "Lyncet ring tuning table")
+    lines += [
+        "vring_supply vdd_ring 0 {vdd}",
+
+        # bias with pump diodes on IPU and IIU
+        instance(text, "bias", "xbias", bias_nets()),
+        "xipu ipu ipu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
+        "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
+
+        # band bits through kit buffers; VI and VP through 1 kOhm, VP referred to VMID
+        *band_lines(vdd),
+        "vvi vi_source 0 {vi_waveform}",
+        "rvi vi_source vi 1k",
+        "evp vp_level 0 vmid 0 1",
+        "vstep vp_source vp_level {vp_waveform}",
+        "rvp vp_source vp 1k",
+
+        # ring and its load
+        instance(text, "ring", "xring", ring_nets()),
+        *ring_load_lines(text),
+        ".ic v(outp)=0 v(outn)={vdd}",
+        ".control",
+        "set num_threads=1",
+    ]
+    for band, (segments, period) in schedules.items():
+        vi, vp = schedule_waveforms(segments)
+        step = period / POINTS_PER_CYCLE
+        lines += band_alters(band, vdd)
+        lines += [
+            f"alter @vvi[pwl] = [ {' '.join(f'{t:.5e} {v:.5f}' for t, v in vi)} ]",
+            f"alter @vstep[pwl] = [ {' '.join(f'{t:.5e} {v:.5f}' for t, v in vp)} ]",
+            f"tran {step * 1e12:.3f}p {segments[-1][2] * 1e9:.4f}n 0 {step * 1e12:.3f}p",
+            f"wrdata {name}_{band} v(outp) v(outn)",
+            f"echo {name} band {band} done",
+        ]
+    lines += [".endc", ".end"]
+
+    # the sources need a PWL of the same length in the netlist for alter to reach
+    vi, vp = schedule_waveforms(next(iter(schedules.values()))[0])
+    return "\n".join(lines).replace("{vdd}", f"{vdd}").replace("{vi_waveform}", pwl(vi)) \
+        .replace("{vp_waveform}", pwl(vp)) + "\n"
+
+
+def cycle_frequencies(time, difference):
+    """Frequency of every ring cycle at its mid-time, from rising and falling crossings of OUTP - OUTN."""
+    samples = []
+    for direction in (1, -1):
+        edges = measure.crossings(time, difference, 0.0, direction)
+        if edges.size >= 2:
+            samples += list(zip((edges[1:] + edges[:-1]) / 2, 1 / np.diff(edges)))
+    samples.sort()
+    return np.array([sample[0] for sample in samples]), np.array([sample[1] for sample in samples])
+
+
+def band_points(segments, middles, frequencies):
+    """Settled dwell frequencies {(vi, vp): Hz} and the lag-corrected ramp samples {vp: [(vi, Hz)]}."""
+    dwells, ramps = {}, {}
+    first, last = middles - 0.5 / frequencies, middles + 0.5 / frequencies
+    for index, (kind, start, stop, vi_start, vi_stop, vp, begin) in enumerate(segments):
+        if kind == "dwell":
+            inside = (first >= begin) & (last <= stop)
+            if np.count_nonzero(inside) < 1:
+                raise RuntimeError(f"no whole ring cycle in the dwell at VI {vi_start} V, VP {vp:+.2f} V")
+            values = frequencies[inside]
+            if np.ptp(values) > SETTLED * np.mean(values):
+                raise RuntimeError(f"the ring is not settled at VI {vi_start} V, VP {vp:+.2f} V: "
+                                   f"{values.min() / 1e6:.1f} to {values.max() / 1e6:.1f} MHz")
+            dwells[(vi_start, vp)] = float(np.mean(values))
+        else:
+            following = segments[index + 1]
+            if following[0] != "dwell" or following[5] != vp or segments[index - 1][5] != vp:
+                raise ValueError("every ramp must start and end in a dwell at its own VP")
+            inside = (middles >= begin) & (last <= stop)
+            settled = frequencies[(first >= following[6]) & (last <= following[2])]
+            if settled.size == 0:
+                raise RuntimeError(f"no settled cycle after the ramp at VP {vp:+.2f} V")
+            ramps[vp] = ramp_points(start, stop, vi_start, vi_stop, middles[inside], frequencies[inside],
+                                    float(np.mean(settled)))
+    return dwells, ramps
+
+
+def ramp_points(start, stop, vi_start, vi_stop, middles, frequencies, settled):
+    """(VI, Hz) samples of one ramp, with the ring's lag taken out.
+
+    The ring follows VI as a first-order lag with time constant tau, so a ramp from rest reaches
+    VI(t - tau·(1 - exp(-(t - start)/tau))). tau comes from the last cycles, extrapolated to the end of the ramp,
+    against the settled frequency of the dwell that follows.
+    """
+    if middles.size < 4:
+        raise RuntimeError(f"{middles.size} ring cycles on a ramp, too few")
+    rate = (vi_stop - vi_start) / (stop - start)
+    slope, intercept = np.polyfit(middles[-3:] - stop, frequencies[-3:], 1)
+    if slope * rate <= 0:
+        raise RuntimeError("the ring frequency does not follow VI along a ramp")
+    tau = float(np.clip((settled - intercept) / slope, 0.0, 3e-9))
+    elapsed = middles - start
+    lag = tau * (1 - np.exp(-elapsed / tau)) if tau > 0 else 0.0
+    return list(zip(vi_start + rate * (elapsed - lag), frequencies))
+
+
+def band_table(dwells, ramps, vi_grid=VI_GRID, vp_grid=VP_GRID):
+    """Frequencies on the grid [vi, vp] of one band, from each VP point's ramp and the dwells at its ends."""
+    grid = np.full((len(vi_grid), len(vp_grid)), np.nan)
+    for j, vp in enumerate(vp_grid):
+        if vp not in ramps:
+            raise RuntimeError(f"no ramp at VP {vp:+.2f} V")
+        points = sorted(ramps[vp] + [(vi, hz) for (vi, level), hz in dwells.items() if level == vp])
+        levels = np.array([point[0] for point in points])
+        values = np.array([point[1] for point in points])
+        # the VI input is cut off at the bottom of the range, so allow a flat start but no real fall
+        if np.any(np.diff(values) < -FLAT * values[1:]) or not values[-1] > values[0]:
+            raise RuntimeError(f"the ring frequency does not rise with VI at VP {vp:+.2f} V")
+        values = np.maximum.accumulate(values)
+        if levels[0] > vi_grid[0] + 1e-9 or levels[-1] < vi_grid[-1] - 1e-9:
+            raise RuntimeError(f"the samples at VP {vp:+.2f} V cover VI {levels[0]:.3f} to {levels[-1]:.3f} V only")
+        grid[:, j] = np.interp(vi_grid, levels, values)
+    return grid
+
+
+def speed_schedule(period):
+    return [("dwell", 0.0, SPEED_CYCLES * period, DWELL_VI[1], DWELL_VI[1], 0.0, SPEED_SKIP_CYCLES * period)]
+
+
+def ring_speed(header, netlist, folder, vdd):
+    """Period at VI 0.85 V, VP at VMID, of the first and last bands, as a straight line in the band number."""
+    ends = (BANDS[0], BANDS[-1])
+    schedules = {band: (speed_schedule(nominal_period(band)), nominal_period(band)) for band in ends}
+    spice.run(ring_deck(header, netlist, vdd, schedules, "speed"), folder, "ring_speed",
+              outputs=[f"speed_{band}" for band in ends])
+    periods = []
+    for band in ends:
+        traces = spice.read_wrdata(Path(folder) / f"speed_{band}", ["outp", "outn"])
+        time, outp = traces["outp"]
+        middles, values = cycle_frequencies(time, outp - traces["outn"][1])
+        settled = values[middles >= SPEED_SKIP_CYCLES * nominal_period(band)]
+        if settled.size < 2:
+            raise RuntimeError(f"the ring does not run in band {band}")
+        periods.append(1 / float(np.mean(settled)))
+    slope = (periods[1] - periods[0]) / (ends[1] - ends[0])
+    return periods[0] - slope * ends[0], slope
+
+
+def ring_table(header, netlist, folder, vdd):
+    """Tuning table of every band from one transient per band, in one ngspice process."""
+    folder = Path(folder)
+
+    # a short run of the end bands sets every band's step and schedule
+    speed = ring_speed(header, netlist, folder, vdd)
+    print(f"characterise: ring period {speed[0] * 1e9:.3f} ns in band 0, {speed[1] * 1e12:.1f} ps more a band",
+          flush=True)
+    schedules = {band: (ring_schedule(band, nominal_period(band, speed)), nominal_period(band, speed))
+                 for band in BANDS}
+
+    print(f"characterise: ring tuning, 16 bands, VI {VI_GRID[0]} to {VI_GRID[-1]} V, VP - VMID "
+          f"{', '.join(f'{vp:+.1f}' for vp in VP_GRID)} V", flush=True)
+    spice.run(ring_deck(header, netlist, vdd, schedules), folder, "ring_table",
+              outputs=[f"ring_{band}" for band in BANDS])
+    frequencies = np.zeros((len(BANDS), len(VI_GRID), len(VP_GRID)))
+    for index, band in enumerate(BANDS):
+        traces = spice.read_wrdata(folder / f"ring_{band}", ["outp", "outn"])
+        time, outp = traces["outp"]
+        middles, values = cycle_frequencies(time, outp - traces["outn"][1])
+        dwells, ramps = band_points(schedules[band][0], middles, values)
+        frequencies[index] = band_table(dwells, ramps)
+        print(f"characterise: band {band:2d}: {frequencies[index, 0, 1] / 1e6:.1f} to "
+              f"{frequencies[index, -1, 1] / 1e6:.1f} MHz over VI at VMID", flush=True)
+    return model.TuningTable(VI_GRID.copy(), np.array(VP_GRID), frequencies)
+
+
+# Pumps and loop filter
+
+def pump_deck(header, netlist, vdd):
+    """Both pumps at DC with VP held at VMID and VI at the preset: currents at every code, forced up and down,
+    then the impedances at VP and VI with the pumps off."""
+    lines, text = head(header, netlist, "Lyncet pump currents and loop filter")
+    forced = ("FUP", "FDN")
+    lines += [
+        instance(text, "bias", "xbias", bias_nets()),
+        "xiring iring iring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1",
+
+        # codes and forcing pins through kit buffers
+        *(f"v{pin.lower()} {pin.lower()}_source 0 0\n"
+          f"x{pin.lower()} {pin.lower()}_source vss vss vdd vdd {pin.lower()} sky130_fd_sc_hd__buf_1"
+          for pin in [*(f"CODE{bit}" for bit in range(4)), *forced]),
+
+        # VP held at VMID and VI at the preset, through zero-volt senses
+        "evp vp_level 0 vmid 0 1",
+        "vsense_p vp_level vp dc 0 ac 0",
+        "vsense_i vi_level vi dc 0 ac 0",
+        f"vvi vi_level 0 {PRESET_VI}",
+        instance(text, "pump_p", "xpump_p", {
+            "VDD": "vdd", "VSS": "vss", "UP": "tie_lo", "UPB": "tie_hi", "DN": "tie_lo", "DNB": "tie_hi",
+            "FUP": "fup", "FDN": "fdn", "IPU": "ipu", "VMID": "vmid", "VP": "vp",
+            **{f"PCODE{bit}": f"code{bit}" for bit in range(4)}}),
+        instance(text, "pump_i", "xpump_i", {
+            "VDD": "vdd", "VSS": "vss", "UP": "tie_lo", "UPB": "tie_hi", "DN": "tie_lo", "DNB": "tie_hi",
+            "FUP": "fup", "FDN": "fdn", "HOLD": "tie_lo", "IIU": "iiu", "VMID": "vmid", "VI": "vi",
+            "VILO": "vilo", "VIHI": "vihi", **{f"ICODE{bit}": f"code{bit}" for bit in range(4)}}),
+        "xvilo vilo vss vss vdd vdd vilo_load sky130_fd_sc_hd__buf_1",
+        "xvihi vihi vss vss vdd vdd vihi_load sky130_fd_sc_hd__buf_1",
+
+        # the ring is the load on VP and VI
+        "vring_supply vdd_ring 0 {vdd}",
+        *(f"xband{bit} tie_lo vss vss vdd vdd band{bit} sky130_fd_sc_hd__buf_1" for bit in range(4)),
+        instance(text, "ring", "xring", ring_nets()),
+        *ring_load_lines(text),
+        ".control",
+        "set num_threads=1",
+    ]
+
+    def currents(name):
+        return ["op", "let sense_p = i(vsense_p)", "let sense_i = i(vsense_i)",
+                f"echo {name}_p = $&sense_p", f"echo {name}_i = $&sense_i", "destroy all"]
+
+    # pumps off: the currents left are leakage
+    lines += currents("leak")
+    for pin in forced:
+        lines.append(f"alter v{pin.lower()} dc = {vdd}")
+        for code in CODES:
+            lines += [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(4)]
+            lines += currents(f"{pin.lower()}_{code}")
+        lines.append(f"alter v{pin.lower()} dc = 0")
+
+    # impedances at VP and VI, pumps off
+    for node in ("p", "i"):
+        lines.append(f"alter @vsense_{node}[acmag] = 1")
+        for name, frequency in (("low", RESISTANCE_HZ), ("high", CAPACITANCE_HZ)):
+            lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"let admittance = i(vsense_{node})",
+                      "let conductance = real(admittance)", "let susceptance = imag(admittance)",
+                      f"echo y_{node}_{name} = $&conductance $&susceptance", "destroy all"]
+        lines.append(f"alter @vsense_{node}[acmag] = 0")
+    lines += [".endc", ".end"]
+    return "\n".join(lines).replace("{vdd}", f"{vdd}") + "\n"
+
+
+def echoed(log, name):
+    """Numbers that an echo line NAME = ... printed in the log; a missing or garbled line raises."""
+    found = re.findall(rf"(?m)^{re.escape(name)} = (.*)$", log)
+    if len(found) != 1:
+        raise RuntimeError(f"the log holds {len(found)} lines for {name}")
+    try:
+        values = [float(word) for word in found[0].split()]
+    except ValueError:
+        raise RuntimeError(f"{name} is not a number: {found[0]}") from None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise RuntimeError(f"{name} is not a finite number: {found[0]}")
+    return values
+
+
+def pump_figures(log):
+    """Pumps from the pump deck's log.
+
+    The current into the VP sense is the proportional pump's output less nothing (VP sits at VMID, so Rp carries
+    none), and into the VI sense the integral pump's. A forced-up pump drives its sense negative.
+    """
+    currents = {}
+    for pump in ("p", "i"):
+        up = np.array([-echoed(log, f"fup_{code}_{pump}")[0] for code in CODES])
+        down = np.array([echoed(log, f"fdn_{code}_{pump}")[0] for code in CODES])
+        if np.any(up <= 0) or np.any(down <= 0):
+            raise RuntimeError(f"a forced pump_{pump} current has the wrong sign: up {up}, down {down}")
+        if np.any(np.diff(up) <= 0) or np.any(np.diff(down) <= 0):
+            raise RuntimeError(f"pump_{pump} currents do not rise with the code")
+        currents[pump] = (up, down)
+
+    # Rp from the real part at low frequency, Cp and Ci from the imaginary parts
+    g_low, _ = echoed(log, "y_p_low")
+    _, b_high = echoed(log, "y_p_high")
+    _, b_ci = echoed(log, "y_i_high")
+    # the sense runs from the held level into the node, so the node's admittance shows as a negative current
+    rp = -1 / g_low
+    cp = -b_high / (2 * np.pi * CAPACITANCE_HZ)
+    ci = -b_ci / (2 * np.pi * CAPACITANCE_HZ)
+    if not (rp > 0 and cp > 0 and ci > 0):
+        raise RuntimeError(f"loop filter out of sense: Rp {rp:.4g} Ohm, Cp {cp:.4g} F, Ci {ci:.4g} F")
+
+    # leakage drawn from Ci, positive pulling VI down; the sense sees the held level feeding it
+    leakage = echoed(log, "leak_i")[0]
+    return currents, rp, cp, ci, leakage
+
+
+def pumps(header, netlist, folder, vdd):
+    """Pump currents at every code (the mean of forced up and down), Rp, Cp, Ci and leakage at the corner."""
+    print("characterise: pump currents at 16 codes, forced up and down, and the loop filter", flush=True)
+    log = spice.run(pump_deck(header, netlist, vdd), folder, "pumps")
+    currents, rp, cp, ci, leakage = pump_figures(log)
+    (up_p, down_p), (up_i, down_i) = currents["p"], currents["i"]
+
+    # integral pump mismatch over the reset pulse, as a time at the detector, at the middle code
+    offset = (down_i[8] - up_i[8]) * RESET_DELAY_S / up_i[8]
+    result = model.Pumps((up_p + down_p) / 2, (up_i + down_i) / 2, rp, cp, ci, reset_delay_s=RESET_DELAY_S,
+                         offset_s=offset, leakage_a=leakage)
+    print(f"characterise: Ip {result.ip(0) * 1e6:.1f} to {result.ip(15) * 1e6:.1f} uA, "
+          f"Ii {result.ii(0) * 1e6:.1f} to {result.ii(15) * 1e6:.1f} uA, Rp {rp:.0f} Ohm, Cp {cp * 1e12:.3f} pF, "
+          f"Ci {ci * 1e12:.2f} pF, leakage {leakage * 1e9:+.2f} nA, offset {offset * 1e12:+.2f} ps", flush=True)
+    return result
+
+
+def parameters(header, netlist, folder, vdd, corner):
+    folder = Path(folder)
+    table = ring_table(header, netlist, folder, vdd)
+    return model.Parameters(table, pumps(header, netlist, folder, vdd), corner=corner)
+
+
+# Command line: tuning tables for tests/cases
+
+def environment():
+    header, netlist = spice.signoff_files()
+    try:
+        return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), \
+            os.environ.get("SIGNOFF_CORNER", "")
+    except KeyError as missing:
+        raise RuntimeError(f"{missing.args[0]} is not set: run through signoff") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Ring tuning table of one corner, from signoff's cells")
+    parser.add_argument("--table", help="write the tuning table to this CSV file ({corner} is the corner's name)")
+    parser.add_argument("--command", default="", help="the command that made the table, for its comment line")
+    options = parser.parse_args(argv)
+    header, netlist, folder, vdd, corner = environment()
+    table = ring_table(header, netlist, folder, vdd)
+    if options.table:
+        options.table = options.table.replace("{corner}", corner)
+        comment = (f"generated by lyncet.characterise from the schematic at corner {corner} "
+                   f"({os.environ.get('SIGNOFF_TEMP', '?')} C, {vdd} V); command: {options.command}")
+        Path(options.table).parent.mkdir(parents=True, exist_ok=True)
+        table.write_csv(options.table, comment=comment)
+        print(f"characterise: wrote {options.table}", flush=True)
+    print(f"f_min_mhz = {table.frequency_hz[:, 0, :].min() / 1e6:.2f}")
+    print(f"f_max_mhz = {table.frequency_hz[:, -1, :].max() / 1e6:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"characterise failed: {error}", file=sys.stderr)
+        sys.exit(1)

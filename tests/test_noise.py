@@ -1,0 +1,116 @@
+"""Tests of the jitter estimate's measurements"""
+
+import math
+
+import numpy as np
+import pytest
+
+from lyncet import noise
+
+PERIOD = 1.25e-9
+
+
+def crossings_with_kicks(kicks, shifts, drift=2e-6, cycles=140):
+    """Alternating rising and falling crossings of a ring whose period drifts slowly, each kick shifting the rest."""
+    index = np.arange(2 * cycles)
+    edges = index * PERIOD / 2 * (1 + drift * index / index.size) + 0.1e-12 * (index % 2)
+    for kick, shift in zip(kicks, shifts):
+        edges = edges + shift * (edges > kick)
+    return edges, index % 2 == 0
+
+
+def test_impulse_sensitivity_recovers_known_shifts():
+    kicks = np.array(noise.kick_times(PERIOD)) + 0.11 * PERIOD
+    truth = 3e-12 * np.sin(2 * np.pi * np.arange(kicks.size) / kicks.size) + 0.5e-12
+    edges, rising = crossings_with_kicks(kicks, truth)
+    phases, sensitivity = noise.impulse_sensitivity(edges, rising, kicks, PERIOD, charge=2e-15)
+    assert np.allclose(sensitivity * 2e-15, truth, atol=0.02e-12)
+    assert phases[0] == pytest.approx(0.11, abs=0.02)
+    assert np.all((phases >= 0) & (phases < 1))
+
+
+def test_impulse_sensitivity_needs_crossings_around_every_kick():
+    edges, rising = crossings_with_kicks([], [], cycles=10)
+    with pytest.raises(ValueError):
+        noise.impulse_sensitivity(edges, rising, [100e-9], PERIOD)
+    with pytest.raises(ValueError):
+        noise.impulse_sensitivity(edges[:4], rising[:4], [1e-9], PERIOD)
+
+
+def test_supply_sensitivity_of_a_known_step():
+    before = np.arange(0, 30) * 1.25e-9
+    after = before[-1] + np.arange(1, 30) * 1.2e-9
+    edges = np.concatenate([before, after])
+    rising = np.ones(edges.size, bool)
+    gain, f0 = noise.supply_sensitivity(edges, rising, before[-1] + 0.1e-9, 1.25e-9, step=20e-6)
+    assert f0 == pytest.approx(800e6, rel=1e-6)
+    assert gain == pytest.approx((1 / 1.2e-9 - 800e6) / 20e-6, rel=1e-3)
+    slower = np.concatenate([before, before[-1] + np.arange(1, 30) * 1.3e-9])
+    assert noise.supply_sensitivity(slower, rising, before[-1] + 0.1e-9, 1.25e-9)[0] < 0
+
+
+SPECTRA = """ frequency frequency inoise_spectrum onoise_m.xbias.xm1.m onoise_m.xbias.xm1.m_id onoise_m.xbias.xm1.m_1overf onoise_r.xpump_p.xrp1.r1 onoise_r.xpump_p.xrp1.r1_thermal onoise_spectrum
+ 1e4 1e4 1 3e-9 1e-9 2.828427e-9 4e-9 4e-9 5e-9
+ 1e5 1e5 1 3e-9 1e-9 2.828427e-9 4e-9 4e-9 5e-9
+"""
+
+
+def test_read_spectra_finds_devices_and_flicker(tmp_path):
+    path = tmp_path / "spectra"
+    path.write_text(SPECTRA)
+    frequency, total, devices, flicker = noise.read_spectra(path)
+    assert list(frequency) == [1e4, 1e5]
+    assert set(devices) == {"m.xbias.xm1.m", "r.xpump_p.xrp1.r1"}
+    assert np.allclose(sum(value ** 2 for value in devices.values()), total ** 2)
+    assert np.allclose(flicker["m.xbias.xm1.m"], 2.828427e-9)
+
+
+def test_read_spectra_rejects_garbled_or_missing_files(tmp_path):
+    path = tmp_path / "spectra"
+    with pytest.raises(RuntimeError):
+        noise.read_spectra(path)
+    path.write_text(SPECTRA.replace("5e-9\n", "five\n", 1))
+    with pytest.raises(RuntimeError):
+        noise.read_spectra(path)
+    path.write_text(SPECTRA.replace("onoise_spectrum", "other"))
+    with pytest.raises(RuntimeError):
+        noise.read_spectra(path)
+
+
+def test_integrate_a_flat_density():
+    frequency = noise.frequencies()
+    value = noise.integrate(frequency, np.full(frequency.size, 4e-30))
+    assert value == pytest.approx(4e-30 * (12.5e6 - 10e3), rel=1e-3)
+
+
+def test_integrate_a_falling_density():
+    frequency = noise.frequencies()
+    value = noise.integrate(frequency, 1e-20 / frequency ** 2)
+    assert value == pytest.approx(1e-20 * (1 / 10e3 - 1 / 12.5e6), rel=1e-3)
+
+
+def test_phase_noise_of_a_known_timing_density():
+    # 1e-30 s^2/Hz at 800 MHz: (2 pi 8e8)^2 * 1e-30 / 2 = 1.263e-11, or -108.99 dBc/Hz
+    assert noise.phase_noise_dbc(1e-30, 800e6) == pytest.approx(-108.99, abs=0.01)
+
+
+def test_exposed_ring_adds_inner_ports():
+    text = ".subckt ring VDD VSS OUTP\nXM1 OUTP VR VSS VSS nfet\nXM2 VR P1 VDD VDD pfet\n.ends\n"
+    probe = noise.exposed_ring(text, ("VR", "P1"))
+    assert probe.startswith(".subckt ring_probe VDD VSS OUTP VR P1\n")
+    assert probe.rstrip().endswith(".ends ring_probe")
+    with pytest.raises(RuntimeError):
+        noise.exposed_ring(text, ("N2",))
+
+
+def test_groups_by_instance_path():
+    assert noise.group_of("r.xpump_p.xrp1.r1", ["XRP1"]) == "Rp"
+    assert noise.group_of("m.xpump_p.xm4.m", ["XRP1"]) == "pump_p off"
+    assert noise.group_of("m.xbias.xm4.m", []).startswith("bias outputs")
+    assert noise.group_of("m.xring.xm2.m", []) == "ring bias devices"
+
+
+def test_resistors_between_two_nets():
+    text = ".subckt pump_p VDD VP VMID\nXRP1 VMID VP VSS sky130_fd_pr__res_high_po_0p35 L=2\n" \
+           "XRD VDD VP VSS sky130_fd_pr__res_high_po_0p35 L=2\nXC VP VMID sky130_fd_pr__cap_mim_m3_1\n.ends\n"
+    assert noise.resistors_between(text, "pump_p", "VP", "VMID") == ["XRP1"]
