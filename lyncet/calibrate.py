@@ -1,0 +1,443 @@
+"""Controller calibration on the phase-domain model"""
+
+import bisect
+import math
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from . import model
+
+PERIOD = model.PERIOD
+HALF = PERIOD / 2
+
+# Ratios and divider pins
+RATIO_LOW = 16
+RATIO_HIGH = 32
+
+
+def divider_pins(ratio):
+    """DIVN and DIVK for a ratio of 4N + K."""
+    if not RATIO_LOW <= ratio <= RATIO_HIGH:
+        raise ValueError(f"ratio {ratio} is outside {RATIO_LOW} to {RATIO_HIGH}")
+    return ratio // 4 - 1, ratio % 4
+
+
+# Start-up, in reference cycles
+BIAS_CYCLES = 128
+DIVIDER_CYCLES = 16
+
+# Windows and waits, in reference cycles
+SETTLE_CYCLES = 8
+BAND_WINDOW = 128
+GAIN_WINDOW = 512
+KICK_WINDOW = 128
+INTEGRAL_WINDOW = 1024
+HOLD_CYCLES = 2
+KICK_SLOT = 10
+NUDGE_SLOT = 4
+NUDGE_HALVES = 4
+CENTRE_HALVES = NUDGE_HALVES // 2
+LOCK_WINDOW = 256
+LOCK_WINDOWS = 4
+WALK_CYCLES = 50
+CLOSE_CYCLES = KICK_SLOT + 2
+
+# Codes held while measuring
+BAND_PARK = 15
+ICODE_MEASURE = 0
+PCODE_MEASURE = 0
+KICK_LIMIT = 15
+
+# Loop targets
+TARGET_FC_HZ = 1.9e6
+TARGET_RATIO_CZ = 4.75
+
+
+def code_edges(centre):
+    """The 17 count edges of 16 geometric code bins; code k is picked between edges k and k + 1."""
+    return tuple(round(centre * model.CODE_STEP ** (0.5 - k)) for k in range(17))
+
+
+# With FDN at PCODE 0 the count falls by D = W·Kvp·I0p·Rp/(N·fref), and code p gives ωc = 2π·fref·D·1.074^p/W.
+PCODE_CENTRE = 2 * math.pi * TARGET_FC_HZ * GAIN_WINDOW / model.FREF
+PCODE_EDGES = code_edges(PCODE_CENTRE)
+
+# Q = A + C - 2B counts 2·W·Gi·(2 T)/(N·fref) at ICODE 0, and Gi = ωc²·N/4.75 is the target.
+ICODE_CENTRE = (2 * INTEGRAL_WINDOW * 2 * PERIOD * (2 * math.pi * TARGET_FC_HZ) ** 2
+                / (TARGET_RATIO_CZ * model.FREF))
+ICODE_EDGES = code_edges(ICODE_CENTRE)
+
+
+def pick_code(count, edges):
+    """The code whose bin holds a count, and whether the count lies inside the bins at all."""
+    code = sum(count < edge for edge in edges[1:16])
+    return code, edges[16] <= count <= edges[0]
+
+
+# Pins after reset
+RESET_CONTROLS = model.Controls(ratio=RATIO_LOW, band=BAND_PARK, pcode=PCODE_MEASURE, icode=ICODE_MEASURE,
+                                enable=False, force=0, hold=True)
+
+
+@dataclass
+class Entry:
+    ratio: int
+    band: int
+    pcode: int
+    icode: int
+    kick: int
+    valid: bool
+
+
+@dataclass
+class CodeTable:
+    entries: dict = field(default_factory=dict)
+
+    def __getitem__(self, ratio):
+        return self.entries[ratio]
+
+    def __iter__(self):
+        return iter(self.entries[ratio] for ratio in sorted(self.entries))
+
+    @property
+    def failed(self):
+        return any(not entry.valid for entry in self)
+
+    def rows(self):
+        return [(entry.ratio, entry.band, entry.pcode, entry.icode, entry.kick, int(entry.valid)) for entry in self]
+
+
+@dataclass
+class Measurement:
+    """What one calibration window saw, kept for the benches' checks."""
+
+    ratio: int
+    step: str
+    count: int
+    start_s: float
+    end_s: float
+
+
+# Fast table lookups
+
+class _CachedTable(model.TuningTable):
+    """A tuning table that remembers its lookups; the loop asks for the same point many times an edge."""
+
+    def __post_init__(self):
+        super().__post_init__()
+        self._memo = {}
+
+    def frequency(self, band, vi, vp=0.0):
+        key = (band, vi, vp)
+        value = self._memo.get(key)
+        if value is None:
+            if len(self._memo) > 65536:
+                self._memo.clear()
+            value = self._memo[key] = super().frequency(band, vi, vp)
+        return value
+
+
+def fast_parameters(parameters):
+    """The same parameters with a table that caches its lookups, which gives equal numbers in far less time."""
+    table = parameters.table
+    if isinstance(table, _CachedTable):
+        return parameters
+    return replace(parameters, table=_CachedTable(table.vi, table.vp, table.frequency_hz))
+
+
+# Pins around the model
+
+class Pins:
+    """The model loop driven half a reference cycle at a time, as the logic bench drives it from the RTL.
+
+    Posedge m of the controller's clock is at m·40 ns of the loop's time. FB edges reach the controller only
+    while RSTB is high, and the flags VILO and VIHI are kept for every half cycle.
+    """
+
+    def __init__(self, parameters, controls=RESET_CONTROLS):
+        self.loop = model.Loop(parameters, controls)
+        self.cycle = 0
+        self.fb_edges = []
+        self.flags = [(False, False)]
+        self.rstb = False
+        self.peak_hz = 0.0
+        self.peaks = []
+
+    def half(self, controls):
+        seen = self.loop.advance(HALF, controls)
+        if self.rstb:
+            self.fb_edges.extend(seen.fb_edges)
+        self.flags.append((seen.vilo, seen.vihi))
+        self.peaks.append(seen.peak_hz)
+        self.peak_hz = max(self.peak_hz, seen.peak_hz)
+        return seen
+
+    def run(self, rise, fall=None):
+        self.half(rise)
+        self.half(rise if fall is None else fall)
+        self.cycle += 1
+
+    def count(self, start, length):
+        """FB edges seen by a window that starts counting at posedge start, through the Gray synchroniser."""
+        low, high = (start - 2) * PERIOD, (start + length - 2) * PERIOD
+        return bisect.bisect_left(self.fb_edges, high) - bisect.bisect_left(self.fb_edges, low)
+
+    def synchronised_flags(self, posedge):
+        """VILO and VIHI as the controller reads them at a posedge, through its two flip-flops."""
+        return self.flags[2 * posedge - 3]
+
+
+# Calibration sequence
+
+@dataclass
+class _Op:
+    band: int
+    window: int
+    icode: int = ICODE_MEASURE
+    hold_cycles: int = None
+    kick: int = 0
+    slot: int = 0
+    park: bool = False
+    force: int = 0
+
+
+class Calibration:
+    """The controller's start-up and calibration, run on the model loop one reference cycle at a time."""
+
+    def __init__(self, parameters, ratios=range(RATIO_LOW, RATIO_HIGH + 1), progress=None):
+        ratios = list(ratios)
+        if not ratios or ratios != list(range(ratios[0], ratios[-1] + 1)):
+            raise ValueError("the calibrated ratios must be one rising run of whole numbers")
+        for ratio in ratios:
+            divider_pins(ratio)
+        self.ratios = ratios
+        self.pins = Pins(fast_parameters(parameters))
+        self.ratio = RATIO_LOW
+        self.pcode = PCODE_MEASURE
+        self.icode = ICODE_MEASURE
+        self.band = BAND_PARK
+        self.measurements = []
+        self.band_search_peak = {}
+        self.after_search_peak = {}
+        self.progress = progress
+
+    def _controls(self, ratio, pcode, icode, band, hold, force):
+        return model.Controls(ratio=ratio, band=band, pcode=pcode, icode=icode, enable=False, force=force,
+                              hold=hold)
+
+    def start_up(self):
+        pins = self.pins
+        idle = self._controls(self.ratio, self.pcode, self.icode, self.band, True, 0)
+        for _ in range(BIAS_CYCLES):
+            pins.run(idle)
+        pins.rstb = True
+        for _ in range(DIVIDER_CYCLES):
+            pins.run(idle)
+
+    def op(self, ratio, step, spec):
+        """One window with its lead-in: hold, kick, band park and settling, then the count."""
+        pins = self.pins
+        start = pins.cycle
+        held = spec.hold_cycles
+        lead = (held or 0) + spec.slot + SETTLE_CYCLES
+        direction = 1 if spec.kick > 0 else -1
+        for offset in range(lead + spec.window + 1):
+            halves = []
+            for part in (0, 1):
+                new_codes = offset > 0 or part == 1
+                codes = (ratio, self.pcode, spec.icode) if new_codes else (self.ratio, self.pcode, self.icode)
+                hold = held is None or offset < held
+                band = BAND_PARK if spec.park and offset < (held or 0) + spec.slot else spec.band
+                index = 2 * (offset - (held or 0)) + part - 1
+                force = spec.force
+                if spec.kick and 0 <= index < abs(spec.kick):
+                    force = direction
+                halves.append(self._controls(*codes, band, hold, force))
+            pins.run(*halves)
+        self.ratio, self.icode, self.band = ratio, spec.icode, spec.band
+        counting = start + lead
+        count = pins.count(counting, spec.window)
+        self.measurements.append(Measurement(ratio, step, count, (counting - 2) * PERIOD,
+                                             (counting + spec.window - 2) * PERIOD))
+        return count
+
+    def kick_search(self, ratio, step, band, icode, upward, residual):
+        """The kick in the search direction whose count comes nearest the target, and whether one was found.
+
+        Upward trials go one half cycle at a time, so that no trial takes the ring more than one step past its
+        target. Downward trials gallop from one and then halve the bracket. The count at no kick is the band
+        search's residual.
+        """
+        low, high, trial, galloping = 0, KICK_LIMIT + 1, 1, not upward
+        low_count, high_count = residual, residual
+        while True:
+            signed = trial if upward else -trial
+            count = self.op(ratio, step, _Op(band, KICK_WINDOW, icode=icode, hold_cycles=HOLD_CYCLES,
+                                            kick=signed, slot=KICK_SLOT, park=upward))
+            crossed = count >= KICK_WINDOW if upward else count < KICK_WINDOW
+            if crossed:
+                high, high_count, galloping = trial, count, False
+            else:
+                low, low_count = trial, count
+            if upward:
+                done = crossed or trial == KICK_LIMIT
+                trial += 1
+            elif galloping and trial < 8:
+                done = False
+                trial *= 2
+            else:
+                galloping = False
+                done = high - low <= 1
+                trial = (low + high) // 2
+            if done:
+                nearer = high <= KICK_LIMIT and abs(high_count - KICK_WINDOW) < abs(low_count - KICK_WINDOW)
+                magnitude = high if nearer else low
+                return (magnitude if upward else -magnitude), low < KICK_LIMIT
+
+    def calibrate_ratio(self, ratio):
+        pins = self.pins
+        peaks_from = len(pins.peaks)
+
+        # band search, slower bands for a fast ring
+        band, counts, kept = 0, {}, False
+        for bit in (8, 4, 2, 1):
+            trial = band | bit
+            counts[trial] = self.op(ratio, "band", _Op(trial, BAND_WINDOW))
+            kept = counts[trial] >= BAND_WINDOW
+            if kept:
+                band = trial
+
+        # keep the nearer of the last band and its neighbour
+        if not (kept and band == 15):
+            neighbour = band + 1 if kept else band
+            counts[neighbour] = self.op(ratio, "neighbour", _Op(neighbour, BAND_WINDOW))
+            fast, slow = counts[band], counts[band + 1]
+            if BAND_WINDOW - slow < fast - BAND_WINDOW:
+                band = band + 1
+        residual = counts[band]
+        upward = residual < BAND_WINDOW
+        self.band_search_peak[ratio] = max(pins.peaks[peaks_from:])
+        peaks_from = len(pins.peaks)
+
+        # proportional gain from FDN at PCODE 0
+        centre = self.op(ratio, "vp_centre", _Op(band, GAIN_WINDOW))
+        pulled = self.op(ratio, "vp_down", _Op(band, GAIN_WINDOW, force=-1))
+        pcode, pcode_fits = pick_code(centre - pulled, PCODE_EDGES)
+
+        # kick to the lock point at the measuring code
+        first_kick, first_reached = self.kick_search(ratio, "kick_measure", band, ICODE_MEASURE, upward, residual)
+
+        # integral gain around the lock point, with linear drift cancelled; A sits half a nudge above it
+        centred = first_kick + CENTRE_HALVES
+        first = self.op(ratio, "integral_a", _Op(band, INTEGRAL_WINDOW, hold_cycles=HOLD_CYCLES, kick=centred,
+                                                   slot=KICK_SLOT, park=centred > 0))
+        vilo, vihi = pins.synchronised_flags(pins.cycle)
+        second = self.op(ratio, "integral_b", _Op(band, INTEGRAL_WINDOW, hold_cycles=0, kick=-NUDGE_HALVES,
+                                                    slot=NUDGE_SLOT))
+        third = self.op(ratio, "integral_c", _Op(band, INTEGRAL_WINDOW, hold_cycles=0, kick=NUDGE_HALVES,
+                                                   slot=NUDGE_SLOT, park=True))
+        icode, icode_fits = pick_code(first + third - 2 * second, ICODE_EDGES)
+
+        # kick again at the stored code
+        kick, reached = self.kick_search(ratio, "kick", band, icode, upward, residual)
+        self.after_search_peak[ratio] = max(pins.peaks[peaks_from:])
+        valid = pcode_fits and icode_fits and first_reached and reached and not (vilo or vihi)
+        return Entry(ratio, band, pcode, icode, kick, valid)
+
+    def run(self):
+        self.start_up()
+        table = CodeTable()
+        for ratio in self.ratios:
+            table.entries[ratio] = self.calibrate_ratio(ratio)
+            if self.progress:
+                self.progress(table.entries[ratio])
+        return table
+
+
+def calibrate(parameters, ratios=range(RATIO_LOW, RATIO_HIGH + 1)):
+    """The code table that the controller's calibration finds on the model loop."""
+    return Calibration(parameters, ratios).run()
+
+
+# Ratio steps in closed loop
+
+def _locked(entry):
+    return model.Controls(ratio=entry.ratio, band=entry.band, pcode=entry.pcode, icode=entry.icode, enable=True)
+
+
+def step_controls(table, from_ratio, to_ratio):
+    """The pins from one REF rising edge through a step of one ratio, before plain locked controls follow.
+
+    DIVN, DIVK, PCODE and ICODE change on the falling edge and BAND on the next rising edge. A band change holds
+    VI at its preset for that half cycle and then runs the integral pump for KICK half cycles.
+    """
+    if abs(to_ratio - from_ratio) != 1:
+        raise ValueError(f"a step goes to a neighbouring ratio, not from {from_ratio} to {to_ratio}")
+    old, new = table[from_ratio], table[to_ratio]
+    before = _locked(old)
+    codes = replace(before, ratio=new.ratio, pcode=new.pcode, icode=new.icode)
+    steps = [(HALF, before), (HALF, codes)]
+    if new.band != old.band:
+        steps.append((HALF, replace(codes, band=new.band, hold=True)))
+        if new.kick:
+            steps.append((abs(new.kick) * HALF, replace(codes, band=new.band, force=1 if new.kick > 0 else -1)))
+    return steps
+
+
+def closing_controls(table, last):
+    """The pins from the rising edge that ends calibration until the detector is enabled at the lowest ratio.
+
+    last holds the pins of calibration's final cycle. The codes change one and a half cycles on, the band one
+    cycle later, and the detector is enabled CLOSE_CYCLES after the rising edge.
+    """
+    entry = table[RATIO_LOW]
+    open_loop = replace(last, force=0, hold=False, enable=False)
+    codes = replace(open_loop, ratio=entry.ratio, pcode=entry.pcode, icode=entry.icode)
+    steps = [(PERIOD + HALF, open_loop), (HALF, codes), (HALF, replace(codes, band=entry.band, hold=True))]
+    if entry.kick:
+        steps.append((abs(entry.kick) * HALF, replace(codes, band=entry.band, force=1 if entry.kick > 0 else -1)))
+    used = sum(duration for duration, _ in steps)
+    steps.append((CLOSE_CYCLES * PERIOD - used, replace(codes, band=entry.band)))
+    return steps
+
+
+# SystemVerilog package
+
+def package_text():
+    """The controller's shared constants as a SystemVerilog package."""
+    lines = ["// Lyncet controller constants, generated by `python3 -m lyncet.calibrate --package`", "",
+             "package lyncet_ctrl_pkg;", ""]
+    named = [("RATIO_LOW", RATIO_LOW), ("RATIO_HIGH", RATIO_HIGH), ("BIAS_CYCLES", BIAS_CYCLES),
+             ("DIVIDER_CYCLES", DIVIDER_CYCLES), ("SETTLE_CYCLES", SETTLE_CYCLES), ("BAND_WINDOW", BAND_WINDOW),
+             ("GAIN_WINDOW", GAIN_WINDOW), ("KICK_WINDOW", KICK_WINDOW), ("INTEGRAL_WINDOW", INTEGRAL_WINDOW),
+             ("HOLD_CYCLES", HOLD_CYCLES), ("KICK_SLOT", KICK_SLOT), ("NUDGE_SLOT", NUDGE_SLOT),
+             ("NUDGE_HALVES", NUDGE_HALVES), ("CENTRE_HALVES", CENTRE_HALVES), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
+             ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
+             ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT)]
+    for name, value in named:
+        lines.append(f"  localparam int {name} = {value};")
+    lines.append("")
+    lines.append("  // count edges of the 16 code bins, nine bits each, code k between edges k and k + 1")
+    for name, edges in (("PCODE_EDGES", PCODE_EDGES), ("ICODE_EDGES", ICODE_EDGES)):
+        values = ", ".join(f"9'd{edge}" for edge in reversed(edges))
+        lines.append(f"  localparam logic [152:0] {name} = {{{values}}};")
+    lines += ["", "endpackage", ""]
+    return "\n".join(lines)
+
+
+PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "lyncet_ctrl_pkg.sv"
+
+
+def main(arguments):
+    if arguments == ["--package"]:
+        PACKAGE.parent.mkdir(exist_ok=True)
+        PACKAGE.write_text(package_text())
+        print(f"wrote {PACKAGE}")
+        return 0
+    print("usage: python3 -m lyncet.calibrate --package", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

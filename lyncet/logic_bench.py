@@ -1,0 +1,333 @@
+"""Logic bench: lyncet_ctrl in Icarus around the model loop"""
+
+import json
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import calibrate, model
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / "lyncet_ctrl_pkg.sv", ROOT / "rtl" / "lyncet_ctrl.sv"]
+CASES_DIR = ROOT / "tests" / "cases"
+
+# Stand-in ring: band 0 spans 740 to 1048 MHz over VI at tt, with the VI slope rising threefold across it
+SYNTHETIC_VI = np.linspace(0.45, 1.25, 9)
+SYNTHETIC_VP = np.array([-0.3, 0.0, 0.3])
+BAND0_HZ = 844e6
+BAND_LOAD = 0.14
+VI_SLOPE = 0.456
+VI_CURVE = 0.372
+VP_SLOPE = 1.66
+
+# Corner scales of the stand-in ring and pumps: ring, pump currents, Rp, Cp and Ci
+CORNERS = {
+    "tt": (1.0, 1.0, 1.0, 1.0, 1.0),
+    "ss_hot": (0.85, 0.8, 1.14, 1.115, 1.12),
+    "ff_cold": (1.2, 1.2, 0.86, 0.885, 0.88),
+}
+
+# Pumps at tt: code 0 currents, Rp, Cp and Ci
+UNIT_P_A = 121e-6
+UNIT_I_A = 30.8e-6
+RP_OHM = 1600.0
+CP_F = 3.3e-12
+CI_F = 20e-12
+
+
+def synthetic_table(scale=1.0, band_scale=None):
+    """The stand-in tuning table, times scale; band_scale moves single bands."""
+    grid = np.zeros((16, SYNTHETIC_VI.size, SYNTHETIC_VP.size))
+    for band in range(16):
+        shift = (band_scale or {}).get(band, 1.0)
+        for i, vi in enumerate(SYNTHETIC_VI):
+            tune = 1 + VI_SLOPE * (vi - 0.85) + VI_CURVE * (vi - 0.85) ** 2
+            for j, vp in enumerate(SYNTHETIC_VP):
+                grid[band, i, j] = scale * shift * BAND0_HZ / (1 + BAND_LOAD * band) * tune * (1 + VP_SLOPE * vp)
+    return model.TuningTable(SYNTHETIC_VI, SYNTHETIC_VP, grid)
+
+
+def ring_table(corner):
+    """The corner's measured table from tests/cases, or the stand-in when it is not there yet."""
+    path = CASES_DIR / f"ring_table_{corner}.csv"
+    if path.exists():
+        return model.TuningTable.read_csv(path), path.name
+    return synthetic_table(CORNERS[corner][0]), "stand-in"
+
+
+def pumps(corner, leakage_a=0.0):
+    _, current, rp, cp, ci = CORNERS[corner]
+    return model.Pumps.geometric(UNIT_P_A * current, UNIT_I_A * current, RP_OHM * rp, CP_F * cp, CI_F * ci,
+                                 leakage_a=leakage_a)
+
+
+def parameters(corner, leakage_a=0.0, table=""):
+    """Model parameters of a case: the corner's ring and pumps, or a named special table."""
+    if table == "unreachable":
+        ring = synthetic_table(0.7)
+    elif table.startswith("hole"):
+        ring = hole_table(int(table[4:]))
+    else:
+        ring, _ = ring_table(corner)
+    return model.Parameters(ring, pumps(corner, leakage_a), corner=corner)
+
+
+def hole_table(ratio):
+    """The stand-in ring with the bands around one ratio's frequency moved apart, so no band reaches it."""
+    base = synthetic_table()
+    target = ratio * model.FREF
+    low, high = base.frequency(0, 0.45) / base.frequency(0, 0.85), base.frequency(0, 1.25) / base.frequency(0, 0.85)
+    moved = {}
+    for band in range(16):
+        centre = base.frequency(band, 0.85)
+        if target <= centre < target / low:
+            moved[band] = 1.01 * target / low / centre
+        elif target / high < centre < target:
+            moved[band] = 0.99 * target / high / centre
+    return synthetic_table(band_scale=moved)
+
+
+def pinned_table(table, band, frequency_hz):
+    """A table in which one band cannot run slower than frequency_hz through VI, only through VP."""
+    vi = np.concatenate(([0.0], table.vi))
+    grid = np.zeros((table.bands, vi.size, table.vp.size))
+    for b in range(table.bands):
+        for j, vp in enumerate(table.vp):
+            column = [table.frequency(b, level, vp) for level in vi]
+            if b == band:
+                floor = frequency_hz * table.frequency(b, 0.85, vp) / table.frequency(b, 0.85, 0.0)
+                column = [max(value, floor) if level > 0.45 else floor for value, level in zip(column, vi)]
+            grid[b, :, j] = column
+    return model.TuningTable(vi, table.vp, grid)
+
+
+def ideal_codes(parameters, entry):
+    """ICODE and KICK that are right at the ratio's lock point in its band.
+
+    The table is linear between its VI points, so its slope jumps at each point. Kvi is taken over one point
+    spacing centred on the lock point, the finest slope that the table resolves.
+    """
+    pumps, ring = parameters.pumps, parameters.table
+    target = entry.ratio * model.FREF
+    lock = ring.lock_vi(entry.band, target)
+    kvi, _ = ring.gains(entry.band, lock, step=float(np.min(np.diff(ring.vi))) / 2)
+    wanted = (2 * math.pi * calibrate.TARGET_FC_HZ) ** 2 * entry.ratio / calibrate.TARGET_RATIO_CZ
+    icode = math.log(wanted * pumps.ci_f / (kvi * pumps.ii(0))) / math.log(model.CODE_STEP)
+    icode = min(max(round(icode), 0), 15)
+    kick = (lock - parameters.vi_preset) * pumps.ci_f / (pumps.ii(entry.icode) * calibrate.HALF)
+    return icode, kick, lock
+
+
+def reference_icodes(path):
+    """ICODE a ratio from a table that an earlier case wrote."""
+    rows = json.loads(Path(path).read_text())
+    try:
+        return {int(ratio): int(icode) for ratio, _, _, icode, _, _ in rows}
+    except (TypeError, ValueError):
+        raise ValueError(f"{path} does not hold rows of ratio, band, PCODE, ICODE, KICK and valid") from None
+
+
+def decode_entry(ratio, word):
+    """A table entry from the controller's read port: valid, KICK, BAND, PCODE and ICODE from the top."""
+    kick = (word >> 12) & 31
+    return calibrate.Entry(ratio, (word >> 8) & 15, (word >> 4) & 15, word & 15, kick - 32 if kick >= 16 else kick,
+                           bool((word >> 17) & 1))
+
+
+def calibration_cycles(ratios):
+    """A bound on the cycles that start-up and calibration can take: every kick search at its longest."""
+    c = calibrate
+    band = 5 * (c.SETTLE_CYCLES + c.BAND_WINDOW + 1)
+    gain = 2 * (c.SETTLE_CYCLES + c.GAIN_WINDOW + 1)
+    kicks = 2 * c.KICK_LIMIT * (c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES + c.KICK_WINDOW + 1)
+    integral = 3 * (c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES + c.INTEGRAL_WINDOW + 1)
+    return c.BIAS_CYCLES + c.DIVIDER_CYCLES + (band + gain + kicks + integral) * len(ratios) + 64
+
+
+def r3_worst(search, after, margin):
+    """The ratio whose ring after band search comes nearest its limit, the higher of its band-search peak and
+    its target, raised by margin; returns the ratio, the room left in Hz, and both peaks."""
+    if not after:
+        raise ValueError("no ring frequencies after band search")
+    worst = None
+    for ratio, peak in after.items():
+        if ratio not in search:
+            raise ValueError(f"ratio {ratio} has no band-search peak")
+        room = max(search[ratio], ratio * model.FREF) * (1 + margin) - peak
+        if worst is None or room < worst[1]:
+            worst = (ratio, room, search[ratio], peak)
+    return worst
+
+
+def r1_misses(parameters, table):
+    """Ratios whose band is not the nearest at the preset, within a count, or whose lock VI is out of range."""
+    ring = parameters.table
+    misses = []
+    for entry in table:
+        target = entry.ratio * model.FREF
+        errors = [abs(ring.frequency(band, parameters.vi_preset) - target) for band in range(ring.bands)]
+        lock = ring.lock_vi(entry.band, target)
+        if errors[entry.band] > min(errors) + target / calibrate.BAND_WINDOW or not 0.5 <= lock <= 1.2:
+            misses.append(f"{entry.ratio}: band {entry.band}, VI at lock {lock:.3f} V")
+    return misses
+
+
+def p2_misses(parameters, table):
+    """Ratios whose ICODE or KICK is more than one step from its ideal at the lock point."""
+    misses = []
+    for entry in table:
+        icode, kick, lock = ideal_codes(parameters, entry)
+        if abs(entry.icode - icode) > 1 or abs(entry.kick - kick) > 1:
+            misses.append(f"{entry.ratio}: ICODE {entry.icode} against {icode}, KICK {entry.kick} against "
+                          f"{kick:.2f} (VI at lock {lock:.3f} V)")
+    return misses
+
+
+# Runs: one build of the controller a parameter set, one simulation a case
+
+@dataclass
+class Run:
+    name: str
+    case: str
+    corner: str
+    ratios: tuple
+    checks: str = ""
+    twin: bool = False
+    leakage_a: float = 0.0
+    table: str = ""
+    hole: int = 0
+    reference: str = ""
+    env: dict = field(default_factory=dict)
+
+
+LEAKAGE_RATIO = 25
+RUNS = [
+    Run("reset", "reset", "tt", (16, 32)),
+    Run("tt", "normal", "tt", (16, 32), checks="r3,p2"),
+    Run("ss_hot", "normal", "ss_hot", (24, 32), checks="r1,r3", twin=True),
+    Run("ff_cold", "normal", "ff_cold", (16, 18), checks="r3"),
+    Run("unreachable", "unreachable", "tt", (31, 32), table="unreachable"),
+    Run("r2_pinned", "pinned", "tt", (16, 16)),
+    *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_RATIO, LEAKAGE_RATIO), leakage_a=amount,
+          reference="ss_hot") for amount in (22e-9, -22e-9, 67e-9, -67e-9) for sign in ["+" if amount > 0 else "-"]),
+    Run("c6_invalid_path", "invalid_path", "tt", (16, 19), table="hole18", hole=18),
+]
+
+
+def c1_phases(table, corner="tt", phases=16, microseconds=3.0):
+    """Peak ring frequency while the loop closes at ratio 16, from evenly spread starting phases."""
+    parameters_ = calibrate.fast_parameters(parameters(corner))
+    last = table[max(entry.ratio for entry in table)]
+    start_vi = parameters_.table.lock_vi(last.band, last.ratio * model.FREF)
+    if math.isnan(start_vi):
+        start_vi = parameters_.vi_preset
+    prior = model.Controls(ratio=last.ratio, band=last.band, pcode=calibrate.PCODE_MEASURE,
+                           icode=last.icode, enable=False)
+    peaks = []
+    for index in range(phases):
+        loop = model.Loop(parameters_, prior, vi=start_vi, phase_error_s=index * model.PERIOD / phases)
+        peak = 0.0
+        for duration, controls in calibrate.closing_controls(table, prior):
+            peak = max(peak, loop.advance(duration, controls).peak_hz)
+        entry = table[calibrate.RATIO_LOW]
+        closed = model.Controls(ratio=entry.ratio, band=entry.band, pcode=entry.pcode, icode=entry.icode,
+                                enable=True)
+        for _ in range(int(microseconds * 1e-6 / model.PERIOD)):
+            peak = max(peak, loop.cycle(closed).peak_hz)
+        peaks.append(peak)
+    return peaks
+
+
+def simulate(run, folder, built):
+    from cocotb_tools.runner import get_runner
+
+    low, high = run.ratios
+    build = folder / f"build_{low}_{high}"
+    runner = built.get(run.ratios)
+    if runner is None:
+        runner = built[run.ratios] = get_runner("icarus")
+        runner.build(sources=SOURCES, hdl_toplevel="lyncet_ctrl", parameters={"CAL_LOW": low, "CAL_HIGH": high},
+                     build_dir=build, timescale=("1ns", "1fs"), always=True, log_file=build / "build.log")
+    results = folder / f"{run.name}.json"
+    results.unlink(missing_ok=True)
+    env = {"LYNCET_CASE": run.case, "LYNCET_CORNER": run.corner, "LYNCET_RATIOS": f"{low}-{high}",
+           "LYNCET_CHECKS": run.checks, "LYNCET_RESULTS": str(results), "LYNCET_LEAKAGE": repr(run.leakage_a),
+           "LYNCET_TABLE": run.table, "LYNCET_HOLE": str(run.hole), "COCOTB_RANDOM_SEED": "1"}
+    if run.twin:
+        env["LYNCET_TWIN"] = "1"
+    if run.reference:
+        env["LYNCET_REFERENCE"] = str(folder / f"{run.reference}.table.json")
+    runner.test(test_module="lyncet.logic_tests", hdl_toplevel="lyncet_ctrl", build_dir=build, test_dir=folder,
+                extra_env=env, results_xml=str(folder / f"{run.name}.xml"), log_file=folder / f"{run.name}.log",
+                seed=1)
+    if not results.exists():
+        raise RuntimeError(f"the {run.name} case wrote no results (see {run.name}.log)")
+    return json.loads(results.read_text())
+
+
+def main(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    chosen = set(arguments)
+    tables = {corner: ring_table(corner)[1] for corner in CORNERS}
+    print("ring tables: " + ", ".join(f"{corner} {source}" for corner, source in tables.items()), flush=True)
+
+    failures, unknown, misses, built = 0, None, [], {}
+    for run in RUNS:
+        if chosen and run.name not in chosen:
+            continue
+        started = time.time()
+        print(f"case {run.name}: {run.case} at {run.corner}, ratios {run.ratios[0]} to {run.ratios[1]}", flush=True)
+        try:
+            records = simulate(run, folder, built)
+        except Exception as error:
+            print(f"case {run.name} did not run: {error}", file=sys.stderr)
+            return 1
+        for record in records:
+            for check in record["checks"]:
+                verdict = "pass" if check["passed"] else "MISS"
+                print(f"  {verdict}  {check['name']}  {check['detail']}".rstrip())
+                if not check["passed"] and run.case != "reset":
+                    failures += 1
+                    misses.append(f"{run.name}: {check['name']}")
+            for name, value in record["figures"].items():
+                if name != "table":
+                    print(f"  {name} = {value:.3f}" if isinstance(value, float) else f"  {name} = {value}")
+            if "table" in record["figures"]:
+                (folder / f"{run.name}.table.json").write_text(json.dumps(record["figures"]["table"]))
+            if record["unknown_outputs"] is not None:
+                unknown = (unknown or 0) + record["unknown_outputs"]
+        print(f"  ({time.time() - started:.0f} s)", flush=True)
+
+        # C1 from every starting phase on the model, with the typical table
+        if run.name == "tt" and (folder / "tt.table.json").exists():
+            rows = json.loads((folder / "tt.table.json").read_text())
+            table = calibrate.CodeTable({row[0]: calibrate.Entry(row[0], *row[1:5], bool(row[5])) for row in rows})
+            peaks = c1_phases(table)
+            worst = max(peaks)
+            passed = worst < 1e9
+            print(f"  {'pass' if passed else 'MISS'}  C1: ring below 1 GHz closing at 16 from 16 starting phases  "
+                  f"peak {worst / 1e6:.1f} MHz")
+            print(f"  c1_peak_mhz = {worst / 1e6:.3f}")
+            if not passed:
+                failures += 1
+                misses.append("tt: C1 from every starting phase")
+
+    for miss in misses:
+        print(f"listed miss: {miss}")
+    print(f"failures = {failures}")
+    if unknown is not None:
+        print(f"unknown_outputs = {unknown}")
+    elif not chosen:
+        print("the reset case gave no count of unknown outputs", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,123 @@
+"""Controller calibration tests on a stand-in ring"""
+
+import math
+from dataclasses import replace
+
+import pytest
+
+from lyncet import calibrate, logic_bench, model
+
+PERIOD = model.PERIOD
+
+
+def stand_in(scale=1.0, unit_p=logic_bench.UNIT_P_A):
+    pumps = model.Pumps.geometric(unit_p, logic_bench.UNIT_I_A, logic_bench.RP_OHM, logic_bench.CP_F,
+                                  logic_bench.CI_F)
+    return model.Parameters(logic_bench.synthetic_table(scale), pumps)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    parameters = stand_in()
+    print("calibrating ratios 24 and 25 on the stand-in ring")
+    return parameters, calibrate.calibrate(parameters, range(24, 26))
+
+
+def expected_pcode(parameters, entry):
+    """PCODE from the count that FDN at code 0 takes off a 512-cycle window."""
+    table, pumps = parameters.table, parameters.pumps
+    drop = table.frequency(entry.band, 0.85) - table.frequency(entry.band, 0.85, -pumps.ip(0) * pumps.rp_ohm)
+    count = calibrate.GAIN_WINDOW * drop / (entry.ratio * model.FREF)
+    return math.log(calibrate.PCODE_CENTRE / count) / math.log(model.CODE_STEP)
+
+
+def test_code_bins_known_counts():
+    assert calibrate.pick_code(244, calibrate.PCODE_EDGES) == (0, True)
+    assert calibrate.pick_code(119, calibrate.PCODE_EDGES) == (10, True)
+    assert calibrate.pick_code(100, calibrate.PCODE_EDGES) == (12, True)
+    assert calibrate.pick_code(81, calibrate.PCODE_EDGES) == (15, True)
+    assert calibrate.pick_code(254, calibrate.PCODE_EDGES)[1] is False
+    assert calibrate.pick_code(80, calibrate.PCODE_EDGES)[1] is False
+    assert calibrate.pick_code(-5, calibrate.ICODE_EDGES)[1] is False
+
+
+def test_band_is_the_nearest(typical):
+    parameters, table = typical
+    for entry in table:
+        target = entry.ratio * model.FREF
+        errors = [abs(parameters.table.frequency(band, 0.85) - target) for band in range(16)]
+        print(f"ratio {entry.ratio}: band {entry.band}, nearest {errors.index(min(errors))}")
+        assert errors[entry.band] <= min(errors) + target / calibrate.BAND_WINDOW
+        assert entry.valid
+
+
+def test_codes_match_the_loop_gains(typical):
+    parameters, table = typical
+    for entry in table:
+        icode, kick, _ = logic_bench.ideal_codes(parameters, entry)
+        pcode = expected_pcode(parameters, entry)
+        print(f"ratio {entry.ratio}: PCODE {entry.pcode} ({pcode:.2f}), ICODE {entry.icode} ({icode}), "
+              f"KICK {entry.kick} ({kick:.2f})")
+        assert abs(entry.pcode - pcode) <= 1
+        assert abs(entry.icode - icode) <= 1
+        assert abs(entry.kick - kick) <= 1
+
+
+def test_stronger_pump_takes_a_lower_pcode(typical):
+    parameters, table = typical
+    stronger = calibrate.calibrate(stand_in(unit_p=1.5 * logic_bench.UNIT_P_A), [24])
+    shift = table[24].pcode - stronger[24].pcode
+    print(f"PCODE {table[24].pcode} against {stronger[24].pcode} with 1.5 times the current")
+    assert 5 <= shift <= 6
+
+
+def test_ring_out_of_reach_is_invalid():
+    table = calibrate.calibrate(stand_in(scale=0.7), [32])
+    print(f"ratio 32 on a ring at 0.7 times: {table[32]}")
+    assert not table[32].valid
+    assert table.failed
+
+
+def test_window_counts_fb_edges_two_cycles_back():
+    pins = calibrate.Pins(stand_in())
+    pins.fb_edges = [(index + 0.25) * PERIOD for index in range(40)]
+    assert pins.count(10, 4) == 4
+    pins.fb_edges = [(index + 0.25) * PERIOD for index in range(9)]
+    assert pins.count(10, 4) == 1
+
+
+@pytest.mark.parametrize("ratios", [[16, 18], [33], [], [20, 19]])
+def test_bad_ratio_lists_fail(ratios):
+    with pytest.raises(ValueError):
+        calibrate.Calibration(stand_in(), ratios)
+
+
+def test_step_with_a_band_change():
+    table = calibrate.CodeTable({
+        20: calibrate.Entry(20, 6, 5, 9, 0, True),
+        21: calibrate.Entry(21, 5, 6, 8, -3, True),
+    })
+    steps = calibrate.step_controls(table, 20, 21)
+    durations = [duration for duration, _ in steps]
+    assert durations == pytest.approx([PERIOD / 2, PERIOD / 2, PERIOD / 2, 3 * PERIOD / 2])
+    first, codes, held, kick = (controls for _, controls in steps)
+    assert (first.ratio, first.band, first.pcode) == (20, 6, 5)
+    assert (codes.ratio, codes.band, codes.pcode, codes.icode) == (21, 6, 6, 8)
+    assert held.hold and held.band == 5 and held.force == 0
+    assert kick.force == -1 and not kick.hold
+    assert all(controls.enable for _, controls in steps)
+
+
+def test_step_in_one_band_and_a_bad_step():
+    table = calibrate.CodeTable({
+        20: calibrate.Entry(20, 6, 5, 9, 2, True),
+        21: calibrate.Entry(21, 6, 6, 8, 1, True),
+    })
+    steps = calibrate.step_controls(table, 21, 20)
+    assert len(steps) == 2 and steps[1][1].ratio == 20 and not steps[1][1].hold
+    with pytest.raises(ValueError):
+        calibrate.step_controls(table, 20, 22)
+
+
+def test_package_matches_the_constants():
+    assert calibrate.PACKAGE.read_text() == calibrate.package_text()
