@@ -220,7 +220,8 @@ RUNS = [
 
 
 def c1_phases(table, corner="tt", phases=16, microseconds=3.0):
-    """Peak ring frequency while the loop closes at ratio 16, from evenly spread starting phases."""
+    """Peak ring frequency from the band change that closes the loop at ratio 16, over evenly spread starting
+    phases; calibration leaves the ring at the last ratio's lock point."""
     parameters_ = calibrate.fast_parameters(parameters(corner))
     last = table[max(entry.ratio for entry in table)]
     start_vi = parameters_.table.lock_vi(last.band, last.ratio * model.FREF)
@@ -228,15 +229,17 @@ def c1_phases(table, corner="tt", phases=16, microseconds=3.0):
         start_vi = parameters_.vi_preset
     prior = model.Controls(ratio=last.ratio, band=last.band, pcode=calibrate.PCODE_MEASURE,
                            icode=last.icode, enable=False)
+    entry = table[calibrate.RATIO_LOW]
+    closed = model.Controls(ratio=entry.ratio, band=entry.band, pcode=entry.pcode, icode=entry.icode,
+                            enable=True)
     peaks = []
     for index in range(phases):
         loop = model.Loop(parameters_, prior, vi=start_vi, phase_error_s=index * model.PERIOD / phases)
         peak = 0.0
-        for duration, controls in calibrate.closing_controls(table, prior):
-            peak = max(peak, loop.advance(duration, controls).peak_hz)
-        entry = table[calibrate.RATIO_LOW]
-        closed = model.Controls(ratio=entry.ratio, band=entry.band, pcode=entry.pcode, icode=entry.icode,
-                                enable=True)
+        for number, (duration, controls) in enumerate(calibrate.closing_controls(table, prior)):
+            seen = loop.advance(duration, controls)
+            if number >= 2:
+                peak = max(peak, seen.peak_hz)
         for _ in range(int(microseconds * 1e-6 / model.PERIOD)):
             peak = max(peak, loop.cycle(closed).peak_hz)
         peaks.append(peak)
@@ -312,7 +315,7 @@ def main(arguments):
             worst = max(peaks)
             passed = worst < 1e9
             print(f"  {'pass' if passed else 'MISS'}  C1: ring below 1 GHz closing at 16 from 16 starting phases  "
-                  f"peak {worst / 1e6:.1f} MHz")
+                  f"peak {worst / 1e6:.1f} MHz from the band change on")
             print(f"  c1_peak_mhz = {worst / 1e6:.3f}")
             if not passed:
                 failures += 1

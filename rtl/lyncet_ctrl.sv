@@ -1,0 +1,719 @@
+// Lyncet controller
+
+module lyncet_ctrl
+  import lyncet_ctrl_pkg::*;
+#(
+  parameter int CAL_LOW = RATIO_LOW,
+  parameter int CAL_HIGH = RATIO_HIGH
+) (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       fb,
+  input  logic [5:0] ratio_req,
+  input  logic       req,
+  input  logic       vilo,
+  input  logic       vihi,
+  input  logic [5:0] read_ratio,
+  output logic       en,
+  output logic       pfden,
+  output logic       rstb,
+  output logic       fup,
+  output logic       fdn,
+  output logic       hold,
+  output logic [3:0] pcode,
+  output logic [3:0] icode,
+  output logic [3:0] band,
+  output logic [2:0] divn,
+  output logic [1:0] divk,
+  output logic       cal_done,
+  output logic       cal_fail,
+  output logic       locked,
+  output logic       refused,
+  output logic [5:0] ratio,
+  output logic [17:0] read_entry
+);
+
+  localparam int ENTRIES = RATIO_HIGH - RATIO_LOW + 1;
+
+  typedef enum logic [2:0] {ST_START, ST_CAL, ST_CLOSE, ST_RUN, ST_STOP} state_t;
+  typedef enum logic [3:0] {
+    CAL_BAND, CAL_NEIGHBOUR, CAL_VP_CENTRE, CAL_VP_DOWN, CAL_KICK_MEASURE,
+    CAL_INT_A, CAL_INT_B, CAL_INT_C, CAL_KICK
+  } step_t;
+
+  // FB cycle counter in the FB domain
+  logic [3:0] fb_binary, fb_gray;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) begin
+      fb_binary <= '0;
+      fb_gray <= '0;
+    end else begin
+      fb_binary <= fb_binary + 4'd1;
+      fb_gray <= (fb_binary + 4'd1) ^ ((fb_binary + 4'd1) >> 1);
+    end
+
+  // Gray count and VI flags into the REF domain
+  logic [3:0] gray_meta, gray_sync, fb_seen;
+  logic [1:0] flag_meta, flag_sync;
+  logic [2:0] req_sync;
+  logic [3:0] fb_now, fb_step;
+  logic flag_any;
+
+  assign fb_now = gray_sync ^ (gray_sync >> 1) ^ (gray_sync >> 2) ^ (gray_sync >> 3);
+  assign fb_step = fb_now - fb_seen;
+  assign flag_any = flag_sync[0] | flag_sync[1];
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      fb_seen <= '0;
+      flag_meta <= '0;
+      flag_sync <= '0;
+      req_sync <= '0;
+    end else begin
+      gray_meta <= fb_gray;
+      gray_sync <= gray_meta;
+      fb_seen <= fb_now;
+      flag_meta <= {vihi, vilo};
+      flag_sync <= flag_meta;
+      req_sync <= {req_sync[1:0], req};
+    end
+
+  // Code table
+  logic [3:0] table_band [ENTRIES];
+  logic [3:0] table_pcode [ENTRIES];
+  logic [3:0] table_icode [ENTRIES];
+  logic signed [4:0] table_kick [ENTRIES];
+  logic [ENTRIES-1:0] table_valid;
+
+  // Controller state
+  state_t state;
+  step_t step;
+  logic [8:0] start_cycle;
+  logic [5:0] cal_ratio;
+  logic [10:0] op_cycle;
+  logic [10:0] op_window;
+  logic [1:0] op_hold_cycles;
+  logic op_hold_all;
+  logic [3:0] op_slot;
+  logic op_park;
+  logic op_force_down;
+  logic signed [5:0] op_kick;
+  logic [3:0] op_band;
+  logic [3:0] op_icode;
+  logic counting;
+  logic [11:0] window_count;
+
+  logic [3:0] search_band, search_bit;
+  logic search_kept;
+  logic [11:0] search_count;
+  logic [3:0] chosen_band;
+  logic upward;
+  logic [11:0] centre_count;
+  logic [3:0] found_pcode, found_icode;
+  logic pcode_fits, found_icode_fits, first_reached, flags_at_lock;
+  logic [4:0] kick_low, kick_high, kick_trial;
+  logic [11:0] residual_count, kick_low_count, kick_high_count;
+  logic galloping;
+  logic [11:0] count_a, count_b;
+
+  // Walk, request and lock state
+  logic [5:0] present, target, pending_ratio;
+  logic pending;
+  logic [5:0] walk_cycle;
+  logic stepping;
+  logic [3:0] close_cycle;
+  logic [7:0] lock_cycle;
+  logic [11:0] lock_count;
+  logic [2:0] good_windows;
+  logic flag_seen, flag_held;
+
+  // Pins from the REF rising edge
+  logic [5:0] ratio_p;
+  logic [3:0] pcode_p, icode_p;
+  logic hold_cal, hold_half_p, hold_half_n;
+  logic cal_fdn;
+  logic kick_start, kick_up;
+  logic [4:0] kick_magnitude;
+
+  // Pins from the REF falling edge
+  logic [3:0] kick_left;
+  logic kick_odd, kick_on, kick_up_n, kick_cut;
+
+  // Next operation
+  step_t n_step;
+  logic [5:0] n_ratio;
+  logic [3:0] n_band;
+  logic [10:0] n_window;
+  logic [1:0] n_hold_cycles;
+  logic n_hold_all;
+  logic [3:0] n_slot;
+  logic n_park;
+  logic n_force_down;
+  logic signed [5:0] n_kick;
+  logic [3:0] n_icode;
+  logic n_start_op, n_finish;
+  logic [10:0] lead, n_lead, n_offset;
+
+  // Decision inputs
+  logic op_done, crossed, kept;
+  logic [4:0] n_kick_low, n_kick_high;
+  logic n_galloping, kick_done;
+  logic [4:0] next_trial, kick_found;
+  logic [11:0] n_low_count, n_high_count, low_distance, high_distance;
+  logic [3:0] neighbour_band, best_band;
+  logic [11:0] fast_count, slow_count, best_count;
+  logic signed [12:0] pcode_count, icode_count;
+  logic [3:0] pcode_pick, icode_pick;
+  logic pcode_in, icode_in;
+  logic [11:0] window_total;
+
+  assign lead = (op_hold_all ? 11'd0 : 11'(op_hold_cycles)) + 11'(op_slot) + 11'(SETTLE_CYCLES);
+  assign op_done = state == ST_CAL && op_cycle == lead + op_window;
+  assign kept = window_count >= 12'(BAND_WINDOW);
+  assign crossed = upward ? window_count >= 12'(KICK_WINDOW) : window_count < 12'(KICK_WINDOW);
+  assign neighbour_band = kept ? op_band + 4'd1 : search_band;
+  assign fast_count = search_kept ? search_count : window_count;
+  assign slow_count = search_kept ? window_count : search_count;
+  assign best_band = 13'(fast_count) + 13'(slow_count) > 13'(2 * BAND_WINDOW) ? search_band + 4'd1 : search_band;
+  assign best_count = best_band == search_band ? fast_count : slow_count;
+  assign pcode_count = $signed({1'b0, centre_count}) - $signed({1'b0, window_count});
+  assign icode_count = $signed({1'b0, count_a}) + $signed({1'b0, window_count}) - $signed({count_b, 1'b0});
+
+  // Kick search: one half cycle a trial upward; downward, gallop from one and then halve the bracket
+  assign n_kick_high = crossed ? kick_trial : kick_high;
+  assign n_kick_low = crossed ? kick_low : kick_trial;
+  assign n_galloping = galloping && !crossed && kick_trial < 5'd8;
+  assign kick_done = upward ? crossed || kick_trial == 5'(KICK_LIMIT)
+                            : !n_galloping && n_kick_high - n_kick_low <= 5'd1;
+  assign next_trial = upward ? kick_trial + 5'd1 : n_galloping ? kick_trial << 1 : (n_kick_low + n_kick_high) >> 1;
+
+  // Keep the nearer of the bracket's ends
+  assign n_low_count = crossed ? kick_low_count : window_count;
+  assign n_high_count = crossed ? window_count : kick_high_count;
+  assign low_distance = n_low_count >= 12'(KICK_WINDOW) ? n_low_count - 12'(KICK_WINDOW)
+                                                        : 12'(KICK_WINDOW) - n_low_count;
+  assign high_distance = n_high_count >= 12'(KICK_WINDOW) ? n_high_count - 12'(KICK_WINDOW)
+                                                          : 12'(KICK_WINDOW) - n_high_count;
+  assign kick_found = n_kick_high <= 5'(KICK_LIMIT) && high_distance < low_distance ? n_kick_high : n_kick_low;
+
+  // Code bins
+  always_comb begin
+    pcode_pick = '0;
+    icode_pick = '0;
+    for (int k = 1; k < 16; k++) begin
+      if (pcode_count < $signed(13'(PCODE_EDGES[9 * k +: 9]))) pcode_pick = pcode_pick + 4'd1;
+      if (icode_count < $signed(13'(ICODE_EDGES[9 * k +: 9]))) icode_pick = icode_pick + 4'd1;
+    end
+    pcode_in = pcode_count >= $signed(13'(PCODE_EDGES[9 * 16 +: 9])) && pcode_count <= $signed(13'(PCODE_EDGES[9 * 0 +: 9]));
+    icode_in = icode_count >= $signed(13'(ICODE_EDGES[9 * 16 +: 9])) && icode_count <= $signed(13'(ICODE_EDGES[9 * 0 +: 9]));
+  end
+
+  // Next calibration operation
+  always_comb begin
+    n_step = step;
+    n_ratio = cal_ratio;
+    n_band = op_band;
+    n_window = op_window;
+    n_hold_cycles = op_hold_cycles;
+    n_hold_all = op_hold_all;
+    n_slot = op_slot;
+    n_park = op_park;
+    n_force_down = op_force_down;
+    n_kick = op_kick;
+    n_icode = op_icode;
+    n_start_op = 1'b0;
+    n_finish = 1'b0;
+
+    if (state == ST_START && start_cycle == 9'(BIAS_CYCLES + DIVIDER_CYCLES)) begin
+      n_start_op = 1'b1;
+      n_step = CAL_BAND;
+      n_ratio = 6'(CAL_LOW);
+      n_band = 4'd8;
+      n_window = 11'(BAND_WINDOW);
+      n_hold_all = 1'b1;
+      n_hold_cycles = '0;
+      n_slot = '0;
+      n_park = 1'b0;
+      n_force_down = 1'b0;
+      n_kick = '0;
+      n_icode = 4'(ICODE_MEASURE);
+    end else if (op_done) begin
+      n_start_op = 1'b1;
+      n_hold_all = 1'b1;
+      n_hold_cycles = '0;
+      n_slot = '0;
+      n_park = 1'b0;
+      n_force_down = 1'b0;
+      n_kick = '0;
+      n_icode = 4'(ICODE_MEASURE);
+      n_band = chosen_band;
+      case (step)
+        CAL_BAND: begin
+          if (search_bit != 4'd1) begin
+            n_band = (kept ? op_band : search_band) | (search_bit >> 1);
+            n_window = 11'(BAND_WINDOW);
+          end else if (kept && op_band == 4'd15) begin
+            n_step = CAL_VP_CENTRE;
+            n_band = 4'd15;
+            n_window = 11'(GAIN_WINDOW);
+          end else begin
+            n_step = CAL_NEIGHBOUR;
+            n_band = neighbour_band;
+            n_window = 11'(BAND_WINDOW);
+          end
+        end
+        CAL_NEIGHBOUR: begin
+          n_step = CAL_VP_CENTRE;
+          n_band = best_band;
+          n_window = 11'(GAIN_WINDOW);
+        end
+        CAL_VP_CENTRE: begin
+          n_step = CAL_VP_DOWN;
+          n_window = 11'(GAIN_WINDOW);
+          n_force_down = 1'b1;
+        end
+        CAL_VP_DOWN, CAL_KICK_MEASURE, CAL_KICK: begin
+          n_hold_all = 1'b0;
+          n_hold_cycles = 2'(HOLD_CYCLES);
+          n_slot = 4'(KICK_SLOT);
+          n_window = 11'(KICK_WINDOW);
+          n_park = upward;
+          n_icode = step == CAL_KICK ? found_icode : 4'(ICODE_MEASURE);
+          if (step == CAL_VP_DOWN) begin
+            n_step = CAL_KICK_MEASURE;
+            n_kick = upward ? 6'sd1 : -6'sd1;
+          end else if (!kick_done) begin
+            n_kick = upward ? $signed({1'b0, next_trial}) : -$signed({1'b0, next_trial});
+          end else if (step == CAL_KICK_MEASURE) begin
+            n_step = CAL_INT_A;
+            n_kick = (upward ? $signed({1'b0, kick_found}) : -$signed({1'b0, kick_found})) + 6'(CENTRE_HALVES);
+            n_park = n_kick > 6'sd0;
+            n_window = 11'(INTEGRAL_WINDOW);
+          end else if (cal_ratio != 6'(CAL_HIGH)) begin
+            n_step = CAL_BAND;
+            n_ratio = cal_ratio + 6'd1;
+            n_band = 4'd8;
+            n_hold_all = 1'b1;
+            n_hold_cycles = '0;
+            n_slot = '0;
+            n_park = 1'b0;
+            n_icode = 4'(ICODE_MEASURE);
+            n_window = 11'(BAND_WINDOW);
+          end else begin
+            n_start_op = 1'b0;
+            n_finish = 1'b1;
+          end
+        end
+        CAL_INT_A: begin
+          n_step = CAL_INT_B;
+          n_hold_all = 1'b0;
+          n_slot = 4'(NUDGE_SLOT);
+          n_kick = -6'(NUDGE_HALVES);
+          n_window = 11'(INTEGRAL_WINDOW);
+        end
+        CAL_INT_B: begin
+          n_step = CAL_INT_C;
+          n_hold_all = 1'b0;
+          n_slot = 4'(NUDGE_SLOT);
+          n_kick = 6'(NUDGE_HALVES);
+          n_park = 1'b1;
+          n_window = 11'(INTEGRAL_WINDOW);
+        end
+        CAL_INT_C: begin
+          n_step = CAL_KICK;
+          n_hold_all = 1'b0;
+          n_hold_cycles = 2'(HOLD_CYCLES);
+          n_slot = 4'(KICK_SLOT);
+          n_window = 11'(KICK_WINDOW);
+          n_park = upward;
+          n_kick = upward ? 6'sd1 : -6'sd1;
+          n_icode = icode_pick;
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  assign n_lead = (n_hold_all ? 11'd0 : 11'(n_hold_cycles)) + 11'(n_slot) + 11'(SETTLE_CYCLES);
+  assign n_offset = n_start_op ? 11'd0 : op_cycle + 11'd1;
+
+  // Table indices
+  logic [5:0] next_present;
+  logic [4:0] cal_index, present_index, next_index, read_index;
+
+  assign next_present = present < target ? present + 6'd1 : present - 6'd1;
+  assign cal_index = 5'(cal_ratio - 6'(RATIO_LOW));
+  assign present_index = 5'(present - 6'(RATIO_LOW));
+  assign next_index = 5'(next_present - 6'(RATIO_LOW));
+  assign read_index = 5'(read_ratio - 6'(RATIO_LOW));
+
+  // Ratios that calibration visits
+  logic [ENTRIES-1:0] calibrated;
+
+  for (genvar r = 0; r < ENTRIES; r++) begin : g_calibrated
+    assign calibrated[r] = r + RATIO_LOW >= CAL_LOW && r + RATIO_LOW <= CAL_HIGH;
+  end
+
+  // Request path check
+  logic path_ok;
+  logic [5:0] path_low, path_high;
+
+  always_comb begin
+    path_low = pending_ratio < present ? pending_ratio : present;
+    path_high = pending_ratio < present ? present : pending_ratio;
+    path_ok = pending_ratio >= 6'(RATIO_LOW) && pending_ratio <= 6'(RATIO_HIGH);
+    for (int r = 0; r < ENTRIES; r++)
+      if (6'(r + RATIO_LOW) >= path_low && 6'(r + RATIO_LOW) <= path_high && !table_valid[r]) path_ok = 1'b0;
+  end
+
+  // Lock window total with this cycle's FB edges
+  assign window_total = lock_count + 12'(fb_step);
+
+  // Sequencer on the REF rising edge
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      state <= ST_START;
+      step <= CAL_BAND;
+      start_cycle <= '0;
+      cal_ratio <= 6'(RATIO_LOW);
+      op_cycle <= '0;
+      op_window <= '0;
+      op_hold_cycles <= '0;
+      op_hold_all <= 1'b1;
+      op_slot <= '0;
+      op_park <= 1'b0;
+      op_force_down <= 1'b0;
+      op_kick <= '0;
+      op_band <= 4'(BAND_PARK);
+      op_icode <= 4'(ICODE_MEASURE);
+      counting <= 1'b0;
+      window_count <= '0;
+      search_band <= '0;
+      search_bit <= 4'd8;
+      search_kept <= 1'b0;
+      search_count <= '0;
+      chosen_band <= '0;
+      upward <= 1'b0;
+      centre_count <= '0;
+      found_pcode <= '0;
+      found_icode <= '0;
+      pcode_fits <= 1'b0;
+      found_icode_fits <= 1'b0;
+      first_reached <= 1'b0;
+      flags_at_lock <= 1'b0;
+      kick_low <= '0;
+      kick_high <= 5'd16;
+      kick_trial <= 5'd1;
+      galloping <= 1'b1;
+      residual_count <= '0;
+      kick_low_count <= '0;
+      kick_high_count <= '0;
+      count_a <= '0;
+      count_b <= '0;
+      for (int r = 0; r < ENTRIES; r++) begin
+        table_band[r] <= '0;
+        table_pcode[r] <= '0;
+        table_icode[r] <= '0;
+        table_kick[r] <= '0;
+      end
+      table_valid <= '0;
+      present <= 6'(RATIO_LOW);
+      target <= 6'(RATIO_LOW);
+      pending_ratio <= 6'(RATIO_LOW);
+      pending <= 1'b0;
+      walk_cycle <= '0;
+      stepping <= 1'b0;
+      close_cycle <= '0;
+      lock_cycle <= '0;
+      lock_count <= '0;
+      good_windows <= '0;
+      flag_seen <= 1'b0;
+      flag_held <= 1'b1;
+      locked <= 1'b0;
+      refused <= 1'b0;
+      cal_done <= 1'b0;
+      cal_fail <= 1'b0;
+      en <= 1'b0;
+      rstb <= 1'b0;
+      pfden <= 1'b0;
+      ratio_p <= 6'(RATIO_LOW);
+      pcode_p <= 4'(PCODE_MEASURE);
+      icode_p <= 4'(ICODE_MEASURE);
+      band <= 4'(BAND_PARK);
+      hold_cal <= 1'b1;
+      hold_half_p <= 1'b0;
+      cal_fdn <= 1'b0;
+      kick_start <= 1'b0;
+      kick_up <= 1'b0;
+      kick_magnitude <= '0;
+      kick_cut <= 1'b0;
+    end else begin
+      kick_start <= 1'b0;
+      hold_half_p <= 1'b0;
+      kick_cut <= kick_on && kick_odd && kick_left == 4'd1;
+
+      // Requests wait for the end of calibration
+      if (req_sync[2] != req_sync[1]) begin
+        pending <= 1'b1;
+        pending_ratio <= ratio_req;
+      end
+
+      // Start-up: bias, then the divider out of reset
+      if (state == ST_START) begin
+        start_cycle <= start_cycle + 9'd1;
+        en <= 1'b1;
+        if (start_cycle == 9'(BIAS_CYCLES)) rstb <= 1'b1;
+        if (n_start_op) state <= ST_CAL;
+      end
+
+      // Calibration operations: lead-in, then the window
+      if (n_start_op || (state == ST_CAL && !n_finish)) begin
+        op_cycle <= n_offset;
+        step <= n_step;
+        cal_ratio <= n_ratio;
+        op_band <= n_band;
+        op_window <= n_window;
+        op_hold_cycles <= n_hold_cycles;
+        op_hold_all <= n_hold_all;
+        op_slot <= n_slot;
+        op_park <= n_park;
+        op_force_down <= n_force_down;
+        op_kick <= n_kick;
+        op_icode <= n_icode;
+        ratio_p <= n_ratio;
+        icode_p <= n_icode;
+        pcode_p <= 4'(PCODE_MEASURE);
+        hold_cal <= n_hold_all || n_offset < 11'(n_hold_cycles);
+        band <= n_park && n_offset < 11'(n_hold_cycles) + 11'(n_slot) ? 4'(BAND_PARK) : n_band;
+        cal_fdn <= n_force_down;
+        counting <= n_offset >= n_lead && n_offset < n_lead + n_window;
+        if (n_kick != 6'sd0 && n_offset == 11'(n_hold_all ? 2'd0 : n_hold_cycles)) begin
+          kick_start <= 1'b1;
+          kick_up <= n_kick > 6'sd0;
+          kick_magnitude <= n_kick < 6'sd0 ? 5'(-n_kick) : 5'(n_kick);
+        end
+        if (n_offset == n_lead) window_count <= '0;
+        else if (counting) window_count <= window_count + 12'(fb_step);
+      end
+
+      // Decisions at the end of each window
+      if (op_done) begin
+        case (step)
+          CAL_BAND: begin
+            if (kept) search_band <= op_band;
+            search_bit <= search_bit >> 1;
+            search_kept <= kept;
+            search_count <= window_count;
+            if (search_bit == 4'd1 && kept && op_band == 4'd15) begin
+              chosen_band <= 4'd15;
+              upward <= window_count < 12'(BAND_WINDOW);
+              residual_count <= window_count;
+            end
+          end
+          CAL_NEIGHBOUR: begin
+            chosen_band <= best_band;
+            upward <= best_count < 12'(BAND_WINDOW);
+            residual_count <= best_count;
+          end
+          CAL_VP_CENTRE: centre_count <= window_count;
+          CAL_VP_DOWN: begin
+            found_pcode <= pcode_pick;
+            pcode_fits <= pcode_in;
+            kick_low_count <= residual_count;
+            kick_high_count <= residual_count;
+            kick_low <= '0;
+            kick_high <= 5'd16;
+            kick_trial <= 5'd1;
+            galloping <= !upward;
+          end
+          CAL_KICK_MEASURE, CAL_KICK: begin
+            kick_low <= n_kick_low;
+            kick_high <= n_kick_high;
+            galloping <= n_galloping;
+            kick_trial <= next_trial;
+            kick_low_count <= n_low_count;
+            kick_high_count <= n_high_count;
+            if (kick_done && step == CAL_KICK_MEASURE) begin
+              first_reached <= n_kick_low < 5'(KICK_LIMIT);
+            end
+            if (kick_done && step == CAL_KICK) begin
+              table_band[cal_index] <= chosen_band;
+              table_pcode[cal_index] <= found_pcode;
+              table_icode[cal_index] <= found_icode;
+              table_kick[cal_index] <= upward ? $signed(kick_found) : -$signed(kick_found);
+              table_valid[cal_index] <= pcode_fits && found_icode_fits && first_reached
+                                                        && n_kick_low < 5'(KICK_LIMIT) && !flags_at_lock;
+              search_band <= '0;
+              search_bit <= 4'd8;
+              if (n_finish) begin
+                state <= ST_CLOSE;
+                close_cycle <= '0;
+                hold_cal <= 1'b0;
+                cal_fdn <= 1'b0;
+                counting <= 1'b0;
+              end
+            end
+          end
+          CAL_INT_A: begin
+            count_a <= window_count;
+            flags_at_lock <= flag_any;
+          end
+          CAL_INT_B: count_b <= window_count;
+          CAL_INT_C: begin
+            found_icode <= icode_pick;
+            found_icode_fits <= icode_in;
+            kick_low_count <= residual_count;
+            kick_high_count <= residual_count;
+            kick_low <= '0;
+            kick_high <= 5'd16;
+            kick_trial <= 5'd1;
+            galloping <= !upward;
+          end
+          default: ;
+        endcase
+      end
+
+      // Close the loop at the lowest ratio
+      if (state == ST_CLOSE) begin
+        close_cycle <= close_cycle + 4'd1;
+        if (close_cycle == 4'd0) begin
+          cal_fail <= (table_valid & calibrated) != calibrated;
+          if (!table_valid[0]) state <= ST_STOP;
+          present <= 6'(RATIO_LOW);
+          target <= 6'(RATIO_LOW);
+          ratio_p <= 6'(RATIO_LOW);
+          pcode_p <= table_pcode[0];
+          icode_p <= table_icode[0];
+          walk_cycle <= '0;
+        end
+        if (close_cycle == 4'd1) begin
+          band <= table_band[0];
+          hold_half_p <= 1'b1;
+          if (table_kick[0] != 5'sd0) begin
+            kick_start <= 1'b1;
+            kick_up <= table_kick[0] > 5'sd0;
+            kick_magnitude <= table_kick[0] < 5'sd0 ? 5'(-table_kick[0]) : 5'(table_kick[0]);
+          end
+        end
+        if (close_cycle == 4'(KICK_SLOT + 1)) begin
+          pfden <= 1'b1;
+          cal_done <= 1'b1;
+          state <= ST_RUN;
+        end
+        if (close_cycle != 4'd0) walk_cycle <= walk_cycle + 6'd1;
+      end
+
+      // Requests, one ratio a step
+      if (state == ST_RUN) begin
+        if (walk_cycle != 6'(WALK_CYCLES - 1)) walk_cycle <= walk_cycle + 6'd1;
+        if (pending && !(req_sync[2] != req_sync[1])) begin
+          pending <= 1'b0;
+          if (path_ok) begin
+            target <= pending_ratio;
+            refused <= 1'b0;
+          end else begin
+            refused <= 1'b1;
+          end
+        end
+        if (stepping) begin
+          stepping <= 1'b0;
+          if (table_band[present_index] != band) begin
+            band <= table_band[present_index];
+            hold_half_p <= 1'b1;
+            if (table_kick[present_index] != 5'sd0) begin
+              kick_start <= 1'b1;
+              kick_up <= table_kick[present_index] > 5'sd0;
+              kick_magnitude <= table_kick[present_index] < 5'sd0
+                                ? 5'(-table_kick[present_index])
+                                : 5'(table_kick[present_index]);
+            end
+          end
+        end else if (walk_cycle == 6'(WALK_CYCLES - 1) && present != target) begin
+          stepping <= 1'b1;
+          walk_cycle <= '0;
+          present <= next_present;
+          ratio_p <= next_present;
+          pcode_p <= table_pcode[next_index];
+          icode_p <= table_icode[next_index];
+        end
+      end
+
+      // Lock: four windows within one count and no VI flag; loss on two counts or a flag held a window
+      if (state != ST_RUN || (walk_cycle == 6'(WALK_CYCLES - 1) && present != target && !stepping)) begin
+        lock_cycle <= '0;
+        lock_count <= '0;
+        good_windows <= '0;
+        flag_seen <= 1'b0;
+        flag_held <= 1'b1;
+        locked <= 1'b0;
+      end else if (lock_cycle == 8'(LOCK_WINDOW - 1)) begin
+        lock_cycle <= '0;
+        lock_count <= '0;
+        flag_seen <= 1'b0;
+        flag_held <= 1'b1;
+        if ((window_total > 12'(LOCK_WINDOW + 1)) || (window_total + 12'd1 < 12'(LOCK_WINDOW))
+            || (flag_held && flag_any)) begin
+          good_windows <= '0;
+          locked <= 1'b0;
+        end else if (flag_seen || flag_any) begin
+          good_windows <= '0;
+        end else begin
+          if (good_windows != 3'(LOCK_WINDOWS)) good_windows <= good_windows + 3'd1;
+          if (good_windows == 3'(LOCK_WINDOWS - 1)) locked <= 1'b1;
+        end
+      end else begin
+        lock_cycle <= lock_cycle + 8'd1;
+        lock_count <= window_total;
+        flag_seen <= flag_seen | flag_any;
+        flag_held <= flag_held & flag_any;
+      end
+    end
+
+  // Codes and kicks on the REF falling edge
+  always_ff @(negedge clk_ref or negedge rst_n)
+    if (!rst_n) begin
+      divn <= 3'(RATIO_LOW / 4 - 1);
+      divk <= 2'(RATIO_LOW % 4);
+      pcode <= 4'(PCODE_MEASURE);
+      icode <= 4'(ICODE_MEASURE);
+      hold_half_n <= 1'b0;
+      kick_left <= '0;
+      kick_odd <= 1'b0;
+      kick_on <= 1'b0;
+      kick_up_n <= 1'b0;
+    end else begin
+      divn <= 3'(ratio_p / 6'd4 - 6'd1);
+      divk <= ratio_p[1:0];
+      pcode <= pcode_p;
+      icode <= icode_p;
+      hold_half_n <= hold_half_p;
+      if (kick_start) begin
+        kick_left <= 4'((kick_magnitude + 5'd1) >> 1);
+        kick_odd <= kick_magnitude[0];
+        kick_on <= kick_magnitude != 5'd0;
+        kick_up_n <= kick_up;
+      end else if (kick_left != 4'd0) begin
+        kick_left <= kick_left - 4'd1;
+        kick_on <= kick_left > 4'd1;
+      end
+    end
+
+  // Pins
+  assign hold = hold_cal | (hold_half_p & ~hold_half_n);
+  assign fup = kick_on & ~kick_cut & kick_up_n;
+  assign fdn = (kick_on & ~kick_cut & ~kick_up_n) | cal_fdn;
+  assign ratio = present;
+
+  // Register read port
+  always_comb begin
+    read_entry = '0;
+    if (read_ratio >= 6'(RATIO_LOW) && read_ratio <= 6'(RATIO_HIGH))
+      read_entry = {table_valid[read_index], table_kick[read_index],
+                    table_band[read_index], table_pcode[read_index],
+                    table_icode[read_index]};
+  end
+
+endmodule

@@ -1,0 +1,137 @@
+"""Logic bench measurement tests"""
+
+import json
+import math
+
+import numpy as np
+import pytest
+
+from lyncet import calibrate, logic_bench, model
+
+FREF = model.FREF
+
+
+def linear_parameters(slope_per_v=0.5, ci_f=20e-12):
+    """A ring whose every band tunes linearly in VI, so its gains are known by hand."""
+    vi = np.linspace(0.45, 1.25, 9)
+    vp = np.array([-0.2, 0.0, 0.2])
+    grid = np.zeros((16, vi.size, vp.size))
+    for band in range(16):
+        centre = 800e6 / (1 + 0.1 * band)
+        for i, level in enumerate(vi):
+            for j, offset in enumerate(vp):
+                grid[band, i, j] = centre * (1 + slope_per_v * (level - 0.85)) * (1 + 1.5 * offset)
+    pumps = model.Pumps.geometric(120e-6, 30e-6, 1600.0, 3.3e-12, ci_f)
+    return model.Parameters(model.TuningTable(vi, vp, grid), pumps)
+
+
+def test_entry_word_decodes_every_field():
+    word = (1 << 17) | ((-3 & 31) << 12) | (5 << 8) | (9 << 4) | 12
+    entry = logic_bench.decode_entry(24, word)
+    assert (entry.ratio, entry.band, entry.pcode, entry.icode, entry.kick, entry.valid) == (24, 5, 9, 12, -3, True)
+    entry = logic_bench.decode_entry(17, (7 << 12) | 3)
+    assert (entry.kick, entry.valid, entry.icode) == (7, False, 3)
+
+
+def test_ideal_codes_by_hand():
+    parameters = linear_parameters(ci_f=13e-12)
+    entry = calibrate.Entry(32, 0, 8, 8, 0, True)
+    icode, kick, lock = logic_bench.ideal_codes(parameters, entry)
+    assert lock == pytest.approx(0.85, abs=1e-6)
+    kvi = 800e6 * 0.5
+    wanted = (2 * math.pi * 1.9e6) ** 2 * 32 / 4.75
+    by_hand = math.log(wanted * 13e-12 / (kvi * 30e-6)) / math.log(1.074)
+    print(f"ideal ICODE {icode}, by hand {by_hand:.2f}")
+    assert icode == round(by_hand)
+    assert kick == pytest.approx(0.0, abs=1e-6)
+
+    # twice Ci wants about ten codes more
+    doubled, _, _ = logic_bench.ideal_codes(linear_parameters(ci_f=26e-12), entry)
+    assert doubled - icode in (9, 10)
+
+
+def test_ideal_kick_sign_and_size():
+    parameters = linear_parameters()
+    entry = calibrate.Entry(31, 0, 8, 8, 0, True)
+    _, kick, lock = logic_bench.ideal_codes(parameters, entry)
+    by_hand = (lock - 0.85) * 20e-12 / (30e-6 * 1.074 ** 8 * calibrate.HALF)
+    assert lock < 0.85 and kick == pytest.approx(by_hand) and kick < -1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_r3_takes_the_least_margin(order):
+    search = {20: 500e6, 21: 525e6}
+    after = {20: 510e6, 21: 560e6}
+    keys = sorted(after, reverse=order < 0)
+    ratio, margin, _, _ = logic_bench.r3_worst(search, {key: after[key] for key in keys}, 0.05)
+    assert ratio == 21
+    assert margin == pytest.approx(525e6 * 1.05 - 560e6)
+
+
+def test_r3_uses_the_target_when_higher():
+    ratio, margin, _, _ = logic_bench.r3_worst({32: 700e6}, {32: 820e6}, 0.05)
+    assert margin == pytest.approx(800e6 * 1.05 - 820e6)
+
+
+def test_r3_without_figures_fails():
+    with pytest.raises(ValueError):
+        logic_bench.r3_worst({}, {}, 0.05)
+    with pytest.raises(ValueError):
+        logic_bench.r3_worst({}, {20: 500e6}, 0.05)
+
+
+def test_r1_flags_the_farther_band():
+    parameters = linear_parameters()
+    target = 30 * FREF
+    errors = [abs(parameters.table.frequency(band, 0.85) - target) for band in range(16)]
+    nearest = errors.index(min(errors))
+    good = calibrate.CodeTable({30: calibrate.Entry(30, nearest, 8, 8, 0, True)})
+    bad = calibrate.CodeTable({30: calibrate.Entry(30, nearest + 2, 8, 8, 0, True)})
+    assert logic_bench.r1_misses(parameters, good) == []
+    assert len(logic_bench.r1_misses(parameters, bad)) == 1
+
+
+def test_p2_flags_two_codes_off():
+    parameters = linear_parameters()
+    entry = calibrate.Entry(32, 0, 8, 8, 0, True)
+    icode, _, _ = logic_bench.ideal_codes(parameters, entry)
+    close = calibrate.CodeTable({32: calibrate.Entry(32, 0, 8, icode + 1, 0, True)})
+    far = calibrate.CodeTable({32: calibrate.Entry(32, 0, 8, icode - 2, 0, True)})
+    assert logic_bench.p2_misses(parameters, close) == []
+    assert len(logic_bench.p2_misses(parameters, far)) == 1
+
+
+def test_pinned_band_cannot_go_slower():
+    table = linear_parameters().table
+    floor = 1.027 * 16 * FREF
+    pinned = logic_bench.pinned_table(table, 10, floor)
+    assert pinned.frequency(10, 0.2) == pytest.approx(floor)
+    assert pinned.frequency(10, -3.0) == pytest.approx(floor)
+    assert pinned.frequency(10, 0.2, 0.2) == pytest.approx(floor * 1.3)
+    assert pinned.frequency(10, 1.25) == pytest.approx(max(table.frequency(10, 1.25), floor))
+    assert pinned.frequency(3, 1.0) == pytest.approx(table.frequency(3, 1.0))
+
+
+def test_hole_leaves_no_band_at_its_ratio():
+    table = logic_bench.hole_table(18)
+    target = 18 * FREF
+    covering = [band for band in range(16) if table.frequency(band, 0.45) <= target <= table.frequency(band, 1.25)]
+    assert covering == []
+    neighbours = [band for band in range(16) if table.frequency(band, 0.5) <= 17 * FREF <= table.frequency(band, 1.2)]
+    assert neighbours
+
+
+def test_reference_codes_read_and_garbled(tmp_path):
+    path = tmp_path / "ss_hot.table.json"
+    path.write_text(json.dumps([[25, 1, 7, 9, 0, 1], [26, 1, 7, 8, 1, 1]]))
+    assert logic_bench.reference_icodes(path) == {25: 9, 26: 8}
+    path.write_text("[[25, 1, 7]]")
+    with pytest.raises(ValueError):
+        logic_bench.reference_icodes(path)
+    with pytest.raises(FileNotFoundError):
+        logic_bench.reference_icodes(tmp_path / "missing.json")
+
+
+def test_calibration_bound_covers_the_longest_searches():
+    per_ratio = logic_bench.calibration_cycles(range(16, 17)) - logic_bench.calibration_cycles(range(16, 16))
+    assert per_ratio > 2 * calibrate.KICK_LIMIT * calibrate.KICK_WINDOW + 3 * calibrate.INTEGRAL_WINDOW
