@@ -12,7 +12,7 @@ VDD ?= 1.8
 comma := ,
 TEMP ?= 27
 
-.PHONY: all setup netlists lock test pytest signoff pending behavioural benches plots clean ring-tables loop \
+.PHONY: all setup netlists lock lock-transistors test pytest signoff pending behavioural benches plots clean ring-tables loop \
 	model-drift plot-noise
 
 all: netlists
@@ -29,7 +29,7 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
 	@test -s $@
 
-# Typical-corner closed loop on transistors
+# Typical-corner lock bench: ten cycles on transistors and the settling run
 lock: setup netlists
 	signoff sim signoff/lyncet.toml lock --corner $(CORNER)
 
@@ -52,6 +52,12 @@ model-drift: setup netlists
 plot-noise:
 	$(PYTHON) -m lyncet.plot_noise build/loop/tt/spec/loop/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
 		--run "make loop, tt"
+
+# Whole transistor loop at one corner and ratio, outside CI (about an hour each)
+RATIO ?= 32
+lock-transistors: setup netlists
+	LYNCET_LOCK_RUN=whole signoff sim signoff/lyncet.toml lock --corner $(CORNER) --at ratio=$(RATIO) \
+		--out build/lock-transistors/$(CORNER)_$(RATIO)
 
 # What CI runs
 test: setup netlists pytest signoff

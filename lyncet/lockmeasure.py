@@ -1,6 +1,7 @@
 """Lock bench figures"""
 
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -11,6 +12,9 @@ WINDOW = 8
 TOLERANCE = 100e-12
 SPREAD = 50e-12
 PHASE_LIMIT = 1e-9
+RESIDUE = 5e-12
+LEAST_CORRECTION = 100e-12
+CORRECTION_CYCLES = 3
 
 
 @dataclass
@@ -82,6 +86,119 @@ def evaluate(ref_edges, fb_edges, step_time=None):
 def evaluate_waveforms(time, ref, fb, level, step_time=None):
     """Lock figures from REF and FB waveforms on one time grid, edges taken as rising crossings of level."""
     return evaluate(crossings(time, ref, level, 1), crossings(time, fb, level, 1), step_time)
+
+
+def judge(times, errors, first, window=WINDOW):
+    """Lock figures judged on the window cycles from index first; settling counts from the first cycle."""
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if not 0 <= first or int(first) != first:
+        raise ValueError(f"the judged window must start at a cycle index, not {first}")
+    end = int(first) + window
+    if times.size < end:
+        raise ValueError(f"{times.size} reference cycles, fewer than the {end} that the judged window needs")
+    return evaluate_errors(times[:end], errors[:end], times[0] if times.size else None)
+
+
+def residue_cycle(errors, tolerance=RESIDUE, tail=WINDOW):
+    """First cycle from which every error stays within tolerance of the settled value (the mean of the last tail).
+
+    The errors must come from a run long enough to have settled, such as the model's.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 * tail:
+        raise ValueError(f"a residue needs at least {2 * tail} cycles")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("the errors hold a missing or infinite value")
+    settled = np.mean(errors[-tail:])
+    outside = np.nonzero(np.abs(errors - settled) >= tolerance)[0]
+    first = int(outside[-1]) + 1 if outside.size else 0
+    if first > errors.size - tail:
+        raise ValueError(f"the residue is not below {tolerance * 1e12:g} ps for the last {tail} cycles")
+    return first
+
+
+def agreement_pct(model_errors, circuit_errors, step):
+    """Largest difference of two per-cycle error records, as a percentage of the step; nan if a cycle has no error."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    circuit_errors = np.asarray(circuit_errors, dtype=float)
+    if model_errors.ndim != 1 or model_errors.shape != circuit_errors.shape or model_errors.size == 0:
+        raise ValueError("the model and the circuit need equal, non-empty records of cycles")
+    if not (math.isfinite(step) and step != 0):
+        raise ValueError(f"the step must be a non-zero time, not {step}")
+    if np.any(np.isinf(model_errors)) or np.any(np.isinf(circuit_errors)) or np.any(np.isnan(model_errors)):
+        raise ValueError("the model's errors must be finite")
+    difference = np.abs(model_errors - circuit_errors)
+    if np.any(np.isnan(difference)):
+        return math.nan
+    return float(100 * np.max(difference) / abs(step))
+
+
+def ring_counts(times, errors, divck_edges):
+    """Ring cycles between the FB edges of successive reference cycles, one count a cycle after the first.
+
+    The FB edge of cycle k is times[k] + errors[k]. A cycle without a single FB edge (NaN error) at either end
+    gets the count -1, so it can never pass as right.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    divck = np.asarray(divck_edges, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 2:
+        raise ValueError("ring counts need two or more reference cycles")
+    if divck.ndim != 1 or divck.size < 2 or not np.all(np.isfinite(divck)) or np.any(np.diff(divck) <= 0):
+        raise ValueError("DIVCK needs two or more rising edges in rising order")
+    fb = times + errors
+    counts = []
+    for start, stop in zip(fb[:-1], fb[1:]):
+        if not (np.isfinite(start) and np.isfinite(stop)):
+            counts.append(-1)
+        elif start < divck[0] or stop > divck[-1]:
+            raise ValueError(f"DIVCK edges end before the cycle from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+        else:
+            counts.append(int(np.searchsorted(divck, stop) - np.searchsorted(divck, start)))
+    return np.array(counts)
+
+
+def count_errors(counts, ratio):
+    """Reference cycles whose ring count differs from the ratio."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size == 0:
+        raise ValueError("no ring count to judge")
+    if not 16 <= ratio <= 32:
+        raise ValueError(f"ratio {ratio} is outside 16 to 32")
+    return int(np.count_nonzero(counts != ratio))
+
+
+def correction_right(errors, cycles=CORRECTION_CYCLES, least=LEAST_CORRECTION):
+    """1 when the loop pulls the starting error toward zero over the first cycles, else 0.
+
+    The starting error must be at least least seconds, so that the detector's own offset can't decide the sign.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size <= cycles:
+        raise ValueError(f"a correction needs more than {cycles} cycles")
+    start, later = errors[0], errors[cycles]
+    if not (np.isfinite(start) and np.isfinite(later)):
+        raise ValueError("the first cycles lack an FB edge")
+    if abs(start) < least:
+        raise ValueError(f"a starting error of {start * 1e12:.1f} ps is too small to show the sign of the correction")
+    return int((start - later) * start > 0 and abs(later) < abs(start))
+
+
+def run_cost(log):
+    """(time points, CPU seconds) of the last analysis in an ngspice log with rusage output."""
+    points = re.findall(r"(?m)^Transient timepoints = (\d+)\s*$", log)
+    seconds = re.findall(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", log)
+    if not points or not seconds:
+        raise ValueError("the log holds no time point count or analysis time (rusage all)")
+    return int(points[-1]), float(seconds[-1])
+
+
+def whole_run_minutes(cpu_seconds, simulated_s, whole_s):
+    """CPU minutes that a whole run of whole_s simulated seconds would take at a measured run's rate."""
+    if not (cpu_seconds > 0 and simulated_s > 0 and whole_s > 0):
+        raise ValueError("the measured run and the whole run need positive times")
+    return cpu_seconds / simulated_s * whole_s / 60
 
 
 def figures(lock):

@@ -1,9 +1,40 @@
-"""Lock bench preset tests"""
+"""Lock bench tests"""
 
+import re
+
+import numpy as np
 import pytest
 
-from lyncet.lock_bench import bits, lock_point, ratio_codes
+from lyncet import lock_bench, measure, model, spice
+from lyncet.lock_bench import (behavioural_lines, bits, fb_flop, ratio_codes, settling_top, subcircuit,
+                               tuning_expression)
 
+TOP = (lock_bench.ROOT / "spice" / "lyncet_pll.spice").read_text()
+FLOP_PORTS = {"sky130_fd_sc_hd__dfrtp_2": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"],
+              "sky130_fd_sc_hd__dfxtp_1": ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+DIVN = """.subckt divn VDD VSS RSTB MUXOUT DIVN2 DIVN1 DIVN0 DIVK1 DIVK0 SX SY SXB SYB FB
+xtc c2 c1 c0 VSS VSS VDD VDD tc sky130_fd_sc_hd__nor3_1
+xc0 MUXOUT nc0 RSTB VSS VSS VDD VDD c0 sky130_fd_sc_hd__dfrtp_1
+xfb MUXOUT tc RSTB VSS VSS VDD VDD
++ FB sky130_fd_sc_hd__dfrtp_2
+.ends
+"""
+
+
+def table(slope=440e6, kvp=1.3e9, bands=4):
+    vi = np.linspace(0.45, 1.25, 9)
+    vp = np.array([-0.2, 0.0, 0.2])
+    frequencies = [[[(600e6 + slope * (level - 0.45) ** 1.5) * (1 + 0.1 * band) + kvp * offset * (1 + 0.3 * offset)
+                     for offset in vp] for level in vi] for band in range(bands)]
+    return model.TuningTable(vi, vp, frequencies)
+
+
+def run_deck(lines, folder, name, vectors):
+    deck = "\n".join([f"* {name}", *lines, ".control", "set num_threads=1", *vectors[0], ".endc", ".end"]) + "\n"
+    spice.run(deck, folder, name, outputs=vectors[1])
+
+
+# Pin codes
 
 def test_ratio_codes_of_the_ends_and_a_phase_step_ratio():
     assert ratio_codes(32) == {"DIVN2": 1, "DIVN1": 1, "DIVN0": 1, "DIVK1": 0, "DIVK0": 0}
@@ -22,27 +53,132 @@ def test_bits_are_little_endian_by_name():
     assert bits("BAND", 6, 4) == {"BAND0": 0, "BAND1": 1, "BAND2": 1, "BAND3": 0}
 
 
-def test_lock_point_of_a_straight_tuning_line():
-    # 700 MHz at 0.65 V and 440 MHz/V, so 800 MHz needs 0.65 + 100/440 V
-    levels = [0.65, 0.85, 1.05]
-    frequencies = [700e6 + 440e6 * (level - 0.65) for level in levels]
-    vi, slope = lock_point(levels, frequencies, 800e6)
-    assert vi == pytest.approx(0.65 + 100 / 440, abs=1e-6)
-    assert slope == pytest.approx(440e6, rel=1e-6)
+# Settling top
+
+def test_settling_top_drops_the_ring_buffer_and_divider_with_their_wires():
+    text = settling_top(TOP, ["bring 0 PHASE i = '0'", "xfbflop CK TC RSTB VSS VSS VDD VDD FB sky130_fd_sc_hd__dfrtp_2"])
+    lines = text.split("\n")
+    assert lines[0].split()[:2] == [".subckt", "lyncet_settling"]
+    assert lines[0].split()[2:] == subcircuit(TOP, "lyncet_pll")[0].split()[2:]
+    assert lines[-1] == ".ends lyncet_settling"
+    cells = [line.split()[-1] for line in lines if line.startswith("x")]
+    assert sorted(cells) == ["bias", "pfd", "pump_i", "pump_p", "sky130_fd_sc_hd__dfrtp_2"]
+    wires = {line.split()[0] for line in lines if line.startswith("c")}
+    assert {"cw_vp", "cw_vi", "cw_fb", "cw_up", "cw_vmid"} <= wires
+    assert not wires & {"cw_outp", "cw_outn", "cw_divck"}
+    assert "bring 0 PHASE i = '0'" in lines
 
 
-def test_lock_point_below_the_range_comes_out_low():
-    vi, _ = lock_point([0.65, 0.85], [700e6, 800e6], 650e6)
-    assert vi == pytest.approx(0.55, abs=1e-6)
-
-
-def test_lock_point_rejects_a_falling_tuning_line():
-    with pytest.raises(RuntimeError):
-        lock_point([0.65, 0.85, 1.05], [800e6, 750e6, 700e6], 760e6)
-
-
-@pytest.mark.parametrize("levels, frequencies", [([0.85], [800e6]), ([0.65, 0.85], [700e6, float("nan")]),
-                                                 ([0.65, 0.85], [700e6])])
-def test_lock_point_rejects_garbled_input(levels, frequencies):
+def test_settling_top_needs_each_removed_block_once():
     with pytest.raises(ValueError):
-        lock_point(levels, frequencies, 800e6)
+        settling_top(TOP.replace(" ring\n", " ring_x\n"), [])
+    doubled = TOP.replace("xring VDD", "xring2 VDD VSS VI VP BAND3 BAND2 BAND1 BAND0 IRING OUTP2 OUTN2 ring\nxring VDD")
+    with pytest.raises(ValueError):
+        settling_top(doubled, [])
+    with pytest.raises(ValueError):
+        settling_top(TOP.replace(".ends lyncet_pll", ""), [])
+
+
+# FB flip-flop
+
+def test_fb_flop_renames_clock_and_data():
+    line, cell = fb_flop(subcircuit(DIVN, "divn"), FLOP_PORTS.get)
+    assert cell == "sky130_fd_sc_hd__dfrtp_2"
+    assert line == "xfbflop CK TC RSTB VSS VSS VDD VDD FB sky130_fd_sc_hd__dfrtp_2"
+
+
+def test_fb_flop_follows_the_cell_ports():
+    divn = DIVN.replace("MUXOUT tc RSTB VSS VSS VDD VDD\n+ FB sky130_fd_sc_hd__dfrtp_2",
+                        "MUXOUT tc VSS VSS VDD VDD FB sky130_fd_sc_hd__dfxtp_1")
+    assert fb_flop(subcircuit(divn, "divn"), FLOP_PORTS.get)[0] == \
+        "xfbflop CK TC VSS VSS VDD VDD FB sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.mark.parametrize("change", [("+ FB sky", "+ FBX sky"),
+                                    ("xc0 MUXOUT nc0 RSTB VSS VSS VDD VDD c0", "xc0 MUXOUT nc0 RSTB VSS VSS VDD VDD FB"),
+                                    ("RSTB VSS VSS VDD VDD\n+ FB", "VSS VSS VDD VDD\n+ FB")])
+def test_fb_flop_rejects_a_missing_doubled_or_misfit_flip_flop(change):
+    with pytest.raises(ValueError):
+        fb_flop(subcircuit(DIVN.replace(*change), "divn"), FLOP_PORTS.get)
+
+
+# Behavioural ring and divider, in ngspice
+
+POINTS = [(0.45, 0.0), (0.7, 0.1), (0.85, -0.05), (1.2, 0.17), (1.25, 0.2), (0.3, 0.0), (1.4, -0.3), (0.9, 0.35)]
+
+
+def test_tuning_expression_gives_the_model_frequency(tmp_path):
+    tuning = table()
+    lines = ["vvi VI 0 0", "vvp VP 0 0", "vmid VMID 0 0.85", "rload F 0 1",
+             f"bfrequency F 0 v = '1e-6 * {tuning_expression(tuning, 2)}'"]
+    commands = []
+    for vi, vp in POINTS:
+        commands += [f"alter vvi dc = {vi}", f"alter vvp dc = {0.85 + vp}", "op", "print v(f)"]
+    deck = "\n".join(["* tuning expression", *lines, ".control", *commands, ".endc", ".end"]) + "\n"
+    log = spice.run(deck, tmp_path, "tuning")
+    values = [float(value) * 1e6 for value in re.findall(r"(?m)^v\(f\) = (\S+)", log)]
+    expected = [tuning.frequency(2, vi, vp) for vi, vp in POINTS]
+    assert values == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("ratio, scale", [(32, 1.0), (31, 1.0), (16, 1.0), (32, 1.01)])
+def test_behavioural_divider_clocks_where_the_phase_passes_the_ratio(tmp_path, ratio, scale):
+    # a flat table at the target frequency times scale, with VI and VP held
+    target = ratio * model.FREF * scale
+    flat = model.TuningTable(np.array([0.45, 1.25]), np.array([-0.2, 0.2]), np.full((1, 2, 2), target))
+    first = 7e-9
+    lines = ["vvdd VDD 0 1.8", "vvss VSS 0 0", "vvi VI 0 0.85", "vvp VP 0 0.85", "vmid VMID 0 0.85",
+             *behavioural_lines(flat, 0, ratio, 1.8, first)]
+    deck = "\n".join(["* behavioural divider", *lines, ".ic v(phase)=0", ".control",
+                      "tran 10p 130n 0 10p", "wrdata divider v(clock) v(tc) v(ck)", ".endc", ".end"]) + "\n"
+    spice.run(deck, tmp_path, "divider", outputs=["divider"])
+    traces = spice.read_wrdata(tmp_path / "divider", ["clock", "tc", "ck"])
+    time, clock = traces["clock"]
+    count = traces["tc"][1]
+
+    # CK rises N times an output cycle, and TC is high at exactly one of those edges, from the first clock on
+    n = ratio // 4
+    edges = measure.crossings(time, clock, 0.9, 1)
+    assert np.diff(edges) == pytest.approx(ratio / n / target, rel=1e-4)
+    levels = np.interp(edges, time, count)
+    assert np.all((levels > 1.7) | (levels < 0.1))
+    selected = edges[levels > 1.7]
+    assert selected[0] == pytest.approx(first / scale, abs=2e-12)
+    assert np.diff(selected) == pytest.approx(ratio / target, rel=1e-4)
+
+    # the flip-flop's clock pin follows within a few picoseconds
+    delays = measure.crossings(time, traces["ck"][1], 0.9, 1) - edges
+    assert np.all((delays > 0) & (delays < 10e-12))
+
+
+def test_behavioural_ring_follows_vi(tmp_path):
+    # 2 % faster over the band's slope: the output cycles shorten by 2 %
+    ratio = 32
+    target = ratio * model.FREF
+    vi = np.array([0.45, 0.85, 1.25])
+    ramp = model.TuningTable(vi, np.array([0.0]), (target * (1 + 0.05 * (vi - 0.85)))[None, :, None])
+    lines = ["vvdd VDD 0 1.8", "vvss VSS 0 0", "vvi VI 0 1.25", "vvp VP 0 0.85", "vmid VMID 0 0.85",
+             *behavioural_lines(ramp, 0, ratio, 1.8, 0.0)]
+    deck = "\n".join(["* behavioural ring", *lines, ".ic v(phase)=0", ".control",
+                      "tran 10p 130n 0 10p", "wrdata ring v(clock) v(tc)", ".endc", ".end"]) + "\n"
+    spice.run(deck, tmp_path, "ring", outputs=["ring"])
+    traces = spice.read_wrdata(tmp_path / "ring", ["clock", "tc"])
+    time, clock = traces["clock"]
+    edges = measure.crossings(time, clock, 0.9, 1)
+    selected = edges[np.interp(edges, time, traces["tc"][1]) > 1.6]
+    assert np.diff(selected) == pytest.approx(ratio / (target * 1.02), rel=1e-4)
+
+
+# Model record
+
+def test_model_record_starts_at_the_step_and_settles():
+    tuning = table(bands=1)
+    pumps = model.Pumps.geometric(100e-6, 25e-6, 1.5e3, 3e-12, 20e-12)
+    parameters = model.Parameters(tuning, pumps)
+    vi = tuning.lock_vi(0, 800e6)
+    times, errors = lock_bench.model_record(parameters, model.Controls(ratio=32, band=0), vi, 1e-9, cycles=120)
+    assert times.size == errors.size == 120
+    assert times[:3] == pytest.approx([0.0, 40e-9, 80e-9], abs=1e-15)
+    assert 0.8e-9 < errors[0] <= 1e-9
+    assert np.all(np.isfinite(errors))
+    assert abs(errors[-1] - errors[-2]) < 1e-12

@@ -5,7 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from lyncet.lockmeasure import error_lines, evaluate, evaluate_errors, evaluate_waveforms, figures
+from lyncet.lockmeasure import (agreement_pct, correction_right, count_errors, error_lines, evaluate, evaluate_errors,
+                                 evaluate_waveforms, figures, judge, residue_cycle, ring_counts, run_cost,
+                                 whole_run_minutes)
 
 REF_PERIOD = 40e-9
 CYCLES = 50
@@ -232,3 +234,184 @@ def test_error_lines_hold_no_figures():
     assert len(lines) == 11
     assert all(" = " not in line for line in lines)
     assert lines[1].split() == ["0", "20.0000", "300.00"]
+
+
+# Judged window after the model's residue
+
+def test_judge_takes_the_window_after_the_residue():
+    ref = reference()
+    errors = decaying(-40e-12)
+    errors[30:] = 5e-9
+    lock = judge(ref, errors, 20)
+    assert lock.locked == 1
+    assert lock.static_phase_error_ps == pytest.approx(-40.0, abs=0.01)
+    assert judge(ref, errors, 24).locked == 0
+
+
+@pytest.mark.parametrize("first", [-1, 2.5, CYCLES - 7])
+def test_judge_rejects_a_window_outside_the_run(first):
+    with pytest.raises(ValueError):
+        judge(reference(), np.zeros(CYCLES), first)
+
+
+def test_residue_of_a_halving_error():
+    # 4 ns halved k times is below 5 ps from k = 10 (3.9 ps) on
+    errors = decaying(-60e-12, ratio=0.5, cycles=60)
+    assert residue_cycle(errors) == 10
+    assert residue_cycle(decaying(-60e-12, step=-4e-9, ratio=0.5, cycles=60)) == 10
+    assert residue_cycle(decaying(0.0, step=1e-9, ratio=0.5, cycles=60)) == 8
+
+
+def test_residue_waits_for_a_late_overshoot():
+    errors = np.zeros(60)
+    errors[[3, 40]] = [2e-9, -6e-12]
+    assert residue_cycle(errors) == 41
+    errors[[3, 40]] = [-6e-12, 2e-9]
+    assert residue_cycle(errors) == 41
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "unsettled"])
+def test_residue_rejects_garbled_or_unsettled_errors(case):
+    errors = decaying(0.0, cycles=60)
+    if case == "short":
+        errors = errors[:10]
+    elif case == "nan":
+        errors[20] = math.nan
+    else:
+        errors = 1e-9 * np.cos(np.arange(60))
+    with pytest.raises(ValueError):
+        residue_cycle(errors)
+
+
+# Model agreement
+
+def test_agreement_is_the_largest_difference_over_the_step():
+    model = np.array([1e-9, 400e-12, 100e-12, -20e-12])
+    circuit = np.array([1e-9, 450e-12, 20e-12, -30e-12])
+    assert agreement_pct(model, circuit, 1e-9) == pytest.approx(8.0)
+    assert agreement_pct(circuit, model, 1e-9) == pytest.approx(8.0)
+    assert agreement_pct(model, circuit, -2e-9) == pytest.approx(4.0)
+
+
+def test_agreement_of_a_missing_circuit_edge_is_nan():
+    assert math.isnan(agreement_pct(np.zeros(4), np.array([0, math.nan, 0, 0]), 1e-9))
+
+
+@pytest.mark.parametrize("model, circuit, step", [(np.zeros(4), np.zeros(3), 1e-9), (np.zeros(0), np.zeros(0), 1e-9),
+                                                  (np.zeros(4), np.zeros(4), 0.0),
+                                                  (np.array([0, math.nan, 0, 0]), np.zeros(4), 1e-9),
+                                                  (np.zeros(4), np.array([0, math.inf, 0, 0]), 1e-9)])
+def test_agreement_rejects_garbled_records(model, circuit, step):
+    with pytest.raises(ValueError):
+        agreement_pct(model, circuit, step)
+
+
+# Ring counts
+
+def ring_edges(start, stop, period):
+    return np.arange(start, stop, period)
+
+
+def test_ring_counts_of_a_right_divider():
+    ref = reference(11)
+    errors = np.full(11, 150e-12)
+    divck = ring_edges(0.0, 500e-9, 1.25e-9) + 0.3e-9
+    counts = ring_counts(ref, errors, divck)
+    assert counts.tolist() == [32] * 10
+    assert count_errors(counts, 32) == 0
+    assert count_errors(counts, 31) == 10
+
+
+def test_ring_counts_catch_a_divider_one_cycle_long():
+    # a divider that counts 33 locks the ring at 33 times the reference
+    ref = reference(11)
+    divck = ring_edges(0.0, 500e-9, REF_PERIOD / 33) + 0.2e-9
+    counts = ring_counts(ref, np.full(11, 50e-12), divck)
+    assert counts.tolist() == [33] * 10
+    assert count_errors(counts, 32) == 10
+
+
+def test_ring_counts_mark_a_cycle_without_an_fb_edge():
+    ref = reference(11)
+    errors = np.full(11, 150e-12)
+    errors[4] = math.nan
+    counts = ring_counts(ref, errors, ring_edges(0.0, 500e-9, 1.25e-9) + 0.3e-9)
+    assert counts.tolist() == [32] * 3 + [-1, -1] + [32] * 5
+    assert count_errors(counts, 32) == 2
+
+
+@pytest.mark.parametrize("case", ["one edge", "falling", "too short", "one cycle"])
+def test_ring_counts_reject_garbled_input(case):
+    ref, errors = reference(11), np.zeros(11)
+    divck = ring_edges(0.0, 500e-9, 1.25e-9)
+    if case == "one edge":
+        divck = divck[:1]
+    elif case == "falling":
+        divck = divck[::-1]
+    elif case == "too short":
+        divck = divck[divck < 300e-9]
+    else:
+        ref, errors = ref[:1], errors[:1]
+    with pytest.raises(ValueError):
+        ring_counts(ref, errors, divck)
+
+
+@pytest.mark.parametrize("counts, ratio", [([], 32), ([32], 33), ([32], 15)])
+def test_count_errors_reject_garbled_input(counts, ratio):
+    with pytest.raises(ValueError):
+        count_errors(counts, ratio)
+
+
+# Correction in the ten-cycle run
+
+@pytest.mark.parametrize("start", [300e-12, -300e-12])
+def test_a_shrinking_error_is_corrected_with_the_right_sign(start):
+    errors = decaying(-20e-12, step=start, ratio=0.6, cycles=11)
+    assert correction_right(errors) == 1
+
+
+@pytest.mark.parametrize("start", [300e-12, -300e-12])
+def test_a_growing_error_is_the_wrong_sign(start):
+    errors = decaying(0.0, step=start, ratio=1.3, cycles=11)
+    assert correction_right(errors) == 0
+
+    # crossing far past zero is no correction either
+    assert correction_right(np.array([start, 0.0, -1.5 * start, -2 * start, 0.0])) == 0
+
+
+@pytest.mark.parametrize("errors", [np.array([300e-12, 100e-12, 0.0]), np.array([50e-12, 20e-12, 0.0, 0.0]),
+                                    np.array([300e-12, 100e-12, 0.0, math.nan])])
+def test_correction_rejects_garbled_or_small_starts(errors):
+    with pytest.raises(ValueError):
+        correction_right(errors)
+
+
+# Run cost
+
+LOG = """Total elapsed time (seconds) = 12.5
+Transient timepoints = 20236
+Accepted timepoints = 20236
+Total analysis time (seconds) = 11.75
+Transient analysis time = 11.7
+"""
+
+
+def test_run_cost_reads_points_and_cpu_seconds():
+    assert run_cost(LOG) == (20236, 11.75)
+    assert run_cost(LOG + LOG.replace("20236", "300").replace("11.75", "2e3")) == (300, 2000.0)
+
+
+@pytest.mark.parametrize("log", ["", LOG.replace("Transient timepoints", "Transient steps"),
+                                 LOG.replace("Total analysis time (seconds) = 11.75", "Total analysis time (seconds) = x")])
+def test_run_cost_rejects_a_log_without_rusage(log):
+    with pytest.raises(ValueError):
+        run_cost(log)
+
+
+def test_whole_run_minutes_scale_with_the_simulated_time():
+    # 600 CPU s for 0.5 us is 20 CPU minutes a microsecond
+    assert whole_run_minutes(600.0, 0.5e-6, 1.5e-6) == pytest.approx(30.0)
+    assert whole_run_minutes(600.0, 1.5e-6, 0.5e-6) == pytest.approx(10.0 / 3)
+    for bad in [(0.0, 0.5e-6, 1e-6), (600.0, 0.0, 1e-6), (600.0, 0.5e-6, -1e-6), (math.nan, 0.5e-6, 1e-6)]:
+        with pytest.raises(ValueError):
+            whole_run_minutes(*bad)
