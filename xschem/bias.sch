@@ -698,7 +698,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1940 930 0 1 {name=l149 lab=VDD}
-C {devices/lab_pin.sym} 1900 960 0 0 {name=l150 lab=GN}
+C {devices/lab_pin.sym} 1900 960 0 0 {name=l150 lab=GNF}
 C {devices/lab_pin.sym} 1940 990 0 1 {name=l151 lab=VMID}
 C {devices/lab_pin.sym} 1940 960 0 1 {name=l152 lab=VSS}
 T {4x replica, 40 uA quiescent, source side} 1980 900 0 0 0.2 0.2 {}
@@ -717,7 +717,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2260 990 0 1 {name=l153 lab=VSS}
-C {devices/lab_pin.sym} 2220 960 0 0 {name=l154 lab=GP}
+C {devices/lab_pin.sym} 2220 960 0 0 {name=l154 lab=GPF}
 C {devices/lab_pin.sym} 2260 930 0 1 {name=l155 lab=VMID}
 C {devices/lab_pin.sym} 2260 960 0 1 {name=l156 lab=VDD}
 T {4x replica, sink side} 2300 900 0 0 0.2 0.2 {}
@@ -729,11 +729,93 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1200 0 0 {name=CR model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 320 1170 0 0 {name=l159 lab=VREF}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=l160 lab=VSS}
 T {divider tap filter} 360 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1200 0 0 {name=CGN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 640 1170 0 0 {name=l161 lab=GN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1200 0 0 {name=CGN model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1170 0 0 {name=l161 lab=GNF}
 C {devices/lab_pin.sym} 640 1230 0 0 {name=l162 lab=VSS}
-T {holds GN against Cgs kick from VMID} 680 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=CGP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 960 1170 0 0 {name=l163 lab=GP}
+T {filter cap, 7 pF: with 500 kOhm a corner near 45 kHz, far below the loop bandwidth} 680 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1200 0 0 {name=CGP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l163 lab=GPF}
 C {devices/lab_pin.sym} 960 1230 0 0 {name=l164 lab=VSS}
-T {holds GP against Cgs kick from VMID} 1000 1140 0 0 0.2 0.2 {}
+T {filter cap, 7 pF, also holds the gate against Cgs kick from VMID} 1000 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1460 0 0 {name=RFN1
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l1164 lab=GN}
+C {devices/lab_pin.sym} 0 1490 0 0 {name=l1165 lab=GN1}
+C {devices/lab_pin.sym} -20 1460 0 0 {name=l1166 lab=VSS}
+T {follower gate filter, 5 x 100 kOhm: takes the replica stack and divider noise off VMID} 30 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 1460 0 0 {name=RFN2
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 260 1430 0 0 {name=l1167 lab=GN1}
+C {devices/lab_pin.sym} 260 1490 0 0 {name=l1168 lab=GN2}
+C {devices/lab_pin.sym} 240 1460 0 0 {name=l1169 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 520 1460 0 0 {name=RFN3
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 520 1430 0 0 {name=l1170 lab=GN2}
+C {devices/lab_pin.sym} 520 1490 0 0 {name=l1171 lab=GN3}
+C {devices/lab_pin.sym} 500 1460 0 0 {name=l1172 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 780 1460 0 0 {name=RFN4
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 780 1430 0 0 {name=l1173 lab=GN3}
+C {devices/lab_pin.sym} 780 1490 0 0 {name=l1174 lab=GN4}
+C {devices/lab_pin.sym} 760 1460 0 0 {name=l1175 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 1460 0 0 {name=RFN5
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1040 1430 0 0 {name=l1176 lab=GN4}
+C {devices/lab_pin.sym} 1040 1490 0 0 {name=l1177 lab=GNF}
+C {devices/lab_pin.sym} 1020 1460 0 0 {name=l1178 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1460 0 0 {name=RFP1
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1300 1430 0 0 {name=l1179 lab=GP}
+C {devices/lab_pin.sym} 1300 1490 0 0 {name=l1180 lab=GP1}
+C {devices/lab_pin.sym} 1280 1460 0 0 {name=l1181 lab=VSS}
+T {follower gate filter, 5 x 100 kOhm: takes the replica stack and divider noise off VMID} 1330 1400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 1460 0 0 {name=RFP2
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1560 1430 0 0 {name=l1182 lab=GP1}
+C {devices/lab_pin.sym} 1560 1490 0 0 {name=l1183 lab=GP2}
+C {devices/lab_pin.sym} 1540 1460 0 0 {name=l1184 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1820 1460 0 0 {name=RFP3
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1820 1430 0 0 {name=l1185 lab=GP2}
+C {devices/lab_pin.sym} 1820 1490 0 0 {name=l1186 lab=GP3}
+C {devices/lab_pin.sym} 1800 1460 0 0 {name=l1187 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2080 1460 0 0 {name=RFP4
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2080 1430 0 0 {name=l1188 lab=GP3}
+C {devices/lab_pin.sym} 2080 1490 0 0 {name=l1189 lab=GP4}
+C {devices/lab_pin.sym} 2060 1460 0 0 {name=l1190 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2340 1460 0 0 {name=RFP5
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2340 1430 0 0 {name=l1191 lab=GP4}
+C {devices/lab_pin.sym} 2340 1490 0 0 {name=l1192 lab=GPF}
+C {devices/lab_pin.sym} 2320 1460 0 0 {name=l1193 lab=VSS}
