@@ -439,12 +439,20 @@ def table_lines(label, times, errors, model_errors):
     return lines
 
 
+def whole_number(text):
+    """A ratio as signoff passes it, which may be written as 32.0."""
+    value = float(text)
+    if not value.is_integer():
+        raise ValueError(f"the ratio {text} is not a whole number")
+    return int(value)
+
+
 def main():
     header, netlist = spice.signoff_files()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    ratio = int(os.environ.get("SIGNOFF_RATIO", "32"))
+    ratio = whole_number(os.environ.get("SIGNOFF_RATIO", "32"))
     mode = os.environ.get("LYNCET_LOCK_RUN", "auto")
     if mode not in ("auto", "whole"):
         raise ValueError(f"LYNCET_LOCK_RUN is auto or whole, not {mode}")

@@ -182,3 +182,52 @@ def test_model_record_starts_at_the_step_and_settles():
     assert 0.8e-9 < errors[0] <= 1e-9
     assert np.all(np.isfinite(errors))
     assert abs(errors[-1] - errors[-2]) < 1e-12
+
+
+def test_ratio_from_the_environment_may_carry_a_decimal_point():
+    assert lock_bench.whole_number("32.0") == 32
+    assert lock_bench.whole_number("31") == 31
+    for bad in ["31.5", "x", ""]:
+        with pytest.raises(ValueError):
+            lock_bench.whole_number(bad)
+
+
+# Decks
+
+def fake_files(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    cells = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__dfrtp_2"]
+    netlist.write_text(DIVN + "".join(f".subckt {cell} A\n.ends\n" for cell in cells))
+    return header, netlist
+
+
+def test_transistor_deck_is_bounded_by_simulated_time(tmp_path):
+    header, netlist = fake_files(tmp_path)
+    entry = lock_bench.calibration.Entry(31, 5, 4, 2, 0, True)
+    deck = lock_bench.transistor_deck(header, netlist, 1.8, 31, entry, 0.9, 300e-12, 10, "ten cycles")
+    lines = deck.split("\n")
+    instance = " ".join(line.lstrip("+ ") for line in lines if line.startswith(("xpll", "+ ")))
+    pins = instance.split()[1:-1]
+    assert pins[9:13] == ["tie_lo", "tie_hi", "tie_lo", "tie_lo"]
+    assert pins[13:17] == ["tie_lo", "tie_lo", "tie_hi", "tie_lo"]
+    assert pins[17:21] == ["tie_lo", "tie_hi", "tie_lo", "tie_hi"]
+    assert pins[21:26] == ["tie_hi", "tie_hi", "tie_lo", "tie_hi", "tie_hi"]
+    assert ".ic v(xpll.vi)=0.90000 v(xpll.outp)=0 v(xpll.outn)=1.8" in lines
+    assert "let finish = ref_start + 4.030000000e-07" in lines
+    assert "let ref_start = fb_second + fb_cycles * fb_period - 3.000000000e-10" in lines
+    assert lines.index("delete all") < lines.index("stop when time > $&finish") < lines.index("resume")
+    assert "rusage all" in lines and "timeout" not in deck
+
+
+def test_settling_deck_keeps_the_detector_paths_on_transistors(tmp_path):
+    header, netlist = fake_files(tmp_path)
+    entry = lock_bench.calibration.Entry(32, 2, 4, 2, 0, True)
+    deck = lock_bench.settling_deck(header, netlist, 1.8, 32, entry, 0.9, table(), 1e-9, 12, "settling")
+    lines = deck.split("\n")
+    assert "xfbflop CK TC RSTB VSS VSS VDD VDD FB sky130_fd_sc_hd__dfrtp_2" in lines
+    assert "rref ref_src ref_r 100" in lines
+    assert any(line.startswith("xpfd VDD VSS REF FB PFDEN") for line in lines)
+    assert not any(line.split()[-1:] in (["ring"], ["clkbuf"], ["divider"]) for line in lines if line.startswith("x"))
+    assert f"tran 5e-11 {20e-9 + 12 * 40e-9 + 3e-9:.9e} 0 5e-11" in lines
