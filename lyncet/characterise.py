@@ -14,20 +14,20 @@ from . import measure, model, spice
 BANDS = range(16)
 VI_GRID = np.round(np.linspace(0.45, 1.25, 9), 4)
 VP_GRID = (-0.2, 0.0, 0.2)
-DWELL_VI = (0.45, 0.85, 1.25)
+VP_AT_VI = (0.85, 1.05, 1.25)
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1"]
 
-# Ring schedule, in nominal ring periods of the band unless named in seconds
+# Ring schedule: settled dwells, each measured over its last periods
 START_S = 3e-9
-JUMP_SETTLE_S = 1.0e-9
-RAMP_PERIODS = 6
-SETTLE_S = 2.0e-9
-MEASURE_PERIODS = 2.0
-RAMP_SKIP_S = 0.3e-9
+SETTLE_S = 2.4e-9
+VP_SETTLE_S = 3.2e-9
+VP_DOWN_SETTLE_S = 4.5e-9
+MEASURE_PERIODS = 1.6
+SLOWEST = 2.2
+LOW_VI_SLOWING = 0.6
 SETTLED = 0.01
 FLAT = 0.005
-SLOWEST = 2.2
-POINTS_PER_CYCLE = 50
+POINTS_PER_CYCLE = 40
 
 # First guess of the ring period at tt, VI 0.85 V, for the short run that measures it at the corner
 PERIOD_AT_BAND0_S = 1.185e-9
@@ -123,26 +123,29 @@ def nominal_period(band, speed=(PERIOD_AT_BAND0_S, PERIOD_PER_BAND_S)):
 
 
 def ring_schedule(band, period=None):
-    """Segments (kind, start, stop, vi at start, vi at stop, vp, start of measurement) of one band's transient.
+    """Dwells (start, stop, vi, vp, start of measurement) of one band's transient.
 
-    VI is ramped up over its range once at each VP point, lowest VP first, and every ramp starts and ends in a
-    dwell at its own VP, so that its lag can be taken out against settled frequencies. Ramps only rise because the
-    ring settles more slowly when it slows down.
+    VI climbs through its points with VP at VMID, and at each point of VP_AT_VI VP steps to its other points.
+    Every dwell is measured once settled. A ramp would be cheaper, but the ring follows VI through a pole that is
+    slow at low current, and the lag, a few tenths of a volt on a fast ramp, cannot be taken out reliably.
     """
     period = nominal_period(band) if period is None else period
-    dwell = SETTLE_S + MEASURE_PERIODS * period
-    ramp = RAMP_PERIODS * period
-    low, high = DWELL_VI[0], DWELL_VI[-1]
+    slower = max(1.0, (period - PERIOD_PER_BAND_S * band) / PERIOD_AT_BAND0_S)
+    steps = []
+    for level in VI_GRID:
+        after_vp = bool(steps) and steps[-1][1] != 0.0
+        steps.append((level, 0.0, START_S if not steps else VP_SETTLE_S if after_vp else SETTLE_S))
+        if any(abs(level - anchor) < 1e-9 for anchor in VP_AT_VI):
+            steps += [(level, vp, VP_DOWN_SETTLE_S if vp < 0 else VP_SETTLE_S) for vp in VP_GRID if vp != 0.0]
     segments, time = [], 0.0
-    for index, vp in enumerate(VP_GRID):
-        first = START_S + (SLOWEST - 1) * MEASURE_PERIODS * period if index == 0 else JUMP_SETTLE_S
-        for kind, length, vi_start, vi_stop in (("dwell", first + dwell, low, low), ("ramp", ramp, low, high),
-                                               ("dwell", dwell, high, high)):
-            # the first dwell sits at the slowest point, so it is measured over more periods
-            window = MEASURE_PERIODS * period * (SLOWEST if time == 0.0 else 1.0)
-            begin = time + length - window if kind == "dwell" else time + RAMP_SKIP_S
-            segments.append((kind, time, time + length, vi_start, vi_stop, vp, begin))
-            time += length
+    for index, (level, vp, settle) in enumerate(steps):
+        # the ring is slower at low VI and much slower with VP below VMID, so those windows are longer
+        slowing = SLOWEST if vp < 0 else 1 / min(1.0, 1 + LOW_VI_SLOWING * (level - 0.85))
+        window = MEASURE_PERIODS * period * slowing
+        settle *= slower
+        length = settle + window
+        segments.append((time, time + length, float(level), vp, time + settle))
+        time += length
     return segments
 
 
@@ -152,19 +155,15 @@ def pwl(points):
 
 
 def schedule_waveforms(segments):
-    """PWL points of VI and of VP - VMID for a schedule; steps take 20 ps at the start of a segment."""
+    """PWL points of VI and of VP - VMID for a schedule; each step takes 20 ps at the start of its dwell."""
     vi, vp = [], []
-    for kind, start, stop, vi_start, vi_stop, level, _ in segments:
-        if not vi:
-            vi.append((start, vi_start))
-        elif vi[-1][1] != vi_start:
-            vi.append((start + 20e-12, vi_start))
-        vi.append((stop, vi_stop))
-        if not vp:
-            vp.append((0.0, level))
-        elif vp[-1][1] != level:
-            vp.append((start + 20e-12, level))
-        vp.append((stop, level))
+    for start, stop, level, offset, _ in segments:
+        for points, value in ((vi, level), (vp, offset)):
+            if not points:
+                points.append((0.0, value))
+            elif points[-1][1] != value:
+                points.append((start + 20e-12, value))
+            points.append((stop, value))
     return vi, vp
 
 
@@ -201,7 +200,7 @@ def ring_deck(header, netlist, vdd, schedules, name="ring"):
         lines += [
             f"alter @vvi[pwl] = [ {' '.join(f'{t:.5e} {v:.5f}' for t, v in vi)} ]",
             f"alter @vstep[pwl] = [ {' '.join(f'{t:.5e} {v:.5f}' for t, v in vp)} ]",
-            f"tran {step * 1e12:.3f}p {segments[-1][2] * 1e9:.4f}n 0 {step * 1e12:.3f}p",
+            f"tran {step * 1e12:.3f}p {segments[-1][1] * 1e9:.4f}n 0 {step * 1e12:.3f}p",
             f"wrdata {name}_{band} v(outp) v(outn)",
             f"echo {name} band {band} done",
         ]
@@ -225,72 +224,67 @@ def cycle_frequencies(time, difference):
 
 
 def band_points(segments, middles, frequencies):
-    """Settled dwell frequencies {(vi, vp): Hz} and the lag-corrected ramp samples {vp: [(vi, Hz)]}."""
-    dwells, ramps = {}, {}
+    """Settled frequency {(vi, vp): Hz} of every dwell, from the whole cycles inside its window."""
     first, last = middles - 0.5 / frequencies, middles + 0.5 / frequencies
-    for index, (kind, start, stop, vi_start, vi_stop, vp, begin) in enumerate(segments):
-        if kind == "dwell":
-            inside = (first >= begin) & (last <= stop)
-            if np.count_nonzero(inside) < 1:
-                raise RuntimeError(f"no whole ring cycle in the dwell at VI {vi_start} V, VP {vp:+.2f} V")
-            values = frequencies[inside]
-            if np.ptp(values) > SETTLED * np.mean(values):
-                raise RuntimeError(f"the ring is not settled at VI {vi_start} V, VP {vp:+.2f} V: "
-                                   f"{values.min() / 1e6:.1f} to {values.max() / 1e6:.1f} MHz")
-            dwells[(vi_start, vp)] = float(np.mean(values))
-        else:
-            following = segments[index + 1]
-            if following[0] != "dwell" or following[5] != vp or segments[index - 1][5] != vp:
-                raise ValueError("every ramp must start and end in a dwell at its own VP")
-            inside = (middles >= begin) & (last <= stop)
-            settled = frequencies[(first >= following[6]) & (last <= following[2])]
-            if settled.size == 0:
-                raise RuntimeError(f"no settled cycle after the ramp at VP {vp:+.2f} V")
-            ramps[vp] = ramp_points(start, stop, vi_start, vi_stop, middles[inside], frequencies[inside],
-                                    float(np.mean(settled)))
-    return dwells, ramps
+    points = {}
+    for start, stop, level, vp, begin in segments:
+        inside = (first >= begin) & (last <= stop)
+        if np.count_nonzero(inside) < 1:
+            raise RuntimeError(f"no whole ring cycle in the dwell at VI {level} V, VP {vp:+.2f} V")
+        values = frequencies[inside]
+        if np.ptp(values) > SETTLED * np.mean(values):
+            raise RuntimeError(f"the ring is not settled at VI {level} V, VP {vp:+.2f} V: "
+                               f"{values.min() / 1e6:.1f} to {values.max() / 1e6:.1f} MHz")
+        points[(level, vp)] = float(np.mean(values))
+    return points
 
 
-def ramp_points(start, stop, vi_start, vi_stop, middles, frequencies, settled):
-    """(VI, Hz) samples of one ramp, with the ring's lag taken out.
+def extended(levels, anchors, values):
+    """Piecewise-linear interpolation that continues the end segments beyond the anchors."""
+    levels = np.asarray(levels, dtype=float)
+    if len(anchors) == 1:
+        return np.full(levels.shape, float(values[0]))
+    result = np.interp(levels, anchors, values)
+    low = levels < anchors[0]
+    high = levels > anchors[-1]
+    result[low] = values[0] + (levels[low] - anchors[0]) * (values[1] - values[0]) / (anchors[1] - anchors[0])
+    result[high] = values[-1] + (levels[high] - anchors[-1]) * (values[-1] - values[-2]) / (anchors[-1] - anchors[-2])
+    return result
 
-    The ring follows VI as a first-order lag with time constant tau, so a ramp from rest reaches
-    VI(t - tau·(1 - exp(-(t - start)/tau))). tau comes from the last cycles, extrapolated to the end of the ramp,
-    against the settled frequency of the dwell that follows.
+
+def band_table(points, vi_grid=VI_GRID, vp_grid=VP_GRID):
+    """Frequencies on the grid [vi, vp] of one band.
+
+    The VMID column is measured at every VI point; the change with VP is measured at VP_AT_VI and interpolated
+    in VI, and below the lowest of them extended along the first segment. The bottom of the VI range is left out
+    there because with VP below VMID both inputs are nearly cut off and the ring takes too long to settle.
     """
-    if middles.size < 4:
-        raise RuntimeError(f"{middles.size} ring cycles on a ramp, too few")
-    rate = (vi_stop - vi_start) / (stop - start)
-    slope, intercept = np.polyfit(middles[-3:] - stop, frequencies[-3:], 1)
-    if slope * rate <= 0:
-        raise RuntimeError("the ring frequency does not follow VI along a ramp")
-    tau = float(np.clip((settled - intercept) / slope, 0.0, 3e-9))
-    elapsed = middles - start
-    lag = tau * (1 - np.exp(-elapsed / tau)) if tau > 0 else 0.0
-    return list(zip(vi_start + rate * (elapsed - lag), frequencies))
-
-
-def band_table(dwells, ramps, vi_grid=VI_GRID, vp_grid=VP_GRID):
-    """Frequencies on the grid [vi, vp] of one band, from each VP point's ramp and the dwells at its ends."""
     grid = np.full((len(vi_grid), len(vp_grid)), np.nan)
+    zero = list(vp_grid).index(0.0)
+    missing = [level for level in vi_grid if (float(level), 0.0) not in points]
+    if missing:
+        raise RuntimeError(f"no frequency at VI {missing[0]} V with VP at VMID")
+    column = np.array([points[(float(level), 0.0)] for level in vi_grid])
+
+    # the VI input is cut off at the bottom of the range, so allow a flat start but no real fall
+    if np.any(np.diff(column) < -FLAT * column[1:]) or not column[-1] > column[0]:
+        raise RuntimeError("the ring frequency does not rise with VI")
+    grid[:, zero] = column
+    anchors = sorted({level for level, vp in points if vp != 0.0})
     for j, vp in enumerate(vp_grid):
-        if vp not in ramps:
-            raise RuntimeError(f"no ramp at VP {vp:+.2f} V")
-        points = sorted(ramps[vp] + [(vi, hz) for (vi, level), hz in dwells.items() if level == vp])
-        levels = np.array([point[0] for point in points])
-        values = np.array([point[1] for point in points])
-        # the VI input is cut off at the bottom of the range, so allow a flat start but no real fall
-        if np.any(np.diff(values) < -FLAT * values[1:]) or not values[-1] > values[0]:
-            raise RuntimeError(f"the ring frequency does not rise with VI at VP {vp:+.2f} V")
-        values = np.maximum.accumulate(values)
-        if levels[0] > vi_grid[0] + 1e-9 or levels[-1] < vi_grid[-1] - 1e-9:
-            raise RuntimeError(f"the samples at VP {vp:+.2f} V cover VI {levels[0]:.3f} to {levels[-1]:.3f} V only")
-        grid[:, j] = np.interp(vi_grid, levels, values)
+        if j == zero:
+            continue
+        if not anchors or any((level, vp) not in points for level in anchors):
+            raise RuntimeError(f"no frequency with VP - VMID at {vp:+.2f} V")
+        shifts = [points[(level, vp)] - points[(level, 0.0)] for level in anchors]
+        if any((shift > 0) != (vp > 0) for shift in shifts):
+            raise RuntimeError(f"the ring does not speed up with VP (at {vp:+.2f} V)")
+        grid[:, j] = column + extended(vi_grid, anchors, shifts)
     return grid
 
 
 def speed_schedule(period):
-    return [("dwell", 0.0, SPEED_CYCLES * period, DWELL_VI[1], DWELL_VI[1], 0.0, SPEED_SKIP_CYCLES * period)]
+    return [(0.0, SPEED_CYCLES * period, 0.85, 0.0, SPEED_SKIP_CYCLES * period)]
 
 
 def ring_speed(header, netlist, folder, vdd):
@@ -332,8 +326,7 @@ def ring_table(header, netlist, folder, vdd):
         traces = spice.read_wrdata(folder / f"ring_{band}", ["outp", "outn"])
         time, outp = traces["outp"]
         middles, values = cycle_frequencies(time, outp - traces["outn"][1])
-        dwells, ramps = band_points(schedules[band][0], middles, values)
-        frequencies[index] = band_table(dwells, ramps)
+        frequencies[index] = band_table(band_points(schedules[band][0], middles, values))
         print(f"characterise: band {band:2d}: {frequencies[index, 0, 1] / 1e6:.1f} to "
               f"{frequencies[index, -1, 1] / 1e6:.1f} MHz over VI at VMID", flush=True)
     return model.TuningTable(VI_GRID.copy(), np.array(VP_GRID), frequencies)

@@ -62,12 +62,19 @@ def loop_figures(parameters, entry):
 
 # Relock after a ratio step
 
-def phase_errors(ref_edges, fb_edges):
-    """(REF edge, FB - REF) for every FB edge, paired with its nearest REF edge."""
+def phase_errors(ref_edges, fb_edges, period=model.PERIOD):
+    """(REF edge, FB - REF) for every FB edge, paired with its nearest REF edge.
+
+    FB edges more than half a period beyond the first or last REF edge are left out, since their own REF edge lies
+    outside the run.
+    """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     if ref_edges.size == 0 or fb_edges.size == 0:
         raise ValueError("no REF or FB edges")
+    fb_edges = fb_edges[(fb_edges >= ref_edges[0] - period / 2) & (fb_edges <= ref_edges[-1] + period / 2)]
+    if fb_edges.size == 0:
+        raise ValueError("no FB edge near a REF edge")
     nearest = np.abs(fb_edges[:, None] - ref_edges[None, :]).argmin(axis=1)
     return ref_edges[nearest], fb_edges - ref_edges[nearest]
 
@@ -119,7 +126,13 @@ def step_response(parameters, table, entries, start_ratio, stop_ratio, step_cont
     fb_edges += seen.fb_edges
     peak = max(peak, seen.peak_hz)
     times, errors = phase_errors(ref_edges, fb_edges)
-    relock, _ = relock_time(times, errors, start)
+    try:
+        relock, _ = relock_time(times, errors, start)
+    except RuntimeError as error:
+        # a step that has not settled by the end of the run counts as the whole run, which fails the row
+        print(f"loop: step {start_ratio} to {stop_ratio} has not relocked in {RUN_AFTER_S * 1e6:g} us: {error}",
+              flush=True)
+        relock = RUN_AFTER_S
     return relock, peak
 
 
@@ -262,11 +275,14 @@ def main(argv=None):
     if not options.no_jitter:
         from . import noise
         entry = entries[32]
-        budget = noise.jitter_budget(header, netlist, folder, vdd, parameters, entry,
-                                     lock_point(parameters.table, entry.band, 32 * model.FREF))
+        budget, shares = noise.jitter_budget(header, netlist, folder, vdd, parameters, entry,
+                                             lock_point(parameters.table, entry.band, 32 * model.FREF))
         for source, value in budget.items():
             print(f"loop: jitter estimate from {source}: {value * 1e12:.3f} ps rms (simulated sensitivities and "
                   "device noise, reference ideal)", flush=True)
+        for source, value in shares.items():
+            print(f"loop: jitter estimate from {source} alone, its noise times the ring's sensitivity to it: "
+                  f"{value * 1e12:.3f} ps rms (part of the bias line above, correlation left out)", flush=True)
         print(f"jitter_ps = {math.sqrt(sum(value ** 2 for value in budget.values())) * 1e12:.4f}")
 
 

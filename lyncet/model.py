@@ -264,6 +264,7 @@ class Loop:
     def __init__(self, parameters, controls=None, vi=None, phase_error_s=0.0):
         self.parameters = parameters
         self.controls = controls or Controls()
+        self._linear = None
         vi = parameters.vi_preset if vi is None else float(vi)
         self.state = State(vi=vi, ratio=self.controls.ratio)
 
@@ -293,9 +294,13 @@ class Loop:
     def _phase(self, elapsed, proportional, integral):
         """Ring cycles counted over elapsed seconds from the present state, and the frequency then."""
         parameters, state = self.parameters, self.state
-        table, band, tau = parameters.table, self.controls.band, parameters.pumps.tau_s
-        base = table.frequency(band, state.vi, 0.0)
-        kvi, kvp = table.gains(band, state.vi)
+        band, tau = self.controls.band, parameters.pumps.tau_s
+
+        # the table is linearised once a segment, since VI and the band hold still while the segment is searched
+        if self._linear is None or self._linear[:2] != (band, state.vi):
+            table = parameters.table
+            self._linear = (band, state.vi, table.frequency(band, state.vi, 0.0), *table.gains(band, state.vi))
+        base, kvi, kvp = self._linear[2:]
         slope = integral / parameters.pumps.ci_f
         target = proportional * parameters.pumps.rp_ohm
         decay = math.exp(-elapsed / tau)

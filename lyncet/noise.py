@@ -13,14 +13,14 @@ BAND_HZ = (10e3, 12.5e6)
 POINTS_PER_DECADE = 10
 
 # Impulse sensitivity: small charge kicks on OUTP, one every few ring cycles, each a little later in its cycle
-KICKS = 32
+KICKS = 24
 KICK_SPACING = 3
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
-WARM_CYCLES = 14
+WARM_CYCLES = 8
 TAIL_CYCLES = 4
 KICK_SKIP = 1.5
-ISF_POINTS_PER_CYCLE = 64
+ISF_POINTS_PER_CYCLE = 50
 
 # Supply sensitivity: a small current step into the ring's supply node after the kicks
 SUPPLY_STEP_A = 20e-6
@@ -88,14 +88,16 @@ def isf_deck(header, netlist, vdd, band, vi, period):
         points += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {amplitude:.6e}",
                    f"{start + KICK_WIDTH - 1e-12:.6e} {amplitude:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
     step_at = kicks[-1] + TAIL_CYCLES * period
-    stop = step_at + (SUPPLY_SETTLE_CYCLES + SUPPLY_MEASURE_CYCLES) * period
+    step = period / ISF_POINTS_PER_CYCLE
+    tran = f"tran {step * 1e12:.3f}p {(step_at + (SUPPLY_SETTLE_CYCLES + SUPPLY_MEASURE_CYCLES) * period) * 1e9:.4f}n 0 " \
+           f"{step * 1e12:.3f}p"
     lines += [
         "vring_supply vdd_ring 0 {vdd}",
         characterise.instance(text, "bias", "xbias", characterise.bias_nets()),
         "xipu ipu ipu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
         "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
         *band_sources(band, vdd),
-        f"vvi vi_source 0 {vi:.6f}",
+        f"vvi vi_source 0 dc {vi:.6f} ac 1",
         "rvi vi_source vi 1k",
         "evp vp_source 0 vmid 0 1",
         "rvp vp_source vp 1k",
@@ -109,9 +111,13 @@ def isf_deck(header, netlist, vdd, band, vi, period):
         ".ic v(outp)=0 v(outn)={vdd}",
         ".control",
         "set num_threads=1",
-        f"tran {period / ISF_POINTS_PER_CYCLE * 1e12:.3f}p {stop * 1e9:.4f}n 0 "
-        f"{period / ISF_POINTS_PER_CYCLE * 1e12:.3f}p",
+
+        # the same run with the kicks and without them, to compare their crossings
+        tran,
         "wrdata isf v(outp) v(outn) " + " ".join(f"v(probe_{node.lower()})" for node in inner),
+        "alter @ikick[pwl] = [ " + " ".join(point.split()[0] + " 0" for point in points) + " ]",
+        tran,
+        "wrdata isf_reference v(outp) v(outn)",
         ".endc",
         ".end",
     ]
@@ -129,34 +135,41 @@ def crossing_sequence(time, difference):
     return edges[order], np.concatenate([np.ones(rising.size, bool), np.zeros(falling.size, bool)])[order]
 
 
-def impulse_sensitivity(edges, rising, kicks, period, charge=KICK_CHARGE, skip=KICK_SKIP):
+def impulse_sensitivity(edges, rising, reference, kicks, period, charge=KICK_CHARGE, skip=KICK_SKIP):
     """Phase of each kick in its cycle (0 to 1, from a rising crossing) and the timing shift per charge in s/C.
 
-    The crossing times are fitted, by least squares, to a slowly curving line (with its own offset for falling
-    crossings) plus a step after each kick; crossings within skip periods after a kick, where the ring is still
-    recovering, are left out.
+    Each crossing of the kicked run is compared with the same crossing of a run without kicks; the shift of a kick
+    is the change of that difference across it, each side averaged over the crossings between kicks, leaving out
+    those within skip periods after a kick, where the ring is still recovering.
     """
     edges = np.asarray(edges, dtype=float)
     rising = np.asarray(rising, dtype=bool)
+    reference = np.asarray(reference, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
     if edges.size < 8 or rising.shape != edges.shape or kicks.size == 0:
         raise ValueError("too few crossings or kicks for an impulse sensitivity")
+    count = min(edges.size, reference.size)
+    difference = edges[:count] - reference[:count]
+    if np.any(np.abs(difference) > period / 4):
+        raise ValueError("the kicked and reference runs do not cross together: the kicks are not small")
+    edges = edges[:count]
     if kicks[0] < edges[2] or kicks[-1] > edges[-3]:
         raise ValueError("every kick needs crossings before and after it")
-    keep = np.ones(edges.size, bool)
-    for kick in kicks:
-        keep &= ~((edges > kick) & (edges <= kick + skip * period))
-    index = np.arange(edges.size, dtype=float)
-    scale = index / index[-1]
-    columns = [np.ones_like(index), index, scale ** 2, scale ** 3, (~rising).astype(float)]
-    columns += [(edges > kick).astype(float) for kick in kicks]
-    design = np.stack(columns, axis=1)[keep]
-    solution, *_ = np.linalg.lstsq(design, edges[keep], rcond=None)
-    shifts = solution[5:]
+
+    # the difference on each side of every kick
+    bounds = np.concatenate([[edges[0] - 1.0], kicks, [edges[-1] + 1.0]])
+    levels = []
+    for index in range(bounds.size - 1):
+        settled = bounds[index] + (skip * period if index > 0 else 0.0)
+        inside = (edges > settled) & (edges < bounds[index + 1])
+        if not np.any(inside):
+            raise ValueError("no settled crossing between two kicks")
+        levels.append(float(np.mean(difference[inside])))
+    shifts = np.diff(levels)
 
     # phase of each kick after the last rising crossing before it
     phases = []
-    rising_edges = edges[rising]
+    rising_edges = edges[rising[:count]]
     for kick in kicks:
         before = rising_edges[rising_edges <= kick]
         if before.size < 2:
@@ -192,6 +205,30 @@ def noise_command(output, name):
             "set wr_vecnames", "set wr_singlescale", f"wrdata {name} all", "destroy all"]
 
 
+def transfer_commands(source, name):
+    """The magnitude from one small-signal source to the supply pin current over the band, written to name."""
+    # the noise runs' input source must be silent here
+    return ["alter @vvi[acmag] = 0", f"alter @{source}[acmag] = 1",
+            f"ac dec {POINTS_PER_DECADE} {BAND_HZ[0]:g} {BAND_HZ[1]:g}",
+            "let gain = mag(v(supply_current))", "set wr_vecnames", "set wr_singlescale", f"wrdata {name} gain",
+            f"alter @{source}[acmag] = 0", "alter @vvi[acmag] = 1", "destroy all"]
+
+
+def read_transfer(path):
+    """Frequencies and magnitudes from a wrdata of one transfer."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuntimeError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    try:
+        data = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise RuntimeError(f"{path} holds a value that is not a number") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise RuntimeError(f"{path} is not a transfer of two columns")
+    return data[:, 0], data[:, 1]
+
+
 def read_spectra(path):
     """Frequencies, the total output density and each device's density (V/rtHz) from a wrdata of a noise plot."""
     path = Path(path)
@@ -219,11 +256,6 @@ def read_spectra(path):
     return columns["frequency"], columns["onoise_spectrum"], devices, flicker
 
 
-def pinned_levels(traces, time_points):
-    """Node voltages at the given times, for pinning."""
-    return {node: np.interp(time_points, *traces[node]) for node in traces}
-
-
 def core_deck(header, netlist, vdd, band, vi, levels):
     """The ring with its core and supply nodes pinned at each phase; output is the current into OUTP's pin."""
     lines, text = characterise.head(header, netlist, "Lyncet ring core noise")
@@ -238,7 +270,7 @@ def core_deck(header, netlist, vdd, band, vi, levels):
         "xipu ipu ipu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
         "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
         *band_sources(band, vdd),
-        f"vvi vi_source 0 {vi:.6f}",
+        f"vvi vi_source 0 dc {vi:.6f} ac 1",
         "rvi vi_source vi 1k",
         "evp vp_source 0 vmid 0 1",
         "rvp vp_source vp 1k",
@@ -269,9 +301,16 @@ def front_deck(header, netlist, vdd, band, codes, vi, levels, supply_level):
     nets = probe_nets(inner)
     nets.update({"OUTP": "core_outp", "OUTN": "core_outn", SUPPLY_NODE: "ring_supply_node"})
     pcode, icode = codes
+    bias = characterise.bias_nets() | {"IRING": "iring_bias", "VMID": "vmid_bias"}
     lines += [
         "vring_supply vdd_ring 0 {vdd}",
-        characterise.instance(text, "bias", "xbias", characterise.bias_nets()),
+        characterise.instance(text, "bias", "xbias", bias),
+
+        # IRING and VMID reach the ring through a sense and a series source, for their noise and sensitivity
+        "vsense_iring iring_bias iring 0",
+        "hiring iring_current 0 vsense_iring 1",
+        "vvmid_ac vmid_bias vmid dc 0 ac 0",
+        "iiring_ac 0 iring dc 0 ac 0",
         *band_sources(band, vdd),
         *(f"vcode_p{bit} code_p{bit}_source 0 {vdd * ((pcode >> bit) & 1):g}\n"
           f"xcode_p{bit} code_p{bit}_source vss vss vdd vdd pcode{bit} sky130_fd_sc_hd__buf_1" for bit in range(4)),
@@ -291,7 +330,7 @@ def front_deck(header, netlist, vdd, band, codes, vi, levels, supply_level):
         "xvihi vihi vss vss vdd vdd vihi_load sky130_fd_sc_hd__buf_1",
 
         # VI sits at the lock point through an inductor, which leaves it free inside the jitter band
-        f"vvi vi_source 0 {vi:.6f}",
+        f"vvi vi_source 0 dc {vi:.6f} ac 1",
         f"lvi vi_source vi_hold {PUMP_VI_INDUCTANCE}",
         "vhold_i vi_hold vi 0",
 
@@ -312,6 +351,10 @@ def front_deck(header, netlist, vdd, band, codes, vi, levels, supply_level):
         ".control",
         "set num_threads=1",
         *noise_command("supply_current", "front_supply"),
+        *noise_command("vmid", "front_vmid"),
+        *noise_command("iring_current", "front_iring"),
+        *transfer_commands("vvmid_ac", "front_vmid_gain"),
+        *transfer_commands("iiring_ac", "front_iring_gain"),
         "alter rhold_p = 1e-3",
         "alter lvi = 1e-12",
         f"alter vforce dc = {vdd}",
@@ -337,11 +380,11 @@ def group_of(device, rp_devices):
     name = device.lower()
     if any(f".xpump_p.{rp.lower()}." in name or name.endswith(f".xpump_p.{rp.lower()}") for rp in rp_devices):
         return "Rp"
-    for prefix, group in ((".xbias.", "bias outputs (IRING, VMID, IPU, IIU)"), (".xpump_p.", "pump_p off"),
+    for prefix, group in ((".xbias.", "bias through IRING and VMID"), (".xpump_p.", "pump_p off"),
                           (".xpump_i.", "pump_i and Ci"), (".xring.", "ring bias devices")):
         if prefix in name:
             return group
-    return "bench"
+    return "kit buffers on the control pins"
 
 
 def resistors_between(netlist_text, cell, first, second):
@@ -372,12 +415,14 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
     print(f"noise: ring impulse sensitivity, {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC on OUTP, "
           f"band {entry.band}, VI {vi:.3f} V", flush=True)
     deck, kicks, step_at = isf_deck(header, netlist, vdd, entry.band, vi, period)
-    spice.run(deck, folder / "isf", "isf", outputs=["isf"])
+    spice.run(deck, folder / "isf", "isf", outputs=["isf", "isf_reference"])
     names = ["outp", "outn", "p1", "p2", "n1", "n2", "vr"]
     traces = spice.read_wrdata(folder / "isf" / "isf", names)
     time, outp = traces["outp"]
     edges, rising = crossing_sequence(time, outp - traces["outn"][1])
-    phases, sensitivity = impulse_sensitivity(edges, rising, kicks, period)
+    plain = spice.read_wrdata(folder / "isf" / "isf_reference", ["outp", "outn"])
+    reference, _ = crossing_sequence(plain["outp"][0], plain["outp"][1] - plain["outn"][1])
+    phases, sensitivity = impulse_sensitivity(edges, rising, reference, kicks, period)
     supply_gain, f0 = supply_sensitivity(edges, rising, step_at, period)
     print(f"noise: ring at {f0 / 1e6:.1f} MHz, impulse sensitivity {np.abs(sensitivity).max() * 1e-3:.3f} ps/fC at "
           f"most, supply sensitivity {supply_gain / 1e6 * 1e-6:.3f} MHz/uA", flush=True)
@@ -411,7 +456,8 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
     levels_static = {node: float(levels[node][0]) for node in CORE_NODES}
     spice.run(front_deck(header, netlist, vdd, entry.band, (entry.pcode, entry.icode), vi, levels_static,
                          supply_level), folder / "front", "front",
-              outputs=["front_supply", "front_pump_p", "front_pump_i"])
+              outputs=["front_supply", "front_pump_p", "front_pump_i", "front_vmid", "front_iring",
+                       "front_vmid_gain", "front_iring_gain"])
     rp_devices = resistors_between(text, "pump_p", "VP", "VMID")
     frequency_front, _, devices, _ = read_spectra(folder / "front" / "front_supply")
     if not np.allclose(frequency_front, frequency):
@@ -422,15 +468,28 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
         timing = (supply_gain * density) ** 2 / (f0 ** 2 * (2 * np.pi * frequency) ** 2)
         ring_referred[group] = ring_referred.get(group, 0.0) + timing
 
-    # pump current noise while the pumps conduct, for the reset pulse of every cycle
+    # IRING and VMID apart, each as its own noise times the ring's measured sensitivity to it
+    attributed = {}
+    for output, label in (("iring", "IRING"), ("vmid", "VMID")):
+        _, total, _, _ = read_spectra(folder / "front" / f"front_{output}")
+        _, gain = read_transfer(folder / "front" / f"front_{output}_gain")
+        attributed[label] = (supply_gain * gain * total) ** 2 / (f0 ** 2 * (2 * np.pi * frequency) ** 2)
+        print(f"noise: {label} {total[frequency.size // 2]:.3g} {'A' if label == 'IRING' else 'V'}/rtHz at "
+              f"{frequency[frequency.size // 2] / 1e3:.0f} kHz, ring sensitivity "
+              f"{supply_gain * gain[0] / 1e6:.4g} MHz per {'A' if label == 'IRING' else 'V'}", flush=True)
+
+    # pump current noise while the pumps conduct, for the reset pulse of every cycle; the bias's share of it
+    # comes through IPU and IIU
     duty = parameters.pumps.reset_delay_s / model.PERIOD
     detector_referred = {}
-    for pump, current in (("pump_p", parameters.pumps.ip(entry.pcode)), ("pump_i", parameters.pumps.ii(entry.icode))):
-        _, total, _, flicker = read_spectra(folder / "front" / f"front_{pump}")
-        flicker_power = sum(value ** 2 for value in flicker.values()) if flicker else np.zeros_like(total)
-        white_power = np.maximum(total ** 2 - flicker_power, 0.0)
-        equivalent = duty * white_power + duty ** 2 * flicker_power
-        detector_referred[f"{pump} on"] = equivalent * (model.PERIOD / current) ** 2
+    for pump, current, reference in (("pump_p", parameters.pumps.ip(entry.pcode), "IPU"),
+                                     ("pump_i", parameters.pumps.ii(entry.icode), "IIU")):
+        _, _, devices, flicker = read_spectra(folder / "front" / f"front_{pump}")
+        for device, density in devices.items():
+            slow = flicker.get(device, np.zeros_like(density)) ** 2
+            equivalent = duty * np.maximum(density ** 2 - slow, 0.0) + duty ** 2 * slow
+            name = f"{reference} from the bias" if ".xbias." in device.lower() else f"{pump} on"
+            detector_referred[name] = detector_referred.get(name, 0.0) + equivalent * (model.PERIOD / current) ** 2
 
     # shape by the loop at the lock point
     proportional, integral = model.loop_paths(parameters, entry.band, entry.pcode, entry.icode, entry.ratio,
@@ -439,8 +498,9 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
     loop = proportional + integral
     ring_shape = np.abs(1 / (1 + loop)) ** 2
     shaped = {name: density * ring_shape for name, density in ring_referred.items()}
-    shaped["pump_p on"] = detector_referred["pump_p on"] * np.abs(proportional / (1 + loop)) ** 2
-    shaped["pump_i on"] = detector_referred["pump_i on"] * np.abs(integral / (1 + loop)) ** 2
+    for name, density in detector_referred.items():
+        path = proportional if name.startswith(("pump_p", "IPU")) else integral
+        shaped[name] = density * np.abs(path / (1 + loop)) ** 2
 
     if write_spectra:
         with open(folder / "phase_noise.csv", "w", newline="") as out:
@@ -451,7 +511,9 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
             for index, value in enumerate(frequency):
                 writer.writerow([f"{value:.6g}", *(f"{phase_noise_dbc(density[index], f0):.3f}"
                                                     for density in shaped.values())])
-    return {name: math.sqrt(integrate(frequency, density)) for name, density in shaped.items()}
+    budget = {name: math.sqrt(integrate(frequency, density)) for name, density in shaped.items()}
+    shares = {name: math.sqrt(integrate(frequency, density * ring_shape)) for name, density in attributed.items()}
+    return budget, shares
 
 
 def phase_noise_dbc(timing_density, carrier_hz):

@@ -43,6 +43,8 @@ def main():
     for name, values in sources.items():
         axes.semilogx(frequency, values, linewidth=1, label=name)
     axes.semilogx(frequency, total, color="black", linewidth=2, label="sum")
+    # sources far below the sum would only stretch the scale
+    axes.set_ylim(total.max() - 60, total.max() + 5)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Phase noise estimate by source, {arguments.run} (model)", fontsize=9)

@@ -8,59 +8,49 @@ import pytest
 from lyncet import characterise
 
 
-def lagged_ramp(vi_start, vi_stop, start, stop, tau, tuning, count=40):
-    """Ring frequency samples along a ramp that the ring follows with a first-order lag tau."""
-    middles = np.linspace(start + 0.2e-9, stop, count)
-    rate = (vi_stop - vi_start) / (stop - start)
-    elapsed = middles - start
-    effective = vi_start + rate * (elapsed - tau * (1 - np.exp(-elapsed / tau)))
-    return middles, tuning(effective)
+def tuning(vi, vp):
+    return 500e6 + 400e6 * vi + 1.5e9 * vp * (1.2 - 0.2 * vi)
 
 
-def test_ramp_points_remove_the_lag():
-    tuning = lambda vi: 500e6 + 400e6 * vi
-    middles, values = lagged_ramp(0.45, 1.25, 0.0, 8e-9, 0.8e-9, tuning)
-    points = characterise.ramp_points(0.0, 8e-9, 0.45, 1.25, middles, values, tuning(1.25))
-    levels = np.array([level for level, _ in points])
-    found = np.array([value for _, value in points])
-    assert np.allclose(found, tuning(levels), rtol=2e-3)
-
-    # without the correction the lag would show as a 0.08 V shift, far outside the tolerance
-    assert np.max(np.abs(tuning(levels) - tuning(0.45 + 0.1e9 * middles))) > 20e6
+def dwell_points():
+    return {(float(level), vp): tuning(level, vp) for level in characterise.VI_GRID for vp in (0.0,)} | \
+        {(level, vp): tuning(level, vp) for level in characterise.VP_AT_VI for vp in (-0.2, 0.2)}
 
 
-def test_ramp_points_reject_a_ring_that_slows_on_a_rising_ramp():
-    middles = np.linspace(0.5e-9, 8e-9, 10)
-    with pytest.raises(RuntimeError):
-        characterise.ramp_points(0.0, 8e-9, 0.45, 1.25, middles, 900e6 - 10e15 * middles, 800e6)
+def test_band_table_holds_the_measured_points_and_interpolates_vp_in_vi():
+    grid = characterise.band_table(dwell_points())
+    assert grid[4, 1] == pytest.approx(tuning(0.85, 0.0))
+    assert grid[8, 0] == pytest.approx(tuning(1.25, -0.2))
+
+    # between the VP points the change with VP is interpolated in VI, and below them extended
+    shift = lambda vi: tuning(vi, 0.2) - tuning(vi, 0.0)
+    assert grid[5, 2] == pytest.approx(tuning(0.95, 0.0) + (shift(0.85) + shift(1.05)) / 2)
+    assert grid[2, 2] == pytest.approx(tuning(0.65, 0.0) + shift(0.85) - (shift(1.05) - shift(0.85)))
 
 
-def test_band_table_interpolates_each_vp_column():
-    grid_vi = np.array([0.45, 0.85, 1.25])
-    ramps = {vp: [(vi, 600e6 + 400e6 * vi + 1.5e9 * vp) for vi in np.linspace(0.47, 1.2, 12)]
-             for vp in (-0.2, 0.0, 0.2)}
-    dwells = {(vi, vp): 600e6 + 400e6 * vi + 1.5e9 * vp for vi in (0.45, 1.25) for vp in (-0.2, 0.0, 0.2)}
-    grid = characterise.band_table(dwells, ramps, grid_vi, (-0.2, 0.0, 0.2))
-    assert grid[1, 1] == pytest.approx(940e6, rel=1e-6)
-    assert grid[1, 0] == pytest.approx(640e6, rel=1e-6)
-    assert grid[2, 2] == pytest.approx(1400e6, rel=1e-6)
+def test_extended_continues_the_end_segments():
+    values = characterise.extended([0.4, 0.6, 1.0, 1.4], [0.5, 1.0, 1.2], [1.0, 2.0, 4.0])
+    assert np.allclose(values, [0.8, 1.2, 2.0, 6.0])
 
 
 def test_band_table_accepts_a_flat_start_but_not_a_fall():
-    grid_vi = np.array([0.45, 0.85, 1.25])
-    flat = {0.0: [(0.5, 700e6), (0.6, 700e6), (0.9, 800e6), (1.2, 900e6)]}
-    dwells = {(0.45, 0.0): 700e6, (1.25, 0.0): 910e6}
-    grid = characterise.band_table(dwells, flat, grid_vi, (0.0,))
-    assert grid[0, 0] == pytest.approx(700e6)
-    falling = {0.0: [(0.5, 700e6), (0.6, 650e6), (0.9, 800e6), (1.2, 900e6)]}
+    points = dwell_points()
+    points[(0.55, 0.0)] = points[(0.45, 0.0)]
+    characterise.band_table(points)
+    points[(0.55, 0.0)] = 0.97 * points[(0.45, 0.0)]
     with pytest.raises(RuntimeError):
-        characterise.band_table(dwells, falling, grid_vi, (0.0,))
+        characterise.band_table(points)
 
 
-def test_band_table_needs_the_whole_vi_range():
-    ramps = {0.0: [(0.6, 700e6), (0.9, 800e6)]}
+def test_band_table_needs_every_point_and_the_sense_of_vp():
+    points = dwell_points()
+    del points[(0.95, 0.0)]
     with pytest.raises(RuntimeError):
-        characterise.band_table({}, ramps, np.array([0.45, 1.25]), (0.0,))
+        characterise.band_table(points)
+    points = dwell_points()
+    points[(0.85, 0.2)], points[(0.85, -0.2)] = points[(0.85, -0.2)], points[(0.85, 0.2)]
+    with pytest.raises(RuntimeError):
+        characterise.band_table(points)
 
 
 def test_cycle_frequencies_of_a_known_oscillation():
@@ -72,33 +62,33 @@ def test_cycle_frequencies_of_a_known_oscillation():
     assert np.all(np.diff(middles) > 0)
 
 
-def test_schedule_ramps_start_and_end_in_dwells_at_their_own_vp():
+def test_schedule_visits_every_point_once_and_rises_in_time():
     segments = characterise.ring_schedule(3)
-    for index, segment in enumerate(segments):
-        if segment[0] == "ramp":
-            assert segments[index - 1][0] == "dwell" and segments[index + 1][0] == "dwell"
-            assert segments[index - 1][5] == segment[5] == segments[index + 1][5]
-            assert segment[4] > segment[3]
-    assert {segment[5] for segment in segments} == set(characterise.VP_GRID)
+    visited = [(level, vp) for _, _, level, vp, _ in segments]
+    assert len(visited) == len(set(visited)) == len(characterise.VI_GRID) + 2 * len(characterise.VP_AT_VI)
+    assert all(start < begin < stop for start, stop, _, _, begin in segments)
     vi, vp = characterise.schedule_waveforms(segments)
     assert all(later[0] > earlier[0] for earlier, later in zip(vi, vi[1:]))
     assert all(later[0] > earlier[0] for earlier, later in zip(vp, vp[1:]))
 
 
-def test_band_points_finds_dwells_and_ramps():
+def test_band_points_finds_each_settled_dwell():
     segments = characterise.ring_schedule(0)
-    tuning = lambda vi, vp: 500e6 + 400e6 * vi + 1.5e9 * vp
     middles, values = [], []
-    for kind, start, stop, vi_start, vi_stop, vp, _ in segments:
-        period = 1 / tuning(max(vi_start, vi_stop), vp)
+    for start, stop, level, vp, _ in segments:
+        period = 1 / tuning(level, vp)
         times = np.arange(start + period / 2, stop - period / 2, period / 2)
         middles += list(times)
-        share = (times - start) / (stop - start)
-        values += list(tuning(vi_start + share * (vi_stop - vi_start), vp))
-    dwells, ramps = characterise.band_points(segments, np.array(middles), np.array(values))
-    assert dwells[(1.25, 0.0)] == pytest.approx(tuning(1.25, 0.0), rel=1e-6)
-    assert dwells[(0.45, -0.2)] == pytest.approx(tuning(0.45, -0.2), rel=1e-6)
-    assert sorted(ramps) == sorted(characterise.VP_GRID)
+        values += [tuning(level, vp)] * times.size
+    points = characterise.band_points(segments, np.array(middles), np.array(values))
+    assert points[(1.25, 0.0)] == pytest.approx(tuning(1.25, 0.0))
+    assert points[(0.85, -0.2)] == pytest.approx(tuning(0.85, -0.2))
+
+    # a dwell still moving by more than 1 % is refused
+    values = np.array(values)
+    values[np.array(middles) > segments[-1][4]] *= np.linspace(1.0, 1.05, np.count_nonzero(np.array(middles) > segments[-1][4]))
+    with pytest.raises(RuntimeError):
+        characterise.band_points(segments, np.array(middles), values)
 
 
 LOG = """leak_p = 1e-12

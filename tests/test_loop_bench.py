@@ -36,6 +36,12 @@ def test_phase_errors_pair_each_fb_edge_with_the_nearest_ref_edge():
     with pytest.raises(ValueError):
         loop_bench.phase_errors([], fb)
 
+    # an FB edge just before a REF edge that the run did not reach is left out, not paired a period away
+    times, errors = loop_bench.phase_errors(ref, np.append(fb, 200e-9 - 0.01e-9))
+    assert np.allclose(errors, [1e-9, -2e-9, 3e-9])
+    times, errors = loop_bench.phase_errors(ref, np.append(fb, 160e-9 - 0.01e-9))
+    assert errors[-1] == pytest.approx(-0.01e-9)
+
 
 def decaying(settled=20e-12, step=1e-9, tau=0.3e-6, length=6e-6, sign=1.0):
     times = np.arange(0, length, model.PERIOD)
@@ -90,3 +96,17 @@ def test_loop_figures_of_a_known_lock_point():
     assert vi == pytest.approx(0.85 + (800e6 - 870e6) / 400e6, abs=1e-6)
     fc, pm = model.bandwidth_and_margin(params, 0, 8, 8, 32, vi)
     assert (bandwidth, margin) == pytest.approx((fc, pm))
+
+
+def test_header_at_another_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.spice\n.temp 27\n.param vdd=1.8\n")
+    cold = loop_bench.header_at(header, -40, tmp_path)
+    assert ".temp -40\n" in cold.read_text() and ".temp 27" not in cold.read_text()
+    assert ".param vdd=1.8" in cold.read_text()
+    header.write_text("* tt\n.include models.spice\n")
+    with pytest.raises(RuntimeError):
+        loop_bench.header_at(header, 125, tmp_path)
+    header.write_text(".temp 27\n.temp 125\n")
+    with pytest.raises(RuntimeError):
+        loop_bench.header_at(header, 125, tmp_path)

@@ -22,19 +22,30 @@ def crossings_with_kicks(kicks, shifts, drift=2e-6, cycles=140):
 def test_impulse_sensitivity_recovers_known_shifts():
     kicks = np.array(noise.kick_times(PERIOD)) + 0.11 * PERIOD
     truth = 3e-12 * np.sin(2 * np.pi * np.arange(kicks.size) / kicks.size) + 0.5e-12
-    edges, rising = crossings_with_kicks(kicks, truth)
-    phases, sensitivity = noise.impulse_sensitivity(edges, rising, kicks, PERIOD, charge=2e-15)
-    assert np.allclose(sensitivity * 2e-15, truth, atol=0.02e-12)
+    reference, rising = crossings_with_kicks([], [])
+    edges, _ = crossings_with_kicks(kicks, truth)
+    phases, sensitivity = noise.impulse_sensitivity(edges, rising, reference, kicks, PERIOD, charge=2e-15)
+    assert np.allclose(sensitivity * 2e-15, truth, atol=0.01e-12)
     assert phases[0] == pytest.approx(0.11, abs=0.02)
     assert np.all((phases >= 0) & (phases < 1))
 
+    # a common offset of every shift is kept, not traded against the period
+    edges, _ = crossings_with_kicks(kicks, truth + 2e-12)
+    _, shifted = noise.impulse_sensitivity(edges, rising, reference, kicks, PERIOD, charge=2e-15)
+    assert np.allclose(shifted - sensitivity, 2e-12 / 2e-15, rtol=1e-3)
 
-def test_impulse_sensitivity_needs_crossings_around_every_kick():
+
+def test_impulse_sensitivity_needs_crossings_around_every_kick_and_small_kicks():
     edges, rising = crossings_with_kicks([], [], cycles=10)
     with pytest.raises(ValueError):
-        noise.impulse_sensitivity(edges, rising, [100e-9], PERIOD)
+        noise.impulse_sensitivity(edges, rising, edges, [100e-9], PERIOD)
     with pytest.raises(ValueError):
-        noise.impulse_sensitivity(edges[:4], rising[:4], [1e-9], PERIOD)
+        noise.impulse_sensitivity(edges[:4], rising[:4], edges[:4], [1e-9], PERIOD)
+    kicks = np.array(noise.kick_times(PERIOD))
+    reference, rising = crossings_with_kicks([], [])
+    edges, _ = crossings_with_kicks(kicks, np.full(kicks.size, PERIOD / 2))
+    with pytest.raises(ValueError):
+        noise.impulse_sensitivity(edges, rising, reference, kicks, PERIOD)
 
 
 def test_supply_sensitivity_of_a_known_step():
@@ -106,7 +117,7 @@ def test_exposed_ring_adds_inner_ports():
 def test_groups_by_instance_path():
     assert noise.group_of("r.xpump_p.xrp1.r1", ["XRP1"]) == "Rp"
     assert noise.group_of("m.xpump_p.xm4.m", ["XRP1"]) == "pump_p off"
-    assert noise.group_of("m.xbias.xm4.m", []).startswith("bias outputs")
+    assert noise.group_of("m.xbias.xm4.m", []).startswith("bias through IRING")
     assert noise.group_of("m.xring.xm2.m", []) == "ring bias devices"
 
 
@@ -114,3 +125,15 @@ def test_resistors_between_two_nets():
     text = ".subckt pump_p VDD VP VMID\nXRP1 VMID VP VSS sky130_fd_pr__res_high_po_0p35 L=2\n" \
            "XRD VDD VP VSS sky130_fd_pr__res_high_po_0p35 L=2\nXC VP VMID sky130_fd_pr__cap_mim_m3_1\n.ends\n"
     assert noise.resistors_between(text, "pump_p", "VP", "VMID") == ["XRP1"]
+
+
+def test_read_transfer_and_its_failures(tmp_path):
+    path = tmp_path / "gain"
+    path.write_text(" frequency gain\n 1e4 2.5e-3\n 1e5 2.4e-3\n")
+    frequency, gain = noise.read_transfer(path)
+    assert list(frequency) == [1e4, 1e5] and gain[0] == pytest.approx(2.5e-3)
+    path.write_text(" frequency gain\n 1e4 x\n 1e5 2.4e-3\n")
+    with pytest.raises(RuntimeError):
+        noise.read_transfer(path)
+    with pytest.raises(RuntimeError):
+        noise.read_transfer(tmp_path / "missing")
