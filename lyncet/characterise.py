@@ -14,7 +14,7 @@ from . import measure, model, spice
 BANDS = range(16)
 VI_GRID = np.round(np.linspace(0.45, 1.25, 9), 4)
 VP_GRID = (-0.2, 0.0, 0.2)
-VP_AT_VI = (0.85, 1.05, 1.25)
+VP_AT_VI = (0.85, 1.25)
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1"]
 
 # Ring schedule: settled dwells, each measured over its last periods

@@ -1,5 +1,6 @@
 """Phase-domain model of the Lyncet loop"""
 
+import bisect
 import csv
 import math
 from dataclasses import dataclass, field
@@ -41,6 +42,11 @@ class TuningTable:
         if not np.all(np.isfinite(self.frequency_hz)) or np.any(self.frequency_hz <= 0):
             raise ValueError("every frequency in the table must be a positive number")
 
+        # plain lists, since the loop looks the table up a few times an edge and numpy is slow on single values
+        self._vi_points = self.vi.tolist()
+        self._vp_points = self.vp.tolist()
+        self._rows = self.frequency_hz.tolist()
+
     @property
     def bands(self):
         return self.frequency_hz.shape[0]
@@ -52,23 +58,21 @@ class TuningTable:
 
     @staticmethod
     def _bracket(points, value):
-        index = int(np.clip(np.searchsorted(points, value) - 1, 0, points.size - 2))
+        index = min(max(bisect.bisect_left(points, value) - 1, 0), len(points) - 2)
         share = (value - points[index]) / (points[index + 1] - points[index])
         return index, share
 
-    def _along_vi(self, band, vi):
-        """Frequencies at every VP point for one VI."""
-        index, share = self._bracket(self.vi, vi)
-        rows = self.frequency_hz[band]
-        return rows[index] + share * (rows[index + 1] - rows[index])
-
     def frequency(self, band, vi, vp=0.0):
         """Ring frequency in Hz at VI and VP - VMID, in volts."""
-        column = self._along_vi(self._check_band(band), float(vi))
-        if self.vp.size == 1:
-            return float(column[0])
-        index, share = self._bracket(self.vp, float(vp))
-        return float(column[index] + share * (column[index + 1] - column[index]))
+        rows = self._rows[self._check_band(band)]
+        index, share = self._bracket(self._vi_points, float(vi))
+        low, high = rows[index], rows[index + 1]
+        if len(self._vp_points) == 1:
+            return low[0] + share * (high[0] - low[0])
+        column, part = self._bracket(self._vp_points, float(vp))
+        first = low[column] + share * (high[column] - low[column])
+        second = low[column + 1] + share * (high[column + 1] - low[column + 1])
+        return first + part * (second - first)
 
     def gains(self, band, vi, vp=0.0, step=0.01):
         """Kvi and Kvp in Hz/V at one point, by central differences over step volts."""

@@ -13,14 +13,14 @@ BAND_HZ = (10e3, 12.5e6)
 POINTS_PER_DECADE = 10
 
 # Impulse sensitivity: small charge kicks on OUTP, one every few ring cycles, each a little later in its cycle
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 3
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 WARM_CYCLES = 8
 TAIL_CYCLES = 4
 KICK_SKIP = 1.5
-ISF_POINTS_PER_CYCLE = 50
+ISF_POINTS_PER_CYCLE = 40
 
 # Supply sensitivity: a small current step into the ring's supply node after the kicks
 SUPPLY_STEP_A = 20e-6

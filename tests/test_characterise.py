@@ -24,8 +24,8 @@ def test_band_table_holds_the_measured_points_and_interpolates_vp_in_vi():
 
     # between the VP points the change with VP is interpolated in VI, and below them extended
     shift = lambda vi: tuning(vi, 0.2) - tuning(vi, 0.0)
-    assert grid[5, 2] == pytest.approx(tuning(0.95, 0.0) + (shift(0.85) + shift(1.05)) / 2)
-    assert grid[2, 2] == pytest.approx(tuning(0.65, 0.0) + shift(0.85) - (shift(1.05) - shift(0.85)))
+    assert grid[6, 2] == pytest.approx(tuning(1.05, 0.0) + (shift(0.85) + shift(1.25)) / 2)
+    assert grid[2, 2] == pytest.approx(tuning(0.65, 0.0) + shift(0.85) - (shift(1.25) - shift(0.85)) / 2)
 
 
 def test_extended_continues_the_end_segments():
