@@ -35,8 +35,8 @@ KICK_WINDOW = 128
 INTEGRAL_WINDOW = 1024
 HOLD_CYCLES = 2
 KICK_SLOT = 10
-NUDGE_SLOT = 4
 NUDGE_HALVES = 4
+INTEGRAL_PARTS = 4
 CENTRE_HALVES = NUDGE_HALVES // 2
 LOCK_WINDOW = 256
 LOCK_WINDOWS = 4
@@ -64,7 +64,7 @@ PCODE_CENTRE = 2 * math.pi * TARGET_FC_HZ * GAIN_WINDOW / model.FREF
 PCODE_EDGES = code_edges(PCODE_CENTRE)
 
 # Q = A + C - 2B counts 2·W·Gi·(2 T)/(N·fref) at ICODE 0, and Gi = ωc²·N/4.75 is the target.
-ICODE_CENTRE = (2 * INTEGRAL_WINDOW * 2 * PERIOD * (2 * math.pi * TARGET_FC_HZ) ** 2
+ICODE_CENTRE = (2 * INTEGRAL_WINDOW * NUDGE_HALVES * HALF * (2 * math.pi * TARGET_FC_HZ) ** 2
                 / (TARGET_RATIO_CZ * model.FREF))
 ICODE_EDGES = code_edges(ICODE_CENTRE)
 
@@ -295,6 +295,17 @@ class Calibration:
                 magnitude = high if nearer else low
                 return (magnitude if upward else -magnitude), low < KICK_LIMIT
 
+    def integral_window(self, ratio, step, band, kick):
+        """One integral window, counted in parts that each start from the preset and the same kick.
+
+        Leakage onto Ci moves VI by up to 0.37 V over three whole windows, far enough along a curved tuning
+        slope to shift ICODE by several codes, so VI is set again before every part.
+        """
+        part = INTEGRAL_WINDOW // INTEGRAL_PARTS
+        return sum(self.op(ratio, step, _Op(band, part, hold_cycles=HOLD_CYCLES, kick=kick, slot=KICK_SLOT,
+                                           park=kick > 0))
+                   for _ in range(INTEGRAL_PARTS))
+
     def calibrate_ratio(self, ratio):
         pins = self.pins
         peaks_from = len(pins.peaks)
@@ -328,15 +339,12 @@ class Calibration:
         # kick to the lock point at the measuring code
         first_kick, first_reached = self.kick_search(ratio, "kick_measure", band, ICODE_MEASURE, upward, residual)
 
-        # integral gain around the lock point, with linear drift cancelled; A sits half a nudge above it
+        # integral gain across the lock point: A and C half a nudge above it, B half a nudge below
         centred = first_kick + CENTRE_HALVES
-        first = self.op(ratio, "integral_a", _Op(band, INTEGRAL_WINDOW, hold_cycles=HOLD_CYCLES, kick=centred,
-                                                   slot=KICK_SLOT, park=centred > 0))
+        first = self.integral_window(ratio, "integral_a", band, centred)
         vilo, vihi = pins.synchronised_flags(pins.cycle)
-        second = self.op(ratio, "integral_b", _Op(band, INTEGRAL_WINDOW, hold_cycles=0, kick=-NUDGE_HALVES,
-                                                    slot=NUDGE_SLOT))
-        third = self.op(ratio, "integral_c", _Op(band, INTEGRAL_WINDOW, hold_cycles=0, kick=NUDGE_HALVES,
-                                                   slot=NUDGE_SLOT, park=True))
+        second = self.integral_window(ratio, "integral_b", band, centred - NUDGE_HALVES)
+        third = self.integral_window(ratio, "integral_c", band, centred)
         icode, icode_fits = pick_code(first + third - 2 * second, ICODE_EDGES)
 
         # kick again at the stored code
@@ -385,13 +393,20 @@ def step_controls(table, from_ratio, to_ratio):
     return steps
 
 
+def closing_entry(table):
+    """The lowest valid ratio, where the loop closes after calibration, or None."""
+    return next((entry for entry in table if entry.valid), None)
+
+
 def closing_controls(table, last):
-    """The pins from the rising edge that ends calibration until the detector is enabled at the lowest ratio.
+    """The pins from the rising edge that ends calibration until the detector is enabled at the lowest valid ratio.
 
     last holds the pins of calibration's final cycle. The codes change one and a half cycles on, the band one
     cycle later, and the detector is enabled CLOSE_CYCLES after the rising edge.
     """
-    entry = table[RATIO_LOW]
+    entry = closing_entry(table)
+    if entry is None:
+        raise ValueError("no valid ratio to close the loop at")
     open_loop = replace(last, force=0, hold=False, enable=False)
     codes = replace(open_loop, ratio=entry.ratio, pcode=entry.pcode, icode=entry.icode)
     steps = [(PERIOD + HALF, open_loop), (HALF, codes), (HALF, replace(codes, band=entry.band, hold=True))]
@@ -411,8 +426,9 @@ def package_text():
     named = [("RATIO_LOW", RATIO_LOW), ("RATIO_HIGH", RATIO_HIGH), ("BIAS_CYCLES", BIAS_CYCLES),
              ("DIVIDER_CYCLES", DIVIDER_CYCLES), ("SETTLE_CYCLES", SETTLE_CYCLES), ("BAND_WINDOW", BAND_WINDOW),
              ("GAIN_WINDOW", GAIN_WINDOW), ("KICK_WINDOW", KICK_WINDOW), ("INTEGRAL_WINDOW", INTEGRAL_WINDOW),
-             ("HOLD_CYCLES", HOLD_CYCLES), ("KICK_SLOT", KICK_SLOT), ("NUDGE_SLOT", NUDGE_SLOT),
-             ("NUDGE_HALVES", NUDGE_HALVES), ("CENTRE_HALVES", CENTRE_HALVES), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
+             ("HOLD_CYCLES", HOLD_CYCLES), ("KICK_SLOT", KICK_SLOT),
+             ("NUDGE_HALVES", NUDGE_HALVES), ("CENTRE_HALVES", CENTRE_HALVES),
+             ("INTEGRAL_PARTS", INTEGRAL_PARTS), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
              ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
              ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT)]
     for name, value in named:

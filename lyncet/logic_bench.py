@@ -205,7 +205,7 @@ class Run:
     env: dict = field(default_factory=dict)
 
 
-LEAKAGE_RATIO = 25
+LEAKAGE_LOW, LEAKAGE_HIGH = 24, 25
 RUNS = [
     Run("reset", "reset", "tt", (16, 32)),
     Run("tt", "normal", "tt", (16, 32), checks="r3,p2"),
@@ -213,7 +213,7 @@ RUNS = [
     Run("ff_cold", "normal", "ff_cold", (16, 18), checks="r3"),
     Run("unreachable", "unreachable", "tt", (31, 32), table="unreachable"),
     Run("r2_pinned", "pinned", "tt", (16, 16)),
-    *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_RATIO, LEAKAGE_RATIO), leakage_a=amount,
+    *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_LOW, LEAKAGE_HIGH), leakage_a=amount,
           reference="ss_hot") for amount in (22e-9, -22e-9, 67e-9, -67e-9) for sign in ["+" if amount > 0 else "-"]),
     Run("c6_invalid_path", "invalid_path", "tt", (16, 19), table="hole18", hole=18),
 ]
@@ -229,7 +229,7 @@ def c1_phases(table, corner="tt", phases=16, microseconds=3.0):
         start_vi = parameters_.vi_preset
     prior = model.Controls(ratio=last.ratio, band=last.band, pcode=calibrate.PCODE_MEASURE,
                            icode=last.icode, enable=False)
-    entry = table[calibrate.RATIO_LOW]
+    entry = calibrate.closing_entry(table)
     closed = model.Controls(ratio=entry.ratio, band=entry.band, pcode=entry.pcode, icode=entry.icode,
                             enable=True)
     peaks = []
@@ -299,7 +299,7 @@ def main(arguments):
                     failures += 1
                     misses.append(f"{run.name}: {check['name']}")
             for name, value in record["figures"].items():
-                if name != "table":
+                if name != "table" and value is not None:
                     print(f"  {name} = {value:.3f}" if isinstance(value, float) else f"  {name} = {value}")
             if "table" in record["figures"]:
                 (folder / f"{run.name}.table.json").write_text(json.dumps(record["figures"]["table"]))

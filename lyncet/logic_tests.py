@@ -289,14 +289,15 @@ async def walk(harness, record, to_ratio, name):
     steps = StepWatch()
     harness.observers.append(steps)
     start = harness.cycle
+    origin = int(harness.dut.ratio.value)
     await harness.request(to_ratio)
-    count = abs(to_ratio - calibrate.RATIO_LOW)
+    count = abs(to_ratio - origin)
     await harness.run(calibrate.WALK_CYCLES * (count + 2) + 8)
     harness.observers.remove(steps)
     spacings = [later[0] - earlier[0] for earlier, later in zip(steps.steps, steps.steps[1:])]
     reached = int(harness.dut.ratio.value)
     record.check(f"{name}: walk reaches {to_ratio} one ratio a step", reached == to_ratio and
-                 [ratio for _, ratio in steps.steps] == list(range(calibrate.RATIO_LOW + 1, to_ratio + 1)),
+                 [ratio for _, ratio in steps.steps] == list(range(origin + 1, to_ratio + 1)),
                  f"steps {steps.steps}")
     even = bool(spacings) and all(spacing == calibrate.WALK_CYCLES for spacing in spacings)
     total = (steps.steps[-1][0] - steps.steps[0][0] + calibrate.WALK_CYCLES) * calibrate.PERIOD if steps.steps else 0
@@ -378,9 +379,10 @@ async def normal_case(dut, record):
     if calibrate.RATIO_LOW in ratios:
         await harness.run(int(2e-6 / calibrate.PERIOD))
         peak = harness.closing_peak.peak
+        closing = int(dut.ratio.value)
         record.figures["closing_peak_mhz"] = peak / 1e6
-        record.check("C1: ring below 1 GHz while the loop closes at ratio 16", peak < GIGAHERTZ,
-                     f"peak {peak / 1e6:.1f} MHz")
+        record.check(f"C1: ring below 1 GHz while the loop closes at the lowest valid ratio, {closing}",
+                     peak < GIGAHERTZ and int(dut.pfden.value), f"peak {peak / 1e6:.1f} MHz")
         await walk(harness, record, ratios[-1], "C3" if len(ratios) == 17 else "walk")
 
 

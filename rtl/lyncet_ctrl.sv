@@ -34,6 +34,7 @@ module lyncet_ctrl
 );
 
   localparam int ENTRIES = RATIO_HIGH - RATIO_LOW + 1;
+  localparam int PART_WINDOW = INTEGRAL_WINDOW / INTEGRAL_PARTS;
 
   typedef enum logic [2:0] {ST_START, ST_CAL, ST_CLOSE, ST_RUN, ST_STOP} state_t;
   typedef enum logic [3:0] {
@@ -117,7 +118,10 @@ module lyncet_ctrl
   logic [4:0] kick_low, kick_high, kick_trial;
   logic [11:0] residual_count, kick_low_count, kick_high_count;
   logic galloping;
-  logic [11:0] count_a, count_b;
+  logic [11:0] count_a, count_b, part_sum, part_total;
+  logic [1:0] part;
+  logic last_part;
+  logic signed [5:0] centred, centred_kick;
 
   // Walk, request and lock state
   logic [5:0] present, target, pending_ratio;
@@ -180,7 +184,10 @@ module lyncet_ctrl
   assign best_band = 13'(fast_count) + 13'(slow_count) > 13'(2 * BAND_WINDOW) ? search_band + 4'd1 : search_band;
   assign best_count = best_band == search_band ? fast_count : slow_count;
   assign pcode_count = $signed({1'b0, centre_count}) - $signed({1'b0, window_count});
-  assign icode_count = $signed({1'b0, count_a}) + $signed({1'b0, window_count}) - $signed({count_b, 1'b0});
+  assign part_total = part_sum + window_count;
+  assign last_part = part == 2'(INTEGRAL_PARTS - 1);
+  assign centred = (upward ? $signed({1'b0, kick_found}) : -$signed({1'b0, kick_found})) + 6'(CENTRE_HALVES);
+  assign icode_count = $signed({1'b0, count_a}) + $signed({1'b0, part_total}) - $signed({count_b, 1'b0});
 
   // Kick search: one half cycle a trial upward; downward, gallop from one and then halve the bracket
   assign n_kick_high = crossed ? kick_trial : kick_high;
@@ -289,9 +296,9 @@ module lyncet_ctrl
             n_kick = upward ? $signed({1'b0, next_trial}) : -$signed({1'b0, next_trial});
           end else if (step == CAL_KICK_MEASURE) begin
             n_step = CAL_INT_A;
-            n_kick = (upward ? $signed({1'b0, kick_found}) : -$signed({1'b0, kick_found})) + 6'(CENTRE_HALVES);
-            n_park = n_kick > 6'sd0;
-            n_window = 11'(INTEGRAL_WINDOW);
+            n_kick = centred;
+            n_park = centred > 6'sd0;
+            n_window = 11'(PART_WINDOW);
           end else if (cal_ratio != 6'(CAL_HIGH)) begin
             n_step = CAL_BAND;
             n_ratio = cal_ratio + 6'd1;
@@ -307,30 +314,37 @@ module lyncet_ctrl
             n_finish = 1'b1;
           end
         end
-        CAL_INT_A: begin
-          n_step = CAL_INT_B;
-          n_hold_all = 1'b0;
-          n_slot = 4'(NUDGE_SLOT);
-          n_kick = -6'(NUDGE_HALVES);
-          n_window = 11'(INTEGRAL_WINDOW);
-        end
-        CAL_INT_B: begin
-          n_step = CAL_INT_C;
-          n_hold_all = 1'b0;
-          n_slot = 4'(NUDGE_SLOT);
-          n_kick = 6'(NUDGE_HALVES);
-          n_park = 1'b1;
-          n_window = 11'(INTEGRAL_WINDOW);
-        end
-        CAL_INT_C: begin
-          n_step = CAL_KICK;
+        CAL_INT_A, CAL_INT_B: begin
           n_hold_all = 1'b0;
           n_hold_cycles = 2'(HOLD_CYCLES);
           n_slot = 4'(KICK_SLOT);
-          n_window = 11'(KICK_WINDOW);
-          n_park = upward;
-          n_kick = upward ? 6'sd1 : -6'sd1;
-          n_icode = icode_pick;
+          n_window = 11'(PART_WINDOW);
+          n_kick = op_kick;
+          if (last_part && step == CAL_INT_A) begin
+            n_step = CAL_INT_B;
+            n_kick = centred_kick - 6'(NUDGE_HALVES);
+          end
+          if (last_part && step == CAL_INT_B) begin
+            n_step = CAL_INT_C;
+            n_kick = centred_kick;
+          end
+          n_park = n_kick > 6'sd0;
+        end
+        CAL_INT_C: begin
+          n_hold_all = 1'b0;
+          n_hold_cycles = 2'(HOLD_CYCLES);
+          n_slot = 4'(KICK_SLOT);
+          if (last_part) begin
+            n_step = CAL_KICK;
+            n_window = 11'(KICK_WINDOW);
+            n_park = upward;
+            n_kick = upward ? 6'sd1 : -6'sd1;
+            n_icode = icode_pick;
+          end else begin
+            n_window = 11'(PART_WINDOW);
+            n_kick = op_kick;
+            n_park = op_kick > 6'sd0;
+          end
         end
         default: ;
       endcase
@@ -355,6 +369,20 @@ module lyncet_ctrl
 
   for (genvar r = 0; r < ENTRIES; r++) begin : g_calibrated
     assign calibrated[r] = r + RATIO_LOW >= CAL_LOW && r + RATIO_LOW <= CAL_HIGH;
+  end
+
+  // Lowest valid ratio, where the loop closes
+  logic [4:0] lowest_index;
+  logic any_valid;
+
+  always_comb begin
+    lowest_index = '0;
+    any_valid = 1'b0;
+    for (int r = ENTRIES - 1; r >= 0; r--)
+      if (table_valid[r]) begin
+        lowest_index = 5'(r);
+        any_valid = 1'b1;
+      end
   end
 
   // Request path check
@@ -413,6 +441,9 @@ module lyncet_ctrl
       kick_high_count <= '0;
       count_a <= '0;
       count_b <= '0;
+      part <= '0;
+      part_sum <= '0;
+      centred_kick <= '0;
       for (int r = 0; r < ENTRIES; r++) begin
         table_band[r] <= '0;
         table_pcode[r] <= '0;
@@ -537,6 +568,7 @@ module lyncet_ctrl
             kick_low_count <= n_low_count;
             kick_high_count <= n_high_count;
             if (kick_done && step == CAL_KICK_MEASURE) begin
+              centred_kick <= centred;
               first_reached <= n_kick_low < 5'(KICK_LIMIT);
             end
             if (kick_done && step == CAL_KICK) begin
@@ -557,12 +589,22 @@ module lyncet_ctrl
               end
             end
           end
-          CAL_INT_A: begin
-            count_a <= window_count;
-            flags_at_lock <= flag_any;
+          CAL_INT_A, CAL_INT_B: begin
+            part <= last_part ? 2'd0 : part + 2'd1;
+            part_sum <= last_part ? 12'd0 : part_total;
+            if (last_part && step == CAL_INT_A) begin
+              count_a <= part_total;
+              flags_at_lock <= flag_any;
+            end
+            if (last_part && step == CAL_INT_B) count_b <= part_total;
           end
-          CAL_INT_B: count_b <= window_count;
           CAL_INT_C: begin
+            part <= last_part ? 2'd0 : part + 2'd1;
+            part_sum <= last_part ? 12'd0 : part_total;
+          end
+          default: ;
+        endcase
+        if (op_done && step == CAL_INT_C && last_part) begin
             found_icode <= icode_pick;
             found_icode_fits <= icode_in;
             kick_low_count <= residual_count;
@@ -571,31 +613,30 @@ module lyncet_ctrl
             kick_high <= 5'd16;
             kick_trial <= 5'd1;
             galloping <= !upward;
-          end
-          default: ;
-        endcase
+        end
       end
 
-      // Close the loop at the lowest ratio
+      // Close the loop at the lowest valid ratio
       if (state == ST_CLOSE) begin
         close_cycle <= close_cycle + 4'd1;
         if (close_cycle == 4'd0) begin
           cal_fail <= (table_valid & calibrated) != calibrated;
-          if (!table_valid[0]) state <= ST_STOP;
-          present <= 6'(RATIO_LOW);
-          target <= 6'(RATIO_LOW);
-          ratio_p <= 6'(RATIO_LOW);
-          pcode_p <= table_pcode[0];
-          icode_p <= table_icode[0];
+          if (!any_valid) state <= ST_STOP;
+          present <= 6'(lowest_index) + 6'(RATIO_LOW);
+          target <= 6'(lowest_index) + 6'(RATIO_LOW);
+          ratio_p <= 6'(lowest_index) + 6'(RATIO_LOW);
+          pcode_p <= table_pcode[lowest_index];
+          icode_p <= table_icode[lowest_index];
           walk_cycle <= '0;
         end
         if (close_cycle == 4'd1) begin
-          band <= table_band[0];
+          band <= table_band[lowest_index];
           hold_half_p <= 1'b1;
-          if (table_kick[0] != 5'sd0) begin
+          if (table_kick[lowest_index] != 5'sd0) begin
             kick_start <= 1'b1;
-            kick_up <= table_kick[0] > 5'sd0;
-            kick_magnitude <= table_kick[0] < 5'sd0 ? 5'(-table_kick[0]) : 5'(table_kick[0]);
+            kick_up <= table_kick[lowest_index] > 5'sd0;
+            kick_magnitude <= table_kick[lowest_index] < 5'sd0 ? 5'(-table_kick[lowest_index])
+                                                               : 5'(table_kick[lowest_index]);
           end
         end
         if (close_cycle == 4'(KICK_SLOT + 1)) begin

@@ -121,3 +121,25 @@ def test_step_in_one_band_and_a_bad_step():
 
 def test_package_matches_the_constants():
     assert calibrate.PACKAGE.read_text() == calibrate.package_text()
+
+
+def test_flags_are_read_through_two_flip_flops():
+    pins = calibrate.Pins(stand_in())
+    pins.flags = [(False, False)] * 7 + [(True, False)] + [(False, True)] * 4
+    assert pins.synchronised_flags(5) == (True, False)
+    assert pins.synchronised_flags(6) == (False, True)
+    assert pins.synchronised_flags(4) == (False, False)
+
+
+def test_closing_at_the_lowest_ratio():
+    table = calibrate.CodeTable({16: calibrate.Entry(16, 11, 3, 4, -3, True)})
+    last = model.Controls(ratio=32, band=1, pcode=0, icode=4, enable=False, hold=True, force=1)
+    steps = calibrate.closing_controls(table, last)
+    assert sum(duration for duration, _ in steps) == pytest.approx(calibrate.CLOSE_CYCLES * PERIOD)
+    assert not any(controls.enable for _, controls in steps)
+    first, codes, held, kick, rest = (controls for _, controls in steps)
+    assert (first.ratio, first.band, first.force, first.hold) == (32, 1, 0, False)
+    assert (codes.ratio, codes.band, codes.pcode, codes.icode) == (16, 1, 3, 4)
+    assert held.hold and held.band == 11
+    assert kick.force == -1 and steps[3][0] == pytest.approx(3 * PERIOD / 2)
+    assert rest.force == 0 and rest.band == 11
