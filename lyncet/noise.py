@@ -229,6 +229,10 @@ def read_transfer(path):
     return data[:, 0], data[:, 1]
 
 
+def name_separator(name, names):
+    return "." if f"{name}.1overf" in names else "_"
+
+
 def read_spectra(path):
     """Frequencies, the total output density and each device's density (V/rtHz) from a wrdata of a noise plot."""
     path = Path(path)
@@ -246,13 +250,21 @@ def read_spectra(path):
         raise RuntimeError(f"{path} is not a noise spectrum with a total")
     columns = {name: data[:, index] for index, name in enumerate(names)}
 
-    # a device's own column is one that other columns (its generators) extend
-    devices = {}
+    # a device's own column is one that other columns (its generators) extend by one word; ngspice joins the
+    # words with "_" for some device kinds and with "." for others
+    generators = {}
     for name in names:
-        if name.startswith("onoise_") and name != "onoise_spectrum" and \
-                any(other.startswith(name + "_") for other in names):
-            devices[name[len("onoise_"):]] = columns[name]
-    flicker = {name[len("onoise_"):-len("_1overf")]: columns[name] for name in names if name.endswith("_1overf")}
+        found = re.match(r"^(onoise[._].+)[._]([A-Za-z0-9]+)$", name)
+        if found and found.group(1) in columns and found.group(1) != "onoise_spectrum":
+            generators.setdefault(found.group(1), []).append(found.group(2))
+    devices = {name[len("onoise_"):]: columns[name] for name in generators}
+    flicker = {name[len("onoise_"):]: columns[f"{name}{name_separator(name, names)}1overf"]
+               for name, words in generators.items() if "1overf" in words}
+    if not devices:
+        raise RuntimeError(f"{path} names no device")
+    summed = np.sqrt(sum(value ** 2 for value in devices.values()))
+    if not np.allclose(summed, columns["onoise_spectrum"], rtol=0.02, atol=1e-30):
+        raise RuntimeError(f"{path}: the devices' shares do not add up to the total")
     return columns["frequency"], columns["onoise_spectrum"], devices, flicker
 
 

@@ -137,3 +137,23 @@ def test_read_transfer_and_its_failures(tmp_path):
         noise.read_transfer(path)
     with pytest.raises(RuntimeError):
         noise.read_transfer(tmp_path / "missing")
+
+
+MIXED = """ frequency frequency inoise_spectrum onoise.m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt onoise.m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt.1overf onoise.m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt.id onoise_r.xpump_p.xrp1.x0.rbody onoise_r.xpump_p.xrp1.x0.rbody_thermal onoise_spectrum
+ 1e4 1e4 1 4e-9 3e-9 2.645751e-9 3e-9 3e-9 5e-9
+ 1e5 1e5 1 4e-9 3e-9 2.645751e-9 3e-9 3e-9 5e-9
+"""
+
+
+def test_read_spectra_takes_both_ways_of_naming_generators(tmp_path):
+    path = tmp_path / "spectra"
+    path.write_text(MIXED)
+    _, total, devices, flicker = noise.read_spectra(path)
+    assert set(devices) == {"m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt", "r.xpump_p.xrp1.x0.rbody"}
+    assert np.allclose(flicker["m.xring.xm2.msky130_fd_pr__pfet_01v8_lvt"], 3e-9)
+    assert noise.group_of("r.xpump_p.xrp1.x0.rbody", ["XRP1"]) == "Rp"
+
+    # a device left out of the columns shows as shares that do not add up
+    path.write_text(MIXED.replace(" 5e-9\n", " 6e-9\n"))
+    with pytest.raises(RuntimeError):
+        noise.read_spectra(path)
