@@ -274,9 +274,14 @@ def simulate(run, folder, built):
 
 
 def main(arguments):
+    strict = "--strict" in arguments
+    chosen = {argument for argument in arguments if argument != "--strict"}
+    unknown_cases = chosen - {run.name for run in RUNS}
+    if unknown_cases:
+        print(f"no such case: {', '.join(sorted(unknown_cases))}", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    chosen = set(arguments)
     tables = {corner: ring_table(corner)[1] for corner in CORNERS}
     print("ring tables: " + ", ".join(f"{corner} {source}" for corner, source in tables.items()), flush=True)
 
@@ -329,7 +334,7 @@ def main(arguments):
     elif not chosen:
         print("the reset case gave no count of unknown outputs", file=sys.stderr)
         return 1
-    return 0
+    return 1 if strict and failures else 0
 
 
 if __name__ == "__main__":
