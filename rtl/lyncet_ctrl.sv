@@ -55,6 +55,8 @@ module lyncet_ctrl
     end
 
   // Gray count and VI flags into the REF domain
+  // fb_step counts the FB edges of the REF cycle two cycles back, so a window opened at a rising edge counts
+  // from two cycles before it. The model of the calibration counts the same way.
   logic [3:0] gray_meta, gray_sync, fb_seen;
   logic [1:0] flag_meta, flag_sync;
   logic [2:0] req_sync;
@@ -714,6 +716,8 @@ module lyncet_ctrl
     end
 
   // Codes and kicks on the REF falling edge
+  // A kick of n half cycles holds kick_on for n/2 whole cycles from a falling edge, rounded up, and kick_cut
+  // drops the last half of an odd count at the rising edge.
   always_ff @(negedge clk_ref or negedge rst_n)
     if (!rst_n) begin
       divn <= 3'(RATIO_LOW / 4 - 1);
