@@ -486,9 +486,11 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
         _, total, _, _ = read_spectra(folder / "front" / f"front_{output}")
         _, gain = read_transfer(folder / "front" / f"front_{output}_gain")
         attributed[label] = (supply_gain * gain * total) ** 2 / (f0 ** 2 * (2 * np.pi * frequency) ** 2)
-        print(f"noise: {label} {total[frequency.size // 2]:.3g} {'A' if label == 'IRING' else 'V'}/rtHz at "
+        unit, scale = ("pA", 1e12) if label == "IRING" else ("nV", 1e9)
+        per = 1e-6 if label == "IRING" else 1.0
+        print(f"noise: {label} {total[frequency.size // 2] * scale:.3g} {unit}/rtHz at "
               f"{frequency[frequency.size // 2] / 1e3:.0f} kHz, ring sensitivity "
-              f"{supply_gain * gain[0] / 1e6:.4g} MHz per {'A' if label == 'IRING' else 'V'}", flush=True)
+              f"{supply_gain * gain[0] * per / 1e6:.4g} MHz/{'uA' if label == 'IRING' else 'V'}", flush=True)
 
     # pump current noise while the pumps conduct, for the reset pulse of every cycle; the bias's share of it
     # comes through IPU and IIU

@@ -39,6 +39,7 @@ def main():
     # each source and their power sum
     frequency, sources, comment = read_phase_noise(arguments.table)
     figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    axes.set_prop_cycle(color=plt.cm.tab20.colors)
     total = 10 * np.log10(sum(10 ** (values / 10) for values in sources.values()))
     for name, values in sources.items():
         axes.semilogx(frequency, values, linewidth=1, label=name)
