@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lock_standin as characterise
+from . import characterise
 from . import calibrate as calibration
 from . import lockmeasure, measure, model, spice
 
