@@ -126,6 +126,30 @@ def model_record(parameters, controls, vi, step, cycles=MODEL_CYCLES):
     return measure.phase_errors(ref, fb)
 
 
+def model_start(parameters, controls, vi, first_error, tolerance=0.1e-12, tries=12):
+    """The model's phase step whose first FB edge comes first_error after REF, as the circuit's did.
+
+    The first UP pulse speeds the ring before FB arrives, so the step is a little larger than the first error.
+    """
+    def first(step):
+        return model_record(parameters, controls, vi, step, cycles=2)[1][0]
+
+    low, high = first_error, first_error
+    while first(high) < first_error:
+        high = 2 * high - first_error * 0.9
+        if high > 0.9 * PERIOD:
+            raise RuntimeError(f"no model step gives a first error of {first_error * 1e12:.1f} ps")
+    for _ in range(tries):
+        middle = (low + high) / 2
+        if first(middle) < first_error:
+            low = middle
+        else:
+            high = middle
+        if high - low < tolerance:
+            break
+    return (low + high) / 2
+
+
 # Behavioural ring and divider of the settling run
 
 def tuning_expression(table, band, vi_node="v(VI)", vp_node="(v(VP) - v(VMID))"):
@@ -424,7 +448,7 @@ def compare(parameters, controls, vi, run, label):
     if not start > 0:
         raise RuntimeError(f"the {label} starts with FB {start * 1e12:.1f} ps from REF, not late, so the model "
                            "can't start from it")
-    _, model_errors = model_record(parameters, controls, vi, start)
+    _, model_errors = model_record(parameters, controls, vi, model_start(parameters, controls, vi, start))
     first = lockmeasure.residue_cycle(model_errors)
     lock = lockmeasure.judge(run["times"], run["errors"], first)
     end = first + lockmeasure.WINDOW

@@ -231,3 +231,15 @@ def test_settling_deck_keeps_the_detector_paths_on_transistors(tmp_path):
     assert any(line.startswith("xpfd VDD VSS REF FB PFDEN") for line in lines)
     assert not any(line.split()[-1:] in (["ring"], ["clkbuf"], ["divider"]) for line in lines if line.startswith("x"))
     assert f"tran 5e-11 {20e-9 + 12 * 40e-9 + 3e-9:.9e} 0 5e-11" in lines
+
+
+def test_model_start_matches_the_circuit_first_error():
+    tuning = table(bands=1)
+    parameters = model.Parameters(tuning, model.Pumps.geometric(100e-6, 25e-6, 1.5e3, 3e-12, 20e-12))
+    controls = model.Controls(ratio=32, band=0, pcode=8, icode=4)
+    vi = tuning.lock_vi(0, 800e6)
+    for measured in (900e-12, 250e-12):
+        step = lock_bench.model_start(parameters, controls, vi, measured)
+        assert step > measured
+        first = lock_bench.model_record(parameters, controls, vi, step, cycles=2)[1][0]
+        assert first == pytest.approx(measured, abs=0.2e-12)
