@@ -40,8 +40,16 @@ SWEEP_STOP = 20e-9
 SWEEP_SKIP = 6e-9
 RING_STEP = 12e-12
 
-BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__inv_1"]
-PUMP_VECTORS = ["vp", "vi", "vmid", "pump_p_current", "pump_i_current"]
+# detector input paths as in the loop: REF through two kit buffers, FB from the divider's output flip-flop
+MUXOUT_PERIOD = 5e-9
+FB_HIGH_CYCLES = 1
+RESET_END = 2e-9
+SKEW_CYCLES = 3
+
+BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1",
+               "sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__inv_1"]
+PUMP_VECTORS = ["vp", "vi", "vmid", "pump_p_current", "pump_i_current", "ref", "fb"]
+SKEW_VECTORS = ["ref", "fb"]
 RING_VECTORS = ["clkout"]
 
 
@@ -173,8 +181,91 @@ def clock_source(name, node, edges):
     return f"v{name} {node} 0 pwl(" + " ".join(points) + ")"
 
 
-def pump_deck(header, netlist, vi_lock, offsets_ps):
-    """Detector, both pumps and bias in one transient, FB offset changed cycle by cycle, written to pump_trace."""
+def pulse_source(name, node, edges, high):
+    """A PWL source with 100 ps edges that is high for the given time from each of edges."""
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {{vdd}}", f"{edge + high:.6e} {{vdd}}",
+                   f"{edge + high + EDGE:.6e} 0"]
+    return f"v{name} {node} 0 pwl(" + " ".join(points) + ")"
+
+
+def input_paths(ref_edges, fb_edges, skew):
+    """REF and FB as the loop drives them, with each FB edge leaving the flip-flop skew seconds after its clock.
+
+    REF goes through 100 Ohm and kit buffers buf_2 and buf_4, as the lock bench drives it. FB comes from a
+    dfrtp_2 clocked at MUXOUT, as the divider's output flip-flop is, with the FB wire and the controller's input
+    on it. MUXOUT carries two clock edges a reference cycle, one divider cycle apart, so FB is high for one
+    divider cycle as in the loop.
+    """
+    clocks = sorted(edge - skew + cycle * MUXOUT_PERIOD for edge in fb_edges for cycle in (0, FB_HIGH_CYCLES))
+    data = [edge - skew - MUXOUT_PERIOD / 2 for edge in fb_edges]
+    return [
+        # reference through its kit buffers
+        clock_source("ref", "ref_source", ref_edges),
+        "rref ref_source ref_r 100",
+        "xrefa ref_r vss vss vdd vdd ref_a sky130_fd_sc_hd__buf_2",
+        "xrefb ref_a vss vss vdd vdd ref sky130_fd_sc_hd__buf_4",
+
+        # divider output flip-flop: MUXOUT driver, its wire and the clock pins of the other seven flip-flops
+        pulse_source("muxout", "muxout_source", clocks, MUXOUT_PERIOD / 2),
+        "rmuxout muxout_source muxout_r 100",
+        "xmuxout muxout_r vss vss vdd vdd muxout sky130_fd_sc_hd__buf_2",
+        "cmuxout_wire muxout vss 5f",
+        "cmuxout_pins muxout vss 13f",
+        pulse_source("tc", "tc_source", data, MUXOUT_PERIOD),
+        "xtc tc_source vss vss vdd vdd tc sky130_fd_sc_hd__buf_1",
+        f"vrstb rstb_source 0 pwl(0 0 {RESET_END:.6e} 0 {RESET_END + EDGE:.6e} {{vdd}})",
+        "xrstb rstb_source vss vss vdd vdd rstb sky130_fd_sc_hd__buf_1",
+        "xfb muxout tc rstb vss vss vdd vdd fb sky130_fd_sc_hd__dfrtp_2",
+
+        # FB wire and the controller's counter input
+        "cfb_wire fb vss 8f",
+        "xfb_load fb vss vss vdd vdd fb_load sky130_fd_sc_hd__buf_2",
+    ]
+
+
+def skew_deck(header, netlist):
+    """REF and FB paths into the detector alone, FB clocked on the REF source edges, written to skew_trace."""
+    ref_edges = [FIRST_EDGE + index * PERIOD for index in range(SKEW_CYCLES)]
+    lines = ["* Lyncet pump bench: detector input path skew", *common_lines(header, netlist)]
+    lines += [
+        *input_paths(ref_edges, ref_edges, 0.0),
+        "xpfd vdd vss ref fb tie_hi up upb dn dnb pfd",
+        *(f"c{node}_load {node} vss 40f" for node in ("up", "upb", "dn", "dnb")),
+        ".control",
+        "set num_threads=1",
+        f"tran 10p {(ref_edges[-1] + PERIOD / 2) * 1e9:.4f}n 0 20p",
+        "wrdata skew_trace v(ref) v(fb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pin_offsets(time, ref, fb, level, starts):
+    """FB minus REF rising crossing at the detector pins, in seconds, for the reference cycle that starts at each
+    time in starts; a cycle without exactly one edge of each raises."""
+    time = np.asarray(time, dtype=float)
+    result = []
+    ref_edges = measure.crossings(time, np.asarray(ref, dtype=float), level, 1)
+    fb_edges = measure.crossings(time, np.asarray(fb, dtype=float), level, 1)
+    for start in starts:
+        window = (start - PERIOD / 4, start + PERIOD / 4)
+        ref_here = ref_edges[(ref_edges > window[0]) & (ref_edges < window[1])]
+        fb_here = fb_edges[(fb_edges > window[0]) & (fb_edges < window[1])]
+        if ref_here.size != 1 or fb_here.size != 1:
+            raise ValueError(f"the cycle at {start * 1e9:.1f} ns has {ref_here.size} REF and {fb_here.size} FB edges")
+        result.append(float(fb_here[0] - ref_here[0]))
+    return np.array(result)
+
+
+def pump_deck(header, netlist, vi_lock, offsets_ps, skew=0.0):
+    """Detector, both pumps and bias in one transient, FB offset changed cycle by cycle, written to pump_trace.
+
+    The offsets are meant at the detector pins; skew is the FB path's delay beyond the REF path's, which the
+    FB clock is moved ahead by.
+    """
     cycles = cycle_offsets(offsets_ps)
     ref_edges = [FIRST_EDGE + index * PERIOD for index in range(len(cycles) + 1)]
     fb_edges = [edge + offset * 1e-12 for edge, offset in zip(ref_edges, cycles + cycles[-1:])]
@@ -190,11 +281,8 @@ def pump_deck(header, netlist, vi_lock, offsets_ps):
         # ring bias stand-in on IRING
         "xiring iring iring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1",
 
-        # REF and FB: 100 ps edges through 100 Ohm
-        clock_source("ref", "ref_source", ref_edges),
-        "rref ref_source ref 100",
-        clock_source("fb", "fb_source", fb_edges),
-        "rfb fb_source fb 100",
+        # REF and FB through the loop's input paths
+        *input_paths(ref_edges, fb_edges, skew),
         "xpfd vdd vss ref fb tie_hi up upb dn dnb pfd",
 
         # static codes; force and hold inputs low
@@ -221,7 +309,7 @@ def pump_deck(header, netlist, vi_lock, offsets_ps):
         f"tran 20p {stop * 1e9:.4f}n 0 {PUMP_MAX_STEP * 1e12:g}p",
         "let pump_p_current = -i(vpump_p)",
         "let pump_i_current = -i(vpump_i)",
-        "wrdata pump_trace v(vp) v(vi) v(vmid) pump_p_current pump_i_current",
+        "wrdata pump_trace v(vp) v(vi) v(vmid) pump_p_current pump_i_current v(ref) v(fb)",
         ".endc",
         ".end",
     ]
@@ -352,26 +440,42 @@ def main():
     if not (kvp > 0 and kvi > 0):
         raise RuntimeError("a ring gain is not positive")
 
-    # search the zero-charge offset
+    # measure how much later the FB path reaches the detector than the REF path
+    spice.run(skew_deck(header, netlist), folder, "skew", outputs=["skew_trace"])
+    skew_traces = spice.read_wrdata(folder / "skew_trace", SKEW_VECTORS)
+    time, ref = skew_traces["ref"]
+    starts = [FIRST_EDGE + index * PERIOD for index in range(1, SKEW_CYCLES)]
+    skew = float(np.mean(pin_offsets(time, ref, skew_traces["fb"][1], vdd / 2, starts)))
+    print(f"pump: FB path {skew * 1e12:.1f} ps slower than the REF path to the detector pins", flush=True)
+
+    # search the zero-charge offset at the detector pins
     runs = []
 
     def evaluate(offsets):
         cycles = len(cycle_offsets(offsets))
         run_folder = folder / f"pump_{len(runs)}"
-        spice.run(pump_deck(header, netlist, vi_lock, offsets), run_folder, "pump", outputs=["pump_trace"])
+        spice.run(pump_deck(header, netlist, vi_lock, offsets, skew), run_folder, "pump", outputs=["pump_trace"])
         traces = spice.read_wrdata(run_folder / "pump_trace", PUMP_VECTORS)
         drifts = cycle_drifts(*traces["vi"], cycles)
         if len(offsets) == 1:
             drifts = [float(np.mean(drifts))]
         for offset, drift in zip(offsets, drifts):
             print(f"pump: offset {offset:+.3f} ps, VI drift {drift * 1e6:+.3f} uV per cycle", flush=True)
-        runs.append((cycles, traces))
+        runs.append((cycles, offsets, traces))
         return drifts
 
     offset, slope, count = zero_charge_offset(evaluate)
-    cycles, traces = runs[-1]
+    cycles, asked, traces = runs[-1]
     print(f"pump: zero net charge at {offset:.2f} ps after {count} ngspice runs, "
           f"{slope * 1e6:.3f} uV per cycle per ps", flush=True)
+
+    # correct the root by what the pins showed in the last run
+    starts = FIRST_EDGE + np.arange(SETTLE_CYCLES, cycles) * PERIOD
+    time, ref = traces["ref"]
+    shown = pin_offsets(time, ref, traces["fb"][1], vdd / 2, starts)
+    error = float(np.mean(shown)) - float(np.mean(cycle_offsets(asked)[SETTLE_CYCLES:])) * 1e-12
+    print(f"pump: the pins showed the FB offset {error * 1e12:+.2f} ps from the one asked for", flush=True)
+    offset += error * 1e12
 
     # ripple over the last cycle
     start = FIRST_EDGE + (cycles - 1) * PERIOD - SAMPLE_LEAD
@@ -396,6 +500,7 @@ def main():
     print(f"vi_ripple_25mhz_mv = {abs(vi_phasor) * 1e3:.5f}")
     print(f"pump_p_mw = {powers['pump_p'] * 1e3:.4f}")
     print(f"pump_i_mw = {powers['pump_i'] * 1e3:.4f}")
+    print(f"fb_path_skew_ps = {skew * 1e12:.2f}")
     print(f"static_phase_error_ps = {offset:.3f}")
     print(f"ref_spur_dbc = {spur:.2f}")
 

@@ -175,6 +175,53 @@ def test_lock_point_known_answer():
         pump_bench.lock_point(0.8, 820e6, 0.9, 810e6)
 
 
+# Detector input paths
+
+def square(edges, stop, points=200001, width=PERIOD / 2, edge=50e-12):
+    """A 0 to 1.8 V clock with straight edges rising at each of edges."""
+    time = np.linspace(0, stop, points)
+    value = np.zeros_like(time)
+    for start in edges:
+        value = np.maximum(value, np.clip((time - start) / edge, 0, 1) * np.clip((start + width + edge - time) / edge, 0, 1))
+    return time, 1.8 * value
+
+
+def test_pin_offsets_known_answer_and_sign():
+    starts = [10e-9 + index * PERIOD for index in range(3)]
+    offsets = [12e-12, -30e-12, 0.0]
+    time, ref = square(starts, 4 * PERIOD)
+    _, fb = square([start + offset for start, offset in zip(starts, offsets)], 4 * PERIOD)
+    found = pump_bench.pin_offsets(time, ref, fb, 0.9, starts)
+    assert found == pytest.approx(offsets, abs=0.5e-12)
+
+
+def test_pin_offsets_refuse_a_missing_edge():
+    starts = [10e-9 + index * PERIOD for index in range(3)]
+    time, ref = square(starts, 4 * PERIOD)
+    _, fb = square(starts[:2], 4 * PERIOD)
+    with pytest.raises(ValueError, match="FB edges"):
+        pump_bench.pin_offsets(time, ref, fb, 0.9, starts)
+
+
+def pwl_edges(line):
+    """Rising edge start times of a PWL source written by the bench."""
+    values = [float(word) if word != "{vdd}" else 1.8 for word in line[line.index("pwl(") + 4:-1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    return [t0 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 > 0]
+
+
+def test_flip_flop_clock_leads_each_fb_edge_by_the_skew():
+    fb_edges = [10e-9, 50e-9 + 7e-12]
+    lines = pump_bench.input_paths([10e-9, 50e-9], fb_edges, 270e-12)
+    clock = pwl_edges(next(line for line in lines if line.startswith("vmuxout")))
+    data = pwl_edges(next(line for line in lines if line.startswith("vtc")))
+    expected = sorted(edge - 270e-12 + shift for edge in fb_edges for shift in (0.0, pump_bench.MUXOUT_PERIOD))
+    assert clock == pytest.approx(expected, abs=1e-15)
+
+    # D is high across the edge that raises FB and low at the next one, which drops it
+    assert data == pytest.approx([edge - 270e-12 - pump_bench.MUXOUT_PERIOD / 2 for edge in fb_edges], abs=1e-15)
+
+
 def test_main_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
