@@ -12,6 +12,10 @@ from . import measure, spice
 BANDS = range(16)
 VI_LEVELS = (0.45, 0.85, 1.25)
 VP_LEVEL = 0.85
+
+# top of the lock range: the fastest band at the highest VI a lock point may use
+TOP_BAND = 0
+TOP_VI = 1.2
 STOP = 45e-9
 SKIP = 15e-9
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1"]
@@ -88,6 +92,15 @@ def deck(header, netlist, vdd):
         "  end",
         "  let band = band + 1",
         "end",
+
+        # fastest band at the top of the lock range
+        *(f"alter vband{bit} dc = {vdd * ((TOP_BAND >> bit) & 1):g}" for bit in range(4)),
+        f"alter vvi dc = {TOP_VI}",
+        f"tran 13p {STOP * 1e9:g}n 0 13p",
+        "let ring_current = -i(vring_supply)",
+        "let clkbuf_current = -i(vclkbuf_supply)",
+        "wrdata run_top v(outp) v(outn) v(clkout) ring_current clkbuf_current",
+        "echo finished the top of the lock range",
         ".endc",
         ".end",
     ]
@@ -190,7 +203,7 @@ def main():
         raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
 
     # run every band and VI level in one ngspice process
-    outputs = [f"run_{band}_{index}" for band in BANDS for index in range(len(VI_LEVELS))]
+    outputs = [f"run_{band}_{index}" for band in BANDS for index in range(len(VI_LEVELS))] + ["run_top"]
     print(f"ring: 16 bands x {len(VI_LEVELS)} VI levels at {vdd} V in one ngspice run", flush=True)
     spice.run(deck(header, netlist, vdd), folder, "ring", outputs=outputs)
 
@@ -212,7 +225,9 @@ def main():
         raise RuntimeError(f"frequency does not rise with VI in bands {falling}")
 
     result = figures(table)
-    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct"):
+    result["f_lock_top_mhz"] = measure_run(folder / "run_top", vdd)["f_mhz"]
+    print(f"ring: band {TOP_BAND} at VI {TOP_VI} V runs at {result['f_lock_top_mhz']:.1f} MHz", flush=True)
+    for name in ("f_min_mhz", "f_max_mhz", "overlap_min_pct", "f_lock_top_mhz"):
         print(f"{name} = {result[name]:.2f}", flush=True)
 
 

@@ -129,3 +129,14 @@ def test_missing_run_file_raises(tmp_path):
     print("checking a run file that was not written")
     with pytest.raises(RuntimeError, match="not written"):
         ring_bench.measure_run(tmp_path / "run_3_1", 1.8)
+
+
+def test_deck_runs_the_top_of_the_lock_range_last(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
+                       ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    text = ring_bench.deck(tmp_path / "header.spice", netlist, 1.71)
+    tail = text[text.index("end\n", text.index("while band")):]
+    assert f"alter vvi dc = {ring_bench.TOP_VI}" in tail
+    assert all(f"alter vband{bit} dc = 0" in tail for bit in range(4))
+    assert tail.index("tran") < tail.index("wrdata run_top")

@@ -77,7 +77,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=M4
 L=0.5
 W=8
 nf=1
-mult=21
+mult=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 920 -570 0 1 {name=l13 lab=VR}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l14 lab=SUM}
 C {devices/lab_pin.sym} 920 -630 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 920 -600 0 1 {name=l16 lab=VDD}
-T {x5.25 copy of SUM; lvt L=0.5 leaves headroom at VR 1.3 V} 960 -620 0 0 0.2 0.2 {}
+T {x6 copy of SUM, keeps band 0 over 880 MHz at ss_hot, VI 1.2 V with the wire loads; lvt L=0.5 leaves headroom at VR 1.3 V} 960 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M5
 L=0.5
 W=8
@@ -1110,17 +1110,50 @@ C {devices/lab_pin.sym} 1600 1980 0 1 {name=l277 lab=VSS}
 C {devices/lab_pin.sym} 1600 1950 0 1 {name=l278 lab=VSS}
 C {devices/capa.sym} 1700 100 0 0 {name=CW1
 m=1
-value=2f
+value=6f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1700 70 0 1 {name=l279 lab=OUTP}
 C {devices/lab_pin.sym} 1700 130 0 1 {name=l280 lab=VSS}
-T {wire load estimate} 1730 80 0 0 0.2 0.2 {}
+T {wire estimate, 70 um of met1: 6 fF} 1730 80 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1900 100 0 0 {name=CW2
 m=1
-value=2f
+value=6f
 footprint=1206
 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1900 70 0 1 {name=l281 lab=OUTN}
 C {devices/lab_pin.sym} 1900 130 0 1 {name=l282 lab=VSS}
-T {wire load estimate} 1930 80 0 0 0.2 0.2 {}
+T {wire estimate, 70 um: 6 fF} 1930 80 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 100 0 0 {name=CW3
+m=1
+value=6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 70 0 0 {name=l1282 lab=P1}
+C {devices/lab_pin.sym} 2100 130 0 0 {name=l1283 lab=VSS}
+T {wire estimate, 70 um: 6 fF} 2130 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2300 100 0 0 {name=CW4
+m=1
+value=6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2300 70 0 0 {name=l1284 lab=P2}
+C {devices/lab_pin.sym} 2300 130 0 0 {name=l1285 lab=VSS}
+T {wire estimate, 70 um: 6 fF} 2330 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 100 0 0 {name=CW5
+m=1
+value=6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 70 0 0 {name=l1286 lab=N1}
+C {devices/lab_pin.sym} 2500 130 0 0 {name=l1287 lab=VSS}
+T {wire estimate, 70 um: 6 fF} 2530 40 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 100 0 0 {name=CW6
+m=1
+value=6f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 70 0 0 {name=l1288 lab=N2}
+C {devices/lab_pin.sym} 2700 130 0 0 {name=l1289 lab=VSS}
+T {wire estimate, 70 um: 6 fF} 2730 40 0 0 0.2 0.2 {}
+T {Each ring node runs about 70 um in the floorplan: inverter to inverter, across to the latch and up to its band bank. The kit gives met1 25.8 aF/um2 and 40.6 aF/um of edge, about 0.085 fF/um at minimum width.} 1700 -20 0 0 0.2 0.2 {}
