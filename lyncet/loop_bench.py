@@ -246,6 +246,7 @@ def main(argv=None):
     invalid = [ratio for ratio in RATIOS if not entries[ratio].valid]
     if invalid:
         print(f"loop: calibration marks ratios {invalid} invalid (CAL_FAIL)", flush=True)
+    print(f"invalid_ratios = {len(invalid)}")
 
     # every ratio
     rows = list(report_ratios(parameters, entries))
