@@ -404,7 +404,15 @@ def run_transistors(header, netlist, folder, vdd, ratio, entry, vi, lead, cycles
     points, seconds = lockmeasure.run_cost(log)
     simulated = float(time[-1])
     return {"times": times, "errors": errors, "counts": counts, "power": power, "points": points,
-            "seconds": seconds, "simulated": simulated, "traces": traces}
+            "seconds": seconds, "simulated": simulated, "traces": traces, "free_period": free_period(log)}
+
+
+def free_period(log):
+    """The FB period that the deck measured before the detector started."""
+    found = re.findall(r"(?m)^fb_period = ([0-9.eE+-]+)\s*$", log)
+    if len(found) != 1:
+        raise RuntimeError(f"the log gives {len(found)} FB periods before the detector starts, not one")
+    return float(found[0])
 
 
 def run_settling(header, netlist, folder, vdd, ratio, entry, vi, table, step, cycles, name):
@@ -509,7 +517,10 @@ def main():
         for cycle, (time, error, count) in enumerate(zip(ten["times"], ten["errors"], list(ten["counts"]) + [None])):
             counted = "" if count is None else f" {count} ring cycles"
             print(f"ten-cycle run: cycle {cycle} at {time * 1e9:.3f} ns, FB - REF {error * 1e12:.1f} ps{counted}")
-        correction = lockmeasure.correction_right(ten["errors"])
+        correction = lockmeasure.correction_right(ten["errors"], ten["free_period"], PERIOD)
+        offset = ten["free_period"] / PERIOD - 1
+        print(f"ten-cycle run: FB period {ten['free_period'] * 1e9:.3f} ns before the detector starts, so the ring "
+              f"runs {abs(offset) * 100:.2f} % {'slow' if offset > 0 else 'fast'} at the preset VI", flush=True)
         figures["count_errors"] = lockmeasure.count_errors(ten["counts"], ratio)
         figures["power_mw"] = ten["power"] * 1e3
         sources["count_errors"] = sources["power_mw"] = "the ten-cycle run on transistors"

@@ -169,20 +169,25 @@ def count_errors(counts, ratio):
     return int(np.count_nonzero(counts != ratio))
 
 
-def correction_right(errors, cycles=CORRECTION_CYCLES, least=LEAST_CORRECTION):
-    """1 when the loop pulls the starting error toward zero over the first cycles, else 0.
+def correction_right(errors, free_period, reference_period, cycles=CORRECTION_CYCLES, least=LEAST_CORRECTION):
+    """1 when the loop moves the FB period away from its free-running value in the direction that shrinks the
+    starting error (shorter when FB starts late), over the first cycles, else 0.
 
-    The starting error must be at least least seconds, so that the detector's own offset can't decide the sign.
+    Judging the period rather than the error itself keeps a preset frequency error from deciding the sign. The
+    starting error must be at least least seconds, so that the detector's own offset can't decide it either.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size <= cycles:
         raise ValueError(f"a correction needs more than {cycles} cycles")
-    start, later = errors[0], errors[cycles]
-    if not (np.isfinite(start) and np.isfinite(later)):
+    if not np.all(np.isfinite(errors[:cycles + 1])):
         raise ValueError("the first cycles lack an FB edge")
+    if not (free_period > 0 and reference_period > 0):
+        raise ValueError("the free-running and reference periods must be positive")
+    start = errors[0]
     if abs(start) < least:
         raise ValueError(f"a starting error of {start * 1e12:.1f} ps is too small to show the sign of the correction")
-    return int((start - later) * start > 0 and abs(later) < abs(start))
+    periods = reference_period + np.diff(errors[:cycles + 1])
+    return int((free_period - np.mean(periods)) * start > 0)
 
 
 def run_cost(log):

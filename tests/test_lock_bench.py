@@ -243,3 +243,11 @@ def test_model_start_matches_the_circuit_first_error():
         assert step > measured
         first = lock_bench.model_record(parameters, controls, vi, step, cycles=2)[1][0]
         assert first == pytest.approx(measured, abs=0.2e-12)
+
+
+def test_free_period_is_read_once_from_the_log():
+    log = "fb_first            =  4.956232e-08\nfb_period = 4.0344640000e-08\nref_start = 1.30e-07\n"
+    assert lock_bench.free_period(log) == pytest.approx(40.34464e-9)
+    for bad in ["", log + log, log.replace("4.0344640000e-08", "nan x")]:
+        with pytest.raises(RuntimeError):
+            lock_bench.free_period(bad)

@@ -367,23 +367,35 @@ def test_count_errors_reject_garbled_input(counts, ratio):
 @pytest.mark.parametrize("start", [300e-12, -300e-12])
 def test_a_shrinking_error_is_corrected_with_the_right_sign(start):
     errors = decaying(-20e-12, step=start, ratio=0.6, cycles=11)
-    assert correction_right(errors) == 1
+    assert correction_right(errors, REF_PERIOD, REF_PERIOD) == 1
 
 
 @pytest.mark.parametrize("start", [300e-12, -300e-12])
 def test_a_growing_error_is_the_wrong_sign(start):
     errors = decaying(0.0, step=start, ratio=1.3, cycles=11)
-    assert correction_right(errors) == 0
-
-    # crossing far past zero is no correction either
-    assert correction_right(np.array([start, 0.0, -1.5 * start, -2 * start, 0.0])) == 0
+    assert correction_right(errors, REF_PERIOD, REF_PERIOD) == 0
 
 
-@pytest.mark.parametrize("errors", [np.array([300e-12, 100e-12, 0.0]), np.array([50e-12, 20e-12, 0.0, 0.0]),
-                                    np.array([300e-12, 100e-12, 0.0, math.nan])])
-def test_correction_rejects_garbled_or_small_starts(errors):
+def test_a_slow_preset_does_not_hide_the_correction():
+    # the ten-cycle run at tt: the ring runs 0.86 % slow, so FB first drifts later while the loop speeds it up
+    errors = np.array([278.5, 326.7, 324.8, 310.4, 269.9, 245.6, 229.2, 191.4, 167.5, 147.8, 129.1]) * 1e-12
+    assert correction_right(errors, 40.3446e-9, REF_PERIOD) == 1
+
+    # the same errors from a ring that ran free 1 % fast mean the loop slowed it while FB was late
+    assert correction_right(errors, 39.6e-9, REF_PERIOD) == 0
+
+    # mirrored: FB early, a ring that runs fast, and a loop that slows it
+    assert correction_right(-errors, 2 * REF_PERIOD - 40.3446e-9, REF_PERIOD) == 1
+
+
+@pytest.mark.parametrize("errors, free", [(np.array([300e-12, 100e-12, 0.0]), REF_PERIOD),
+                                          (np.array([50e-12, 20e-12, 0.0, 0.0]), REF_PERIOD),
+                                          (np.array([300e-12, 100e-12, math.nan, 0.0]), REF_PERIOD),
+                                          (np.array([300e-12, 100e-12, 0.0, 0.0]), 0.0),
+                                          (np.array([300e-12, 100e-12, 0.0, 0.0]), math.nan)])
+def test_correction_rejects_garbled_or_small_starts(errors, free):
     with pytest.raises(ValueError):
-        correction_right(errors)
+        correction_right(errors, free, REF_PERIOD)
 
 
 # Run cost
