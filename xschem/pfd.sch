@@ -491,3 +491,8 @@ C {devices/lab_pin.sym} 380 1330 0 1 {name=l115 lab=DN}
 C {devices/lab_pin.sym} 340 1300 0 0 {name=l116 lab=DNB}
 C {devices/lab_pin.sym} 380 1270 0 1 {name=l117 lab=VDD}
 C {devices/lab_pin.sym} 380 1300 0 1 {name=l118 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1300 0 0 {name=CREF model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 1270 0 0 {name=l1118 lab=REF}
+C {devices/lab_pin.sym} -400 1330 0 0 {name=l1119 lab=VSS}
+T {REF edge load, about 21 fF} -360 1240 0 0 0.2 0.2 {}
+T {FB arrives from the divider flip-flop with the FB wire and the controller input on it, about three times slower than REF from its buf_4. The inverters see the slower edge about 0.25 ps later per ps of edge, 18 to 25 ps over the corners. This load slows REF to match, which leaves 2 to 4 ps.} -400 1400 0 0 0.2 0.2 {}

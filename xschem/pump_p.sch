@@ -532,11 +532,11 @@ T {replica of the down source switch} 2380 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CGP model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 0 {name=l113 lab=VDD}
 C {devices/lab_pin.sym} 0 810 0 0 {name=l114 lab=VGP}
-T {holds VGP while the up clamp returns charge} 30 720 0 0 0.2 0.2 {}
+T {holds VGP} 30 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 780 0 0 {name=CGN model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 260 750 0 0 {name=l115 lab=VGN}
 C {devices/lab_pin.sym} 260 810 0 0 {name=l116 lab=VSS}
-T {holds VGN while the down clamp returns charge} 290 720 0 0 0.2 0.2 {}
+T {holds VGN} 290 720 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 520 780 0 0 {name=xfu VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 480 780 0 0 {name=l117 lab=FUP}
 C {devices/lab_pin.sym} 560 780 0 0 {name=l118 lab=FUPB}
@@ -559,11 +559,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 810 0 0 {name=l121 lab=VP}
+C {devices/lab_pin.sym} 1060 810 0 0 {name=l121 lab=DU}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l122 lab=VGP}
 C {devices/lab_pin.sym} 1060 750 0 0 {name=l123 lab=SP}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l124 lab=VDD}
-T {up source 220 uA at code 8, 9 copies of MGP} 1080 720 0 0 0.2 0.2 {}
+T {up source 220 uA at code 8, 9 copies of MGP, always on and steered} 1080 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 780 0 0 {name=MSU
 L=0.15
 W=1.5
@@ -579,67 +579,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 810 0 0 {name=l125 lab=SP}
-C {devices/lab_pin.sym} 1280 780 0 0 {name=l126 lab=UPB}
+C {devices/lab_pin.sym} 1280 780 0 0 {name=l126 lab=VSS}
 C {devices/lab_pin.sym} 1320 750 0 0 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 1320 780 0 0 {name=l128 lab=VDD}
-T {source switch, away from the output} 1340 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1560 780 0 0 {name=MFU
-L=0.15
-W=1.5
-nf=1
-mult=9
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1580 810 0 0 {name=l129 lab=SP}
-C {devices/lab_pin.sym} 1540 780 0 0 {name=l130 lab=FUPB}
-C {devices/lab_pin.sym} 1580 750 0 0 {name=l131 lab=VDD}
-C {devices/lab_pin.sym} 1580 780 0 0 {name=l132 lab=VDD}
-T {forced up} 1600 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1820 780 0 0 {name=MCU
-L=0.15
-W=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1840 810 0 0 {name=l133 lab=SP}
-C {devices/lab_pin.sym} 1800 780 0 0 {name=l134 lab=UP}
-C {devices/lab_pin.sym} 1840 750 0 0 {name=l135 lab=CPU}
-C {devices/lab_pin.sym} 1840 780 0 0 {name=l136 lab=VDD}
-T {clamp SP to VGP when off: no tail} 1860 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 780 0 0 {name=MCUF
-L=0.15
-W=6
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2100 810 0 0 {name=l137 lab=CPU}
-C {devices/lab_pin.sym} 2060 780 0 0 {name=l138 lab=FUP}
-C {devices/lab_pin.sym} 2100 750 0 0 {name=l139 lab=VGP}
-C {devices/lab_pin.sym} 2100 780 0 0 {name=l140 lab=VDD}
-T {clamp off while forced} 2120 720 0 0 0.2 0.2 {}
+T {always-on twin of MGPS, keeps MUP a copy of MGP} 1340 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 780 0 0 {name=MDN
 L=0.5
 W=2.6
@@ -654,11 +597,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2360 750 0 0 {name=l141 lab=VP}
+C {devices/lab_pin.sym} 2360 750 0 0 {name=l141 lab=DD}
 C {devices/lab_pin.sym} 2320 780 0 0 {name=l142 lab=VGN}
 C {devices/lab_pin.sym} 2360 810 0 0 {name=l143 lab=SN}
 C {devices/lab_pin.sym} 2360 780 0 0 {name=l144 lab=VSS}
-T {down sink 220 uA at code 8, 9 copies of MGN} 2380 720 0 0 0.2 0.2 {}
+T {down sink 220 uA at code 8, 9 copies of MGN, always on and steered} 2380 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MSD
 L=0.15
 W=0.6
@@ -674,67 +617,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l145 lab=SN}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l146 lab=DN}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l146 lab=VDD}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l147 lab=VSS}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l148 lab=VSS}
-T {source switch, away from the output} 40 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1040 0 0 {name=MFD
-L=0.15
-W=0.6
-nf=1
-mult=9
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 280 1010 0 0 {name=l149 lab=SN}
-C {devices/lab_pin.sym} 240 1040 0 0 {name=l150 lab=FDN}
-C {devices/lab_pin.sym} 280 1070 0 0 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 280 1040 0 0 {name=l152 lab=VSS}
-T {forced down} 300 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1040 0 0 {name=MCD
-L=0.15
-W=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 540 1010 0 0 {name=l153 lab=SN}
-C {devices/lab_pin.sym} 500 1040 0 0 {name=l154 lab=DNB}
-C {devices/lab_pin.sym} 540 1070 0 0 {name=l155 lab=CPD}
-C {devices/lab_pin.sym} 540 1040 0 0 {name=l156 lab=VSS}
-T {clamp SN to VGN when off} 560 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1040 0 0 {name=MCDF
-L=0.15
-W=3
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 800 1010 0 0 {name=l157 lab=CPD}
-C {devices/lab_pin.sym} 760 1040 0 0 {name=l158 lab=FDNB}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l159 lab=VGN}
-C {devices/lab_pin.sym} 800 1040 0 0 {name=l160 lab=VSS}
-T {clamp off while forced} 820 980 0 0 0.2 0.2 {}
+T {always-on twin of MGNS} 40 980 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1040 1040 0 0 {name=CW1 value=5f m=1}
 C {devices/lab_pin.sym} 1040 1010 0 0 {name=l161 lab=VP}
 C {devices/lab_pin.sym} 1040 1070 0 0 {name=l162 lab=VSS}
@@ -772,3 +658,384 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CMID model=cap_mim_m3_1 W=30 
 C {devices/lab_pin.sym} 0 1270 0 0 {name=l175 lab=VMID}
 C {devices/lab_pin.sym} 0 1330 0 0 {name=l176 lab=VSS}
 T {local VMID decoupling, 3.6 pF} 30 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MOU
+L=0.35
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l1176 lab=OU}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l1177 lab=UPB}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l1178 lab=DU}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l1179 lab=VDD}
+T {up to VP} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 1500 0 0 {name=MOUF
+L=0.35
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1530 0 0 {name=l1180 lab=OU}
+C {devices/lab_pin.sym} 240 1500 0 0 {name=l1181 lab=FUPB}
+C {devices/lab_pin.sym} 280 1470 0 0 {name=l1182 lab=DU}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l1183 lab=VDD}
+T {forced up} 300 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 1500 0 0 {name=MOUT
+L=0.35
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1530 0 0 {name=l1184 lab=VP}
+C {devices/lab_pin.sym} 500 1500 0 0 {name=l1185 lab=VSS}
+C {devices/lab_pin.sym} 540 1470 0 0 {name=l1186 lab=OU}
+C {devices/lab_pin.sym} 540 1500 0 0 {name=l1187 lab=VDD}
+T {always-on twin of MDUF, equal drop on both paths} 560 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1500 0 0 {name=MDU
+L=0.35
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 1530 0 0 {name=l1188 lab=DUX}
+C {devices/lab_pin.sym} 760 1500 0 0 {name=l1189 lab=UP}
+C {devices/lab_pin.sym} 800 1470 0 0 {name=l1190 lab=DU}
+C {devices/lab_pin.sym} 800 1500 0 0 {name=l1191 lab=VDD}
+T {up to VMID while UP is low} 820 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1500 0 0 {name=MDUF
+L=0.35
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1530 0 0 {name=l1192 lab=VMID}
+C {devices/lab_pin.sym} 1020 1500 0 0 {name=l1193 lab=FUP}
+C {devices/lab_pin.sym} 1060 1470 0 0 {name=l1194 lab=DUX}
+C {devices/lab_pin.sym} 1060 1500 0 0 {name=l1195 lab=VDD}
+T {dump open while forced, all of Ip reaches VP} 1080 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 1500 0 0 {name=MOD
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1470 0 0 {name=l1196 lab=DD}
+C {devices/lab_pin.sym} 1280 1500 0 0 {name=l1197 lab=DN}
+C {devices/lab_pin.sym} 1320 1530 0 0 {name=l1198 lab=OD}
+C {devices/lab_pin.sym} 1320 1500 0 0 {name=l1199 lab=VSS}
+T {down from VP} 1340 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 1500 0 0 {name=MODF
+L=0.15
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1470 0 0 {name=l1200 lab=DD}
+C {devices/lab_pin.sym} 1540 1500 0 0 {name=l1201 lab=FDN}
+C {devices/lab_pin.sym} 1580 1530 0 0 {name=l1202 lab=OD}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l1203 lab=VSS}
+T {forced down} 1600 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1820 1500 0 0 {name=MODT
+L=0.15
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 1470 0 0 {name=l1204 lab=OD}
+C {devices/lab_pin.sym} 1800 1500 0 0 {name=l1205 lab=VDD}
+C {devices/lab_pin.sym} 1840 1530 0 0 {name=l1206 lab=VP}
+C {devices/lab_pin.sym} 1840 1500 0 0 {name=l1207 lab=VSS}
+T {always-on twin of MDDF} 1860 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 1500 0 0 {name=MDD
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 1470 0 0 {name=l1208 lab=DD}
+C {devices/lab_pin.sym} 2060 1500 0 0 {name=l1209 lab=DNB}
+C {devices/lab_pin.sym} 2100 1530 0 0 {name=l1210 lab=DDX}
+C {devices/lab_pin.sym} 2100 1500 0 0 {name=l1211 lab=VSS}
+T {down from VMID while DN is low} 2120 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 1500 0 0 {name=MDDF
+L=0.15
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 1470 0 0 {name=l1212 lab=DDX}
+C {devices/lab_pin.sym} 2320 1500 0 0 {name=l1213 lab=FDNB}
+C {devices/lab_pin.sym} 2360 1530 0 0 {name=l1214 lab=VMID}
+C {devices/lab_pin.sym} 2360 1500 0 0 {name=l1215 lab=VSS}
+T {dump open while forced} 2380 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1760 0 0 {name=MOUN
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1730 0 0 {name=l1216 lab=DU}
+C {devices/lab_pin.sym} -20 1760 0 0 {name=l1217 lab=UP}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l1218 lab=OU}
+C {devices/lab_pin.sym} 20 1760 0 0 {name=l1219 lab=VSS}
+T {NMOS half of the up output gate} 40 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 1760 0 0 {name=MOUFN
+L=0.15
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1730 0 0 {name=l1220 lab=DU}
+C {devices/lab_pin.sym} 240 1760 0 0 {name=l1221 lab=FUP}
+C {devices/lab_pin.sym} 280 1790 0 0 {name=l1222 lab=OU}
+C {devices/lab_pin.sym} 280 1760 0 0 {name=l1223 lab=VSS}
+T {NMOS half, forced up} 300 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 1760 0 0 {name=MOUTN
+L=0.15
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1730 0 0 {name=l1224 lab=OU}
+C {devices/lab_pin.sym} 500 1760 0 0 {name=l1225 lab=VDD}
+C {devices/lab_pin.sym} 540 1790 0 0 {name=l1226 lab=VP}
+C {devices/lab_pin.sym} 540 1760 0 0 {name=l1227 lab=VSS}
+T {NMOS half of the twin} 560 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 1760 0 0 {name=MDUN
+L=0.15
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 1730 0 0 {name=l1228 lab=DU}
+C {devices/lab_pin.sym} 760 1760 0 0 {name=l1229 lab=UPB}
+C {devices/lab_pin.sym} 800 1790 0 0 {name=l1230 lab=DUX}
+C {devices/lab_pin.sym} 800 1760 0 0 {name=l1231 lab=VSS}
+T {NMOS half of the up dump gate} 820 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1760 0 0 {name=MDUFN
+L=0.15
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1730 0 0 {name=l1232 lab=DUX}
+C {devices/lab_pin.sym} 1020 1760 0 0 {name=l1233 lab=FUPB}
+C {devices/lab_pin.sym} 1060 1790 0 0 {name=l1234 lab=VMID}
+C {devices/lab_pin.sym} 1060 1760 0 0 {name=l1235 lab=VSS}
+T {NMOS half, dump open while forced} 1080 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1760 0 0 {name=MODP
+L=0.35
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1790 0 0 {name=l1236 lab=OD}
+C {devices/lab_pin.sym} 1280 1760 0 0 {name=l1237 lab=DNB}
+C {devices/lab_pin.sym} 1320 1730 0 0 {name=l1238 lab=DD}
+C {devices/lab_pin.sym} 1320 1760 0 0 {name=l1239 lab=VDD}
+T {PMOS half of the down output gate} 1340 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1760 0 0 {name=MODFP
+L=0.35
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 1790 0 0 {name=l1240 lab=OD}
+C {devices/lab_pin.sym} 1540 1760 0 0 {name=l1241 lab=FDNB}
+C {devices/lab_pin.sym} 1580 1730 0 0 {name=l1242 lab=DD}
+C {devices/lab_pin.sym} 1580 1760 0 0 {name=l1243 lab=VDD}
+T {PMOS half, forced down} 1600 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 1760 0 0 {name=MODTP
+L=0.35
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1840 1790 0 0 {name=l1244 lab=VP}
+C {devices/lab_pin.sym} 1800 1760 0 0 {name=l1245 lab=VSS}
+C {devices/lab_pin.sym} 1840 1730 0 0 {name=l1246 lab=OD}
+C {devices/lab_pin.sym} 1840 1760 0 0 {name=l1247 lab=VDD}
+T {PMOS half of the twin} 1860 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 1760 0 0 {name=MDDP
+L=0.35
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2100 1790 0 0 {name=l1248 lab=DDX}
+C {devices/lab_pin.sym} 2060 1760 0 0 {name=l1249 lab=DN}
+C {devices/lab_pin.sym} 2100 1730 0 0 {name=l1250 lab=DD}
+C {devices/lab_pin.sym} 2100 1760 0 0 {name=l1251 lab=VDD}
+T {PMOS half of the down dump gate} 2120 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2340 1760 0 0 {name=MDDFP
+L=0.35
+W=24
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2360 1790 0 0 {name=l1252 lab=VMID}
+C {devices/lab_pin.sym} 2320 1760 0 0 {name=l1253 lab=FDN}
+C {devices/lab_pin.sym} 2360 1730 0 0 {name=l1254 lab=DDX}
+C {devices/lab_pin.sym} 2360 1760 0 0 {name=l1255 lab=VDD}
+T {PMOS half, dump open while forced} 2380 1700 0 0 0.2 0.2 {}
+T {The sources run all the time and transmission gates steer them to VP or to VMID. VP rests at VMID between pulses, since Rp returns it there within a few ns, so the drain nodes do not move when the gates switch and no charge is shared with VP. Output and dump paths carry the same two gates in series. The NMOS halves are lvt and twice the PMOS width: with plain NMOS halves the down gates opened so late at ss_hot that the pump gave 5 fC more down than up in a pulse pair.} 0 1860 0 0 0.2 0.2 {}
