@@ -104,7 +104,8 @@ def presets(header, netlist, folder, vdd, corner, ratio):
     table = calibration.calibrate(parameters, ratios=[ratio])
     entry = table[ratio]
     if not entry.valid:
-        raise RuntimeError(f"calibration marks ratio {ratio} invalid at {corner}")
+        raise RuntimeError(f"calibration marks ratio {ratio} invalid at {corner} (band {entry.band}, PCODE "
+                           f"{entry.pcode}, ICODE {entry.icode}), so the loop has no preset")
     vi = parameters.table.lock_vi(entry.band, ratio * FREF)
     if not math.isfinite(vi):
         raise RuntimeError(f"band {entry.band} does not reach {ratio * FREF / 1e6:.0f} MHz within its VI range")
