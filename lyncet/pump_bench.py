@@ -26,6 +26,7 @@ CHECK_CYCLES = 2
 SAMPLE_LEAD = 3e-9
 EDGE = 100e-12
 PRESET_END = 3e-9
+ENABLE_AT = 5e-9
 PUMP_MAX_STEP = 100e-12
 
 # search: the opening sweep of offsets, a tolerance on the root, and a bound on the runs
@@ -283,7 +284,11 @@ def pump_deck(header, netlist, vi_lock, offsets_ps, skew=0.0):
 
         # REF and FB through the loop's input paths
         *input_paths(ref_edges, fb_edges, skew),
-        "xpfd vdd vss ref fb tie_hi up upb dn dnb pfd",
+
+        # detector enabled after the operating point, as the controller enables it, so no pump starts forced on
+        f"vpfden pfden_source 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + EDGE:.6e} {{vdd}})",
+        "xpfden pfden_source vss vss vdd vdd pfden sky130_fd_sc_hd__buf_1",
+        "xpfd vdd vss ref fb pfden up upb dn dnb pfd",
 
         # static codes; force and hold inputs low
         *static_bits("pcode", PCODE),
