@@ -341,7 +341,7 @@ C {devices/lab_pin.sym} 2360 260 0 0 {name=l72 lab=VSS}
 T {stage diode} 2380 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MD
 L=1
-W=4
+W=3.24
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 20 490 0 0 {name=l73 lab=NDS}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l74 lab=NC}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l76 lab=VSS}
-T {chain unit} 40 460 0 0 0.2 0.2 {}
+T {last chain unit, 0.81 of its stage diode, sets the code-0 current} 40 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MDS
 L=0.15
 W=0.5
@@ -379,7 +379,7 @@ C {devices/lab_pin.sym} 280 520 0 0 {name=l80 lab=VSS}
 T {always-on twin of the code switch} 300 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MDX
 L=1
-W=3.081
+W=2.496
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -563,7 +563,7 @@ C {devices/lab_pin.sym} 1060 810 0 0 {name=l121 lab=DU}
 C {devices/lab_pin.sym} 1020 780 0 0 {name=l122 lab=VGP}
 C {devices/lab_pin.sym} 1060 750 0 0 {name=l123 lab=SP}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l124 lab=VDD}
-T {up source 220 uA at code 8, 9 copies of MGP, always on and steered} 1080 720 0 0 0.2 0.2 {}
+T {up source 178 uA at code 8, 9 copies of MGP, always on and steered} 1080 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 780 0 0 {name=MSU
 L=0.15
 W=1.5
@@ -601,7 +601,7 @@ C {devices/lab_pin.sym} 2360 750 0 0 {name=l141 lab=DD}
 C {devices/lab_pin.sym} 2320 780 0 0 {name=l142 lab=VGN}
 C {devices/lab_pin.sym} 2360 810 0 0 {name=l143 lab=SN}
 C {devices/lab_pin.sym} 2360 780 0 0 {name=l144 lab=VSS}
-T {down sink 220 uA at code 8, 9 copies of MGN, always on and steered} 2380 720 0 0 0.2 0.2 {}
+T {down sink 178 uA at code 8, 9 copies of MGN, always on and steered} 2380 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MSD
 L=0.15
 W=0.6
