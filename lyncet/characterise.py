@@ -364,6 +364,10 @@ def pump_deck(header, netlist, vdd):
         "xvilo vilo vss vss vdd vdd vilo_load sky130_fd_sc_hd__buf_1",
         "xvihi vihi vss vss vdd vdd vihi_load sky130_fd_sc_hd__buf_1",
 
+        # VGN held where the replica-bias amplifier left it
+        "rgn_hold xpump_i.vgn vgn_level 1e9",
+        "vgn_hold vgn_level 0 0",
+
         # the ring is the load on VP and VI
         "vring_supply vdd_ring 0 {vdd}",
         *(f"xband{bit} tie_lo vss vss vdd vdd band{bit} sky130_fd_sc_hd__buf_1" for bit in range(4)),
@@ -379,12 +383,16 @@ def pump_deck(header, netlist, vdd):
 
     # pumps off: the currents left are leakage
     lines += currents("leak")
+
+    # Set VGN from an unforced point at each code first. A force freezes the replica-bias amplifier, so at DC
+    # VGN would float and pump_i's down sources would read zero.
     for pin in forced:
-        lines.append(f"alter v{pin.lower()} dc = {vdd}")
         for code in CODES:
             lines += [f"alter vcode{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(4)]
+            lines += ["op", "let vgn_settled = v(xpump_i.vgn)", "alter vgn_hold dc = $&vgn_settled", "destroy all",
+                      f"alter v{pin.lower()} dc = {vdd}"]
             lines += currents(f"{pin.lower()}_{code}")
-        lines.append(f"alter v{pin.lower()} dc = 0")
+            lines.append(f"alter v{pin.lower()} dc = 0")
 
     # impedances at VP and VI, pumps off
     for node in ("p", "i"):
