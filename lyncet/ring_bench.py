@@ -16,7 +16,7 @@ VP_LEVEL = 0.85
 # top of the lock range: the fastest band at the highest VI a lock point may use
 TOP_BAND = 0
 TOP_VI = 1.2
-STOP = 45e-9
+STOP = 60e-9
 SKIP = 15e-9
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1"]
 VECTORS = ["outp", "outn", "clkout", "ring_current", "clkbuf_current"]

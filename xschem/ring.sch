@@ -602,10 +602,10 @@ C {devices/lab_pin.sym} 1320 770 0 1 {name=l131 lab=OUTP}
 C {devices/lab_pin.sym} 1280 800 0 0 {name=l132 lab=OUTN}
 C {devices/lab_pin.sym} 1320 830 0 1 {name=l133 lab=VSS}
 C {devices/lab_pin.sym} 1320 800 0 1 {name=l134 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=C11 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1100 0 0 {name=C11 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l135 lab=P1}
 C {devices/lab_pin.sym} 0 1130 0 1 {name=l136 lab=TP10}
-T {unit 2.5x2.5 um, 14 fF; bit k has 2^k units} 30 1080 0 0 0.2 0.2 {}
+T {unit 2.8x2.8 um, 18 fF; bit k has 2^k units} 30 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1200 0 0 {name=M101
 L=0.15
 W=1
@@ -625,7 +625,7 @@ C {devices/lab_pin.sym} 60 1200 0 0 {name=l138 lab=BAND0}
 C {devices/lab_pin.sym} 100 1230 0 1 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 100 1200 0 1 {name=l140 lab=VSS}
 T {switch to VSS keeps Vgs at VDD} 140 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1350 0 0 {name=C12 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1350 0 0 {name=C12 model=cap_mim_m3_1 W=2.8 L=2.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1320 0 1 {name=l141 lab=P1}
 C {devices/lab_pin.sym} 0 1380 0 1 {name=l142 lab=TP11}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1450 0 0 {name=M102
@@ -646,7 +646,7 @@ C {devices/lab_pin.sym} 100 1420 0 1 {name=l143 lab=TP11}
 C {devices/lab_pin.sym} 60 1450 0 0 {name=l144 lab=BAND1}
 C {devices/lab_pin.sym} 100 1480 0 1 {name=l145 lab=VSS}
 C {devices/lab_pin.sym} 100 1450 0 1 {name=l146 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C13 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1600 0 0 {name=C13 model=cap_mim_m3_1 W=2.8 L=2.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1570 0 1 {name=l147 lab=P1}
 C {devices/lab_pin.sym} 0 1630 0 1 {name=l148 lab=TP12}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1700 0 0 {name=M103
@@ -667,7 +667,7 @@ C {devices/lab_pin.sym} 100 1670 0 1 {name=l149 lab=TP12}
 C {devices/lab_pin.sym} 60 1700 0 0 {name=l150 lab=BAND2}
 C {devices/lab_pin.sym} 100 1730 0 1 {name=l151 lab=VSS}
 C {devices/lab_pin.sym} 100 1700 0 1 {name=l152 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1850 0 0 {name=C14 model=cap_mim_m3_1 W=2.5 L=2.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1850 0 0 {name=C14 model=cap_mim_m3_1 W=2.8 L=2.8 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1820 0 1 {name=l153 lab=P1}
 C {devices/lab_pin.sym} 0 1880 0 1 {name=l154 lab=TP13}
 C {sky130_fd_pr/nfet_01v8.sym} 80 1950 0 0 {name=M104
@@ -688,7 +688,7 @@ C {devices/lab_pin.sym} 100 1920 0 1 {name=l155 lab=TP13}
 C {devices/lab_pin.sym} 60 1950 0 0 {name=l156 lab=BAND3}
 C {devices/lab_pin.sym} 100 1980 0 1 {name=l157 lab=VSS}
 C {devices/lab_pin.sym} 100 1950 0 1 {name=l158 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C15 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1100 0 0 {name=C15 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1070 0 1 {name=l159 lab=P2}
 C {devices/lab_pin.sym} 300 1130 0 1 {name=l160 lab=TP20}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1200 0 0 {name=M105
@@ -709,7 +709,7 @@ C {devices/lab_pin.sym} 400 1170 0 1 {name=l161 lab=TP20}
 C {devices/lab_pin.sym} 360 1200 0 0 {name=l162 lab=BAND0}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=l163 lab=VSS}
 C {devices/lab_pin.sym} 400 1200 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1350 0 0 {name=C16 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1350 0 0 {name=C16 model=cap_mim_m3_1 W=2.8 L=2.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1320 0 1 {name=l165 lab=P2}
 C {devices/lab_pin.sym} 300 1380 0 1 {name=l166 lab=TP21}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1450 0 0 {name=M106
@@ -730,7 +730,7 @@ C {devices/lab_pin.sym} 400 1420 0 1 {name=l167 lab=TP21}
 C {devices/lab_pin.sym} 360 1450 0 0 {name=l168 lab=BAND1}
 C {devices/lab_pin.sym} 400 1480 0 1 {name=l169 lab=VSS}
 C {devices/lab_pin.sym} 400 1450 0 1 {name=l170 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=C17 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1600 0 0 {name=C17 model=cap_mim_m3_1 W=2.8 L=2.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1570 0 1 {name=l171 lab=P2}
 C {devices/lab_pin.sym} 300 1630 0 1 {name=l172 lab=TP22}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1700 0 0 {name=M107
@@ -751,7 +751,7 @@ C {devices/lab_pin.sym} 400 1670 0 1 {name=l173 lab=TP22}
 C {devices/lab_pin.sym} 360 1700 0 0 {name=l174 lab=BAND2}
 C {devices/lab_pin.sym} 400 1730 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 400 1700 0 1 {name=l176 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1850 0 0 {name=C18 model=cap_mim_m3_1 W=2.5 L=2.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1850 0 0 {name=C18 model=cap_mim_m3_1 W=2.8 L=2.8 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1820 0 1 {name=l177 lab=P2}
 C {devices/lab_pin.sym} 300 1880 0 1 {name=l178 lab=TP23}
 C {sky130_fd_pr/nfet_01v8.sym} 380 1950 0 0 {name=M108
@@ -772,7 +772,7 @@ C {devices/lab_pin.sym} 400 1920 0 1 {name=l179 lab=TP23}
 C {devices/lab_pin.sym} 360 1950 0 0 {name=l180 lab=BAND3}
 C {devices/lab_pin.sym} 400 1980 0 1 {name=l181 lab=VSS}
 C {devices/lab_pin.sym} 400 1950 0 1 {name=l182 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=C19 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1100 0 0 {name=C19 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1070 0 1 {name=l183 lab=OUTP}
 C {devices/lab_pin.sym} 600 1130 0 1 {name=l184 lab=TOUTP0}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1200 0 0 {name=M109
@@ -793,7 +793,7 @@ C {devices/lab_pin.sym} 700 1170 0 1 {name=l185 lab=TOUTP0}
 C {devices/lab_pin.sym} 660 1200 0 0 {name=l186 lab=BAND0}
 C {devices/lab_pin.sym} 700 1230 0 1 {name=l187 lab=VSS}
 C {devices/lab_pin.sym} 700 1200 0 1 {name=l188 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1350 0 0 {name=C20 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1350 0 0 {name=C20 model=cap_mim_m3_1 W=2.8 L=2.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1320 0 1 {name=l189 lab=OUTP}
 C {devices/lab_pin.sym} 600 1380 0 1 {name=l190 lab=TOUTP1}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1450 0 0 {name=M110
@@ -814,7 +814,7 @@ C {devices/lab_pin.sym} 700 1420 0 1 {name=l191 lab=TOUTP1}
 C {devices/lab_pin.sym} 660 1450 0 0 {name=l192 lab=BAND1}
 C {devices/lab_pin.sym} 700 1480 0 1 {name=l193 lab=VSS}
 C {devices/lab_pin.sym} 700 1450 0 1 {name=l194 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=C21 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=C21 model=cap_mim_m3_1 W=2.8 L=2.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1570 0 1 {name=l195 lab=OUTP}
 C {devices/lab_pin.sym} 600 1630 0 1 {name=l196 lab=TOUTP2}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1700 0 0 {name=M111
@@ -835,7 +835,7 @@ C {devices/lab_pin.sym} 700 1670 0 1 {name=l197 lab=TOUTP2}
 C {devices/lab_pin.sym} 660 1700 0 0 {name=l198 lab=BAND2}
 C {devices/lab_pin.sym} 700 1730 0 1 {name=l199 lab=VSS}
 C {devices/lab_pin.sym} 700 1700 0 1 {name=l200 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1850 0 0 {name=C22 model=cap_mim_m3_1 W=2.5 L=2.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1850 0 0 {name=C22 model=cap_mim_m3_1 W=2.8 L=2.8 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1820 0 1 {name=l201 lab=OUTP}
 C {devices/lab_pin.sym} 600 1880 0 1 {name=l202 lab=TOUTP3}
 C {sky130_fd_pr/nfet_01v8.sym} 680 1950 0 0 {name=M112
@@ -856,7 +856,7 @@ C {devices/lab_pin.sym} 700 1920 0 1 {name=l203 lab=TOUTP3}
 C {devices/lab_pin.sym} 660 1950 0 0 {name=l204 lab=BAND3}
 C {devices/lab_pin.sym} 700 1980 0 1 {name=l205 lab=VSS}
 C {devices/lab_pin.sym} 700 1950 0 1 {name=l206 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=C23 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1100 0 0 {name=C23 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1070 0 1 {name=l207 lab=N1}
 C {devices/lab_pin.sym} 900 1130 0 1 {name=l208 lab=TN10}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1200 0 0 {name=M113
@@ -877,7 +877,7 @@ C {devices/lab_pin.sym} 1000 1170 0 1 {name=l209 lab=TN10}
 C {devices/lab_pin.sym} 960 1200 0 0 {name=l210 lab=BAND0}
 C {devices/lab_pin.sym} 1000 1230 0 1 {name=l211 lab=VSS}
 C {devices/lab_pin.sym} 1000 1200 0 1 {name=l212 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1350 0 0 {name=C24 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1350 0 0 {name=C24 model=cap_mim_m3_1 W=2.8 L=2.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1320 0 1 {name=l213 lab=N1}
 C {devices/lab_pin.sym} 900 1380 0 1 {name=l214 lab=TN11}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1450 0 0 {name=M114
@@ -898,7 +898,7 @@ C {devices/lab_pin.sym} 1000 1420 0 1 {name=l215 lab=TN11}
 C {devices/lab_pin.sym} 960 1450 0 0 {name=l216 lab=BAND1}
 C {devices/lab_pin.sym} 1000 1480 0 1 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 1000 1450 0 1 {name=l218 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=C25 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1600 0 0 {name=C25 model=cap_mim_m3_1 W=2.8 L=2.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1570 0 1 {name=l219 lab=N1}
 C {devices/lab_pin.sym} 900 1630 0 1 {name=l220 lab=TN12}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1700 0 0 {name=M115
@@ -919,7 +919,7 @@ C {devices/lab_pin.sym} 1000 1670 0 1 {name=l221 lab=TN12}
 C {devices/lab_pin.sym} 960 1700 0 0 {name=l222 lab=BAND2}
 C {devices/lab_pin.sym} 1000 1730 0 1 {name=l223 lab=VSS}
 C {devices/lab_pin.sym} 1000 1700 0 1 {name=l224 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1850 0 0 {name=C26 model=cap_mim_m3_1 W=2.5 L=2.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1850 0 0 {name=C26 model=cap_mim_m3_1 W=2.8 L=2.8 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1820 0 1 {name=l225 lab=N1}
 C {devices/lab_pin.sym} 900 1880 0 1 {name=l226 lab=TN13}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1950 0 0 {name=M116
@@ -940,7 +940,7 @@ C {devices/lab_pin.sym} 1000 1920 0 1 {name=l227 lab=TN13}
 C {devices/lab_pin.sym} 960 1950 0 0 {name=l228 lab=BAND3}
 C {devices/lab_pin.sym} 1000 1980 0 1 {name=l229 lab=VSS}
 C {devices/lab_pin.sym} 1000 1950 0 1 {name=l230 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=C27 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1100 0 0 {name=C27 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1070 0 1 {name=l231 lab=N2}
 C {devices/lab_pin.sym} 1200 1130 0 1 {name=l232 lab=TN20}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1200 0 0 {name=M117
@@ -961,7 +961,7 @@ C {devices/lab_pin.sym} 1300 1170 0 1 {name=l233 lab=TN20}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l234 lab=BAND0}
 C {devices/lab_pin.sym} 1300 1230 0 1 {name=l235 lab=VSS}
 C {devices/lab_pin.sym} 1300 1200 0 1 {name=l236 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1350 0 0 {name=C28 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1350 0 0 {name=C28 model=cap_mim_m3_1 W=2.8 L=2.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1320 0 1 {name=l237 lab=N2}
 C {devices/lab_pin.sym} 1200 1380 0 1 {name=l238 lab=TN21}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1450 0 0 {name=M118
@@ -982,7 +982,7 @@ C {devices/lab_pin.sym} 1300 1420 0 1 {name=l239 lab=TN21}
 C {devices/lab_pin.sym} 1260 1450 0 0 {name=l240 lab=BAND1}
 C {devices/lab_pin.sym} 1300 1480 0 1 {name=l241 lab=VSS}
 C {devices/lab_pin.sym} 1300 1450 0 1 {name=l242 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=C29 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=C29 model=cap_mim_m3_1 W=2.8 L=2.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1570 0 1 {name=l243 lab=N2}
 C {devices/lab_pin.sym} 1200 1630 0 1 {name=l244 lab=TN22}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1700 0 0 {name=M119
@@ -1003,7 +1003,7 @@ C {devices/lab_pin.sym} 1300 1670 0 1 {name=l245 lab=TN22}
 C {devices/lab_pin.sym} 1260 1700 0 0 {name=l246 lab=BAND2}
 C {devices/lab_pin.sym} 1300 1730 0 1 {name=l247 lab=VSS}
 C {devices/lab_pin.sym} 1300 1700 0 1 {name=l248 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1850 0 0 {name=C30 model=cap_mim_m3_1 W=2.5 L=2.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1850 0 0 {name=C30 model=cap_mim_m3_1 W=2.8 L=2.8 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1820 0 1 {name=l249 lab=N2}
 C {devices/lab_pin.sym} 1200 1880 0 1 {name=l250 lab=TN23}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1950 0 0 {name=M120
@@ -1024,7 +1024,7 @@ C {devices/lab_pin.sym} 1300 1920 0 1 {name=l251 lab=TN23}
 C {devices/lab_pin.sym} 1260 1950 0 0 {name=l252 lab=BAND3}
 C {devices/lab_pin.sym} 1300 1980 0 1 {name=l253 lab=VSS}
 C {devices/lab_pin.sym} 1300 1950 0 1 {name=l254 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=C31 model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1100 0 0 {name=C31 model=cap_mim_m3_1 W=2.8 L=2.8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1070 0 1 {name=l255 lab=OUTN}
 C {devices/lab_pin.sym} 1500 1130 0 1 {name=l256 lab=TOUTN0}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 1200 0 0 {name=M121
@@ -1045,7 +1045,7 @@ C {devices/lab_pin.sym} 1600 1170 0 1 {name=l257 lab=TOUTN0}
 C {devices/lab_pin.sym} 1560 1200 0 0 {name=l258 lab=BAND0}
 C {devices/lab_pin.sym} 1600 1230 0 1 {name=l259 lab=VSS}
 C {devices/lab_pin.sym} 1600 1200 0 1 {name=l260 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1350 0 0 {name=C32 model=cap_mim_m3_1 W=2.5 L=2.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1350 0 0 {name=C32 model=cap_mim_m3_1 W=2.8 L=2.8 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1320 0 1 {name=l261 lab=OUTN}
 C {devices/lab_pin.sym} 1500 1380 0 1 {name=l262 lab=TOUTN1}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 1450 0 0 {name=M122
@@ -1066,7 +1066,7 @@ C {devices/lab_pin.sym} 1600 1420 0 1 {name=l263 lab=TOUTN1}
 C {devices/lab_pin.sym} 1560 1450 0 0 {name=l264 lab=BAND1}
 C {devices/lab_pin.sym} 1600 1480 0 1 {name=l265 lab=VSS}
 C {devices/lab_pin.sym} 1600 1450 0 1 {name=l266 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=C33 model=cap_mim_m3_1 W=2.5 L=2.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=C33 model=cap_mim_m3_1 W=2.8 L=2.8 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1570 0 1 {name=l267 lab=OUTN}
 C {devices/lab_pin.sym} 1500 1630 0 1 {name=l268 lab=TOUTN2}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 1700 0 0 {name=M123
@@ -1087,7 +1087,7 @@ C {devices/lab_pin.sym} 1600 1670 0 1 {name=l269 lab=TOUTN2}
 C {devices/lab_pin.sym} 1560 1700 0 0 {name=l270 lab=BAND2}
 C {devices/lab_pin.sym} 1600 1730 0 1 {name=l271 lab=VSS}
 C {devices/lab_pin.sym} 1600 1700 0 1 {name=l272 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1850 0 0 {name=C34 model=cap_mim_m3_1 W=2.5 L=2.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1850 0 0 {name=C34 model=cap_mim_m3_1 W=2.8 L=2.8 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 1820 0 1 {name=l273 lab=OUTN}
 C {devices/lab_pin.sym} 1500 1880 0 1 {name=l274 lab=TOUTN3}
 C {sky130_fd_pr/nfet_01v8.sym} 1580 1950 0 0 {name=M124
