@@ -4,4 +4,4 @@ The loop bench (model, fitted to each corner's block runs) picked PCODE 3 to 4 a
 
 The last chain unit of each pump (MD with its extra leg MDX) is now a reduced copy of its stage diode: 0.75 of it in pump_i and 0.81 in pump_p, both legs scaled together so the code weights stay put. This moves the integral codes up by about four steps and the proportional codes by about three. The output devices are still whole copies of their diodes, so the up and down matching is unchanged.
 
-At 0.7 in pump_i the integral codes ran from 2 to 4 at ff_cold and from 12 to 15 at ss_hot, where ratio 32 fell off the top and calibration marked it invalid. The integral pump of the steered design gives about 11 % less current at ss_hot than the earlier one, so its corners spread wider than the codes' 2.9:1. At 0.75 the loop bench (model, from each corner's block runs) picks ICODE 1 to 3 at ff_cold, 7 at tt and 11 to 14 at ss_hot, and PCODE 4 to 5, 6 to 7 and 7 to 10, with no ratio invalid. That leaves one code of room at each end of the integral range, which is all that the spread allows.
+At 0.7 in pump_i the integral codes ran from 2 to 4 at ff_cold and from 12 to 15 at ss_hot, where ratio 32 fell off the top and calibration marked it invalid. The integral pump of the steered design gives about 11 % less current at ss_hot than the earlier one, so its corners spread wider than the codes' 2.9:1. At 0.75 the loop bench (model, from each corner's block runs) picks ICODE 1 to 3 at ff_cold, 5 to 7 at tt and 11 to 14 at ss_hot, and PCODE 4 to 5, 6 to 7 and 7 to 10, with no ratio invalid. That leaves one code of room at each end of the integral range, which is all that the spread allows.
