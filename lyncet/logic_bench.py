@@ -33,8 +33,8 @@ CORNERS = {
 }
 
 # Pumps at tt: code 0 currents, Rp, Cp and Ci
-UNIT_P_A = 121e-6
-UNIT_I_A = 30.8e-6
+UNIT_P_A = 107.7e-6
+UNIT_I_A = 25.2e-6
 RP_OHM = 1600.0
 CP_F = 3.3e-12
 CI_F = 20e-12
