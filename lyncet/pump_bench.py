@@ -32,7 +32,10 @@ PUMP_MAX_STEP = 100e-12
 # search: the opening sweep of offsets, a tolerance on the root, and a bound on the runs
 OPENING_PS = (-40.0, -24.0, -8.0, 8.0, 24.0, 40.0)
 TOLERANCE_PS = 1.0
-MOST_RUNS = 4
+
+# A mismatch sample whose root lay past the opening sweep (about +69 ps) needed more than four runs, because the
+# charge bends sharply near its root; six leaves room for two more bracket steps.
+MOST_RUNS = 6
 
 # ring runs
 RING_STOP = 24e-9
