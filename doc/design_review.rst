@@ -25,22 +25,24 @@ Findings of the first review
      - serious
      - One more 128-cycle window on the neighbouring band keeps the nearer band. Each band spans at least
        35 % of its centre over VI. A ratio whose residual is beyond reach is marked invalid.
-     - Row ``lock_point_vi`` (loop bench) and a logic-bench case with the ss_hot band table. Both are not
-       built yet (``lyncet:spec:lock_point_vi``, ``logic-case-r1-band-table``).
+     - Row ``lock_point_vi`` (loop bench, every ratio at every corner), the logic bench's ss_hot case with
+       the measured band table, and the fault ``ctrl_farther_band``, which the ss_hot case catches.
    * - R2
      - The lock detector declares lock with VI pinned at a rail and the ring 2.7 % fast.
      - serious
      - Lock needs four 256-cycle windows within one count and VILO and VIHI both low. A VI flag held for a
        window is loss of lock.
-     - Logic-bench case with the ring model pinned 2.7 % fast. Not built yet (``logic-case-r2-pinned-vi``).
+     - Logic-bench case ``r2_pinned``: lock is lost within three windows and not declared again.
    * - R3
      - Calibration and relock drive the ring to 916 to 970 MHz at ss_hot, past the divider's tested speed,
        so a swallow is missed and PCODE is calibrated from a miscount.
      - serious
      - Every calibration step moves the ring down. The select settles before the incoming phase rises up
        to 1 GHz. The divider counts right at 1 GHz at ss_hot.
-     - Row ``divider_overspeed`` (divider bench at 1000 MHz, ss_hot). The logic-bench check that
-       calibration never raises the ring is not built yet (``logic-case-r3-calibration-down``).
+     - Row ``divider_overspeed`` (divider bench at 1000 MHz, ss_hot), and the logic bench's check in its
+       tt, ss_hot and ff_cold cases that calibration keeps the ring within 5 % of the higher of its
+       band-search frequency and its target (the target itself lies above every band at the VI preset at
+       ss_hot, ratio 32).
    * - R4
      - Matched replica delays leave no early-side margin, so mismatch decides whether MUXOUT dips.
      - serious
@@ -58,18 +60,22 @@ Findings of the first review
      - Leakage onto Ci between two 1024-cycle windows corrupts the integral-gain count by 72 %.
      - serious
      - Three equal windows A, B, C with kicks before B and C. (A + C)/2 - B cancels linear drift.
-     - Logic-bench case at ss_hot with 22 nA and 67 nA on VI. Not built yet (``logic-case-r6-leakage``).
+     - Logic-bench cases at ss_hot with 22 nA and 67 nA on VI, both signs: ICODE within one code of the
+       leakage-free code. The windows are counted in re-kicked parts, because one long window let 67 nA move
+       VI by 0.37 V.
    * - R7
      - A ratio step that changes band starts the ring 12 % off and misses the 2 us relock.
      - serious
      - On a band change HOLD presets VI to VMID for half a cycle and the integral pump runs the stored KICK.
-     - Row ``relock`` on the loop bench for every one-ratio step. Not built yet (``lyncet:spec:relock``).
+     - Row ``relock`` on the loop bench for every one-ratio step up and down at every corner, and the
+       project's row ``relock_trim_corners`` with the codes at the corners of the trim tolerance.
    * - R8
      - Phase margin falls to 54.8 degrees at ss_hot where Rp and Cp are both high.
      - moderate
      - The Cp pole is at least 12 fc at ss_hot. Nominal fc is 1.9 MHz and wc/wz 4.75. Codes are geometric,
        7.4 % a step.
-     - Row ``phase_margin`` with the calibrated codes. Not built yet (``lyncet:spec:phase_margin``).
+     - Row ``phase_margin`` with the calibrated codes at every ratio and corner, and the project's row
+       ``phase_margin_trim_corners``. The fault ``pump_p_cp_multiplier`` (Cp four times too large) moves it.
    * - R9
      - The spur budget left out the proportional pump's charge at the static offset.
      - moderate
@@ -104,8 +110,8 @@ Cases of the second reading
        requested ratio. The logic bench checks that the model's ring stays below 1 GHz from every starting
        phase.
      - The case holds for the schematic: the pump bench gives Ip Rp = 0.345 V and Kvp = 1.33 GHz/V at tt,
-       so full UP takes the ring from 800 MHz to about 1.26 GHz. Not built yet
-       (``logic-case-c1-close-at-16``). The lock bench starts from a 4 ns error only.
+       so full UP takes the ring from 800 MHz to about 1.26 GHz. The logic bench's tt case closes at 16,
+       and the model's ring stays below 1 GHz from 16 starting phases (peak 597 MHz).
    * - C2
      - Codes calibrated at one temperature are never run at the other. A 15 % ring drift needs VI beyond its
        range, and a 25 % fall in pump current or ring gain drops fc below 1.5 MHz.
@@ -114,32 +120,155 @@ Cases of the second reading
        codes held, with rows for VI, bandwidth, phase margin and relock.
      - The ring bench at tt, -40 and 125 C gives 724 and 773 MHz in band 1 at VI = 0.85 V, a 6.7 % spread,
        so the ring's drift stays inside the plan's 8 %. Its VI gain above 0.85 V falls from 562 to
-       375 MHz/V from cold to hot, so the loop-gain half of the case holds. Not built yet
-       (``model-case-c2-temperature-drift``).
+       375 MHz/V from cold to hot, so the loop-gain half of the case holds. The model run
+       ``make model-drift`` calibrates at -40 C and runs at 125 C with the codes held, and the reverse,
+       outside CI; its figures are in the datasheet.
    * - C3
      - The ratio walk waits for a lock indication that takes 41 us, or for none, so a 16 to 32 walk takes
        0.66 ms or slips cycles.
      - serious
      - Each step waits a fixed 50 reference cycles (2 us), independent of the lock detector. The logic bench
        checks a 16 to 32 walk and its total time.
-     - Not built yet (``logic-case-c3-walk-timing``).
+     - Logic bench, tt case: a 16 to 32 walk at exactly 50 cycles a step.
    * - C4
      - The jitter estimate leaves out the bias block's noise, which reaches the ring through IRING and
        through VMID and Rp, and could add 14 ps.
      - serious
      - The estimate includes the bias output noise from ``.noise`` on IRING, VMID and the pump currents,
        times the ring's measured sensitivity to each, with its own line in the budget.
-     - Not built yet (``model-case-c4-bias-noise``).
+     - Row ``jitter``, whose printed budget has lines for IRING, VMID, IPU and IIU.
    * - C5
      - The reference spur is judged on nominal devices, while mismatch of 80 ps equivalent offset raises it
        to about -32 dBc.
      - moderate
      - A second reference-spur row takes 8 mismatch samples from the pump bench, with the same -35 dBc
        limit.
-     - Row ``reference_spur_mismatch`` in the project's configuration. It holds: of 8 samples at tt the
-       spur spans -67.1 to -34.8 dBc, and one sample misses the limit, so the row is open.
+     - Row ``reference_spur_mismatch`` in the project's configuration. The case holds, and the row is
+       still open after three repairs of the pumps; the README gives its latest figure.
    * - C6
      - A valid request can walk the tile through a ratio marked invalid.
      - moderate
      - A request is refused if any ratio on the path to it is invalid, and the refusal is reported.
-     - Not built yet (``logic-case-c6-invalid-path``).
+     - Logic-bench case ``c6_invalid_path``: a request across the invalid ratio is refused with
+       ``refused`` high, and one short of it is accepted.
+
+Findings on the first landing
+-----------------------------
+
+The whole transistor loop, its benches and CI were read as at a design review after the first landing, and two
+trial runs checked L1 and L3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Static phase error and reference spur sit at their limits: -111.4 ps at ss_hot in the lock bench,
+       -99.5 ps and -34.8 dBc in the worst of 8 tt samples of the pump bench. Most of it is the integral
+       pump's up and down charge imbalance at the lock point.
+     - serious
+     - Both pumps steer always-on sources to their output or to a dump node held at the output's
+       voltage, and a replica-bias amplifier holds pump_i's down current equal to its up current at VI. A
+       21 fF load on REF inside the detector matches its edge to FB's.
+     - Rows ``static_phase_error`` (every corner), ``static_phase_error_mismatch`` and
+       ``reference_spur_mismatch``. @L1_STATUS@
+   * - L2
+     - VMID noise reaches the ring through Kvp, about 9 ps rms alone, because VP is referred to VMID and the
+       ring's VP input to VSS.
+     - serious
+     - The VMID followers' gates are filtered to about 45 kHz, which takes VMID from 52 to 4.5 nV/rtHz at
+       1 MHz (bias block alone, .noise at tt). The jitter estimate carries VMID, IRING, IPU and IIU, each
+       times the ring's measured sensitivity to it.
+     - Row ``jitter``, whose printed budget has a line for each bias output. @L2_STATUS@
+   * - L3
+     - The lock transient ran on PCODE = ICODE = 8, which puts the crossover near 2.8 MHz.
+     - moderate
+     - The lock bench starts from the codes that the controller's calibration picks at that corner, and the
+       model runs the same step.
+     - Rows ``bandwidth``, ``phase_margin`` and ``model_agreement``. @L3_STATUS@
+   * - L4
+     - CI took 70 minutes, mostly four whole-transistor lock runs of 33 to 52 minutes listed last.
+     - serious
+     - The lock bench is listed first and each run ends once its judged cycles are done. Corners whose
+       whole-transistor run would take over 30 minutes use the two-run substitute.
+     - The timed clean-clone CI in the README. @L4_STATUS@
+   * - L5
+     - Three VI points a band miss the curvature of the tuning line, which changes the integral gain by
+       up to 2x across a band.
+     - moderate
+     - The model interpolates a table of at least 9 VI and 3 VP points in every band, taken from one
+       transient per band with VI ramped slowly.
+     - Rows ``model_agreement``, ``bandwidth`` and ``phase_margin`` at every ratio. @L5_STATUS@
+   * - L6
+     - Only OUTP and OUTN of the ring carried a wire load. With 8 fF on every node the ring's top falls
+       from 893 to 844 MHz at ss_hot and the lock point moves past 1.2 V.
+     - serious
+     - Every ring node carries 6 fF (70 um of met1 from the floorplan), and the VI transconductor's
+       mirror is stronger, so band 0 keeps about 12 % above 800 MHz at ss_hot with VI at 1.2 V.
+     - Rows ``range_high`` and ``lock_point_vi`` at ss_hot. @L6_STATUS@
+   * - L7
+     - The lock rows judged only the FB to REF error, so a divider that miscounts by one every cycle still
+       passes.
+     - moderate
+     - The lock bench counts ring cycles in every judged reference cycle.
+     - Rows ``lock_count`` (every corner) and ``lock_count_phase_steps`` (tt, ratio 31). @L7_STATUS@
+   * - L8
+     - A clean clone failed its CI on a slower host, because the lock bench stopped ngspice after 60 minutes
+       of wall time.
+     - serious
+     - No bench holds a wall-clock limit. Runs are bounded by simulated time and steps, and signoff's
+       ``minutes`` is the only time-out.
+     - The timed clean-clone CI in the README, and ``test_run_sets_no_clock_on_ngspice``.
+
+Findings on the plan for the controller, the model and the corners
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With calibrated codes a 4 ns step undershoots to about -610 ps and creeps back with a 0.28 us time
+       constant, so a run that ends at 1.2 us misreads lock and adds about -50 ps to the static phase error.
+     - serious
+     - The model, run from the same start, says when the step's residue is below 5 ps. Lock and static
+       phase error are judged on the eight cycles after that, and the run ends there.
+     - Rows ``lock_typical``, ``lock_corners``, ``static_phase_error`` and ``model_agreement``. @P1_STATUS@
+   * - P2
+     - The integral gain and KICK were measured at VMID but used at the lock point, where the ring's VI
+       slope can be twice as steep, so phase margin falls to 50 degrees at ss_hot.
+     - serious
+     - The integral gain is measured around each ratio's own lock point, and KICK is found again at the
+       stored ICODE.
+     - Rows ``phase_margin`` and ``relock``, and the logic-bench case with the measured curved tuning
+       table. @P2_STATUS@
+   * - P3
+     - A fault caught by the loop bench reruns it at every corner on a share of the cores, and a tuning
+       table of separate transients costs 27 minutes a corner.
+     - serious
+     - The loop bench takes one transient per band with VI ramped, and stays under 5 minutes a corner on
+       one core.
+     - The loop bench's run time in the timed CI. @P3_STATUS@
+   * - P4
+     - A settling run with a behavioural FB edge would take the static phase error from a path without
+       divn's output flip-flop, its wire and its load.
+     - moderate
+     - The settling run keeps REF's kit buffers and divn's output flip-flop on transistors, and the pump
+       bench drives the detector through the same paths.
+     - Row ``static_phase_error``, each figure naming its run. @P4_STATUS@
+   * - P5
+     - HOLD dumped Ci's charge onto VMID at every band change, stepping the ring by up to 28 %.
+     - serious
+     - HOLD presets VI from a divider of its own inside pump_i through a wide switch, so Ci's charge no
+       longer lands on VMID.
+     - Row ``relock`` and the recorded transistor run of one band-changing step. @P5_STATUS@

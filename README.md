@@ -15,7 +15,11 @@ Programmable Divider for HiPerLAN in 0.25-um CMOS", Sections II and III).
                                                    ▲
                                    ring (BAND) ─► clkbuf ─┴─ DIVCK        clkbuf ─► CLKOUT (200 fF root)
  bias ─► IRING, IPU, IIU, VMID
+ lyncet_ctrl (SystemVerilog, clocked by REF) ─► EN PFDEN RSTB FUP FDN HOLD PCODE ICODE BAND DIVN DIVK
 ```
+
+The controller lyncet_ctrl calibrates a band and both pump codes for every ratio at start-up, by counting FB
+against the reference, and walks the loop one ratio at a time on each request.
 
 ## Results
 
@@ -52,12 +56,20 @@ On a fresh machine with the design tools and the SKY130 kit in `$PDK_ROOT`:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python package, netlists every leaf schematic into `build/xschem/`, and runs the typical-corner closed loop on transistors, printing its figures |
-| `make test` | what CI runs: the pytest suite, then `signoff run` on `signoff/lyncet.toml`, then the open items of `signoff/pending` |
+| `make lock` | installs the Python package, netlists every leaf schematic into `build/xschem/`, and runs the lock bench at `CORNER` (tt by default): calibration on the model, ten reference cycles of the whole loop on transistors and the settling run |
+| `make loop` | the loop bench at `CORNER`: block runs, the controller's calibration on the model, bandwidth, phase margin, VI at lock, relock and the jitter estimate |
+| `make test` | what CI runs: the pytest suite, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
 
-Other targets: `make netlists`, `make benches` (the bias, detector and clock-buffer decks at one corner, set by
-`CORNER`, `VDD` and `TEMP`), `make behavioural` (an ideal loop for debugging the lock bench only; no figure of
-the project comes from it) and `make plots`.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make lock-transistors CORNER=tt RATIO=32` | the whole transistor loop until it settles, outside CI (about 31 CPU minutes a simulated microsecond) |
+| `make ring-tables` | writes the ring tuning tables of the three corners into `tests/cases/`, for the logic bench |
+| `make model-drift` | calibrates the model at -40 C and runs it at 125 C with the codes held, and the reverse |
+| `make plot-noise`, `make plots` | the phase-noise estimate by source, the tuning curves and the lock transient |
+| `make benches` | the bias, detector and clock-buffer decks at one corner, set by `CORNER`, `VDD` and `TEMP` |
+| `make behavioural` | an ideal loop for debugging the lock bench only; no figure of the project comes from it |
 
 ## Sign-off
 
@@ -74,9 +86,10 @@ rows not met and parts not built yet, which CI prints.
 | `xschem/` | leaf schematics: bias, pfd, pump_p, pump_i, ring, clkbuf, divider_front, divn |
 | `spice/` | `divider.spice` and `lyncet_pll.spice`, the hand-written levels above the leaves |
 | `benches/` | ngspice decks |
-| `lyncet/` | Python: measurements, the command benches and plots |
+| `rtl/` | the controller lyncet_ctrl and its generated constants package |
+| `lyncet/` | Python: the phase-domain model, block characterisation, the controller's calibration on the model, measurements, the command benches and plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `tests/` | pytest tests, with `cases/` for inputs written here |
+| `tests/` | pytest tests, with `cases/` for inputs written here and `faults/` for the planted test bugs |
 | `doc/` | design review, design notes and plots |
 
 ## Blocks
@@ -85,11 +98,12 @@ rows not met and parts not built yet, which CI prints.
 |---|---|---|
 | bias | VDD VSS EN IRING IPU IIU VMID | beta multiplier with start-up, ring and pump reference currents, VMID = 0.85 V |
 | pfd | VDD VSS REF FB EN UP UPB DN DNB | tristate detector with matched REF and FB buffers, 200 to 250 ps reset delay |
-| pump_p | VDD VSS UP UPB DN DNB FUP FDN PCODE[3:0] IPU VMID VP | proportional pump, geometric 4-bit code, Rp and Cp to VMID |
-| pump_i | VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci, HOLD to VMID, VI range flags |
+| pump_p | VDD VSS UP UPB DN DNB FUP FDN PCODE[3:0] IPU VMID VP | proportional pump with steered sources, geometric 4-bit code, Rp and Cp to VMID |
+| pump_i | VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci with steered sources and a replica-bias amplifier, HOLD from a divider of its own, VI range flags |
 | ring | VDD VSS VI VP BAND[3:0] IRING OUTP OUTN | three-stage pseudo-differential ring, 4-bit binary band bank |
 | clkbuf | VDD VSS OUTP OUTN DIVCK CLKOUT | rail-to-rail restore, divider clock and 200 fF clock root |
 | divider_front | VDD VSS RSTB DIVCK SX SY SXB SYB MUXOUT | TSPC ÷2, quadrature ÷2, retimer, 4:1 mux |
 | divn | VDD VSS RSTB MUXOUT DIVN[2:0] DIVK[1:0] SX SY SXB SYB FB | ÷N counter with K phase steps, from kit cells |
 
-The ratio is 4N + K with DIVN = N - 1 (N from 4 to 8) and DIVK = K (0 to 3, and 0 when N is 8).
+The ratio is 4N + K with DIVN = N - 1 (N from 4 to 8) and DIVK = K (0 to 3, and 0 when N is 8). The
+controller's ports and registers are in the datasheet.

@@ -4,16 +4,20 @@ Lyncet is a type-II charge-pump PLL with two paths into a three-stage ring. The 
 pump into Rp and Cp, whose voltage VP is the ring's fast input, and an integral pump into Ci, whose voltage VI
 is the slow input. The ring's band bank sets the coarse frequency. The feedback divider counts 4N + K ring
 cycles by stepping its 4:1 multiplexer to the quadrature phase that lags by 90 degrees, K times in each output
-cycle, so the ratio can change on any output cycle.
+cycle, so the ratio can change on any output cycle. The controller lyncet_ctrl, clocked by the reference,
+calibrates a band and two pump codes for every ratio at start-up and walks the loop from one ratio to the next.
 
-Every figure below names the run that made it and says whether it comes from the schematic or the model. No
-figure comes from an extracted layout yet, because nothing is drawn.
+Every figure below names the run that made it and says whether it comes from the schematic or from the model.
+No figure comes from an extracted layout, because nothing is drawn yet. Jitter and phase noise are estimates
+from simulated sensitivities and device noise, because ngspice's devices are silent in a transient.
 
 ## Operation
 
-You set the ratio with DIVN and DIVK, and the band and pump codes with BAND, PCODE and ICODE. In this release
-these pins are driven from outside the analog top. The controller that calibrates them and walks the ratio is
-not written yet.
+After reset the controller enables the bias, holds the divider in reset for 128 reference cycles and
+calibrates every ratio from 16 to 32 with the loop open (about 3.7 ms). It then closes the loop at the lowest
+valid ratio and walks one ratio at a time to the ratio you requested, waiting 50 reference cycles at each
+step. To move a tile, you set `ratio_req` and toggle `req`. A request outside 16 to 32, or one whose path
+crosses a ratio that calibration marked invalid, is refused and raises `refused`.
 
 | Ratio | Output | N | DIVN[2:0] | K | DIVK[1:0] |
 |---|---|---|---|---|---|
@@ -23,8 +27,66 @@ not written yet.
 | 28 to 31 | 700 to 775 MHz | 7 | 6 | 0 to 3 | 0 to 3 |
 | 32 | 800 MHz | 8 | 7 | 0 | 0 |
 
-The divider takes a new DIVN and DIVK at its terminal count, so you can change them at any time. Hold RSTB low
-for at least one reference cycle after power-up, which sets the pointer and the retimer latches one-hot.
+Each ratio step changes DIVN, DIVK, PCODE and ICODE on a falling edge of REF, 20 ns away from the detector's
+activity, and the divider takes the new ratio at its next terminal count. BAND changes on the following rising
+edge. When the band changes, HOLD presets VI for half a cycle and the integral pump then runs for the stored
+KICK half cycles, so the ring starts near its new frequency.
+
+Calibration of one ratio runs these steps, each a count of FB edges against a count of reference cycles:
+
+1. Band search over 128-cycle windows, a 4-step binary search and one more window on the neighbouring band,
+   keeping the nearer of the two.
+2. Proportional gain: the FB count difference over 512 cycles between VP at VMID and VP forced down at
+   PCODE 0 sets PCODE by 16 fixed thresholds.
+3. KICK: a short search for the half cycles of integral pump that take VI from its preset to the lock point.
+4. Integral gain: three equal 1024-cycle windows around the lock point, counted as (A + C)/2 - B so that
+   leakage onto Ci cancels, set ICODE. KICK is then found again at the stored ICODE.
+
+Every step moves the ring down, never up, so the divider never runs faster than in band search. A ratio whose
+lock point is out of VI's reach, or whose count lies outside the code thresholds, is marked invalid and raises
+`cal_fail`.
+
+Lock is declared after four 256-cycle windows whose FB count is within one of the reference count, with VILO
+and VIHI low. A window that differs by two or more, or a VI flag held for a whole window, is loss of lock.
+
+### Controller pins
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | 25 MHz reference; the logic runs on its rising edge, codes and kicks change on its falling edge |
+| rst_n | in | 1 | asynchronous reset, active low |
+| fb | in | 1 | divider output; clocks the 4-bit Gray counter |
+| ratio_req | in | 6 | requested ratio, 16 to 32; hold it steady before you toggle req |
+| req | in | 1 | a toggle requests ratio_req |
+| vilo, vihi | in | 1 each | VI comparator flags, synchronised by two flip-flops |
+| read_ratio | in | 6 | address of the code table's read port |
+| en | out | 1 | bias enable, high from the first cycle after reset |
+| rstb | out | 1 | divider reset, low for the first 128 cycles |
+| pfden | out | 1 | detector enable, high once the loop is closed |
+| fup, fdn | out | 1 each | force both pumps up or down |
+| hold | out | 1 | preset VI |
+| pcode, icode, band | out | 4 each | pump codes and ring band |
+| divn, divk | out | 3, 2 | N - 1 and K |
+| cal_done | out | 1 | calibration finished and loop closed |
+| cal_fail | out | 1 | a calibrated ratio is invalid |
+| locked | out | 1 | lock detector |
+| refused | out | 1 | the last request is out of range or its path crosses an invalid ratio |
+| ratio | out | 6 | present ratio |
+| read_entry | out | 18 | code table entry at read_ratio |
+
+### Code table entry
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 17 | valid | the ratio calibrated within every code range and VI limit |
+| 16:12 | KICK | signed half cycles of integral pump after a band change, -15 to 15 |
+| 11:8 | BAND | ring band, 0 fastest |
+| 7:4 | PCODE | proportional pump code |
+| 3:0 | ICODE | integral pump code |
+
+The parameters CAL_LOW and CAL_HIGH (16 and 32 by default) set which ratios calibration visits. The thresholds
+and window lengths are shared with the model's copy of the algorithm through `rtl/lyncet_ctrl_pkg.sv`, which
+`python3 -m lyncet.calibrate --package` generates.
 
 ### Analog top pins
 
@@ -35,8 +97,8 @@ for at least one reference cycle after power-up, which sets the pointer and the 
 | EN | in | bias enable |
 | PFDEN | in | detector enable; low holds UP and DN off |
 | RSTB | in | divider reset, active low |
-| FUP, FDN | in | force both pumps up or down (calibration) |
-| HOLD | in | ties VI to VMID |
+| FUP, FDN | in | force both pumps up or down (calibration and KICK) |
+| HOLD | in | presets VI from its own divider inside pump_i |
 | PCODE[3:0], ICODE[3:0] | in | pump currents, Ip = I0p·1.074^PCODE and Ii = I0i·1.074^ICODE |
 | BAND[3:0] | in | ring band, 0 fastest |
 | DIVN[2:0], DIVK[1:0] | in | ratio 4N + K |
@@ -46,32 +108,8 @@ for at least one reference cycle after power-up, which sets the pointer and the 
 
 ## Performance
 
-The figures are from the schematic, simulated in ngspice by the benches of `signoff run signoff/lyncet.toml`.
-The README lists every row with its limit. Jitter and phase noise are not given, because ngspice's devices are
-silent in a transient and the estimate from .noise and the ring's impulse sensitivity is not built yet.
-
-| Parameter | tt | ss_hot | ff_cold | Bench |
-|---|---|---|---|---|
-| Lock from a 4 ns phase step at 800 MHz, to within 100 ps | 0.32 us | 0.68 us | 0.52 us | lock |
-| Lock at 775 MHz, three phase steps each output cycle | 0.52 us | | | lock, ratio 31 |
-| Static phase error at the detector inputs | -62.5 ps | -111.4 ps | -48.2 ps | lock |
-| Power of the analog blocks at 800 MHz, 200 fF root | 3.86 mW | 3.64 mW | 4.32 mW | lock |
-| VI at lock, 800 MHz | 0.918 V (band 1) | 1.117 V (band 0) | 0.814 V (band 3) | lock |
-| Ring range over all bands, VI 0.45 to 1.25 V | 285 to 1048 MHz | 233 to 888 MHz | 358 to 1239 MHz | ring |
-| Least overlap of adjacent bands | 29.5 % | 24.0 % | 34.4 % | ring |
-| Reference spur at 800 MHz | -43.6 dBc | -68.6 dBc | -39.7 dBc | pump |
-| Kvp at the 800 MHz band | 1329 MHz/V | 966 MHz/V | 1601 MHz/V | pump |
-| Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
-| Least retimer window margin | 334.4 ps | 457.3 ps | 251.5 ps | divider |
-| Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
-
-The ring bench at tt, -40 and 125 C gives 724 and 773 MHz in band 1 at VI = 0.85 V, so the ring moves 6.7 %
-over temperature at fixed codes.
+@PERFORMANCE@
 
 ## Limitations of this release
 
-- The loop is signed off at the typical corner only. The slow and fast corners are run by the lock bench and
-  their figures are listed, but they are open items.
-- Bandwidth, phase margin, relock and jitter need the phase-domain model, which is not written yet. No jitter
-  figure is given, because the simulations are noiseless and a noiseless run gives no random jitter.
-- The reference is taken as ideal in every bench.
+@LIMITATIONS@
