@@ -143,8 +143,8 @@ Cases of the second reading
      - moderate
      - A second reference-spur row takes 8 mismatch samples from the pump bench, with the same -35 dBc
        limit.
-     - Row ``reference_spur_mismatch`` in the project's configuration. The case holds, and the row is
-       still open after three repairs of the pumps; the README gives its latest figure.
+     - Row ``reference_spur_mismatch`` in the project's configuration. After the pump repairs of L1 its
+       8 tt samples give -47.5 to -35.6 dBc (clean-clone CI run), so the row is met with 0.4 dB to spare.
    * - C6
      - A valid request can walk the tile through a ratio marked invalid.
      - moderate

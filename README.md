@@ -23,32 +23,49 @@ against the reference, and walks the loop one ratio at a time on each request.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists with junction areas and estimated wire loads),
-simulated in ngspice by the named bench of `signoff run signoff/lyncet.toml`. None is from the model or an
-extracted layout, since neither exists yet. Corners: tt (27 C, 1.80 V), ss_hot (125 C, 1.71 V, passives high),
-ff_cold (-40 C, 1.89 V, passives low).
+Corners: tt (27 C, 1.80 V), ss_hot (125 C, 1.71 V, passives high), ff_cold (-40 C, 1.89 V, passives low).
+Figures marked (S) are from the schematic (xschem netlists with junction areas and estimated wire loads) in
+ngspice, and figures marked (M) are from the phase-domain model, fitted to that corner's block runs on the
+schematic. None is from an extracted layout, since nothing is drawn yet. Jitter is an estimate from simulated
+sensitivities and device noise.
+
+Every figure comes from the clean-clone CI run of 21 Dec (`signoff run signoff/lyncet.toml`, commit
+945fd9d).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, whole transistor loop locks at 800 MHz | 1 | 1 (settles in 0.32 us) | | | lock | met |
-| lock_phase_steps, locks at 775 MHz, three phase steps a cycle | 1 | 1 (settles in 0.52 us) | | | lock, ratio 31 | met |
-| lock_corners | 1 | 1 | 1 (0.68 us) | 1 (0.52 us) | lock | met |
-| static_phase_error | ±100 ps | -62.5 ps | -111.4 ps | -48.2 ps | lock | open |
-| power, analog blocks, 200 fF root | ≤ 28 mW | 3.86 mW | 3.64 mW | 4.32 mW | lock | met at tt |
-| range_low, lowest band at VI 0.45 V | ≤ 400 MHz | 284.6 MHz | 233.1 MHz | 358.2 MHz | ring | met |
-| range_high, highest band at VI 1.25 V | ≥ 800 MHz | 1048.2 MHz | 888.4 MHz | 1239.3 MHz | ring | met |
-| band_overlap | ≥ 5 % | 29.5 % | 24.0 % | 34.4 % | ring | met |
-| divider_corners, miscounts at 800 MHz, ratio changed every cycle | 0 | 0 | 0 | 0 | divider | met |
-| divider_window_corners, least retimer margin | ≥ 100 ps | 334.4 ps | 457.3 ps | 251.5 ps | divider | met |
-| divider_mismatch and divider_window_mismatch, 8 samples | 0, ≥ 100 ps | | 0, 456.1 ps | | divider | met |
-| divider_overspeed, 1 GHz | 0 | | 0 | | divider | met |
-| divider_startup, cycles to a right count | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
-| reference_spur | ≤ -35 dBc | -43.6 dBc | -68.6 dBc | -39.7 dBc | pump | met |
-| reference_spur_mismatch, 8 samples | ≤ -35 dBc | -34.8 dBc worst | | | pump | open |
-| static_phase_error_mismatch, detector and pumps, 8 samples | ±100 ps | -99.5 ps worst | | | pump | met |
+@LOCKROWS@
+| range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 261.1 MHz | 214.2 MHz | 328.7 MHz | ring | met |
+| range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1077.1 MHz | 913.0 MHz | 1272.5 MHz | ring | met |
+| band_overlap (S) | ≥ 5 % | 27.7 % | 21.9 % | 32.8 % | ring | met |
+| ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 894.5 MHz | | ring | met |
+| divider_corners, miscounts at 800 MHz, ratio changed every cycle (S) | 0 | 0 | 0 | 0 | divider | met |
+| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 334.4 ps | 457.3 ps | 251.5 ps | divider | met |
+| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 456.1 ps | | divider | met |
+| divider_overspeed, 1 GHz (S) | 0 | | 0 | | divider | met |
+| divider_startup, cycles to a right count (S) | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
+| reference_spur (S) | ≤ -35 dBc | -39.6 dBc | -46.2 dBc | -40.1 dBc | pump | met |
+| detector and pump offset at the zero-charge point (S) | | +9.8 ps | -15.2 ps | -14.4 ps | pump | figure |
+| reference_spur_mismatch, 8 samples (S) | ≤ -35 dBc | -47.5 to -35.6 dBc | | | pump | met |
+| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -10.5 to +40.1 ps | | | pump | met |
+| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.84 to 1.99 MHz | 1.63 to 2.03 MHz | 1.90 to 2.13 MHz | loop | met |
+| phase_margin, every ratio (M) | ≥ 55 deg | 59.4 deg | 57.7 deg | 60.7 deg | loop | met |
+| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.1 deg | 54.1 deg | 57.7 deg | loop | open |
+| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.78 to 0.90 V | 0.75 to 1.05 V | 0.79 to 0.90 V | loop | met |
+| relock, every one-ratio step (M) | ≤ 2 us | 1.44 us | 1.44 us | 1.44 us | loop | met |
+| relock_trim_corners (M, own row) | ≤ 2 us | 1.76 us | 1.76 us | 1.80 us | loop | met |
+| calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
+| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.8 ps | 11.8 ps | 12.4 ps | loop | met |
+| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.44 us, 11.8 ps | 1.44 us, 11.8 ps | 1.44 us, 12.4 ps | loop | missed, gate nothing |
+| logic_bench, failed checks (M around Icarus) | 0 | @LOGIC@ | | | logic | met |
+| logic_reset, unknown outputs after reset | 0 | @RESET@ | | | logic | met |
 
-Bandwidth, phase margin, relock, VI at lock, jitter, the model's agreement and every row of the logic and its
-flow are not built yet. They stand on `signoff/pending` with the reason for each.
+The logic's flow rows, the divider front end's layout rows and every other open item are on `signoff/pending`
+with the reason for each.
+
+### Clean-clone CI
+
+@CITIME@
 
 ## Quick start
 

@@ -108,8 +108,99 @@ and window lengths are shared with the model's copy of the algorithm through `rt
 
 ## Performance
 
-@PERFORMANCE@
+The README lists every row of the specification with its limit and status. The tables below add the
+figures behind them. (S) marks the schematic in ngspice and (M) the phase-domain model, fitted to the same
+corner's block runs on the schematic.
+
+### Closed loop
+
+The lock bench starts the loop from the codes that the controller's calibration picks at that corner (on the
+model), with VI at the lock point and REF stepped 1 ns ahead of FB. The model, run from the same start, says
+when the step's residue is below 5 ps; lock and the static phase error are judged on the eight cycles after
+that. At every corner the whole transistor loop would take 45 to 61 minutes to settle, so the bench uses the
+specification's two-run substitute. The settling run has a behavioural ring and divider fitted to the corner's
+tuning table, and keeps REF's kit buffers, the detector, both pumps, the bias, the loop filter and divn's FB
+flip-flop on transistors. The ten-cycle run has every block on transistors, starts in lock, and gives the ring
+count, the sign of the correction and the power.
+
+@LOCKTABLE@
+
+The whole transistor loop at tt, ratio 32, ran once outside CI with `make lock-transistors` on 21 Dec, on the
+schematics before the pump repairs (PCODE 5, ICODE 2). It locked, with -52.6 ps of static phase error, no
+count error and 3.85 mW, in 2.05 us of simulated time and 57.5 CPU minutes. It agrees with the model to 28.7 %
+only, because the ring runs 0.7 to 0.9 % slower in the loop than in its tuning table.
+
+### Loop dynamics after calibration (M)
+
+From the loop bench in the clean-clone CI run of 21 Dec (commit 945fd9d). Each ratio from 16 to 32 is
+calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
+the stored codes and the band-change kick.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| PCODE, ICODE over the ratios | 6 to 7, 5 to 7 | 7 to 10, 11 to 14 | 4 to 5, 1 to 3 |
+| Unity-gain frequency | 1.84 to 1.99 MHz | 1.63 to 2.03 MHz | 1.90 to 2.13 MHz |
+| Least phase margin | 59.4 deg | 57.7 deg | 60.7 deg |
+| VI at lock | 0.78 to 0.90 V | 0.75 to 1.05 V | 0.79 to 0.90 V |
+| Longest relock to within 100 ps | 1.44 us | 1.44 us | 1.44 us |
+| Highest output frequency during a step | 1079 MHz | 959 MHz | 1126 MHz |
+| Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.1 deg | 54.1 deg | 57.7 deg |
+| Longest relock, codes at the trim corners | 1.76 us | 1.76 us | 1.80 us |
+
+`make model-drift` calibrates at -40 C and runs at 125 C with the codes held, and the reverse, at tt and
+1.8 V. Its last run (21 Dec, on the schematics before the pump repairs) gave VI at lock from 0.73 to 0.94 V,
+fc from 1.62 to 2.32 MHz, phase margin of at least 59.4 deg and relock within 1.68 us in both directions.
+
+### Jitter estimate (M)
+
+The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring's impulse sensitivity
+function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
+bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
+it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
+included yet. The loop bench in the same CI run gives 11.8, 11.8 and 12.4 ps rms at tt, ss_hot and ff_cold.
+The ring's own bias devices and the bias block's IRING and VMID outputs are the largest terms.
+`doc/plots/phase_noise_tt.png` shows the spectrum by source at tt.
+
+### Blocks (S)
+
+From the clean-clone CI run of 21 Dec on commit 945fd9d.
+
+| Parameter | tt | ss_hot | ff_cold | Bench |
+|---|---|---|---|---|
+| Ring range over all bands, VI 0.45 to 1.25 V | 261 to 1077 MHz | 214 to 913 MHz | 329 to 1272 MHz | ring |
+| Band 0 at VI 1.2 V | 1052 MHz | 895 MHz | 1239 MHz | ring |
+| Least overlap of adjacent bands | 27.7 % | 21.9 % | 32.8 % | ring |
+| Detector and pump offset at the zero-charge point | +9.8 ps | -15.2 ps | -14.4 ps | pump |
+| Reference spur at 800 MHz | -39.6 dBc | -46.2 dBc | -40.1 dBc | pump |
+| Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
+| Least retimer window margin | 334.4 ps | 457.3 ps | 251.5 ps | divider |
+| Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
+
+Under mismatch, the 8 divider samples at ss_hot count right with at least 456.1 ps of window margin, and at
+1 GHz the divider counts right with 456.1 ps. The 8 pump samples at tt give an offset of -10.5 to +40.1 ps
+and a spur of -47.5 to -35.6 dBc.
+
+The VMID followers' gates are filtered, so VMID's noise at tt (bias block alone, .noise) is 246, 43 and
+4.5 nV/√Hz at 10 kHz, 100 kHz and 1 MHz, against 247, 102 and 52 nV/√Hz before.
+
 
 ## Limitations of this release
 
-@LIMITATIONS@
+- The lock rows come from the specification's two-run substitute at every corner, because the whole
+  transistor loop costs about 31 CPU minutes a simulated microsecond and each corner's settling run would take
+  45 to 61 minutes. The settling run uses a behavioural ring and divider fitted to that corner's tuning
+  table, with the reference buffers, detector, pumps, bias, loop filter and divn's FB flip-flop on
+  transistors. The ten-cycle run has every block on transistors.
+- The ring runs 0.7 to 0.9 % slower in the whole loop than in its tuning table, because the table's clock
+  buffer load is not the loop's. The settling runs follow the table, so they do not see it. The whole
+  transistor run at tt (`make lock-transistors`) agrees with the model to 28.7 % only.
+- FUP and FDN drive both pumps, so a KICK also pulls VP down. During some one-ratio steps the model's ring
+  then overshoots to 1.09 to 1.13 GHz, past the 1 GHz at which the divider is held to count right.
+- The jitter estimate has no detector noise, and the reference is taken as ideal.
+- The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
+  corner's own block runs.
+- The reference spur under mismatch keeps only 0.4 dB of margin in its worst tt sample, and the phase margin
+  with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model).
+- The divider front end is not drawn yet, the controller has not been through the stock OpenROAD flow, and
+  the DVFS sequence and the crossings of the specification's ranges are not run. `signoff/pending` lists
+  every open item.
