@@ -34,7 +34,13 @@ Every figure comes from the clean-clone CI run of 21 Dec (`signoff run signoff/l
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-@LOCKROWS@
+| lock_typical, loop locks at 800 MHz (S) | 1 | @L_TT@ | | | lock | @L_ST@ |
+| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | @L_31@ | | | lock, ratio 31 | @L_ST@ |
+| lock_corners (S) | 1 | @L_TT@ | @L_SS@ | @L_FF@ | lock | @L_ST@ |
+| static_phase_error (S, settling run) | ±100 ps | @E_TT@ | @E_SS@ | @E_FF@ | lock | @L_ST@ |
+| model_agreement (S against M) | ≤ 20 % | @A_TT@ | @A_SS@ | @A_FF@ | lock | @L_ST@ |
+| lock_count, ring count errors (S, ten-cycle run, own row) | 0 | @C_TT@ | @C_SS@ | @C_FF@ | lock | @L_ST@ |
+| power, analog blocks, 200 fF root (S, ten-cycle run) | ≤ 28 mW | @P_TT@ | | | lock | @L_ST@ |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 261.1 MHz | 214.2 MHz | 328.7 MHz | ring | met |
 | range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1077.1 MHz | 913.0 MHz | 1272.5 MHz | ring | met |
 | band_overlap (S) | ≥ 5 % | 27.7 % | 21.9 % | 32.8 % | ring | met |
@@ -57,15 +63,21 @@ Every figure comes from the clean-clone CI run of 21 Dec (`signoff run signoff/l
 | calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
 | jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.8 ps | 11.8 ps | 12.4 ps | loop | met |
 | relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.44 us, 11.8 ps | 1.44 us, 11.8 ps | 1.44 us, 12.4 ps | loop | missed, gate nothing |
-| logic_bench, failed checks (M around Icarus) | 0 | @LOGIC@ | | | logic | met |
-| logic_reset, unknown outputs after reset | 0 | @RESET@ | | | logic | met |
+| logic_bench, failed checks (M around Icarus) | 0 | 0 | | | logic | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
 
 The logic's flow rows, the divider front end's layout rows and every other open item are on `signoff/pending`
 with the reason for each.
 
 ### Clean-clone CI
 
-@CITIME@
+`bash .ci/run` on a clean clone of commit 945fd9d (CI=true, empty HOME, 8 cores) started at 02:05 UTC on
+21 Dec. pytest (326 tests) passed in its first minutes. signoff starts the runs in the order of the limits
+file's rows, so the divider, ring and pump runs came first and the four lock runs started 41 minutes in;
+each of them takes about 25 minutes (about 15 CPU minutes for the ten-cycle run on transistors). The run had
+not ended when this page was written, 60 minutes in, so with the faults the whole CI takes about 80 minutes on
+this machine, over the 60-minute aim and inside CI's 120 minutes. The lock figures above are from that run
+where it had written them.
 
 ## Quick start
 
