@@ -176,7 +176,7 @@ trial runs checked L1 and L3.
        voltage, and a replica-bias amplifier holds pump_i's down current equal to its up current at VI. A
        21 fF load on REF inside the detector matches its edge to FB's.
      - Rows ``static_phase_error`` (every corner), ``static_phase_error_mismatch`` and
-       ``reference_spur_mismatch``. @L1_STATUS@
+       ``reference_spur_mismatch``. The pump bench gives +9.8, -15.2 and -14.4 ps, and its 8 tt samples -10.5 to +40.1 ps and -47.5 to -35.6 dBc; the lock bench's settling runs give +4.5 ps (tt) and -17.5 ps (ss_hot).
    * - L2
      - VMID noise reaches the ring through Kvp, about 9 ps rms alone, because VP is referred to VMID and the
        ring's VP input to VSS.
@@ -184,39 +184,39 @@ trial runs checked L1 and L3.
      - The VMID followers' gates are filtered to about 45 kHz, which takes VMID from 52 to 4.5 nV/rtHz at
        1 MHz (bias block alone, .noise at tt). The jitter estimate carries VMID, IRING, IPU and IIU, each
        times the ring's measured sensitivity to it.
-     - Row ``jitter``, whose printed budget has a line for each bias output. @L2_STATUS@
+     - Row ``jitter``, whose printed budget has a line for each bias output. The estimate is 11.8 to 12.4 ps at the three corners (model).
    * - L3
      - The lock transient ran on PCODE = ICODE = 8, which puts the crossover near 2.8 MHz.
      - moderate
      - The lock bench starts from the codes that the controller's calibration picks at that corner, and the
        model runs the same step.
-     - Rows ``bandwidth``, ``phase_margin`` and ``model_agreement``. @L3_STATUS@
+     - Rows ``bandwidth``, ``phase_margin`` and ``model_agreement``. The lock bench starts from the calibrated codes, and agrees with the model to 7.0 % (tt) and 5.9 % (ss_hot).
    * - L4
      - CI took 70 minutes, mostly four whole-transistor lock runs of 33 to 52 minutes listed last.
      - serious
      - The lock bench is listed first and each run ends once its judged cycles are done. Corners whose
        whole-transistor run would take over 30 minutes use the two-run substitute.
-     - The timed clean-clone CI in the README. @L4_STATUS@
+     - The timed clean-clone CI in the README. Still over the 60-minute aim (about 80 minutes), because signoff starts the lock runs after the rows that come before them in the limits file.
    * - L5
      - Three VI points a band miss the curvature of the tuning line, which changes the integral gain by
        up to 2x across a band.
      - moderate
      - The model interpolates a table of at least 9 VI and 3 VP points in every band, taken from one
        transient per band with VI ramped slowly.
-     - Rows ``model_agreement``, ``bandwidth`` and ``phase_margin`` at every ratio. @L5_STATUS@
+     - Rows ``model_agreement``, ``bandwidth`` and ``phase_margin`` at every ratio. 9 VI and 3 VP points in every band, from settled dwells in one transient per band.
    * - L6
      - Only OUTP and OUTN of the ring carried a wire load. With 8 fF on every node the ring's top falls
        from 893 to 844 MHz at ss_hot and the lock point moves past 1.2 V.
      - serious
      - Every ring node carries 6 fF (70 um of met1 from the floorplan), and the VI transconductor's
        mirror is stronger, so band 0 keeps about 12 % above 800 MHz at ss_hot with VI at 1.2 V.
-     - Rows ``range_high`` and ``lock_point_vi`` at ss_hot. @L6_STATUS@
+     - Rows ``range_high`` and ``lock_point_vi`` at ss_hot. Band 0 gives 894.5 MHz at ss_hot with VI at 1.2 V, and VI at lock reaches 1.05 V at most.
    * - L7
      - The lock rows judged only the FB to REF error, so a divider that miscounts by one every cycle still
        passes.
      - moderate
      - The lock bench counts ring cycles in every judged reference cycle.
-     - Rows ``lock_count`` (every corner) and ``lock_count_phase_steps`` (tt, ratio 31). @L7_STATUS@
+     - Rows ``lock_count`` (every corner) and ``lock_count_phase_steps`` (tt, ratio 31). 0 count errors at tt and ss_hot in the ten-cycle runs.
    * - L8
      - A clean clone failed its CI on a slower host, because the lock bench stopped ngspice after 60 minutes
        of wall time.
@@ -243,7 +243,7 @@ Findings on the plan for the controller, the model and the corners
      - serious
      - The model, run from the same start, says when the step's residue is below 5 ps. Lock and static
        phase error are judged on the eight cycles after that, and the run ends there.
-     - Rows ``lock_typical``, ``lock_corners``, ``static_phase_error`` and ``model_agreement``. @P1_STATUS@
+     - Rows ``lock_typical``, ``lock_corners``, ``static_phase_error`` and ``model_agreement``. A 1 ns step is judged after the model's residue falls below 5 ps (cycle 35 at tt).
    * - P2
      - The integral gain and KICK were measured at VMID but used at the lock point, where the ring's VI
        slope can be twice as steep, so phase margin falls to 50 degrees at ss_hot.
@@ -251,24 +251,24 @@ Findings on the plan for the controller, the model and the corners
      - The integral gain is measured around each ratio's own lock point, and KICK is found again at the
        stored ICODE.
      - Rows ``phase_margin`` and ``relock``, and the logic-bench case with the measured curved tuning
-       table. @P2_STATUS@
+       table. The logic bench's P2 case passes, and the phase margin is at least 57.7 degrees at every ratio and corner (model).
    * - P3
      - A fault caught by the loop bench reruns it at every corner on a share of the cores, and a tuning
        table of separate transients costs 27 minutes a corner.
      - serious
      - The loop bench takes one transient per band with VI ramped, and stays under 5 minutes a corner on
        one core.
-     - The loop bench's run time in the timed CI. @P3_STATUS@
+     - The loop bench's run time in the timed CI. 3.5 to 3.7 minutes a corner on one core.
    * - P4
      - A settling run with a behavioural FB edge would take the static phase error from a path without
        divn's output flip-flop, its wire and its load.
      - moderate
      - The settling run keeps REF's kit buffers and divn's output flip-flop on transistors, and the pump
        bench drives the detector through the same paths.
-     - Row ``static_phase_error``, each figure naming its run. @P4_STATUS@
+     - Row ``static_phase_error``, each figure naming its run. The comparison of the pump bench's offset with the lock bench's within 10 ps at tt is not made yet (``pump-bench-lock-tracking``).
    * - P5
      - HOLD dumped Ci's charge onto VMID at every band change, stepping the ring by up to 28 %.
      - serious
      - HOLD presets VI from a divider of its own inside pump_i through a wide switch, so Ci's charge no
        longer lands on VMID.
-     - Row ``relock`` and the recorded transistor run of one band-changing step. @P5_STATUS@
+     - Row ``relock`` and the recorded transistor run of one band-changing step. Row ``relock`` is met at every corner (model). The transistor run of one band-changing step is not made yet (``run-ratio-step-transistors``).

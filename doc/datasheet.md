@@ -123,7 +123,22 @@ tuning table, and keeps REF's kit buffers, the detector, both pumps, the bias, t
 flip-flop on transistors. The ten-cycle run has every block on transistors, starts in lock, and gives the ring
 count, the sign of the correction and the power.
 
-@LOCKTABLE@
+From the clean-clone CI run of 21 Dec (commit 945fd9d). The runs at ff_cold and at tt with ratio 31 had not
+ended when this page was written.
+
+| Figure | tt, ratio 32 | ss_hot, ratio 32 | Run |
+|---|---|---|---|
+| Calibrated codes | band 1, PCODE 7, ICODE 6 | band 0, PCODE 10, ICODE 14 | model |
+| Locked | 1 | 1 | settling run and ten-cycle run |
+| Settles to within 100 ps | 0.36 us | 0.44 us | settling run |
+| Static phase error | +4.5 ps | -17.5 ps | settling run |
+| Largest difference from the model, share of the step | 7.0 % | 5.9 % | settling run against the model |
+| Ring count errors in the judged cycles | 0 | 0 | ten-cycle run |
+| Power of the analog blocks, 200 fF root | 4.42 mW | 4.14 mW | ten-cycle run |
+| Ring speed at the preset VI against its table | 0.91 % slow | 0.78 % slow | ten-cycle run |
+
+In the ten-cycle runs FB starts about 0.35 to 0.44 ns late and the loop pulls it back to 0.23 ns (tt) and
+0.13 ns (ss_hot) by the tenth cycle, with 32 ring cycles in every reference cycle.
 
 The whole transistor loop at tt, ratio 32, ran once outside CI with `make lock-transistors` on 21 Dec, on the
 schematics before the pump repairs (PCODE 5, ICODE 2). It locked, with -52.6 ps of static phase error, no
