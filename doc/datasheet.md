@@ -123,8 +123,9 @@ tuning table, and keeps REF's kit buffers, the detector, both pumps, the bias, t
 flip-flop on transistors. The ten-cycle run has every block on transistors, starts in lock, and gives the ring
 count, the sign of the correction and the power.
 
-From the clean-clone CI run of 21 Dec (commit 945fd9d). The runs at ff_cold and at tt with ratio 31 had not
-ended when this page was written.
+From the clean-clone CI run of 21 Dec (commit 945fd9d). At tt with ratio 31 (three phase steps in every output
+cycle) the loop locks too, with +10.0 ps, 6.5 % agreement and no count error. The run at ff_cold had not ended
+when this page was written.
 
 | Figure | tt, ratio 32 | ss_hot, ratio 32 | Run |
 |---|---|---|---|
