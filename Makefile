@@ -13,7 +13,7 @@ comma := ,
 TEMP ?= 27
 
 .PHONY: all setup netlists lock lock-transistors test pytest signoff pending behavioural benches plots clean ring-tables loop \
-	model-drift plot-noise
+	model-drift plot-noise layout plot-layout
 
 all: netlists
 
@@ -28,6 +28,20 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
 	@test -s $@
+
+# Divider front end drawn in Magic
+MAGIC ?= magic
+layout: build/layout/divider_front.mag
+
+build/layout/divider_front.mag: layout/divider_front.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null
+	@test -s $@
+
+# Layout plot for the datasheet
+plot-layout: layout
+	$(PYTHON) -m lyncet.plot_layout build/layout/divider_front.gds doc/plots/divider_front_layout.png
 
 # Typical-corner lock bench: ten cycles on transistors and the settling run
 lock: setup netlists
@@ -60,7 +74,7 @@ lock-transistors: setup netlists
 		--out build/lock-transistors/$(CORNER)_$(RATIO)
 
 # What CI runs
-test: setup netlists pytest signoff
+test: setup netlists layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -69,7 +83,7 @@ pytest:
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
