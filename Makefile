@@ -35,7 +35,7 @@ layout: build/layout/divider_front.mag
 
 build/layout/divider_front.mag: layout/divider_front.tcl
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/divider_front.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc $< < /dev/null
 	@test -s $@
 
