@@ -508,6 +508,7 @@ wire 4 c_yb 7 -label 1
 wire 4 onb_yb 7
 wire 4 on_yb 8 -label 1
 
+# Draw the risers and check the gate contacts
 draw_risers
 check_split_gates
 check_poly_contacts
