@@ -109,6 +109,24 @@ def select_timing(phases, selects, switches):
     return setups, holds
 
 
+def retimer_timing(waves, level, start, period, end):
+    """Window sides of every phase switch after start, and the setup and hold of the select requests at the retimer.
+
+    waves maps the names of PHASES, their clocks (c_) and latch outputs (on_) at the mux, and the select requests
+    (sx, sy, sxb, syb) to (time, value).
+    """
+    clocks = {phase: edges(waves[f"c_{phase}"], level) for phase in PHASES}
+    selects = {phase: edges(waves[f"on_{phase}"], level) for phase in PHASES}
+    sides = window_sides(clocks, selects, start, period, end)
+
+    # time the select requests at the retimer
+    phases = {phase: edges(waves[phase], level) for phase in PHASES}
+    requests = {phase: edges(waves[SELECTS[phase]], level) for phase in PHASES}
+    switches = [(t_on, phase) for phase in PHASES for t_on in selects[phase][0] if t_on > start]
+    setups, holds = select_timing(phases, requests, switches)
+    return sides, setups, holds
+
+
 def phase_delays(clock_rises, mux_rises, selected, period):
     """Mean delay from the last input clock rise to each MUXOUT rise, modulo one period, for each selected phase.
 
@@ -159,21 +177,13 @@ def main():
         if length != ratio:
             print(f"  cycle of {length} periods where {ratio} was loaded")
 
-    # measure the retimer windows
-    clocks = {phase: edges(waves[f"c_{phase}"], level) for phase in PHASES}
-    selects = {phase: edges(waves[f"on_{phase}"], level) for phase in PHASES}
-    sides = window_sides(clocks, selects, fb_rises[1], period, end)
+    # measure the retimer windows and select requests
+    sides, setups, holds = retimer_timing(waves, level, fb_rises[1], period, end)
     if not sides:
         raise RuntimeError("no phase switch was seen after the first output cycle")
     early = min(side[1] for side in sides)
     late = min(side[2] for side in sides)
     print(f"measured {len(sides)} phase switches")
-
-    # time the select requests at the retimer
-    phases = {phase: edges(waves[phase], level) for phase in PHASES}
-    requests = {phase: edges(waves[SELECTS[phase]], level) for phase in PHASES}
-    switches = [(t_on, phase) for phase in PHASES for t_on in selects[phase][0] if t_on > fb_rises[1]]
-    setups, holds = select_timing(phases, requests, switches)
 
     # time MUXOUT from each phase against DIVCK
     mux_rises = crossings(*waves["muxout"], level, 1)

@@ -1,0 +1,83 @@
+"""Front bench: retimer windows of the divider front end alone"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lyncet.divider_post import PHASES, SELECTS, count_misses, cycle_lengths, input_period, retimer_timing
+from lyncet.measure import crossings
+from lyncet.spice import read_wrdata
+
+NAMES = ["divck", "muxout", "rstb", *SELECTS.values(), *PHASES, *(f"c_{phase}" for phase in PHASES),
+         *(f"on_{phase}" for phase in PHASES)]
+CYCLE = 5
+SETTLE = 2
+SWITCHES = 24
+
+
+def judge(waves, level):
+    """Figures of one run, from its waveforms.
+
+    Switching starts with the first MUXOUT fall after RSTB rises, and the first SETTLE output cycles after the release
+    are not judged. Every later output cycle must last CYCLE input periods and hold exactly one phase switch. A switch in
+    the run's last output cycle is left out, because the outgoing clock's next rise, which bounds its early side, may
+    fall past the end.
+    """
+    end = waves["divck"][0][-1]
+    period = input_period(crossings(*waves["divck"], level, 1))
+    released = crossings(*waves["rstb"], level, 1)
+    if not len(released):
+        raise RuntimeError("RSTB never rose")
+    mux_rises = crossings(*waves["muxout"], level, 1)
+    mux_rises = mux_rises[mux_rises > released[0]]
+    if len(mux_rises) < SETTLE + 3:
+        raise RuntimeError(f"MUXOUT rose {len(mux_rises)} times after the reset: the front end did not run")
+    start = mux_rises[SETTLE]
+
+    # measure every switch after start-up
+    sides, setups, holds = retimer_timing(waves, level, start, period, end)
+    sides = [side for side in sides if side[0] < end - CYCLE * period]
+    print(f"input period {period * 1e12:.1f} ps, judging from {start * 1e9:.2f} ns to {end * 1e9:.2f} ns")
+    if len(sides) < SWITCHES:
+        raise RuntimeError(f"{len(sides)} phase switches after start-up, fewer than the {SWITCHES} needed")
+
+    # check that every output cycle lasts CYCLE input periods and holds one switch
+    cycles = cycle_lengths(mux_rises[SETTLE:], period)
+    owners = np.searchsorted(mux_rises, [side[0] for side in sides])
+    misses = count_misses(cycles, np.full(len(cycles), CYCLE)) + int(np.count_nonzero(np.diff(owners) != 1))
+    print(f"counted {len(cycles)} output cycles after start-up")
+    if misses:
+        found = sorted(set(cycles.tolist()) - {CYCLE})
+        raise RuntimeError(f"{misses} output cycles are not {CYCLE} input periods long or hold no single phase switch "
+                           f"(other lengths found: {found})")
+
+    early = min(side[1] for side in sides)
+    late = min(side[2] for side in sides)
+    figures = {"switches_judged": len(sides), "miscounts": misses, "early_side_ps": early * 1e12,
+               "late_side_ps": late * 1e12, "window_margin_ps": min(early, late) * 1e12}
+    if setups:
+        figures["select_setup_ps"] = min(setups) * 1e12
+    if holds:
+        figures["select_hold_ps"] = min(holds) * 1e12
+    return figures
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        sys.exit(f"front_post: {missing.args[0]} is not set; run it through signoff")
+    print(f"reading {folder / 'front.dat'}")
+    figures = judge(read_wrdata(folder / "front.dat", NAMES), vdd / 2)
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"front_post: {error}")
