@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -510,10 +511,16 @@ def main():
     correction = None
     whole = mode == "whole"
     if not whole:
-        # ten cycles on transistors, started near lock
+        # ten cycles on transistors, started near lock, with the settling run beside it on a second core
         print(f"ten-cycle run: whole transistor loop, REF {TEN_CYCLE_STEP * 1e12:g} ps ahead of FB", flush=True)
-        ten = run_transistors(header, netlist, folder, vdd, ratio, entry, vi, TEN_CYCLE_STEP, TEN_CYCLES,
-                              "ten_cycles", "Lyncet lock bench ten-cycle run")
+        print(f"settling run: behavioural ring and divider, REF {STEP * 1e9:g} ns ahead of FB, {cycles} reference "
+              "cycles, started beside the ten-cycle run", flush=True)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(run_settling, header, netlist, folder, vdd, ratio, entry, vi, parameters.table,
+                                   STEP, cycles, "settling")
+            ten = run_transistors(header, netlist, folder, vdd, ratio, entry, vi, TEN_CYCLE_STEP, TEN_CYCLES,
+                                  "ten_cycles", "Lyncet lock bench ten-cycle run")
+            settled = settling.result()
         print(cost_line("ten-cycle run", ten), flush=True)
         for cycle, (time, error, count) in enumerate(zip(ten["times"], ten["errors"], list(ten["counts"]) + [None])):
             counted = "" if count is None else f" {count} ring cycles"
@@ -547,9 +554,7 @@ def main():
             sources["power_mw"] = "the whole transistor run"
     else:
         label = "settling run"
-        print(f"{label}: behavioural ring and divider, REF {STEP * 1e9:g} ns ahead of FB, {cycles} reference cycles",
-              flush=True)
-        run = run_settling(header, netlist, folder, vdd, ratio, entry, vi, parameters.table, STEP, cycles, "settling")
+        run = settled
     print(cost_line(label, run), flush=True)
 
     # judge after the model's residue, and compare
