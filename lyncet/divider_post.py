@@ -52,6 +52,13 @@ def edges(signal, level):
     return crossings(time, value, level, 1), crossings(time, value, level, -1)
 
 
+def outgoing_falls(select, t_on):
+    """Falls of an outgoing select, given as (rises, falls), after its own last rise before t_on."""
+    rises, falls = select
+    before = rises[rises < t_on]
+    return falls[falls > (before[-1] if len(before) else -np.inf)]
+
+
 def window_sides(clocks, selects, start, period, end):
     """Early and late side of every switch from one phase to the next, in seconds.
 
@@ -66,7 +73,6 @@ def window_sides(clocks, selects, start, period, end):
         outgoing = PHASES[index - 1]
         clock_rises = clocks[phase][0]
         out_clock_rises, out_clock_falls = clocks[outgoing]
-        out_select_rises, out_select_falls = selects[outgoing]
         for t_on in selects[phase][0]:
             if t_on <= start:
                 continue
@@ -81,9 +87,7 @@ def window_sides(clocks, selects, start, period, end):
             rerise = out_clock_rises[out_clock_rises > t_b]
             rerise = rerise[0] if len(rerise) else end
 
-            # the outgoing select's fall after its own last rise
-            before = out_select_rises[out_select_rises < t_on]
-            falls = out_select_falls[out_select_falls > (before[-1] if len(before) else -np.inf)]
+            falls = outgoing_falls(selects[outgoing], t_on)
             if not len(falls) and end < rerise:
                 continue
             t_off = falls[0] if len(falls) else end

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lyncet.divider_post import PHASES, SELECTS, count_misses, cycle_lengths, input_period, retimer_timing
+from lyncet.divider_post import (PHASES, SELECTS, count_misses, cycle_lengths, edges, input_period, outgoing_falls,
+                                 retimer_timing)
 from lyncet.measure import crossings
 from lyncet.spice import read_wrdata
 
@@ -17,13 +18,31 @@ SETTLE = 2
 SWITCHES = 24
 
 
+def clear_slacks(phases, selects, switches, period, end):
+    """Time from each outgoing select's fall to the fall of its own phase, which ends the one window where it can clear.
+
+    phases and selects map each phase to the (rises, falls) of the phase at the retimer and of its latch output;
+    switches are (t_on, incoming phase). An outgoing select that never falls counts as falling at end.
+    """
+    slacks = []
+    for t_on, phase in switches:
+        outgoing = PHASES[PHASES.index(phase) - 1]
+        falls = outgoing_falls(selects[outgoing], t_on)
+        t_off = falls[0] if len(falls) else end
+        closes = phases[outgoing][1][phases[outgoing][1] > t_on - period]
+        if not len(closes):
+            raise ValueError(f"phase {outgoing} never falls after the switch at {t_on:.4g} s")
+        slacks.append(closes[0] - t_off)
+    return slacks
+
+
 def judge(waves, level):
     """Figures of one run, from its waveforms.
 
     Switching starts with the first MUXOUT fall after RSTB rises, and the first SETTLE output cycles after the release
     are not judged. Every later output cycle must last CYCLE input periods and hold exactly one phase switch. A switch in
     the run's last output cycle is left out, because the outgoing clock's next rise, which bounds its early side, may
-    fall past the end.
+    fall past the end. The clear slack is printed beside the window sides and judged by no row.
     """
     end = waves["divck"][0][-1]
     period = input_period(crossings(*waves["divck"], level, 1))
@@ -38,10 +57,9 @@ def judge(waves, level):
 
     # measure every switch after start-up
     sides, setups, holds = retimer_timing(waves, level, start, period, end)
-    sides = [side for side in sides if side[0] < end - CYCLE * period]
-    print(f"input period {period * 1e12:.1f} ps, judging from {start * 1e9:.2f} ns to {end * 1e9:.2f} ns")
-    if len(sides) < SWITCHES:
-        raise RuntimeError(f"{len(sides)} phase switches after start-up, fewer than the {SWITCHES} needed")
+    last = end - CYCLE * period
+    sides = [side for side in sides if side[0] < last]
+    print(f"input period {period * 1e12:.1f} ps, judging from {start * 1e9:.2f} ns to {last * 1e9:.2f} ns")
 
     # check that every output cycle lasts CYCLE input periods and holds one switch
     cycles = cycle_lengths(mux_rises[SETTLE:], period)
@@ -52,11 +70,20 @@ def judge(waves, level):
         found = sorted(set(cycles.tolist()) - {CYCLE})
         raise RuntimeError(f"{misses} output cycles are not {CYCLE} input periods long or hold no single phase switch "
                            f"(other lengths found: {found})")
+    if len(sides) < SWITCHES:
+        raise RuntimeError(f"{len(sides)} phase switches after start-up, fewer than the {SWITCHES} needed")
+
+    # time each outgoing select's fall against the end of its clear window
+    phases = {phase: edges(waves[phase], level) for phase in PHASES}
+    selects = {phase: edges(waves[f"on_{phase}"], level) for phase in PHASES}
+    switches = [(t_on, phase) for phase in PHASES for t_on in selects[phase][0] if start < t_on < last]
+    slacks = clear_slacks(phases, selects, switches, period, end)
 
     early = min(side[1] for side in sides)
     late = min(side[2] for side in sides)
     figures = {"switches_judged": len(sides), "miscounts": misses, "early_side_ps": early * 1e12,
-               "late_side_ps": late * 1e12, "window_margin_ps": min(early, late) * 1e12}
+               "late_side_ps": late * 1e12, "window_margin_ps": min(early, late) * 1e12,
+               "clear_slack_ps": min(slacks) * 1e12}
     if setups:
         figures["select_setup_ps"] = min(setups) * 1e12
     if holds:
