@@ -79,12 +79,22 @@ test: setup netlists layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off every configuration, print the open items whatever the verdict, and keep the worst exit code
+# Sign off every configuration at once, print each log and the open items whatever the verdict, and keep the
+# worst exit code. The drawn front end's short run takes the cores that the loop's long lock runs leave free.
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: netlists layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/logs/signoff-$$name.*; \
+		( $(SIGNOFF) run $$config > build/logs/signoff-$$name.log 2>&1; \
+		  echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+		test "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
