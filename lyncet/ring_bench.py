@@ -32,9 +32,10 @@ def kit_cells_missing(netlist):
     return spice.kit_cells([name for name in KIT_CELLS if name not in defined])
 
 
-def deck(header, netlist, vdd):
-    """One deck that runs every band at every VI level, each run written to run_BAND_INDEX."""
-    levels = " ".join(f"{level}" for level in VI_LEVELS)
+def deck(header, netlist, vdd, bands=BANDS, levels=VI_LEVELS, top=True):
+    """One deck that runs the bands at the VI levels, each run written to run_BAND_INDEX."""
+    first, last = bands[0], bands[-1]
+    level_list = " ".join(f"{level}" for level in levels)
     lines = [
         "* Lyncet ring tuning bench",
         f'.include "{header}"',
@@ -57,7 +58,7 @@ def deck(header, netlist, vdd):
         *(f"vband{bit} band{bit}_source 0 0\n"
           f"xband{bit} band{bit}_source vss vss vdd_bench vdd_bench band{bit} sky130_fd_sc_hd__buf_1"
           for bit in range(4)),
-        f"vvi vi_source 0 {VI_LEVELS[0]}",
+        f"vvi vi_source 0 {levels[0]}",
         "rvi vi_source vi 1k",
         f"vvp vp_source 0 {VP_LEVEL}",
         "rvp vp_source vp 1k",
@@ -73,15 +74,15 @@ def deck(header, netlist, vdd):
         # every band and VI level in one process; the step grows with the band, about 60 points a cycle
         ".control",
         "set num_threads=1",
-        "let band = 0",
-        "while band < 16",
+        f"let band = {first}",
+        f"while band < {last + 1}",
         "  alter vband0 dc = {vdd} * (band % 2)",
         "  alter vband1 dc = {vdd} * (floor(band / 2) % 2)",
         "  alter vband2 dc = {vdd} * (floor(band / 4) % 2)",
         "  alter vband3 dc = {vdd} * (floor(band / 8) % 2)",
         "  let step = 13p + 1.2p * band",
         "  let index = 0",
-        f"  foreach level {levels}",
+        f"  foreach level {level_list}",
         "    alter vvi dc = $level",
         f"    tran $&step {STOP * 1e9:g}n 0 $&step",
         "    let ring_current = -i(vring_supply)",
@@ -94,17 +95,21 @@ def deck(header, netlist, vdd):
         "end",
 
         # fastest band at the top of the lock range
-        *(f"alter vband{bit} dc = {vdd * ((TOP_BAND >> bit) & 1):g}" for bit in range(4)),
-        f"alter vvi dc = {TOP_VI}",
-        f"tran 13p {STOP * 1e9:g}n 0 13p",
-        "let ring_current = -i(vring_supply)",
-        "let clkbuf_current = -i(vclkbuf_supply)",
-        "wrdata run_top v(outp) v(outn) v(clkout) ring_current clkbuf_current",
-        "echo finished the top of the lock range",
+        *(top_lines(vdd) if top else []),
         ".endc",
         ".end",
     ]
     return "\n".join(lines).replace("{vdd}", f"{vdd}") + "\n"
+
+
+def top_lines(vdd):
+    return [*(f"alter vband{bit} dc = {vdd * ((TOP_BAND >> bit) & 1):g}" for bit in range(4)),
+            f"alter vvi dc = {TOP_VI}",
+            f"tran 13p {STOP * 1e9:g}n 0 13p",
+            "let ring_current = -i(vring_supply)",
+            "let clkbuf_current = -i(vclkbuf_supply)",
+            "wrdata run_top v(outp) v(outn) v(clkout) ring_current clkbuf_current",
+            "echo finished the top of the lock range"]
 
 
 def settled_frequency(time, value, level, skip):
@@ -194,6 +199,16 @@ def write_table(path, rows):
             writer.writerow({key: (f"{row[key]:.4g}" if isinstance(row[key], float) else row[key]) for key in fields})
 
 
+def floor(header, netlist, folder, vdd):
+    """The slowest band at the lowest VI only, for a short check of the range's low end."""
+    band, level = BANDS[-1], VI_LEVELS[0]
+    print(f"ring floor: band {band} at VI {level} V and {vdd} V", flush=True)
+    spice.run(deck(header, netlist, vdd, bands=[band], levels=[level], top=False), folder, "ring_floor",
+              outputs=[f"run_{band}_0"])
+    frequency = measure_run(folder / f"run_{band}_0", vdd)["f_mhz"]
+    print(f"f_floor_mhz = {frequency:.2f}", flush=True)
+
+
 def main():
     header, netlist = spice.signoff_files()
     try:
@@ -201,6 +216,13 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+
+    # the low end alone
+    if sys.argv[1:] == ["--floor"]:
+        floor(header, netlist, folder, vdd)
+        return
+    if sys.argv[1:]:
+        raise ValueError(f"unknown arguments {sys.argv[1:]}; the only option is --floor")
 
     # run every band and VI level in one ngspice process
     outputs = [f"run_{band}_{index}" for band in BANDS for index in range(len(VI_LEVELS))] + ["run_top"]

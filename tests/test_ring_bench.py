@@ -140,3 +140,16 @@ def test_deck_runs_the_top_of_the_lock_range_last(tmp_path):
     assert f"alter vvi dc = {ring_bench.TOP_VI}" in tail
     assert all(f"alter vband{bit} dc = 0" in tail for bit in range(4))
     assert tail.index("tran") < tail.index("wrdata run_top")
+
+
+def test_floor_deck_runs_one_band_at_one_level(tmp_path):
+    print("checking the floor deck: band 15 at the lowest VI, no top run")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
+                     ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    text = ring_bench.deck("header.spice", cells, 1.8, bands=[15], levels=[0.45], top=False)
+    assert "let band = 15" in text and "while band < 16" in text
+    assert "foreach level 0.45\n" in text
+    assert "run_top" not in text
+    full = ring_bench.deck("header.spice", cells, 1.8)
+    assert "let band = 0" in full and "foreach level 0.45 0.85 1.25\n" in full and "run_top" in full
