@@ -76,6 +76,10 @@ Findings of the first review
        7.4 % a step.
      - Row ``phase_margin`` with the calibrated codes at every ratio and corner, and the project's row
        ``phase_margin_trim_corners``. The fault ``pump_p_cp_multiplier`` (Cp four times too large) moves it.
+       The nominal rows are met. With the codes at the trim corners ss_hot gives 54.1 degrees, because there
+       the proportional gain lands 19 % low at ratio 32 (pump_p's upper codes fall short of 7.4 % a step, and
+       PCODE is measured at the VI preset, where Kvp is 13 % above its value at lock). Two attempts are
+       recorded in the design notes, and the row stays open.
    * - R9
      - The spur budget left out the proportional pump's charge at the static offset.
      - moderate

@@ -24,35 +24,40 @@ against the reference, and walks the loop one ratio at a time on each request.
 ## Results
 
 Corners: tt (27 C, 1.80 V), ss_hot (125 C, 1.71 V, passives high), ff_cold (-40 C, 1.89 V, passives low).
-Figures marked (S) are from the schematic (xschem netlists with junction areas and estimated wire loads) in
-ngspice, and figures marked (M) are from the phase-domain model, fitted to that corner's block runs on the
-schematic. None is from an extracted layout, since nothing is drawn yet. Jitter is an estimate from simulated
+Figures marked (S) are from ngspice on the schematics (xschem netlists with junction areas and estimated wire
+loads) with the divider front end as drawn: every bench that holds the front end simulates its capacitance-only
+extraction. signoff's own table calls those rows "met on the schematic", because the other blocks of the same
+runs are schematics. Figures marked (X) are from the extracted front end alone, and figures marked (M) are
+from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 21 Dec (`signoff run signoff/lyncet.toml`, commit
-945fd9d).
+Every figure comes from the clean-clone CI run of 21 Dec on commit e20fa98 (`signoff run` of
+`signoff/lyncet.toml` and `signoff/divider_front.toml`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met at tt and ss_hot |
+| lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
 | lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, +10.0 ps, agreement 6.5 %, 0 count errors) | | | lock, ratio 31 | met |
-| lock_corners (S) | 1 | 1 (settles in 0.36 us) | 1 (0.44 us) | not finished when written | lock | met at tt and ss_hot |
-| static_phase_error (S, settling run) | ±100 ps | +4.5 ps | -17.5 ps | not finished | lock | met at tt and ss_hot |
-| model_agreement (S against M) | ≤ 20 % | 7.0 % | 5.9 % | not finished | lock | met at tt and ss_hot |
-| lock_count, ring count errors (S, ten-cycle run, own row) | 0 | 0 | 0 | not finished | lock | met at tt and ss_hot |
-| power, analog blocks, 200 fF root (S, ten-cycle run) | ≤ 28 mW | 4.42 mW | | | lock | met at tt and ss_hot |
+| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.44 us) | 1 (0.12 us) | lock | met |
+| static_phase_error (S, settling run) | ±100 ps | +4.5 ps | -17.5 ps | -22.3 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 7.0 % | 5.9 % | 8.9 % | lock | met |
+| lock_count, ring count errors (S, ten-cycle run, own row) | 0 | 0 | 0 | 0 | lock | met |
+| power, analog blocks, 200 fF root (S, ten-cycle run) | ≤ 28 mW | 4.66 mW | 4.36 mW | 5.25 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 261.1 MHz | 214.2 MHz | 328.7 MHz | ring | met |
+| range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 328.7 MHz | ring_floor | met |
 | range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1077.1 MHz | 913.0 MHz | 1272.5 MHz | ring | met |
 | band_overlap (S) | ≥ 5 % | 27.7 % | 21.9 % | 32.8 % | ring | met |
 | ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 894.5 MHz | | ring | met |
 | divider_corners, miscounts at 800 MHz, ratio changed every cycle (S) | 0 | 0 | 0 | 0 | divider | met |
-| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 334.4 ps | 457.3 ps | 251.5 ps | divider | met |
-| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 456.1 ps | | divider | met |
+| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 360.3 ps | 479.7 ps | 277.8 ps | divider | met |
+| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 477.7 ps | | divider | met |
 | divider_overspeed, 1 GHz (S) | 0 | | 0 | | divider | met |
 | divider_startup, cycles to a right count (S) | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
+| front_window, front end alone at 1 GHz (X) | ≥ 100 ps | 358.5 ps | 479.1 ps | 277.0 ps | front | met |
+| front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.2 ps | 168.8 ps | 501.2 ps | front | met |
+| divider_front.area_um2 (X) | recorded | 1134.4 um2 | | | lvs | recorded |
 | reference_spur (S) | ≤ -35 dBc | -39.6 dBc | -46.2 dBc | -40.1 dBc | pump | met |
-| detector and pump offset at the zero-charge point (S) | | +9.8 ps | -15.2 ps | -14.4 ps | pump | figure |
-| reference_spur_mismatch, 8 samples (S) | ≤ -35 dBc | -47.5 to -35.6 dBc | | | pump | met |
+| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -47.5 to -35.6 dBc | | | pump | met |
 | static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -10.5 to +40.1 ps | | | pump | met |
 | bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.84 to 1.99 MHz | 1.63 to 2.03 MHz | 1.90 to 2.13 MHz | loop | met |
 | phase_margin, every ratio (M) | ≥ 55 deg | 59.4 deg | 57.7 deg | 60.7 deg | loop | met |
@@ -66,18 +71,31 @@ Every figure comes from the clean-clone CI run of 21 Dec (`signoff run signoff/l
 | logic_bench, failed checks (M around Icarus) | 0 | 0 | | | logic | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
 
-The logic's flow rows, the divider front end's layout rows and every other open item are on `signoff/pending`
-with the reason for each.
+The logic's flow rows and every other open item are on `signoff/pending` with the reason for each.
+
+### Divider front end as drawn
+
+`layout/divider_front.tcl` draws the front end in Magic as five rows of hand-placed gates, 27.8 by 40.2 um
+(1134.4 um2), with 340 fF of extracted wiring capacitance. DRC in the kit's KLayout deck and in Magic's full
+rules, and LVS, are clean. The retimer's window margin of the front end alone at 1 GHz (front bench) is 243.8,
+322.2 and 186.7 ps on the schematic (`signoff sim ... front --schematic`, 21 Dec) and 358.5, 479.1 and 277.0 ps
+on the extracted layout (CI run above), at tt, ss_hot and ff_cold. The whole divider's margin at 800 MHz
+(divider bench) was 334.4, 457.3 and 251.5 ps on the schematic before the front end was drawn (CI run of
+945fd9d) and is 360.3, 479.7 and 277.8 ps with the extracted front end (CI run above). The drawn wire slows
+the retimer's gates more than the clocks, and the early side of each switch, which sets the margin, grows.
+
+![Divider front end layout](doc/plots/divider_front_layout.png)
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit 945fd9d (CI=true, empty HOME, 8 cores) started at 02:05 UTC on
-21 Dec. pytest (326 tests) passed in its first minutes. signoff starts the runs in the order of the limits
-file's rows, so the divider, ring and pump runs came first and the four lock runs started 41 minutes in;
-each of them takes about 25 minutes (about 15 CPU minutes for the ten-cycle run on transistors). The run had
-not ended when this page was written, 60 minutes in, so with the faults the whole CI takes about 80 minutes on
-this machine, over the 60-minute aim and inside CI's 120 minutes. The lock figures above are from that run
-where it had written them.
+`bash .ci/run` on a clean clone of commit e20fa98 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+4004 s (66.7 minutes) on 21 Dec and exited 0. pytest (340 tests) passed in its first minute. `make test` runs
+both configurations at once: the front end's (SIGNOFF PASS) took about 6 minutes beside the loop's
+(SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, pump and loop runs
+came first, the four lock runs started 35 to 38 minutes in and took 21 to 24 minutes each (the settling run
+now runs beside the ten-cycle run on a second core), and the three faults took 7.3 minutes after them. The
+run is 6.7 minutes over the 60-minute aim. The 12 divider runs (about 14.5 minutes each on a loaded machine)
+and the 11 pump runs set when the lock runs can start.
 
 ## Quick start
 
@@ -98,13 +116,17 @@ Other targets:
 | `make model-drift` | calibrates the model at -40 C and runs it at 125 C with the codes held, and the reverse |
 | `make plot-noise`, `make plots` | the phase-noise estimate by source, the tuning curves and the lock transient |
 | `make benches` | the bias, detector and clock-buffer decks at one corner, set by `CORNER`, `VDD` and `TEMP` |
+| `make layout` | draws the divider front end in Magic into `build/layout/` |
+| `make plot-layout` | renders the drawn front end into `doc/plots/divider_front_layout.png` |
 | `make behavioural` | an ideal loop for debugging the lock bench only; no figure of the project comes from it |
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges the benches against the specification's limits
 (`signoff help`). `signoff/lyncet.toml` names the leaf blocks and the benches, and includes
-`signoff/lyncet.limits.toml`, an equal copy of the locked limits. The last line of `signoff run` is the verdict.
+`signoff/lyncet.limits.toml`, an equal copy of the locked limits. `signoff/divider_front.toml` signs off the
+drawn front end on its own (DRC, LVS, extraction and the front bench), and includes
+`signoff/divider_front.limits.toml`. `make test` runs both configurations at once. The last line of `signoff run` is the verdict.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`, the one list of
 rows not met and parts not built yet, which CI prints.
 
@@ -115,6 +137,7 @@ rows not met and parts not built yet, which CI prints.
 | `xschem/` | leaf schematics: bias, pfd, pump_p, pump_i, ring, clkbuf, divider_front, divn |
 | `spice/` | `divider.spice` and `lyncet_pll.spice`, the hand-written levels above the leaves |
 | `benches/` | ngspice decks |
+| `layout/` | the Magic script that draws the divider front end |
 | `rtl/` | the controller lyncet_ctrl and its generated constants package |
 | `lyncet/` | Python: the phase-domain model, block characterisation, the controller's calibration on the model, measurements, the command benches and plots |
 | `signoff/` | sign-off configuration, the locked limits and the open items |

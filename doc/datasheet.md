@@ -7,9 +7,10 @@ cycles by stepping its 4:1 multiplexer to the quadrature phase that lags by 90 d
 cycle, so the ratio can change on any output cycle. The controller lyncet_ctrl, clocked by the reference,
 calibrates a band and two pump codes for every ratio at start-up and walks the loop from one ratio to the next.
 
-Every figure below names the run that made it and says whether it comes from the schematic or from the model.
-No figure comes from an extracted layout, because nothing is drawn yet. Jitter and phase noise are estimates
-from simulated sensitivities and device noise, because ngspice's devices are silent in a transient.
+Every figure below names the run that made it and says whether it comes from the schematic, the extracted
+layout or the model. The divider front end is the one drawn block, and every bench that holds it simulates
+its extraction. Jitter and phase noise are estimates from simulated sensitivities and device noise, because
+ngspice's devices are silent in a transient.
 
 ## Operation
 
@@ -123,20 +124,19 @@ tuning table, and keeps REF's kit buffers, the detector, both pumps, the bias, t
 flip-flop on transistors. The ten-cycle run has every block on transistors, starts in lock, and gives the ring
 count, the sign of the correction and the power.
 
-From the clean-clone CI run of 21 Dec (commit 945fd9d). At tt with ratio 31 (three phase steps in every output
-cycle) the loop locks too, with +10.0 ps, 6.5 % agreement and no count error. The run at ff_cold had not ended
-when this page was written.
+From the clean-clone CI run of 21 Dec on commit e20fa98, with the divider front end extracted from its
+layout. At tt with ratio 31 (three phase steps in every output cycle) the loop locks too, in 0.32 us, with
++10.0 ps, 6.5 % agreement, no count error and 4.55 mW.
 
-| Figure | tt, ratio 32 | ss_hot, ratio 32 | Run |
-|---|---|---|---|
-| Calibrated codes | band 1, PCODE 7, ICODE 6 | band 0, PCODE 10, ICODE 14 | model |
-| Locked | 1 | 1 | settling run and ten-cycle run |
-| Settles to within 100 ps | 0.36 us | 0.44 us | settling run |
-| Static phase error | +4.5 ps | -17.5 ps | settling run |
-| Largest difference from the model, share of the step | 7.0 % | 5.9 % | settling run against the model |
-| Ring count errors in the judged cycles | 0 | 0 | ten-cycle run |
-| Power of the analog blocks, 200 fF root | 4.42 mW | 4.14 mW | ten-cycle run |
-| Ring speed at the preset VI against its table | 0.91 % slow | 0.78 % slow | ten-cycle run |
+| Figure | tt, ratio 32 | ss_hot, ratio 32 | ff_cold, ratio 32 | Run |
+|---|---|---|---|---|
+| Calibrated codes | band 1, PCODE 7, ICODE 6 | band 0, PCODE 10, ICODE 14 | band 3, PCODE 5, ICODE 2 | model |
+| Locked | 1 | 1 | 1 | settling run and ten-cycle run |
+| Settles to within 100 ps | 0.36 us | 0.44 us | 0.12 us | settling run |
+| Static phase error | +4.5 ps | -17.5 ps | -22.3 ps | settling run |
+| Largest difference from the model, share of the step | 7.0 % | 5.9 % | 8.9 % | settling run against the model |
+| Ring count errors in the judged cycles | 0 | 0 | 0 | ten-cycle run |
+| Power of the analog blocks, 200 fF root | 4.66 mW | 4.36 mW | 5.25 mW | ten-cycle run |
 
 In the ten-cycle runs FB starts about 0.35 to 0.44 ns late and the loop pulls it back to 0.23 ns (tt) and
 0.13 ns (ss_hot) by the tenth cycle, with 32 ring cycles in every reference cycle.
@@ -148,7 +148,7 @@ only, because the ring runs 0.7 to 0.9 % slower in the loop than in its tuning t
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 21 Dec (commit 945fd9d). Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 21 Dec on commit e20fa98. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes and the band-change kick.
 
@@ -159,7 +159,7 @@ the stored codes and the band-change kick.
 | Least phase margin | 59.4 deg | 57.7 deg | 60.7 deg |
 | VI at lock | 0.78 to 0.90 V | 0.75 to 1.05 V | 0.79 to 0.90 V |
 | Longest relock to within 100 ps | 1.44 us | 1.44 us | 1.44 us |
-| Highest output frequency during a step | 1079 MHz | 959 MHz | 1126 MHz |
+| Highest output frequency during a step | 1103 MHz | 983 MHz | 1151 MHz |
 | Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.1 deg | 54.1 deg | 57.7 deg |
 | Longest relock, codes at the trim corners | 1.76 us | 1.76 us | 1.80 us |
 
@@ -179,26 +179,54 @@ The ring's own bias devices and the bias block's IRING and VMID outputs are the 
 
 ### Blocks (S)
 
-From the clean-clone CI run of 21 Dec on commit 945fd9d.
+From the clean-clone CI run of 21 Dec on commit e20fa98. The divider rows hold the extracted front end.
 
 | Parameter | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
 | Ring range over all bands, VI 0.45 to 1.25 V | 261 to 1077 MHz | 214 to 913 MHz | 329 to 1272 MHz | ring |
-| Band 0 at VI 1.2 V | 1052 MHz | 895 MHz | 1239 MHz | ring |
+| Band 0 at VI 1.2 V | | 895 MHz | | ring |
 | Least overlap of adjacent bands | 27.7 % | 21.9 % | 32.8 % | ring |
-| Detector and pump offset at the zero-charge point | +9.8 ps | -15.2 ps | -14.4 ps | pump |
 | Reference spur at 800 MHz | -39.6 dBc | -46.2 dBc | -40.1 dBc | pump |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
-| Least retimer window margin | 334.4 ps | 457.3 ps | 251.5 ps | divider |
+| Least retimer window margin, whole divider | 360.3 ps | 479.7 ps | 277.8 ps | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
-Under mismatch, the 8 divider samples at ss_hot count right with at least 456.1 ps of window margin, and at
-1 GHz the divider counts right with 456.1 ps. The 8 pump samples at tt give an offset of -10.5 to +40.1 ps
-and a spur of -47.5 to -35.6 dBc.
+Under mismatch, the 8 divider samples at ss_hot count right with at least 477.7 ps of window margin, and at
+1 GHz the divider counts right. The 8 pump samples at tt give an offset of -10.5 to +40.1 ps and a spur of
+-47.5 to -35.6 dBc.
 
 The VMID followers' gates are filtered, so VMID's noise at tt (bias block alone, .noise) is 246, 43 and
 4.5 nV/√Hz at 10 kHz, 100 kHz and 1 MHz, against 247, 102 and 52 nV/√Hz before.
 
+
+### Divider front end as drawn
+
+The front end (both divide-by-2 stages, the retimer and the 4:1 multiplexer) is drawn by a Magic script,
+`layout/divider_front.tcl`, as five rows of hand-placed gates between shared rails, with the retimer's
+latches and select gates in the middle rows beside the multiplexer. `make layout` builds it into `build/layout/`.
+It measures 27.8 by 40.2 um (1134.4 um2) and carries 340 fF of extracted wiring capacitance. DRC in the kit's
+KLayout deck and in Magic's full rules, and LVS against the schematic, are clean. The benches simulate the
+capacitance-only extraction.
+
+The front bench drives the front end alone at 1 GHz through two kit clock inverters, steps the selects in every
+output cycle with divn's own pointer and decoder cells, and loads MUXOUT with divn's clock pins. It judges 27
+phase switches a corner. The window margin is the lesser of the two sides of every switch, and the clear slack
+is the time from the outgoing latch's clear to the end of its own window.
+
+| Figure, front end alone at 1 GHz | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Window margin, schematic | 243.8 ps | 322.2 ps | 186.7 ps | front bench, `signoff sim ... front --schematic`, 21 Dec |
+| Window margin, extracted layout | 358.5 ps | 479.1 ps | 277.0 ps | `signoff run signoff/divider_front.toml`, 21 Dec |
+| Clear slack, schematic | 593.9 ps | 469.5 ps | 683.3 ps | front bench, `--schematic`, 21 Dec |
+| Clear slack, extracted layout | 363.2 ps | 168.8 ps | 501.2 ps | `signoff run signoff/divider_front.toml`, 21 Dec |
+| Miscounts | 0 | 0 | 0 | both |
+
+The drawn wire slows the retimer's gates more than it slows the clocks, so the early side of each switch, which
+sets the margin, grows on the extraction. The first drawing missed its clear window at ss_hot, because 3 to 9 fF
+of wire doubled the load of the 0.64 to 0.84 um gates in the clear chain. The latches, the set and clear
+stacks, the select gates and the phase buffers were widened, which cost 0.06 mW at tt and 133 um2.
+
+![Divider front end layout](plots/divider_front_layout.png)
 
 ## Limitations of this release
 
@@ -211,12 +239,13 @@ The VMID followers' gates are filtered, so VMID's noise at tt (bias block alone,
   buffer load is not the loop's. The settling runs follow the table, so they do not see it. The whole
   transistor run at tt (`make lock-transistors`) agrees with the model to 28.7 % only.
 - FUP and FDN drive both pumps, so a KICK also pulls VP down. During some one-ratio steps the model's ring
-  then overshoots to 1.09 to 1.13 GHz, past the 1 GHz at which the divider is held to count right.
+  then overshoots to 1.10 to 1.15 GHz, past the 1 GHz at which the divider is held to count right.
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
   corner's own block runs.
 - The reference spur under mismatch keeps only 0.4 dB of margin in its worst tt sample, and the phase margin
-  with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model).
-- The divider front end is not drawn yet, the controller has not been through the stock OpenROAD flow, and
-  the DVFS sequence and the crossings of the specification's ranges are not run. `signoff/pending` lists
-  every open item.
+  with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model),
+  because the proportional gain lands 19 % low at ratio 32 there. Measuring PCODE after the kick, at the lock
+  point, would remove most of that error.
+- The controller has not been through the stock OpenROAD flow, and the DVFS sequence and the crossings of the
+  specification's ranges are not run. `signoff/pending` lists every open item.
