@@ -240,6 +240,9 @@ stacks, the select gates and the phase buffers were widened, which cost 0.06 mW 
   transistor run at tt (`make lock-transistors`) agrees with the model to 28.7 % only.
 - FUP and FDN drive both pumps, so a KICK also pulls VP down. During some one-ratio steps the model's ring
   then overshoots to 1.10 to 1.15 GHz, past the 1 GHz at which the divider is held to count right.
+- With the drawn front end the divider bench shows a quadrature spacing error of 15.0, 20.2 and 10.4 ps at tt,
+  ss_hot and ff_cold, and up to 44 ps in the ss_hot mismatch samples, against the 10 ps that keeps the
+  fractional spurs low. No row judges it yet.
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
   corner's own block runs.
