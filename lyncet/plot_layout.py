@@ -17,7 +17,7 @@ def kit_layer_properties():
     return path if path.is_file() else None
 
 
-def render(gds, png, width=900):
+def render(gds, png, width=560):
     """Write a PNG of the top cell of gds, width pixels wide, and return its size in um."""
     gds = Path(gds)
     if not gds.is_file():
@@ -51,7 +51,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="GDS of the block")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--width", type=int, default=900, help="image width in pixels")
+    parser.add_argument("--width", type=int, default=560, help="image width in pixels")
     arguments = parser.parse_args()
     width, height = render(arguments.gds, arguments.output, arguments.width)
     print(f"plot_layout: wrote {arguments.output} from {arguments.gds} ({width:.2f} x {height:.2f} um)")
