@@ -94,7 +94,9 @@ both configurations at once: the front end's (SIGNOFF PASS) took about 6 minutes
 (SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, pump and loop runs
 came first, the four lock runs started 35 to 38 minutes in and took 21 to 24 minutes each (the settling run
 now runs beside the ten-cycle run on a second core), and the three faults took 7.3 minutes after them. The
-run is 6.7 minutes over the 60-minute aim. The 12 divider runs (about 14.5 minutes each on a loaded machine)
+run is 6.7 minutes over the 60-minute aim. A second clean-clone run, on commit daeeaa8 (which changes only
+docs and the layout plot's width), gave the same figures and exited 0 after 4651 s (77.5 minutes); its lock
+runs started 41.5 minutes in, so the time varies by about 10 minutes from run to run on this machine. The 12 divider runs (about 14.5 minutes each on a loaded machine)
 and the 11 pump runs set when the lock runs can start.
 
 ## Quick start
