@@ -67,9 +67,10 @@ xdivk0 divk0_src 0 0 vdd vdd divk0 sky130_fd_sc_hd__buf_1
 xdiv vdd_divider 0 rstb divck divn2 divn1 divn0 divk1 divk0 muxout fb divider
 xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 
-* KLU shortens the run. The 1 Gohm shunts give the TSPC nodes that float at DC a level, so the operating
-* point converges without gmin stepping; they leak 1.7 nA a node. Device bypass would spoil the operating point.
-.options klu rshunt=1e9
+* KLU and device bypass shorten the run by about a third. The 1 Gohm shunts give the TSPC nodes that float at DC
+* a level, so the operating point converges without gmin stepping (where bypass once left a false state); they
+* leak 1.7 nA a node.
+.options klu rshunt=1e9 bypass=1
 .tran 2p {tp*466} 0 {tp/50}
 
 .control

@@ -45,9 +45,10 @@ xk0 muxout 0 rstb 0 0 vdd vdd k0 sky130_fd_sc_hd__dfrtp_1
 xk1 muxout 0 rstb 0 0 vdd vdd k1 sky130_fd_sc_hd__dfrtp_1
 xfb muxout 0 rstb 0 0 vdd vdd fb sky130_fd_sc_hd__dfrtp_2
 
-* KLU shortens the run. The 1 Gohm shunts give the TSPC nodes that float at DC a level, as in the divider bench.
-* The run ends after 30 output cycles past the reset, so about 27 switches are judged after start-up.
-.options klu rshunt=1e9
+* KLU and device bypass shorten the run. The 1 Gohm shunts give the TSPC nodes that float at DC a level, as in
+* the divider bench. The run ends after 30 output cycles past the reset, so about 27 switches are judged after
+* start-up.
+.options klu rshunt=1e9 bypass=1
 .tran 2p {tp*(8+5*30)} 0 {tp/50}
 
 .control

@@ -5,3 +5,5 @@ The divider has floating nodes at DC (the TSPC output holds its level dynamicall
 Both divider benches now run without bypass. At a step limit of tp/50 it saved only 5% of the run time anyway, and the figures of the counting bench were the same within 1 ps with and without it.
 
 Without bypass, gmin and source stepping still failed at ss_hot and in three of eight mismatch samples, and ngspice fell back to a transient start. That start ignores `.ic`, so two start-up cases at ss_hot began from other latch states than the ones they name. A 1 Gohm shunt on every node (`.options rshunt=1e9`) gives the floating TSPC nodes a DC level, and the operating point then converges at once, with the `.ic` states in place. The shunts leak 1.7 nA a node, which moves a dynamic node by under 1 mV in half a period.
+
+With the shunts in place the operating point needs no gmin stepping, and bypass no longer moves it. The counting bench and the front-end bench now run with `bypass=1`. On the CI decks of 21 Dec (extracted front end), rerun with bypass alone changed, the window margins came out within 0.2 ps (tt 360.3, ss_hot 479.6, ff_cold 278.0, ss_hot at 1 GHz 478.6, ss_hot sample 3 487.8 ps; front end alone 358.5 and 479.0 ps), on the same time grid, and the counting bench's CPU time at tt fell from 442 s to 321 s. The start-up bench still runs without bypass, because its cases are defined by the `.ic` states of the operating point.
