@@ -19,25 +19,24 @@ PCODE = 8
 ICODE = 8
 BANDS = range(16)
 
-# pump runs: first REF edge, cycles left out while the bias lines settle, cycles at a lone offset
+# pump runs: first REF edge, cycles left out while the detector and pumps settle after the enable
 FIRST_EDGE = 10e-9
-SETTLE_CYCLES = 8
-CHECK_CYCLES = 2
+SETTLE_CYCLES = 3
 SAMPLE_LEAD = 3e-9
 EDGE = 100e-12
 PRESET_END = 3e-9
 ENABLE_AT = 5e-9
 PUMP_MAX_STEP = 100e-12
 
-# search: the opening sweep of offsets, a tolerance on the root, and a bound on the runs
+# search: the opening sweep of offsets, the spread that each later run places about its guess, how far the root may
+# lie outside a run's cycles, and a bound on the runs
 OPENING_PS = (-40.0, -24.0, -8.0, 8.0, 24.0, 40.0)
+SPREAD_PS = (-2.0, 0.0, 2.0)
 TOLERANCE_PS = 1.0
-
-# A mismatch sample whose root lay past the opening sweep (about +69 ps) needed more than four runs, because the
-# charge bends sharply near its root; six leaves room for two more bracket steps.
 MOST_RUNS = 6
 
-# ring runs
+# ring runs; the band search starts from the band that runs nearest 800 MHz at tt
+NOMINAL_BAND = 1
 RING_STOP = 24e-9
 RING_SKIP = 8e-9
 SWEEP_STOP = 20e-9
@@ -48,7 +47,8 @@ RING_STEP = 12e-12
 MUXOUT_PERIOD = 5e-9
 FB_HIGH_CYCLES = 1
 RESET_END = 2e-9
-SKEW_CYCLES = 3
+SKEW_CYCLES = 2
+SKEW_TAIL = 2e-9
 
 BENCH_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1",
                "sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__inv_1"]
@@ -153,6 +153,39 @@ def pick_band(frequencies, target=TARGET_HZ):
     return int(np.argmin(np.abs(np.log(frequencies / target))))
 
 
+def find_band(frequencies_of, target=TARGET_HZ, start=NOMINAL_BAND, bands=BANDS):
+    """The band nearest the target, from ring runs at start and its neighbours, stepping outward while needed.
+
+    frequencies_of takes a list of bands and returns their frequencies. The ring slows down as the band rises, so
+    once the lowest band run is faster than the target (or is the first band) and the highest is slower (or is the
+    last), no band left out can lie nearer. Returns the band and the frequencies of the bands run, by band.
+    """
+    bands = list(bands)
+    known = {}
+    wanted = [band for band in (start - 1, start, start + 1) if band in bands]
+    if not wanted:
+        raise ValueError(f"band {start} is not among bands {bands[0]} to {bands[-1]}")
+    while wanted:
+        found = np.asarray(frequencies_of(wanted), dtype=float)
+        if found.shape != (len(wanted),) or not np.all(np.isfinite(found)) or np.any(found <= 0):
+            raise ValueError(f"the ring runs gave {found} for bands {wanted}")
+        known.update(zip(wanted, found.tolist()))
+        low, high = min(known), max(known)
+        wanted = []
+        if low != bands[0] and known[low] <= target:
+            wanted.append(low - 1)
+        if high != bands[-1] and known[high] >= target:
+            wanted.append(high + 1)
+
+    # the step rule holds only while the frequency falls with the band
+    run = sorted(known)
+    ordered = [known[band] for band in run]
+    if any(later >= earlier for earlier, later in zip(ordered, ordered[1:])):
+        raise RuntimeError("the ring does not slow down as the band rises: "
+                           + ", ".join(f"band {band} {known[band] / 1e6:.1f} MHz" for band in run))
+    return run[pick_band(ordered, target)], known
+
+
 def lock_point(vi_low, f_low, vi_high, f_high, target=TARGET_HZ):
     """VI at the target frequency, by a straight line through two runs; outside the VI range raises."""
     if not (vi_high > vi_low and f_high > f_low):
@@ -167,13 +200,11 @@ def lock_point(vi_low, f_low, vi_high, f_high, target=TARGET_HZ):
 # Detector and pumps
 
 def cycle_offsets(offsets_ps):
-    """FB offset of every reference cycle in one run: settling cycles at the middle offset, then each offset once,
-    or a lone offset for CHECK_CYCLES."""
+    """FB offset of every reference cycle in one run: settling cycles at the middle offset, then each offset once."""
     offsets = [float(value) for value in offsets_ps]
     if not offsets or not all(np.isfinite(offsets)):
         raise ValueError(f"offsets must be finite numbers, not {offsets_ps}")
-    measured = offsets * CHECK_CYCLES if len(offsets) == 1 else offsets
-    return [float(np.median(offsets))] * SETTLE_CYCLES + measured
+    return [float(np.median(offsets))] * SETTLE_CYCLES + offsets
 
 
 def clock_source(name, node, edges):
@@ -239,7 +270,7 @@ def skew_deck(header, netlist):
         *(f"c{node}_load {node} vss 40f" for node in ("up", "upb", "dn", "dnb")),
         ".control",
         "set num_threads=1",
-        f"tran 10p {(ref_edges[-1] + PERIOD / 2) * 1e9:.4f}n 0 20p",
+        f"tran 10p {(ref_edges[-1] + SKEW_TAIL) * 1e9:.4f}n 0 20p",
         "wrdata skew_trace v(ref) v(fb)",
         ".endc",
         ".end",
@@ -334,49 +365,73 @@ def cycle_drifts(time, vi, cycles):
     return np.diff(np.interp(samples, time, vi))
 
 
-def zero_charge_offset(evaluate, opening=OPENING_PS, tolerance=TOLERANCE_PS, most_runs=MOST_RUNS):
-    """Offset in ps at which the net charge per cycle is zero.
+def charge_line(pins, charges):
+    """Slope and root of a straight line through charge against pin offset, by least squares."""
+    slope, intercept = np.polyfit(pins, charges, 1)
+    return float(slope), float(-intercept / slope) if slope != 0 else float("nan")
 
-    evaluate takes a list of offsets and returns the net charge (or VI drift) per cycle at each. The first call
-    sweeps the opening offsets, and a straight-line fit gives the slope and a first root. Each later call tries
-    one offset. Until two lone runs bracket the root, the next offset steps along the fitted slope, which noise
-    on single points can't tilt; then it is interpolated between the nearest bracketing pair, because the
-    detector can make the slope near the root steeper than the sweep's. The charge must rise with the offset,
-    since a later FB edge leaves UP on longer. Returns (offset, slope, runs); raises when the search does not
-    converge within most_runs calls.
+
+def value_at(pins, values, offset):
+    """A figure at offset from a straight line through its values against pin offset, or their mean where the pins
+    coincide; values may be complex."""
+    pins = np.asarray(pins, dtype=float)
+    values = np.asarray(values)
+    if pins.ndim != 1 or pins.shape != values.shape or pins.size == 0:
+        raise ValueError("pin offsets and values must be equal one-dimensional lists")
+    if not (np.all(np.isfinite(pins)) and np.all(np.isfinite(values)) and np.isfinite(offset)):
+        raise ValueError("pin offsets, values and offset must be finite")
+    if pins.size < 2 or np.ptp(pins) < 1e-3:
+        return np.mean(values)
+    return np.polyval(np.polyfit(pins, values, 1), offset)
+
+
+def zero_charge_offset(evaluate, opening=OPENING_PS, spread=SPREAD_PS, tolerance=TOLERANCE_PS, most_runs=MOST_RUNS):
+    """Offset in ps at the detector pins at which the net charge per cycle is zero.
+
+    evaluate takes a list of FB offsets to ask for and returns two lists: the offset each cycle showed at the
+    detector pins, and its net charge (or VI drift). The search works on what the pins showed, because with the
+    bench's time step the FB edge at the pins wanders by a picosecond or two from cycle to cycle and from run to
+    run.
+
+    The first call sweeps the opening offsets, and a straight line through charge against pin offset gives the
+    slope and a first root. Each later call asks for the spread about that root, moved by the offset between what
+    was asked and what the pins showed in the run before, and a line through its own cycles gives the root again.
+    Its slope stands in for the sweep's only within a factor of two of it, so noise on close points can't tilt
+    it. The search ends when the root lies among the run's pin offsets or within tolerance of them. The charge
+    must rise with the offset, since a later FB edge leaves UP on longer. Returns (offset, slope, runs), with the
+    last call's cycles around the offset; raises when the search does not converge within most_runs calls.
     """
+    def call(asked):
+        result = evaluate(asked)
+        if len(result) != 2:
+            raise ValueError(f"the charge function gave {result!r}, not pin offsets and charges")
+        pins, charges = (np.asarray(values, dtype=float) for values in result)
+        if pins.shape != (len(asked),) or charges.shape != (len(asked),) or not (
+                np.all(np.isfinite(pins)) and np.all(np.isfinite(charges))):
+            raise ValueError(f"the charge function gave pins {pins} and charges {charges} for {len(asked)} offsets")
+        return pins, charges, float(np.mean(np.asarray(asked) - pins))
+
     opening = [float(value) for value in opening]
-    if len(opening) < 2:
-        raise ValueError("the opening sweep needs at least two offsets")
-    charges = np.asarray(evaluate(opening), dtype=float)
-    if charges.shape != (len(opening),) or not np.all(np.isfinite(charges)):
-        raise ValueError(f"the charge function gave {charges} for {len(opening)} offsets")
-    slope, intercept = np.polyfit(opening, charges, 1)
+    spread = [float(value) for value in spread]
+    if len(opening) < 2 or len(spread) < 2:
+        raise ValueError("the opening sweep and the spread need at least two offsets each")
+    pins, charges, shift = call(opening)
+    slope, root = charge_line(pins, charges)
     if not slope > 0:
         raise RuntimeError(f"net charge does not rise with the FB delay (slope {slope:.3g} per ps): "
                            "detector or pump sense is wrong")
-    guess = -intercept / slope
-    runs, lone = 1, []
+    runs = 1
     while runs < most_runs:
-        result = np.asarray(evaluate([guess]), dtype=float)
+        pins, charges, shift = call([root + shift + step for step in spread])
         runs += 1
-        if result.shape != (1,) or not np.isfinite(result[0]):
-            raise ValueError(f"the charge function gave {result} at {guess:.2f} ps")
-        charge = float(result[0])
-        lone.append((guess, charge))
 
-        # interpolate inside the nearest bracket, else step along the sweep's slope
-        above = [point for point in lone if point[1] > 0]
-        below = [point for point in lone if point[1] < 0]
-        local, bracket = slope, None
-        if above and below:
-            (x_above, q_above), (x_below, q_below) = min(above, key=lambda p: p[1]), max(below, key=lambda p: p[1])
-            if x_above > x_below:
-                local, bracket = (q_above - q_below) / (x_above - x_below), (x_below, q_below)
-        if abs(charge / local) < tolerance:
-            return guess, slope, runs
-        guess = bracket[0] - bracket[1] / local if bracket else guess - charge / slope
-    raise RuntimeError(f"the zero-charge search did not converge in {most_runs} runs (last step to {guess:.2f} ps)")
+        # root through the run's own cycles, with the sweep's slope where theirs strays
+        local = charge_line(pins, charges)[0] if np.ptp(pins) > 0 else slope
+        local = local if slope / 2 <= local <= 2 * slope else slope
+        root = float(np.mean(pins) - np.mean(charges) / local)
+        if pins.min() - tolerance <= root <= pins.max() + tolerance:
+            return root, slope, runs
+    raise RuntimeError(f"the zero-charge search did not converge in {most_runs} runs (last root {root:.2f} ps)")
 
 
 def phasor(time, value, frequency, start):
@@ -429,10 +484,15 @@ def main():
         raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
 
     # pick the band for 800 MHz at VI = 0.85 V
-    print(f"pump: ring band sweep at VI = {VI_START} V", flush=True)
-    sweep = ring_frequencies(header, netlist, folder, vdd, [(band, VI_START, 0.0) for band in BANDS], "ring_bands",
-                             SWEEP_STOP, SWEEP_SKIP)
-    band = pick_band(sweep)
+    decks = []
+
+    def band_frequencies(bands):
+        decks.append(bands)
+        print(f"pump: ring runs at VI = {VI_START} V in bands {', '.join(map(str, bands))}", flush=True)
+        return ring_frequencies(header, netlist, folder, vdd, [(band, VI_START, 0.0) for band in bands],
+                                f"ring_bands_{len(decks) - 1}", SWEEP_STOP, SWEEP_SKIP)
+
+    band, sweep = find_band(band_frequencies)
     print(f"pump: band {band} runs at {sweep[band] / 1e6:.1f} MHz", flush=True)
 
     # find the lock point, then both gains there
@@ -465,39 +525,36 @@ def main():
         spice.run(pump_deck(header, netlist, vi_lock, offsets, skew), run_folder, "pump", outputs=["pump_trace"])
         traces = spice.read_wrdata(run_folder / "pump_trace", PUMP_VECTORS)
         drifts = cycle_drifts(*traces["vi"], cycles)
-        if len(offsets) == 1:
-            drifts = [float(np.mean(drifts))]
-        for offset, drift in zip(offsets, drifts):
-            print(f"pump: offset {offset:+.3f} ps, VI drift {drift * 1e6:+.3f} uV per cycle", flush=True)
-        runs.append((cycles, offsets, traces))
-        return drifts
+        time, ref = traces["ref"]
+        pins = pin_offsets(time, ref, traces["fb"][1], vdd / 2,
+                           FIRST_EDGE + np.arange(SETTLE_CYCLES, cycles) * PERIOD) * 1e12
+        for offset, pin, drift in zip(offsets, pins, drifts):
+            print(f"pump: offset {offset:+.3f} ps asked, {pin:+.3f} ps at the pins, VI drift {drift * 1e6:+.3f} uV "
+                  "per cycle", flush=True)
+        runs.append((pins, traces))
+        return pins, drifts
 
     offset, slope, count = zero_charge_offset(evaluate)
-    cycles, asked, traces = runs[-1]
-    print(f"pump: zero net charge at {offset:.2f} ps after {count} ngspice runs, "
+    pins, traces = runs[-1]
+    print(f"pump: zero net charge at {offset:.2f} ps at the pins after {count} ngspice runs, "
           f"{slope * 1e6:.3f} uV per cycle per ps", flush=True)
 
-    # correct the root by what the pins showed in the last run
-    starts = FIRST_EDGE + np.arange(SETTLE_CYCLES, cycles) * PERIOD
-    time, ref = traces["ref"]
-    shown = pin_offsets(time, ref, traces["fb"][1], vdd / 2, starts)
-    error = float(np.mean(shown)) - float(np.mean(cycle_offsets(asked)[SETTLE_CYCLES:])) * 1e-12
-    print(f"pump: the pins showed the FB offset {error * 1e12:+.2f} ps from the one asked for", flush=True)
-    offset += error * 1e12
-
-    # ripple over the last cycle
-    start = FIRST_EDGE + (cycles - 1) * PERIOD - SAMPLE_LEAD
+    # ripple and pump supply power of each cycle of the last run, taken to the root along a line
     time, vp = traces["vp"]
     vi_time, vi = traces["vi"]
-    vp_phasor = phasor(time, vp, REFERENCE_HZ, start)
-    vi_phasor = phasor(vi_time, vi, REFERENCE_HZ, start)
-    window = (time >= start) & (time <= start + PERIOD)
-    ripple = vp[window].max() - vp[window].min()
+    cycles = {name: [] for name in ("vp_phasor", "vi_phasor", "ripple", "pump_p", "pump_i")}
+    for index in range(len(pins)):
+        start = FIRST_EDGE + (SETTLE_CYCLES + index) * PERIOD - SAMPLE_LEAD
+        window = (time >= start) & (time <= start + PERIOD)
+        cycles["vp_phasor"].append(phasor(time, vp, REFERENCE_HZ, start))
+        cycles["vi_phasor"].append(phasor(vi_time, vi, REFERENCE_HZ, start))
+        cycles["ripple"].append(vp[window].max() - vp[window].min())
+        for name in ("pump_p", "pump_i"):
+            cycles[name].append(measure.average_power(time, traces[f"{name}_current"][1], vdd, start, start + PERIOD))
+    figures = {name: value_at(pins, values, offset) for name, values in cycles.items()}
+    vp_phasor, vi_phasor, ripple = figures["vp_phasor"], figures["vi_phasor"], figures["ripple"]
+    powers = {name: figures[name] for name in ("pump_p", "pump_i")}
     spur = spur_dbc(kvp, vp_phasor, kvi, vi_phasor)
-
-    # pump supply power over the last cycle
-    powers = {name: measure.average_power(time, traces[f"{name}_current"][1], vdd, start, start + PERIOD)
-              for name in ("pump_p", "pump_i")}
 
     print(f"band = {band}")
     print(f"vi_lock_v = {vi_lock:.4f}")

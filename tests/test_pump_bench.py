@@ -73,66 +73,214 @@ def test_phasor_refuses_a_period_outside_the_waveform():
 
 # Zero-charge search
 
-@pytest.mark.parametrize("root", [13.7, -21.3])
-def test_search_finds_known_root(root):
+def pin_path(shift, wander=0.0):
+    """Pin offsets for the asked offsets of one run: a fixed path offset plus a cycle-to-cycle wander."""
     calls = []
 
-    def charge(offsets):
-        calls.append(list(offsets))
-        return [2.8e-6 * (offset - root) for offset in offsets]
+    def pins(asked):
+        calls.append(list(asked))
+        pattern = np.sin(2.1 * np.arange(len(asked)) + len(calls))
+        return np.asarray(asked, dtype=float) + shift + wander * pattern
+
+    return pins, calls
+
+
+@pytest.mark.parametrize("root", [13.7, -21.3])
+def test_search_finds_known_root(root):
+    pins, calls = pin_path(0.0)
+
+    def charge(asked):
+        shown = pins(asked)
+        return shown, 2.8e-6 * (shown - root)
 
     offset, slope, runs = pump_bench.zero_charge_offset(charge)
     assert offset == pytest.approx(root, abs=1e-6)
     assert slope == pytest.approx(2.8e-6)
     assert runs == 2
     assert calls[0] == list(pump_bench.OPENING_PS)
+    assert calls[1] == pytest.approx([root + step for step in pump_bench.SPREAD_PS])
 
 
-def test_search_steps_along_the_opening_slope():
-    # slightly curved: the lone runs must walk in, not jump away
-    def charge(offsets):
-        return [3e-6 * (offset - 5.0) + 4e-9 * (offset - 5.0) ** 2 for offset in offsets]
+def test_search_works_at_the_pins_through_a_path_offset():
+    # the pins show FB 38 ps earlier than asked and wander by a picosecond; the root lies past the sweep
+    root = 30.6
+    pins, calls = pin_path(-38.0, wander=1.0)
 
-    offset, _, runs = pump_bench.zero_charge_offset(charge, tolerance=0.01)
-    assert offset == pytest.approx(5.0, abs=0.02)
-    assert runs <= pump_bench.MOST_RUNS
+    def charge(asked):
+        shown = pins(asked)
+        return shown, 3.0e-6 * (shown - root)
+
+    offset, _, runs = pump_bench.zero_charge_offset(charge)
+    assert offset == pytest.approx(root, abs=1e-6)
+    assert runs == 2
+    assert np.mean(calls[1]) == pytest.approx(root + 38.0, abs=1.5)
+
+
+@pytest.mark.parametrize("bend, runs", [(-8e-6, 2), (8e-6, 2), (-4e-5, 3), (4e-5, 3)])
+def test_search_stops_once_the_root_lies_among_the_cycles(bend, runs):
+    # a bend far out tilts the opening line, so its root misses by about 1.6 ps (inside the spread) or 7 to 9 ps
+    root = 8.0
+    calls = []
+
+    def charge(asked):
+        calls.append(list(asked))
+        shown = np.asarray(asked, dtype=float)
+        return shown, 3e-6 * (shown - root) + bend * (shown > 30)
+
+    offset, _, found = pump_bench.zero_charge_offset(charge, opening=(-40.0, 40.0))
+    assert offset == pytest.approx(root, abs=1e-6)
+    assert found == runs
+    assert min(calls[-1]) - pump_bench.TOLERANCE_PS <= root <= max(calls[-1]) + pump_bench.TOLERANCE_PS
+    if runs > 2:
+        assert not min(calls[1]) - pump_bench.TOLERANCE_PS <= root <= max(calls[1]) + pump_bench.TOLERANCE_PS
 
 
 def test_search_handles_a_steeper_slope_near_the_root():
     # twice the sweep's slope within a few ps of the root, as a detector can give
     root = -7.1
 
-    def charge(offsets):
-        return [3.5e-6 * (x - root) * (1 + math.exp(-((x - root) / 6) ** 2)) for x in offsets]
+    def charge(asked):
+        shown = np.asarray(asked, dtype=float)
+        return shown, 3.5e-6 * (shown - root) * (1 + np.exp(-((shown - root) / 6) ** 2))
 
     offset, _, runs = pump_bench.zero_charge_offset(charge, tolerance=0.1)
     assert offset == pytest.approx(root, abs=0.1)
     assert runs <= pump_bench.MOST_RUNS
 
 
+def test_search_keeps_the_sweep_slope_when_close_points_disagree():
+    # noise on the spread's cycles tilts their own line backwards; the sweep's slope must stand in
+    root = 2.0
+
+    def charge(asked):
+        shown = np.asarray(asked, dtype=float)
+        noise = np.array([4e-6, 0.0, -4e-6]) if len(asked) == 3 else 0.0
+        return shown, 3e-6 * (shown - root) + noise
+
+    offset, slope, _ = pump_bench.zero_charge_offset(charge)
+    assert slope == pytest.approx(3e-6)
+    assert offset == pytest.approx(root, abs=0.5)
+
+
 def test_search_refuses_wrong_sense():
     with pytest.raises(RuntimeError, match="sense"):
-        pump_bench.zero_charge_offset(lambda offsets: [-1e-6 * offset for offset in offsets])
+        pump_bench.zero_charge_offset(lambda asked: (asked, [-1e-6 * offset for offset in asked]))
 
 
 def test_search_raises_when_it_does_not_converge():
-    # single runs that disagree with the sweep keep the root moving
+    # runs that disagree with the sweep keep the root moving
     state = {"calls": 0}
 
-    def charge(offsets):
+    def charge(asked):
         state["calls"] += 1
-        if len(offsets) > 1:
-            return [1e-6 * offset for offset in offsets]
-        return [5e-5 * (-1) ** state["calls"]]
+        if len(asked) == len(pump_bench.OPENING_PS):
+            return asked, [1e-6 * offset for offset in asked]
+        return asked, [5e-5 * (-1) ** state["calls"]] * len(asked)
 
     with pytest.raises(RuntimeError, match="did not converge"):
         pump_bench.zero_charge_offset(charge)
 
 
-@pytest.mark.parametrize("garbled", [[float("nan")] * 6, [1.0, 2.0], ["x"] * 6])
+@pytest.mark.parametrize("garbled", [
+    ([0.0] * 6, [float("nan")] * 6),
+    ([0.0, 1.0], [1.0, 2.0]),
+    ([float("nan")] * 6, [1e-6] * 6),
+    (["x"] * 6, [1e-6] * 6),
+    ([1e-6] * 6,),
+])
 def test_search_refuses_garbled_charge(garbled):
     with pytest.raises(ValueError):
-        pump_bench.zero_charge_offset(lambda offsets: garbled)
+        pump_bench.zero_charge_offset(lambda asked: garbled)
+
+
+# Figures taken to the root
+
+def test_value_at_follows_a_line_in_both_orders():
+    pins = [8.0, 10.0, 12.0]
+    values = [1.0, 2.0, 3.0]
+    assert pump_bench.value_at(pins, values, 9.0) == pytest.approx(1.5)
+    assert pump_bench.value_at(pins[::-1], values[::-1], 9.0) == pytest.approx(1.5)
+    assert pump_bench.value_at(pins, values[::-1], 9.0) == pytest.approx(2.5)
+
+
+def test_value_at_takes_complex_phasors():
+    found = pump_bench.value_at([0.0, 2.0], [1e-3 + 1e-3j, 3e-3 - 1e-3j], 0.5)
+    assert found == pytest.approx(1.5e-3 + 0.5e-3j)
+
+
+def test_value_at_averages_where_the_pins_coincide():
+    assert pump_bench.value_at([5.0, 5.0], [1.0, 3.0], 9.0) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("pins, values, offset", [
+    ([1.0, 2.0], [1.0], 1.5),
+    ([], [], 1.0),
+    ([1.0, float("nan")], [1.0, 2.0], 1.5),
+    ([1.0, 2.0], [1.0, 2.0], float("nan")),
+])
+def test_value_at_refuses_garbled_input(pins, values, offset):
+    with pytest.raises(ValueError):
+        pump_bench.value_at(pins, values, offset)
+
+
+# Band search
+
+TT_BANDS = [830e6, 775.9e6, 735e6, 700e6, 584e6, 539e6, 501e6, 468e6, 439e6, 413e6, 390e6, 370e6, 351e6, 334e6,
+            319e6, 305e6]
+
+
+def band_runs(table):
+    calls = []
+
+    def frequencies(bands):
+        calls.append(list(bands))
+        return [table[band] for band in bands]
+
+    return frequencies, calls
+
+
+@pytest.mark.parametrize("target, start", [(800e6, 1), (810e6, 1), (700e6, 1), (500e6, 1), (320e6, 14), (900e6, 5),
+                                           (300e6, 12), (760e6, 2)])
+def test_band_search_agrees_with_the_full_sweep(target, start):
+    frequencies, calls = band_runs(TT_BANDS)
+    band, known = pump_bench.find_band(frequencies, target, start)
+    assert band == pump_bench.pick_band(TT_BANDS, target)
+    assert all(known[run] == TT_BANDS[run] for run in known)
+    assert sum(len(call) for call in calls) < len(TT_BANDS)
+
+
+def test_band_search_runs_three_bands_at_tt():
+    frequencies, calls = band_runs(TT_BANDS)
+    assert pump_bench.find_band(frequencies)[0] == 1
+    assert calls == [[0, 1, 2]]
+
+
+def test_band_search_steps_up_and_down():
+    # fast corner: 800 MHz lies between bands 3 and 4
+    fast = [f * 1.16 for f in TT_BANDS]
+    frequencies, calls = band_runs(fast)
+    assert pump_bench.find_band(frequencies)[0] == pump_bench.pick_band(fast)
+    assert calls == [[0, 1, 2], [3], [4]]
+
+    # slow corner: band 0 is the fastest there is
+    slow = [f * 0.85 for f in TT_BANDS]
+    frequencies, calls = band_runs(slow)
+    assert pump_bench.find_band(frequencies)[0] == 0
+    assert calls == [[0, 1, 2]]
+
+
+def test_band_search_refuses_a_ring_that_does_not_slow_down():
+    table = list(TT_BANDS)
+    table[0], table[2] = table[2], table[0]
+    frequencies, _ = band_runs(table)
+    with pytest.raises(RuntimeError, match="slow down"):
+        pump_bench.find_band(frequencies)
+
+
+@pytest.mark.parametrize("garbled", [[float("nan")] * 3, [800e6, 700e6], [800e6, -1.0, 600e6]])
+def test_band_search_refuses_garbled_frequencies(garbled):
+    with pytest.raises(ValueError):
+        pump_bench.find_band(lambda bands: garbled)
 
 
 # Drift per cycle, band and lock point
@@ -153,9 +301,9 @@ def test_cycle_drifts_refuse_a_short_waveform():
         pump_bench.cycle_drifts(time, np.zeros_like(time), pump_bench.SETTLE_CYCLES + 3)
 
 
-def test_lone_offset_runs_check_cycles():
-    cycles = pump_bench.cycle_offsets([-4.0])
-    assert cycles == [-4.0] * (pump_bench.SETTLE_CYCLES + pump_bench.CHECK_CYCLES)
+def test_runs_settle_at_the_middle_offset():
+    cycles = pump_bench.cycle_offsets([4.0, -4.0, 0.0])
+    assert cycles == [0.0] * pump_bench.SETTLE_CYCLES + [4.0, -4.0, 0.0]
     with pytest.raises(ValueError):
         pump_bench.cycle_offsets([])
 
