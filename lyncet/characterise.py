@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +35,12 @@ PERIOD_AT_BAND0_S = 1.185e-9
 PERIOD_PER_BAND_S = 0.123e-9
 SPEED_CYCLES = 9
 SPEED_SKIP_CYCLES = 5
+
+# ngspice processes at once, and the ring bands of each run
+# Each run costs a second or two to load the models, so there are few of them, largest first so that they end
+# close together beside the pump run.
+PROCESSES = 3
+RUN_BANDS = (6, 5, 3, 2)
 
 # Pumps and filter
 PRESET_VI = 0.85
@@ -306,8 +313,34 @@ def ring_speed(header, netlist, folder, vdd):
     return periods[0] - slope * ends[0], slope
 
 
-def ring_table(header, netlist, folder, vdd):
-    """Tuning table of every band from one transient per band, in one ngspice process."""
+def band_groups(bands, sizes=RUN_BANDS):
+    """Bands in order, in runs of the given sizes; the sizes must add up to the number of bands."""
+    bands = list(bands)
+    if sum(sizes) != len(bands) or any(size < 1 for size in sizes):
+        raise ValueError(f"runs of {', '.join(str(size) for size in sizes)} bands do not hold {len(bands)} bands")
+    starts = np.cumsum([0, *sizes])
+    return [bands[start:stop] for start, stop in zip(starts[:-1], starts[1:])]
+
+
+def results(futures):
+    """Results of the futures in order; on the first failure the runs not yet started are cancelled."""
+    try:
+        return [future.result() for future in futures]
+    except BaseException:
+        for future in futures:
+            future.cancel()
+        raise
+
+
+def ring_table(header, netlist, folder, vdd, pool=None):
+    """Tuning table of every band, from one transient per band, in runs of RUN_BANDS bands.
+
+    The runs go to pool, or to a pool of PROCESSES of their own. Each band's transient is the same whichever
+    process it runs in.
+    """
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=PROCESSES) as own:
+            return ring_table(header, netlist, folder, vdd, own)
     folder = Path(folder)
 
     # a short run of the end bands sets every band's step and schedule
@@ -317,10 +350,16 @@ def ring_table(header, netlist, folder, vdd):
     schedules = {band: (ring_schedule(band, nominal_period(band, speed)), nominal_period(band, speed))
                  for band in BANDS}
 
-    print(f"characterise: ring tuning, 16 bands, VI {VI_GRID[0]} to {VI_GRID[-1]} V, VP - VMID "
-          f"{', '.join(f'{vp:+.1f}' for vp in VP_GRID)} V", flush=True)
-    spice.run(ring_deck(header, netlist, vdd, schedules), folder, "ring_table",
-              outputs=[f"ring_{band}" for band in BANDS])
+    # bands in parallel runs
+    groups = band_groups(BANDS)
+    print(f"characterise: ring tuning, 16 bands in {len(groups)} runs, VI {VI_GRID[0]} to {VI_GRID[-1]} V, "
+          f"VP - VMID {', '.join(f'{vp:+.1f}' for vp in VP_GRID)} V", flush=True)
+    futures = [pool.submit(spice.run, ring_deck(header, netlist, vdd, {band: schedules[band] for band in group}),
+                           folder, f"ring_table_{index}", outputs=[f"ring_{band}" for band in group])
+               for index, group in enumerate(groups)]
+    results(futures)
+
+    # read every band
     frequencies = np.zeros((len(BANDS), len(VI_GRID), len(VP_GRID)))
     for index, band in enumerate(BANDS):
         traces = spice.read_wrdata(folder / f"ring_{band}", ["outp", "outn"])
@@ -452,10 +491,14 @@ def pump_figures(log):
     return currents, rp, cp, ci, leakage
 
 
-def pumps(header, netlist, folder, vdd):
-    """Pump currents at every code (the mean of forced up and down), Rp, Cp, Ci and leakage at the corner."""
+def pump_start(header, netlist, folder, vdd, pool):
+    """The pump run, started in pool; its future gives the log."""
     print("characterise: pump currents at 16 codes, forced up and down, and the loop filter", flush=True)
-    log = spice.run(pump_deck(header, netlist, vdd), folder, "pumps")
+    return pool.submit(spice.run, pump_deck(header, netlist, vdd), folder, "pumps")
+
+
+def pump_model(log):
+    """Pump currents at every code (the mean of forced up and down), Rp, Cp, Ci and leakage from the pump log."""
     currents, rp, cp, ci, leakage = pump_figures(log)
     (up_p, down_p), (up_i, down_i) = currents["p"], currents["i"]
 
@@ -470,9 +513,12 @@ def pumps(header, netlist, folder, vdd):
 
 
 def parameters(header, netlist, folder, vdd, corner):
+    """Model parameters of the corner; the pump run goes beside the ring runs, PROCESSES at once."""
     folder = Path(folder)
-    table = ring_table(header, netlist, folder, vdd)
-    return model.Parameters(table, pumps(header, netlist, folder, vdd), corner=corner)
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        log = pump_start(header, netlist, folder, vdd, pool)
+        table = ring_table(header, netlist, folder, vdd, pool)
+        return model.Parameters(table, pump_model(log.result()), corner=corner)
 
 
 # Command line: tuning tables for tests/cases

@@ -3,6 +3,7 @@
 import csv
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -76,8 +77,11 @@ def kick_times(period):
     return [(WARM_CYCLES + index * KICK_SPACING + index / KICKS) * period for index in range(KICKS)]
 
 
-def isf_deck(header, netlist, vdd, band, vi, period):
-    """The ring at its lock point with charge kicks on OUTP, then a current step into its supply node."""
+def isf_deck(header, netlist, vdd, band, vi, period, reference=False):
+    """The ring at its lock point with charge kicks on OUTP, then a current step into its supply node.
+
+    The reference deck runs the same transient with the kicks set to zero, for a second process.
+    """
     lines, text = characterise.head(header, netlist, "Lyncet ring impulse sensitivity")
     inner = ("P1", "P2", "N1", "N2", SUPPLY_NODE)
     kicks = kick_times(period)
@@ -112,15 +116,15 @@ def isf_deck(header, netlist, vdd, band, vi, period):
         ".control",
         "set num_threads=1",
 
-        # the same run with the kicks and without them, to compare their crossings
-        tran,
-        "wrdata isf v(outp) v(outn) " + " ".join(f"v(probe_{node.lower()})" for node in inner),
-        "alter @ikick[pwl] = [ " + " ".join(point.split()[0] + " 0" for point in points) + " ]",
-        tran,
-        "wrdata isf_reference v(outp) v(outn)",
-        ".endc",
-        ".end",
     ]
+
+    # the same run with the kicks and without them, to compare their crossings
+    if reference:
+        lines += ["alter @ikick[pwl] = [ " + " ".join(point.split()[0] + " 0" for point in points) + " ]",
+                  tran, "wrdata isf_reference v(outp) v(outn)"]
+    else:
+        lines += [tran, "wrdata isf v(outp) v(outn) " + " ".join(f"v(probe_{node.lower()})" for node in inner)]
+    lines += [".endc", ".end"]
     return "\n".join(lines).replace("{vdd}", f"{vdd}") + "\n", kicks, step_at
 
 
@@ -423,11 +427,15 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
     period = 1 / (entry.ratio * model.FREF)
     text = Path(netlist).read_text(errors="replace")
 
-    # impulse sensitivity and supply sensitivity in one transient
+    # impulse and supply sensitivity from the kicked run, beside a plain run
     print(f"noise: ring impulse sensitivity, {KICKS} kicks of {KICK_CHARGE * 1e15:g} fC on OUTP, "
           f"band {entry.band}, VI {vi:.3f} V", flush=True)
     deck, kicks, step_at = isf_deck(header, netlist, vdd, entry.band, vi, period)
-    spice.run(deck, folder / "isf", "isf", outputs=["isf", "isf_reference"])
+    plain_deck, _, _ = isf_deck(header, netlist, vdd, entry.band, vi, period, reference=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        characterise.results([pool.submit(spice.run, deck, folder / "isf", "isf", outputs=["isf"]),
+                              pool.submit(spice.run, plain_deck, folder / "isf", "isf_reference",
+                                          outputs=["isf_reference"])])
     names = ["outp", "outn", "p1", "p2", "n1", "n2", "vr"]
     traces = spice.read_wrdata(folder / "isf" / "isf", names)
     time, outp = traces["outp"]
@@ -449,10 +457,21 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
     window = (time >= reference) & (time <= reference + cycle)
     supply_level = float(np.mean(traces["vr"][1][window]))
 
-    # core device noise at each phase, weighted by the sensitivity there
+    # core and front-end .noise runs side by side
     print(f"noise: ring core .noise at {PHASES} points of the cycle", flush=True)
+    print("noise: bias, pumps, Rp and the ring's bias devices by .noise at lock", flush=True)
     outputs = [f"core_{phase}" for phase in range(PHASES)]
-    spice.run(core_deck(header, netlist, vdd, entry.band, vi, levels), folder / "core", "core", outputs=outputs)
+    levels_static = {node: float(levels[node][0]) for node in CORE_NODES}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        characterise.results([
+            pool.submit(spice.run, core_deck(header, netlist, vdd, entry.band, vi, levels), folder / "core", "core",
+                        outputs=outputs),
+            pool.submit(spice.run, front_deck(header, netlist, vdd, entry.band, (entry.pcode, entry.icode), vi,
+                                              levels_static, supply_level), folder / "front", "front",
+                        outputs=["front_supply", "front_pump_p", "front_pump_i", "front_vmid", "front_iring",
+                                 "front_vmid_gain", "front_iring_gain"])])
+
+    # core device noise at each phase, weighted by the sensitivity there
     order = np.argsort(phases)
     weights = np.interp((np.arange(PHASES) + 0.5) / PHASES, phases[order], sensitivity[order], period=1.0)
     frequency = None
@@ -464,12 +483,6 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
     ring_core = drive / (2 * np.pi * frequency) ** 2
 
     # front end: supply node current with the pumps off, then the pump currents forced on
-    print("noise: bias, pumps, Rp and the ring's bias devices by .noise at lock", flush=True)
-    levels_static = {node: float(levels[node][0]) for node in CORE_NODES}
-    spice.run(front_deck(header, netlist, vdd, entry.band, (entry.pcode, entry.icode), vi, levels_static,
-                         supply_level), folder / "front", "front",
-              outputs=["front_supply", "front_pump_p", "front_pump_i", "front_vmid", "front_iring",
-                       "front_vmid_gain", "front_iring_gain"])
     rp_devices = resistors_between(text, "pump_p", "VP", "VMID")
     frequency_front, _, devices, _ = read_spectra(folder / "front" / "front_supply")
     if not np.allclose(frequency_front, frequency):

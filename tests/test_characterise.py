@@ -1,6 +1,8 @@
 """Tests of the block characterisation for the model"""
 
 import math
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -139,3 +141,73 @@ def test_instance_connects_ports_by_name():
         characterise.instance(text, "ring", "xring", {"VSS": "0", "VDD": "supply", "VI": "a"})
     with pytest.raises(RuntimeError):
         characterise.instance(text, "bias", "xbias", {})
+
+
+def test_band_groups_cover_every_band_once_in_order():
+    groups = characterise.band_groups(range(16))
+    assert [band for group in groups for band in group] == list(range(16))
+    assert [len(group) for group in groups] == list(characterise.RUN_BANDS)
+    assert characterise.band_groups(range(5), (3, 2)) == [[0, 1, 2], [3, 4]]
+    assert characterise.band_groups(range(5), (2, 3)) == [[0, 1], [2, 3, 4]]
+    with pytest.raises(ValueError):
+        characterise.band_groups(range(16), (6, 5, 3))
+    with pytest.raises(ValueError):
+        characterise.band_groups(range(16), (6, 5, 3, 3))
+    with pytest.raises(ValueError):
+        characterise.band_groups(range(3), (3, 0))
+
+
+def test_results_keep_order_and_cancel_the_rest_on_a_failure():
+    def slow(value):
+        time.sleep(0.05)
+        return value
+
+    def broken():
+        raise RuntimeError("ngspice failed")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        assert characterise.results([pool.submit(slow, 1), pool.submit(lambda: 2)]) == [1, 2]
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        futures = [pool.submit(broken), pool.submit(slow, 3), pool.submit(slow, 4)]
+        with pytest.raises(RuntimeError):
+            characterise.results(futures)
+    assert futures[2].cancelled()
+
+
+CELLS = """.subckt bias VDD VSS EN IRING IPU IIU VMID
+.ends
+.subckt ring VDD VSS VI VP VMID IRING OUTP OUTN BAND0 BAND1 BAND2 BAND3
+XM1 OUTP P1 VR VSS nfet
+XM2 OUTN P2 N1 N2 pfet
+.ends
+.subckt clkbuf VDD VSS OUTP OUTN DIVCK CLKOUT
+.ends
+"""
+
+
+def control_blocks(deck):
+    """Each band's lines of a ring deck's control section, keyed by band."""
+    blocks, lines = {}, None
+    for line in deck.split(".control\n", 1)[1].split("\n"):
+        if line.startswith("alter vband0 "):
+            lines = []
+        if lines is not None:
+            lines.append(line)
+        if line.startswith("echo ring band "):
+            blocks[int(line.split()[3])] = lines
+            lines = None
+    return blocks
+
+
+def test_ring_runs_hold_each_band_as_the_single_run_does(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "kit_cells_missing", lambda text, extra=(): "")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    schedules = {band: (characterise.ring_schedule(band), characterise.nominal_period(band)) for band in range(16)}
+    whole = control_blocks(characterise.ring_deck("header.spice", netlist, 1.8, schedules))
+    assert sorted(whole) == list(range(16))
+    for group in characterise.band_groups(range(16)):
+        part = characterise.ring_deck("header.spice", netlist, 1.8, {band: schedules[band] for band in group})
+        blocks = control_blocks(part)
+        assert sorted(blocks) == group
+        assert all(blocks[band] == whole[band] for band in group)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from lyncet import noise
+from lyncet import characterise, noise
 
 PERIOD = 1.25e-9
 
@@ -157,3 +157,40 @@ def test_read_spectra_takes_both_ways_of_naming_generators(tmp_path):
     path.write_text(MIXED.replace(" 5e-9\n", " 6e-9\n"))
     with pytest.raises(RuntimeError):
         noise.read_spectra(path)
+
+
+CELLS = """.subckt bias VDD VSS EN IRING IPU IIU VMID
+.ends
+.subckt ring VDD VSS VI VP VMID IRING OUTP OUTN BAND0 BAND1 BAND2 BAND3
+XM1 OUTP P1 VR VSS nfet
+XM2 OUTN P2 N1 N2 pfet
+.ends
+.subckt clkbuf VDD VSS OUTP OUTN DIVCK CLKOUT
+.ends
+"""
+
+
+def test_isf_reference_deck_runs_the_same_transient_without_kicks(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "kit_cells_missing", lambda text, extra=(): "")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    kicked, kicks, step_at = noise.isf_deck("header.spice", netlist, 1.8, 3, 0.9, PERIOD)
+    plain, plain_kicks, plain_step = noise.isf_deck("header.spice", netlist, 1.8, 3, 0.9, PERIOD, reference=True)
+    assert (kicks, step_at) == (plain_kicks, plain_step)
+
+    # the circuits agree, and each control section runs one transient
+    kicked_head, kicked_control = kicked.split(".control\n")
+    plain_head, plain_control = plain.split(".control\n")
+    assert kicked_head == plain_head
+    kicked_lines, plain_lines = kicked_control.split("\n"), plain_control.split("\n")
+    tran = [line for line in kicked_lines if line.startswith("tran ")]
+    assert len(tran) == 1 and [line for line in plain_lines if line.startswith("tran ")] == tran
+    assert any(line.startswith("wrdata isf v(outp)") for line in kicked_lines)
+    assert not any("isf_reference" in line or line.startswith("alter") for line in kicked_lines)
+
+    # the plain run sets every kick to zero ahead of its transient
+    alter = [line for line in plain_lines if line.startswith("alter @ikick[pwl]")]
+    assert len(alter) == 1 and plain_lines.index(alter[0]) < plain_lines.index(tran[0])
+    values = alter[0].split("[", 2)[2].strip(" ]").split()[1::2]
+    assert len(values) == 1 + 4 * noise.KICKS and set(values) == {"0"}
+    assert "wrdata isf_reference v(outp) v(outn)" in plain_lines
