@@ -149,6 +149,18 @@ def trimmed(parameters, fc_scale, ratio_scale):
 
 # Bench
 
+def least_margin(rows):
+    """Ratio and phase margin of the row with the least margin, from (ratio, vi, fc, margin) rows."""
+    rows = list(rows)
+    if not rows:
+        raise RuntimeError("no ratio has a phase margin")
+    margins = [row[3] for row in rows]
+    if not all(math.isfinite(margin) for margin in margins):
+        raise RuntimeError(f"a phase margin is not a finite number: {margins}")
+    ratio, _, _, margin = min(rows, key=lambda row: row[3])
+    return ratio, margin
+
+
 def entries_by_ratio(codes):
     entries = {entry.ratio: entry for entry in codes}
     missing = [ratio for ratio in RATIOS if ratio not in entries]
@@ -222,6 +234,8 @@ def main(argv=None):
                         help="also run the codes at the corners of the trim tolerance")
     parser.add_argument("--temperature-drift", action="store_true",
                         help="only calibrate at -40 C and run at 125 C with the codes held, and the reverse")
+    parser.add_argument("--margin", action="store_true",
+                        help="only the block runs, the calibration and the least phase margin over every ratio")
     options = parser.parse_args(argv)
     from . import calibrate
 
@@ -250,6 +264,11 @@ def main(argv=None):
 
     # every ratio
     rows = list(report_ratios(parameters, entries))
+    if options.margin:
+        ratio, margin = least_margin(rows)
+        print(f"loop: least phase margin {margin:.2f} deg, at ratio {ratio}", flush=True)
+        print(f"phase_margin_deg = {margin:.4f}")
+        return
     for name, column in (("vi_lock_v", 1), ("bandwidth_mhz", 2), ("phase_margin_deg", 3)):
         for row in rows:
             value = row[column] / 1e6 if name == "bandwidth_mhz" else row[column]

@@ -110,3 +110,17 @@ def test_header_at_another_temperature(tmp_path):
     header.write_text(".temp 27\n.temp 125\n")
     with pytest.raises(RuntimeError):
         loop_bench.header_at(header, 125, tmp_path)
+
+
+def test_least_margin_takes_the_lowest_row_in_either_order():
+    rows = [(16, 0.8, 1.9e6, 59.4), (24, 0.9, 1.7e6, 57.7), (32, 1.0, 1.6e6, 58.1)]
+    assert loop_bench.least_margin(rows) == (24, 57.7)
+    assert loop_bench.least_margin(rows[::-1]) == (24, 57.7)
+    assert loop_bench.least_margin(iter(rows)) == (24, 57.7)
+
+
+def test_least_margin_refuses_no_rows_or_a_missing_margin():
+    with pytest.raises(RuntimeError):
+        loop_bench.least_margin([])
+    with pytest.raises(RuntimeError):
+        loop_bench.least_margin([(16, 0.8, 1.9e6, 59.4), (17, 0.8, 1.9e6, math.nan)])
