@@ -16,8 +16,19 @@ VP_LEVEL = 0.85
 # top of the lock range: the fastest band at the highest VI a lock point may use
 TOP_BAND = 0
 TOP_VI = 1.2
+
+# Each run starts from its operating point and is measured over CYCLES periods after SKIP. By then the ring
+# is within 1 % of its settled period at every corner, and within 0.2 % a cycle later (low VI at ss_hot is
+# slowest), so the window's mean is within 0.01 % of a settled one. The fast bands still creep up by about
+# 0.01 % a nanosecond while their open band capacitors charge, so they read up to 0.17 % below a window
+# reaching 60 ns.
+# The bands run from the slowest up, so each run's stop comes from a run already made: the first stops at
+# STOP, a band's first level at its slower neighbour's period times BAND_MARGIN, and every later level at the
+# previous level's period, since VI raises the frequency.
+SKIP = 10e-9
+CYCLES = 7
 STOP = 60e-9
-SKIP = 15e-9
+BAND_MARGIN = 1.1
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1"]
 VECTORS = ["outp", "outn", "clkout", "ring_current", "clkbuf_current"]
 
@@ -35,6 +46,8 @@ def kit_cells_missing(netlist):
 def deck(header, netlist, vdd, bands=BANDS, levels=VI_LEVELS, top=True):
     """One deck that runs the bands at the VI levels, each run written to run_BAND_INDEX."""
     first, last = bands[0], bands[-1]
+    if top and (TOP_BAND not in bands or top_index(levels) < 0):
+        raise ValueError(f"the top run needs band {TOP_BAND} at a VI level at or below {TOP_VI} V")
     level_list = " ".join(f"{level}" for level in levels)
     lines = [
         "* Lyncet ring tuning bench",
@@ -74,8 +87,13 @@ def deck(header, netlist, vdd, bands=BANDS, levels=VI_LEVELS, top=True):
         # every band and VI level in one process; the step grows with the band, about 60 points a cycle
         ".control",
         "set num_threads=1",
-        f"let band = {first}",
-        f"while band < {last + 1}",
+        f"let skip = {SKIP * 1e9:g}n",
+        f"let stop = {STOP * 1e9:g}n",
+        "let period = 0",
+        "let band_period = 0",
+        "let top_period = 0",
+        f"let band = {last}",
+        f"while band > {first - 1}",
         "  alter vband0 dc = {vdd} * (band % 2)",
         "  alter vband1 dc = {vdd} * (floor(band / 2) % 2)",
         "  alter vband2 dc = {vdd} * (floor(band / 4) % 2)",
@@ -84,14 +102,28 @@ def deck(header, netlist, vdd, bands=BANDS, levels=VI_LEVELS, top=True):
         "  let index = 0",
         f"  foreach level {level_list}",
         "    alter vvi dc = $level",
-        f"    tran $&step {STOP * 1e9:g}n 0 $&step",
+        "    tran $&step $&stop 0 $&step",
         "    let ring_current = -i(vring_supply)",
         "    let clkbuf_current = -i(vclkbuf_supply)",
         "    wrdata run_{$&band}_{$&index} v(outp) v(outn) v(clkout) ring_current clkbuf_current",
+
+        # window period, which sets the next stop; a run too short for the window fails here
+        "    let difference = v(outp) - v(outn)",
+        "    meas tran cycles_after_skip trig difference val=0 td=$&skip rise=1"
+        f" targ difference val=0 td=$&skip rise={CYCLES + 1}",
+        f"    let period = cycles_after_skip / {CYCLES}",
+        "    if index = 0",
+        "      let band_period = period",
+        "    end",
+        f"    if band = {TOP_BAND} & index = {top_index(levels)}",
+        "      let top_period = period",
+        "    end",
+        f"    let stop = skip + {CYCLES + 1} * period",
         "    echo finished band $&band level $level",
         "    let index = index + 1",
         "  end",
-        "  let band = band + 1",
+        f"  let stop = skip + {CYCLES + 1} * {BAND_MARGIN} * band_period",
+        "  let band = band - 1",
         "end",
 
         # fastest band at the top of the lock range
@@ -102,28 +134,45 @@ def deck(header, netlist, vdd, bands=BANDS, levels=VI_LEVELS, top=True):
     return "\n".join(lines).replace("{vdd}", f"{vdd}") + "\n"
 
 
+def top_index(levels):
+    """Index of the highest VI level at or below TOP_VI, whose period bounds the top run's."""
+    below = [index for index, level in enumerate(levels) if level <= TOP_VI]
+    return max(below) if below else -1
+
+
 def top_lines(vdd):
     return [*(f"alter vband{bit} dc = {vdd * ((TOP_BAND >> bit) & 1):g}" for bit in range(4)),
             f"alter vvi dc = {TOP_VI}",
-            f"tran 13p {STOP * 1e9:g}n 0 13p",
+            f"let stop = skip + {CYCLES + 1} * top_period",
+            "tran 13p $&stop 0 13p",
             "let ring_current = -i(vring_supply)",
             "let clkbuf_current = -i(vclkbuf_supply)",
             "wrdata run_top v(outp) v(outn) v(clkout) ring_current clkbuf_current",
             "echo finished the top of the lock range"]
 
 
-def settled_frequency(time, value, level, skip):
-    """Frequency of the rising crossings after skip; the two halves of the window must agree."""
+def window_edges(time, value, level, skip, cycles=CYCLES):
+    """The first cycles + 1 rising crossings after skip; the two halves of the window must agree."""
     edges = measure.crossings(time, value, level, 1)
     edges = edges[edges >= skip]
     if edges.size < 7:
         raise RuntimeError(f"{edges.size} rising edges after {skip * 1e9:g} ns: the ring does not oscillate")
+    if edges.size < cycles + 1:
+        raise RuntimeError(f"{edges.size} rising edges after {skip * 1e9:g} ns, fewer than the {cycles + 1} "
+                           "of the window: the run stopped too early")
+    edges = edges[:cycles + 1]
     half = edges.size // 2
     first = (half - 1) / (edges[half - 1] - edges[0])
     second = (edges.size - half - 1) / (edges[-1] - edges[half])
     if abs(first - second) > SETTLE_TOLERANCE * second:
         raise RuntimeError(f"ring not settled: {first / 1e6:.1f} then {second / 1e6:.1f} MHz")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    return edges
+
+
+def settled_frequency(time, value, level, skip, cycles=CYCLES):
+    """Frequency over the first cycles periods after skip."""
+    edges = window_edges(time, value, level, skip, cycles)
+    return cycles / (edges[-1] - edges[0])
 
 
 def high_share(time, value, level, skip):
@@ -144,20 +193,23 @@ def measure_run(path, vdd):
     traces = spice.read_wrdata(path, VECTORS)
     time, outp = traces["outp"]
     difference = outp - traces["outn"][1]
-    frequency = settled_frequency(time, difference, 0.0, SKIP)
+    edges = window_edges(time, difference, 0.0, SKIP)
+    frequency = CYCLES / (edges[-1] - edges[0])
 
-    # the buffer must give a full swing at the ring's frequency
+    # the buffer must give a full swing at the ring's frequency; CLKOUT lags, so its window is a cycle shorter
     clock = traces["clkout"][1]
     window = time >= SKIP
     if clock[window].min() > 0.1 * vdd or clock[window].max() < 0.9 * vdd:
         raise RuntimeError(f"{path}: CLKOUT swings only {clock[window].min():.2f} to {clock[window].max():.2f} V")
-    clock_frequency = settled_frequency(time, clock, vdd / 2, SKIP)
+    clock_frequency = settled_frequency(time, clock, vdd / 2, SKIP, CYCLES - 1)
     if abs(clock_frequency - frequency) > 0.01 * frequency:
         raise RuntimeError(f"{path}: CLKOUT at {clock_frequency / 1e6:.1f} MHz, ring at {frequency / 1e6:.1f} MHz")
+
+    # powers over the window's whole cycles
     return {
         "f_mhz": frequency / 1e6,
-        "ring_mw": 1e3 * measure.average_power(time, traces["ring_current"][1], vdd, SKIP, time[-1]),
-        "clkbuf_mw": 1e3 * measure.average_power(time, traces["clkbuf_current"][1], vdd, SKIP, time[-1]),
+        "ring_mw": 1e3 * measure.average_power(time, traces["ring_current"][1], vdd, edges[0], edges[-1]),
+        "clkbuf_mw": 1e3 * measure.average_power(time, traces["clkbuf_current"][1], vdd, edges[0], edges[-1]),
         "clkout_duty": high_share(time, clock, vdd / 2, SKIP),
     }
 

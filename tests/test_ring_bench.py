@@ -148,8 +148,86 @@ def test_floor_deck_runs_one_band_at_one_level(tmp_path):
     cells.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
                      ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
     text = ring_bench.deck("header.spice", cells, 1.8, bands=[15], levels=[0.45], top=False)
-    assert "let band = 15" in text and "while band < 16" in text
+    assert "let band = 15\n" in text and "while band > 14\n" in text
     assert "foreach level 0.45\n" in text
     assert "run_top" not in text
     full = ring_bench.deck("header.spice", cells, 1.8)
-    assert "let band = 0" in full and "foreach level 0.45 0.85 1.25\n" in full and "run_top" in full
+    assert "let band = 15\n" in full and "while band > -1\n" in full and "let band = band - 1\n" in full
+    assert "foreach level 0.45 0.85 1.25\n" in full and "run_top" in full
+
+
+def test_window_is_the_first_cycles_after_the_skip():
+    print(f"checking that the window holds the first {ring_bench.CYCLES} periods after the skip")
+    time = np.linspace(0, 60e-9, 60001)
+    # 800 MHz until 22 ns, then 900 MHz
+    phase = np.where(time < 22e-9, 800e6 * time, 800e6 * 22e-9 + 900e6 * (time - 22e-9))
+    value = np.sin(2 * np.pi * phase)
+    edges = ring_bench.window_edges(time, value, 0.0, 10e-9)
+    assert edges.size == ring_bench.CYCLES + 1
+    assert edges[0] >= 10e-9 and edges[0] - 10e-9 < 1.25e-9
+    assert ring_bench.settled_frequency(time, value, 0.0, 10e-9) == pytest.approx(800e6, rel=1e-4)
+    assert ring_bench.settled_frequency(time, value, 0.0, 30e-9) == pytest.approx(900e6, rel=1e-4)
+
+
+def test_run_too_short_for_the_window_raises():
+    print("checking a run that ends before the window's last edge")
+    # CYCLES edges after 10 ns: enough to oscillate, one too few for the window
+    time = np.linspace(0, 10e-9 + (ring_bench.CYCLES - 0.5) * 1.25e-9, 20001)
+    value = np.sin(2 * np.pi * 800e6 * time)
+    with pytest.raises(RuntimeError, match="stopped too early"):
+        ring_bench.settled_frequency(time, value, 0.0, 10e-9)
+
+
+def write_run(path, frequency, stop, current_mean=1e-3, vdd=1.8):
+    """A wrdata file of a ring at frequency with a supply current that ripples at the ring's frequency."""
+    time = np.arange(0, stop, 1 / frequency / 80)
+    wave = np.sin(2 * np.pi * frequency * time)
+    outp, outn = 0.9 + 0.6 * wave, 0.9 - 0.6 * wave
+    clkout = np.clip(0.9 + 6 * wave, 0, vdd)
+    ring = current_mean * (1 + 0.9 * np.sin(2 * np.pi * frequency * time + 1.0))
+    clkbuf = 0.2 * current_mean * (1 + 0.9 * np.cos(2 * np.pi * frequency * time))
+    columns = [outp, outn, clkout, ring, clkbuf]
+    rows = [" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) for index, t in enumerate(time)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("stop", [23.3e-9, 27.9e-9])
+def test_powers_are_taken_over_whole_cycles(tmp_path, stop):
+    print(f"checking the supply powers of a 700 MHz run that stops at {stop * 1e9:g} ns")
+    path = tmp_path / "run_0_0"
+    write_run(path, 700e6, stop)
+    result = ring_bench.measure_run(path, 1.8)
+    assert result["f_mhz"] == pytest.approx(700.0, rel=1e-4)
+    assert result["ring_mw"] == pytest.approx(1.8, rel=2e-3)
+    assert result["clkbuf_mw"] == pytest.approx(0.36, rel=2e-3)
+    assert result["clkout_duty"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_deck_carries_the_period_to_the_next_stop(tmp_path):
+    print("checking the deck's stop times: first run fixed, later runs from the last window")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
+                     ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    text = ring_bench.deck("header.spice", cells, 1.8)
+    cycles = ring_bench.CYCLES
+    assert f"let stop = {ring_bench.STOP * 1e9:g}n\n" in text
+    assert text.count("tran $&step $&stop 0 $&step") == 1
+    assert f"td=$&skip rise=1 targ difference val=0 td=$&skip rise={cycles + 1}\n" in text
+    assert f"let stop = skip + {cycles + 1} * period\n" in text
+    assert f"let stop = skip + {cycles + 1} * {ring_bench.BAND_MARGIN} * band_period\n" in text
+    # the top run's bound is band 0 at 0.85 V, the highest level under 1.2 V
+    assert "if band = 0 & index = 1\n" in text
+    tail = text[text.index("end\n", text.index("while band")):]
+    assert f"let stop = skip + {cycles + 1} * top_period" in tail and "tran 13p $&stop 0 13p" in tail
+    assert tail.index("let stop") < tail.index("tran 13p")
+
+
+def test_top_run_needs_its_band(tmp_path):
+    print("checking that a deck with the top run but without band 0 is refused")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
+                     ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    with pytest.raises(ValueError, match="top run"):
+        ring_bench.deck("header.spice", cells, 1.8, bands=[3, 4])
+    assert ring_bench.top_index([0.45, 0.85, 1.25]) == 1
+    assert ring_bench.top_index([1.25, 0.45]) == 1
