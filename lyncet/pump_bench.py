@@ -30,7 +30,7 @@ PUMP_MAX_STEP = 100e-12
 
 # search: the opening sweep of offsets, the spread that each later run places about its guess, how far the root may
 # lie outside a run's cycles, and a bound on the runs
-OPENING_PS = (-40.0, -24.0, -8.0, 8.0, 24.0, 40.0)
+OPENING_PS = (-39.0, -13.0, 13.0, 39.0)
 SPREAD_PS = (-2.0, 0.0, 2.0)
 TOLERANCE_PS = 1.0
 MOST_RUNS = 6
@@ -371,18 +371,29 @@ def charge_line(pins, charges):
     return float(slope), float(-intercept / slope) if slope != 0 else float("nan")
 
 
+def median_line(pins, values, slope=None):
+    """Slope and intercept of a straight line through real values against pin offset that one stray cycle of three
+    can't tilt: the median of the slopes between pairs of cycles (or the slope given), and the median intercept."""
+    pins = np.asarray(pins, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if slope is None:
+        pairs = [(values[j] - values[i]) / (pins[j] - pins[i])
+                 for i in range(pins.size) for j in range(i + 1, pins.size) if pins[j] != pins[i]]
+        slope = float(np.median(pairs)) if pairs else 0.0
+    return slope, float(np.median(values - slope * pins))
+
+
 def value_at(pins, values, offset):
-    """A figure at offset from a straight line through its values against pin offset, or their mean where the pins
-    coincide; values may be complex."""
+    """A figure at offset from a median line through its values against pin offset; values may be complex."""
     pins = np.asarray(pins, dtype=float)
     values = np.asarray(values)
     if pins.ndim != 1 or pins.shape != values.shape or pins.size == 0:
         raise ValueError("pin offsets and values must be equal one-dimensional lists")
     if not (np.all(np.isfinite(pins)) and np.all(np.isfinite(values)) and np.isfinite(offset)):
         raise ValueError("pin offsets, values and offset must be finite")
-    if pins.size < 2 or np.ptp(pins) < 1e-3:
-        return np.mean(values)
-    return np.polyval(np.polyfit(pins, values, 1), offset)
+    parts = [median_line(pins, part) for part in (values.real, values.imag)]
+    found = [slope * offset + intercept for slope, intercept in parts]
+    return complex(*found) if np.iscomplexobj(values) else found[0]
 
 
 def zero_charge_offset(evaluate, opening=OPENING_PS, spread=SPREAD_PS, tolerance=TOLERANCE_PS, most_runs=MOST_RUNS):
@@ -395,11 +406,12 @@ def zero_charge_offset(evaluate, opening=OPENING_PS, spread=SPREAD_PS, tolerance
 
     The first call sweeps the opening offsets, and a straight line through charge against pin offset gives the
     slope and a first root. Each later call asks for the spread about that root, moved by the offset between what
-    was asked and what the pins showed in the run before, and a line through its own cycles gives the root again.
-    Its slope stands in for the sweep's only within a factor of two of it, so noise on close points can't tilt
-    it. The search ends when the root lies among the run's pin offsets or within tolerance of them. The charge
-    must rise with the offset, since a later FB edge leaves UP on longer. Returns (offset, slope, runs), with the
-    last call's cycles around the offset; raises when the search does not converge within most_runs calls.
+    was asked and what the pins showed in the run before, and a median line through its own cycles gives the root
+    again, because a single cycle can be several uV off. Its slope stands in for the sweep's only within a factor
+    of two of it. The search ends when the root lies among the run's pin offsets or within tolerance of them. The
+    charge must rise with the offset, since a later FB edge leaves UP on longer. Returns (offset, slope, runs),
+    with the last call's cycles around the offset; raises when the search does not converge within most_runs
+    calls.
     """
     def call(asked):
         result = evaluate(asked)
@@ -426,9 +438,9 @@ def zero_charge_offset(evaluate, opening=OPENING_PS, spread=SPREAD_PS, tolerance
         runs += 1
 
         # root through the run's own cycles, with the sweep's slope where theirs strays
-        local = charge_line(pins, charges)[0] if np.ptp(pins) > 0 else slope
-        local = local if slope / 2 <= local <= 2 * slope else slope
-        root = float(np.mean(pins) - np.mean(charges) / local)
+        local = median_line(pins, charges)[0]
+        local, intercept = median_line(pins, charges, local if slope / 2 <= local <= 2 * slope else slope)
+        root = -intercept / local
         if pins.min() - tolerance <= root <= pins.max() + tolerance:
             return root, slope, runs
     raise RuntimeError(f"the zero-charge search did not converge in {most_runs} runs (last root {root:.2f} ps)")

@@ -162,6 +162,19 @@ def test_search_keeps_the_sweep_slope_when_close_points_disagree():
     assert offset == pytest.approx(root, abs=0.5)
 
 
+def test_search_shrugs_off_one_stray_cycle():
+    # the middle cycle of each spread reads 9 uV high, as a cycle caught in a new step pattern can
+    root = 10.0
+
+    def charge(asked):
+        shown = np.asarray(asked, dtype=float)
+        stray = np.array([0.0, 9e-6, 0.0]) if len(asked) == len(pump_bench.SPREAD_PS) else 0.0
+        return shown, 3e-6 * (shown - root) + stray
+
+    offset, _, _ = pump_bench.zero_charge_offset(charge)
+    assert offset == pytest.approx(root, abs=1e-6)
+
+
 def test_search_refuses_wrong_sense():
     with pytest.raises(RuntimeError, match="sense"):
         pump_bench.zero_charge_offset(lambda asked: (asked, [-1e-6 * offset for offset in asked]))
@@ -181,12 +194,15 @@ def test_search_raises_when_it_does_not_converge():
         pump_bench.zero_charge_offset(charge)
 
 
+OPENING = len(pump_bench.OPENING_PS)
+
+
 @pytest.mark.parametrize("garbled", [
-    ([0.0] * 6, [float("nan")] * 6),
+    ([0.0] * OPENING, [float("nan")] * OPENING),
     ([0.0, 1.0], [1.0, 2.0]),
-    ([float("nan")] * 6, [1e-6] * 6),
-    (["x"] * 6, [1e-6] * 6),
-    ([1e-6] * 6,),
+    ([float("nan")] * OPENING, [1e-6] * OPENING),
+    (["x"] * OPENING, [1e-6] * OPENING),
+    ([1e-6] * OPENING,),
 ])
 def test_search_refuses_garbled_charge(garbled):
     with pytest.raises(ValueError):
@@ -201,6 +217,15 @@ def test_value_at_follows_a_line_in_both_orders():
     assert pump_bench.value_at(pins, values, 9.0) == pytest.approx(1.5)
     assert pump_bench.value_at(pins[::-1], values[::-1], 9.0) == pytest.approx(1.5)
     assert pump_bench.value_at(pins, values[::-1], 9.0) == pytest.approx(2.5)
+
+
+def test_median_line_ignores_one_stray_cycle():
+    pins = [8.0, 10.0, 12.0]
+    values = [-6.0, 9.0, 6.0]
+    slope, intercept = pump_bench.median_line(pins, values)
+    assert slope == pytest.approx(3.0)
+    assert intercept == pytest.approx(-30.0)
+    assert pump_bench.median_line(pins, values, 2.0) == pytest.approx((2.0, -18.0))
 
 
 def test_value_at_takes_complex_phasors():
