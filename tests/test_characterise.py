@@ -1,6 +1,7 @@
 """Tests of the block characterisation for the model"""
 
 import math
+from pathlib import Path
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -174,15 +175,7 @@ def test_results_keep_order_and_cancel_the_rest_on_a_failure():
     assert futures[2].cancelled()
 
 
-CELLS = """.subckt bias VDD VSS EN IRING IPU IIU VMID
-.ends
-.subckt ring VDD VSS VI VP VMID IRING OUTP OUTN BAND0 BAND1 BAND2 BAND3
-XM1 OUTP P1 VR VSS nfet
-XM2 OUTN P2 N1 N2 pfet
-.ends
-.subckt clkbuf VDD VSS OUTP OUTN DIVCK CLKOUT
-.ends
-"""
+CELLS = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text()
 
 
 def control_blocks(deck):

@@ -1,6 +1,7 @@
 """Tests of the jitter estimate's measurements"""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -159,15 +160,7 @@ def test_read_spectra_takes_both_ways_of_naming_generators(tmp_path):
         noise.read_spectra(path)
 
 
-CELLS = """.subckt bias VDD VSS EN IRING IPU IIU VMID
-.ends
-.subckt ring VDD VSS VI VP VMID IRING OUTP OUTN BAND0 BAND1 BAND2 BAND3
-XM1 OUTP P1 VR VSS nfet
-XM2 OUTN P2 N1 N2 pfet
-.ends
-.subckt clkbuf VDD VSS OUTP OUTN DIVCK CLKOUT
-.ends
-"""
+CELLS = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text()
 
 
 def test_isf_reference_deck_runs_the_same_transient_without_kicks(tmp_path, monkeypatch):
