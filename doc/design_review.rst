@@ -148,7 +148,7 @@ Cases of the second reading
      - A second reference-spur row takes 8 mismatch samples from the pump bench, with the same -35 dBc
        limit.
      - Row ``reference_spur_mismatch`` in the project's configuration. After the pump repairs of L1 its
-       8 tt samples give -47.5 to -35.6 dBc (clean-clone CI run), so the row is met with 0.4 dB to spare.
+       8 tt samples give -48.0 to -35.7 dBc (clean-clone CI run of de7999b), so the row is met with 0.7 dB to spare, inside the pump bench's numerical spread of up to 1 dB in some samples.
    * - C6
      - A valid request can walk the tile through a ratio marked invalid.
      - moderate
@@ -180,7 +180,7 @@ trial runs checked L1 and L3.
        voltage, and a replica-bias amplifier holds pump_i's down current equal to its up current at VI. A
        21 fF load on REF inside the detector matches its edge to FB's.
      - Rows ``static_phase_error`` (every corner), ``static_phase_error_mismatch`` and
-       ``reference_spur_mismatch``. The pump bench gives +9.8, -15.2 and -14.4 ps, and its 8 tt samples -10.5 to +40.1 ps and -47.5 to -35.6 dBc; the lock bench's settling runs give +4.5 ps (tt) and -17.5 ps (ss_hot).
+       ``reference_spur_mismatch``. The pump bench gives +11.0, -14.5 and -14.6 ps, and its 8 tt samples -10.9 to +39.0 ps and -48.0 to -35.7 dBc (CI run of de7999b); the lock bench's settling runs give +4.5 ps (tt) and -17.5 ps (ss_hot).
    * - L2
      - VMID noise reaches the ring through Kvp, about 9 ps rms alone, because VP is referred to VMID and the
        ring's VP input to VSS.
@@ -214,7 +214,7 @@ trial runs checked L1 and L3.
      - serious
      - Every ring node carries 6 fF (70 um of met1 from the floorplan), and the VI transconductor's
        mirror is stronger, so band 0 keeps about 12 % above 800 MHz at ss_hot with VI at 1.2 V.
-     - Rows ``range_high`` and ``lock_point_vi`` at ss_hot. Band 0 gives 894.5 MHz at ss_hot with VI at 1.2 V, and VI at lock reaches 1.05 V at most.
+     - Rows ``range_high`` and ``lock_point_vi`` at ss_hot. Band 0 gives 893.1 MHz at ss_hot with VI at 1.2 V, and VI at lock reaches 1.05 V at most.
    * - L7
      - The lock rows judged only the FB to REF error, so a divider that miscounts by one every cycle still
        passes.

@@ -31,7 +31,7 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 21 Dec on commit e20fa98 (`signoff run` of
+Every figure comes from the clean-clone CI run of 21 Dec on commit de7999b (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
@@ -45,23 +45,24 @@ Every figure comes from the clean-clone CI run of 21 Dec on commit e20fa98 (`sig
 | power, analog blocks, 200 fF root (S, ten-cycle run) | ≤ 28 mW | 4.66 mW | 4.36 mW | 5.25 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 261.1 MHz | 214.2 MHz | 328.7 MHz | ring | met |
 | range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 328.7 MHz | ring_floor | met |
-| range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1077.1 MHz | 913.0 MHz | 1272.5 MHz | ring | met |
+| range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1075.5 MHz | 911.5 MHz | 1270.9 MHz | ring | met |
 | band_overlap (S) | ≥ 5 % | 27.7 % | 21.9 % | 32.8 % | ring | met |
-| ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 894.5 MHz | | ring | met |
+| ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 893.1 MHz | | ring | met |
 | divider_corners, miscounts at 800 MHz, ratio changed every cycle (S) | 0 | 0 | 0 | 0 | divider | met |
-| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 360.3 ps | 479.7 ps | 277.8 ps | divider | met |
+| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 360.3 ps | 479.6 ps | 277.7 ps | divider | met |
 | divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 477.7 ps | | divider | met |
 | divider_overspeed, 1 GHz (S) | 0 | | 0 | | divider | met |
 | divider_startup, cycles to a right count (S) | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
 | front_window, front end alone at 1 GHz (X) | ≥ 100 ps | 358.5 ps | 479.1 ps | 277.0 ps | front | met |
-| front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.2 ps | 168.8 ps | 501.2 ps | front | met |
+| front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.3 ps | 168.8 ps | 501.2 ps | front | met |
 | divider_front.area_um2 (X) | recorded | 1134.4 um2 | | | lvs | recorded |
-| reference_spur (S) | ≤ -35 dBc | -39.6 dBc | -46.2 dBc | -40.1 dBc | pump | met |
-| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -47.5 to -35.6 dBc | | | pump | met |
-| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -10.5 to +40.1 ps | | | pump | met |
+| reference_spur (S) | ≤ -35 dBc | -39.7 dBc | -46.6 dBc | -40.0 dBc | pump | met |
+| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -48.0 to -35.7 dBc | | | pump | met |
+| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -10.9 to +39.0 ps | | | pump | met |
 | bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.84 to 1.99 MHz | 1.63 to 2.03 MHz | 1.90 to 2.13 MHz | loop | met |
 | phase_margin, every ratio (M) | ≥ 55 deg | 59.4 deg | 57.7 deg | 60.7 deg | loop | met |
 | phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.1 deg | 54.1 deg | 57.7 deg | loop | open |
+| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 57.7 deg | | loop_margin | met |
 | lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.78 to 0.90 V | 0.75 to 1.05 V | 0.79 to 0.90 V | loop | met |
 | relock, every one-ratio step (M) | ≤ 2 us | 1.44 us | 1.44 us | 1.44 us | loop | met |
 | relock_trim_corners (M, own row) | ≤ 2 us | 1.76 us | 1.76 us | 1.80 us | loop | met |
@@ -81,23 +82,33 @@ rules, and LVS, are clean. The retimer's window margin of the front end alone at
 322.2 and 186.7 ps on the schematic (`signoff sim ... front --schematic`, 21 Dec) and 358.5, 479.1 and 277.0 ps
 on the extracted layout (CI run above), at tt, ss_hot and ff_cold. The whole divider's margin at 800 MHz
 (divider bench) was 334.4, 457.3 and 251.5 ps on the schematic before the front end was drawn (CI run of
-945fd9d) and is 360.3, 479.7 and 277.8 ps with the extracted front end (CI run above). The drawn wire slows
+945fd9d) and is 360.3, 479.6 and 277.7 ps with the extracted front end (CI run above). The drawn wire slows
 the retimer's gates more than the clocks, and the early side of each switch, which sets the margin, grows.
 
 ![Divider front end layout](doc/plots/divider_front_layout.png)
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit e20fa98 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-4004 s (66.7 minutes) on 21 Dec and exited 0. pytest (340 tests) passed in its first minute. `make test` runs
+`bash .ci/run` on a clean clone of commit de7999b (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3101 s (51.7 minutes) on 21 Dec and exited 0. pytest (382 tests) passed in its first minute. `make test` runs
 both configurations at once: the front end's (SIGNOFF PASS) took about 6 minutes beside the loop's
-(SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, pump and loop runs
-came first, the four lock runs started 35 to 38 minutes in and took 21 to 24 minutes each (the settling run
-now runs beside the ten-cycle run on a second core), and the three faults took 7.3 minutes after them. The
-run is 6.7 minutes over the 60-minute aim. A second clean-clone run, on commit daeeaa8 (which changes only
-docs and the layout plot's width), gave the same figures and exited 0 after 4651 s (77.5 minutes); its lock
-runs started 41.5 minutes in, so the time varies by about 10 minutes from run to run on this machine. The 12 divider runs (about 14.5 minutes each on a loaded machine)
-and the 11 pump runs set when the lock runs can start.
+(SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, start-up, pump and loop
+runs came first, the four lock runs started 28.5 to 30.2 minutes in and took 15.5 to 20.1 minutes each, and
+the three faults took 83 s after them. The two runs before, on commits e20fa98 and daeeaa8, took 66.7 and 77.5
+minutes, and the same commit's time varies by about 10 minutes from run to run on this machine.
+
+The time came down without a change to any judged case, corner or sample:
+
+| Bench | Change | CPU a run |
+|---|---|---|
+| divider, front | device bypass, now that the 1 Gohm shunts fix the operating point; margins within 0.1 ps of the runs without it | 774 s to 652 s (divider at tt, two runs side by side) |
+| pump | band picked from three ring runs instead of sixteen, three settling cycles instead of eight, and the zero-charge search on the pin offsets with three offsets a run | 254 s to 141 s at tt, 556 s to 190 s at sample 8 (each alone) |
+| ring | seven periods measured after 10 ns in each run, each run stopped from the last run's period | 376 s to 168 s at tt |
+| loop, lock presets | ring bands in four runs beside the pump run, at most three ngspice processes at once; identical outputs | 110 s to 44 s wall at ss_hot |
+| pump_p Cp fault | judged by the own row phase_margin_least, one loop_margin run at ss_hot (45.5 deg under the fault in CI), instead of the loop bench at three corners | the three faults took 7.3 minutes, now 83 s |
+
+The divider runs (about 11 minutes each on a loaded machine) and the ten-cycle lock runs (15 to 20 minutes)
+still set the time.
 
 ## Quick start
 
@@ -114,6 +125,7 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `make lock-transistors CORNER=tt RATIO=32` | the whole transistor loop until it settles, outside CI (about 31 CPU minutes a simulated microsecond) |
+| `signoff sim signoff/lyncet.toml loop_margin --corner ss_hot` | the block runs, the calibration and the least phase margin over every ratio, about a minute |
 | `make ring-tables` | writes the ring tuning tables of the three corners into `tests/cases/`, for the logic bench |
 | `make model-drift` | calibrates the model at -40 C and runs it at 125 C with the codes held, and the reverse |
 | `make plot-noise`, `make plots` | the phase-noise estimate by source, the tuning curves and the lock transient |

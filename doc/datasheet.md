@@ -124,7 +124,7 @@ tuning table, and keeps REF's kit buffers, the detector, both pumps, the bias, t
 flip-flop on transistors. The ten-cycle run has every block on transistors, starts in lock, and gives the ring
 count, the sign of the correction and the power.
 
-From the clean-clone CI run of 21 Dec on commit e20fa98, with the divider front end extracted from its
+From the clean-clone CI run of 21 Dec on commit de7999b, with the divider front end extracted from its
 layout. At tt with ratio 31 (three phase steps in every output cycle) the loop locks too, in 0.32 us, with
 +10.0 ps, 6.5 % agreement, no count error and 4.55 mW.
 
@@ -148,7 +148,7 @@ only, because the ring runs 0.7 to 0.9 % slower in the loop than in its tuning t
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 21 Dec on commit e20fa98. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 21 Dec on commit de7999b. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes and the band-change kick.
 
@@ -162,6 +162,9 @@ the stored codes and the band-change kick.
 | Highest output frequency during a step | 1103 MHz | 983 MHz | 1151 MHz |
 | Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.1 deg | 54.1 deg | 57.7 deg |
 | Longest relock, codes at the trim corners | 1.76 us | 1.76 us | 1.80 us |
+
+The short bench loop_margin (block runs and calibration alone) gives the same least margin, 57.7 deg at
+ss_hot, in the same CI run.
 
 `make model-drift` calibrates at -40 C and runs at 125 C with the codes held, and the reverse, at tt and
 1.8 V. Its last run (21 Dec, on the schematics before the pump repairs) gave VI at lock from 0.73 to 0.94 V,
@@ -179,21 +182,23 @@ The ring's own bias devices and the bias block's IRING and VMID outputs are the 
 
 ### Blocks (S)
 
-From the clean-clone CI run of 21 Dec on commit e20fa98. The divider rows hold the extracted front end.
+From the clean-clone CI run of 21 Dec on commit de7999b. The divider rows hold the extracted front end.
 
 | Parameter | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
-| Ring range over all bands, VI 0.45 to 1.25 V | 261 to 1077 MHz | 214 to 913 MHz | 329 to 1272 MHz | ring |
-| Band 0 at VI 1.2 V | | 895 MHz | | ring |
+| Ring range over all bands, VI 0.45 to 1.25 V | 261 to 1076 MHz | 214 to 912 MHz | 329 to 1271 MHz | ring |
+| Band 0 at VI 1.2 V | | 893 MHz | | ring |
 | Least overlap of adjacent bands | 27.7 % | 21.9 % | 32.8 % | ring |
-| Reference spur at 800 MHz | -39.6 dBc | -46.2 dBc | -40.1 dBc | pump |
+| Reference spur at 800 MHz | -39.7 dBc | -46.6 dBc | -40.0 dBc | pump |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
-| Least retimer window margin, whole divider | 360.3 ps | 479.7 ps | 277.8 ps | divider |
+| Least retimer window margin, whole divider | 360.3 ps | 479.6 ps | 277.7 ps | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
 Under mismatch, the 8 divider samples at ss_hot count right with at least 477.7 ps of window margin, and at
-1 GHz the divider counts right. The 8 pump samples at tt give an offset of -10.5 to +40.1 ps and a spur of
--47.5 to -35.6 dBc.
+1 GHz the divider counts right. The 8 pump samples at tt give an offset of -10.9 to +39.0 ps and a spur of
+-48.0 to -35.7 dBc. The pump bench's figures carry about 1 ps and, in some samples, up to 1 dB of numerical
+error from the wander of the FB edge with its 100 ps time step, so the worst sample's 0.7 dB to the limit is
+small.
 
 The VMID followers' gates are filtered, so VMID's noise at tt (bias block alone, .noise) is 246, 43 and
 4.5 nV/√Hz at 10 kHz, 100 kHz and 1 MHz, against 247, 102 and 52 nV/√Hz before.
