@@ -247,11 +247,12 @@ stacks, the select gates and the phase buffers were widened, which cost 0.06 mW 
   then overshoots to 1.10 to 1.15 GHz, past the 1 GHz at which the divider is held to count right.
 - With the drawn front end the divider bench shows a quadrature spacing error of 15.0, 20.2 and 10.4 ps at tt,
   ss_hot and ff_cold, and up to 44 ps in the ss_hot mismatch samples, against the 10 ps that keeps the
-  fractional spurs low. No row judges it yet.
+  fractional spurs low. The same bench on the schematic gives 2.6 and 2.3 ps at tt and ss_hot, so the error
+  comes from the drawing, where X carries about 5 fF more wire than XB. No row judges it yet.
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
   corner's own block runs.
-- The reference spur under mismatch keeps only 0.4 dB of margin in its worst tt sample, and the phase margin
+- The reference spur under mismatch keeps only 0.7 dB of margin in its worst tt sample, and the phase margin
   with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model),
   because the proportional gain lands 19 % low at ratio 32 there. Measuring PCODE after the kick, at the lock
   point, would remove most of that error.
