@@ -5,6 +5,9 @@ import pytest
 
 from lyncet import ring_bench
 
+KIT_STUBS = (".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
+             ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+
 
 def table_from(function):
     """A full table {(band, VI): MHz} from function(band, vi)."""
@@ -133,8 +136,7 @@ def test_missing_run_file_raises(tmp_path):
 
 def test_deck_runs_the_top_of_the_lock_range_last(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
-                       ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    netlist.write_text(KIT_STUBS)
     text = ring_bench.deck(tmp_path / "header.spice", netlist, 1.71)
     tail = text[text.index("end\n", text.index("while band")):]
     assert f"alter vvi dc = {ring_bench.TOP_VI}" in tail
@@ -145,8 +147,7 @@ def test_deck_runs_the_top_of_the_lock_range_last(tmp_path):
 def test_floor_deck_runs_one_band_at_one_level(tmp_path):
     print("checking the floor deck: band 15 at the lowest VI, no top run")
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
-                     ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    cells.write_text(KIT_STUBS)
     text = ring_bench.deck("header.spice", cells, 1.8, bands=[15], levels=[0.45], top=False)
     assert "let band = 15\n" in text and "while band > 14\n" in text
     assert "foreach level 0.45\n" in text
@@ -206,8 +207,7 @@ def test_powers_are_taken_over_whole_cycles(tmp_path, stop):
 def test_deck_carries_the_period_to_the_next_stop(tmp_path):
     print("checking the deck's stop times: first run fixed, later runs from the last window")
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
-                     ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    cells.write_text(KIT_STUBS)
     text = ring_bench.deck("header.spice", cells, 1.8)
     cycles = ring_bench.CYCLES
     assert f"let stop = {ring_bench.STOP * 1e9:g}n\n" in text
@@ -225,8 +225,7 @@ def test_deck_carries_the_period_to_the_next_stop(tmp_path):
 def test_top_run_needs_its_band(tmp_path):
     print("checking that a deck with the top run but without band 0 is refused")
     cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
-                     ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+    cells.write_text(KIT_STUBS)
     with pytest.raises(ValueError, match="top run"):
         ring_bench.deck("header.spice", cells, 1.8, bands=[3, 4])
     assert ring_bench.top_index([0.45, 0.85, 1.25]) == 1
