@@ -95,7 +95,9 @@ both configurations at once: the front end's (SIGNOFF PASS) took about 6 minutes
 (SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, start-up, pump and loop
 runs came first, the four lock runs started 28.5 to 30.2 minutes in and took 15.5 to 20.1 minutes each, and
 the three faults took 83 s after them. The two runs before, on commits e20fa98 and daeeaa8, took 66.7 and 77.5
-minutes, and the same commit's time varies by about 10 minutes from run to run on this machine.
+minutes. A second clean-clone run, on commit f542216 (which changes only docs, open items and one test file),
+gave the same verdicts and exited 0 after 3522 s (58.7 minutes), so the time still varies by about 7 minutes
+from run to run on this machine, and a host 1.5 times slower would pass 60 minutes.
 
 The time came down without a change to any judged case, corner or sample:
 
