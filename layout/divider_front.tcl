@@ -161,10 +161,11 @@ proc riser {net slot rowlist} {
 
 # Join every pin of net in row r (within -in {low high}, less the contacts at -skip) with a met1
 # trunk on track t: met2 drops from diffusion contacts, poly contacts on the track, via stacks to
-# the net's risers. -label names the net on this trunk.
+# the net's risers. -label names the net on this trunk. -reach {x1 x2} runs the trunk on past its
+# pins to cover x1 to x2, a matching load that gives the phase paths equal wire.
 proc wire {r net t args} {
     global nodepins gatepins risers riserys padtrack
-    array set option {-in {-1e9 1e9} -skip {} -label 0}
+    array set option {-in {-1e9 1e9} -skip {} -label 0 -reach {}}
     array set option $args
     lassign $option(-in) low high
     set ty [tracky $r $t]
@@ -222,8 +223,8 @@ proc wire {r net t args} {
         incr index
     }
     if {$found == 0} { error "net $net has no pins in row $r" }
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.17}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.17}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs {*}$option(-reach)] - 0.17}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs {*}$option(-reach)] + 0.17}]
     rect metal1 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
     claim metal1 $r $net $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}] 0.14
     if {$option(-label)} {
@@ -345,13 +346,15 @@ cell 2 32 0.64 1.5 {setb_y y VDD x setb_y SY VDD SY:0.84 sn_y} {setb_y y . x . S
 cell 2 37 0.64 1.5 {VDD r_y:0.84 c_y VDD:0.84 VDD VDD r_y VDD VDD y r_y} {c_y r_y:0.64 . VDD:0.64 VSS VDD . VDD . y r_y}
 cell 2 43 1.5 1.5 {onb_y clrb_y VDD on_y onb_y RSTB VDD onb_y on_y setb_y VDD} {onb_y clrb_y . on_y . RSTB VSS onb_y . setb_y on_y}
 
-# Place row 3: the 4:1 mux tree with its output inverter, and the set-select NAND
+# Place row 3: the 4:1 mux tree with its output inverter, and the set-select NAND. Each NAND2 joins the two phases
+# whose select gates stand beside it (X with XB on the left, Y with YB on the right), and the NOR2 stands between
+# the NAND2s, so m_* and mo_* are about equally long on every phase.
 cell 3 3 0.84 0.84 {m_x c_x VDD on_x m_x} {m_x c_x . on_x VSS}
 cell 3 6 0.84 0.84 {m_xb c_xb VDD on_xb m_xb} {m_xb c_xb . on_xb VSS}
-cell 3 9 0.84 0.84 {- - mo_a m_x VDD m_y mo_a - -} {VSS m_y . m_x mo_a m_y . m_x VSS}
-cell 3 14 1.68 1.26 {VDD mo_a . mo_b mob mo_a . mo_b VDD mob MUXOUT mob VDD} {- - VSS mo_b mob mo_a VSS - VSS mob:0.84 MUXOUT mob:0.84 VSS}
-cell 3 21 2.5 0.64 {selset selb1 VDD selb2 selset} {selset selb1 . selb2 VSS}
-cell 3 24 0.84 0.84 {- - mo_b m_xb VDD m_yb mo_b - -} {VSS m_yb . m_xb mo_b m_yb . m_xb VSS}
+cell 3 9 0.84 0.84 {- - mo_a m_x VDD m_xb mo_a - -} {VSS m_xb . m_x mo_a m_xb . m_x VSS}
+cell 3 17 1.68 1.26 {VDD mo_a . mo_b mob mo_a . mo_b VDD mob MUXOUT mob VDD} {- - VSS mo_b mob mo_a VSS - VSS mob:0.84 MUXOUT mob:0.84 VSS}
+cell 3 14 2.5 0.64 {selset selb1 VDD selb2 selset} {selset selb1 . selb2 VSS}
+cell 3 24 0.84 0.84 {- - mo_b m_y VDD m_yb mo_b - -} {VSS m_yb . m_y mo_b m_yb . m_y VSS}
 cell 3 29 0.84 0.84 {m_y c_y VDD on_y m_y} {m_y c_y . on_y VSS}
 cell 3 32 0.84 0.84 {m_yb c_yb VDD on_yb m_yb} {m_yb c_yb . on_yb VSS}
 
@@ -365,6 +368,10 @@ cell 4 27 0.42 1.5 {clrb_yb selset VDD yb clrb_yb x VDD sn_yb clrb_yb} {clrb_yb 
 cell 4 32 0.64 1.5 {setb_yb yb VDD xb setb_yb SYB VDD SYB:0.84 sn_yb} {setb_yb yb . xb . SYB VSS SYB:0.42 sn_yb}
 cell 4 37 0.64 1.5 {VDD r_yb:0.84 c_yb VDD:0.84 VDD VDD r_yb VDD VDD yb r_yb} {c_yb r_yb:0.64 . VDD:0.64 VSS VDD . VDD . yb r_yb}
 cell 4 43 1.5 1.5 {onb_yb clrb_yb VDD on_yb onb_yb RSTB VDD onb_yb on_yb setb_yb VDD} {onb_yb clrb_yb . on_yb . RSTB VSS onb_yb . setb_yb on_yb}
+
+# Trunks with -reach below run on past their pins as matching loads. The XB and YB paths carry less wire than X
+# and Y (X and Y reach the far flip-flops of row 1, c_x the far NAND2 input); each stub is sized from the extracted
+# capacitance and the path's measured delay per fF at that node, so the four phases reach MUXOUT within a few ps.
 
 # Register the risers between rows
 riser d2 5 {0 1}
@@ -417,24 +424,24 @@ wire 1 xb_load2 3
 wire 1 yb_i 3
 wire 1 yb_load1 3
 wire 1 yb_load2 3
-wire 1 qxb_b 3
+wire 1 qxb_b 3 -reach {24.0}
 wire 1 qy_b 4
 wire 1 x_i 4
 wire 1 y_i 4
 wire 1 qxb 4
 wire 1 qxb_a 4
 wire 1 qy_a 5
-wire 1 yb 5 -label 1
+wire 1 yb 5 -label 1 -reach {24.0}
 wire 1 qx 6
 wire 1 x 6 -label 1
 wire 1 x_n 7
-wire 1 xb 7 -label 1
-wire 1 qyb 7
+wire 1 xb 7 -label 1 -reach {9.9}
+wire 1 qyb 7 -reach {25.0}
 
 # Route row 2
 wire 2 c_x 0 -label 1
 wire 2 yb 0
-wire 2 xb 0
+wire 2 xb 0 -reach {12.0}
 wire 2 setb_y 0
 wire 2 VDD 1 -in {3.8 5.8} -skip {4.68}
 wire 2 SX 4 -label 1
@@ -463,16 +470,16 @@ wire 2 y 8
 wire 3 on_xb 0
 wire 3 selb2 0
 wire 3 on_yb 0
-wire 3 c_xb 1
-wire 3 c_yb 1
+wire 3 c_xb 1 -reach {10.1}
+wire 3 c_yb 1 -reach {25.6}
 wire 3 m_x 2
 wire 3 mob 2
-wire 3 selset 2
+wire 3 selset 3
 wire 3 m_xb 3
 wire 3 m_y 4
 wire 3 mo_a 5
 wire 3 MUXOUT 5 -label 1
-wire 3 m_yb 5
+wire 3 m_yb 5 -reach {25.0}
 wire 3 mo_b 6
 wire 3 c_x 7
 wire 3 selb1 7
@@ -496,7 +503,7 @@ wire 4 on_xb 4 -label 1
 wire 4 selb2 4
 wire 4 sn_yb 4
 wire 4 r_yb 4
-wire 4 r_xb 5
+wire 4 r_xb 5 -reach {1.85}
 wire 4 sn_xb 5
 wire 4 x 5
 wire 4 setb_yb 5

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lyncet.divider_post import (PHASES, SELECTS, count_misses, cycle_lengths, edges, input_period, outgoing_falls,
-                                 retimer_timing)
+                                 phase_delays, quadrature_error, retimer_timing)
 from lyncet.measure import crossings
 from lyncet.spice import read_wrdata
 
@@ -42,7 +42,9 @@ def judge(waves, level):
     Switching starts with the first MUXOUT fall after RSTB rises, and the first SETTLE output cycles after the release
     are not judged. Every later output cycle must last CYCLE input periods and hold exactly one phase switch. A switch in
     the run's last output cycle is left out, because the outgoing clock's next rise, which bounds its early side, may
-    fall past the end. The clear slack is printed beside the window sides and judged by no row.
+    fall past the end. The clear slack is printed beside the window sides. The quadrature spacing error is the largest
+    difference of MUXOUT delay from DIVCK between a phase and the one it lags, over the MUXOUT rises after start-up
+    where exactly one latch output is high.
     """
     end = waves["divck"][0][-1]
     period = input_period(crossings(*waves["divck"], level, 1))
@@ -79,11 +81,17 @@ def judge(waves, level):
     switches = [(t_on, phase) for phase in PHASES for t_on in selects[phase][0] if start < t_on < last]
     slacks = clear_slacks(phases, selects, switches, period, end)
 
+    # time MUXOUT from each phase against DIVCK
+    judged = mux_rises[mux_rises >= start]
+    on = np.array([np.interp(judged, *waves[f"on_{phase}"]) > level for phase in PHASES])
+    selected = [PHASES[np.argmax(column)] if column.sum() == 1 else None for column in on.T]
+    spread = quadrature_error(phase_delays(crossings(*waves["divck"], level, 1), judged, selected, period), period)
+
     early = min(side[1] for side in sides)
     late = min(side[2] for side in sides)
     figures = {"switches_judged": len(sides), "miscounts": misses, "early_side_ps": early * 1e12,
                "late_side_ps": late * 1e12, "window_margin_ps": min(early, late) * 1e12,
-               "clear_slack_ps": min(slacks) * 1e12}
+               "clear_slack_ps": min(slacks) * 1e12, "quadrature_error_ps": spread * 1e12}
     if setups:
         figures["select_setup_ps"] = min(setups) * 1e12
     if holds:

@@ -110,7 +110,7 @@ def synthesise(case, folder):
     signals = {"divck": toggles(clock_rises, clock_rises + PERIOD / 2),
                "rstb": toggles([RELEASE], [])}
     for offset, phase in enumerate(PHASES):
-        rises = clock_rises[offset::4] + PHASE_DELAY
+        rises = clock_rises[offset::4] + PHASE_DELAY + case.get("skew_ps", {}).get(phase, 0) * 1e-12
         signals[phase] = toggles(rises, rises + 2 * PERIOD)
         signals[f"c_{phase}"] = toggles(rises + CLOCK_DELAY, rises + 2 * PERIOD + CLOCK_DELAY)
         signals[f"on_{phase}"] = toggles(*on[phase], high_at_start=phase == "x")
@@ -144,7 +144,7 @@ def run_post(folder, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("name", ["even", "late_side_least", "early_worst_first", "late_worst_first",
-                                  "outgoing_select_early"])
+                                  "outgoing_select_early", "y_late", "y_late_xb_early", "yb_late"])
 def test_known_sides(name, tmp_path, monkeypatch, capsys):
     case = switch_cases()[name]
     print(f"case {name}: expect {case['expect']}")
