@@ -31,7 +31,7 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 21 Dec on commit de7999b (`signoff run` of
+Every figure comes from the clean-clone CI run of 21 Dec on commit dc42383 (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
@@ -49,12 +49,13 @@ Every figure comes from the clean-clone CI run of 21 Dec on commit de7999b (`sig
 | band_overlap (S) | ≥ 5 % | 27.7 % | 21.9 % | 32.8 % | ring | met |
 | ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 893.1 MHz | | ring | met |
 | divider_corners, miscounts at 800 MHz, ratio changed every cycle (S) | 0 | 0 | 0 | 0 | divider | met |
-| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 360.3 ps | 479.6 ps | 277.7 ps | divider | met |
-| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 477.7 ps | | divider | met |
+| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 365.2 ps | 486.3 ps | 282.9 ps | divider | met |
+| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 483.0 ps | | divider | met |
 | divider_overspeed, 1 GHz (S) | 0 | | 0 | | divider | met |
 | divider_startup, cycles to a right count (S) | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
-| front_window, front end alone at 1 GHz (X) | ≥ 100 ps | 358.5 ps | 479.1 ps | 277.0 ps | front | met |
-| front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.3 ps | 168.8 ps | 501.2 ps | front | met |
+| front_window, front end alone at 1 GHz (X) | ≥ 100 ps | 364.0 ps | 485.7 ps | 281.2 ps | front | met |
+| front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.6 ps | 169.9 ps | 501.0 ps | front | met |
+| front_quadrature, quadrature spacing error at 1 GHz (X, own row) | ≤ 10 ps | 1.5 ps | 3.3 ps | 2.0 ps | front | met |
 | divider_front.area_um2 (X) | recorded | 1134.4 um2 | | | lvs | recorded |
 | reference_spur (S) | ≤ -35 dBc | -39.7 dBc | -46.6 dBc | -40.0 dBc | pump | met |
 | reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -48.0 to -35.7 dBc | | | pump | met |
@@ -77,26 +78,35 @@ The logic's flow rows and every other open item are on `signoff/pending` with th
 ### Divider front end as drawn
 
 `layout/divider_front.tcl` draws the front end in Magic as five rows of hand-placed gates, 27.8 by 40.2 um
-(1134.4 um2), with 340 fF of extracted wiring capacitance. DRC in the kit's KLayout deck and in Magic's full
+(1134.4 um2), with 343 fF of extracted wiring capacitance. DRC in the kit's KLayout deck and in Magic's full
 rules, and LVS, are clean. The retimer's window margin of the front end alone at 1 GHz (front bench) is 243.8,
-322.2 and 186.7 ps on the schematic (`signoff sim ... front --schematic`, 21 Dec) and 358.5, 479.1 and 277.0 ps
-on the extracted layout (CI run above), at tt, ss_hot and ff_cold. The whole divider's margin at 800 MHz
-(divider bench) was 334.4, 457.3 and 251.5 ps on the schematic before the front end was drawn (CI run of
-945fd9d) and is 360.3, 479.6 and 277.7 ps with the extracted front end (CI run above). The drawn wire slows
-the retimer's gates more than the clocks, and the early side of each switch, which sets the margin, grows.
+322.2 and 186.7 ps on the schematic (`signoff sim ... front --schematic`, 21 Dec, before the mux pairs below
+were changed) and 364.0, 485.7 and 281.2 ps on the extracted layout (CI run above), at tt, ss_hot and ff_cold.
+The whole divider's margin at 800 MHz (divider bench) was 334.4, 457.3 and 251.5 ps on the schematic before
+the front end was drawn (CI run of 945fd9d) and is 365.2, 486.3 and 282.9 ps with the extracted front end
+(CI run above). The drawn wire slows the retimer's gates more than the clocks, and the early side of each
+switch, which sets the margin, grows.
+
+The first drawing gave the four phase paths unequal wire, and the quadrature spacing error of the front end
+alone was 15.5, 22.1 and 11.4 ps at tt, ss_hot and ff_cold (from the front bench's waveforms of a signoff run
+of 21 Dec on the first drawing). The mux now pairs X with XB and Y with YB, the phases whose select gates are
+drawn side by side, the NOR2 stands between the two NAND2s, and the faster paths' wires run on past their last
+pins as matching loads, sized from the extracted capacitance and each node's measured delay per fF (see the
+design note on the wire balance). The own row front_quadrature (≤ 10 ps) now reads 1.5, 3.3 and 2.0 ps, and
+the divider bench 1.7, 1.2 and 2.6 ps (CI run above). Under mismatch the divider bench's 8 ss_hot samples still
+give 8.9 to 33.0 ps, which needs more device area in the per-phase path; it is on `signoff/pending`.
 
 ![Divider front end layout](doc/plots/divider_front_layout.png)
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit de7999b (CI=true, empty HOME, 8 cores, ../shared beside it) took
-3101 s (51.7 minutes) on 21 Dec and exited 0. pytest (382 tests) passed in its first minute. `make test` runs
-both configurations at once: the front end's (SIGNOFF PASS) took about 6 minutes beside the loop's
-(SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, start-up, pump and loop
-runs came first, the four lock runs started 28.5 to 30.2 minutes in and took 15.5 to 20.1 minutes each, and
-the three faults took 83 s after them. The two runs before, on commits e20fa98 and daeeaa8, took 66.7 and 77.5
-minutes. A second clean-clone run, on commit f542216 (which changes only docs, open items and one test file),
-gave the same verdicts and exited 0 after 3522 s (58.7 minutes), so the time still varies by about 7 minutes
+`bash .ci/run` on a clean clone of commit dc42383 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3379 s (56.3 minutes) on 21 Dec and exited 0. pytest (385 tests) passed in its first minute. `make test` runs
+both configurations at once: the front end's (SIGNOFF PASS, 4 of 4 rows met) took about 6 minutes beside the
+loop's (SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, start-up, pump
+and loop runs came first, the four lock runs started 26.7 to 30.0 minutes in and took 19.4 to 24.5 minutes
+each, and the three faults took 110 s after them. Earlier clean-clone runs of nearly the same benches took
+51.7 minutes (de7999b) and 58.7 minutes (f542216, docs only on top), so the time varies by about 7 minutes
 from run to run on this machine, and a host 1.5 times slower would pass 60 minutes.
 
 The time came down without a change to any judged case, corner or sample:

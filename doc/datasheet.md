@@ -124,7 +124,7 @@ tuning table, and keeps REF's kit buffers, the detector, both pumps, the bias, t
 flip-flop on transistors. The ten-cycle run has every block on transistors, starts in lock, and gives the ring
 count, the sign of the correction and the power.
 
-From the clean-clone CI run of 21 Dec on commit de7999b, with the divider front end extracted from its
+From the clean-clone CI run of 21 Dec on commit dc42383, with the divider front end extracted from its
 layout. At tt with ratio 31 (three phase steps in every output cycle) the loop locks too, in 0.32 us, with
 +10.0 ps, 6.5 % agreement, no count error and 4.55 mW.
 
@@ -148,7 +148,7 @@ only, because the ring runs 0.7 to 0.9 % slower in the loop than in its tuning t
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 21 Dec on commit de7999b. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 21 Dec on commit dc42383. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes and the band-change kick.
 
@@ -182,7 +182,7 @@ The ring's own bias devices and the bias block's IRING and VMID outputs are the 
 
 ### Blocks (S)
 
-From the clean-clone CI run of 21 Dec on commit de7999b. The divider rows hold the extracted front end.
+From the clean-clone CI run of 21 Dec on commit dc42383. The divider rows hold the extracted front end.
 
 | Parameter | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
@@ -191,11 +191,12 @@ From the clean-clone CI run of 21 Dec on commit de7999b. The divider rows hold t
 | Least overlap of adjacent bands | 27.7 % | 21.9 % | 32.8 % | ring |
 | Reference spur at 800 MHz | -39.7 dBc | -46.6 dBc | -40.0 dBc | pump |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
-| Least retimer window margin, whole divider | 360.3 ps | 479.6 ps | 277.7 ps | divider |
+| Least retimer window margin, whole divider | 365.2 ps | 486.3 ps | 282.9 ps | divider |
+| Quadrature spacing error, whole divider | 1.7 ps | 1.2 ps | 2.6 ps | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
-Under mismatch, the 8 divider samples at ss_hot count right with at least 477.7 ps of window margin, and at
-1 GHz the divider counts right. The 8 pump samples at tt give an offset of -10.9 to +39.0 ps and a spur of
+Under mismatch, the 8 divider samples at ss_hot count right with at least 483.0 ps of window margin, and at
+1 GHz the divider counts right. Their quadrature spacing error is 8.9 to 33.0 ps, above the 10 ps of the plan. The 8 pump samples at tt give an offset of -10.9 to +39.0 ps and a spur of
 -48.0 to -35.7 dBc. The pump bench's figures carry about 1 ps and, in some samples, up to 1 dB of numerical
 error from the wander of the FB edge with its 100 ps time step, so the worst sample's 0.7 dB to the limit is
 small.
@@ -209,7 +210,7 @@ The VMID followers' gates are filtered, so VMID's noise at tt (bias block alone,
 The front end (both divide-by-2 stages, the retimer and the 4:1 multiplexer) is drawn by a Magic script,
 `layout/divider_front.tcl`, as five rows of hand-placed gates between shared rails, with the retimer's
 latches and select gates in the middle rows beside the multiplexer. `make layout` builds it into `build/layout/`.
-It measures 27.8 by 40.2 um (1134.4 um2) and carries 340 fF of extracted wiring capacitance. DRC in the kit's
+It measures 27.8 by 40.2 um (1134.4 um2) and carries 343 fF of extracted wiring capacitance. DRC in the kit's
 KLayout deck and in Magic's full rules, and LVS against the schematic, are clean. The benches simulate the
 capacitance-only extraction.
 
@@ -221,15 +222,24 @@ is the time from the outgoing latch's clear to the end of its own window.
 | Figure, front end alone at 1 GHz | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | Window margin, schematic | 243.8 ps | 322.2 ps | 186.7 ps | front bench, `signoff sim ... front --schematic`, 21 Dec |
-| Window margin, extracted layout | 358.5 ps | 479.1 ps | 277.0 ps | `signoff run signoff/divider_front.toml`, 21 Dec |
+| Window margin, extracted layout | 364.0 ps | 485.7 ps | 281.2 ps | `signoff run signoff/divider_front.toml`, CI run of dc42383 |
 | Clear slack, schematic | 593.9 ps | 469.5 ps | 683.3 ps | front bench, `--schematic`, 21 Dec |
-| Clear slack, extracted layout | 363.2 ps | 168.8 ps | 501.2 ps | `signoff run signoff/divider_front.toml`, 21 Dec |
+| Clear slack, extracted layout | 363.6 ps | 169.9 ps | 501.0 ps | `signoff run signoff/divider_front.toml`, CI run of dc42383 |
+| Quadrature spacing error, first drawing | 15.5 ps | 22.1 ps | 11.4 ps | front bench waveforms of a signoff run of 21 Dec |
+| Quadrature spacing error, extracted layout (front_quadrature, ≤ 10 ps) | 1.5 ps | 3.3 ps | 2.0 ps | `signoff run signoff/divider_front.toml`, CI run of dc42383 |
 | Miscounts | 0 | 0 | 0 | both |
 
 The drawn wire slows the retimer's gates more than it slows the clocks, so the early side of each switch, which
 sets the margin, grows on the extraction. The first drawing missed its clear window at ss_hot, because 3 to 9 fF
 of wire doubled the load of the 0.64 to 0.84 um gates in the clear chain. The latches, the set and clear
 stacks, the select gates and the phase buffers were widened, which cost 0.06 mW at tt and 133 um2.
+
+The first drawing also gave the four phase paths unequal wire: the mux paired phases whose select gates stood
+at opposite ends of the block, and X ran to a flip-flop at the far end of its row. The mux now pairs X with XB
+and Y with YB, the NOR2 stands between the two NAND2s, and the faster paths' wires run on past their last pins
+as matching loads, sized from the extracted capacitance and each node's delay per fF measured with test
+capacitors. The area did not change. The schematic window margins above were run before the mux pairs were
+changed; the pairing changes no device.
 
 ![Divider front end layout](plots/divider_front_layout.png)
 
@@ -245,10 +255,10 @@ stacks, the select gates and the phase buffers were widened, which cost 0.06 mW 
   transistor run at tt (`make lock-transistors`) agrees with the model to 28.7 % only.
 - FUP and FDN drive both pumps, so a KICK also pulls VP down. During some one-ratio steps the model's ring
   then overshoots to 1.10 to 1.15 GHz, past the 1 GHz at which the divider is held to count right.
-- With the drawn front end the divider bench shows a quadrature spacing error of 15.0, 20.2 and 10.4 ps at tt,
-  ss_hot and ff_cold, and up to 44 ps in the ss_hot mismatch samples, against the 10 ps that keeps the
-  fractional spurs low. The same bench on the schematic gives 2.6 and 2.3 ps at tt and ss_hot, so the error
-  comes from the drawing, where X carries about 5 fF more wire than XB. No row judges it yet.
+- Under mismatch the quadrature spacing error of the divider bench's 8 ss_hot samples is 8.9 to 33.0 ps
+  (extracted front end, CI run of dc42383), against the 10 ps that keeps the fractional spurs low; without
+  mismatch it is 1.2 to 2.6 ps. Meeting 10 ps over the samples needs more device area in the per-phase path
+  (quadrature flip-flops, D2 and D2B buffers, phase buffers, replicas and mux gates).
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
   corner's own block runs.

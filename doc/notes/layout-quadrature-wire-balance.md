@@ -12,4 +12,4 @@ Fix, in layout/divider_front.tcl and the schematic:
 - The mux now pairs X with XB and Y with YB, the phases whose select gates are drawn side by side, and the NOR2 stands between the two NAND2s, with the set-select NAND moved to its left. m_* are now 4.3 to 4.8 fF and mo_a, mo_b 4.0 and 4.2 fF. MUXOUT is the OR of the four gated clocks either way.
 - The trunks of the faster paths run on past their last pin (`wire ... -reach`), a matching load sized from the sensitivities above and the extracted capacitance: c_xb, qxb_b, r_xb and XB on the XB path; qyb, c_yb, m_yb and YB on the YB path. Each stub stays on its own track, so the script's spacing check covers it.
 
-Front bench on the extracted netlist, 1 GHz, scratch runs of 21 Dec with signoff's .spiceinit: quadrature spacing error 1.5 / 3.3 / 2.0 ps at tt / ss_hot / ff_cold (was 15.5 / 22.1 / 11.4 ps). The area is unchanged.
+Front bench on the extracted netlist, 1 GHz, scratch runs of 21 Dec with signoff's .spiceinit: quadrature spacing error 1.5 / 3.3 / 2.0 ps at tt / ss_hot / ff_cold (was 15.5 / 22.1 / 11.4 ps); the clean-clone CI run of dc42383 gives the same through the new row front_quadrature. The area is unchanged.
