@@ -47,7 +47,8 @@ def judge(waves, level):
     where exactly one latch output is high.
     """
     end = waves["divck"][0][-1]
-    period = input_period(crossings(*waves["divck"], level, 1))
+    clock_rises = crossings(*waves["divck"], level, 1)
+    period = input_period(clock_rises)
     released = crossings(*waves["rstb"], level, 1)
     if not len(released):
         raise RuntimeError("RSTB never rose")
@@ -85,7 +86,7 @@ def judge(waves, level):
     judged = mux_rises[mux_rises >= start]
     on = np.array([np.interp(judged, *waves[f"on_{phase}"]) > level for phase in PHASES])
     selected = [PHASES[np.argmax(column)] if column.sum() == 1 else None for column in on.T]
-    spread = quadrature_error(phase_delays(crossings(*waves["divck"], level, 1), judged, selected, period), period)
+    spread = quadrature_error(phase_delays(clock_rises, judged, selected, period), period)
 
     early = min(side[1] for side in sides)
     late = min(side[2] for side in sides)
