@@ -145,6 +145,14 @@ def phase_delays(clock_rises, mux_rises, selected, period):
     return {phase: period * np.angle(np.mean(np.exp(1j * np.array(values)))) / (2 * np.pi) for phase, values in angles.items()}
 
 
+def muxout_spacing(waves, clock_rises, mux_rises, period, level):
+    """Quadrature spacing error of MUXOUT: each rise is timed from the last DIVCK rise and put to the one phase whose
+    latch output is high at it (rises with none or more than one are left out)."""
+    on = np.array([np.interp(mux_rises, *waves[f"on_{phase}"]) > level for phase in PHASES])
+    selected = [PHASES[np.argmax(column)] if column.sum() == 1 else None for column in on.T]
+    return quadrature_error(phase_delays(clock_rises, mux_rises, selected, period), period)
+
+
 def quadrature_error(delays, period):
     """Largest difference of MUXOUT delay between a phase and the one it lags, wrapped into half a period."""
     if set(delays) != set(PHASES):
@@ -192,9 +200,7 @@ def main():
     # time MUXOUT from each phase against DIVCK
     mux_rises = crossings(*waves["muxout"], level, 1)
     mux_rises = mux_rises[mux_rises > fb_rises[1]]
-    on = np.array([np.interp(mux_rises, *waves[f"on_{phase}"]) > level for phase in PHASES])
-    selected = [PHASES[np.argmax(column)] if column.sum() == 1 else None for column in on.T]
-    spread = quadrature_error(phase_delays(clock_rises, mux_rises, selected, period), period)
+    spread = muxout_spacing(waves, clock_rises, mux_rises, period, level)
 
     print(f"cycles_judged = {len(lengths)}")
     print(f"miscounts = {misses}")

@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from lyncet.divider_post import (PHASES, SELECTS, count_misses, cycle_lengths, edges, input_period, outgoing_falls,
-                                 phase_delays, quadrature_error, retimer_timing)
+from lyncet.divider_post import (PHASES, SELECTS, count_misses, cycle_lengths, edges, input_period, muxout_spacing,
+                                 outgoing_falls, retimer_timing)
 from lyncet.measure import crossings
 from lyncet.spice import read_wrdata
 
@@ -83,10 +83,7 @@ def judge(waves, level):
     slacks = clear_slacks(phases, selects, switches, period, end)
 
     # time MUXOUT from each phase against DIVCK
-    judged = mux_rises[mux_rises >= start]
-    on = np.array([np.interp(judged, *waves[f"on_{phase}"]) > level for phase in PHASES])
-    selected = [PHASES[np.argmax(column)] if column.sum() == 1 else None for column in on.T]
-    spread = quadrature_error(phase_delays(clock_rises, judged, selected, period), period)
+    spread = muxout_spacing(waves, clock_rises, mux_rises[mux_rises >= start], period, level)
 
     early = min(side[1] for side in sides)
     late = min(side[2] for side in sides)

@@ -1,8 +1,9 @@
 # Switch timings for the front bench's post tests, in ps. Each case sets the early and late side of every switch,
 # then of the listed switches (numbered from 0; switches 0 and 1 fall in start-up and are not judged).
 # skip names switches that never happen, count is the number of switches, skew_ps delays a phase's clock (at the
-# retimer and the mux alike), and expect holds the figures or the words of the error that the post must raise. The outgoing phase falls at the retimer 200 ps before its clock does
-# at the mux, so a switch's clear slack is its late side less its early side and 200 ps.
+# retimer and the mux alike), and expect holds the figures or the words of the error that the post must raise.
+# The outgoing phase falls at the retimer 200 ps before its clock does at the mux, so a switch's clear slack is its
+# late side less its early side and 200 ps.
 
 [even]
 early_ps = 300
