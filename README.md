@@ -105,7 +105,9 @@ give 8.9 to 33.0 ps, which needs more device area in the per-phase path; it is o
 both configurations at once: the front end's (SIGNOFF PASS, 4 of 4 rows met) took about 6 minutes beside the
 loop's (SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, start-up, pump
 and loop runs came first, the four lock runs started 26.7 to 30.0 minutes in and took 19.4 to 24.5 minutes
-each, and the three faults took 110 s after them. Earlier clean-clone runs of nearly the same benches took
+each, and the three faults took 110 s after them. A second clean-clone run, on commit 15f638b (the same
+design, with the two post scripts' MUXOUT timing shared in one function), gave the same figures and verdicts
+and exited 0 after 3096 s (51.6 minutes). Earlier clean-clone runs of nearly the same benches took
 51.7 minutes (de7999b) and 58.7 minutes (f542216, docs only on top), so the time varies by about 7 minutes
 from run to run on this machine, and a host 1.5 times slower would pass 60 minutes.
 
