@@ -102,7 +102,7 @@ give 8.9 to 33.0 ps, which needs more device area in the per-phase path; it is o
 
 `bash .ci/run` on a clean clone of commit dc42383 (CI=true, empty HOME, 8 cores, ../shared beside it) took
 3379 s (56.3 minutes) on 21 Dec and exited 0. pytest (385 tests) passed in its first minute. `make test` runs
-both configurations at once: the front end's (SIGNOFF PASS, 4 of 4 rows met) took about 6 minutes beside the
+both configurations at once: the front end's (SIGNOFF PASS, its three rows met at every corner) took about 6 minutes beside the
 loop's (SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, start-up, pump
 and loop runs came first, the four lock runs started 26.7 to 30.0 minutes in and took 19.4 to 24.5 minutes
 each, and the three faults took 110 s after them. A second clean-clone run, on commit 15f638b (the same
