@@ -1,5 +1,7 @@
 * Lyncet analog top
 
+.include "ring_wires.spice"
+
 .subckt lyncet_pll VDD VSS REF EN PFDEN RSTB FUP FDN HOLD
 + PCODE3 PCODE2 PCODE1 PCODE0 ICODE3 ICODE2 ICODE1 ICODE0
 + BAND3 BAND2 BAND1 BAND0 DIVN2 DIVN1 DIVN0 DIVK1 DIVK0 CLKOUT FB VILO VIHI
@@ -27,11 +29,6 @@ cw_up UP VSS 8f
 cw_upb UPB VSS 8f
 cw_dn DN VSS 8f
 cw_dnb DNB VSS 8f
-cw_vp VP VSS 10f
-cw_vi VI VSS 10f
-cw_vmid VMID VSS 15f
-cw_outp OUTP VSS 4f
-cw_outn OUTN VSS 4f
-cw_divck DIVCK VSS 5f
 cw_fb FB VSS 8f
+xwires VSS VI VP VMID OUTP OUTN DIVCK ring_wires
 .ends lyncet_pll

@@ -1,17 +1,21 @@
-"""Ring bench figures"""
+"""Ring bench: tuning figures and the opened band bit"""
+
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from lyncet import ring_bench
+from lyncet import ring_post
 
-KIT_STUBS = (".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
-             ".subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO\n.ends\n")
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
 
 
 def table_from(function):
     """A full table {(band, VI): MHz} from function(band, vi)."""
-    return {(band, level): function(band, level) for band in ring_bench.BANDS for level in ring_bench.VI_LEVELS}
+    return {(band, level): function(band, level) for band in ring_post.BANDS for level in ring_post.VI_LEVELS}
 
 
 def geometric(band, level):
@@ -23,7 +27,7 @@ def test_overlap_of_even_bands():
     print("checking overlap of bands 10 % apart")
     # f(b + 1, 1.25) / f(b, 0.45) = 1.4 / 1.1
     expected = 100 * (1.4 / 1.1 - 1)
-    assert ring_bench.overlaps(table_from(geometric)) == pytest.approx([expected] * 15)
+    assert ring_post.overlaps(table_from(geometric)) == pytest.approx([expected] * 15)
 
 
 def test_gap_gives_negative_overlap():
@@ -32,11 +36,11 @@ def test_gap_gives_negative_overlap():
     def with_gap(band, level):
         return geometric(band, level) / (1.6 if band >= 8 else 1.0)
 
-    values = ring_bench.overlaps(table_from(with_gap))
+    values = ring_post.overlaps(table_from(with_gap))
     expected = 100 * (1.4 / 1.1 / 1.6 - 1)
     assert values[7] == pytest.approx(expected)
     assert values[7] < 0
-    assert ring_bench.figures(table_from(with_gap))["overlap_min_pct"] == pytest.approx(expected)
+    assert ring_post.figures(table_from(with_gap))["overlap_min_pct"] == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("narrow", [2, 12])
@@ -50,15 +54,15 @@ def test_least_overlap_is_picked_in_either_place(narrow):
             value *= 0.85
         return value
 
-    result = ring_bench.figures(table_from(uneven))
+    result = ring_post.figures(table_from(uneven))
     expected = 100 * (1.4 * 0.85 / 1.1 - 1)
     assert result["overlap_min_pct"] == pytest.approx(expected)
-    assert int(np.argmin(ring_bench.overlaps(table_from(uneven)))) == narrow
+    assert int(np.argmin(ring_post.overlaps(table_from(uneven)))) == narrow
 
 
 def test_range_figures():
     print("checking the lowest and highest frequency")
-    result = ring_bench.figures(table_from(geometric))
+    result = ring_post.figures(table_from(geometric))
     assert result["f_max_mhz"] == pytest.approx(1400.0)
     assert result["f_min_mhz"] == pytest.approx(1000.0 / 1.1 ** 15)
 
@@ -68,7 +72,7 @@ def test_range_picks_extremes_anywhere():
     table = table_from(geometric)
     table[(5, 0.85)] = 2000.0
     table[(3, 0.85)] = 100.0
-    result = ring_bench.figures(table)
+    result = ring_post.figures(table)
     assert result["f_max_mhz"] == 2000.0
     assert result["f_min_mhz"] == 100.0
 
@@ -78,7 +82,7 @@ def test_missing_run_raises():
     table = table_from(geometric)
     del table[(9, 0.85)]
     with pytest.raises(ValueError, match="band 9"):
-        ring_bench.figures(table)
+        ring_post.figures(table)
 
 
 @pytest.mark.parametrize("bad", [float("nan"), 0.0, -5.0, float("inf")])
@@ -87,14 +91,14 @@ def test_garbled_frequency_raises(bad):
     table = table_from(geometric)
     table[(4, 1.25)] = bad
     with pytest.raises(ValueError):
-        ring_bench.overlaps(table)
+        ring_post.overlaps(table)
 
 
 def test_settled_frequency_of_a_sine():
     print("checking the frequency of an 800 MHz sine")
     time = np.linspace(0, 45e-9, 20001)
     value = np.sin(2 * np.pi * 800e6 * time)
-    assert ring_bench.settled_frequency(time, value, 0.0, 15e-9) == pytest.approx(800e6, rel=1e-4)
+    assert ring_post.settled_frequency(time, value, 0.0, 15e-9) == pytest.approx(800e6, rel=1e-4)
 
 
 def test_stopped_ring_raises():
@@ -102,7 +106,7 @@ def test_stopped_ring_raises():
     time = np.linspace(0, 45e-9, 20001)
     value = np.where(time < 10e-9, np.sin(2 * np.pi * 800e6 * time), 0.3)
     with pytest.raises(RuntimeError, match="does not oscillate"):
-        ring_bench.settled_frequency(time, value, 0.0, 15e-9)
+        ring_post.settled_frequency(time, value, 0.0, 15e-9)
 
 
 def test_drifting_ring_raises():
@@ -110,14 +114,101 @@ def test_drifting_ring_raises():
     time = np.linspace(0, 45e-9, 40001)
     value = np.sin(2 * np.pi * (500e6 * time + 5e15 * time ** 2))
     with pytest.raises(RuntimeError, match="not settled"):
-        ring_bench.settled_frequency(time, value, 0.0, 15e-9)
+        ring_post.settled_frequency(time, value, 0.0, 15e-9)
 
 
 def test_duty_cycle():
     print("checking a 30 % duty cycle")
     time = np.linspace(0, 45e-9, 45001)
     value = np.where((time * 1e9) % 1.0 < 0.3, 1.8, 0.0)
-    assert ring_bench.high_share(time, value, 0.9, 15e-9) == pytest.approx(0.3, abs=0.005)
+    assert ring_post.high_share(time, value, 0.9, 15e-9) == pytest.approx(0.3, abs=0.005)
+
+
+def test_window_is_the_first_cycles_after_the_skip():
+    print(f"checking that the window holds the first {ring_post.CYCLES} periods after the skip")
+    time = np.linspace(0, 60e-9, 60001)
+    # 800 MHz until 22 ns, then 900 MHz
+    phase = np.where(time < 22e-9, 800e6 * time, 800e6 * 22e-9 + 900e6 * (time - 22e-9))
+    value = np.sin(2 * np.pi * phase)
+    edges = ring_post.window_edges(time, value, 0.0, 10e-9)
+    assert edges.size == ring_post.CYCLES + 1
+    assert edges[0] >= 10e-9 and edges[0] - 10e-9 < 1.25e-9
+    assert ring_post.settled_frequency(time, value, 0.0, 10e-9) == pytest.approx(800e6, rel=1e-4)
+    assert ring_post.settled_frequency(time, value, 0.0, 30e-9) == pytest.approx(900e6, rel=1e-4)
+
+
+def test_run_too_short_for_the_window_raises():
+    print("checking a run that ends before the window's last edge")
+    # CYCLES edges after 10 ns: enough to oscillate, one too few for the window
+    time = np.linspace(0, 10e-9 + (ring_post.CYCLES - 0.5) * 1.25e-9, 20001)
+    value = np.sin(2 * np.pi * 800e6 * time)
+    with pytest.raises(RuntimeError, match="stopped too early"):
+        ring_post.settled_frequency(time, value, 0.0, 10e-9)
+
+
+# Tuning runs as the deck writes them
+
+def bit_levels(band, time, vdd=VDD):
+    return [np.full(time.shape, vdd * ((band >> bit) & 1)) for bit in (3, 2, 1, 0)]
+
+
+def write_columns(path, time, columns):
+    """An ngspice wrdata file: a time and value pair for every column."""
+    data = np.empty((time.size, 2 * len(columns)))
+    data[:, 0::2] = time[:, None]
+    for index, column in enumerate(columns):
+        data[:, 2 * index + 1] = column
+    np.savetxt(path, data, fmt="%.12e")
+
+
+def write_run(path, frequency, stop, current_mean=1e-3, vdd=VDD, band=5, vi=0.85):
+    """A tuning run of a ring at frequency with a supply current that ripples at the ring's frequency."""
+    time = np.arange(0, stop, 1 / frequency / 80)
+    wave = np.sin(2 * np.pi * frequency * time)
+    outp, outn = 0.9 + 0.6 * wave, 0.9 - 0.6 * wave
+    clkout = np.clip(0.9 + 6 * wave, 0, vdd)
+    ring = current_mean * (1 + 0.9 * np.sin(2 * np.pi * frequency * time + 1.0))
+    clkbuf = 0.2 * current_mean * (1 + 0.9 * np.cos(2 * np.pi * frequency * time))
+    columns = [outp, outn, clkout, ring, clkbuf, np.full(time.shape, vi), *bit_levels(band, time, vdd)]
+    write_columns(path, time, columns)
+
+
+@pytest.mark.parametrize("stop", [23.3e-9, 27.9e-9])
+def test_powers_are_taken_over_whole_cycles(tmp_path, stop):
+    print(f"checking the supply powers of a 700 MHz run that stops at {stop * 1e9:g} ns")
+    path = tmp_path / "run_5_1"
+    write_run(path, 700e6, stop)
+    result = ring_post.measure_run(path, VDD, 5, 0.85)
+    assert result["f_mhz"] == pytest.approx(700.0, rel=1e-4)
+    assert result["ring_mw"] == pytest.approx(1.8, rel=2e-3)
+    assert result["clkbuf_mw"] == pytest.approx(0.36, rel=2e-3)
+    assert result["clkout_duty"] == pytest.approx(0.5, abs=0.01)
+
+
+@pytest.mark.parametrize("band, vi, message", [(6, 0.85, "not band 6"), (5, 1.25, "not 1.25 V")])
+def test_run_of_another_band_or_level_raises(tmp_path, band, vi, message):
+    print(f"checking that band 5 at 0.85 V is refused where band {band} at {vi} V was asked for")
+    path = tmp_path / "run"
+    write_run(path, 700e6, 25e-9, band=5, vi=0.85)
+    with pytest.raises(RuntimeError, match=message):
+        ring_post.measure_run(path, VDD, band, vi)
+
+
+def test_band_code_reads_every_bit_in_order():
+    print("checking the band read from its four bits, 1 and 14")
+    time = np.linspace(0, 20e-9, 11)
+    for band in (1, 14):
+        traces = {f"band{bit}": (time, column) for bit, column in zip((3, 2, 1, 0), bit_levels(band, time))}
+        assert ring_post.band_code(traces, VDD, 0.0) == band
+
+
+def test_band_bit_between_the_rails_raises():
+    print("checking a band bit held at half the supply")
+    time = np.linspace(0, 20e-9, 11)
+    traces = {f"band{bit}": (time, column) for bit, column in zip((3, 2, 1, 0), bit_levels(0, time))}
+    traces["band2"] = (time, np.full(time.shape, VDD / 2))
+    with pytest.raises(RuntimeError, match="band bit 2"):
+        ring_post.band_code(traces, VDD, 0.0)
 
 
 def test_garbled_run_file_raises(tmp_path):
@@ -125,108 +216,195 @@ def test_garbled_run_file_raises(tmp_path):
     path = tmp_path / "run_0_0"
     path.write_text("0 0.1 0 0.2 0 0.3 0 1e-3\n1e-12 0.1 1e-12 oops 1e-12 0.3 1e-12 1e-3 1e-12 1e-3\n")
     with pytest.raises(RuntimeError):
-        ring_bench.measure_run(path, 1.8)
+        ring_post.measure_run(path, VDD)
 
 
 def test_missing_run_file_raises(tmp_path):
     print("checking a run file that was not written")
     with pytest.raises(RuntimeError, match="not written"):
-        ring_bench.measure_run(tmp_path / "run_3_1", 1.8)
+        ring_post.measure_run(tmp_path / "run_3_1", VDD)
 
 
-def test_deck_runs_the_top_of_the_lock_range_last(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(KIT_STUBS)
-    text = ring_bench.deck(tmp_path / "header.spice", netlist, 1.71)
-    tail = text[text.index("end\n", text.index("while band")):]
-    assert f"alter vvi dc = {ring_bench.TOP_VI}" in tail
-    assert all(f"alter vband{bit} dc = 0" in tail for bit in range(4))
-    assert tail.index("tran") < tail.index("wrdata run_top")
+# Opened band bit
+
+def open_bit_run(path, after, before_share=0.75, end=ring_post.OPEN_END, falls=(20.05e-9,), final_band=0,
+                 vdd=VDD, points=25):
+    """An open_bit file: band 8 until each fall of bit 3, then a ring at after(t) Hz; before, before_share of it."""
+    top = 1.3 * after(end)
+    time = np.linspace(0, end, int(end * top * points) + 1)
+    frequency = np.where(time < falls[0], before_share * after(ring_post.OPEN_AT + 1e-9), after(time))
+    phase = np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
+    wave = np.sin(2 * np.pi * phase)
+    bit3 = np.full(time.shape, vdd)
+    for index, fall in enumerate(falls):
+        bit3 = np.where(time >= fall, 0.0 if index % 2 == 0 else vdd, bit3)
+    if final_band & 8:
+        bit3 = np.full(time.shape, vdd)
+    lower = [np.full(time.shape, vdd * ((final_band >> bit) & 1)) for bit in (2, 1, 0)]
+    write_columns(path, time, [0.6 + 0.6 * wave, 0.6 - 0.6 * wave, np.full(time.shape, 1.2), bit3, *lower])
 
 
-def test_floor_deck_runs_one_band_at_one_level(tmp_path):
-    print("checking the floor deck: band 15 at the lowest VI, no top run")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(KIT_STUBS)
-    text = ring_bench.deck("header.spice", cells, 1.8, bands=[15], levels=[0.45], top=False)
-    assert "let band = 15\n" in text and "while band > 14\n" in text
-    assert "foreach level 0.45\n" in text
-    assert "run_top" not in text
-    full = ring_bench.deck("header.spice", cells, 1.8)
-    assert "let band = 15\n" in full and "while band > -1\n" in full and "let band = band - 1\n" in full
-    assert "foreach level 0.45 0.85 1.25\n" in full and "run_top" in full
+def flat(frequency):
+    return lambda time: np.full(np.shape(time), frequency, dtype=float)
 
 
-def test_window_is_the_first_cycles_after_the_skip():
-    print(f"checking that the window holds the first {ring_bench.CYCLES} periods after the skip")
-    time = np.linspace(0, 60e-9, 60001)
-    # 800 MHz until 22 ns, then 900 MHz
-    phase = np.where(time < 22e-9, 800e6 * time, 800e6 * 22e-9 + 900e6 * (time - 22e-9))
-    value = np.sin(2 * np.pi * phase)
-    edges = ring_bench.window_edges(time, value, 0.0, 10e-9)
-    assert edges.size == ring_bench.CYCLES + 1
-    assert edges[0] >= 10e-9 and edges[0] - 10e-9 < 1.25e-9
-    assert ring_bench.settled_frequency(time, value, 0.0, 10e-9) == pytest.approx(800e6, rel=1e-4)
-    assert ring_bench.settled_frequency(time, value, 0.0, 30e-9) == pytest.approx(900e6, rel=1e-4)
+def test_flat_run_has_no_drift(tmp_path):
+    print("checking a run at a steady 1 GHz after the bit opens")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, flat(1e9))
+    assert ring_post.measure_open_bit(path, VDD) == pytest.approx(0.0, abs=1e-3)
 
 
-def test_run_too_short_for_the_window_raises():
-    print("checking a run that ends before the window's last edge")
-    # CYCLES edges after 10 ns: enough to oscillate, one too few for the window
-    time = np.linspace(0, 10e-9 + (ring_bench.CYCLES - 0.5) * 1.25e-9, 20001)
-    value = np.sin(2 * np.pi * 800e6 * time)
-    with pytest.raises(RuntimeError, match="stopped too early"):
-        ring_bench.settled_frequency(time, value, 0.0, 10e-9)
+def test_slow_creep_reads_its_size_at_the_first_judged_window(tmp_path):
+    print("checking a 1 % creep with a 40 ns time constant from the opening")
+    path = tmp_path / "open_bit"
+    tau, size = 40e-9, 0.01
+    open_bit_run(path, lambda time: 1e9 * (1 - size * np.exp(-(time - ring_post.OPEN_AT) / tau)))
+    # the first judged window starts within a period after 50 ns and is centred two periods later
+    earliest = 100 * size * np.exp(-(ring_post.JUDGED_FROM + 2e-9 - ring_post.OPEN_AT) / tau)
+    latest = 100 * size * np.exp(-(ring_post.JUDGED_FROM + 3e-9 - ring_post.OPEN_AT) / tau)
+    assert 0.99 * latest <= ring_post.measure_open_bit(path, VDD) <= 1.01 * earliest
 
 
-def write_run(path, frequency, stop, current_mean=1e-3, vdd=1.8):
-    """A wrdata file of a ring at frequency with a supply current that ripples at the ring's frequency."""
-    time = np.arange(0, stop, 1 / frequency / 80)
-    wave = np.sin(2 * np.pi * frequency * time)
-    outp, outn = 0.9 + 0.6 * wave, 0.9 - 0.6 * wave
-    clkout = np.clip(0.9 + 6 * wave, 0, vdd)
-    ring = current_mean * (1 + 0.9 * np.sin(2 * np.pi * frequency * time + 1.0))
-    clkbuf = 0.2 * current_mean * (1 + 0.9 * np.cos(2 * np.pi * frequency * time))
-    columns = [outp, outn, clkout, ring, clkbuf]
-    rows = [" ".join(f"{t:.12e} {column[index]:.12e}" for column in columns) for index, t in enumerate(time)]
-    path.write_text("\n".join(rows) + "\n")
+def test_creep_over_before_the_judged_windows_is_not_counted(tmp_path):
+    print("checking a 1 % creep that settles with 3 ns, long before 50 ns")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, lambda time: 1e9 * (1 - 0.01 * np.exp(-(time - ring_post.OPEN_AT) / 3e-9)))
+    assert ring_post.measure_open_bit(path, VDD) < 1e-3
 
 
-@pytest.mark.parametrize("stop", [23.3e-9, 27.9e-9])
-def test_powers_are_taken_over_whole_cycles(tmp_path, stop):
-    print(f"checking the supply powers of a 700 MHz run that stops at {stop * 1e9:g} ns")
-    path = tmp_path / "run_0_0"
-    write_run(path, 700e6, stop)
-    result = ring_bench.measure_run(path, 1.8)
-    assert result["f_mhz"] == pytest.approx(700.0, rel=1e-4)
-    assert result["ring_mw"] == pytest.approx(1.8, rel=2e-3)
-    assert result["clkbuf_mw"] == pytest.approx(0.36, rel=2e-3)
-    assert result["clkout_duty"] == pytest.approx(0.5, abs=0.01)
+@pytest.mark.parametrize("step", [0.002, -0.003])
+def test_late_step_counts_with_either_sign(tmp_path, step):
+    print(f"checking a step of {100 * step:+g} % at 300 ns")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, lambda time: 1e9 * (1 + step * (np.asarray(time) >= 300e-9)))
+    assert ring_post.measure_open_bit(path, VDD) == pytest.approx(100 * abs(step) / (1 + step), rel=0.02)
 
 
-def test_deck_carries_the_period_to_the_next_stop(tmp_path):
-    print("checking the deck's stop times: first run fixed, later runs from the last window")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(KIT_STUBS)
-    text = ring_bench.deck("header.spice", cells, 1.8)
-    cycles = ring_bench.CYCLES
-    assert f"let stop = {ring_bench.STOP * 1e9:g}n\n" in text
-    assert text.count("tran $&step $&stop 0 $&step") == 1
-    assert f"td=$&skip rise=1 targ difference val=0 td=$&skip rise={cycles + 1}\n" in text
-    assert f"let stop = skip + {cycles + 1} * period\n" in text
-    assert f"let stop = skip + {cycles + 1} * {ring_bench.BAND_MARGIN} * band_period\n" in text
-    # the top run's bound is band 0 at 0.85 V, the highest level under 1.2 V
-    assert "if band = 0 & index = 1\n" in text
-    tail = text[text.index("end\n", text.index("while band")):]
-    assert f"let stop = skip + {cycles + 1} * top_period" in tail and "tran 13p $&stop 0 13p" in tail
-    assert tail.index("let stop") < tail.index("tran 13p")
+@pytest.mark.parametrize("first, second", [(0.0015, -0.0025), (-0.0025, 0.0015)])
+def test_largest_of_two_excursions_in_either_order(tmp_path, first, second):
+    print(f"checking excursions of {100 * first:+g} % at 100 ns and {100 * second:+g} % at 250 ns")
+    path = tmp_path / "open_bit"
+
+    def bumps(time):
+        time = np.asarray(time)
+        return 1e9 * (1 + first * ((time >= 100e-9) & (time < 150e-9)) + second * ((time >= 250e-9) & (time < 300e-9)))
+
+    open_bit_run(path, bumps)
+    assert ring_post.measure_open_bit(path, VDD) == pytest.approx(0.25, rel=0.02)
 
 
-def test_top_run_needs_its_band(tmp_path):
-    print("checking that a deck with the top run but without band 0 is refused")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(KIT_STUBS)
-    with pytest.raises(ValueError, match="top run"):
-        ring_bench.deck("header.spice", cells, 1.8, bands=[3, 4])
-    assert ring_bench.top_index([0.45, 0.85, 1.25]) == 1
-    assert ring_bench.top_index([1.25, 0.45]) == 1
+def test_run_that_ends_early_raises(tmp_path):
+    print("checking an opened-bit run that stops at 300 ns")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, flat(1e9), end=300e-9)
+    with pytest.raises(RuntimeError, match="ends at"):
+        ring_post.measure_open_bit(path, VDD)
+
+
+def test_bit_that_never_opens_raises(tmp_path):
+    print("checking a run that stays in band 8")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, flat(1e9), final_band=8)
+    with pytest.raises(RuntimeError, match="falls 0 times"):
+        ring_post.measure_open_bit(path, VDD)
+
+
+def test_other_bits_set_raises(tmp_path):
+    print("checking a run from band 9 to band 1, bit 0 held high")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, flat(1e9), final_band=1)
+    with pytest.raises(RuntimeError, match="start in band 8"):
+        ring_post.measure_open_bit(path, VDD)
+
+
+def test_bit_that_opens_twice_raises(tmp_path):
+    print("checking bit 3 falling, rising and falling again")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, flat(1e9), falls=(20.05e-9, 24e-9, 26e-9))
+    with pytest.raises(RuntimeError, match="falls 2 times"):
+        ring_post.measure_open_bit(path, VDD)
+
+
+def test_band_change_without_a_frequency_step_raises(tmp_path):
+    print("checking a bit that opens but leaves the ring where it was")
+    path = tmp_path / "open_bit"
+    open_bit_run(path, flat(1e9), before_share=1.0)
+    with pytest.raises(RuntimeError, match="did not change"):
+        ring_post.measure_open_bit(path, VDD)
+
+
+def test_garbled_open_bit_file_raises():
+    print("checking the garbled case file")
+    with pytest.raises(RuntimeError):
+        ring_post.measure_open_bit(CASES / "ring_open_bit_garbled.dat", VDD)
+
+
+def test_missing_open_bit_file_raises(tmp_path):
+    print("checking an opened-bit run that was not written")
+    with pytest.raises(RuntimeError, match="not written"):
+        ring_post.measure_open_bit(tmp_path / "open_bit", VDD)
+
+
+# Decks against the post's constants
+
+def deck(name):
+    return (ROOT / "benches" / name).read_text()
+
+
+def written(text, run):
+    """Vector names of the wrdata line that writes run, as the post names them."""
+    line = next(line for line in text.split("\n") if line.strip().startswith(f"wrdata {run} "))
+    return [re.sub(r"^v\((\w+)\)$", r"\1", word) for word in line.split()[2:]]
+
+
+def test_ring_deck_matches_the_post():
+    print("checking benches/ring.sp against the post's levels, window and runs")
+    text = deck("ring.sp")
+    assert "foreach vi_level " + " ".join(f"{level:g}" for level in ring_post.VI_LEVELS) + "\n" in text
+    assert f"let skip = {ring_post.SKIP * 1e9:g}n\n" in text
+    assert f"rise={ring_post.CYCLES + 1}\n" in text and f"window_span / {ring_post.CYCLES}\n" in text
+    assert f"alter vvi dc = {ring_post.TOP_VI}\n" in text
+    assert written(text, "run_{$&band}_{$&index}") == ring_post.VECTORS
+    assert written(text, "run_top") == ring_post.VECTORS
+    assert written(text, "open_bit") == ring_post.OPEN_BIT_VECTORS
+    at = f"{ring_post.OPEN_AT * 1e9:g}n"
+    assert f"alter @vband3[pwl] = [ 0 $&level {at} $&level {ring_post.OPEN_AT * 1e9 + 0.1:g}n 0 ]" in text
+    assert f" {ring_post.OPEN_END * 1e9:g}n 0 " in text
+
+
+def test_floor_deck_matches_the_post():
+    print("checking benches/ring_floor.sp: band 15 at the lowest VI, written as the bench's first run")
+    text = deck("ring_floor.sp")
+    assert written(text, "run_15_0") == ring_post.VECTORS
+    assert f"alter vvi dc = {min(ring_post.VI_LEVELS)}\n" in text
+    assert all(f"alter @vband{bit}[pwl] = [ 0 $&level 1u $&level ]" in text for bit in range(4))
+
+
+# The post as signoff runs it
+
+def test_floor_post_prints_the_floor(tmp_path, monkeypatch, capsys):
+    print("checking the floor post on a 260 MHz run of band 15 at 0.45 V")
+    write_run(tmp_path / "run_15_0", 260e6, 60e-9, band=15, vi=0.45)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("sys.argv", ["ring_post", "--floor"])
+    ring_post.main()
+    assert "f_floor_mhz = 260.00\n" in capsys.readouterr().out
+
+
+def test_floor_post_refuses_another_band(tmp_path, monkeypatch):
+    print("checking that the floor post refuses a run of band 14")
+    write_run(tmp_path / "run_15_0", 270e6, 60e-9, band=14, vi=0.45)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("sys.argv", ["ring_post", "--floor"])
+    with pytest.raises(RuntimeError, match="not band 15"):
+        ring_post.main()
+
+
+def test_post_needs_the_signoff_folder(monkeypatch):
+    print("checking the post outside signoff")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_DIR"):
+        ring_post.main()
