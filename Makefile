@@ -12,7 +12,7 @@ VDD ?= 1.8
 comma := ,
 TEMP ?= 27
 
-.PHONY: all setup netlists lock lock-transistors test pytest signoff pending behavioural benches plots clean ring-tables loop \
+.PHONY: all setup netlists lock test pytest signoff pending behavioural benches plots clean ring-tables loop \
 	model-drift plot-noise layout plot-layout
 
 all: netlists
@@ -43,9 +43,10 @@ build/layout/divider_front.mag: layout/divider_front.tcl
 plot-layout: layout
 	$(PYTHON) -m lyncet.plot_layout build/layout/divider_front.gds doc/plots/divider_front_layout.png
 
-# Typical-corner lock bench: ten cycles on transistors and the settling run
+# Lock bench at one corner and ratio: the whole transistor loop from a phase step, against the model
+RATIO ?= 32
 lock: setup netlists
-	signoff sim signoff/lyncet.toml lock --corner $(CORNER)
+	signoff sim signoff/lyncet.toml lock --corner $(CORNER) --at ratio=$(RATIO) --out build/lock/$(CORNER)_$(RATIO)
 
 # Ring tuning tables of the three corners for tests/cases, from the schematic
 RING_TABLE_CORNERS := tt ss_hot ff_cold
@@ -66,12 +67,6 @@ model-drift: setup netlists
 plot-noise:
 	$(PYTHON) -m lyncet.plot_noise build/loop/tt/spec/loop/tt/phase_noise.csv doc/plots/phase_noise_tt.png \
 		--run "make loop, tt"
-
-# Whole transistor loop at one corner and ratio, outside CI (about an hour each)
-RATIO ?= 32
-lock-transistors: setup netlists
-	LYNCET_LOCK_RUN=whole signoff sim signoff/lyncet.toml lock --corner $(CORNER) --at ratio=$(RATIO) \
-		--out build/lock-transistors/$(CORNER)_$(RATIO)
 
 # What CI runs
 test: setup netlists layout pytest signoff
@@ -115,10 +110,14 @@ bench-%: netlists
 	sed -e '1a .lib $(KIT_LIB) $(CORNER)' -e '1a .param vdd=$(VDD)' -e '1a .temp $(TEMP)' benches/$*.sp > build/benches/$*.spice
 	ngspice -b build/benches/$*.spice | tee build/benches/$*.log | grep -E '^[a-z_0-9]+ *= '
 
+# Run that made the lock records, for the lock plot's title
+LOCK_PLOT_RUN ?= signoff run of signoff/lyncet.toml, tt, 800 MHz
+
 # Plots for the datasheet
 plots:
 	$(PYTHON) -m lyncet.plot_tuning build/signoff/lyncet/spec/ring/tt/tuning.csv doc/plots/ring_tuning_tt.png
-	$(PYTHON) -m lyncet.plot_lock build/signoff/lyncet/spec/lock/tt/lock_errors.csv doc/plots/lock_transient_tt.png
+	$(PYTHON) -m lyncet.plot_lock build/signoff/lyncet/spec/lock/tt/lock_errors.csv doc/plots/lock_transient_tt.png \
+		--run "$(LOCK_PLOT_RUN)"
 
 clean:
 	rm -rf build

@@ -1,49 +1,37 @@
 """Lock bench"""
 
+import argparse
 import csv
 import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-import numpy as np
 
 from . import characterise
 from . import calibrate as calibration
 from . import lockmeasure, measure, model, spice
+from .loop_bench import RATIOS
 
 ROOT = Path(__file__).resolve().parent.parent
 FREF = model.FREF
 PERIOD = model.PERIOD
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__conb_1"]
-REMOVED_BLOCKS = ("ring", "clkbuf", "divider")
 
-# phase steps: the settling and whole runs start 1 ns out, the ten-cycle run near lock
+# phase step and the model's run
 STEP = 1e-9
-TEN_CYCLE_STEP = 300e-12
-TEN_CYCLES = 10
 MODEL_CYCLES = 250
-SPARE_CYCLES = 2
 
-# run choice: a corner whose whole transistor run would pass this many CPU minutes takes the two-run substitute
-SUBSTITUTE_MINUTES = 30
-
-# timing of the decks
+# timing of the deck
 RSTB_TIME = 5e-9
 ENABLE_LEAD = 8e-9
 REF_DELAY = 0.25e-9
-FB_DELAY = 0.35e-9
 EDGE = 200e-12
 TAIL = 3e-9
 TRANSISTOR_STEP = 25e-12
-SETTLING_STEP = 50e-12
-SETTLING_START = 20e-9
-CLOCK_EDGE = 80e-12
 
 TRANSISTOR_VECTORS = ["ref", "fb", "divck", "vi", "vp", "vmid", "idd"]
-SETTLING_VECTORS = ["ref", "fb", "vi", "vp", "vmid"]
+RUN = "whole transistor run"
 
 
 def ratio_codes(ratio):
@@ -73,44 +61,40 @@ def kit_cells_missing(netlist, names=KIT_CELLS):
     return spice.kit_cells([name for name in names if name.lower() not in defined])
 
 
-def joined_lines(text):
-    """SPICE lines with their + continuations joined."""
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
-def subcircuit(text, name):
-    """The joined lines of one .subckt block, from its .subckt line to its .ends line."""
-    lines = joined_lines(text)
-    starts = [index for index, line in enumerate(lines)
-              if line.lower().startswith(".subckt") and len(line.split()) > 1 and line.split()[1].lower() == name.lower()]
-    if len(starts) != 1:
-        raise ValueError(f"{len(starts)} definitions of subcircuit {name}, not one")
-    for index in range(starts[0] + 1, len(lines)):
-        if lines[index].lower().startswith(".ends"):
-            return lines[starts[0]:index + 1]
-    raise ValueError(f"subcircuit {name} has no .ends")
-
-
 # Presets
 
 def presets(header, netlist, folder, vdd, corner, ratio):
-    """Parameters of the corner, the calibrated codes of the ratio, and VI at its lock point."""
+    """Parameters of the corner, the whole code table, this ratio's entry, and VI at its lock point.
+
+    Every ratio is calibrated in one pass, as the loop bench does, because the calibration carries its state from
+    ratio to ratio and a ratio calibrated alone can get other codes.
+    """
     parameters = characterise.parameters(header, netlist, folder, vdd, corner)
-    table = calibration.calibrate(parameters, ratios=[ratio])
-    entry = table[ratio]
+    print(f"calibration: ratios {RATIOS[0]} to {RATIOS[-1]} on the model, as the loop bench calibrates them",
+          flush=True)
+    codes = calibration.calibrate(parameters, ratios=RATIOS)
+    if ratio not in codes.entries:
+        raise RuntimeError(f"the code table has no entry for ratio {ratio}")
+    entry = codes[ratio]
     if not entry.valid:
         raise RuntimeError(f"calibration marks ratio {ratio} invalid at {corner} (band {entry.band}, PCODE "
                            f"{entry.pcode}, ICODE {entry.icode}), so the loop has no preset")
     vi = parameters.table.lock_vi(entry.band, ratio * FREF)
     if not math.isfinite(vi):
         raise RuntimeError(f"band {entry.band} does not reach {ratio * FREF / 1e6:.0f} MHz within its VI range")
-    return parameters, entry, vi
+    return parameters, codes, entry, vi
+
+
+def code_table_lines(codes, ratio):
+    """The whole code table, one line a ratio, with the ratio of this run marked."""
+    lines = []
+    for entry in codes:
+        mark = "   <- this run" if entry.ratio == ratio else ""
+        lines.append(f"calibration: ratio {entry.ratio}: band {entry.band}, PCODE {entry.pcode}, ICODE {entry.icode}, "
+                     f"KICK {entry.kick}, {'valid' if entry.valid else 'invalid'}{mark}")
+    if sum(entry.ratio == ratio for entry in codes) != 1:
+        raise RuntimeError(f"the code table holds no single row for ratio {ratio}")
+    return lines
 
 
 def controls_of(entry, ratio):
@@ -152,109 +136,32 @@ def model_start(parameters, controls, vi, first_error, tolerance=0.1e-12, tries=
     return (low + high) / 2
 
 
-# Behavioural ring and divider of the settling run
+def free_running_vi(table, band, ratio, free_period):
+    """VI at which the model's ring runs as fast as the circuit's ran free, ratio cycles in one FB period."""
+    if not (math.isfinite(free_period) and free_period > 0):
+        raise ValueError(f"the free-running FB period must be positive, not {free_period}")
+    vi = table.lock_vi(band, ratio / free_period)
+    if not math.isfinite(vi):
+        raise RuntimeError(f"band {band} does not reach the free-running {ratio / free_period / 1e6:.2f} MHz within "
+                           "the table's VI range, so the model can't start from the circuit's offset")
+    return vi
 
-def tuning_expression(table, band, vi_node="v(VI)", vp_node="(v(VP) - v(VMID))"):
-    """The band's ring frequency in Hz as a B-source expression, bilinear in VI and VP as the model reads it.
 
-    ngspice's pwl() extends its end segments, as the model's table does.
+def plan(parameters, controls, vi, most_cycles):
+    """The judged window's first cycle and the reference cycles of the run, from the model's residue.
+
+    A plan longer than most_cycles fails, because a longer run would pass the bench's time-out.
     """
-    columns = []
-    for column in range(table.vp.size):
-        pairs = ", ".join(f"{level:.6g}, {table.frequency_hz[band, row, column]:.9e}" for row, level in enumerate(table.vi))
-        columns.append(f"pwl({vi_node}, {pairs})")
-    if table.vp.size == 1:
-        return columns[0]
-    pieces = []
-    for segment in range(table.vp.size - 1):
-        low, high = table.vp[segment], table.vp[segment + 1]
-        pieces.append(f"({columns[segment]} + ({columns[segment + 1]} - {columns[segment]}) * "
-                      f"({vp_node} - ({low:.6g})) / {high - low:.6g})")
-    expression = pieces[-1]
-    for segment in reversed(range(table.vp.size - 2)):
-        expression = f"({vp_node} < {table.vp[segment + 1]:.6g} ? {pieces[segment]} : {expression})"
-    return expression
+    _, errors = model_record(parameters, controls, vi, STEP)
+    judged = lockmeasure.residue_cycle(errors)
+    cycles = judged + lockmeasure.WINDOW
+    if cycles > most_cycles:
+        raise RuntimeError(f"the model plans {cycles} reference cycles ({judged} to settle and {lockmeasure.WINDOW} "
+                           f"judged), more than the {most_cycles} that the configuration allows")
+    return judged, cycles
 
 
-def fb_flop(divn_lines, cell_ports):
-    """divn's FB flip-flop, with its clock and data pins renamed CK and TC for the behavioural divider."""
-    found = [line.split() for line in divn_lines if line[:1].lower() == "x" and len(line.split()) > 2
-             and line.split()[-2] == "FB" and line.split()[-1].lower().startswith("sky130_fd_sc_hd__df")]
-    if len(found) != 1:
-        raise ValueError(f"{len(found)} kit flip-flops drive FB in divn, not one")
-    words = found[0]
-    cell = words[-1]
-    ports = [port.upper() for port in cell_ports(cell)]
-    if len(ports) != len(words) - 2 or "CLK" not in ports or "D" not in ports:
-        raise ValueError(f"{cell} has ports {ports}, which do not fit {' '.join(words)}")
-    nodes = words[1:-1]
-    nodes[ports.index("CLK")] = "CK"
-    nodes[ports.index("D")] = "TC"
-    return "xfbflop " + " ".join(nodes) + " " + cell, cell
-
-
-def behavioural_lines(table, band, ratio, vdd, first_clock):
-    """A phase integrator on the band's tuning table and a divider clocking FB's flip-flop, inside the top.
-
-    PHASE holds the ring's phase in cycles relative to the target frequency, so its node voltage stays small.
-    CK rises where the phase passes each multiple of the ratio over N, and TC is high around every multiple of the
-    ratio, so the flip-flop's output rises once an output cycle, exactly where the phase passes a multiple of
-    the ratio, and falls one CK cycle later as divn's does.
-    """
-    target = ratio * FREF
-    n = ratio // 4
-    sharpness = 2.2 / (CLOCK_EDGE * 2 * math.pi * n * FREF)
-    cycles = f"({target:.9e} * (time - {first_clock:.9e}) + v(PHASE))"
-    return [
-        "* behavioural ring: the phase in cycles, integrated from the band's tuning table",
-        f"bring 0 PHASE i = '1e-9 * ({tuning_expression(table, band)} - {target:.9e})'",
-        "cring PHASE 0 1n",
-        "rring PHASE 0 1e12",
-        f"bcycles CYCLES 0 v = '{cycles}'",
-
-        "* behavioural divider: CK at N times the output rate, TC around the terminal count",
-        f"bclock CLOCK VSS v = '{vdd / 2:.6g} * (1 + tanh({sharpness:.6g} * sin({2 * math.pi * n / ratio:.9e} * v(CYCLES))))'",
-
-        "* Drive CK through a resistor into a wire capacitance, so that the time step resolves each clock edge;",
-        "* a bare B-source edge lets the flip-flop's delay wander by about 10 ps with the time grid.",
-        "rclock CLOCK CK 1k",
-        "cclock CK VSS 5f",
-        f"bcount TC VSS v = '{vdd / 2:.6g} * (1 + tanh(50 * (cos({2 * math.pi / ratio:.9e} * v(CYCLES)) - "
-        f"{math.cos(math.pi / n):.9f})))'"]
-
-
-RING_LOADS = [
-    "* ring's input gates and bias diode",
-    "xvi_load VSS VI VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5",
-    "xvp_load VSS VP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5",
-    "xiring_load IRING IRING VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5"]
-
-
-def settling_top(pll_text, extra_lines, removed=REMOVED_BLOCKS, name="lyncet_settling"):
-    """The analog top with the ring, clock buffer and divider taken out and extra_lines put in.
-
-    Wire capacitors left on nets that nothing else touches are dropped with the blocks.
-    """
-    lines = subcircuit(pll_text, "lyncet_pll")
-    body = [line for line in lines[1:-1] if line.strip() and not line.lstrip().startswith("*")]
-    kept = [line for line in body if not (line[:1].lower() == "x" and line.split()[-1].lower() in removed)]
-    if len(body) - len(kept) != len(removed):
-        raise ValueError(f"the top does not hold exactly one instance each of {', '.join(removed)}")
-
-    # drop wire capacitors whose net no other element touches
-    def nodes(line):
-        words = [word for word in line.split() if "=" not in word]
-        return words[1:-1] if line[:1].lower() == "x" else words[1:3]
-
-    others = [line for line in kept if line[:1].lower() != "c"]
-    touched = {node.lower() for line in others + extra_lines if not line.startswith("*") for node in nodes(line)}
-    final = [line for line in kept if line[:1].lower() != "c" or all(
-        node.lower() in touched or node.lower() in ("vss", "0") for node in nodes(line))]
-    header = lines[0].split()
-    return "\n".join([" ".join([".subckt", name] + header[2:]), *final, *extra_lines, f".ends {name}"])
-
-
-# Decks
+# Deck
 
 def pin_levels(ratio, entry):
     codes = ratio_codes(ratio) | bits("PCODE", entry.pcode, 4) | bits("ICODE", entry.icode, 4) | bits("BAND", entry.band, 4)
@@ -299,8 +206,8 @@ def driver_lines(vdd, ref_source, enable):
 
 
 def transistor_deck(header, netlist, vdd, ratio, entry, vi, lead, cycles, title):
-    """The whole transistor loop. The detector waits until two FB edges give the divider's phase and period,
-    then REF starts lead seconds ahead of the next FB edge and runs for cycles reference cycles.
+    """The whole transistor loop. The detector waits until two FB edges give the divider's phase and its
+    free-running period, then REF starts lead seconds ahead of the next FB edge and runs for cycles reference cycles.
 
     ngspice pauses at the first FB edges, moves the REF and enable sources, and resumes, so one run does both.
     """
@@ -322,7 +229,7 @@ def transistor_deck(header, netlist, vdd, ratio, entry, vi, lead, cycles, title)
              "set num_threads=1",
              "save v(ref) v(fb) v(xpll.divck) v(xpll.vi) v(xpll.vp) v(xpll.vmid) i(vdd_ip)",
 
-             "* find the divider's phase and period with the detector off",
+             "* find the divider's phase and free-running period with the detector off",
              f"stop when time > {pause:.9e}",
              f"tran {TRANSISTOR_STEP:g} {bound:.9e} 0 {TRANSISTOR_STEP:g}",
              f"meas tran fb_first when v(fb)={half:g} rise=1 from={start_from:.9e}",
@@ -349,48 +256,13 @@ def transistor_deck(header, netlist, vdd, ratio, entry, vi, lead, cycles, title)
     return "\n".join(lines) + "\n"
 
 
-def settling_deck(header, netlist, vdd, ratio, entry, vi, table, step, cycles, title):
-    """Detector, pumps, bias and loop filter on transistors around a behavioural ring and divider."""
-    pll_text = (ROOT / "spice" / "lyncet_pll.spice").read_text()
-    netlist_text = Path(netlist).read_text(errors="replace")
-    flop, cell = fb_flop(subcircuit(netlist_text, "divn"), cell_ports)
-    first_clock = SETTLING_START + step - FB_DELAY - PERIOD
-    top = settling_top(pll_text, [*behavioural_lines(table, entry.band, ratio, vdd, first_clock), *RING_LOADS,
-                                  "* divn's output flip-flop", flop])
-    stop = SETTLING_START + cycles * PERIOD + TAIL
-    lines = [*common_lines(header, netlist, title, vdd, KIT_CELLS + [cell]),
-             ".options klu",
-             top,
-             top_instance(pin_levels(ratio, entry), "lyncet_settling"),
-             "* the ring is behavioural, so CLKOUT is parked",
-             "rclkout clkout vss 1meg",
-             *driver_lines(vdd, SETTLING_START - REF_DELAY, SETTLING_START - ENABLE_LEAD),
-             f".ic v(xpll.vi)={vi:.5f} v(xpll.phase)=0",
-             ".control",
-             "set num_threads=1",
-             f"tran {SETTLING_STEP:g} {stop:.9e} 0 {SETTLING_STEP:g}",
-             "wrdata settling v(ref) v(fb) v(xpll.vi) v(xpll.vp) v(xpll.vmid)",
-             "rusage all",
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+# Run
 
-
-def cell_ports(cell):
-    """Port names of a kit cell, from its .subckt line."""
-    first = spice.kit_cells([cell]).split("\n")
-    for line in first:
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return words[2:]
-    raise ValueError(f"no .subckt line for {cell}")
-
-
-# Runs
-
-def run_transistors(header, netlist, folder, vdd, ratio, entry, vi, lead, cycles, name, title):
-    """A whole transistor run: per-cycle errors, ring counts, power over the last eight cycles, and its cost."""
-    deck = transistor_deck(header, netlist, vdd, ratio, entry, vi, lead, cycles, title)
+def run_transistors(header, netlist, folder, vdd, ratio, entry, vi, cycles, name="whole"):
+    """The whole transistor run: per-cycle errors, ring counts, power over the judged cycles, the free-running FB
+    period and the run's cost."""
+    deck = transistor_deck(header, netlist, vdd, ratio, entry, vi, STEP, cycles,
+                           "Lyncet lock bench whole transistor run")
     log = spice.run(deck, folder / name, name, outputs=["loop"])
     traces = spice.read_wrdata(folder / name / "loop", TRANSISTOR_VECTORS)
     time = traces["ref"][0]
@@ -401,75 +273,42 @@ def run_transistors(header, netlist, folder, vdd, ratio, entry, vi, lead, cycles
         raise RuntimeError(f"{name}: {ref.size} REF edges, fewer than the {cycles + 1} planned")
     times, errors = measure.phase_errors(ref[:cycles + 1], fb)
     counts = lockmeasure.ring_counts(times, errors, divck)
-    span = min(8, cycles) * PERIOD
+    span = lockmeasure.WINDOW * PERIOD
     power = measure.average_power(time, traces["idd"][1], vdd, ref[cycles] - span, ref[cycles])
     points, seconds = lockmeasure.run_cost(log)
-    simulated = float(time[-1])
     return {"times": times, "errors": errors, "counts": counts, "power": power, "points": points,
-            "seconds": seconds, "simulated": simulated, "traces": traces, "free_period": free_period(log)}
+            "seconds": seconds, "simulated": float(time[-1]), "traces": traces,
+            "free_period": lockmeasure.free_period(log)}
 
 
-def free_period(log):
-    """The FB period that the deck measured before the detector started."""
-    found = re.findall(r"(?m)^fb_period = ([0-9.eE+-]+)\s*$", log)
-    if len(found) != 1:
-        raise RuntimeError(f"the log gives {len(found)} FB periods before the detector starts, not one")
-    return float(found[0])
-
-
-def run_settling(header, netlist, folder, vdd, ratio, entry, vi, table, step, cycles, name):
-    deck = settling_deck(header, netlist, vdd, ratio, entry, vi, table, step, cycles,
-                         "Lyncet lock bench settling run, behavioural ring and divider")
-    log = spice.run(deck, folder / name, name, outputs=["settling"])
-    traces = spice.read_wrdata(folder / name / "settling", SETTLING_VECTORS)
-    time = traces["ref"][0]
-    ref = measure.crossings(time, traces["ref"][1], vdd / 2, 1)
-    fb = measure.crossings(time, traces["fb"][1], vdd / 2, 1)
-    if ref.size < cycles:
-        raise RuntimeError(f"{name}: {ref.size} REF edges, fewer than the {cycles} planned")
-    times, errors = measure.phase_errors(ref[:cycles], fb)
-    points, seconds = lockmeasure.run_cost(log)
-    return {"times": times, "errors": errors, "points": points, "seconds": seconds, "simulated": float(time[-1]),
-            "traces": traces}
-
-
-def cost_line(name, run):
-    return (f"cost: {name} simulated {run['simulated'] * 1e9:.1f} ns in {run['points']} time points and "
-            f"{run['seconds']:.1f} CPU s")
-
-
-def write_records(folder, times, errors, model_errors, traces):
+def write_records(folder, run, offset_model, table_model):
     with open(folder / "lock_errors.csv", "w", newline="") as out:
         writer = csv.writer(out)
-        writer.writerow(["time_s", "error_s", "model_error_s"])
-        writer.writerows(zip(times, errors, model_errors))
+        writer.writerow(["time_s", "error_s", "model_error_s", "table_model_error_s"])
+        writer.writerows(zip(run["times"], run["errors"], offset_model, table_model))
     with open(folder / "lock_controls.csv", "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["time_s", "vi_v", "vp_v", "vmid_v"])
+        traces = run["traces"]
         time = traces["vi"][0]
         every = max(1, time.size // 4000)
         writer.writerows(zip(time[::every], traces["vi"][1][::every], traces["vp"][1][::every],
                              traces["vmid"][1][::every]))
 
 
-def compare(parameters, controls, vi, run, label):
-    """Judge a settling or whole run after the model's residue, and the model's agreement with it."""
-    start = float(run["errors"][0])
-    if not start > 0:
-        raise RuntimeError(f"the {label} starts with FB {start * 1e12:.1f} ps from REF, not late, so the model "
-                           "can't start from it")
-    _, model_errors = model_record(parameters, controls, vi, model_start(parameters, controls, vi, start))
-    first = lockmeasure.residue_cycle(model_errors)
-    lock = lockmeasure.judge(run["times"], run["errors"], first)
-    end = first + lockmeasure.WINDOW
-    agreement = lockmeasure.agreement_pct(model_errors[:end], run["errors"][:end], start)
-    return lock, first, agreement, model_errors[:run["errors"].size]
+def model_errors(parameters, controls, vi, first_error, cycles):
+    """The model's per-cycle errors from VI, started so that its first FB error is the circuit's."""
+    _, errors = model_record(parameters, controls, vi, model_start(parameters, controls, vi, first_error))
+    return errors[:cycles]
 
 
-def table_lines(label, times, errors, model_errors):
-    lines = [f"{label}: cycle time_ns circuit_ps model_ps"]
-    for cycle, (time, error, predicted) in enumerate(zip(times, errors, model_errors)):
-        lines.append(f"{label}: {cycle} {time * 1e9:.3f} {error * 1e12:.1f} {predicted * 1e12:.1f}")
+def cycle_lines(run, offset_model, table_model):
+    lines = [f"{RUN}: cycle time_ns circuit_ps offset_model_ps table_model_ps ring_cycles"]
+    counts = [str(count) for count in run["counts"]] + ["-"]
+    for cycle, row in enumerate(zip(run["times"], run["errors"], offset_model, table_model, counts)):
+        time, error, offset, table, count = row
+        lines.append(f"{RUN}: {cycle} {time * 1e9:.3f} {error * 1e12:.1f} {offset * 1e12:.1f} {table * 1e12:.1f} "
+                     f"{count}")
     return lines
 
 
@@ -481,100 +320,85 @@ def whole_number(text):
     return int(value)
 
 
-def main():
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description="Whole transistor loop from a phase step, against the model")
+    parser.add_argument("--most-cycles", type=int, required=True,
+                        help="most reference cycles that the model may plan for the run; a longer plan fails")
+    options = parser.parse_args(argv)
+    if options.most_cycles < 1:
+        parser.error(f"--most-cycles must be a positive count, not {options.most_cycles}")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
     header, netlist = spice.signoff_files()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     ratio = whole_number(os.environ.get("SIGNOFF_RATIO", "32"))
-    mode = os.environ.get("LYNCET_LOCK_RUN", "auto")
-    if mode not in ("auto", "whole"):
-        raise ValueError(f"LYNCET_LOCK_RUN is auto or whole, not {mode}")
-    print(f"lock bench: corner {corner}, ratio {ratio}, {ratio * FREF / 1e6:.0f} MHz, runs {mode}", flush=True)
+    print(f"lock bench: corner {corner}, ratio {ratio}, {ratio * FREF / 1e6:.0f} MHz, whole transistor loop",
+          flush=True)
 
-    # presets from the corner's block runs and calibration
-    parameters, entry, vi = presets(header, netlist, folder, vdd, corner, ratio)
+    # take the presets from the block runs and the whole calibration
+    parameters, codes, entry, vi = presets(header, netlist, folder, vdd, corner, ratio)
+    print("\n".join(code_table_lines(codes, ratio)), flush=True)
     controls = controls_of(entry, ratio)
-    print(f"presets: band {entry.band}, PCODE {entry.pcode}, ICODE {entry.icode}, VI {vi:.4f} V", flush=True)
+    print(f"presets: band {entry.band}, PCODE {entry.pcode}, ICODE {entry.icode} from the table's row for ratio "
+          f"{ratio}, VI {vi:.4f} V at the table's lock point", flush=True)
     fc, margin = model.bandwidth_and_margin(parameters, entry.band, entry.pcode, entry.icode, ratio, vi)
     print(f"presets: model gives fc {fc / 1e6:.2f} MHz and phase margin {margin:.1f} deg", flush=True)
 
-    # length of the settling run from the model
-    _, planned = model_record(parameters, controls, vi, STEP)
-    judged = lockmeasure.residue_cycle(planned)
-    cycles = judged + lockmeasure.WINDOW + SPARE_CYCLES
+    # plan the run's length on the model
+    judged, cycles = plan(parameters, controls, vi, options.most_cycles)
     print(f"model: the residue of a {STEP * 1e9:g} ns step stays below {lockmeasure.RESIDUE * 1e12:g} ps from "
-          f"cycle {judged}, so the run covers {cycles} reference cycles", flush=True)
+          f"cycle {judged}, so the run covers {cycles} reference cycles (at most {options.most_cycles})", flush=True)
 
-    figures = {}
-    sources = {}
-    correction = None
-    whole = mode == "whole"
-    if not whole:
-        # ten cycles on transistors, started near lock, with the settling run beside it on a second core
-        print(f"ten-cycle run: whole transistor loop, REF {TEN_CYCLE_STEP * 1e12:g} ps ahead of FB", flush=True)
-        print(f"settling run: behavioural ring and divider, REF {STEP * 1e9:g} ns ahead of FB, {cycles} reference "
-              "cycles, started beside the ten-cycle run", flush=True)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(run_settling, header, netlist, folder, vdd, ratio, entry, vi, parameters.table,
-                                   STEP, cycles, "settling")
-            ten = run_transistors(header, netlist, folder, vdd, ratio, entry, vi, TEN_CYCLE_STEP, TEN_CYCLES,
-                                  "ten_cycles", "Lyncet lock bench ten-cycle run")
-            settled = settling.result()
-        print(cost_line("ten-cycle run", ten), flush=True)
-        for cycle, (time, error, count) in enumerate(zip(ten["times"], ten["errors"], list(ten["counts"]) + [None])):
-            counted = "" if count is None else f" {count} ring cycles"
-            print(f"ten-cycle run: cycle {cycle} at {time * 1e9:.3f} ns, FB - REF {error * 1e12:.1f} ps{counted}")
-        correction = lockmeasure.correction_right(ten["errors"], ten["free_period"], PERIOD)
-        offset = ten["free_period"] / PERIOD - 1
-        print(f"ten-cycle run: FB period {ten['free_period'] * 1e9:.3f} ns before the detector starts, so the ring "
-              f"runs {abs(offset) * 100:.2f} % {'slow' if offset > 0 else 'fast'} at the preset VI", flush=True)
-        figures["count_errors"] = lockmeasure.count_errors(ten["counts"], ratio)
-        figures["power_mw"] = ten["power"] * 1e3
-        sources["count_errors"] = sources["power_mw"] = "the ten-cycle run on transistors"
-        print(f"ten-cycle run: correction of the {'right' if correction else 'wrong'} sign", flush=True)
+    # run the whole transistor loop
+    print(f"{RUN}: REF {STEP * 1e9:g} ns ahead of FB, {cycles} reference cycles", flush=True)
+    run = run_transistors(header, netlist, folder, vdd, ratio, entry, vi, cycles)
+    print(f"cost: the {RUN} simulated {run['simulated'] * 1e9:.1f} ns in {run['points']} time points and "
+          f"{run['seconds']:.1f} CPU s", flush=True)
+    offset = lockmeasure.free_offset_pct(run["free_period"], PERIOD)
+    print(f"{RUN}: FB period {run['free_period'] * 1e9:.4f} ns before the detector starts, so the ring runs "
+          f"{abs(offset):.3f} % {'slow' if offset > 0 else 'fast'} at the preset codes and VI", flush=True)
 
-        # choose the settling run from the measured cost
-        whole_span = cycles * PERIOD + ten["simulated"] - TEN_CYCLES * PERIOD
-        estimate = lockmeasure.whole_run_minutes(ten["seconds"], ten["simulated"], whole_span)
-        whole = estimate <= SUBSTITUTE_MINUTES
-        print(f"cost: a whole transistor run of {whole_span * 1e6:.2f} us would take about {estimate:.0f} CPU minutes, "
-              f"so the settling run {'is the whole transistor loop' if whole else 'has a behavioural ring and divider'}",
-              flush=True)
+    # start the model at the table's lock point and at the circuit's free-running offset
+    start = float(run["errors"][0])
+    if not start > 0:
+        raise RuntimeError(f"the {RUN} starts with FB {start * 1e12:.1f} ps from REF, not late, so the model "
+                           "can't start from it")
+    vi_free = free_running_vi(parameters.table, entry.band, ratio, run["free_period"])
+    print(f"model: VI {vi_free:.4f} V runs the table's ring at the free-running {ratio / run['free_period'] / 1e6:.3f} "
+          f"MHz, against {vi:.4f} V at the lock point", flush=True)
+    size = run["errors"].size
+    table_model = model_errors(parameters, controls, vi, start, size)
+    offset_model = model_errors(parameters, controls, vi_free, start, size)
+    print("\n".join(cycle_lines(run, offset_model, table_model)))
+    write_records(folder, run, offset_model, table_model)
 
-    if whole:
-        label = "whole transistor run"
-        print(f"{label}: REF {STEP * 1e9:g} ns ahead of FB, {cycles} reference cycles", flush=True)
-        run = run_transistors(header, netlist, folder, vdd, ratio, entry, vi, STEP, cycles, "whole",
-                              "Lyncet lock bench whole transistor run")
-        figures["count_errors"] = lockmeasure.count_errors(run["counts"], ratio)
-        sources["count_errors"] = "the whole transistor run"
-        if "power_mw" not in figures:
-            figures["power_mw"] = run["power"] * 1e3
-            sources["power_mw"] = "the whole transistor run"
-    else:
-        label = "settling run"
-        run = settled
-    print(cost_line(label, run), flush=True)
+    # judge the window after the model's residue, and compare both models over the run up to its end
+    lock = lockmeasure.judge(run["times"], run["errors"], judged)
+    end = judged + lockmeasure.WINDOW
+    agreement = lockmeasure.agreement_pct(offset_model[:end], run["errors"][:end], start)
+    table_agreement = lockmeasure.agreement_pct(table_model[:end], run["errors"][:end], start)
+    print(f"{RUN}: judged on cycles {judged} to {end - 1}", flush=True)
+    print(f"model from the measured free-running offset: largest difference {agreement:.2f} % of the step", flush=True)
+    print(f"model from the table's lock point: largest difference {table_agreement:.2f} % of the step", flush=True)
 
-    # judge after the model's residue, and compare
-    lock, first, agreement, model_errors = compare(parameters, controls, vi, run, label)
-    print("\n".join(table_lines(label, run["times"], run["errors"], model_errors)))
-    print(f"{label}: judged on cycles {first} to {first + lockmeasure.WINDOW - 1}", flush=True)
-    write_records(folder, run["times"], run["errors"], model_errors, run["traces"])
-
-    # figures, each with the run that made it
-    figures["locked"] = int(bool(lock.locked) and correction != 0)
-    figures["static_phase_error_ps"] = lock.static_phase_error_ps
-    figures["settle_us"] = lock.settle_us
-    figures["agreement_pct"] = agreement
-    made = "the whole transistor run" if whole else "the settling run with a behavioural ring and divider"
-    sources["locked"] = made + ("" if correction is None else " and the correction of the ten-cycle run")
-    sources["static_phase_error_ps"] = sources["settle_us"] = made
-    sources["agreement_pct"] = made + " against the model"
-    for name in ("locked", "static_phase_error_ps", "settle_us", "agreement_pct", "count_errors", "power_mw"):
-        print(f"figure {name} from {sources[name]}")
-        print(f"{name} = {figures[name]:.6g}")
+    # print each figure with the run that made it
+    figures = {
+        "locked": (lock.locked, ""),
+        "static_phase_error_ps": (lock.static_phase_error_ps, ", judged cycles"),
+        "settle_us": (lock.settle_us, ""),
+        "agreement_pct": (agreement, " against the model started from the run's measured free-running offset"),
+        "agreement_table_start_pct": (table_agreement, " against the model started at the table's lock point"),
+        "free_offset_pct": (offset, ", FB period before the detector starts, + when FB is slow"),
+        "count_errors": (lockmeasure.count_errors(run["counts"], ratio), ", every reference cycle"),
+        "power_mw": (run["power"] * 1e3, ", judged cycles")}
+    for name, (value, detail) in figures.items():
+        print(f"figure {name} from the {RUN}{detail}")
+        print(f"{name} = {value:.6g}")
     print(f"band = {entry.band}")
     print(f"pcode = {entry.pcode}")
     print(f"icode = {entry.icode}")

@@ -13,8 +13,6 @@ TOLERANCE = 100e-12
 SPREAD = 50e-12
 PHASE_LIMIT = 1e-9
 RESIDUE = 5e-12
-LEAST_CORRECTION = 100e-12
-CORRECTION_CYCLES = 3
 
 
 @dataclass
@@ -169,27 +167,6 @@ def count_errors(counts, ratio):
     return int(np.count_nonzero(counts != ratio))
 
 
-def correction_right(errors, free_period, reference_period, cycles=CORRECTION_CYCLES, least=LEAST_CORRECTION):
-    """1 when the loop moves the FB period away from its free-running value in the direction that shrinks the
-    starting error (shorter when FB starts late), over the first cycles, else 0.
-
-    Judging the period rather than the error itself keeps a preset frequency error from deciding the sign. The
-    starting error must be at least least seconds, so that the detector's own offset can't decide it either.
-    """
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size <= cycles:
-        raise ValueError(f"a correction needs more than {cycles} cycles")
-    if not np.all(np.isfinite(errors[:cycles + 1])):
-        raise ValueError("the first cycles lack an FB edge")
-    if not (free_period > 0 and reference_period > 0):
-        raise ValueError("the free-running and reference periods must be positive")
-    start = errors[0]
-    if abs(start) < least:
-        raise ValueError(f"a starting error of {start * 1e12:.1f} ps is too small to show the sign of the correction")
-    periods = reference_period + np.diff(errors[:cycles + 1])
-    return int((free_period - np.mean(periods)) * start > 0)
-
-
 def run_cost(log):
     """(time points, CPU seconds) of the last analysis in an ngspice log with rusage output."""
     points = re.findall(r"(?m)^Transient timepoints = (\d+)\s*$", log)
@@ -199,11 +176,25 @@ def run_cost(log):
     return int(points[-1]), float(seconds[-1])
 
 
-def whole_run_minutes(cpu_seconds, simulated_s, whole_s):
-    """CPU minutes that a whole run of whole_s simulated seconds would take at a measured run's rate."""
-    if not (cpu_seconds > 0 and simulated_s > 0 and whole_s > 0):
-        raise ValueError("the measured run and the whole run need positive times")
-    return cpu_seconds / simulated_s * whole_s / 60
+def free_period(log):
+    """The free-running FB period that the whole run's deck printed before the detector started."""
+    found = re.findall(r"(?m)^fb_period = ([0-9.eE+-]+)\s*$", log)
+    if len(found) != 1:
+        raise ValueError(f"the log gives {len(found)} FB periods before the detector starts, not one")
+    try:
+        period = float(found[0])
+    except ValueError:
+        raise ValueError(f"the FB period {found[0]} is not a number") from None
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"the FB period {found[0]} is not a positive time")
+    return period
+
+
+def free_offset_pct(period, reference_period):
+    """Offset of the free-running FB period from the reference period in percent, positive when FB is slow."""
+    if not all(math.isfinite(value) and value > 0 for value in (period, reference_period)):
+        raise ValueError("the free-running and reference periods must be positive times")
+    return 100 * (period / reference_period - 1)
 
 
 def figures(lock):

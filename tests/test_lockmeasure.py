@@ -5,9 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from lyncet.lockmeasure import (agreement_pct, correction_right, count_errors, error_lines, evaluate, evaluate_errors,
-                                 evaluate_waveforms, figures, judge, residue_cycle, ring_counts, run_cost,
-                                 whole_run_minutes)
+from lyncet.lockmeasure import (agreement_pct, count_errors, error_lines, evaluate, evaluate_errors, evaluate_waveforms,
+                                 figures, free_offset_pct, free_period, judge, residue_cycle, ring_counts, run_cost)
 
 REF_PERIOD = 40e-9
 CYCLES = 50
@@ -362,42 +361,6 @@ def test_count_errors_reject_garbled_input(counts, ratio):
         count_errors(counts, ratio)
 
 
-# Correction in the ten-cycle run
-
-@pytest.mark.parametrize("start", [300e-12, -300e-12])
-def test_a_shrinking_error_is_corrected_with_the_right_sign(start):
-    errors = decaying(-20e-12, step=start, ratio=0.6, cycles=11)
-    assert correction_right(errors, REF_PERIOD, REF_PERIOD) == 1
-
-
-@pytest.mark.parametrize("start", [300e-12, -300e-12])
-def test_a_growing_error_is_the_wrong_sign(start):
-    errors = decaying(0.0, step=start, ratio=1.3, cycles=11)
-    assert correction_right(errors, REF_PERIOD, REF_PERIOD) == 0
-
-
-def test_a_slow_preset_does_not_hide_the_correction():
-    # the ten-cycle run at tt: the ring runs 0.86 % slow, so FB first drifts later while the loop speeds it up
-    errors = np.array([278.5, 326.7, 324.8, 310.4, 269.9, 245.6, 229.2, 191.4, 167.5, 147.8, 129.1]) * 1e-12
-    assert correction_right(errors, 40.3446e-9, REF_PERIOD) == 1
-
-    # the same errors from a ring that ran free 1 % fast mean the loop slowed it while FB was late
-    assert correction_right(errors, 39.6e-9, REF_PERIOD) == 0
-
-    # mirrored: FB early, a ring that runs fast, and a loop that slows it
-    assert correction_right(-errors, 2 * REF_PERIOD - 40.3446e-9, REF_PERIOD) == 1
-
-
-@pytest.mark.parametrize("errors, free", [(np.array([300e-12, 100e-12, 0.0]), REF_PERIOD),
-                                          (np.array([50e-12, 20e-12, 0.0, 0.0]), REF_PERIOD),
-                                          (np.array([300e-12, 100e-12, math.nan, 0.0]), REF_PERIOD),
-                                          (np.array([300e-12, 100e-12, 0.0, 0.0]), 0.0),
-                                          (np.array([300e-12, 100e-12, 0.0, 0.0]), math.nan)])
-def test_correction_rejects_garbled_or_small_starts(errors, free):
-    with pytest.raises(ValueError):
-        correction_right(errors, free, REF_PERIOD)
-
-
 # Run cost
 
 LOG = """Total elapsed time (seconds) = 12.5
@@ -420,10 +383,45 @@ def test_run_cost_rejects_a_log_without_rusage(log):
         run_cost(log)
 
 
-def test_whole_run_minutes_scale_with_the_simulated_time():
-    # 600 CPU s for 0.5 us is 20 CPU minutes a microsecond
-    assert whole_run_minutes(600.0, 0.5e-6, 1.5e-6) == pytest.approx(30.0)
-    assert whole_run_minutes(600.0, 1.5e-6, 0.5e-6) == pytest.approx(10.0 / 3)
-    for bad in [(0.0, 0.5e-6, 1e-6), (600.0, 0.0, 1e-6), (600.0, 0.5e-6, -1e-6), (math.nan, 0.5e-6, 1e-6)]:
-        with pytest.raises(ValueError):
-            whole_run_minutes(*bad)
+# Free-running offset
+
+PAUSE_LOG = """fb_first            =  4.956232e-08
+fb_second           =  8.992696e-08
+fb_period = 4.0364640000e-08
+ref_start = 1.30e-07
+finish = 1.773e-06
+"""
+
+
+def test_free_period_is_read_once_from_the_log():
+    assert free_period(PAUSE_LOG) == pytest.approx(40.36464e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("log", ["", PAUSE_LOG + PAUSE_LOG, PAUSE_LOG.replace("4.0364640000e-08", "nan"),
+                                 PAUSE_LOG.replace("4.0364640000e-08", "-4.0364640000e-08"),
+                                 PAUSE_LOG.replace("4.0364640000e-08", "4.03.6e-08"),
+                                 PAUSE_LOG.replace("fb_period = ", "fb_period =")])
+def test_free_period_rejects_a_missing_doubled_or_garbled_line(log):
+    with pytest.raises(ValueError):
+        free_period(log)
+
+
+def test_a_slow_fb_gives_a_positive_offset():
+    # 40.36464 ns against 40 ns is FB 0.9116 % slow; the loop must speed the ring up
+    assert free_offset_pct(40.36464e-9, REF_PERIOD) == pytest.approx(0.9116, abs=1e-9)
+    assert free_offset_pct(40.08e-9, REF_PERIOD) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_a_fast_fb_gives_a_negative_offset():
+    assert free_offset_pct(39.92e-9, REF_PERIOD) == pytest.approx(-0.2, abs=1e-9)
+    assert free_offset_pct(REF_PERIOD, REF_PERIOD) == 0.0
+
+    # swapped periods give another magnitude and the other sign
+    assert free_offset_pct(REF_PERIOD, 40.36464e-9) == pytest.approx(-0.90336, abs=1e-5)
+
+
+@pytest.mark.parametrize("period, reference", [(0.0, REF_PERIOD), (-40e-9, REF_PERIOD), (math.nan, REF_PERIOD),
+                                               (math.inf, REF_PERIOD), (40e-9, 0.0)])
+def test_free_offset_rejects_periods_that_are_not_positive_times(period, reference):
+    with pytest.raises(ValueError):
+        free_offset_pct(period, reference)

@@ -1,7 +1,18 @@
 # The ring runs slower in the loop than in its tuning table
 
-In the ten-cycle run at tt (ratio 32, band 1, VI preset 0.906 V from the tuning table), FB ran at 40.345 ns before the detector started, so the ring in the whole loop was 0.86 % slower than the table that set its preset. FB then drifted later by about 345 ps a cycle, more than the 300 ps starting error, and the error grew for two cycles before the loop pulled it back. The first correction test, which compared the error after three cycles with the starting error, called that the wrong sign although VP and VI moved the right way.
+The lock bench presets BAND, PCODE, ICODE and VI from the tuning table and the controller's calibration, so the ring should run free at the target frequency before the detector starts. In the whole transistor loop it runs slower. The whole run at tt, ratio 32 (`signoff sim signoff/lyncet.toml lock --corner tt`, 21 Dec, band 1, VI 0.8915 V), measured a free-running FB period of 40.366 ns, so the ring ran 0.914 % slow, about 365 ps of drift a reference cycle. At ratio 31 (band 1, VI 0.8398 V) it ran 0.862 % slow. The integral path must then move VI by the missing frequency while the step settles, and FB stays late for longer than a model that starts at its own lock point predicts.
 
-The ten-cycle run now measures the free-running FB period before it starts the detector and judges the correction on the FB period. It must move from the free-running value in the direction that shrinks the starting error (shorter while FB is late). The bench prints the free-running offset of each corner, because it shows how far the ring's characterisation load is from the loop's own. The settling run is not affected, because its behavioural ring follows the table exactly.
+The main cause is the ring's load. In these runs the table's deck lacked the wire-load estimates that lyncet_pll puts on the ring's outputs and control nets, and 4 fF on each of OUTP and OUTN alone moves the ring by about 0.9 % at tt. The loads now sit in one subcircuit (ring_wires) that the analog top and the ring's decks both instantiate, and the runs above predate that change.
 
-The same offset shows in the whole transistor run at tt (`make lock-transistors`, ratio 32). The integral path must move VI by the missing 0.86 %, so FB stays late for about 20 cycles while the model, which starts at its own lock point, is already early, and the largest difference is 28.7 % of the step against 9.7 % in the settling run. The run also had not quite settled in its judged cycles (FB drifted from -48 to -56 ps). The ring's tuning table should be taken with the loop's own load on the clock buffer and divider before the whole run can agree with the model.
+## How the lock bench guards it
+
+The whole run pauses after two FB edges with the detector off, measures the FB period, and prints its offset from the reference period as `free_offset_pct` (positive when FB is slow). The row free_running_offset holds it within ±0.2 % at every corner, because calibration and the model read the table, and a table that does not describe the loop's own ring mis-sets both.
+
+The model is run twice against the circuit, both times from the circuit's first FB error:
+
+| Model start | Figure | tt, ratio 32 | tt, ratio 31 |
+|---|---|---|---|
+| VI at the table's lock point | agreement_table_start_pct (no row) | 55.2 % | 48.2 % |
+| VI where the table's ring runs at the measured free-running frequency | agreement_pct (model_agreement) | 13.0 % | 15.8 % |
+
+The second start gives the model the same phase and frequency step as the circuit, so model_agreement compares the loop's dynamics, and the offset row holds the table's own error. In both tt runs the circuit still converges faster than the offset-started model (at ratio 32, 445 ps against 551 ps at the fourth cycle after the step). VI rose by about 12 mV from its preset to lock, where the offset-started model needs 14.7 mV, so the circuit's ring gained about 0.17 % more during the run than the table's VI slope explains. The open band plates, which float until their hold is drawn, make the ring creep faster in just this way, but the rest of the difference is not settled.

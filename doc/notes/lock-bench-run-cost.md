@@ -1,5 +1,18 @@
-# The whole transistor lock run did not fit in CI
+# The lock run was chosen by the host's speed
 
-The first landing ran the whole transistor loop for 2 µs at each corner and at ratio 31, which took 33 to 52 minutes a run and failed on a slower host, where the bench's own one-hour limit on ngspice stopped three of the four runs. With calibrated codes the run must also be longer, because the model's residue of a 1 ns step falls below 5 ps only after about 35 reference cycles. The ten-cycle run at tt measured the cost: 532.5 ns in 22,403 time points and 977 CPU seconds, or about 31 CPU minutes for each microsecond, so a whole run of 1.9 µs would take about 58 minutes. The whole run at tt (`make lock-transistors`, 2.05 µs) then took 86,355 time points and 3,451 CPU seconds.
+The lock bench runs the whole loop on transistors at every corner (tt, ss_hot and ff_cold at ratio 32, and tt at ratio 31). Its length is a count. The model, started at the calibrated presets from a 1 ns phase step, gives the cycle from which the step's residue stays below 5 ps, and the run covers the cycles up to there and the eight judged cycles after it. The configuration bounds that plan by a count of its own (`--most-cycles 56` on the bench's command line in signoff/lyncet.toml), and a longer plan fails the bench. No run is ever swapped for another, and signoff's time-out of the bench is the only clock on it.
 
-The lock bench now runs ten reference cycles of the whole loop on transistors first and estimates the whole run from that run's own CPU seconds. Where the estimate exceeds 30 minutes, the settling run uses a behavioural ring and divider fitted to the corner's tuning table, with the detector, pumps, bias, loop filter and both input paths on transistors. Its 1.8 µs at tt took 37,000 time points and about 6 CPU minutes. No bench sets a wall-clock limit, and the whole transistor run of a corner is kept as `make lock-transistors`.
+| Run (signoff sim, lock bench, 21 Dec) | Reference cycles | Simulated | Time points | CPU s |
+|---|---|---|---|---|
+| tt, ratio 32 | 41 | 1.77 us | 74,539 | 1,432 |
+| tt, ratio 31 | 47 | 2.01 us | 84,945 | 1,543 |
+
+Both runs took about 42,000 time points a simulated microsecond, and 18 to 19 ms a point on a host shared with other runs. A run at the bound (2.4 us) would take about 100,000 points and 32 CPU minutes there. The time-out of 60 minutes leaves room for that run, and the block runs before it, on a host 1.5 times slower.
+
+## Why the run was once chosen from seconds
+
+The first landing ran the whole loop for 2 us at each corner, 33 to 52 minutes a run, and a slower host stopped three of the four runs at the bench's own one-hour limit on ngspice. The next version ran ten reference cycles of the whole loop first, estimated the whole run's CPU minutes from that run's own CPU seconds, and took a settling run with a behavioural ring and divider wherever the estimate passed 30 minutes.
+
+That made the run, and so the verdict, a matter of the host's speed. On the host where that version was made the estimates passed 30 minutes, the behavioural settling runs ran, and the model agreed with them to 10 to 12 %. On a clean clone in CI the estimates were 18 to 26 minutes, so the whole runs ran (14 to 22 CPU minutes each, 69,518 to 90,180 time points), the model disagreed with them by 48 to 55 % of the step, and CI failed on the same commit. The behavioural ring followed the tuning table exactly, so it could never show that the ring in the loop ran about 0.9 % slower than its table (see the note on the ring in the loop running slower than its table). A measured time is never a safe input to a choice of run, because it changes with the load and the machine while the design does not.
+
+The ten-cycle run and the behavioural settling run are gone. The whole run gives every figure that they gave: the ring counts of every reference cycle, the power over the judged cycles, and the free-running FB period, measured in the pause before the detector starts.
