@@ -12,23 +12,31 @@ import numpy as np
 
 from . import measure, model, spice
 
+ROOT = Path(__file__).resolve().parent.parent
+RING_WIRES = ROOT / "spice" / "ring_wires.spice"
+
 BANDS = range(16)
 VI_GRID = np.round(np.linspace(0.45, 1.25, 9), 4)
-VP_GRID = (-0.2, 0.0, 0.2)
-VP_AT_VI = (0.85, 1.25)
+VP_GRID = (-0.1, 0.0, 0.1)
+VP_AT_VI = (0.75, 1.15)
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__conb_1"]
 
 # Ring schedule: settled dwells, each measured over its last periods
+# The ring follows a step of VI or VP through the pole of its transconductors' mirror, 0.6 ns at tt and 0.8 ns at
+# ss_hot once it moves. A dwell then reads within about 0.02 % of the settled frequency 3.6 ns after a 0.1 V step
+# of VI, and 4.4 ns after a step of VP, which moves the ring three times as far.
 START_S = 3e-9
-SETTLE_S = 2.4e-9
-VP_SETTLE_S = 3.2e-9
-VP_DOWN_SETTLE_S = 4.5e-9
+SETTLE_S = 3.6e-9
+VP_SETTLE_S = 4.4e-9
 MEASURE_PERIODS = 1.6
-SLOWEST = 2.2
+VP_DOWN_SLOWING = 1.35
 LOW_VI_SLOWING = 0.6
 SETTLED = 0.01
 FLAT = 0.005
-POINTS_PER_CYCLE = 40
+
+# Trapezoidal steps slow the simulated ring with the square of the step (0.06 % from 25 to 31 ps at ss_hot), so
+# the table takes about the step of the whole loop's runs at 800 MHz (25 ps)
+POINTS_PER_CYCLE = 50
 
 # First guess of the ring period at tt, VI 0.85 V, for the short run that measures it at the corner
 PERIOD_AT_BAND0_S = 1.185e-9
@@ -44,6 +52,7 @@ RUN_BANDS = (6, 5, 3, 2)
 
 # Pumps and filter
 PRESET_VI = 0.85
+IDLE_CODE = 8
 CODES = range(16)
 RESISTANCE_HZ = 1e3
 CAPACITANCE_HZ = 10e6
@@ -103,13 +112,32 @@ def ring_nets():
 
 
 def ring_load_lines(text):
-    """Clock buffer with its 200 fF root and a divider input on DIVCK."""
+    """Clock buffer with its 200 fF root, a divider input on DIVCK, and the analog top's wire loads."""
     return [
         instance(text, "clkbuf", "xclkbuf", {"VDD": "vdd", "VSS": "vss", "OUTP": "outp", "OUTN": "outn",
                                              "DIVCK": "divck", "CLKOUT": "clkout"}),
         "xroot clkout vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         "xdivn vss divck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15",
         "xdivp vdd divck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        f'.include "{RING_WIRES}"',
+        "xwires vss vi vp vmid outp outn divck ring_wires",
+    ]
+
+
+def bias_lines(text):
+    """The bias with the loop's pumps on its outputs.
+
+    pump_p sits idle at IDLE_CODE with its own VP node, and its idle sources dump into VMID as they do in the
+    loop, which sets VMID's level (about 2 mV over the codes at tt). pump_i loads the bias with its reference
+    diode alone, so that diode stands in for it.
+    """
+    idle = {"VDD": "vdd", "VSS": "vss", "UP": "tie_lo", "UPB": "tie_hi", "DN": "tie_lo", "DNB": "tie_hi",
+            "FUP": "tie_lo", "FDN": "tie_lo", "IPU": "ipu", "VMID": "vmid", "VP": "vp_pump",
+            **{f"PCODE{bit}": "tie_hi" if (IDLE_CODE >> bit) & 1 else "tie_lo" for bit in range(4)}}
+    return [
+        instance(text, "bias", "xbias", bias_nets()),
+        instance(text, "pump_p", "xpump_p", idle),
+        "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
     ]
 
 
@@ -143,11 +171,11 @@ def ring_schedule(band, period=None):
         after_vp = bool(steps) and steps[-1][1] != 0.0
         steps.append((level, 0.0, START_S if not steps else VP_SETTLE_S if after_vp else SETTLE_S))
         if any(abs(level - anchor) < 1e-9 for anchor in VP_AT_VI):
-            steps += [(level, vp, VP_DOWN_SETTLE_S if vp < 0 else VP_SETTLE_S) for vp in VP_GRID if vp != 0.0]
+            steps += [(level, vp, VP_SETTLE_S) for vp in VP_GRID if vp != 0.0]
     segments, time = [], 0.0
     for index, (level, vp, settle) in enumerate(steps):
-        # the ring is slower at low VI and much slower with VP below VMID, so those windows are longer
-        slowing = SLOWEST if vp < 0 else 1 / min(1.0, 1 + LOW_VI_SLOWING * (level - 0.85))
+        # the ring is slower at low VI and with VP below VMID, so those windows are longer
+        slowing = 1 / min(1.0, 1 + LOW_VI_SLOWING * (level - 0.85)) * (VP_DOWN_SLOWING if vp < 0 else 1.0)
         window = MEASURE_PERIODS * period * slowing
         settle *= slower
         length = settle + window
@@ -180,10 +208,8 @@ def ring_deck(header, netlist, vdd, schedules, name="ring"):
     lines += [
         "vring_supply vdd_ring 0 {vdd}",
 
-        # bias with pump diodes on IPU and IIU
-        instance(text, "bias", "xbias", bias_nets()),
-        "xipu ipu ipu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
-        "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
+        # bias with the idle pumps on its outputs
+        *bias_lines(text),
 
         # band bits through kit buffers; VI and VP through 1 kOhm, VP referred to VMID
         *band_lines(vdd),
@@ -197,6 +223,9 @@ def ring_deck(header, netlist, vdd, schedules, name="ring"):
         instance(text, "ring", "xring", ring_nets()),
         *ring_load_lines(text),
         ".ic v(outp)=0 v(outn)={vdd}",
+
+        # KLU gives the same frequencies about 13 % faster; these runs hold no .noise, which KLU breaks
+        ".options klu",
         ".control",
         "set num_threads=1",
     ]
@@ -263,8 +292,10 @@ def band_table(points, vi_grid=VI_GRID, vp_grid=VP_GRID):
     """Frequencies on the grid [vi, vp] of one band.
 
     The VMID column is measured at every VI point; the change with VP is measured at VP_AT_VI and interpolated
-    in VI, and below the lowest of them extended along the first segment. The bottom of the VI range is left out
-    there because with VP below VMID both inputs are nearly cut off and the ring takes too long to settle.
+    in VI, and beyond them extended along the end segments. The anchors span the lock points. The bottom of the VI
+    range is left out because with VP below VMID both inputs are nearly cut off and the ring takes too long to
+    settle. VP moves by 0.1 V, about the excursion of a locked loop's correction, so the table's Kvp at VMID is the
+    small-signal one; over 0.2 V the ring's response bends and the slope read 4 to 6.5 % low.
     """
     grid = np.full((len(vi_grid), len(vp_grid)), np.nan)
     zero = list(vp_grid).index(0.0)
@@ -380,7 +411,6 @@ def pump_deck(header, netlist, vdd):
     forced = ("FUP", "FDN")
     lines += [
         instance(text, "bias", "xbias", bias_nets()),
-        "xiring iring iring vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1",
 
         # codes and forcing pins through kit buffers
         *(f"v{pin.lower()} {pin.lower()}_source 0 0\n"
@@ -546,8 +576,9 @@ def main(argv=None):
         Path(options.table).parent.mkdir(parents=True, exist_ok=True)
         table.write_csv(options.table, comment=comment)
         print(f"characterise: wrote {options.table}", flush=True)
-    print(f"f_min_mhz = {table.frequency_hz[:, 0, :].min() / 1e6:.2f}")
-    print(f"f_max_mhz = {table.frequency_hz[:, -1, :].max() / 1e6:.2f}")
+    vmid = list(table.vp).index(0.0)
+    print(f"f_min_mhz = {table.frequency_hz[:, 0, vmid].min() / 1e6:.2f}")
+    print(f"f_max_mhz = {table.frequency_hz[:, -1, vmid].max() / 1e6:.2f}")
 
 
 if __name__ == "__main__":

@@ -82,12 +82,18 @@ class TuningTable:
         return kvi, kvp
 
     def lock_vi(self, band, target_hz, vp=0.0):
-        """VI at which the band runs at the target with VP at vp, or NaN when the table's VI range misses it."""
+        """VI at which the band runs at the target with VP at vp, or NaN when the table's VI range misses it.
+
+        The VI input is cut off at the bottom of the range, where the column may start flat; the lock point is
+        then taken on the rising part above it.
+        """
         band = self._check_band(band)
         column = np.array([self.frequency(band, level, vp) for level in self.vi])
-        if np.any(np.diff(column) <= 0) or not column[0] <= target_hz <= column[-1]:
+        rising = np.diff(column) > 0
+        start = int(np.argmax(rising)) if np.any(rising) else rising.size
+        if start == rising.size or not np.all(rising[start:]) or not column[start] <= target_hz <= column[-1]:
             return math.nan
-        return float(np.interp(target_hz, column, self.vi))
+        return float(np.interp(target_hz, column[start:], self.vi[start:]))
 
     @classmethod
     def from_rows(cls, rows):

@@ -97,9 +97,7 @@ def isf_deck(header, netlist, vdd, band, vi, period, reference=False):
            f"{step * 1e12:.3f}p"
     lines += [
         "vring_supply vdd_ring 0 {vdd}",
-        characterise.instance(text, "bias", "xbias", characterise.bias_nets()),
-        "xipu ipu ipu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
-        "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
+        *characterise.bias_lines(text),
         *band_sources(band, vdd),
         f"vvi vi_source 0 dc {vi:.6f} ac 1",
         "rvi vi_source vi 1k",
@@ -282,9 +280,7 @@ def core_deck(header, netlist, vdd, band, vi, levels):
     node_net = {node: nets[node] for node in pinned}
     lines += [
         "vring_supply vdd_ring 0 {vdd}",
-        characterise.instance(text, "bias", "xbias", characterise.bias_nets()),
-        "xipu ipu ipu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1",
-        "xiiu iiu iiu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=1",
+        *characterise.bias_lines(text),
         *band_sources(band, vdd),
         f"vvi vi_source 0 dc {vi:.6f} ac 1",
         "rvi vi_source vi 1k",

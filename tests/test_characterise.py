@@ -8,7 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from lyncet import characterise
+from lyncet import characterise, lock_bench
+
+
+STEPS = [vp for vp in characterise.VP_GRID if vp != 0.0]
 
 
 def tuning(vi, vp):
@@ -17,18 +20,30 @@ def tuning(vi, vp):
 
 def dwell_points():
     return {(float(level), vp): tuning(level, vp) for level in characterise.VI_GRID for vp in (0.0,)} | \
-        {(level, vp): tuning(level, vp) for level in characterise.VP_AT_VI for vp in (-0.2, 0.2)}
+        {(level, vp): tuning(level, vp) for level in characterise.VP_AT_VI for vp in STEPS}
+
+
+def test_vp_points_span_the_lock_points_with_a_small_step():
+    # lock points reach 0.75 to 1.05 V over the corners, and VP moves by about 0.1 V in lock
+    assert min(characterise.VP_AT_VI) <= 0.75 and max(characterise.VP_AT_VI) >= 1.05
+    assert all(any(abs(level - anchor) < 1e-9 for level in characterise.VI_GRID) for anchor in characterise.VP_AT_VI)
+    assert STEPS == [-0.1, 0.1]
 
 
 def test_band_table_holds_the_measured_points_and_interpolates_vp_in_vi():
     grid = characterise.band_table(dwell_points())
+    column = list(characterise.VI_GRID)
+    low, high = (column.index(anchor) for anchor in characterise.VP_AT_VI)
     assert grid[4, 1] == pytest.approx(tuning(0.85, 0.0))
-    assert grid[8, 0] == pytest.approx(tuning(1.25, -0.2))
+    assert grid[low, 0] == pytest.approx(tuning(0.75, -0.1))
+    assert grid[high, 2] == pytest.approx(tuning(1.15, 0.1))
 
-    # between the VP points the change with VP is interpolated in VI, and below them extended
-    shift = lambda vi: tuning(vi, 0.2) - tuning(vi, 0.0)
-    assert grid[6, 2] == pytest.approx(tuning(1.05, 0.0) + (shift(0.85) + shift(1.25)) / 2)
-    assert grid[2, 2] == pytest.approx(tuning(0.65, 0.0) + shift(0.85) - (shift(1.25) - shift(0.85)) / 2)
+    # between the anchors the change with VP is interpolated in VI, and beyond them extended
+    shift = lambda vi: tuning(vi, 0.1) - tuning(vi, 0.0)
+    slope = (shift(1.15) - shift(0.75)) / 0.4
+    assert grid[5, 2] == pytest.approx(tuning(0.95, 0.0) + shift(0.75) + 0.2 * slope)
+    assert grid[0, 2] == pytest.approx(tuning(0.45, 0.0) + shift(0.75) - 0.3 * slope)
+    assert grid[8, 2] == pytest.approx(tuning(1.25, 0.0) + shift(1.15) + 0.1 * slope)
 
 
 def test_extended_continues_the_end_segments():
@@ -51,7 +66,7 @@ def test_band_table_needs_every_point_and_the_sense_of_vp():
     with pytest.raises(RuntimeError):
         characterise.band_table(points)
     points = dwell_points()
-    points[(0.85, 0.2)], points[(0.85, -0.2)] = points[(0.85, -0.2)], points[(0.85, 0.2)]
+    points[(0.75, 0.1)], points[(0.75, -0.1)] = points[(0.75, -0.1)], points[(0.75, 0.1)]
     with pytest.raises(RuntimeError):
         characterise.band_table(points)
 
@@ -85,7 +100,7 @@ def test_band_points_finds_each_settled_dwell():
         values += [tuning(level, vp)] * times.size
     points = characterise.band_points(segments, np.array(middles), np.array(values))
     assert points[(1.25, 0.0)] == pytest.approx(tuning(1.25, 0.0))
-    assert points[(0.85, -0.2)] == pytest.approx(tuning(0.85, -0.2))
+    assert points[(0.75, -0.1)] == pytest.approx(tuning(0.75, -0.1))
 
     # a dwell still moving by more than 1 % is refused
     values = np.array(values)
@@ -175,7 +190,11 @@ def test_results_keep_order_and_cancel_the_rest_on_a_failure():
     assert futures[2].cancelled()
 
 
-CELLS = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text()
+PUMPS = (".subckt pump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP\n.ends\n"
+         ".subckt pump_i VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI\n.ends\n")
+STUB = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text()
+CELLS = STUB + PUMPS
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def control_blocks(deck):
@@ -204,3 +223,102 @@ def test_ring_runs_hold_each_band_as_the_single_run_does(tmp_path, monkeypatch):
         blocks = control_blocks(part)
         assert sorted(blocks) == group
         assert all(blocks[band] == whole[band] for band in group)
+
+
+def settled_cycles(segments, tau, dt=2e-12):
+    """Cycle middles and frequencies of a ring that follows each dwell's tuning through one pole of tau seconds."""
+    time = np.arange(0.0, segments[-1][1], dt)
+    frequency = np.empty_like(time)
+    level = tuning(segments[0][2], segments[0][3])
+    for start, stop, vi, vp, _ in segments:
+        inside = (time >= start) & (time < stop)
+        target = tuning(vi, vp)
+        frequency[inside] = target + (level - target) * np.exp(-(time[inside] - start) / tau)
+        level = target + (level - target) * np.exp(-(stop - start) / tau)
+    # OUTP - OUTN crosses zero every half cycle, as in cycle_frequencies
+    phase = np.cumsum(frequency) * dt
+    half = np.interp(np.arange(1, int(2 * phase[-1])) / 2, phase, time)
+    middles = (half[2:] + half[:-2]) / 2
+    order = np.argsort(middles)
+    return middles[order], (1 / (half[2:] - half[:-2]))[order]
+
+
+def schedule_errors(band=3, tau=0.8e-9):
+    segments = characterise.ring_schedule(band, 1 / tuning(0.85, 0.0))
+    points = characterise.band_points(segments, *settled_cycles(segments, tau))
+    return {key: value / tuning(*key) - 1 for key, value in points.items()}
+
+
+def test_schedule_settles_the_ring_through_its_mirror_pole():
+    # the settling runs put the pole at 0.6 ns at tt and 0.8 ns at ss_hot; the VMID column sets the lock points
+    errors = schedule_errors()
+    assert max(abs(error) for (vi, vp), error in errors.items() if vp == 0.0) < 3e-4
+    assert max(abs(error) for error in errors.values()) < 1e-3
+
+
+def test_schedule_errors_grow_with_a_short_settle(monkeypatch):
+    monkeypatch.setattr(characterise, "SETTLE_S", 2.4e-9)
+    errors = schedule_errors()
+    assert max(abs(error) for (vi, vp), error in errors.items() if vp == 0.0) > 6e-4
+
+
+def test_ring_decks_load_the_ring_from_the_analog_tops_wire_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "kit_cells_missing", lambda text, extra=(): "")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+
+    # the analog top and the ring decks share one subcircuit, whose ports the decks connect in order
+    assert characterise.RING_WIRES == ROOT / "spice" / "ring_wires.spice"
+    wires = characterise.RING_WIRES.read_text()
+    assert characterise.ports(wires, "ring_wires") == ["VSS", "VI", "VP", "VMID", "OUTP", "OUTN", "DIVCK"]
+    top = (ROOT / "spice" / "lyncet_pll.spice").read_text()
+    assert '.include "ring_wires.spice"' in top
+    assert "xwires VSS VI VP VMID OUTP OUTN DIVCK ring_wires" in top
+    assert not any(line.split()[1:3] in (["OUTP", "VSS"], ["VI", "VSS"]) for line in top.split("\n")
+                   if line.lower().startswith("c"))
+
+    schedules = {3: (characterise.ring_schedule(3), characterise.nominal_period(3))}
+    for deck in (characterise.ring_deck("header.spice", netlist, 1.8, schedules),
+                 characterise.pump_deck("header.spice", netlist, 1.8)):
+        assert deck.count(f'.include "{characterise.RING_WIRES}"') == 1
+        assert deck.count("xwires vss vi vp vmid outp outn divck ring_wires") == 1
+
+
+def test_bias_carries_an_idle_pump_p_on_vmid(monkeypatch):
+    lines = characterise.bias_lines(CELLS)
+    pump = [line.split() for line in lines if line.startswith("xpump_p ")]
+    assert len(pump) == 1
+    nets = dict(zip(characterise.ports(CELLS, "pump_p"), pump[0][1:-1]))
+    assert (nets["VMID"], nets["IPU"]) == ("vmid", "ipu")
+    assert nets["VP"] not in ("vp", "vmid")
+    assert [nets[pin] for pin in ("UP", "DN", "FUP", "FDN", "UPB", "DNB")] == ["tie_lo"] * 4 + ["tie_hi"] * 2
+    assert [nets[f"PCODE{bit}"] for bit in (3, 2, 1, 0)] == ["tie_hi", "tie_lo", "tie_lo", "tie_lo"]
+    assert any(line.startswith("xbias ") for line in lines)
+    assert any(line.split()[1:3] == ["iiu", "iiu"] for line in lines)
+
+    # the code bits in order, both ways round
+    monkeypatch.setattr(characterise, "IDLE_CODE", 6)
+    nets = dict(zip(characterise.ports(CELLS, "pump_p"), [line for line in characterise.bias_lines(CELLS)
+                                                          if line.startswith("xpump_p ")][0].split()[1:-1]))
+    assert [nets[f"PCODE{bit}"] for bit in (3, 2, 1, 0)] == ["tie_lo", "tie_hi", "tie_hi", "tie_lo"]
+    with pytest.raises(RuntimeError):
+        characterise.bias_lines(STUB)
+
+
+def test_ring_deck_steps_as_the_whole_loop_does_at_800_mhz(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "kit_cells_missing", lambda text, extra=(): "")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    deck = characterise.ring_deck("header.spice", netlist, 1.8, {1: (characterise.ring_schedule(1, 1.25e-9), 1.25e-9)})
+    step = float([line for line in deck.split("\n") if line.startswith("tran ")][0].split()[1].rstrip("p")) * 1e-12
+    assert step == pytest.approx(lock_bench.TRANSISTOR_STEP, rel=1e-3)
+    assert ".options klu" in deck.split(".control")[0]
+
+
+def test_pump_deck_leaves_iring_to_the_ring(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "kit_cells_missing", lambda text, extra=(): "")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    deck = characterise.pump_deck("header.spice", netlist, 1.8)
+    users = [line.split()[0] for line in deck.split("\n") if " iring " in f" {line} " and not line.startswith("*")]
+    assert sorted(users) == ["xbias", "xring"]

@@ -90,3 +90,42 @@ def test_read_csv_rejects_garbled_rows(tmp_path):
     path.write_text("# comment\nband,vi_v,f_mhz\n0,0.45,800\n")
     with pytest.raises(ValueError):
         model.TuningTable.read_csv(path)
+
+
+
+def curved_table(vp_points):
+    """A band whose frequency bends with VP as the ring's does, flattening on both sides, on the given VP points."""
+    vi = np.linspace(0.45, 1.25, 9)
+    vp = np.array(vp_points)
+    grid = np.zeros((1, vi.size, vp.size))
+    for i, level in enumerate(vi):
+        for j, offset in enumerate(vp):
+            grid[0, i, j] = 800e6 + 450e6 * (level - 0.85) + 1.36e9 * offset - 1.5e9 * offset ** 2 - 1.65e9 * offset ** 3
+    return model.TuningTable(vi, vp, grid)
+
+
+def test_kvp_at_vmid_is_the_slope_between_the_vp_points_either_side():
+    # the even curvature cancels between symmetric points and the odd part grows with their spacing
+    assert curved_table([-0.1, 0.0, 0.1]).gains(0, 0.9)[1] == pytest.approx(1.36e9 - 1.65e9 * 0.01, rel=1e-9)
+    assert curved_table([-0.2, 0.0, 0.2]).gains(0, 0.9)[1] == pytest.approx(1.36e9 - 1.65e9 * 0.04, rel=1e-9)
+    assert curved_table([-0.2, -0.1, 0.0, 0.1, 0.2]).gains(0, 0.9)[1] == pytest.approx(1.36e9 - 1.65e9 * 0.01)
+
+    # a grid with VMID at its edge reads the slope on one side only
+    assert curved_table([0.0, 0.1]).gains(0, 0.9)[1] == pytest.approx(1.36e9 - 1.5e9 * 0.1 - 1.65e9 * 0.01)
+    assert curved_table([-0.1, 0.0]).gains(0, 0.9)[1] == pytest.approx(1.36e9 + 1.5e9 * 0.1 - 1.65e9 * 0.01)
+
+
+def test_lock_vi_takes_the_rising_part_above_a_flat_start():
+    table = linear_table()
+    flat = table.frequency_hz.copy()
+    flat[:, 0, :] = flat[:, 1, :] + 0.01e6
+    table = model.TuningTable(table.vi, table.vp, flat)
+    target = table.frequency(2, 0.9)
+    assert table.lock_vi(2, target) == pytest.approx(0.9, abs=1e-9)
+    assert table.lock_vi(2, table.frequency(2, 0.55)) == pytest.approx(0.55, abs=1e-9)
+    assert math.isnan(table.lock_vi(2, table.frequency(2, 1.25) * 1.01))
+
+    # a column that falls above its start has no single lock point
+    fall = flat.copy()
+    fall[:, 5, :] = fall[:, 3, :]
+    assert math.isnan(model.TuningTable(table.vi, table.vp, fall).lock_vi(2, target))

@@ -160,7 +160,8 @@ def test_read_spectra_takes_both_ways_of_naming_generators(tmp_path):
         noise.read_spectra(path)
 
 
-CELLS = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text()
+PUMP_P = ".subckt pump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP\n.ends\n"
+CELLS = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text() + PUMP_P
 
 
 def test_isf_reference_deck_runs_the_same_transient_without_kicks(tmp_path, monkeypatch):
@@ -187,3 +188,20 @@ def test_isf_reference_deck_runs_the_same_transient_without_kicks(tmp_path, monk
     values = alter[0].split("[", 2)[2].strip(" ]").split()[1::2]
     assert len(values) == 1 + 4 * noise.KICKS and set(values) == {"0"}
     assert "wrdata isf_reference v(outp) v(outn)" in plain_lines
+
+
+def test_noise_decks_load_the_ring_and_bias_as_the_tuning_table_does(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "kit_cells_missing", lambda text, extra=(): "")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    bias = characterise.bias_lines(CELLS)
+    kicked, _, _ = noise.isf_deck("header.spice", netlist, 1.8, 3, 0.9, PERIOD)
+    levels = {node: [0.9] for node in (*noise.CORE_NODES, noise.SUPPLY_NODE)}
+    core = noise.core_deck("header.spice", netlist, 1.8, 3, 0.9, levels)
+    for deck in (kicked, core):
+        lines = deck.split(".control")[0].split("\n")
+        assert all(lines.count(line) == 1 for line in bias)
+        assert not any(line.startswith("xipu ") for line in lines)
+
+    # the kicked run also carries the analog top's wire loads on the ring's outputs and control nets
+    assert "xwires vss vi vp vmid outp outn divck ring_wires" in kicked
