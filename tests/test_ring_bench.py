@@ -294,43 +294,18 @@ def test_largest_of_two_excursions_in_either_order(tmp_path, first, second):
     assert ring_post.measure_open_bit(path, VDD) == pytest.approx(0.25, rel=0.02)
 
 
-def test_run_that_ends_early_raises(tmp_path):
-    print("checking an opened-bit run that stops at 300 ns")
+@pytest.mark.parametrize("case, options, message", [
+    ("an opened-bit run that stops at 300 ns", {"end": 300e-9}, "ends at"),
+    ("a run that stays in band 8", {"final_band": 8}, "falls 0 times"),
+    ("a run from band 9 to band 1, bit 0 held high", {"final_band": 1}, "start in band 8"),
+    ("bit 3 falling, rising and falling again", {"falls": (20.05e-9, 24e-9, 26e-9)}, "falls 2 times"),
+    ("a bit that opens but leaves the ring where it was", {"before_share": 1.0}, "did not change"),
+])
+def test_wrong_opened_bit_run_raises(tmp_path, case, options, message):
+    print(f"checking {case}")
     path = tmp_path / "open_bit"
-    open_bit_run(path, flat(1e9), end=300e-9)
-    with pytest.raises(RuntimeError, match="ends at"):
-        ring_post.measure_open_bit(path, VDD)
-
-
-def test_bit_that_never_opens_raises(tmp_path):
-    print("checking a run that stays in band 8")
-    path = tmp_path / "open_bit"
-    open_bit_run(path, flat(1e9), final_band=8)
-    with pytest.raises(RuntimeError, match="falls 0 times"):
-        ring_post.measure_open_bit(path, VDD)
-
-
-def test_other_bits_set_raises(tmp_path):
-    print("checking a run from band 9 to band 1, bit 0 held high")
-    path = tmp_path / "open_bit"
-    open_bit_run(path, flat(1e9), final_band=1)
-    with pytest.raises(RuntimeError, match="start in band 8"):
-        ring_post.measure_open_bit(path, VDD)
-
-
-def test_bit_that_opens_twice_raises(tmp_path):
-    print("checking bit 3 falling, rising and falling again")
-    path = tmp_path / "open_bit"
-    open_bit_run(path, flat(1e9), falls=(20.05e-9, 24e-9, 26e-9))
-    with pytest.raises(RuntimeError, match="falls 2 times"):
-        ring_post.measure_open_bit(path, VDD)
-
-
-def test_band_change_without_a_frequency_step_raises(tmp_path):
-    print("checking a bit that opens but leaves the ring where it was")
-    path = tmp_path / "open_bit"
-    open_bit_run(path, flat(1e9), before_share=1.0)
-    with pytest.raises(RuntimeError, match="did not change"):
+    open_bit_run(path, flat(1e9), **options)
+    with pytest.raises(RuntimeError, match=message):
         ring_post.measure_open_bit(path, VDD)
 
 
