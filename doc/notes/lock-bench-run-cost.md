@@ -2,12 +2,16 @@
 
 The lock bench runs the whole loop on transistors at every corner (tt, ss_hot and ff_cold at ratio 32, and tt at ratio 31). Its length is a count. The model, started at the calibrated presets from a 1 ns phase step, gives the cycle from which the step's residue stays below 5 ps, and the run covers the cycles up to there and the eight judged cycles after it. The configuration bounds that plan by a count of its own (`--most-cycles 56` on the bench's command line in signoff/lyncet.toml), and a longer plan fails the bench. No run is ever swapped for another, and signoff's time-out of the bench is the only clock on it.
 
-| Run (signoff sim, lock bench, 21 Dec) | Reference cycles | Simulated | Time points | CPU s |
+| Run (signoff sim, lock bench, 21 Dec, unless named) | Reference cycles | Simulated | Time points | CPU s |
 |---|---|---|---|---|
 | tt, ratio 32 | 41 | 1.77 us | 74,539 | 1,432 |
 | tt, ratio 31 | 47 | 2.01 us | 84,945 | 1,543 |
+| tt, ratio 32, CI run of 7970dc3 | 43 | 1.85 us | 77,773 | 1,759 |
+| tt, ratio 31, CI run of 7970dc3 | 41 | 1.77 us | 74,534 | 1,705 |
+| ss_hot, ratio 32, CI run of 7970dc3 | 38 | 1.65 us | 66,337 | 1,362 |
+| ff_cold, ratio 32, CI run of 7970dc3 | 45 | 1.93 us | 84,959 | 2,070 |
 
-Both runs took about 42,000 time points a simulated microsecond, and 18 to 19 ms a point on a host shared with other runs. A run at the bound (2.4 us) would take about 100,000 points and 32 CPU minutes there. The time-out of 60 minutes leaves room for that run, and the block runs before it, on a host 1.5 times slower.
+Every run took 40,000 to 44,000 time points a simulated microsecond: 18 to 19 ms a point on a host shared with a few other runs, and 20 to 24 ms a point in the whole CI run, where every core was busy. A run at the bound (2.4 us) would take about 100,000 points and 40 CPU minutes there. The time-out of 90 minutes leaves room for that run on a host 1.5 times slower.
 
 ## Why the run was once chosen from seconds
 
