@@ -115,7 +115,7 @@ LOCK_PLOT_RUN ?= signoff run of signoff/lyncet.toml, tt, 800 MHz
 
 # Plots for the datasheet
 plots:
-	$(PYTHON) -m lyncet.plot_tuning build/signoff/lyncet/spec/ring/tt/tuning.csv doc/plots/ring_tuning_tt.png
+	$(PYTHON) -m lyncet.plot_tuning build/signoff/lyncet/spec/ring/tt/tuning.csv --output doc/plots/ring_tuning_tt.png
 	$(PYTHON) -m lyncet.plot_lock build/signoff/lyncet/spec/lock/tt/lock_errors.csv doc/plots/lock_transient_tt.png \
 		--run "$(LOCK_PLOT_RUN)"
 
