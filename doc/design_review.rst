@@ -148,7 +148,7 @@ Cases of the second reading
      - A second reference-spur row takes 8 mismatch samples from the pump bench, with the same -35 dBc
        limit.
      - Row ``reference_spur_mismatch`` in the project's configuration. After the pump repairs of L1 its
-       8 tt samples give -48.0 to -35.7 dBc (clean-clone CI run of de7999b), so the row is met with 0.7 dB to spare, inside the pump bench's numerical spread of up to 1 dB in some samples.
+       8 tt samples give -47.4 to -35.07 dBc (clean-clone CI run of 7970dc3), so the row is met with 0.07 dB to spare, inside the pump bench's numerical spread of up to 1 dB in some samples.
    * - C6
      - A valid request can walk the tile through a ratio marked invalid.
      - moderate
@@ -180,7 +180,7 @@ trial runs checked L1 and L3.
        voltage, and a replica-bias amplifier holds pump_i's down current equal to its up current at VI. A
        21 fF load on REF inside the detector matches its edge to FB's.
      - Rows ``static_phase_error`` (every corner), ``static_phase_error_mismatch`` and
-       ``reference_spur_mismatch``. The pump bench gives +11.0, -14.5 and -14.6 ps, and its 8 tt samples -10.9 to +39.0 ps and -48.0 to -35.7 dBc (CI run of de7999b); the lock bench's settling runs give +4.5 ps (tt) and -17.5 ps (ss_hot).
+       ``reference_spur_mismatch``. The pump bench gives +10.2, -15.2 and -14.1 ps, and its 8 tt samples -10.6 to +35.6 ps and -47.4 to -35.07 dBc; the lock bench's whole transistor runs give +7.8, -22.3 and -12.2 ps (CI run of 7970dc3).
    * - L2
      - VMID noise reaches the ring through Kvp, about 9 ps rms alone, because VP is referred to VMID and the
        ring's VP input to VSS.
@@ -188,19 +188,19 @@ trial runs checked L1 and L3.
      - The VMID followers' gates are filtered to about 45 kHz, which takes VMID from 52 to 4.5 nV/rtHz at
        1 MHz (bias block alone, .noise at tt). The jitter estimate carries VMID, IRING, IPU and IIU, each
        times the ring's measured sensitivity to it.
-     - Row ``jitter``, whose printed budget has a line for each bias output. The estimate is 11.8 to 12.4 ps at the three corners (model).
+     - Row ``jitter``, whose printed budget has a line for each bias output. The estimate is 11.3 to 12.2 ps at the three corners (model, CI run of 7970dc3).
    * - L3
      - The lock transient ran on PCODE = ICODE = 8, which puts the crossover near 2.8 MHz.
      - moderate
      - The lock bench starts from the codes that the controller's calibration picks at that corner, and the
        model runs the same step.
-     - Rows ``bandwidth``, ``phase_margin`` and ``model_agreement``. The lock bench starts from the calibrated codes, and agrees with the model to 7.0 % (tt) and 5.9 % (ss_hot).
+     - Rows ``bandwidth``, ``phase_margin`` and ``model_agreement``. The lock bench starts from the calibrated codes, and the whole transistor loop agrees with the model to 5.6 % (tt), 6.8 % (ss_hot) and 8.8 % (ff_cold) (CI run of 7970dc3).
    * - L4
      - CI took 70 minutes, mostly four whole-transistor lock runs of 33 to 52 minutes listed last.
      - serious
      - The lock bench is listed first and each run ends once its judged cycles are done. Corners whose
-       whole-transistor run would take over 30 minutes use the two-run substitute.
-     - The timed clean-clone CI in the README. Still over the 60-minute aim (about 80 minutes), because signoff starts the lock runs after the rows that come before them in the limits file.
+       whole-transistor run would take over 30 minutes use the two-run substitute (replaced by a whole run at every corner, see T9).
+     - The timed clean-clone CI in the README. The CI run of 7970dc3 started the four whole transistor lock runs 12.3 to 12.8 minutes in and took 51.1 minutes.
    * - L5
      - Three VI points a band miss the curvature of the tuning line, which changes the integral gain by
        up to 2x across a band.
@@ -214,13 +214,13 @@ trial runs checked L1 and L3.
      - serious
      - Every ring node carries 6 fF (70 um of met1 from the floorplan), and the VI transconductor's
        mirror is stronger, so band 0 keeps about 12 % above 800 MHz at ss_hot with VI at 1.2 V.
-     - Rows ``range_high`` and ``lock_point_vi`` at ss_hot. Band 0 gives 893.1 MHz at ss_hot with VI at 1.2 V, and VI at lock reaches 1.05 V at most.
+     - Rows ``range_high`` and ``lock_point_vi`` at ss_hot. Band 0 gives 886.8 MHz at ss_hot with VI at 1.2 V, and VI at lock reaches 1.09 V at most (CI run of 7970dc3).
    * - L7
      - The lock rows judged only the FB to REF error, so a divider that miscounts by one every cycle still
        passes.
      - moderate
      - The lock bench counts ring cycles in every judged reference cycle.
-     - Rows ``lock_count`` (every corner) and ``lock_count_phase_steps`` (tt, ratio 31). 0 count errors at tt and ss_hot in the ten-cycle runs.
+     - Rows ``lock_count`` (every corner) and ``lock_count_phase_steps`` (tt, ratio 31). 0 count errors in every reference cycle of the whole transistor runs at every corner (CI run of 7970dc3).
    * - L8
      - A clean clone failed its CI on a slower host, because the lock bench stopped ngspice after 60 minutes
        of wall time.
@@ -268,11 +268,153 @@ Findings on the plan for the controller, the model and the corners
        divn's output flip-flop, its wire and its load.
      - moderate
      - The settling run keeps REF's kit buffers and divn's output flip-flop on transistors, and the pump
-       bench drives the detector through the same paths.
-     - Row ``static_phase_error``, each figure naming its run. The comparison of the pump bench's offset with the lock bench's within 10 ps at tt is not made yet (``pump-bench-lock-tracking``).
+       bench drives the detector through the same paths. The whole transistor loop now runs at every
+       corner (T9), so the lock bench's FB edge is the circuit's own.
+     - Row ``static_phase_error``, each figure naming its run. The pump bench gives +10.2, -15.2 and
+       -14.1 ps against the lock bench's +7.8, -22.3 and -12.2 ps at tt, ss_hot and ff_cold, within
+       7.0 ps (CI run of 7970dc3).
    * - P5
      - HOLD dumped Ci's charge onto VMID at every band change, stepping the ring by up to 28 %.
      - serious
      - HOLD presets VI from a divider of its own inside pump_i through a wide switch, so Ci's charge no
        longer lands on VMID.
      - Row ``relock`` and the recorded transistor run of one band-changing step. Row ``relock`` is met at every corner (model). The transistor run of one band-changing step is not made yet (``run-ratio-step-transistors``).
+
+Findings on the third landing
+-----------------------------
+
+The controller, the model, the loop, lock and logic benches, the pumps, the ring, the bias, the drawn front end,
+the datasheet and the open items were read after the third landing, with the logs of a clean-clone CI run in
+which the lock bench took the whole transistor loop at every corner. The findings were worked by arithmetic from
+those figures, and the model was rerun from the lock bench's own block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The model disagreed with the whole transistor loop by 52 to 56 % of a 1 ns step, because the ring ran
+       0.78 to 0.98 % slower at the preset VI than its tuning table said. The table's deck lacked the analog
+       top's wire loads (4 fF on each ring output alone moved it 0.89 %), and the open band plates crept.
+     - serious
+     - The ring's wire loads are one subcircuit (``ring_wires``) that the analog top and every ring deck
+       instantiate. The table is taken with pump_p idle on the bias, settled dwells at the loop's time step,
+       and VP points at VI 0.75 and 1.15 V. A clamp holds every open band plate. The model also starts from
+       the circuit's measured free-running offset.
+     - Row ``model_agreement`` on the whole transistor loop at every corner, and the own row
+       ``free_running_offset`` (±0.2 %). In the CI run of 7970dc3 the model agrees to 5.6, 6.8 and 8.8 % of the step at tt,
+       ss_hot and ff_cold (6.2 % at tt, ratio 31), and the offset is +0.021, -0.078 and +0.083 %.
+   * - T2
+     - KICK forces both pumps, so VP is pulled too and the model's ring peaks at 1.08 to 1.15 GHz in some
+       one-ratio steps, past the divider's 1 GHz.
+     - serious
+     - Force pins of pump_i's own (KUP, KDN) for KICK and the integral-gain step; VP is left to the detector.
+     - Not built yet (``kick-forces-pump-p``). An own row will hold the highest output frequency over every
+       one-ratio step below 1000 MHz.
+   * - T3
+     - pump_p's idle current goes into VMID, which VP is referred to, so its noise reaches the ring through
+       Kvp: 8.1 ps of the 11.8 ps jitter estimate at tt.
+     - serious, performance
+     - As amended by V1.
+     - Row ``jitter`` and the stretch row ``jitter_stretch``. Not built yet (``pump-p-idle-into-vmid``).
+   * - T4
+     - PCODE is counted at the 0.85 V preset, where Kvp is up to 13 % above its value at lock, with code
+       thresholds on ideal steps, so phase_margin_trim_corners falls to 54.1 degrees at ss_hot.
+     - moderate
+     - Measure the proportional gain at the lock point in three windows and set ICODE from the measured G.
+     - Row ``phase_margin_trim_corners``, still on ``signoff/pending``, and ``gain-at-lock-point``. The
+       tuning table's VP slope at the lock point now reads 0.4 to 1.3 % below the ring's own (was 3.8 to 6.5 %).
+   * - T5
+     - With K not 0 the phase pointer rotates through all four phases, so each phase's MUXOUT delay returns
+       as a spur at a quarter or half the reference frequency: about -34 dBc for the worst ss_hot divider
+       sample, which no row sees.
+     - serious
+     - More device area in the per-phase path, or FB retimed by DIVCK with its setup margin kept.
+     - Not built yet (``quadrature-mismatch``, ``fractional-spur-row``).
+   * - T6
+     - The lock transient plot was from the first landing.
+     - minor
+     - The plot is redrawn from the latest whole transistor run at tt, and its title names the run.
+     - ``doc/plots/lock_transient_tt.png``. Redrawn from the CI run of 7970dc3.
+   * - T7
+     - The lock bench calibrated ratio 32 alone and took ICODE 6 at tt, where the whole calibration gives 7.
+     - moderate
+     - The lock bench takes its presets from the whole calibration, ratios 16 to 32, and prints that table
+       with the ratio it uses marked.
+     - The lock bench's log. At tt, ratio 32 the lock bench now runs ICODE 7, the loop bench's
+       code (CI run of 7970dc3).
+   * - T8
+     - Leftovers: the band-changing step on transistors, the detector's noise, the logic bench's pump
+       currents scaled from tt, and the pump bench's static phase error against the lock bench's.
+     - moderate
+     - Build each as P4, P5 and C4 ask.
+     - The comparison of P4 is made (see P4). The rest is not built yet (``run-ratio-step-transistors``,
+       ``model-detector-noise``, ``logic-bench-pump-stand-ins``).
+   * - T9
+     - The lock bench chose its run from the seconds its ten-cycle run took, so the same commit ran the
+       whole loop on one host and a behavioural substitute on another, with different verdicts.
+     - serious
+     - The whole transistor loop runs at every corner. Its length comes from the model's plan, a count,
+       bounded by ``--most-cycles`` in the configuration; a longer plan fails the bench.
+     - The timed clean-clone CI in the README. The CI run of 7970dc3 ran the whole loop at every corner in 1362 to
+       2070 CPU seconds a run and took 51.1 minutes.
+
+Findings on the plan for the loop repairs
+-----------------------------------------
+
+One reviewer read the specification, the architecture with the changes for T1 to T5, the findings above, and
+the landed blocks, controller, model and notes, and worked cases by arithmetic and with the model on the
+recorded tables. Nothing was simulated in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A dump node of its own, held at VMID's level by a follower, sits 3 to 45 mV off VP, and 190 fF of
+       pump_p's switch drains turn each mV into 0.19 fC a cycle, which takes the worst tt sample's spur past
+       -35 dBc.
+     - serious
+     - Keep the dump at VP's resting level: dump into VMID with its impedance lowered about fourfold between
+       10 kHz and 2 MHz, or into a node that follows VP within about 1 mV.
+     - Rows ``reference_spur_mismatch`` and ``jitter``. Not built yet (``pump-p-idle-into-vmid``).
+   * - V2
+     - A tuning table under the whole divider would add about 14 CPU minutes to each of nine tables in CI.
+     - serious
+     - The table keeps its light DIVCK load (the whole divider moved the ring by nothing measurable) and takes
+       the analog top's wire loads, which cost nothing.
+     - Own row ``free_running_offset`` and the timed clean-clone CI. The offset is within ±0.09 % at every corner (CI run of 7970dc3), and the
+       characterisation at tt takes about 30 CPU seconds more than before.
+   * - V3
+     - One kick and three 512-cycle gain windows span 62 us, so at ss_hot VI drifts about 0.19 V with 67 nA of
+       leakage and PCODE lands a code low; lock points below 0.85 V read an extrapolated Kvp.
+     - moderate
+     - Start each window from the preset with the same KICK, and add VP points at VI levels that span every
+       lock point.
+     - The VP points are at VI 0.75 and 1.15 V. The restarted windows and the logic-bench cases at 22 and
+       67 nA are not built yet (``gain-at-lock-point``).
+   * - V4
+     - Thresholds on the integral count alone leave PCODE's rounding in ωc/ωz, about -16 % at ss_hot,
+       ratio 32.
+     - moderate
+     - Compare the integral count with an integer product of the proportional count and the chosen code's
+       measured weight, and centre ICODE so that ss_hot, ratio 32 lands at 14 or lower.
+     - Row ``phase_margin_trim_corners``. Not built yet (``gain-at-lock-point``).
+   * - V5
+     - A slow plate hold is the creep again after every band change that opens a bit: 1 % with a 0.3 to
+       1 us time constant keeps the phase beyond 100 ps for up to 1.6 us.
+     - moderate
+     - The clamp on each open plate lifts the plate's bottom above ground about 5 ns after its bit opens.
+     - Own row ``ring_open_bit_drift``: bit 3 opened mid-run, at most 0.1 % from 50 ns on, every corner.
+       0.0012, 0.0040 and 0.0001 % in the CI run of 7970dc3, against 0.229, 0.316
+       and 0.169 % with the plates floating.

@@ -31,23 +31,26 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 21 Dec on commit dc42383 (`signoff run` of
-`signoff/lyncet.toml` and `signoff/divider_front.toml`).
+Every figure comes from the clean-clone CI run of 22 Dec on commit 7970dc3 (`signoff run` of
+`signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
+run at every corner from a 1 ns phase step until the step has settled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
-| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, +10.0 ps, agreement 6.5 %, 0 count errors) | | | lock, ratio 31 | met |
-| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.44 us) | 1 (0.12 us) | lock | met |
-| static_phase_error (S, settling run) | ±100 ps | +4.5 ps | -17.5 ps | -22.3 ps | lock | met |
-| model_agreement (S against M) | ≤ 20 % | 7.0 % | 5.9 % | 8.9 % | lock | met |
-| lock_count, ring count errors (S, ten-cycle run, own row) | 0 | 0 | 0 | 0 | lock | met |
-| power, analog blocks, 200 fF root (S, ten-cycle run) | ≤ 28 mW | 4.66 mW | 4.36 mW | 5.25 mW | lock | met |
-| range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 261.1 MHz | 214.2 MHz | 328.7 MHz | ring | met |
-| range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 328.7 MHz | ring_floor | met |
-| range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1075.5 MHz | 911.5 MHz | 1270.9 MHz | ring | met |
-| band_overlap (S) | ≥ 5 % | 27.7 % | 21.9 % | 32.8 % | ring | met |
-| ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 893.1 MHz | | ring | met |
+| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.36 us, +8.8 ps, agreement 6.2 %, 0 count errors) | | | lock, ratio 31 | met |
+| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.48 us) | 1 (0.32 us) | lock | met |
+| static_phase_error (S) | ±100 ps | +7.8 ps | -22.3 ps | -12.2 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 5.6 % | 6.8 % | 8.8 % | lock | met |
+| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.021 % | -0.078 % | +0.083 % | lock | met |
+| lock_count, ring count errors in every cycle (S, own row) | 0 | 0 | 0 | 0 | lock | met |
+| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 4.73 mW | 4.41 mW | 5.26 mW | lock | met |
+| range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | ring | met |
+| range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 327.4 MHz | ring_floor | met |
+| range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1066.8 MHz | 905.0 MHz | 1257.5 MHz | ring | met |
+| band_overlap (S) | ≥ 5 % | 28.3 % | 22.4 % | 33.7 % | ring | met |
+| ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 886.8 MHz | | ring | met |
+| ring_open_bit_drift, band bit 3 opened mid-run (S, own row) | ≤ 0.1 % | 0.0012 % | 0.0040 % | 0.0001 % | ring | met |
 | divider_corners, miscounts at 800 MHz, ratio changed every cycle (S) | 0 | 0 | 0 | 0 | divider | met |
 | divider_window_corners, least retimer margin (S) | ≥ 100 ps | 365.2 ps | 486.3 ps | 282.9 ps | divider | met |
 | divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 483.0 ps | | divider | met |
@@ -57,23 +60,36 @@ Every figure comes from the clean-clone CI run of 21 Dec on commit dc42383 (`sig
 | front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.6 ps | 169.9 ps | 501.0 ps | front | met |
 | front_quadrature, quadrature spacing error at 1 GHz (X, own row) | ≤ 10 ps | 1.5 ps | 3.3 ps | 2.0 ps | front | met |
 | divider_front.area_um2 (X) | recorded | 1134.4 um2 | | | lvs | recorded |
-| reference_spur (S) | ≤ -35 dBc | -39.7 dBc | -46.6 dBc | -40.0 dBc | pump | met |
-| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -48.0 to -35.7 dBc | | | pump | met |
-| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -10.9 to +39.0 ps | | | pump | met |
-| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.84 to 1.99 MHz | 1.63 to 2.03 MHz | 1.90 to 2.13 MHz | loop | met |
-| phase_margin, every ratio (M) | ≥ 55 deg | 59.4 deg | 57.7 deg | 60.7 deg | loop | met |
-| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.1 deg | 54.1 deg | 57.7 deg | loop | open |
+| reference_spur (S) | ≤ -35 dBc | -39.1 dBc | -46.3 dBc | -40.3 dBc | pump | met |
+| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -47.4 to -35.07 dBc | | | pump | met |
+| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -10.6 to +35.6 ps | | | pump | met |
+| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.81 to 2.06 MHz | 1.62 to 1.99 MHz | 1.91 to 2.06 MHz | loop | met |
+| phase_margin, every ratio (M) | ≥ 55 deg | 59.3 deg | 57.7 deg | 60.5 deg | loop | met |
+| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.0 deg | 54.1 deg | 57.3 deg | loop | open |
 | phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 57.7 deg | | loop_margin | met |
-| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.78 to 0.90 V | 0.75 to 1.05 V | 0.79 to 0.90 V | loop | met |
-| relock, every one-ratio step (M) | ≤ 2 us | 1.44 us | 1.44 us | 1.44 us | loop | met |
-| relock_trim_corners (M, own row) | ≤ 2 us | 1.76 us | 1.76 us | 1.80 us | loop | met |
+| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V | loop | met |
+| relock, every one-ratio step (M) | ≤ 2 us | 1.52 us | 1.48 us | 1.48 us | loop | met |
+| relock_trim_corners (M, own row) | ≤ 2 us | 1.88 us | 1.76 us | 1.84 us | loop | met |
 | calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
-| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.8 ps | 11.8 ps | 12.4 ps | loop | met |
-| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.44 us, 11.8 ps | 1.44 us, 11.8 ps | 1.44 us, 12.4 ps | loop | missed, gate nothing |
+| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.6 ps | 11.3 ps | 12.2 ps | loop | met |
+| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.52 us, 11.6 ps | 1.48 us, 11.3 ps | 1.48 us, 12.2 ps | loop | missed, gate nothing |
 | logic_bench, failed checks (M around Icarus) | 0 | 0 | | | logic | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
 
 The logic's flow rows and every other open item are on `signoff/pending` with the reason for each.
+
+### The model against the whole transistor loop
+
+The lock bench runs the whole transistor loop at every corner (and at ratio 31 at tt) from the codes of the
+controller's whole calibration on the model, with REF stepped 1 ns ahead of FB. Before the detector starts it
+measures FB's free-running period, whose offset from the reference period shows whether the tuning table
+describes the loop's own ring; the own row free_running_offset holds it within ±0.2 %. The table is taken
+with the loop's wire loads (`spice/ring_wires.spice`), pump_p idle on the bias and the loop's time step, and a
+clamp holds every open band plate, so the offset fell from +0.91 % at tt to within ±0.09 % at every corner.
+The model runs twice from the circuit's first FB error: from the table's lock point (4.1, 7.9 and 3.1 % of the
+step at tt, ss_hot and ff_cold) and from the measured free-running offset (5.6, 6.8 and 8.8 %, the figure of
+model_agreement). The pump bench's static phase error, with the detector driven through the same REF buffers
+and FB flip-flop, lies within 7.0 ps of the lock bench's at every corner (+10.2 against +7.8 ps at tt).
 
 ### Divider front end as drawn
 
@@ -100,29 +116,18 @@ give 8.9 to 33.0 ps, which needs more device area in the per-phase path; it is o
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit dc42383 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-3379 s (56.3 minutes) on 21 Dec and exited 0. pytest (385 tests) passed in its first minute. `make test` runs
-both configurations at once: the front end's (SIGNOFF PASS, its three rows met at every corner) took about 6 minutes beside the
-loop's (SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the ring, divider, start-up, pump
-and loop runs came first, the four lock runs started 26.7 to 30.0 minutes in and took 19.4 to 24.5 minutes
-each, and the three faults took 110 s after them. A second clean-clone run, on commit 15f638b (the same
-design, with the two post scripts' MUXOUT timing shared in one function), gave the same figures and verdicts
-and exited 0 after 3096 s (51.6 minutes). Earlier clean-clone runs of nearly the same benches took
-51.7 minutes (de7999b) and 58.7 minutes (f542216, docs only on top), so the time varies by about 7 minutes
-from run to run on this machine, and a host 1.5 times slower would pass 60 minutes.
+`bash .ci/run` on a clean clone of commit 7970dc3 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3068 s (51.1 minutes) on 22 Dec and exited 0. pytest (417 tests) passed in its first two minutes. `make test`
+runs both configurations at once: the front end's (SIGNOFF PASS) took about 2 minutes beside the loop's
+(SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the four whole transistor lock runs
+started 12.3 to 12.8 minutes in, beside the last divider, pump and loop runs, and ended 37.9 (ss_hot),
+43.5 (tt, ratio 31), 44.3 (tt) and 50.0 (ff_cold) minutes in. Their ngspice runs took 1362 to 2070 CPU
+seconds for 1.65 to 1.93 us of simulated time (66,337 to 84,959 time points), the ff_cold run the longest.
+The three faults took 70 s after them.
 
-The time came down without a change to any judged case, corner or sample:
-
-| Bench | Change | CPU a run |
-|---|---|---|
-| divider, front | device bypass, now that the 1 Gohm shunts fix the operating point; margins within 0.1 ps of the runs without it | 774 s to 652 s (divider at tt, two runs side by side) |
-| pump | band picked from three ring runs instead of sixteen, three settling cycles instead of eight, and the zero-charge search on the pin offsets with three offsets a run | 254 s to 141 s at tt, 556 s to 190 s at sample 8 (each alone) |
-| ring | seven periods measured after 10 ns in each run, each run stopped from the last run's period | 376 s to 168 s at tt |
-| loop, lock presets | ring bands in four runs beside the pump run, at most three ngspice processes at once; identical outputs | 110 s to 44 s wall at ss_hot |
-| pump_p Cp fault | judged by the own row phase_margin_least, one loop_margin run at ss_hot (45.5 deg under the fault in CI), instead of the loop bench at three corners | the three faults took 7.3 minutes, now 83 s |
-
-The divider runs (about 11 minutes each on a loaded machine) and the ten-cycle lock runs (15 to 20 minutes)
-still set the time.
+A host 1.5 times slower would take about 77 minutes. The lock runs set the time, because each runs the whole
+loop until the model's residue of the step is below 5 ps and then eight judged cycles, and the run's length is
+a count of reference cycles planned on the model, bounded by `--most-cycles 56` in the configuration.
 
 ## Quick start
 
@@ -130,7 +135,7 @@ On a fresh machine with the design tools and the SKY130 kit in `$PDK_ROOT`:
 
 | Command | What it does |
 |---|---|
-| `make lock` | installs the Python package, netlists every leaf schematic into `build/xschem/`, and runs the lock bench at `CORNER` (tt by default): calibration on the model, ten reference cycles of the whole loop on transistors and the settling run |
+| `make lock` | installs the Python package, netlists every leaf schematic into `build/xschem/`, and runs the lock bench at `CORNER` (tt by default) and `RATIO` (32 by default): the whole calibration on the model, then the whole transistor loop from a 1 ns phase step until it has settled, against the model (about 25 CPU minutes) |
 | `make loop` | the loop bench at `CORNER`: block runs, the controller's calibration on the model, bandwidth, phase margin, VI at lock, relock and the jitter estimate |
 | `make test` | what CI runs: the pytest suite, then `signoff run` on every configuration in `signoff/`, then the open items of `signoff/pending` |
 
@@ -138,7 +143,6 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make lock-transistors CORNER=tt RATIO=32` | the whole transistor loop until it settles, outside CI (about 31 CPU minutes a simulated microsecond) |
 | `signoff sim signoff/lyncet.toml loop_margin --corner ss_hot` | the block runs, the calibration and the least phase margin over every ratio, about a minute |
 | `make ring-tables` | writes the ring tuning tables of the three corners into `tests/cases/`, for the logic bench |
 | `make model-drift` | calibrates the model at -40 C and runs it at 125 C with the codes held, and the reverse |
@@ -163,7 +167,7 @@ rows not met and parts not built yet, which CI prints.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics: bias, pfd, pump_p, pump_i, ring, clkbuf, divider_front, divn |
-| `spice/` | `divider.spice` and `lyncet_pll.spice`, the hand-written levels above the leaves |
+| `spice/` | `divider.spice` and `lyncet_pll.spice`, the hand-written levels above the leaves, and `ring_wires.spice`, the ring's wire loads, which the analog top and every ring deck instantiate |
 | `benches/` | ngspice decks |
 | `layout/` | the Magic script that draws the divider front end |
 | `rtl/` | the controller lyncet_ctrl and its generated constants package |
@@ -180,7 +184,7 @@ rows not met and parts not built yet, which CI prints.
 | pfd | VDD VSS REF FB EN UP UPB DN DNB | tristate detector with matched REF and FB buffers, 200 to 250 ps reset delay |
 | pump_p | VDD VSS UP UPB DN DNB FUP FDN PCODE[3:0] IPU VMID VP | proportional pump with steered sources, geometric 4-bit code, Rp and Cp to VMID |
 | pump_i | VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci with steered sources and a replica-bias amplifier, HOLD from a divider of its own, VI range flags |
-| ring | VDD VSS VI VP BAND[3:0] IRING OUTP OUTN | three-stage pseudo-differential ring, 4-bit binary band bank |
+| ring | VDD VSS VI VP BAND[3:0] IRING OUTP OUTN | three-stage pseudo-differential ring, 4-bit binary band bank, a clamp on every open band plate |
 | clkbuf | VDD VSS OUTP OUTN DIVCK CLKOUT | rail-to-rail restore, divider clock and 200 fF clock root |
 | divider_front | VDD VSS RSTB DIVCK SX SY SXB SYB MUXOUT | TSPC ÷2, quadrature ÷2, retimer, 4:1 mux |
 | divn | VDD VSS RSTB MUXOUT DIVN[2:0] DIVK[1:0] SX SY SXB SYB FB | ÷N counter with K phase steps, from kit cells |

@@ -115,53 +115,57 @@ corner's block runs on the schematic.
 
 ### Closed loop
 
-The lock bench starts the loop from the codes that the controller's calibration picks at that corner (on the
-model), with VI at the lock point and REF stepped 1 ns ahead of FB. The model, run from the same start, says
-when the step's residue is below 5 ps; lock and the static phase error are judged on the eight cycles after
-that. At every corner the whole transistor loop would take 45 to 61 minutes to settle, so the bench uses the
-specification's two-run substitute. The settling run has a behavioural ring and divider fitted to the corner's
-tuning table, and keeps REF's kit buffers, the detector, both pumps, the bias, the loop filter and divn's FB
-flip-flop on transistors. The ten-cycle run has every block on transistors, starts in lock, and gives the ring
-count, the sign of the correction and the power.
+The lock bench starts the whole transistor loop from the codes that the controller's whole calibration picks
+at that corner (on the model, every ratio from 16 to 32), with VI at the table's lock point and REF stepped
+1 ns ahead of FB. The model, run from the same start, says when the step's residue is below 5 ps; lock and the
+static phase error are judged on the eight cycles after that, and the run ends there. Every block is on
+transistors, with the divider front end extracted from its layout. Before the detector starts, the run
+measures FB's free-running period at the preset codes and VI.
 
-From the clean-clone CI run of 21 Dec on commit dc42383, with the divider front end extracted from its
-layout. At tt with ratio 31 (three phase steps in every output cycle) the loop locks too, in 0.32 us, with
-+10.0 ps, 6.5 % agreement, no count error and 4.55 mW.
+From the clean-clone CI run of 22 Dec on commit 7970dc3. Every figure comes from the whole transistor run of
+that corner, and the agreement from that run against the model.
 
-| Figure | tt, ratio 32 | ss_hot, ratio 32 | ff_cold, ratio 32 | Run |
+| Figure | tt, ratio 32 | tt, ratio 31 | ss_hot, ratio 32 | ff_cold, ratio 32 |
 |---|---|---|---|---|
-| Calibrated codes | band 1, PCODE 7, ICODE 6 | band 0, PCODE 10, ICODE 14 | band 3, PCODE 5, ICODE 2 | model |
-| Locked | 1 | 1 | 1 | settling run and ten-cycle run |
-| Settles to within 100 ps | 0.36 us | 0.44 us | 0.12 us | settling run |
-| Static phase error | +4.5 ps | -17.5 ps | -22.3 ps | settling run |
-| Largest difference from the model, share of the step | 7.0 % | 5.9 % | 8.9 % | settling run against the model |
-| Ring count errors in the judged cycles | 0 | 0 | 0 | ten-cycle run |
-| Power of the analog blocks, 200 fF root | 4.66 mW | 4.36 mW | 5.25 mW | ten-cycle run |
+| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 7 | band 0, PCODE 9, ICODE 14 | band 3, PCODE 4, ICODE 2 |
+| VI preset at the table's lock point | 0.9126 V | 0.8599 V | 1.0852 V | 0.8442 V |
+| Free-running FB offset from 40 ns, + when slow | +0.021 % | +0.054 % | -0.078 % | +0.083 % |
+| Locked | 1 | 1 | 1 | 1 |
+| Settles to within 100 ps | 0.36 us | 0.36 us | 0.48 us | 0.32 us |
+| Static phase error | +7.8 ps | +8.8 ps | -22.3 ps | -12.2 ps |
+| Largest difference from the model started at the measured offset, share of the step | 5.6 % | 6.2 % | 6.8 % | 8.8 % |
+| Largest difference from the model started at the table's lock point | 4.1 % | 4.8 % | 7.9 % | 3.1 % |
+| Ring count errors, every reference cycle | 0 | 0 | 0 | 0 |
+| Power of the analog blocks, 200 fF root, judged cycles | 4.73 mW | 4.59 mW | 4.41 mW | 5.26 mW |
+| Reference cycles run, simulated time, CPU | 43, 1.85 us, 1759 s | 41, 1.77 us, 1705 s | 38, 1.65 us, 1362 s | 45, 1.93 us, 2070 s |
 
-In the ten-cycle runs FB starts about 0.35 to 0.44 ns late and the loop pulls it back to 0.23 ns (tt) and
-0.13 ns (ss_hot) by the tenth cycle, with 32 ring cycles in every reference cycle.
+The pump bench drives the detector through the same REF buffers and divn's FB flip-flop at the zero-charge
+offset. In the same CI run it gives +10.2, -15.2 and -14.1 ps of static phase error at tt, ss_hot and ff_cold,
+against +7.8, -22.3 and -12.2 ps in the lock runs, so the two benches agree within 7.0 ps.
 
-The whole transistor loop at tt, ratio 32, ran once outside CI with `make lock-transistors` on 21 Dec, on the
-schematics before the pump repairs (PCODE 5, ICODE 2). It locked, with -52.6 ps of static phase error, no
-count error and 3.85 mW, in 2.05 us of simulated time and 57.5 CPU minutes. It agrees with the model to 28.7 %
-only, because the ring runs 0.7 to 0.9 % slower in the loop than in its tuning table.
+![Lock transient at tt](plots/lock_transient_tt.png)
+
+The free-running offset was +0.91 % at tt before the tuning table was taken with the loop's loads (see the
+design note on the ring's table and the loop's own ring). At ff_cold, ratio 31, which no row judges, the
+offset is +0.203 % (`signoff sim signoff/lyncet.toml lock --corner ff_cold`, 22 Dec, same schematics); most of
+what remains there is VMID's level at pump_p's code against the table's code 8.
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 21 Dec on commit dc42383. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 22 Dec on commit 7970dc3. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes and the band-change kick.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| PCODE, ICODE over the ratios | 6 to 7, 5 to 7 | 7 to 10, 11 to 14 | 4 to 5, 1 to 3 |
-| Unity-gain frequency | 1.84 to 1.99 MHz | 1.63 to 2.03 MHz | 1.90 to 2.13 MHz |
-| Least phase margin | 59.4 deg | 57.7 deg | 60.7 deg |
-| VI at lock | 0.78 to 0.90 V | 0.75 to 1.05 V | 0.79 to 0.90 V |
-| Longest relock to within 100 ps | 1.44 us | 1.44 us | 1.44 us |
-| Highest output frequency during a step | 1103 MHz | 983 MHz | 1151 MHz |
-| Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.1 deg | 54.1 deg | 57.7 deg |
-| Longest relock, codes at the trim corners | 1.76 us | 1.76 us | 1.80 us |
+| PCODE, ICODE over the ratios | 5 to 7, 6 to 7 | 7 to 9, 12 to 14 | 4 to 5, 1 to 3 |
+| Unity-gain frequency | 1.81 to 2.06 MHz | 1.62 to 1.99 MHz | 1.91 to 2.06 MHz |
+| Least phase margin | 59.3 deg | 57.7 deg | 60.5 deg |
+| VI at lock | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V |
+| Longest relock to within 100 ps | 1.52 us | 1.48 us | 1.48 us |
+| Highest output frequency during a step | 1080 MHz | 975 MHz | 1036 MHz |
+| Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.0 deg | 54.1 deg | 57.3 deg |
+| Longest relock, codes at the trim corners | 1.88 us | 1.76 us | 1.84 us |
 
 The short bench loop_margin (block runs and calibration alone) gives the same least margin, 57.7 deg at
 ss_hot, in the same CI run.
@@ -176,30 +180,37 @@ The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring
 function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
 bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
 it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
-included yet. The loop bench in the same CI run gives 11.8, 11.8 and 12.4 ps rms at tt, ss_hot and ff_cold.
+included yet. The loop bench in the same CI run gives 11.6, 11.3 and 12.2 ps rms at tt, ss_hot and ff_cold.
 The ring's own bias devices and the bias block's IRING and VMID outputs are the largest terms.
 `doc/plots/phase_noise_tt.png` shows the spectrum by source at tt.
 
 ### Blocks (S)
 
-From the clean-clone CI run of 21 Dec on commit dc42383. The divider rows hold the extracted front end.
+From the clean-clone CI run of 22 Dec on commit 7970dc3. The divider rows hold the extracted front end.
 
 | Parameter | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
-| Ring range over all bands, VI 0.45 to 1.25 V | 261 to 1076 MHz | 214 to 912 MHz | 329 to 1271 MHz | ring |
-| Band 0 at VI 1.2 V | | 893 MHz | | ring |
-| Least overlap of adjacent bands | 27.7 % | 21.9 % | 32.8 % | ring |
-| Reference spur at 800 MHz | -39.7 dBc | -46.6 dBc | -40.0 dBc | pump |
+| Ring range over all bands, VI 0.45 to 1.25 V | 260 to 1067 MHz | 214 to 905 MHz | 327 to 1258 MHz | ring |
+| Band 0 at VI 1.2 V | | 887 MHz | | ring |
+| Least overlap of adjacent bands | 28.3 % | 22.4 % | 33.7 % | ring |
+| Frequency drift from 50 ns after band bit 3 opens | 0.0012 % | 0.0040 % | 0.0001 % | ring |
+| Reference spur at 800 MHz | -39.1 dBc | -46.3 dBc | -40.3 dBc | pump |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
 | Least retimer window margin, whole divider | 365.2 ps | 486.3 ps | 282.9 ps | divider |
 | Quadrature spacing error, whole divider | 1.7 ps | 1.2 ps | 2.6 ps | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
 Under mismatch, the 8 divider samples at ss_hot count right with at least 483.0 ps of window margin, and at
-1 GHz the divider counts right. Their quadrature spacing error is 8.9 to 33.0 ps, above the 10 ps of the plan. The 8 pump samples at tt give an offset of -10.9 to +39.0 ps and a spur of
--48.0 to -35.7 dBc. The pump bench's figures carry about 1 ps and, in some samples, up to 1 dB of numerical
-error from the wander of the FB edge with its 100 ps time step, so the worst sample's 0.7 dB to the limit is
-small.
+1 GHz the divider counts right. Their quadrature spacing error is 8.9 to 33.0 ps, above the 10 ps of the plan. The 8 pump samples at tt give an offset of -10.6 to +35.6 ps and a spur of
+-47.4 to -35.07 dBc (-48.0 to -35.7 dBc in the CI run of dc42383, before the ring's plate clamp and the new
+tuning table). The pump bench's figures carry about 1 ps and, in some samples, up to 1 dB of numerical
+error from the wander of the FB edge with its 100 ps time step, so the worst sample's 0.07 dB to the limit is
+inside that error.
+
+The ring's open band plates are clamped: in the ring bench's case that opens band bit 3 mid-run (band 8 to
+band 0 at VI 1.2 V), the frequency from 50 ns on stays within 0.004 % of its value 400 ns later at every
+corner, against 0.17 to 0.32 % with the plates floating (`signoff sim signoff/lyncet.toml ring`, 21 Dec, old
+schematic).
 
 The VMID followers' gates are filtered, so VMID's noise at tt (bias block alone, .noise) is 246, 43 and
 4.5 nV/√Hz at 10 kHz, 100 kHz and 1 MHz, against 247, 102 and 52 nV/√Hz before.
@@ -245,24 +256,22 @@ changed; the pairing changes no device.
 
 ## Limitations of this release
 
-- The lock rows come from the specification's two-run substitute at every corner, because the whole
-  transistor loop costs about 31 CPU minutes a simulated microsecond and each corner's settling run would take
-  45 to 61 minutes. The settling run uses a behavioural ring and divider fitted to that corner's tuning
-  table, with the reference buffers, detector, pumps, bias, loop filter and divn's FB flip-flop on
-  transistors. The ten-cycle run has every block on transistors.
-- The ring runs 0.7 to 0.9 % slower in the whole loop than in its tuning table, because the table's clock
-  buffer load is not the loop's. The settling runs follow the table, so they do not see it. The whole
-  transistor run at tt (`make lock-transistors`) agrees with the model to 28.7 % only.
+- The whole transistor lock runs take 23 to 35 CPU minutes each, so CI runs each corner's once, at
+  ratio 32 (and 31 at tt). The model's agreement is judged on a 1 ns phase step only.
+- VMID's level moves with pump_p's code, so the ring in the loop still runs up to 0.08 % off its tuning
+  table at the calibrated codes (+0.203 % at ff_cold, ratio 31, which no row judges).
 - FUP and FDN drive both pumps, so a KICK also pulls VP down. During some one-ratio steps the model's ring
-  then overshoots to 1.10 to 1.15 GHz, past the 1 GHz at which the divider is held to count right.
+  then overshoots to 1036 MHz (ff_cold) and 1080 MHz (tt), past the 1 GHz at which the divider is held to count
+  right (loop bench, CI run of 7970dc3).
 - Under mismatch the quadrature spacing error of the divider bench's 8 ss_hot samples is 8.9 to 33.0 ps
-  (extracted front end, CI run of dc42383), against the 10 ps that keeps the fractional spurs low; without
+  (extracted front end, CI run of 7970dc3), against the 10 ps that keeps the fractional spurs low; without
   mismatch it is 1.2 to 2.6 ps. Meeting 10 ps over the samples needs more device area in the per-phase path
   (quadrature flip-flops, D2 and D2B buffers, phase buffers, replicas and mux gates).
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
   corner's own block runs.
-- The reference spur under mismatch keeps only 0.7 dB of margin in its worst tt sample, and the phase margin
+- The reference spur under mismatch keeps only 0.07 dB of margin in its worst tt sample (-35.07 dBc), inside
+  the pump bench's numerical spread, and the phase margin
   with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model),
   because the proportional gain lands 19 % low at ratio 32 there. Measuring PCODE after the kick, at the lock
   point, would remove most of that error.

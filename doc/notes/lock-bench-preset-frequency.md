@@ -15,4 +15,16 @@ The model is run twice against the circuit, both times from the circuit's first 
 | VI at the table's lock point | agreement_table_start_pct (no row) | 55.2 % | 48.2 % |
 | VI where the table's ring runs at the measured free-running frequency | agreement_pct (model_agreement) | 13.0 % | 15.8 % |
 
-The second start gives the model the same phase and frequency step as the circuit, so model_agreement compares the loop's dynamics, and the offset row holds the table's own error. In both tt runs the circuit still converges faster than the offset-started model (at ratio 32, 445 ps against 551 ps at the fourth cycle after the step). VI rose by about 12 mV from its preset to lock, where the offset-started model needs 14.7 mV, so the circuit's ring gained about 0.17 % more during the run than the table's VI slope explains. The open band plates, which float until their hold is drawn, make the ring creep faster in just this way, but the rest of the difference is not settled.
+The second start gives the model the same phase and frequency step as the circuit, so model_agreement compares the loop's dynamics, and the offset row holds the table's own error. In both tt runs above the circuit still converged faster than the offset-started model (at ratio 32, 445 ps against 551 ps at the fourth cycle after the step), while the open band plates still floated and the ring crept faster during the run.
+
+## With the table of the loop's ring
+
+Once the table was taken with the loop's loads and a clamp held every open band plate, the clean-clone CI run of 7970dc3 gave these figures from the whole transistor runs:
+
+| Figure | tt, 32 | tt, 31 | ss_hot, 32 | ff_cold, 32 |
+|---|---|---|---|---|
+| free_offset_pct | +0.021 % | +0.054 % | -0.078 % | +0.083 % |
+| agreement_pct, model from the measured offset | 5.6 % | 6.2 % | 6.8 % | 8.8 % |
+| agreement_table_start_pct, model from the table's lock point | 4.1 % | 4.8 % | 7.9 % | 3.1 % |
+
+With the offsets this small, both model starts agree with the circuit within 9 % of the step.
