@@ -124,6 +124,9 @@ started 12.3 to 12.8 minutes in, beside the last divider, pump and loop runs, an
 43.5 (tt, ratio 31), 44.3 (tt) and 50.0 (ff_cold) minutes in. Their ngspice runs took 1362 to 2070 CPU
 seconds for 1.65 to 1.93 us of simulated time (66,337 to 84,959 time points), the ff_cold run the longest.
 The three faults took 70 s after them.
+A second clean-clone run, on commit a48bf66 (the same design and benches, with docs, plots, one test file's
+layout and the lock bench's time-out changed), gave the same figures and verdicts and exited 0 after 3174 s
+(52.9 minutes); its lock runs started 13.0 to 13.9 minutes in and ended 40.5 to 51.8 minutes in.
 
 A host 1.5 times slower would take about 77 minutes. The lock runs set the time, because each runs the whole
 loop until the model's residue of the step is below 5 ps and then eight judged cycles, and the run's length is
