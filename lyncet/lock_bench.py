@@ -69,7 +69,11 @@ def presets(header, netlist, folder, vdd, corner, ratio):
     Every ratio is calibrated in one pass, as the loop bench does, because the calibration carries its state from
     ratio to ratio and a ratio calibrated alone can get other codes.
     """
-    parameters = characterise.parameters(header, netlist, folder, vdd, corner)
+    return calibrated_presets(characterise.parameters(header, netlist, folder, vdd, corner), corner, ratio)
+
+
+def calibrated_presets(parameters, corner, ratio):
+    """The whole code table from the corner's parameters, this ratio's entry, and VI at its lock point."""
     print(f"calibration: ratios {RATIOS[0]} to {RATIOS[-1]} on the model, as the loop bench calibrates them",
           flush=True)
     codes = calibration.calibrate(parameters, ratios=RATIOS)
@@ -258,11 +262,11 @@ def transistor_deck(header, netlist, vdd, ratio, entry, vi, lead, cycles, title)
 
 # Run
 
-def run_transistors(header, netlist, folder, vdd, ratio, entry, vi, cycles, name="whole"):
-    """The whole transistor run: per-cycle errors, ring counts, power over the judged cycles, the free-running FB
-    period and the run's cost."""
-    deck = transistor_deck(header, netlist, vdd, ratio, entry, vi, STEP, cycles,
-                           "Lyncet lock bench whole transistor run")
+def run_transistors(header, netlist, folder, vdd, ratio, entry, vi, cycles, name="whole", lead=STEP,
+                    title="Lyncet lock bench whole transistor run"):
+    """The whole transistor run from FB lead seconds late: per-cycle errors, ring counts, power over the last
+    judged window, the free-running FB period and the run's cost."""
+    deck = transistor_deck(header, netlist, vdd, ratio, entry, vi, lead, cycles, title)
     log = spice.run(deck, folder / name, name, outputs=["loop"])
     traces = spice.read_wrdata(folder / name / "loop", TRANSISTOR_VECTORS)
     time = traces["ref"][0]
