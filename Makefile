@@ -113,11 +113,70 @@ bench-%: netlists
 # Run that made the lock records, for the lock plot's title
 LOCK_PLOT_RUN ?= signoff run of signoff/lyncet.toml, tt, 800 MHz
 
+# Run that made the DVFS traces
+DVFS_PLOT_RUN ?= make dvfs
+
 # Plots for the datasheet
 plots:
 	$(PYTHON) -m lyncet.plot_tuning build/signoff/lyncet/spec/ring/tt/tuning.csv --output doc/plots/ring_tuning_tt.png
 	$(PYTHON) -m lyncet.plot_lock build/signoff/lyncet/spec/lock/tt/lock_errors.csv doc/plots/lock_transient_tt.png \
 		--run "$(LOCK_PLOT_RUN)"
+	$(PYTHON) -m lyncet.plot_dvfs doc/plots/dvfs_sequence.png --run "$(DVFS_PLOT_RUN)" \
+		$(foreach corner,tt ss_hot ff_cold,--trace $(corner) build/dvfs/spec/dvfs/$(corner)/dvfs_trace.csv)
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI, two simulations at a
+# time. A run that fails leaves its figures missing, and the table counts each of them as a miss, so the loop does
+# not stop on one. The divider runs at 800 MHz only. loop_margin's block runs start three ngspice processes of
+# their own, so it runs alone on two cores.
+CROSSINGS ?= ss_cold ff_hot_low ss_low_passives ff_high_passives
+CROSSING_BENCHES := ring ring_floor divider_startup pump bias
+CROSSING_CONFIG := signoff/crossings/lyncet.toml
+CROSSING_FRONT_CONFIG := signoff/crossings/divider_front.toml
+
+.PHONY: crossings
+crossings: setup netlists layout
+	@mkdir -p build/crossings/logs
+	@for crossing in $(CROSSINGS); do \
+		out=build/crossings/$$crossing; log=build/crossings/logs/$$crossing; \
+		echo "== crossing $$crossing: $(CROSSING_BENCHES)"; \
+		$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$crossing --samples 0 -j 2 \
+			--out $$out/blocks > $$log-blocks.log 2>&1; \
+		echo "== crossing $$crossing: divider and front"; \
+		$(SIGNOFF) sim $(CROSSING_CONFIG) divider --corner $$crossing --samples 0 --at fin_mhz=800 \
+			--out $$out/divider > $$log-divider.log 2>&1 & \
+		$(SIGNOFF) sim $(CROSSING_FRONT_CONFIG) front --corner $$crossing --out $$out/front > $$log-front.log 2>&1; \
+		wait; \
+		echo "== crossing $$crossing: loop_margin"; \
+		taskset -c 0,1 $(SIGNOFF) sim $(CROSSING_CONFIG) loop_margin --corner $$crossing -j 1 \
+			--out $$out/loop_margin > $$log-loop_margin.log 2>&1; \
+		cat $$log-*.log; \
+	done
+	$(PYTHON) -m lyncet.crossings_table build/crossings --crossings $(subst $(eval) ,$(comma),$(CROSSINGS)) \
+		--run blocks=$(CROSSING_CONFIG):$(subst $(eval) ,$(comma),$(CROSSING_BENCHES)) \
+		--run divider=$(CROSSING_CONFIG):divider:fin_mhz=800 \
+		--run front=$(CROSSING_FRONT_CONFIG):front \
+		--run loop_margin=$(CROSSING_CONFIG):loop_margin \
+		--output build/crossings/table.md
+
+# DVFS sequence at every corner: lyncet_ctrl in Icarus walks the model from 800 to 400 MHz and back (outside CI)
+.PHONY: dvfs
+dvfs: setup netlists
+	signoff sim signoff/lyncet.toml dvfs --corner tt,ss_hot,ff_cold -j 1 --out build/dvfs
+
+# Ten reference cycles on transistors at every ratio at CORNER, three runs at a time, then the table of the runs.
+# The table prints even when a run fails, and counts a ratio without a run as a miss.
+CYCLE_RATIOS ?= 16,17,18,19,20,21,22,23,24,25,26,27,28,29,30,31,32
+
+.PHONY: ratio-cycles
+ratio-cycles: setup netlists layout
+	signoff sim signoff/lyncet.toml ratio_cycles --corner $(CORNER) --at ratio=$(CYCLE_RATIOS) -j 3 \
+		--out build/ratio_cycles/$(CORNER); status=$$?; \
+	$(PYTHON) -m lyncet.ratio_cycles --summary build/ratio_cycles/$(CORNER) --ratios $(CYCLE_RATIOS) && test $$status = 0
+
+# Controller through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
