@@ -75,8 +75,13 @@ run at every corner from a 1 ns phase step until the step has settled.
 | relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.52 us, 11.6 ps | 1.48 us, 11.3 ps | 1.48 us, 12.2 ps | loop | missed, gate nothing |
 | logic_bench, failed checks (M around Icarus) | 0 | 0 | | | logic | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
+| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.40 ns | | | flow | met |
+| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.141 ns | | | flow | met |
+| logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
+| logic_power, routed, fast cell corner (stretch, no limit) | printed | 1.95 mW | | | flow | printed |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 6.68 mW | | | lock, flow | met |
 
-The logic's flow rows and every other open item are on `signoff/pending` with the reason for each.
+Every open item is on `signoff/pending` with the reason for each.
 
 ### The model against the whole transistor loop
 
@@ -153,6 +158,10 @@ Other targets:
 | `make benches` | the bias, detector and clock-buffer decks at one corner, set by `CORNER`, `VDD` and `TEMP` |
 | `make layout` | draws the divider front end in Magic into `build/layout/` |
 | `make plot-layout` | renders the drawn front end into `doc/plots/divider_front_layout.png` |
+| `make dvfs` | the DVFS sequence at every corner: lyncet_ctrl in Icarus calibrates the model, walks it from 800 to 400 MHz and back, and refuses 825 MHz (about 3 CPU minutes a corner) |
+| `make ratio-cycles` | ten reference cycles of the whole transistor loop at every ratio from 16 to 32 at `CORNER` (or the ratios of `CYCLE_RATIOS`), three runs at a time into `build/ratio_cycles/CORNER`, then a table of count errors, correction sign and verdict per ratio (about an hour at tt) |
+| `make crossings` | every block's shortest bench at the four crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives against the transistors), two runs at a time into `build/crossings`, then one table of every figure against its limit |
+| `make flow` | runs lyncet_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` and prints its slack, routing violations and power (about 10 minutes on two threads) |
 | `make behavioural` | an ideal loop for debugging the lock bench only; no figure of the project comes from it |
 
 ## Sign-off

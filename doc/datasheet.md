@@ -150,6 +150,64 @@ design note on the ring's table and the loop's own ring). At ff_cold, ratio 31, 
 offset is +0.203 % (`signoff sim signoff/lyncet.toml lock --corner ff_cold`, 22 Dec, same schematics); most of
 what remains there is VMID's level at pump_p's code against the table's code 8.
 
+### Ten reference cycles at every ratio (S)
+
+The ratio_cycles bench runs the lock bench's whole transistor loop for ten reference cycles at one ratio. Every
+analog block is on transistors, the divider front end is its capacitance-only extraction, and the wire loads
+and presets are the lock bench's. BAND, PCODE and ICODE come from the controller's whole calibration on the
+model at that corner, and VI starts at the table's lock point. REF is timed 300 ps ahead of FB's next edge, so
+FB starts late by a small, known error. Every cycle must count exactly the ratio in ring cycles between
+successive FB edges. The correction is judged on the FB period against its free-running value, measured before
+the detector starts, so a preset frequency offset cannot decide the sign. Over the first three cycles the FB
+period must move by at least 5 % of the starting error a cycle in the direction that removes it. You run it
+with `make ratio-cycles` (every ratio at `CORNER`, three runs at a time, then the table of the runs), or for
+some ratios with `make ratio-cycles CORNER=ss_hot CYCLE_RATIOS=16,24,32`. No row of sign-off uses it.
+
+Every figure below is from the schematic with the extracted divider front end. It comes from the ten-cycle
+runs of 22 Dec on commit b6c7977 with the bench added and the circuits unchanged. The tt runs are from
+`make ratio-cycles` and the others from `signoff sim signoff/lyncet.toml ratio_cycles --corner CORNER --at
+ratio=16,24,32`. The start error is FB's error at the first REF edge and the end error is the error at the
+tenth REF edge after it, both positive when FB is late. The correction is the share of the starting error
+that the FB period takes out a cycle over the first three cycles.
+
+| Ratio | Band | PCODE | ICODE | VI | Free-running offset | Count errors | Start error | End error | Correction | Sign | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 16 | 9 | 5 | 6 | 0.8140 V | +0.066 % | 0 | 238.2 ps | -2.9 ps | 43.2 % | right | pass |
+| 17 | 8 | 5 | 6 | 0.8192 V | +0.064 % | 0 | 229.7 ps | -4.1 ps | 43.9 % | right | pass |
+| 18 | 7 | 5 | 6 | 0.7947 V | +0.085 % | 0 | 243.3 ps | +8.9 ps | 44.8 % | right | pass |
+| 19 | 7 | 6 | 6 | 0.8814 V | +0.005 % | 0 | 235.5 ps | -21.1 ps | 36.6 % | right | pass |
+| 20 | 6 | 5 | 6 | 0.8588 V | +0.008 % | 0 | 238.7 ps | -11.2 ps | 37.6 % | right | pass |
+| 21 | 5 | 5 | 6 | 0.8167 V | +0.080 % | 0 | 236.8 ps | +2.1 ps | 44.7 % | right | pass |
+| 22 | 5 | 6 | 6 | 0.8916 V | +0.004 % | 0 | 241.7 ps | -13.0 ps | 36.7 % | right | pass |
+| 23 | 4 | 6 | 6 | 0.8410 V | +0.026 % | 0 | 234.7 ps | -6.2 ps | 39.7 % | right | pass |
+| 24 | 4 | 6 | 6 | 0.9093 V | +0.005 % | 0 | 238.7 ps | -17.3 ps | 36.7 % | right | pass |
+| 25 | 3 | 5 | 6 | 0.8273 V | +0.070 % | 0 | 238.7 ps | +3.5 ps | 43.2 % | right | pass |
+| 26 | 3 | 6 | 7 | 0.8912 V | +0.025 % | 0 | 237.4 ps | -10.0 ps | 39.4 % | right | pass |
+| 27 | 2 | 5 | 7 | 0.8040 V | +0.113 % | 0 | 236.7 ps | +7.0 ps | 46.7 % | right | pass |
+| 28 | 2 | 6 | 7 | 0.8645 V | +0.027 % | 0 | 236.4 ps | -9.7 ps | 39.6 % | right | pass |
+| 29 | 2 | 6 | 7 | 0.9222 V | +0.016 % | 0 | 230.9 ps | -18.2 ps | 38.1 % | right | pass |
+| 30 | 1 | 6 | 7 | 0.8044 V | +0.106 % | 0 | 241.8 ps | +14.8 ps | 46.8 % | right | pass |
+| 31 | 1 | 6 | 7 | 0.8599 V | +0.054 % | 0 | 232.9 ps | -11.2 ps | 42.5 % | right | pass |
+| 32 | 1 | 7 | 7 | 0.9126 V | +0.021 % | 0 | 237.4 ps | -10.5 ps | 38.6 % | right | pass |
+
+At the extreme corners the bench was run at three ratios.
+
+| Corner | Ratio | Band | PCODE | ICODE | VI | Free-running offset | Count errors | Start error | End error | Correction | Sign | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 16 | 6 | 7 | 12 | 0.9041 V | -0.041 % | 0 | 163.5 ps | -15.8 ps | 29.2 % | right | pass |
+| ss_hot | 24 | 1 | 7 | 12 | 0.7883 V | +0.028 % | 0 | 165.8 ps | +19.2 ps | 37.3 % | right | pass |
+| ss_hot | 32 | 0 | 9 | 14 | 1.0852 V | -0.078 % | 0 | 163.2 ps | -53.2 ps | 24.4 % | right | pass |
+| ff_cold | 16 | 15 | 4 | 1 | 0.8190 V | +0.120 % | 0 | 284.6 ps | -17.7 ps | 49.5 % | right | pass |
+| ff_cold | 24 | 7 | 4 | 2 | 0.8298 V | +0.100 % | 0 | 285.5 ps | -24.8 ps | 48.1 % | right | pass |
+| ff_cold | 32 | 3 | 4 | 2 | 0.8442 V | +0.083 % | 0 | 286.5 ps | -28.0 ps | 44.6 % | right | pass |
+
+The start error is less than 300 ps because REF's kit buffers take longer than the 250 ps that the deck allows
+for them, by 62 ps at tt, 137 ps at ss_hot and 15 ps at ff_cold (first REF edge against the deck's printed
+ref_start at ratio 32). At ratios 31 and 32 at tt, and at ratio 32 at ss_hot and ff_cold, the codes, VI and
+free-running offset are exactly those of the lock bench's whole transistor runs in the CI run of 7970dc3. Each run simulates about
+530 ns in 21,300 to 23,500 time points and 317 to 623 CPU s of ngspice, after about 2 minutes of block runs on
+one process. The tt sweep took 62 minutes on a shared host at three runs at a time.
+
 ### Loop dynamics after calibration (M)
 
 From the loop bench in the clean-clone CI run of 22 Dec on commit 7970dc3. Each ratio from 16 to 32 is
@@ -163,7 +221,7 @@ the stored codes and the band-change kick.
 | Least phase margin | 59.3 deg | 57.7 deg | 60.5 deg |
 | VI at lock | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V |
 | Longest relock to within 100 ps | 1.52 us | 1.48 us | 1.48 us |
-| Highest output frequency during a step | 1080 MHz | 975 MHz | 1036 MHz |
+| Highest output frequency during a step | 1051.0 MHz | 952.4 MHz | 1012.5 MHz |
 | Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.0 deg | 54.1 deg | 57.3 deg |
 | Longest relock, codes at the trim corners | 1.88 us | 1.76 us | 1.84 us |
 
@@ -174,6 +232,54 @@ ss_hot, in the same CI run.
 1.8 V. Its last run (21 Dec, on the schematics before the pump repairs) gave VI at lock from 0.73 to 0.94 V,
 fc from 1.62 to 2.32 MHz, phase margin of at least 59.4 deg and relock within 1.68 us in both directions.
 
+### DVFS sequence (M)
+
+The dvfs bench runs the controller itself, lyncet_ctrl in Icarus, closed around the phase-domain model through
+the logic bench's harness, half a reference cycle at a time. The model is fitted to the corner's own block runs
+on the schematics. The controller calibrates every ratio from 16 to 32, closes the loop at ratio 16 and is asked
+for ratio 32. Once it declares lock at 800 MHz, the sequence runs as a power manager would drive it: a request
+for 400 MHz (ratio 16), a wait for `locked`, a request for 800 MHz, a wait for `locked`, and then a request for
+825 MHz (ratio 33). The controller walks one ratio a step, every 50 reference cycles, with the stored codes, and
+drives HOLD and KICK on every band change. A step's relock is the time from its first REF edge until FB stays
+within 100 ps of its settled phase, measured as the loop bench measures it, by running a copy of the model on
+from the end of the step's own 2 us with the step's locked codes. Run it with `make dvfs`, which writes
+`dvfs_steps.csv`, `dvfs_trace.csv` (frequency, VI and VP every half cycle), `dvfs_phase.csv` and
+`dvfs_events.csv` into `build/dvfs/spec/dvfs/CORNER/`.
+
+The figures below come from `signoff sim signoff/lyncet.toml dvfs --corner tt,ss_hot,ff_cold -j 1`, the command
+of `make dvfs`, run on 22 Dec on the schematics of commit b6c7977.
+
+| Figure (M) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 800 to 400 MHz, request to the last step's relock | 31.44 us | 31.40 us | 31.44 us |
+| 400 to 800 MHz, request to the last step's relock | 31.36 us | 31.20 us | 31.48 us |
+| Whole sequence, down and up | 62.80 us | 62.60 us | 62.92 us |
+| Request to `locked` at the new ratio, either way | 71.12 us | 71.12 us | 71.12 us |
+| Longest relock of the 32 steps | 1.52 us (19 to 18) | 1.48 us (26 to 27) | 1.48 us (22 to 21) |
+| Highest output frequency | 1051.0 MHz (30 to 29) | 952.4 MHz (26 to 27) | 1012.6 MHz (30 to 31) |
+| VI after each step has settled | 0.795 to 0.922 V | 0.779 to 1.085 V | 0.791 to 0.894 V |
+| Request for 825 MHz at 800 MHz | refused, ratio 32 | refused, ratio 32 | refused, ratio 32 |
+| Lock and phase over the 512 cycles after that request | held, 0.00 ps | held, 0.00 ps | held, 0.00 ps |
+
+The first step of a walk starts four reference cycles after the request and the sixteenth 30 us later, so the
+last step's relock (1.0 to 1.3 us) makes up the rest of each walk's time. The lock detector then needs four
+256-cycle windows, so `locked` returns 71.12 us after the request. The longest relock equals the loop bench's
+longest one-ratio step at every corner. The highest frequency comes from a band change whose kick forces both
+pumps (see Limitations). At tt and ff_cold it passes the 1 GHz at which the divider is held to count right: by
+51 MHz at tt, in the step from 30 to 29 (band 1 to 2, KICK +2), and by 12.6 MHz at ff_cold, in the step from
+30 to 31 (band 4 to 3, KICK -1).
+
+A request outside 16 to 32 is refused and raises `refused`. The loop stays at its ratio and in lock, and its
+phase does not move. A request whose path crosses a ratio that calibration marked invalid is refused the same
+way. Every ratio calibrated valid at every corner in this run, so that case is run only by the logic bench's
+C6 case.
+
+![DVFS sequence](plots/dvfs_sequence.png)
+
+The plot shows the output frequency, the highest in each 20 ns, through the sequence at every corner, from the
+same run. The flat stretches are the waits for `locked` after each walk and the 512 cycles after the refused
+request.
+
 ### Jitter estimate (M)
 
 The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring's impulse sensitivity
@@ -183,6 +289,33 @@ it, shaped by the model's closed loop. The reference is taken as ideal, and the 
 included yet. The loop bench in the same CI run gives 11.6, 11.3 and 12.2 ps rms at tt, ss_hot and ff_cold.
 The ring's own bias devices and the bias block's IRING and VMID outputs are the largest terms.
 `doc/plots/phase_noise_tt.png` shows the spectrum by source at tt.
+
+### Stretch rows (M)
+
+**Relock within 1 us (relock_stretch).** With the present controller the longest relock after a one-ratio step
+is 1.52, 1.48 and 1.48 us at tt, ss_hot and ff_cold (model, loop bench on the schematics and the extracted
+divider front end, `signoff sim signoff/lyncet.toml loop` on commit b6c7977, 22 Dec). A step inside a band gets
+no feed-forward, so the loop integrates the whole 25 MHz step, and a band change's kick is counted in half
+reference cycles at the stored ICODE (about 19 MHz a half cycle at ratio 32). Moving the calibration's fc and
+wc/wz targets within the bandwidth, phase-margin and code ranges gave no better than 1.40, 1.40 and 1.32 us
+(model, replay of the same block runs). A kick through pump_i alone, counted at ICODE 0, with band changes
+preset as now and steps inside a band kicked by the difference of two table entries without HOLD, gives 0.96,
+0.84 and 0.96 us (model, loop bench with that step sequence in the model and calibration, 22 Dec), with phase
+margin, bandwidth, VI at lock and the trim-corner rows unchanged and the highest frequency during a step at
+838 to 842 MHz. It needs pump_i's own force pins (KUP and KDN) and the same change in lyncet_ctrl, which has not
+been made, so the row stays missed. A kick of exactly the right length would relock in 0.52 to 0.64 us
+(model), and about 0.8 us with the count resolution of today's 128-cycle kick window.
+
+**Jitter of 10 ps (jitter_stretch).** The estimate is 11.59, 11.26 and 12.19 ps rms at tt, ss_hot and ff_cold
+(model estimate from simulated sensitivities and device noise, reference ideal, same loop bench runs). The
+largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
+(5.8 to 5.9 ps) and the bias block's IRING and VMID outputs (4.8 to 5.5 ps). A wider loop (fc 2.1 MHz,
+wc/wz 5.25) gave 11.76, 10.84 and 11.68 ps (model, loop bench, 22 Dec) and marked ratio 32 invalid at ss_hot,
+because pump_p's idle noise grows with the proportional current that sets fc. Computed from the same noise
+runs, the idle term four times lower, as the planned repair of VMID's impedance would make it, gives 8.81, 9.21
+and 8.70 ps (model estimate), and keeping VMID's noise out of the ring gives 8.20, 8.62 and 7.91 ps. The idle
+noise must fall at least 1.65 times at every corner. Without a pump repair the ring, bias and Rp noise would
+have to fall to 0.56 of today at ff_cold, which is 3.2 times their noise power in current and gate area.
 
 ### Blocks (S)
 
@@ -254,6 +387,72 @@ changed; the pairing changes no device.
 
 ![Divider front end layout](plots/divider_front_layout.png)
 
+### Crossings of the ranges
+
+Besides the three sign-off corners, each block's shortest bench is run once at four crossings of the
+specification's ranges (supply 1.71 to 1.89 V, -40 to 125 C, process ss, tt or ff with the kit's resistors and
+capacitors low or high). The crossings pair slow with cold, fast and hot with the low supply, and the passives
+against the transistors:
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 125 C | low |
+| ss_low_passives | ss | 1.71 V | 125 C | low |
+| ff_high_passives | ff | 1.89 V | -40 C | high |
+
+The figures below come from one run of `make crossings` on commit b6c7977 (22 Dec, circuits and benches as
+committed), which runs `signoff sim` on `signoff/crossings/lyncet.toml` and `signoff/crossings/divider_front.toml`
+into `build/crossings/` and gathers every figure with `python3 -m lyncet.crossings_table`. (S) marks a figure from
+the schematics; in the divider, divider_startup and loop_margin runs the divider front end is its extracted
+layout, which signoff's own label does not show. (X) marks the drawn front end alone, extracted. loop_margin's
+figures come from the model fitted to that crossing's block runs. The divider ran at 800 MHz only and the pump
+bench at its nominal sample only. The lock bench was not run at the crossings.
+
+| Row | Limit | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|
+| range_low, lowest band at VI 0.45 V (ring) | ≤ 400 MHz | no figure (a) | 355.2 MHz (S), met | 308.8 MHz (S), met | 223.1 MHz (S), met |
+| range_high, highest band at VI 1.25 V (ring) | ≥ 800 MHz | no figure (a) | 1120.8 MHz (S), met | 1006.7 MHz (S), met | 1111.0 MHz (S), met |
+| band_overlap (ring) | ≥ 5 % | no figure (a) | 23.69 % (S), met | 25.13 % (S), met | 28.44 % (S), met |
+| ring_lock_top, band 0 at VI 1.2 V (ring) | ≥ 880 MHz | no figure (a) | 1101.0 MHz (S), met | 987.7 MHz (S), met | 1081.9 MHz (S), met |
+| ring_open_bit_drift (ring) | ≤ 0.1 % | no figure (a) | 0.001 % (S), met | 0.002 % (S), met | 0.002 % (S), met |
+| range_low_floor, band 15 at VI 0.45 V (ring_floor) | ≤ 400 MHz | no figure (a) | 355.2 MHz (S), met | 308.8 MHz (S), met | 223.1 MHz (S), met |
+| divider_corners, miscounts at 800 MHz (divider) | 0 | 0 (S), met | 0 (S), met | 0 (S), met | 0 (S), met |
+| divider_window_corners, least retimer margin (divider) | ≥ 100 ps | 471.3 ps (S), met | 360.1 ps (S), met | 486.3 ps (S), met | 282.9 ps (S), met |
+| quadrature spacing error, whole divider at 800 MHz (divider) | ≤ 10 ps | 3.3 ps (S), met | 2.3 ps (S), met | 1.2 ps (S), met | 2.6 ps (S), met |
+| divider_startup, cycles to a right count (divider_startup) | ≤ 2 | 1 (S), met | 2 (S), met | 1 (S), met | 1 (S), met |
+| front_window, front end alone at 1 GHz (front) | ≥ 100 ps | 470.8 ps (X), met | 360.1 ps (X), met | 485.7 ps (X), met | 281.2 ps (X), met |
+| front_clear_slack (front) | ≥ 100 ps | 162.2 ps (X), met | 382.7 ps (X), met | 169.9 ps (X), met | 501.0 ps (X), met |
+| front_quadrature (front) | ≤ 10 ps | 6.1 ps (X), met | 1.2 ps (X), met | 3.3 ps (X), met | 2.0 ps (X), met |
+| reference_spur, PCODE 8 and ICODE 8 (pump) | ≤ -35 dBc | -32.00 dBc (S), missed | -32.25 dBc (S), missed | -54.44 dBc (S), met | -40.13 dBc (S), met |
+| static phase error, detector and pumps, PCODE 8 and ICODE 8 (pump) | ±100 ps | -37.7 ps (S), met | -80.0 ps (S), met (b) | +23.3 ps (S), met | -19.2 ps (S), met |
+| bias start-up, supply up, nodes at 0 V (bias) | ≤ 5.12 us | 0.0004 us (S), met | 0.0004 us (S), met | 0.0006 us (S), met | 0.0002 us (S), met |
+| bias start-up, core held dead (bias) | ≤ 5.12 us | 0.067 us (S), met | 0.055 us (S), met | 0.081 us (S), met | 0.101 us (S), met |
+| IRING (bias) | recorded | 89.4 uA (S) | 121.6 uA (S) | 141.0 uA (S) | 83.2 uA (S) |
+| IPU, IIU (bias) | recorded | 17.9, 8.9 uA (S) | 24.3, 12.2 uA (S) | 28.2, 14.1 uA (S) | 16.6, 8.3 uA (S) |
+| VMID (bias) | recorded | 0.872 V (S) | 0.766 V (S) | 0.822 V (S) | 0.871 V (S) |
+| bias start-up from a 10 us supply ramp (bias) | recorded | 8.86 us (S) | 8.41 us (S) | 8.95 us (S) | 7.28 us (S) |
+| phase_margin_least, every ratio (loop_margin) | ≥ 55 deg | 59.1 deg (M), met | 60.4 deg (M), met | 59.5 deg (M), met | no figure (c) |
+| ratios marked invalid by calibration (loop_margin) | 0 | 0 (M), met | 0 (M), met | 0 (M), met | no figure (c) |
+
+(a) At ss_cold the ring takes 13.5 ns to leave its balanced operating point in band 15 at VI 0.45 V, and the
+ring bench reads every run from 10 ns, so its post stopped with "ring not settled". A copy of the bench that
+reads each run from 30 ns gives 161.6 MHz at the low end (met), 889.3 MHz at the top (met), 36.3 % overlap
+(met), 0.0141 % open-bit drift (met) and 861.2 MHz in band 0 at VI 1.2 V, which misses ring_lock_top's 880 MHz
+(schematic; the copy is a diagnostic outside the project).
+
+(b) The pump bench runs PCODE 8 and ICODE 8. With the codes that calibration picks for ratio 32 at ff_hot_low
+(PCODE 6, ICODE 3) the same bench gives -117.5 ps, which misses the specification's 100 ps, and -29.67 dBc. At
+ss_cold, with PCODE 8 and ICODE 11, it gives -34.3 ps and -32.24 dBc. Both are schematic figures.
+
+(c) The block runs stopped because pump_i's current at code 8 is 1.0 % below code 7 at this crossing, so
+calibration has no codes that rise.
+
+The crossings show four faults that the sign-off corners do not: the ring's top is slowest at ss_cold, not at
+ss_hot; the off hold gate of pump_i leaks 140 nA onto Ci at ff_hot_low; pump_i's down pulses carry about 15 %
+less charge than its up pulses at ss_cold; and pump_i's code steps backwards from 7 to 8 at ff_high_passives.
+Each has a design note with its cause and the proposed mend, and none has been mended yet.
+
 ## Limitations of this release
 
 - The whole transistor lock runs take 23 to 35 CPU minutes each, so CI runs each corner's once, at
@@ -261,8 +460,8 @@ changed; the pairing changes no device.
 - VMID's level moves with pump_p's code, so the ring in the loop still runs up to 0.08 % off its tuning
   table at the calibrated codes (+0.203 % at ff_cold, ratio 31, which no row judges).
 - FUP and FDN drive both pumps, so a KICK also pulls VP down. During some one-ratio steps the model's ring
-  then overshoots to 1036 MHz (ff_cold) and 1080 MHz (tt), past the 1 GHz at which the divider is held to count
-  right (loop bench, CI run of 7970dc3).
+  then overshoots to 1012.5 MHz (ff_cold) and 1051.0 MHz (tt), past the 1 GHz at which the divider is held to
+  count right (loop bench, CI run of 7970dc3), and to the same figures in the DVFS sequence.
 - Under mismatch the quadrature spacing error of the divider bench's 8 ss_hot samples is 8.9 to 33.0 ps
   (extracted front end, CI run of 7970dc3), against the 10 ps that keeps the fractional spurs low; without
   mismatch it is 1.2 to 2.6 ps. Meeting 10 ps over the samples needs more device area in the per-phase path
@@ -275,5 +474,4 @@ changed; the pairing changes no device.
   with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model),
   because the proportional gain lands 19 % low at ratio 32 there. Measuring PCODE after the kick, at the lock
   point, would remove most of that error.
-- The controller has not been through the stock OpenROAD flow, and the DVFS sequence and the crossings of the
-  specification's ranges are not run. `signoff/pending` lists every open item.
+- `signoff/pending` lists every open item.
