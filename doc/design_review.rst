@@ -321,7 +321,9 @@ those figures, and the model was rerun from the lock bench's own block runs.
        Kvp: 8.1 ps of the 11.8 ps jitter estimate at tt.
      - serious, performance
      - As amended by V1.
-     - Row ``jitter`` and the stretch row ``jitter_stretch``. Not built yet (``pump-p-idle-into-vmid``).
+     - Row ``jitter`` and the stretch row ``jitter_stretch``. Not built yet (``pump-p-idle-into-vmid``). The
+       attempt at the stretch row recorded so far is on the model (the design note on the jitter stretch row):
+       the idle term four times lower, computed from the same noise runs, gives 8.7 to 9.2 ps.
    * - T4
      - PCODE is counted at the 0.85 V preset, where Kvp is up to 13 % above its value at lock, with code
        thresholds on ideal steps, so phase_margin_trim_corners falls to 54.1 degrees at ss_hot.

@@ -387,6 +387,41 @@ changed; the pairing changes no device.
 
 ![Divider front end layout](plots/divider_front_layout.png)
 
+### Controller layout
+
+lyncet_ctrl goes through the stock OpenROAD-flow-scripts on sky130hd, driven by `flow/run.sh` with the
+design's `flow/config.mk` and `flow/lyncet_ctrl.sdc`. Yosys reads the SystemVerilog through its built-in slang
+front end. The flow repairs and times two cell corners, ss at -40 C and 1.60 V and ff at -40 C and 1.95 V, so
+both lie outside the IP's 1.71 to 1.89 V. The SDC constrains REF at 25 MHz and FB at 83.3 MHz, above the 79 MHz
+that the ring (about 1.26 GHz at ff_cold) can give at ratio 16. The Gray count's crossing into the REF domain
+and the reset into the FB counter are bounded to one FB period with clock latency ignored, with no hold check
+across them. Every port is timed against the rising REF edge with 8 ns (20 %) outside, and a 5 % derate
+(early 0.95, late 1.05) applies to every cell and wire delay, so each slack below includes it. The flow runs on
+two threads with a fixed seed.
+
+You run it with `make flow` (work folder `build/flow`) or as the `flow` bench of `signoff/lyncet.toml`.
+
+| Figure | Value | Corner |
+|---|---|---|
+| setup slack, worst | 3.40 ns (rst_n into the FB counter, under the one-period bound) | slow |
+| setup slack, other corner | 3.81 ns | fast |
+| hold slack, worst | 0.141 ns (REF synchroniser flip-flop to flip-flop) | fast |
+| hold slack, other corner | 0.600 ns | slow |
+| routing violations after detailed routing | 0 | |
+| power, routed | 1.95 mW (1.30 mW at the slow corner) | fast |
+| cells | 5,217 placed cells, 675 of them flip-flops, and 1,403 tap cells | |
+| cell area | 51,033 um2 with taps (43,732 um2 after synthesis) | |
+| die | 332.65 by 332.65 um (110,656 um2), 47 % utilised | |
+| run time | 8 to 10 minutes on two threads (828 to 938 CPU seconds), 12.8 minutes on one | |
+
+Every figure comes from `signoff sim signoff/lyncet.toml flow` of 22 Dec on the RTL of commit b6c7977, and
+from the layout that this flow extracts with OpenRCX. Two more runs of the same command, and one on a single
+thread, gave the same database at every step from floorplan on, the same DEF, and byte-equal timing and power
+reports. The power is OpenSTA's figure with its default activity (the clocks at their constrained rates, every
+other input 0.1 times a cycle), which overstates FB, because FB runs at 25 MHz in lock. It is taken at the fast
+corner, the higher of the two, as an upper bound to typical. The flow's own `make lvs` and `make drc` were not
+run.
+
 ### Crossings of the ranges
 
 Besides the three sign-off corners, each block's shortest bench is run once at four crossings of the
@@ -474,4 +509,10 @@ Each has a design note with its cause and the proposed mend, and none has been m
   with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model),
   because the proportional gain lands 19 % low at ratio 32 there. Measuring PCODE after the kick, at the lock
   point, would remove most of that error.
+- At the crossings of the specification's ranges the pump bench misses the reference spur at ss_cold and
+  ff_hot_low (-32.0 and -32.3 dBc), the static phase error at ff_hot_low reaches -117.5 ps with ratio 32's
+  calibrated codes, pump_i's code 8 falls below code 7 at ff_high_passives, and band 0 reaches only 861.2 MHz
+  at VI 1.2 V at ss_cold (see Crossings of the ranges). None of these has been mended yet.
+- The controller's routed power, 1.95 mW at the fast cell corner with the flow's default activity, is above the
+  1 mW budgeted for it; the whole IP stays far below 28 mW.
 - `signoff/pending` lists every open item.
