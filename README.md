@@ -31,8 +31,9 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 22 Dec on commit 7970dc3 (`signoff run` of
-`signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
+Every figure comes from the clean-clone CI run of 22 Dec on commit 3d10230 (`signoff run` of
+`signoff/lyncet.toml` and `signoff/divider_front.toml`); the run of 7970dc3 before the flow, DVFS and
+ten-cycle benches were added gave the same figure in every row. Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
@@ -121,21 +122,25 @@ give 8.9 to 33.0 ps, which needs more device area in the per-phase path; it is o
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit 7970dc3 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-3068 s (51.1 minutes) on 22 Dec and exited 0. pytest (417 tests) passed in its first two minutes. `make test`
-runs both configurations at once: the front end's (SIGNOFF PASS) took about 2 minutes beside the loop's
-(SIGNOFF OPEN, every failure on `signoff/pending`). In the loop's run the four whole transistor lock runs
-started 12.3 to 12.8 minutes in, beside the last divider, pump and loop runs, and ended 37.9 (ss_hot),
-43.5 (tt, ratio 31), 44.3 (tt) and 50.0 (ff_cold) minutes in. Their ngspice runs took 1362 to 2070 CPU
-seconds for 1.65 to 1.93 us of simulated time (66,337 to 84,959 time points), the ff_cold run the longest.
-The three faults took 70 s after them.
-A second clean-clone run, on commit a48bf66 (the same design and benches, with docs, plots, one test file's
-layout and the lock bench's time-out changed), gave the same figures and verdicts and exited 0 after 3174 s
-(52.9 minutes); its lock runs started 13.0 to 13.9 minutes in and ended 40.5 to 51.8 minutes in.
+`bash .ci/run` on a clean clone of commit 3d10230 (CI=true, empty HOME, 8 cores, ../shared beside it) ran from
+14:16 to 15:37 UTC on 22 Dec, 4822 s (80.4 minutes), and exited 0: pytest (503 tests) passed, the front end's
+configuration gave SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 37 of 38
+spec items met, the one failure (phase_margin_trim_corners) on `signoff/pending`, the goal ip_power_mw
+(6.68 mW) met and its three faults caught in 145 s. The same design and benches on commit 7f4c2c5 took 2668 s
+(44.5 minutes) in the morning of the same day, and 7970dc3, before the flow bench, 3068 s (51.1 minutes).
 
-A host 1.5 times slower would take about 77 minutes. The lock runs set the time, because each runs the whole
-loop until the model's residue of the step is below 5 ps and then eight judged cycles, and the run's length is
-a count of reference cycles planned on the model, bounded by `--most-cycles 56` in the configuration.
+In the 80-minute run the four whole transistor lock runs started 24 to 27 minutes in, behind the block runs that
+signoff schedules before them (ring, divider, divider_startup, pump and their samples), and ended 62 to 78
+minutes in. They ran the same counts as before, 38 to 45 reference cycles and 66,337 to 84,959 time points,
+in 1920 to 2856 CPU seconds against 1362 to 2070 s in the run of 7970dc3: the host gave 1.4 times fewer time
+points a second than in the morning, and the block runs ahead of the lock runs took longer in the same ratio.
+The flow bench took 14 minutes on two threads beside them. So the 60-minute aim is met on the morning's host
+and missed on the afternoon's, and a host 1.5 times slower again would take about two hours; this is on
+`signoff/pending` (`ci-time`).
+
+The lock runs set the time, because each runs the whole loop until the model's residue of the step is below
+5 ps and then eight judged cycles, and the run's length is a count of reference cycles planned on the model,
+bounded by `--most-cycles 56` in the configuration.
 
 ## Quick start
 

@@ -109,9 +109,59 @@ and window lengths are shared with the model's copy of the algorithm through `rt
 
 ## Performance
 
-The README lists every row of the specification with its limit and status. The tables below add the
-figures behind them. (S) marks the schematic in ngspice and (M) the phase-domain model, fitted to the same
-corner's block runs on the schematic.
+The first table lists every row of the specification with its limit, figures, source and status; the tables
+after it add the figures behind them. (S) marks the schematic in ngspice and (M) the phase-domain model, fitted
+to the same corner's block runs on the schematic.
+
+### Rows of the specification
+
+Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
+bench that makes it. Every figure comes from the clean-clone CI run of 22 Dec on commit 3d10230 (`signoff run`
+of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
+with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
+end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
+OpenROAD flow's routed and extracted controller. The own rows of the project, which add to a row of the
+specification, are in the README's table.
+
+| Row | Limit | tt | ss_hot | ff_cold | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| range_low | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | schematic | ring | met |
+| range_high | ≥ 800 MHz | 1066.8 MHz | 905.0 MHz | 1257.5 MHz | schematic | ring | met |
+| band_overlap | ≥ 5 % | 28.3 % | 22.4 % | 33.7 % | schematic | ring | met |
+| divider_corners | 0 miscounts | 0 | 0 | 0 | schematic | divider | met |
+| divider_window_corners | ≥ 100 ps | 365.2 ps | 486.3 ps | 282.9 ps | schematic | divider | met |
+| divider_mismatch, 8 samples | 0 miscounts | | 0 | | schematic | divider | met |
+| divider_window_mismatch, 8 samples | ≥ 100 ps | | 483.0 ps | | schematic | divider | met |
+| divider_overspeed, 1 GHz | 0 miscounts | | 0 | | schematic | divider | met |
+| divider_startup | ≤ 2 cycles | 1 | 1 | 1 | schematic | divider_startup | met |
+| reference_spur | ≤ -35 dBc | -39.1 dBc | -46.3 dBc | -40.3 dBc | schematic | pump | met |
+| static_phase_error_mismatch, 8 samples | ±100 ps | -10.6 to +35.6 ps | | | schematic | pump | met |
+| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.81 to 2.06 MHz | 1.62 to 1.99 MHz | 1.91 to 2.06 MHz | model | loop | met |
+| phase_margin, every ratio | ≥ 55 deg | 59.3 deg | 57.7 deg | 60.5 deg | model | loop | met |
+| relock, every one-ratio step | ≤ 2 us | 1.52 us | 1.48 us | 1.48 us | model | loop | met |
+| relock_stretch | ≤ 1 us | 1.52 us | 1.48 us | 1.48 us | model | loop | missed (stretch, gates nothing) |
+| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V | model | loop | met |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.6 ps | 11.3 ps | 12.2 ps | model | loop | met |
+| jitter_stretch (estimate) | ≤ 10 ps | 11.6 ps | 11.3 ps | 12.2 ps | model | loop | missed (stretch, gates nothing) |
+| lock_typical, 800 MHz | locks | 1 | | | schematic | lock | met |
+| lock_phase_steps, 775 MHz | locks | 1 | | | schematic | lock, ratio 31 | met |
+| lock_corners | locks | 1 | 1 | 1 | schematic | lock | met |
+| model_agreement | ≤ 20 % | 5.6 % | 6.8 % | 8.8 % | schematic against model | lock | met |
+| static_phase_error | ±100 ps | +7.8 ps | -22.3 ps | -12.2 ps | schematic | lock | met |
+| power, analog blocks | ≤ 28 mW | 4.73 mW | 4.41 mW | 5.26 mW | schematic | lock | met |
+| logic_bench | 0 failed checks | 0 | | | model around Icarus | logic | met |
+| logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
+| logic_setup_slack | ≥ 0 ns | 3.40 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_hold_slack | ≥ 0 ns | 0.141 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_route_violations | 0 | 0 | | | routed | flow | met |
+| logic_power | printed | 1.95 mW | | | routed, fast cell corner | flow | printed |
+| ip_power_mw (goal) | ≤ 28 mW | 6.68 mW | | | schematic and routed | lock, flow | met |
+| front_window, 1 GHz (drawn front end) | ≥ 100 ps | 364.0 ps | 485.7 ps | 281.2 ps | extracted | front | met |
+| divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
+| divider_front.area_um2 | recorded | 1134.4 um2 | | | extracted | lvs | recorded |
+
+phase_margin_trim_corners (56.0, 54.1 and 57.3 deg against 55 deg, model) is the one own row that is not met;
+it is on `signoff/pending` with its three recorded attempts.
 
 ### Closed loop
 
