@@ -133,7 +133,7 @@ In the 80-minute run the four whole transistor lock runs started 24 to 27 minute
 signoff schedules before them (ring, divider, divider_startup, pump and their samples), and ended 62 to 78
 minutes in. They ran the same counts as before, 38 to 45 reference cycles and 66,337 to 84,959 time points,
 in 1920 to 2856 CPU seconds against 1362 to 2070 s in the run of 7970dc3: the host gave 1.4 times fewer time
-points a second than in the morning, and the block runs ahead of the lock runs took longer in the same ratio.
+points a second than in that run, and the block runs ahead of the lock runs took longer in about the same ratio.
 The flow bench took 14 minutes on two threads beside them. So the 60-minute aim is met on the morning's host
 and missed on the afternoon's, and a host 1.5 times slower again would take about two hours; this is on
 `signoff/pending` (`ci-time`).
