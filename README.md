@@ -127,14 +127,15 @@ give 8.9 to 33.0 ps, which needs more device area in the per-phase path; it is o
 configuration gave SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 37 of 38
 spec items met, the one failure (phase_margin_trim_corners) on `signoff/pending`, the goal ip_power_mw
 (6.68 mW) met and its three faults caught in 145 s. The same design and benches on commit 7f4c2c5 took 2668 s
-(44.5 minutes) in the morning of the same day, and 7970dc3, before the flow bench, 3068 s (51.1 minutes).
+(44.5 minutes) in the morning of the same day, and 2138 s (35.6 minutes) in the CI run at its landing, and
+7970dc3, before the flow bench, 3068 s (51.1 minutes).
 
 In the 80-minute run the four whole transistor lock runs started 24 to 27 minutes in, behind the block runs that
 signoff schedules before them (ring, divider, divider_startup, pump and their samples), and ended 62 to 78
 minutes in. They ran the same counts as before, 38 to 45 reference cycles and 66,337 to 84,959 time points,
 in 1920 to 2856 CPU seconds against 1362 to 2070 s in the run of 7970dc3: the host gave 1.4 times fewer time
 points a second than in that run, and the block runs ahead of the lock runs took longer in about the same ratio.
-The flow bench took 14 minutes on two threads beside them. So the 60-minute aim is met on the morning's host
+The flow bench took 14 minutes on two threads beside them. So the 60-minute aim is met on the earlier hosts
 and missed on the afternoon's, and a host 1.5 times slower again would take about two hours; this is on
 `signoff/pending` (`ci-time`).
 
