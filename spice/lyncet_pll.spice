@@ -2,7 +2,7 @@
 
 .include "ring_wires.spice"
 
-.subckt lyncet_pll VDD VSS REF EN PFDEN RSTB FUP FDN HOLD
+.subckt lyncet_pll VDD VSS REF EN PFDEN RSTB FUP FDN KUP KDN HOLD
 + PCODE3 PCODE2 PCODE1 PCODE0 ICODE3 ICODE2 ICODE1 ICODE0
 + BAND3 BAND2 BAND1 BAND0 DIVN2 DIVN1 DIVN0 DIVK1 DIVK0 CLKOUT FB VILO VIHI
 
@@ -12,9 +12,9 @@ xbias VDD VSS EN IRING IPU IIU VMID bias
 * detector with its matched input buffers
 xpfd VDD VSS REF FB PFDEN UP UPB DN DNB pfd
 
-* proportional and integral pumps
+* proportional and integral pumps, each forced by its own pins
 xpump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP pump_p
-xpump_i VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI pump_i
+xpump_i VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI pump_i
 
 * oscillator and clock restore
 xring VDD VSS VI VP BAND3 BAND2 BAND1 BAND0 IRING OUTP OUTN ring

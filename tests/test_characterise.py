@@ -191,7 +191,7 @@ def test_results_keep_order_and_cancel_the_rest_on_a_failure():
 
 
 PUMPS = (".subckt pump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP\n.ends\n"
-         ".subckt pump_i VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI\n.ends\n")
+         ".subckt pump_i VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI\n.ends\n")
 STUB = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text()
 CELLS = STUB + PUMPS
 ROOT = Path(__file__).resolve().parent.parent
