@@ -222,9 +222,9 @@ class Calibration:
         self.after_search_peak = {}
         self.progress = progress
 
-    def _controls(self, ratio, pcode, icode, band, hold, force):
+    def _controls(self, ratio, pcode, icode, band, hold, force, kick=0):
         return model.Controls(ratio=ratio, band=band, pcode=pcode, icode=icode, enable=False, force=force,
-                              hold=hold)
+                              kick=kick, hold=hold)
 
     def start_up(self):
         pins = self.pins
@@ -250,10 +250,8 @@ class Calibration:
                 hold = held is None or offset < held
                 band = BAND_PARK if spec.park and offset < (held or 0) + spec.slot else spec.band
                 index = 2 * (offset - (held or 0)) + part - 1
-                force = spec.force
-                if spec.kick and 0 <= index < abs(spec.kick):
-                    force = direction
-                halves.append(self._controls(*codes, band, hold, force))
+                kick = direction if spec.kick and 0 <= index < abs(spec.kick) else 0
+                halves.append(self._controls(*codes, band, hold, spec.force, kick))
             pins.run(*halves)
         self.ratio, self.icode, self.band = ratio, spec.icode, spec.band
         counting = start + lead
@@ -389,7 +387,7 @@ def step_controls(table, from_ratio, to_ratio):
     if new.band != old.band:
         steps.append((HALF, replace(codes, band=new.band, hold=True)))
         if new.kick:
-            steps.append((abs(new.kick) * HALF, replace(codes, band=new.band, force=1 if new.kick > 0 else -1)))
+            steps.append((abs(new.kick) * HALF, replace(codes, band=new.band, kick=1 if new.kick > 0 else -1)))
     return steps
 
 
@@ -407,11 +405,11 @@ def closing_controls(table, last):
     entry = closing_entry(table)
     if entry is None:
         raise ValueError("no valid ratio to close the loop at")
-    open_loop = replace(last, force=0, hold=False, enable=False)
+    open_loop = replace(last, force=0, kick=0, hold=False, enable=False)
     codes = replace(open_loop, ratio=entry.ratio, pcode=entry.pcode, icode=entry.icode)
     steps = [(PERIOD + HALF, open_loop), (HALF, codes), (HALF, replace(codes, band=entry.band, hold=True))]
     if entry.kick:
-        steps.append((abs(entry.kick) * HALF, replace(codes, band=entry.band, force=1 if entry.kick > 0 else -1)))
+        steps.append((abs(entry.kick) * HALF, replace(codes, band=entry.band, kick=1 if entry.kick > 0 else -1)))
     used = sum(duration for duration, _ in steps)
     steps.append((CLOSE_CYCLES * PERIOD - used, replace(codes, band=entry.band)))
     return steps

@@ -214,8 +214,9 @@ class Parameters:
 class Controls:
     """The controller's pins as the model sees them; they hold until the next call of advance.
 
-    A new ratio is taken at the divider's next terminal count. force is +1 for FUP, -1 for FDN and 0 for none;
-    it drives both pumps. hold ties VI to the preset. enable low keeps the detector's UP and DN off.
+    A new ratio is taken at the divider's next terminal count. force is +1 for FUP, -1 for FDN and 0 for none,
+    and drives pump_p alone; kick is +1 for KUP, -1 for KDN and 0 for none, and drives pump_i alone. A pump that
+    is not forced follows the detector. hold ties VI to the preset. enable low keeps the detector's UP and DN off.
     """
 
     ratio: int = 32
@@ -224,6 +225,7 @@ class Controls:
     icode: int = 8
     enable: bool = True
     force: int = 0
+    kick: int = 0
     hold: bool = False
 
 
@@ -289,14 +291,11 @@ class Loop:
 
     def _currents(self):
         pumps, controls, state = self.parameters.pumps, self.controls, self.state
-        if controls.force:
-            drive = float(np.sign(controls.force))
-        elif controls.enable:
-            drive = float(state.up) - float(state.dn)
-        else:
-            drive = 0.0
-        proportional = drive * pumps.ip(controls.pcode)
-        integral = drive * pumps.ii(controls.icode) - pumps.leakage_a
+        detector = float(state.up) - float(state.dn) if controls.enable else 0.0
+        proportional_drive = float(np.sign(controls.force)) if controls.force else detector
+        integral_drive = float(np.sign(controls.kick)) if controls.kick else detector
+        proportional = proportional_drive * pumps.ip(controls.pcode)
+        integral = integral_drive * pumps.ii(controls.icode) - pumps.leakage_a
         if controls.hold:
             integral = 0.0
         return proportional, integral

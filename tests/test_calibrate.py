@@ -104,7 +104,7 @@ def test_step_with_a_band_change():
     assert (first.ratio, first.band, first.pcode) == (20, 6, 5)
     assert (codes.ratio, codes.band, codes.pcode, codes.icode) == (21, 6, 6, 8)
     assert held.hold and held.band == 5 and held.force == 0
-    assert kick.force == -1 and not kick.hold
+    assert kick.kick == -1 and kick.force == 0 and not kick.hold
     assert all(controls.enable for _, controls in steps)
 
 
@@ -141,5 +141,5 @@ def test_closing_at_the_lowest_ratio():
     assert (first.ratio, first.band, first.force, first.hold) == (32, 1, 0, False)
     assert (codes.ratio, codes.band, codes.pcode, codes.icode) == (16, 1, 3, 4)
     assert held.hold and held.band == 11
-    assert kick.force == -1 and steps[3][0] == pytest.approx(3 * PERIOD / 2)
-    assert rest.force == 0 and rest.band == 11
+    assert kick.kick == -1 and kick.force == 0 and steps[3][0] == pytest.approx(3 * PERIOD / 2)
+    assert (rest.force, rest.kick, rest.band) == (0, 0, 11)

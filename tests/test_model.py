@@ -55,6 +55,26 @@ def test_leakage_pulls_the_phase_late():
     assert early == pytest.approx(-expected, rel=0.05)
 
 
+def forced_run(controls, cycles=4):
+    params = parameters()
+    loop = model.Loop(params, controls, vi=0.85)
+    for _ in range(cycles):
+        loop.cycle()
+    return loop.state
+
+
+def test_kick_drives_pump_i_alone_and_force_pump_p_alone():
+    # four reference cycles open loop: a kick moves VI by Ii·t/Ci and leaves VP at VMID, a force the reverse
+    ii, ip, t = 40e-6 * model.CODE_STEP ** 8, 100e-6 * model.CODE_STEP ** 8, 4 * model.PERIOD
+    for sign in (1, -1):
+        kicked = forced_run(model.Controls(ratio=32, band=0, enable=False, kick=sign))
+        assert kicked.vi - 0.85 == pytest.approx(sign * ii * t / 20e-12, rel=0.02)
+        assert kicked.vp == 0.0
+        forced = forced_run(model.Controls(ratio=32, band=0, enable=False, force=sign))
+        assert forced.vi == pytest.approx(0.85, abs=1e-12)
+        assert forced.vp == pytest.approx(sign * ip * 1100.0, rel=0.02)
+
+
 def test_loop_paths_add_to_the_open_loop():
     params = parameters()
     grid = [1e5, 2e6, 3e7]
