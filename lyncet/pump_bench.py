@@ -295,7 +295,7 @@ def pin_offsets(time, ref, fb, level, starts):
     return np.array(result)
 
 
-def pump_deck(header, netlist, vi_lock, offsets_ps, skew=0.0):
+def pump_deck(header, netlist, vi_lock, offsets_ps, skew=0.0, pcode=PCODE, icode=ICODE):
     """Detector, both pumps and bias in one transient, FB offset changed cycle by cycle, written to pump_trace.
 
     The offsets are meant at the detector pins; skew is the FB path's delay beyond the REF path's, which the
@@ -325,8 +325,8 @@ def pump_deck(header, netlist, vi_lock, offsets_ps, skew=0.0):
         "xpfd vdd vss ref fb pfden up upb dn dnb pfd",
 
         # static codes; force and hold inputs low
-        *static_bits("pcode", PCODE),
-        *static_bits("icode", ICODE),
+        *static_bits("pcode", pcode),
+        *static_bits("icode", icode),
         "xpump_p vdd_pump_p vss up upb dn dnb tie_lo tie_lo pcode3 pcode2 pcode1 pcode0 ipu vmid vp pump_p",
         "xpump_i vdd_pump_i vss up upb dn dnb tie_lo tie_lo tie_lo icode3 icode2 icode1 icode0 iiu vmid vi vilo vihi "
         "pump_i",
@@ -487,8 +487,23 @@ def spur_dbc(kvp_hz_per_v, vp_phasor, kvi_hz_per_v, vi_phasor, reference_hz=REFE
     return 20 * np.log10(deviation / (2 * reference_hz))
 
 
+def code_setting(name, default):
+    """A pump code from SIGNOFF_NAME (a row's at), or the default where it is not set; it must be 0 to 15."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} {text!r} is not a number") from None
+    if not value.is_integer() or not 0 <= value <= 15:
+        raise ValueError(f"{name} {text} is not a whole number from 0 to 15")
+    return int(value)
+
+
 def main():
     header, netlist = spice.signoff_files()
+    pcode, icode = code_setting("pcode", PCODE), code_setting("icode", ICODE)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -529,12 +544,14 @@ def main():
     print(f"pump: FB path {skew * 1e12:.1f} ps slower than the REF path to the detector pins", flush=True)
 
     # search the zero-charge offset at the detector pins
+    print(f"pump: pumps at PCODE {pcode} and ICODE {icode}", flush=True)
     runs = []
 
     def evaluate(offsets):
         cycles = len(cycle_offsets(offsets))
         run_folder = folder / f"pump_{len(runs)}"
-        spice.run(pump_deck(header, netlist, vi_lock, offsets, skew), run_folder, "pump", outputs=["pump_trace"])
+        spice.run(pump_deck(header, netlist, vi_lock, offsets, skew, pcode, icode), run_folder, "pump",
+                  outputs=["pump_trace"])
         traces = spice.read_wrdata(run_folder / "pump_trace", PUMP_VECTORS)
         drifts = cycle_drifts(*traces["vi"], cycles)
         time, ref = traces["ref"]
@@ -568,6 +585,8 @@ def main():
     powers = {name: figures[name] for name in ("pump_p", "pump_i")}
     spur = spur_dbc(kvp, vp_phasor, kvi, vi_phasor)
 
+    print(f"pcode = {pcode}")
+    print(f"icode = {icode}")
     print(f"band = {band}")
     print(f"vi_lock_v = {vi_lock:.4f}")
     print(f"kvp_mhz_per_v = {kvp / 1e6:.2f}")

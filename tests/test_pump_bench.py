@@ -1,6 +1,7 @@
 """Pump bench measurement tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -400,3 +401,50 @@ def test_main_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(RuntimeError):
         pump_bench.main()
+
+
+# Pump codes from the row's at
+
+def test_codes_default_to_eight_and_eight(monkeypatch):
+    print("checking the codes with no SIGNOFF_PCODE or SIGNOFF_ICODE")
+    monkeypatch.delenv("SIGNOFF_PCODE", raising=False)
+    monkeypatch.delenv("SIGNOFF_ICODE", raising=False)
+    assert pump_bench.code_setting("pcode", pump_bench.PCODE) == 8
+    assert pump_bench.code_setting("icode", pump_bench.ICODE) == 8
+
+
+@pytest.mark.parametrize("pcode, icode", [("6", "3"), ("11.0", "0"), ("15", "8")])
+def test_codes_from_the_environment(monkeypatch, pcode, icode):
+    print(f"checking PCODE {pcode} and ICODE {icode} passed by signoff")
+    monkeypatch.setenv("SIGNOFF_PCODE", pcode)
+    monkeypatch.setenv("SIGNOFF_ICODE", icode)
+    assert pump_bench.code_setting("pcode", 8) == int(float(pcode))
+    assert pump_bench.code_setting("icode", 8) == int(float(icode))
+
+
+@pytest.mark.parametrize("bad", ["16", "-1", "3.5", "six", "", "nan", "inf"])
+def test_bad_code_raises(monkeypatch, bad):
+    print(f"checking a code of {bad!r}")
+    monkeypatch.setenv("SIGNOFF_ICODE", bad)
+    with pytest.raises(ValueError, match="icode"):
+        pump_bench.code_setting("icode", 8)
+
+
+def code_levels(deck, prefix):
+    """The code that a pump deck's static bit sources set, from their DC levels."""
+    code = 0
+    for bit in range(4):
+        line = next(line for line in deck.split("\n") if line.startswith(f"v{prefix}{bit} "))
+        code |= (line.split()[-1] == "{vdd}") << bit
+    return code
+
+
+@pytest.mark.parametrize("pcode, icode", [(6, 3), (3, 6), (8, 11)])
+def test_pump_deck_sets_each_pump_code(monkeypatch, pcode, icode):
+    print(f"checking the pump deck at PCODE {pcode} and ICODE {icode}")
+    monkeypatch.setattr(pump_bench, "kit_cells_missing", lambda netlist: "")
+    deck = pump_bench.pump_deck("header.spice", "cells.spice", 0.85, [0.0, 1.0], 0.0, pcode, icode)
+    assert code_levels(deck, "pcode") == pcode
+    assert code_levels(deck, "icode") == icode
+    assert re.search(r"(?m)^xpump_p .* pcode3 pcode2 pcode1 pcode0 ", deck)
+    assert re.search(r"(?m)^xpump_i .* icode3 icode2 icode1 icode0 ", deck)
