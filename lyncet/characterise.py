@@ -548,7 +548,12 @@ def parameters(header, netlist, folder, vdd, corner):
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         log = pump_start(header, netlist, folder, vdd, pool)
         table = ring_table(header, netlist, folder, vdd, pool)
-        return model.Parameters(table, pump_model(log.result()), corner=corner)
+        pumps = pump_model(log.result())
+
+    # VI flags from pump_i's ladder at this supply
+    low, high = model.vi_flags(vdd)
+    print(f"characterise: VI flags at {low:.3f} and {high:.3f} V", flush=True)
+    return model.Parameters(table, pumps, vi_low=low, vi_high=high, corner=corner)
 
 
 # Command line: tuning tables for tests/cases

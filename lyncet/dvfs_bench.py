@@ -70,7 +70,8 @@ def block_parameters(header, netlist, folder, vdd, corner):
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         pumps = characterise.pump_model(characterise.pump_start(header, netlist, folder, vdd, pool).result())
         table = characterise.ring_table(header, netlist, folder, vdd, pool)
-    return model.Parameters(table, pumps, corner=corner)
+    low, high = model.vi_flags(vdd)
+    return model.Parameters(table, pumps, vi_low=low, vi_high=high, corner=corner)
 
 
 # Controller run
@@ -205,14 +206,15 @@ def measure_steps(record, walk, label, table):
         peak = highest(halves["time_s"], halves["peak_hz"], step["start_s"], step["end_s"])
         old, new = table[step["from_ratio"]], table[step["to_ratio"]]
         change = old.band != new.band
+        excess = loop_bench.step_excess_pct(step["from_ratio"], step["to_ratio"], peak)
         row = {"walk": label, "from_ratio": step["from_ratio"], "to_ratio": step["to_ratio"],
                "start_s": step["start_s"], "band_from": old.band, "band_to": new.band,
                "kick": new.kick if change else 0, "relock_s": relock, "settled_phase_s": settled,
-               "vi_settled_v": step["continuation_vi_v"], "peak_hz": peak}
+               "vi_settled_v": step["continuation_vi_v"], "peak_hz": peak, "excess_pct": excess}
         kind = f"band {old.band} to {new.band}, KICK {new.kick}" if change else "same band"
         print(f"dvfs: step {row['from_ratio']} to {row['to_ratio']} ({kind}): relock {relock * 1e6:.3f} us, "
-              f"settled phase {settled * 1e12:+.1f} ps, VI {row['vi_settled_v']:.3f} V, highest {peak / 1e6:.1f} MHz",
-              flush=True)
+              f"settled phase {settled * 1e12:+.1f} ps, VI {row['vi_settled_v']:.3f} V, highest {peak / 1e6:.1f} MHz, "
+              f"{excess:.1f} % above {max(row['from_ratio'], row['to_ratio']) * model.FREF / 1e6:.0f} MHz", flush=True)
         rows.append(row)
     return rows
 
@@ -228,10 +230,11 @@ def write_outputs(folder, record, rows):
     origin = record["down_request_s"]
     write_csv(folder / "dvfs_steps.csv",
               ["walk", "from_ratio", "to_ratio", "start_us", "band_from", "band_to", "kick", "relock_us",
-               "settled_phase_ps", "vi_settled_v", "peak_mhz"],
+               "settled_phase_ps", "vi_settled_v", "peak_mhz", "excess_pct"],
               [[row["walk"], row["from_ratio"], row["to_ratio"], f"{(row['start_s'] - origin) * 1e6:.4f}",
                 row["band_from"], row["band_to"], row["kick"], f"{row['relock_s'] * 1e6:.4f}",
-                f"{row['settled_phase_s'] * 1e12:.2f}", f"{row['vi_settled_v']:.4f}", f"{row['peak_hz'] / 1e6:.2f}"]
+                f"{row['settled_phase_s'] * 1e12:.2f}", f"{row['vi_settled_v']:.4f}", f"{row['peak_hz'] / 1e6:.2f}",
+                f"{row['excess_pct']:.3f}"]
                for row in rows])
     halves = record["halves"]
     write_csv(folder / "dvfs_trace.csv",
@@ -261,6 +264,11 @@ def report(record, folder):
     vi_min, vi_max = extremes([row["vi_settled_v"] for row in rows], "settled VI")
     halves = record["halves"]
     peak = highest(halves["time_s"], halves["peak_hz"], record["down_request_s"], record["end_s"])
+    top = max(rows, key=lambda row: row["peak_hz"])
+    worst = max(rows, key=lambda row: row["excess_pct"])
+    print(f"dvfs: highest step peak {top['peak_hz'] / 1e6:.1f} MHz in the step {top['from_ratio']} to "
+          f"{top['to_ratio']}; largest excess {worst['excess_pct']:.2f} % in the step {worst['from_ratio']} to "
+          f"{worst['to_ratio']}", flush=True)
 
     # refused request at 800 MHz
     refused, ratio, held = refusal(halves, record["refused_request_s"], record["end_s"], HIGH)
@@ -273,6 +281,7 @@ def report(record, folder):
                ("down_locked_us", (record["down_locked_s"] - record["down_request_s"]) * 1e6),
                ("up_locked_us", (record["up_locked_s"] - record["up_request_s"]) * 1e6),
                ("relock_worst_us", relock_worst * 1e6), ("peak_mhz", peak / 1e6),
+               ("excess_pct", worst["excess_pct"]),
                ("vi_min_v", vi_min), ("vi_max_v", vi_max),
                ("refused", refused), ("refused_ratio", ratio), ("refused_locked", held),
                ("refused_phase_ps", deviation * 1e12)]

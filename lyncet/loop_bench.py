@@ -136,6 +136,65 @@ def step_response(parameters, table, entries, start_ratio, stop_ratio, step_cont
     return relock, peak
 
 
+def step_excess_pct(start_ratio, stop_ratio, peak_hz):
+    """How far a step's highest frequency lies above the higher of its two frequencies, in percent.
+
+    A step whose peak stays at or below the higher frequency has an excess of zero. A peak below the lower
+    frequency cannot come from a step that began in lock, so it raises.
+    """
+    if abs(stop_ratio - start_ratio) != 1 or not all(ratio in RATIOS for ratio in (start_ratio, stop_ratio)):
+        raise ValueError(f"{start_ratio} to {stop_ratio} is not a step of one ratio inside {RATIOS.start} to "
+                         f"{RATIOS.stop - 1}")
+    peak_hz = float(peak_hz)
+    higher = max(start_ratio, stop_ratio) * model.FREF
+    lower = min(start_ratio, stop_ratio) * model.FREF
+    if not (math.isfinite(peak_hz) and peak_hz >= lower):
+        raise ValueError(f"a peak of {peak_hz / 1e6:g} MHz lies below both frequencies of the step {start_ratio} to "
+                         f"{stop_ratio}")
+    return max(peak_hz / higher - 1, 0.0) * 100
+
+
+def largest_excess(steps):
+    """The step with the largest excess, as (start ratio, stop ratio, excess in percent), from
+    (start ratio, stop ratio, relock, peak) rows."""
+    excesses = [(start, stop, step_excess_pct(start, stop, peak)) for start, stop, _, peak in steps]
+    if not excesses:
+        raise RuntimeError("no step has a peak")
+    return max(excesses, key=lambda row: row[2])
+
+
+def highest_step(steps):
+    """The step with the highest peak, as (start ratio, stop ratio, peak in Hz)."""
+    steps = list(steps)
+    if not steps:
+        raise RuntimeError("no step has a peak")
+    peaks = [step[3] for step in steps]
+    if not all(math.isfinite(peak) and peak > 0 for peak in peaks):
+        raise RuntimeError(f"a step's peak is not a positive number: {peaks}")
+    start, stop, _, peak = max(steps, key=lambda step: step[3])
+    return start, stop, peak
+
+
+def flag_margin(rows, vi_low, vi_high):
+    """Least distance in volts of any lock point inside the VI flags, with its ratio and the nearer flag.
+
+    rows hold (ratio, vi, fc, margin); a lock point beyond a flag gives a negative distance.
+    """
+    rows = list(rows)
+    if not rows:
+        raise RuntimeError("no ratio has a lock point")
+    if not (math.isfinite(vi_low) and math.isfinite(vi_high) and vi_low < vi_high):
+        raise ValueError(f"VI flags at {vi_low} and {vi_high} V are not a range")
+    least = None
+    for ratio, vi, _, _ in rows:
+        if not math.isfinite(vi):
+            raise RuntimeError(f"ratio {ratio} has no lock point")
+        for distance, flag in ((vi - vi_low, "VILO"), (vi_high - vi, "VIHI")):
+            if least is None or distance < least[1]:
+                least = (ratio, distance, flag)
+    return least
+
+
 def trimmed(parameters, fc_scale, ratio_scale):
     """Parameters with pump currents moved so that fc scales by fc_scale and wc/wz by ratio_scale.
 
@@ -188,7 +247,8 @@ def report_steps(parameters, table, entries, step_controls, label=""):
             relock, peak = step_response(parameters, table, entries, start_ratio, stop_ratio, step_controls)
             change = "band change" if entries[start_ratio].band != entries[stop_ratio].band else "same band"
             print(f"loop{label}: step {start_ratio} to {stop_ratio} ({change}): relock {relock * 1e6:.3f} us, "
-                  f"highest {peak / 1e6:.1f} MHz", flush=True)
+                  f"highest {peak / 1e6:.1f} MHz, {step_excess_pct(start_ratio, stop_ratio, peak):.1f} % above "
+                  f"{max(start_ratio, stop_ratio) * model.FREF / 1e6:.0f} MHz", flush=True)
             yield start_ratio, stop_ratio, relock, peak
 
 
@@ -274,11 +334,24 @@ def main(argv=None):
             value = row[column] / 1e6 if name == "bandwidth_mhz" else row[column]
             print(f"{name} = {value:.4f}")
 
+    # lock points against pump_i's VI flags
+    ratio, distance, flag = flag_margin(rows, parameters.vi_low, parameters.vi_high)
+    print(f"loop: VI flags at {parameters.vi_low:.3f} and {parameters.vi_high:.3f} V; the nearest lock point is "
+          f"ratio {ratio}'s, {distance * 1e3:.1f} mV inside {flag}", flush=True)
+    print(f"vi_flag_margin_mv = {distance * 1e3:.2f}")
+
     # every one-ratio step
     steps = list(report_steps(parameters, codes, entries, calibrate.step_controls))
     for _, _, relock, _ in steps:
         print(f"relock_us = {relock * 1e6:.4f}")
-    print(f"step_peak_mhz = {max(step[3] for step in steps) / 1e6:.2f}")
+    start_ratio, stop_ratio, peak = highest_step(steps)
+    print(f"loop: highest output frequency {peak / 1e6:.1f} MHz, in the step {start_ratio} to {stop_ratio}",
+          flush=True)
+    print(f"step_peak_mhz = {peak / 1e6:.2f}")
+    start_ratio, stop_ratio, excess = largest_excess(steps)
+    print(f"loop: largest excess {excess:.2f} % above the higher frequency, in the step {start_ratio} to "
+          f"{stop_ratio}", flush=True)
+    print(f"step_excess_pct = {excess:.3f}")
 
     # codes at the corners of the trim tolerance
     if options.trim_corners:

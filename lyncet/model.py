@@ -13,6 +13,18 @@ PERIOD = 1 / FREF
 CODE_STEP = 1.074
 BANDS = 16
 
+# pump_i's ladder sets VILO and VIHI at 9/36 and 25/36 of VDD
+VILO_SHARE = 9 / 36
+VIHI_SHARE = 25 / 36
+
+
+def vi_flags(vdd):
+    """VI levels in volts below which VILO and above which VIHI rise, at a supply of vdd volts."""
+    vdd = float(vdd)
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise ValueError(f"the supply must be a positive number of volts, not {vdd}")
+    return VILO_SHARE * vdd, VIHI_SHARE * vdd
+
 
 # Ring tuning table
 
@@ -198,7 +210,10 @@ class Pumps:
 
 @dataclass
 class Parameters:
-    """Everything the model takes from one corner's block runs."""
+    """Everything the model takes from one corner's block runs.
+
+    vi_low and vi_high are pump_i's VI flags at the corner's supply; the defaults are their levels at 1.80 V.
+    """
 
     table: TuningTable
     pumps: Pumps

@@ -78,7 +78,7 @@ def main(argv=None):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner, time, frequency in sorted(traces, key=lambda trace: trace[0] == "tt"):
         colour, width = STYLES.get(corner, (None, 0.8))
-        axes.plot(time, frequency, color=colour, linewidth=width, label=corner)
+        axes.plot(time, frequency, color=colour, linewidth=width, label=f"{corner}, highest {max(frequency):.0f} MHz")
 
     # mark the divider's tested speed and the requests
     axes.axhline(DIVIDER_LIMIT_MHZ, color="grey", linestyle="--", linewidth=0.7)

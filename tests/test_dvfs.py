@@ -220,6 +220,7 @@ def test_report_of_a_known_sequence(record, tmp_path, capsys):
     assert figures["down_locked_us"] == pytest.approx((record["down_locked_s"] - 1e-6) * 1e6)
     assert figures["relock_worst_us"] == pytest.approx(relock * 1e6, abs=1e-6)
     assert figures["peak_mhz"] == pytest.approx(1020.0)
+    assert figures["excess_pct"] == pytest.approx(70.0)
     assert figures["vi_min_v"] == pytest.approx(0.80)
     assert figures["vi_max_v"] == pytest.approx(0.80 + 0.005 * 31)
     assert (figures["refused"], figures["refused_ratio"], figures["refused_locked"]) == (1, 32, 1)
@@ -230,6 +231,8 @@ def test_report_of_a_known_sequence(record, tmp_path, capsys):
     # the steps file holds every step, down first
     rows = (tmp_path / "dvfs_steps.csv").read_text().strip().split("\n")
     assert len(rows) == 33 and rows[1].startswith("down,32,31,") and rows[-1].startswith("up,31,32,")
+    excesses = [float(row.split(",")[-1]) for row in rows[1:]]
+    assert excesses[8] == pytest.approx(70.0) and excesses[:8] + excesses[9:] == [0.0] * 31
     assert (tmp_path / "dvfs_trace.csv").is_file() and (tmp_path / "dvfs_phase.csv").is_file()
     requests = plot_dvfs.read_requests(tmp_path / "dvfs_events.csv")
     assert requests["down_request"] == 0.0

@@ -124,3 +124,69 @@ def test_least_margin_refuses_no_rows_or_a_missing_margin():
         loop_bench.least_margin([])
     with pytest.raises(RuntimeError):
         loop_bench.least_margin([(16, 0.8, 1.9e6, 59.4), (17, 0.8, 1.9e6, math.nan)])
+
+
+def test_step_excess_of_a_known_peak_in_both_directions():
+    assert loop_bench.step_excess_pct(29, 30, 825e6) == pytest.approx(10.0)
+    assert loop_bench.step_excess_pct(30, 29, 825e6) == pytest.approx(10.0)
+    assert loop_bench.step_excess_pct(16, 17, 467.5e6) == pytest.approx(10.0)
+    assert loop_bench.step_excess_pct(17, 16, 467.5e6) == pytest.approx(10.0)
+
+
+def test_step_excess_is_zero_without_overshoot():
+    assert loop_bench.step_excess_pct(24, 25, 625e6) == 0.0
+    assert loop_bench.step_excess_pct(25, 24, 612.5e6) == 0.0
+    assert loop_bench.step_excess_pct(25, 24, 600e6) == 0.0
+
+
+@pytest.mark.parametrize("start, stop, peak", [
+    (24, 26, 700e6), (24, 24, 700e6), (32, 33, 900e6), (15, 16, 450e6),
+    (24, 25, 590e6), (24, 25, math.nan), (24, 25, -650e6),
+])
+def test_step_excess_refuses_garbled_steps(start, stop, peak):
+    with pytest.raises(ValueError):
+        loop_bench.step_excess_pct(start, stop, peak)
+
+
+def test_largest_excess_and_highest_step_in_either_order():
+    steps = [(29, 30, 1.2e-6, 840e6), (30, 29, 1.3e-6, 860e6), (16, 17, 1.1e-6, 510e6), (17, 16, 1.0e-6, 420e6)]
+    start, stop, excess = loop_bench.largest_excess(steps)
+    assert (start, stop) == (16, 17) and excess == pytest.approx(20.0)
+    assert loop_bench.largest_excess(steps[::-1])[:2] == (16, 17)
+    assert loop_bench.highest_step(steps) == (30, 29, 860e6)
+    assert loop_bench.highest_step(steps[::-1]) == (30, 29, 860e6)
+
+
+def test_largest_excess_and_highest_step_refuse_no_or_garbled_steps():
+    for pick in (loop_bench.largest_excess, loop_bench.highest_step):
+        with pytest.raises(RuntimeError):
+            pick([])
+    with pytest.raises(RuntimeError):
+        loop_bench.highest_step([(29, 30, 1e-6, math.nan)])
+    with pytest.raises(ValueError):
+        loop_bench.largest_excess([(29, 31, 1e-6, 800e6)])
+
+
+def test_flag_margin_takes_the_nearer_flag_of_the_nearest_point():
+    low, high = model.vi_flags(1.71)
+    rows = [(16, 0.80, 1.9e6, 59.0), (24, 0.50, 1.8e6, 58.0), (32, 1.16, 1.7e6, 57.0)]
+    ratio, distance, flag = loop_bench.flag_margin(rows, low, high)
+    assert (ratio, flag) == (32, "VIHI")
+    assert distance == pytest.approx(25 / 36 * 1.71 - 1.16)
+    assert loop_bench.flag_margin(rows[::-1], low, high)[:1] == (32,)
+    ratio, distance, flag = loop_bench.flag_margin(rows[:2], low, high)
+    assert (ratio, flag) == (24, "VILO") and distance == pytest.approx(0.50 - 9 / 36 * 1.71)
+
+
+def test_flag_margin_is_negative_beyond_a_flag():
+    ratio, distance, flag = loop_bench.flag_margin([(32, 1.30, 1.7e6, 57.0)], 0.45, 1.25)
+    assert (ratio, flag) == (32, "VIHI") and distance == pytest.approx(-0.05)
+
+
+def test_flag_margin_refuses_no_rows_a_missing_point_or_swapped_flags():
+    with pytest.raises(RuntimeError):
+        loop_bench.flag_margin([], 0.45, 1.25)
+    with pytest.raises(RuntimeError):
+        loop_bench.flag_margin([(16, math.nan, 1.9e6, 59.0)], 0.45, 1.25)
+    with pytest.raises(ValueError):
+        loop_bench.flag_margin([(16, 0.8, 1.9e6, 59.0)], 1.25, 0.45)

@@ -149,3 +149,13 @@ def test_lock_vi_takes_the_rising_part_above_a_flat_start():
     fall = flat.copy()
     fall[:, 5, :] = fall[:, 3, :]
     assert math.isnan(model.TuningTable(table.vi, table.vp, fall).lock_vi(2, target))
+
+
+def test_vi_flags_scale_with_the_supply():
+    assert model.vi_flags(1.71) == pytest.approx((0.4275, 1.1875))
+    assert model.vi_flags(1.89) == pytest.approx((0.4725, 1.3125))
+    low, high = model.vi_flags(1.80)
+    assert (low, high) == pytest.approx((model.Parameters.vi_low, model.Parameters.vi_high))
+    for vdd in (0.0, -1.8, math.nan):
+        with pytest.raises(ValueError):
+            model.vi_flags(vdd)
