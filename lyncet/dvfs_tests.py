@@ -71,7 +71,7 @@ class Recorder:
 
     def close(self, state, controls, end, harness):
         """End the open step at end and run its continuation from state with the locked pins."""
-        if controls.force or controls.hold or not controls.enable:
+        if controls.force or controls.kick or controls.hold or not controls.enable:
             raise RuntimeError(f"the pins at {end * 1e6:.3f} us are not the locked pins of a ratio: {controls}")
         shadow = copy.copy(harness.pins.loop)
         shadow.state = replace(state)

@@ -5,6 +5,7 @@ import math
 import os
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -15,6 +16,14 @@ from . import calibrate, model
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "lyncet_ctrl_pkg.sv", ROOT / "rtl" / "lyncet_ctrl.sv"]
 CASES_DIR = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "lyncet.limits.toml"
+
+# The divider is held to count right up to 1 GHz, so the ring must stay below it as the loop closes and walks
+DIVIDER_LIMIT_HZ = 1e9
+
+# Lock points and calibration windows
+LOCK_RANGE_V = (0.5, 1.2)
+FLAG_MARGIN_V = 0.05
 
 # Stand-in ring: band 0 spans 740 to 1048 MHz over VI at tt, with the VI slope rising threefold across it
 SYNTHETIC_VI = np.linspace(0.45, 1.25, 9)
@@ -60,6 +69,19 @@ def ring_table(corner):
     return synthetic_table(CORNERS[corner][0]), "stand-in"
 
 
+def corner_supply(corner, path=LIMITS):
+    """VDD of a corner in volts, from the corners of the locked limits."""
+    with open(path, "rb") as source:
+        data = tomllib.load(source)
+    for entry in data.get("corner", []):
+        if entry.get("name") == corner:
+            vdd = entry.get("vdd")
+            if not isinstance(vdd, (int, float)) or not vdd > 0:
+                raise ValueError(f"corner {corner} in {path} has no positive vdd")
+            return float(vdd)
+    raise ValueError(f"{path} has no corner {corner}")
+
+
 def pumps(corner, leakage_a=0.0):
     _, current, rp, cp, ci = CORNERS[corner]
     return model.Pumps.geometric(UNIT_P_A * current, UNIT_I_A * current, RP_OHM * rp, CP_F * cp, CI_F * ci,
@@ -67,14 +89,31 @@ def pumps(corner, leakage_a=0.0):
 
 
 def parameters(corner, leakage_a=0.0, table=""):
-    """Model parameters of a case: the corner's ring and pumps, or a named special table."""
+    """Model parameters of a case: the corner's ring, pumps and VI flags, or a named special table."""
     if table == "unreachable":
         ring = synthetic_table(0.7)
     elif table.startswith("hole"):
         ring = hole_table(int(table[4:]))
+    elif table.startswith("near_flag"):
+        ring = near_flag_table(ring_table(corner)[0], int(table[9:]), NEAR_FLAG_VI)
     else:
         ring, _ = ring_table(corner)
-    return model.Parameters(ring, pumps(corner, leakage_a), corner=corner)
+    low, high = model.vi_flags(corner_supply(corner))
+    return model.Parameters(ring, pumps(corner, leakage_a), vi_low=low, vi_high=high, corner=corner)
+
+
+# Lock point of the near-flag case: inside 1.14 to 1.19 V, so within 50 mV of VIHI at 1.71 V
+NEAR_FLAG_VI = 1.16
+
+
+def near_flag_table(table, ratio, vi, vi_preset=0.85):
+    """The table with the band nearest a ratio at the preset scaled, so the ratio locks in it at vi."""
+    target = ratio * model.FREF
+    errors = [abs(table.frequency(band, vi_preset) - target) for band in range(table.bands)]
+    band = errors.index(min(errors))
+    grid = np.array(table.frequency_hz)
+    grid[band] *= target / table.frequency(band, vi)
+    return model.TuningTable(table.vi, table.vp, grid)
 
 
 def hole_table(ratio):
@@ -164,17 +203,40 @@ def r3_worst(search, after, margin):
     return worst
 
 
+def lock_bounds(parameters):
+    """Lowest and highest VI allowed at a lock point: the lock range, and FLAG_MARGIN_V inside the flags."""
+    return (max(LOCK_RANGE_V[0], parameters.vi_low + FLAG_MARGIN_V),
+            min(LOCK_RANGE_V[1], parameters.vi_high - FLAG_MARGIN_V))
+
+
 def r1_misses(parameters, table):
-    """Ratios whose band is not the nearest at the preset, within a count, or whose lock VI is out of range."""
+    """Ratios whose band is not the nearest at the preset, within a count, or whose lock VI is out of bounds."""
     ring = parameters.table
+    low, high = lock_bounds(parameters)
     misses = []
     for entry in table:
         target = entry.ratio * model.FREF
         errors = [abs(ring.frequency(band, parameters.vi_preset) - target) for band in range(ring.bands)]
         lock = ring.lock_vi(entry.band, target)
-        if errors[entry.band] > min(errors) + target / calibrate.BAND_WINDOW or not 0.5 <= lock <= 1.2:
+        if errors[entry.band] > min(errors) + target / calibrate.BAND_WINDOW or not low <= lock <= high:
             misses.append(f"{entry.ratio}: band {entry.band}, VI at lock {lock:.3f} V")
     return misses
+
+
+def window_margins(parameters, table, extremes):
+    """Each ratio's least distance in volts from its calibration windows' VI to a flag, and the valid ratios
+    closer than FLAG_MARGIN_V; extremes maps a ratio to the lowest and highest VI of its windows."""
+    margins, misses = {}, []
+    for entry in table:
+        if entry.ratio not in extremes:
+            raise ValueError(f"ratio {entry.ratio} has no calibration window")
+        lowest, highest = extremes[entry.ratio]
+        if not (math.isfinite(lowest) and math.isfinite(highest) and lowest <= highest):
+            raise ValueError(f"ratio {entry.ratio} has no VI range in its windows")
+        margins[entry.ratio] = min(lowest - parameters.vi_low, parameters.vi_high - highest)
+        if entry.valid and margins[entry.ratio] < FLAG_MARGIN_V:
+            misses.append(f"{entry.ratio}: windows {lowest:.3f} to {highest:.3f} V")
+    return margins, misses
 
 
 def p2_misses(parameters, table):
@@ -216,6 +278,7 @@ RUNS = [
     *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_LOW, LEAKAGE_HIGH), leakage_a=amount,
           reference="ss_hot") for amount in (22e-9, -22e-9, 67e-9, -67e-9) for sign in ["+" if amount > 0 else "-"]),
     Run("c6_invalid_path", "invalid_path", "tt", (16, 19), table="hole18", hole=18),
+    Run("x3_near_flag", "near_flag", "ss_hot", (31, 32), table="near_flag32", twin=True),
 ]
 
 
@@ -285,7 +348,7 @@ def main(arguments):
     tables = {corner: ring_table(corner)[1] for corner in CORNERS}
     print("ring tables: " + ", ".join(f"{corner} {source}" for corner, source in tables.items()), flush=True)
 
-    failures, unknown, misses, built = 0, None, [], {}
+    failures, unknown, misses, built, walks = 0, None, [], {}, []
     for run in RUNS:
         if chosen and run.name not in chosen:
             continue
@@ -304,6 +367,8 @@ def main(arguments):
                     failures += 1
                     misses.append(f"{run.name}: {check['name']}")
             for name, value in record["figures"].items():
+                if name.endswith("_walk_peak_mhz"):
+                    walks.append((run.name, name[:-len("_walk_peak_mhz")], value))
                 if name != "table" and value is not None:
                     print(f"  {name} = {value:.3f}" if isinstance(value, float) else f"  {name} = {value}")
             if "table" in record["figures"]:
@@ -318,13 +383,19 @@ def main(arguments):
             table = calibrate.CodeTable({row[0]: calibrate.Entry(row[0], *row[1:5], bool(row[5])) for row in rows})
             peaks = c1_phases(table)
             worst = max(peaks)
-            passed = worst < 1e9
+            passed = worst < DIVIDER_LIMIT_HZ
             print(f"  {'pass' if passed else 'MISS'}  C1: ring below 1 GHz closing at 16 from 16 starting phases  "
                   f"peak {worst / 1e6:.1f} MHz from the band change on")
             print(f"  c1_peak_mhz = {worst / 1e6:.3f}")
             if not passed:
                 failures += 1
                 misses.append("tt: C1 from every starting phase")
+
+    # Walk peaks of every case that walks
+    for case, walk, peak in walks:
+        print(f"walk peak: {case} {walk} {peak:.1f} MHz")
+    if walks:
+        print(f"walk_peak_mhz = {max(peak for _, _, peak in walks):.3f}")
 
     for miss in misses:
         print(f"listed miss: {miss}")

@@ -14,11 +14,11 @@ from . import calibrate, logic_bench, model
 FEMTO = 1e-15
 HALF_FS = round(calibrate.HALF / FEMTO)
 FB_WIDTH_FS = 4_000_000
-OUTPUTS = ["en", "pfden", "rstb", "fup", "fdn", "hold", "pcode", "icode", "band", "divn", "divk", "cal_done",
-           "cal_fail", "locked", "refused", "ratio", "read_entry"]
-STATE_RUN, STATE_STOP = 3, 4
+OUTPUTS = ["en", "pfden", "rstb", "fup", "fdn", "kup", "kdn", "hold", "pcode", "icode", "band", "divn", "divk",
+           "cal_done", "cal_fail", "locked", "refused", "ratio", "read_entry"]
+STATE_CAL, STATE_RUN, STATE_STOP = 1, 3, 4
 STEP_NEIGHBOUR = 1
-GIGAHERTZ = 1e9
+LIMIT_HZ = logic_bench.DIVIDER_LIMIT_HZ
 
 # A kick trial may end one step past the target, and the integral windows sit half a nudge above it
 R3_MARGIN = 0.05
@@ -83,10 +83,11 @@ class Harness:
             self.falling_pins = (4 * (int(dut.divn.value) + 1) + int(dut.divk.value), int(dut.pcode.value),
                                  int(dut.icode.value))
         force = 1 if int(dut.fup.value) else (-1 if int(dut.fdn.value) else 0)
+        kick = 1 if int(dut.kup.value) else (-1 if int(dut.kdn.value) else 0)
         ratio, pcode, icode = self.falling_pins
         band, enable, _ = self.rising_pins
         self.last = model.Controls(ratio=ratio, band=band, pcode=pcode, icode=icode, enable=enable, force=force,
-                                   hold=bool(int(dut.hold.value)))
+                                   kick=kick, hold=bool(int(dut.hold.value)))
         return self.last
 
     async def run(self, cycles, until=None):
@@ -186,11 +187,34 @@ class CalibrationWatch:
         dut = harness.dut
         if harness.half_index % 2 == 0:
             self.book = None
-            if int(dut.state.value) == 1:
+            if int(dut.state.value) == STATE_CAL:
                 self.ratio = int(dut.cal_ratio.value)
                 self.book = self.search if int(dut.step.value) <= STEP_NEIGHBOUR else self.after
         if self.book is not None:
             self.book[self.ratio] = max(self.book.get(self.ratio, 0.0), seen.peak_hz)
+
+
+class WindowWatch:
+    """Lowest and highest VI of each ratio over its calibration windows.
+
+    A window counts the FB edges of the REF cycle two before each counting edge, so the VI of that cycle's
+    halves is taken.
+    """
+
+    def __init__(self):
+        self.vi = {}
+        self.extremes = {}
+
+    def __call__(self, harness, controls, seen):
+        dut, index = harness.dut, harness.half_index
+        self.vi[index] = seen.vi
+        self.vi.pop(index - 8, None)
+        if index % 2 or int(dut.state.value) != STATE_CAL or not int(dut.counting.value):
+            return
+        ratio = int(dut.cal_ratio.value)
+        levels = [self.vi[half] for half in (index - 4, index - 3) if half in self.vi]
+        lowest, highest = self.extremes.get(ratio, (math.inf, -math.inf))
+        self.extremes[ratio] = (min([lowest, *levels]), max([highest, *levels]))
 
 
 class PeakWatch:
@@ -213,11 +237,14 @@ def closed(harness):
 
 async def calibrate_and_close(harness, record, ratios):
     watch = CalibrationWatch()
-    harness.observers.append(watch)
+    windows = WindowWatch()
+    harness.observers += [watch, windows]
+    harness.windows = windows
     if not await harness.run(logic_bench.calibration_cycles(ratios), until=calibrated):
         record.check("calibration ends", False, f"still calibrating after {harness.cycle} cycles")
         return None, watch
     harness.observers.remove(watch)
+    harness.observers.remove(windows)
     record.figures["calibration_us"] = harness.cycle * calibrate.PERIOD * 1e6
     close_peak = PeakWatch()
     harness.observers.append(close_peak)
@@ -250,7 +277,25 @@ def check_r3(record, watch):
 
 def check_r1(record, parameters, table):
     misses = logic_bench.r1_misses(parameters, table)
-    record.check("R1: nearer band kept and VI at lock within 0.5 to 1.2 V", not misses, "; ".join(misses))
+    low, high = logic_bench.lock_bounds(parameters)
+    record.check(f"R1: nearer band kept and VI at lock within {low:.3f} to {high:.3f} V", not misses,
+                 "; ".join(misses))
+
+
+def check_x3(record, parameters, table, windows):
+    """Calibration windows of every valid ratio keep their distance from the VI flags."""
+    margins, misses = logic_bench.window_margins(parameters, table, windows.extremes)
+    valid = {ratio: margin for ratio, margin in margins.items() if table[ratio].valid}
+    invalid = [f"{ratio} ({margin * 1e3:.1f} mV)" for ratio, margin in margins.items() if not table[ratio].valid]
+    detail = [f"flags {parameters.vi_low:.3f} and {parameters.vi_high:.3f} V"]
+    if valid:
+        ratio = min(valid, key=valid.get)
+        record.figures["x3_window_margin_mv"] = valid[ratio] * 1e3
+        detail.append(f"least margin of a valid ratio {valid[ratio] * 1e3:.1f} mV at {ratio}")
+    if invalid:
+        detail.append(f"invalid {', '.join(invalid)}")
+    record.check(f"X3: every window of a valid ratio at least {logic_bench.FLAG_MARGIN_V * 1e3:.0f} mV inside the "
+                 f"VI flags", not misses, "; ".join(detail + misses))
 
 
 def check_p2(record, parameters, table):
@@ -294,20 +339,21 @@ async def walk(harness, record, to_ratio, name):
     count = abs(to_ratio - origin)
     await harness.run(calibrate.WALK_CYCLES * (count + 2) + 8)
     harness.observers.remove(steps)
+    direction = 1 if to_ratio > origin else -1
+    path = list(range(origin + direction, to_ratio + direction, direction))
     spacings = [later[0] - earlier[0] for earlier, later in zip(steps.steps, steps.steps[1:])]
     reached = int(harness.dut.ratio.value)
-    record.check(f"{name}: walk reaches {to_ratio} one ratio a step", reached == to_ratio and
-                 [ratio for _, ratio in steps.steps] == list(range(origin + 1, to_ratio + 1)),
-                 f"steps {steps.steps}")
-    even = bool(spacings) and all(spacing == calibrate.WALK_CYCLES for spacing in spacings)
+    record.check(f"{name}: walk reaches {to_ratio} one ratio a step",
+                 reached == to_ratio and [ratio for _, ratio in steps.steps] == path, f"steps {steps.steps}")
+    even = bool(steps.steps) and all(spacing == calibrate.WALK_CYCLES for spacing in spacings)
     total = (steps.steps[-1][0] - steps.steps[0][0] + calibrate.WALK_CYCLES) * calibrate.PERIOD if steps.steps else 0
     record.figures[f"{name}_walk_us"] = total * 1e6
     record.figures[f"{name}_walk_peak_mhz"] = steps.peak / 1e6
     record.figures[f"{name}_walk_peak_ratio"] = steps.peak_step
     record.check(f"{name}: steps every {calibrate.WALK_CYCLES} reference cycles", even,
                  f"spacings {sorted(set(spacings))}, walk {total * 1e6:.2f} us from request at cycle {start}")
-    record.check(f"{name}: ring below 1 GHz through the walk, where the divider is tested", steps.peak < GIGAHERTZ,
-                 f"peak {steps.peak / 1e6:.1f} MHz at the step to {steps.peak_step}")
+    record.check(f"{name}: ring below {LIMIT_HZ / 1e9:g} GHz through the walk, where the divider is tested",
+                 steps.peak < LIMIT_HZ, f"peak {steps.peak / 1e6:.1f} MHz at the step to {steps.peak_step}")
     lock_bound = (calibrate.LOCK_WINDOWS + 4) * calibrate.LOCK_WINDOW
     got = await harness.run(lock_bound, until=locked)
     record.check(f"{name}: lock declared after the walk", got,
@@ -376,13 +422,14 @@ async def normal_case(dut, record):
         check_r1(record, parameters, table)
     if "p2" in checks:
         check_p2(record, parameters, table)
+    check_x3(record, parameters, table, harness.windows)
     if calibrate.RATIO_LOW in ratios:
         await harness.run(int(2e-6 / calibrate.PERIOD))
         peak = harness.closing_peak.peak
         closing = int(dut.ratio.value)
         record.figures["closing_peak_mhz"] = peak / 1e6
-        record.check(f"C1: ring below 1 GHz while the loop closes at the lowest valid ratio, {closing}",
-                     peak < GIGAHERTZ and int(dut.pfden.value), f"peak {peak / 1e6:.1f} MHz")
+        record.check(f"C1: ring below {LIMIT_HZ / 1e9:g} GHz while the loop closes at the lowest valid ratio, "
+                     f"{closing}", peak < LIMIT_HZ and int(dut.pfden.value), f"peak {peak / 1e6:.1f} MHz")
         await walk(harness, record, ratios[-1], "C3" if len(ratios) == 17 else "walk")
 
 
@@ -466,10 +513,45 @@ async def invalid_path_case(dut, record):
     record.check(f"C6: request for {ratios[-1]} across {hole} refused and reported",
                  int(dut.refused.value) == 1 and int(dut.ratio.value) == calibrate.RATIO_LOW,
                  f"refused {int(dut.refused.value)}, ratio {int(dut.ratio.value)}")
-    await harness.request(hole - 1)
-    await harness.run(3 * calibrate.WALK_CYCLES)
+    await walk(harness, record, hole - 1, "C6")
     record.check(f"C6: request for {hole - 1} accepted", int(dut.refused.value) == 0
                  and int(dut.ratio.value) == hole - 1, f"ratio {int(dut.ratio.value)}")
+
+
+async def near_flag_case(dut, record):
+    parameters = corner_parameters()
+    ratios = run_ratios()
+    harness = Harness(dut, parameters)
+    await harness.reset()
+    table, _ = await calibrate_and_close(harness, record, ratios)
+    if table is None:
+        return
+    record.figures["table"] = table.rows()
+    if os.environ.get("LYNCET_TWIN"):
+        check_twin(record, parameters, ratios, table)
+    for entry in table:
+        record.figures[f"lock_vi_{entry.ratio}_v"] = parameters.table.lock_vi(entry.band, entry.ratio * model.FREF)
+    check_x3(record, parameters, table, harness.windows)
+
+    # lock at the closing ratio first
+    closing = int(dut.ratio.value)
+    bound = (calibrate.LOCK_WINDOWS + 4) * calibrate.LOCK_WINDOW
+    got = closed(harness) and int(dut.state.value) == STATE_RUN and await harness.run(bound, until=locked)
+    record.check(f"X3: lock declared at the closing ratio, {closing}", got,
+                 f"VI {harness.pins.loop.state.vi:.3f} V, {table_text(table)}")
+    if not got:
+        return
+
+    # the top ratio: walked to and locked when valid, refused with lock held when not
+    top = ratios[-1]
+    if all(table[ratio].valid for ratio in range(closing, top + 1)):
+        await walk(harness, record, top, "X3")
+        return
+    await harness.request(top)
+    await harness.run(3 * calibrate.WALK_CYCLES)
+    record.check(f"X3: request for invalid {top} refused with lock held at {closing}",
+                 int(dut.refused.value) == 1 and int(dut.ratio.value) == closing and int(dut.locked.value),
+                 f"refused {int(dut.refused.value)}, ratio {int(dut.ratio.value)}, locked {int(dut.locked.value)}")
 
 
 CASES = {
@@ -479,4 +561,5 @@ CASES = {
     "pinned": pinned_case,
     "leakage": leakage_case,
     "invalid_path": invalid_path_case,
+    "near_flag": near_flag_case,
 }

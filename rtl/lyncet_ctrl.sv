@@ -19,6 +19,8 @@ module lyncet_ctrl
   output logic       rstb,
   output logic       fup,
   output logic       fdn,
+  output logic       kup,
+  output logic       kdn,
   output logic       hold,
   output logic [3:0] pcode,
   output logic [3:0] icode,
@@ -747,9 +749,13 @@ module lyncet_ctrl
     end
 
   // Pins
+  // KICK runs on pump_i alone, so VP stays with the detector. pump_p keeps its FUP pin, which nothing here
+  // needs, so the port is tied low.
   assign hold = hold_cal | (hold_half_p & ~hold_half_n);
-  assign fup = kick_on & ~kick_cut & kick_up_n;
-  assign fdn = (kick_on & ~kick_cut & ~kick_up_n) | cal_fdn;
+  assign kup = kick_on & ~kick_cut & kick_up_n;
+  assign kdn = kick_on & ~kick_cut & ~kick_up_n;
+  assign fup = 1'b0;
+  assign fdn = cal_fdn;
   assign ratio = present;
 
   // Register read port

@@ -350,3 +350,16 @@ def test_plot_draws_from_a_trace_and_its_events(tmp_path):
     with pytest.raises(RuntimeError):
         plot_dvfs.main([str(output), "--trace", "tt", str(tmp_path / "dvfs_trace.csv"), "--run", "a test"])
     assert not output.exists()
+
+
+# Continuation of a step
+
+@pytest.mark.parametrize("pins", [{"kick": 1}, {"kick": -1}, {"force": -1}, {"hold": True}, {"enable": False}])
+def test_continuation_refuses_pins_that_are_not_locked(pins):
+    from lyncet import dvfs_tests
+
+    recorder = dvfs_tests.Recorder()
+    recorder.open_step = {"start_s": 0.0, "from_ratio": 31, "to_ratio": 32}
+    controls = model.Controls(ratio=32, band=1, pcode=6, icode=7, **pins)
+    with pytest.raises(RuntimeError, match="not the locked pins"):
+        recorder.close(None, controls, 1e-6, None)

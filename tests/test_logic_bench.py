@@ -135,3 +135,106 @@ def test_reference_codes_read_and_garbled(tmp_path):
 def test_calibration_bound_covers_the_longest_searches():
     per_ratio = logic_bench.calibration_cycles(range(16, 17)) - logic_bench.calibration_cycles(range(16, 16))
     assert per_ratio > 2 * calibrate.KICK_LIMIT * calibrate.KICK_WINDOW + 3 * calibrate.INTEGRAL_WINDOW
+
+
+# VI flags and windows
+
+LIMITS_TEXT = """
+[[corner]]
+name = "tt"
+vdd = 1.8
+
+[[corner]]
+name = "ss_hot"
+vdd = 1.71
+"""
+
+
+def test_corner_supply_read_and_missing(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS_TEXT)
+    assert logic_bench.corner_supply("ss_hot", path) == pytest.approx(1.71)
+    assert logic_bench.corner_supply("tt", path) == pytest.approx(1.8)
+    with pytest.raises(ValueError):
+        logic_bench.corner_supply("ff_cold", path)
+    path.write_text(LIMITS_TEXT.replace("1.71", '"low"'))
+    with pytest.raises(ValueError):
+        logic_bench.corner_supply("ss_hot", path)
+    with pytest.raises(FileNotFoundError):
+        logic_bench.corner_supply("tt", tmp_path / "missing.toml")
+
+
+def test_case_flags_follow_the_supply():
+    slow = logic_bench.parameters("ss_hot")
+    fast = logic_bench.parameters("ff_cold")
+    assert (slow.vi_low, slow.vi_high) == pytest.approx((0.4275, 1.1875))
+    assert (fast.vi_low, fast.vi_high) == pytest.approx((0.4725, 1.3125))
+    assert logic_bench.lock_bounds(slow) == pytest.approx((0.5, 1.1375))
+    assert logic_bench.lock_bounds(fast) == pytest.approx((0.5225, 1.2))
+
+
+@pytest.mark.parametrize("flag, missed", [(0.88, True), (0.95, False)])
+def test_r1_flags_a_lock_point_near_vihi(flag, missed):
+    parameters = linear_parameters()
+    parameters.vi_high = flag
+    table = calibrate.CodeTable({32: calibrate.Entry(32, 0, 8, 8, 0, True)})
+    assert parameters.table.lock_vi(0, 32 * FREF) == pytest.approx(0.85)
+    assert bool(logic_bench.r1_misses(parameters, table)) == missed
+
+
+def test_near_flag_table_puts_the_lock_point_there():
+    table = logic_bench.ring_table("ss_hot")[0]
+    moved = logic_bench.near_flag_table(table, 32, 1.16)
+    assert moved.lock_vi(0, 32 * FREF) == pytest.approx(1.16, abs=1e-6)
+    assert moved.frequency(3, 0.85) == table.frequency(3, 0.85)
+    parameters = logic_bench.parameters("ss_hot", table="near_flag32")
+    assert parameters.table.lock_vi(0, 32 * FREF) == pytest.approx(logic_bench.NEAR_FLAG_VI, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_margins_take_the_nearer_flag(order):
+    parameters = linear_parameters()
+    parameters.vi_low, parameters.vi_high = 0.45, 1.25
+    entries = {30: calibrate.Entry(30, 0, 8, 8, 0, True), 31: calibrate.Entry(31, 0, 8, 8, 0, True),
+               32: calibrate.Entry(32, 0, 8, 8, 0, False)}
+    extremes = {30: (0.48, 0.9), 31: (0.85, 1.21), 32: (0.85, 1.30)}
+    table = calibrate.CodeTable({ratio: entries[ratio] for ratio in sorted(entries, reverse=order < 0)})
+    margins, misses = logic_bench.window_margins(parameters, table, extremes)
+    assert margins == pytest.approx({30: 0.03, 31: 0.04, 32: -0.05})
+    assert [miss.split(":")[0] for miss in misses] == ["30", "31"]
+
+
+def test_window_margins_without_windows_fail():
+    parameters = linear_parameters()
+    table = calibrate.CodeTable({30: calibrate.Entry(30, 0, 8, 8, 0, True)})
+    with pytest.raises(ValueError):
+        logic_bench.window_margins(parameters, table, {})
+    with pytest.raises(ValueError):
+        logic_bench.window_margins(parameters, table, {30: (math.inf, -math.inf)})
+
+
+# Pins into the model
+
+class Pin:
+    def __init__(self, value):
+        self.value = value
+
+
+class Pins:
+    def __init__(self, **levels):
+        pins = dict(band=3, pfden=1, rstb=1, divn=6, divk=2, pcode=5, icode=7, fup=0, fdn=0, kup=0, kdn=0, hold=0)
+        pins.update(levels)
+        for name, value in pins.items():
+            setattr(self, name, Pin(value))
+
+
+@pytest.mark.parametrize("levels, force, kick", [({}, 0, 0), ({"fup": 1}, 1, 0), ({"fdn": 1}, -1, 0),
+                                                 ({"kup": 1}, 0, 1), ({"kdn": 1}, 0, -1)])
+def test_harness_maps_force_to_pump_p_and_kick_to_pump_i(levels, force, kick):
+    from lyncet import logic_tests
+
+    harness = logic_tests.Harness(Pins(**levels), linear_parameters())
+    controls = harness.controls(True)
+    assert (controls.force, controls.kick) == (force, kick)
+    assert (controls.ratio, controls.band, controls.pcode, controls.icode) == (30, 3, 5, 7)
+    assert "kup" in logic_tests.OUTPUTS and "kdn" in logic_tests.OUTPUTS
