@@ -26,16 +26,31 @@
 set num_threads=1
 let level = supply
 
-* Every band at VI 0.45, 0.85 and 1.25 V, from the slowest band up. Each run is read over seven periods after
-* 10 ns, so its stop comes from a run already made: the first stops at 60 ns, a band's first level at its slower
-* neighbour's period times 1.1, and every later level at the last period, since VI raises the frequency.
-let skip = 10n
-let stop = 60n
-let period = 0
+* Start and length of every run. A run is read a count of cycles after the swing first passes swing_level,
+* because the ring can sit on its balanced operating point for over 13 ns at ss and -40 C. The run halts now and
+* then to count the rising edges of OUTP - OUTN since then, and ends once there are run_edges of them or at
+* bound_cycles periods of its guess; a ring that never starts leaves a run with no swing, which the post refuses.
+let swing_level = 0.4
+let run_edges = 17
+let bound_cycles = 60
+
+* Every band at VI 0.45, 0.85 and 1.25 V, from the slowest band up, then band 0 at VI 1.2 V, the top of the
+* lock range. Each run's period guess is the last run's period, a band's first level takes the first level of
+* its slower neighbour, and the top takes band 0 at VI 0.85 V. The first guess is band 15's period at tt.
+compose vi_levels values 0.45 0.85 1.25
+let guess = 4n
 let band_period = 0
 let top_period = 0
-let band = 15
-while band > -1
+let run = 0
+while run lt 49
+  let band = 15 - floor(run / 3)
+  let index = run % 3
+  let vi_level = vi_levels[index]
+  if run = 48
+    let band = 0
+    let vi_level = 1.2
+    let guess = top_period
+  end
   let bit0 = level * (band % 2)
   let bit1 = level * (floor(band / 2) % 2)
   let bit2 = level * (floor(band / 4) % 2)
@@ -44,47 +59,74 @@ while band > -1
   alter @vband1[pwl] = [ 0 $&bit1 1u $&bit1 ]
   alter @vband2[pwl] = [ 0 $&bit2 1u $&bit2 ]
   alter @vband3[pwl] = [ 0 $&bit3 1u $&bit3 ]
+  alter vvi dc = $&vi_level
 
   * about 60 points a cycle
   let step = 13p + 1.2p * band
-  let index = 0
-  foreach vi_level 0.45 0.85 1.25
-    alter vvi dc = $vi_level
-    tran $&step $&stop 0 $&step
-    let ring_current = -i(vring_supply)
-    let clkbuf_current = -i(vclkbuf_supply)
-    wrdata run_{$&band}_{$&index} v(outp) v(outn) v(clkout) ring_current clkbuf_current v(vi) v(band3) v(band2) v(band1) v(band0)
 
-    * window period, which sets the next stop
+  * run to the count of edges after the start
+  let bound = bound_cycles * guess
+  let first_check = floor(guess / step)
+  let started = 0
+  let edges = 0
+  let running = 1
+  delete all
+  * The first halt counts time points, since ngspice refuses a stop at a time that lies before the end
+  * of the halted run before this one.
+  stop after $&first_check
+  tran $&step $&bound 0 $&step
+  while running
+    let points = length(time)
+    let now = time[points - 1]
     let difference = v(outp) - v(outn)
-    meas tran window_span trig difference val=0 td=$&skip rise=1 targ difference val=0 td=$&skip rise=8
-    let period = window_span / 7
+    if started = 0
+      if vecmax(abs(difference)) ge swing_level
+        let started = 1
+        let start = vecmin(time + (abs(difference) lt swing_level))
+      end
+    end
+    if started
+      let high = difference gt 0
+      let rising = high[1,points - 1] * (1 - high[0,points - 2]) * (time[1,points - 1] gt start)
+      let edges = floor(mean(rising) * (points - 1) + 0.5)
+      let edge_times = rising * time[1,points - 1]
+      if edges ge 3
+        let guess = (vecmax(edge_times) - vecmin(edge_times + (1 - rising))) / (edges - 1)
+      end
+    end
+    let running = (edges lt run_edges) & (now lt bound * 0.999999)
+    if running
+      let check = now + guess * (1 + started * (2 + (edges ge 3) * (run_edges - edges - 3)))
+      delete all
+      stop when time > $&check
+      resume
+    end
+  end
+  delete all
+  if started = 0
+    echo the ring did not start in band $&band at VI $&vi_level V within $&bound s
+  end
+
+  let ring_current = -i(vring_supply)
+  let clkbuf_current = -i(vclkbuf_supply)
+  if run lt 48
+    wrdata run_{$&band}_{$&index} v(outp) v(outn) v(clkout) ring_current clkbuf_current v(vi) v(band3) v(band2) v(band1) v(band0)
     if index = 0
-      let band_period = period
+      let band_period = guess
     end
     if band = 0 & index = 1
-      let top_period = period
+      let top_period = guess
     end
-    let stop = skip + 8 * period
-    echo finished band $&band at VI $vi_level V
-    let index = index + 1
+    if index = 2
+      let guess = band_period
+    end
+    echo finished band $&band at VI $&vi_level V
+  else
+    wrdata run_top v(outp) v(outn) v(clkout) ring_current clkbuf_current v(vi) v(band3) v(band2) v(band1) v(band0)
+    echo finished the top of the lock range
   end
-  let stop = skip + 8 * 1.1 * band_period
-  let band = band - 1
+  let run = run + 1
 end
-
-* Band 0 at VI 1.2 V, the top of the lock range, bounded by band 0's period at 0.85 V
-alter @vband0[pwl] = [ 0 0 1u 0 ]
-alter @vband1[pwl] = [ 0 0 1u 0 ]
-alter @vband2[pwl] = [ 0 0 1u 0 ]
-alter @vband3[pwl] = [ 0 0 1u 0 ]
-alter vvi dc = 1.2
-let stop = skip + 8 * top_period
-tran 13p $&stop 0 13p
-let ring_current = -i(vring_supply)
-let clkbuf_current = -i(vclkbuf_supply)
-wrdata run_top v(outp) v(outn) v(clkout) ring_current clkbuf_current v(vi) v(band3) v(band2) v(band1) v(band0)
-echo finished the top of the lock range
 
 * Band 8 to band 0 at 20 ns, bit 3 opened through its buffer, then 400 ns in band 0 at VI 1.2 V.
 * A 15 ps step keeps 50 points a cycle at the fastest corner.
@@ -92,6 +134,9 @@ alter @vband3[pwl] = [ 0 $&level 20n $&level 20.1n 0 ]
 tran 15p 420n 0 15p
 wrdata open_bit v(outp) v(outn) v(vi) v(band3) v(band2) v(band1) v(band0)
 echo finished the opened band bit
+
+* cost of the whole bench
+rusage time tranpoints
 .endc
 
 .end

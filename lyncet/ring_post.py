@@ -16,10 +16,14 @@ TOP_BAND = 0
 TOP_VI = 1.2
 VECTORS = ["outp", "outn", "clkout", "ring_current", "clkbuf_current", "vi", "band3", "band2", "band1", "band0"]
 
-# Each run is read over CYCLES periods after SKIP, by which time the ring is within 1 % of its settled period
-# at every corner; settled means the two halves of the window agree within SETTLE_TOLERANCE.
-SKIP = 10e-9
+# Each run starts where OUTP - OUTN first swings SWING_LEVEL either way, since the ring can sit on its balanced
+# operating point for over 13 ns at ss and -40 C. It is read over CYCLES periods from the rising edge that
+# follows START_CYCLES edges after the start, when band 0's bias tail has settled within 0.05 %; settled means
+# the two halves of the window agree within SETTLE_TOLERANCE. The deck runs to RUN_EDGES edges after the start.
+SWING_LEVEL = 0.4
+START_CYCLES = 8
 CYCLES = 7
+RUN_EDGES = START_CYCLES + CYCLES + 2
 SETTLE_TOLERANCE = 0.01
 
 # Opened band bit: bit 3 falls at OPEN_AT (band 8 to band 0) and the run ends at OPEN_END. Every window of
@@ -36,16 +40,26 @@ DRIFT_CYCLES = 4
 OPEN_STEP_LEAST = 0.05
 
 
-def window_edges(time, value, level, skip, cycles=CYCLES):
-    """The first cycles + 1 rising crossings after skip; the two halves of the window must agree."""
+def start_time(time, difference, level=SWING_LEVEL):
+    """First time at which the swing of a differential output reaches level either way; no such time raises."""
+    time = np.asarray(time, dtype=float)
+    swinging = np.abs(np.asarray(difference, dtype=float)) >= level
+    if not np.any(swinging):
+        raise RuntimeError(f"the ring never starts: OUTP - OUTN stays within +-{level:g} V over the whole "
+                           f"{time[-1] * 1e9:.1f} ns run")
+    return float(time[np.argmax(swinging)])
+
+
+def window_edges(time, value, level, start, skip_cycles=START_CYCLES, cycles=CYCLES):
+    """The cycles + 1 rising crossings that follow the first skip_cycles after start; the halves must agree."""
     edges = measure.crossings(time, value, level, 1)
-    edges = edges[edges >= skip]
+    edges = edges[edges >= start]
     if edges.size < 7:
-        raise RuntimeError(f"{edges.size} rising edges after {skip * 1e9:g} ns: the ring does not oscillate")
-    if edges.size < cycles + 1:
-        raise RuntimeError(f"{edges.size} rising edges after {skip * 1e9:g} ns, fewer than the {cycles + 1} "
-                           "of the window: the run stopped too early")
-    edges = edges[:cycles + 1]
+        raise RuntimeError(f"{edges.size} rising edges after {start * 1e9:.2f} ns: the ring does not oscillate")
+    if edges.size < skip_cycles + cycles + 1:
+        raise RuntimeError(f"{edges.size} rising edges after {start * 1e9:.2f} ns, fewer than the "
+                           f"{skip_cycles} skipped and {cycles + 1} of the window: the run stopped too early")
+    edges = edges[skip_cycles:skip_cycles + cycles + 1]
     half = edges.size // 2
     first = (half - 1) / (edges[half - 1] - edges[0])
     second = (edges.size - half - 1) / (edges[-1] - edges[half])
@@ -54,9 +68,9 @@ def window_edges(time, value, level, skip, cycles=CYCLES):
     return edges
 
 
-def settled_frequency(time, value, level, skip, cycles=CYCLES):
-    """Frequency over the first cycles periods after skip."""
-    edges = window_edges(time, value, level, skip, cycles)
+def settled_frequency(time, value, level, start, skip_cycles=START_CYCLES, cycles=CYCLES):
+    """Frequency over the cycles periods that follow the first skip_cycles rising edges after start."""
+    edges = window_edges(time, value, level, start, skip_cycles, cycles)
     return cycles / (edges[-1] - edges[0])
 
 
@@ -100,23 +114,27 @@ def measure_run(path, vdd, band=None, vi=None):
     """Frequency, buffer check and supply powers of one run; band and vi, where given, must match the run's."""
     traces = spice.read_wrdata(path, VECTORS)
     time, outp = traces["outp"]
+    difference = outp - traces["outn"][1]
+    try:
+        start = start_time(time, difference)
+    except RuntimeError as error:
+        raise RuntimeError(f"{path}: {error}") from None
 
     # the run must be the one asked for
-    if band is not None and band_code(traces, vdd, SKIP) != band:
-        raise RuntimeError(f"{path}: ran band {band_code(traces, vdd, SKIP)}, not band {band}")
+    if band is not None and band_code(traces, vdd, start) != band:
+        raise RuntimeError(f"{path}: ran band {band_code(traces, vdd, start)}, not band {band}")
     if vi is not None and abs(vi_level(traces) - vi) > 1e-3:
         raise RuntimeError(f"{path}: ran at VI {vi_level(traces):.3f} V, not {vi} V")
 
-    difference = outp - traces["outn"][1]
-    edges = window_edges(time, difference, 0.0, SKIP)
+    edges = window_edges(time, difference, 0.0, start)
     frequency = CYCLES / (edges[-1] - edges[0])
 
     # the buffer must give a full swing at the ring's frequency; CLKOUT lags, so its window is a cycle shorter
     clock = traces["clkout"][1]
-    window = time >= SKIP
+    window = time >= edges[0]
     if clock[window].min() > 0.1 * vdd or clock[window].max() < 0.9 * vdd:
         raise RuntimeError(f"{path}: CLKOUT swings only {clock[window].min():.2f} to {clock[window].max():.2f} V")
-    clock_frequency = settled_frequency(time, clock, vdd / 2, SKIP, CYCLES - 1)
+    clock_frequency = settled_frequency(time, clock, vdd / 2, edges[0], 0, CYCLES - 1)
     if abs(clock_frequency - frequency) > 0.01 * frequency:
         raise RuntimeError(f"{path}: CLKOUT at {clock_frequency / 1e6:.1f} MHz, ring at {frequency / 1e6:.1f} MHz")
 
@@ -125,7 +143,7 @@ def measure_run(path, vdd, band=None, vi=None):
         "f_mhz": frequency / 1e6,
         "ring_mw": 1e3 * measure.average_power(time, traces["ring_current"][1], vdd, edges[0], edges[-1]),
         "clkbuf_mw": 1e3 * measure.average_power(time, traces["clkbuf_current"][1], vdd, edges[0], edges[-1]),
-        "clkout_duty": high_share(time, clock, vdd / 2, SKIP),
+        "clkout_duty": high_share(time, clock, vdd / 2, edges[0]),
     }
 
 
@@ -204,10 +222,15 @@ def measure_open_bit(path, vdd):
 
     # the opened bit must speed the ring up, or the case judged no band change
     difference = outp - traces["outn"][1]
+    try:
+        start = start_time(time, difference)
+    except RuntimeError as error:
+        raise RuntimeError(f"{path}: {error}") from None
     edges = measure.crossings(time, difference, 0.0, 1)
-    before = edges[(edges >= SKIP) & (edges <= OPEN_AT)]
+    before = edges[(edges >= start) & (edges <= OPEN_AT)]
     if before.size < 3:
-        raise RuntimeError(f"{path}: {before.size} rising edges between {SKIP * 1e9:g} and {OPEN_AT * 1e9:g} ns")
+        raise RuntimeError(f"{path}: {before.size} rising edges between the start at {start * 1e9:.2f} ns and "
+                           f"{OPEN_AT * 1e9:g} ns")
     slower = (before.size - 1) / (before[-1] - before[0])
     starts, frequencies = window_frequencies(edges, DRIFT_CYCLES)
     if slower > (1 - OPEN_STEP_LEAST) * frequencies[-1]:

@@ -106,7 +106,7 @@ def test_stopped_ring_raises():
     time = np.linspace(0, 45e-9, 20001)
     value = np.where(time < 10e-9, np.sin(2 * np.pi * 800e6 * time), 0.3)
     with pytest.raises(RuntimeError, match="does not oscillate"):
-        ring_post.settled_frequency(time, value, 0.0, 15e-9)
+        ring_post.settled_frequency(time, value, 0.0, 5e-9)
 
 
 def test_drifting_ring_raises():
@@ -114,7 +114,7 @@ def test_drifting_ring_raises():
     time = np.linspace(0, 45e-9, 40001)
     value = np.sin(2 * np.pi * (500e6 * time + 5e15 * time ** 2))
     with pytest.raises(RuntimeError, match="not settled"):
-        ring_post.settled_frequency(time, value, 0.0, 15e-9)
+        ring_post.settled_frequency(time, value, 0.0, 5e-9)
 
 
 def test_duty_cycle():
@@ -124,26 +124,69 @@ def test_duty_cycle():
     assert ring_post.high_share(time, value, 0.9, 15e-9) == pytest.approx(0.3, abs=0.005)
 
 
-def test_window_is_the_first_cycles_after_the_skip():
-    print(f"checking that the window holds the first {ring_post.CYCLES} periods after the skip")
-    time = np.linspace(0, 60e-9, 60001)
-    # 800 MHz until 22 ns, then 900 MHz
-    phase = np.where(time < 22e-9, 800e6 * time, 800e6 * 22e-9 + 900e6 * (time - 22e-9))
-    value = np.sin(2 * np.pi * phase)
-    edges = ring_post.window_edges(time, value, 0.0, 10e-9)
+def phase_of(time, frequency):
+    """Phase in cycles of a ring whose frequency in Hz is given at every time point."""
+    return np.concatenate(([0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))))
+
+
+def growing_ring(time, frequency, start, amplitude=1.2, growth=0.3e-9, seed=3):
+    """OUTP - OUTN of a ring that sits on its balanced point with 1 mV of noise until start, then grows to
+    amplitude with the given time constant at frequency (a number or one value a time point), rising from zero
+    at start."""
+    frequency = np.broadcast_to(np.asarray(frequency, dtype=float), time.shape)
+    envelope = np.where(time < start, 0.0, amplitude * (1 - np.exp(-(time - start) / growth)))
+    noise = 1e-3 * np.random.default_rng(seed).standard_normal(time.size) * (time < start)
+    phase = phase_of(time, frequency)
+    return envelope * np.sin(2 * np.pi * (phase - np.interp(start, time, phase))) + noise
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_start_is_where_the_swing_first_passes_the_level_either_way(sign):
+    print(f"checking the start of a ring whose first large swing is {'positive' if sign > 0 else 'negative'}")
+    time = np.linspace(0, 10e-9, 100001)
+    # the envelope passes 0.4 V at 3 ns, and a quarter period later the sine has its first peak
+    envelope = np.clip((time - 2e-9) / 2.5e-9, 0, 1)
+    difference = sign * envelope * np.sin(2 * np.pi * 250e6 * (time - 2e-9))
+    found = ring_post.start_time(time, difference)
+    expected = time[np.argmax(np.abs(difference) >= ring_post.SWING_LEVEL)]
+    assert found == pytest.approx(expected, abs=1e-15)
+    assert 3.0e-9 < found < 3.5e-9
+
+
+def test_ring_that_never_starts_raises():
+    print("checking a ring that stays on its balanced point")
+    time = np.linspace(0, 200e-9, 20001)
+    difference = 0.3 * np.sin(2 * np.pi * 160e6 * time)
+    with pytest.raises(RuntimeError, match="never starts"):
+        ring_post.start_time(time, difference)
+
+
+def test_window_follows_the_skipped_cycles_after_the_start():
+    print(f"checking that the window skips {ring_post.START_CYCLES} edges after the start and holds "
+          f"{ring_post.CYCLES} periods")
+    time = np.linspace(0, 60e-9, 240001)
+    start = 13.5e-9
+    # 700 MHz for the skipped cycles after the start, 800 MHz from half a period before the ninth edge
+    switch = start + (ring_post.START_CYCLES + 0.5) / 700e6
+    difference = growing_ring(time, np.where(time < switch, 700e6, 800e6), start, growth=0.05e-9)
+    found = ring_post.start_time(time, difference)
+    edges = ring_post.window_edges(time, difference, 0.0, found)
     assert edges.size == ring_post.CYCLES + 1
-    assert edges[0] >= 10e-9 and edges[0] - 10e-9 < 1.25e-9
-    assert ring_post.settled_frequency(time, value, 0.0, 10e-9) == pytest.approx(800e6, rel=1e-4)
-    assert ring_post.settled_frequency(time, value, 0.0, 30e-9) == pytest.approx(900e6, rel=1e-4)
+    assert switch < edges[0] < switch + 1 / 700e6
+    assert ring_post.settled_frequency(time, difference, 0.0, found) == pytest.approx(800e6, rel=1e-3)
+
+    # a window from the start itself reads the skipped cycles
+    assert ring_post.settled_frequency(time, difference, 0.0, found, skip_cycles=0) == pytest.approx(700e6, rel=1e-3)
 
 
 def test_run_too_short_for_the_window_raises():
-    print("checking a run that ends before the window's last edge")
-    # CYCLES edges after 10 ns: enough to oscillate, one too few for the window
-    time = np.linspace(0, 10e-9 + (ring_post.CYCLES - 0.5) * 1.25e-9, 20001)
-    value = np.sin(2 * np.pi * 800e6 * time)
+    print("checking a run that ends one edge before the window's last")
+    period = 1.25e-9
+    needed = ring_post.START_CYCLES + ring_post.CYCLES + 1
+    time = np.linspace(0, 10e-9 + (needed - 1.5) * period, 20001)
+    value = np.sin(2 * np.pi * (time - 10e-9) / period) * (time >= 10e-9)
     with pytest.raises(RuntimeError, match="stopped too early"):
-        ring_post.settled_frequency(time, value, 0.0, 10e-9)
+        ring_post.settled_frequency(time, value, 0.0, 10e-9 + 0.1 * period)
 
 
 # Tuning runs as the deck writes them
@@ -161,11 +204,15 @@ def write_columns(path, time, columns):
     np.savetxt(path, data, fmt="%.12e")
 
 
-def write_run(path, frequency, stop, current_mean=1e-3, vdd=VDD, band=5, vi=0.85):
-    """A tuning run of a ring at frequency with a supply current that ripples at the ring's frequency."""
+def write_run(path, frequency, stop, current_mean=1e-3, vdd=VDD, band=5, vi=0.85, start=None, swing=0.6):
+    """A tuning run of a ring at frequency with a supply current that ripples at the ring's frequency; with start,
+    the ring sits on its balanced point until then."""
     time = np.arange(0, stop, 1 / frequency / 80)
-    wave = np.sin(2 * np.pi * frequency * time)
-    outp, outn = 0.9 + 0.6 * wave, 0.9 - 0.6 * wave
+    if start is None:
+        wave = np.sin(2 * np.pi * frequency * time)
+    else:
+        wave = growing_ring(time, frequency, start, amplitude=1.0)
+    outp, outn = 0.9 + swing * wave, 0.9 - swing * wave
     clkout = np.clip(0.9 + 6 * wave, 0, vdd)
     ring = current_mean * (1 + 0.9 * np.sin(2 * np.pi * frequency * time + 1.0))
     clkbuf = 0.2 * current_mean * (1 + 0.9 * np.cos(2 * np.pi * frequency * time))
@@ -192,6 +239,22 @@ def test_run_of_another_band_or_level_raises(tmp_path, band, vi, message):
     write_run(path, 700e6, 25e-9, band=5, vi=0.85)
     with pytest.raises(RuntimeError, match=message):
         ring_post.measure_run(path, VDD, band, vi)
+
+
+def test_late_start_gives_the_settled_frequency(tmp_path):
+    print("checking band 15 at 161.6 MHz that leaves its balanced point only at 13.5 ns, as at ss_cold")
+    path = tmp_path / "run_15_0"
+    stop = 13.5e-9 + (ring_post.RUN_EDGES + 1) / 161.6e6
+    write_run(path, 161.6e6, stop, band=15, vi=0.45, start=13.5e-9)
+    assert ring_post.measure_run(path, VDD, 15, 0.45)["f_mhz"] == pytest.approx(161.6, rel=1e-4)
+
+
+def test_run_that_never_starts_raises(tmp_path):
+    print("checking a run whose ring never leaves its balanced point")
+    path = tmp_path / "run_15_0"
+    write_run(path, 161.6e6, 240e-9, band=15, vi=0.45, swing=0.1)
+    with pytest.raises(RuntimeError, match="never starts"):
+        ring_post.measure_run(path, VDD, 15, 0.45)
 
 
 def test_band_code_reads_every_bit_in_order():
@@ -333,13 +396,28 @@ def written(text, run):
     return [re.sub(r"^v\((\w+)\)$", r"\1", word) for word in line.split()[2:]]
 
 
+def counting_block(text):
+    """The lines that run a deck's transient to its count of edges, without their indent."""
+    lines = [line.strip() for line in text.split("\n")]
+    first = lines.index("* run to the count of edges after the start")
+    last = next(index for index in range(first, len(lines)) if "did not start" in lines[index]) + 1
+    return lines[first:last + 1]
+
+
+def run_settings(text):
+    """The start level, edge count and bound that a deck sets."""
+    return {name: float(re.search(rf"(?m)^let {name} = (\S+)$", text).group(1))
+            for name in ("swing_level", "run_edges", "bound_cycles")}
+
+
 def test_ring_deck_matches_the_post():
-    print("checking benches/ring.sp against the post's levels, window and runs")
+    print("checking benches/ring.sp against the post's levels, start, count and runs")
     text = deck("ring.sp")
-    assert "foreach vi_level " + " ".join(f"{level:g}" for level in ring_post.VI_LEVELS) + "\n" in text
-    assert f"let skip = {ring_post.SKIP * 1e9:g}n\n" in text
-    assert f"rise={ring_post.CYCLES + 1}\n" in text and f"window_span / {ring_post.CYCLES}\n" in text
-    assert f"alter vvi dc = {ring_post.TOP_VI}\n" in text
+    assert "compose vi_levels values " + " ".join(f"{level:g}" for level in ring_post.VI_LEVELS) + "\n" in text
+    assert f"let vi_level = {ring_post.TOP_VI}\n" in text
+    settings = run_settings(text)
+    assert settings["swing_level"] == ring_post.SWING_LEVEL
+    assert settings["run_edges"] == ring_post.RUN_EDGES == ring_post.START_CYCLES + ring_post.CYCLES + 2
     assert written(text, "run_{$&band}_{$&index}") == ring_post.VECTORS
     assert written(text, "run_top") == ring_post.VECTORS
     assert written(text, "open_bit") == ring_post.OPEN_BIT_VECTORS
@@ -349,18 +427,25 @@ def test_ring_deck_matches_the_post():
 
 
 def test_floor_deck_matches_the_post():
-    print("checking benches/ring_floor.sp: band 15 at the lowest VI, written as the bench's first run")
+    print("checking benches/ring_floor.sp: band 15 at the lowest VI, run and written as the bench's first run")
     text = deck("ring_floor.sp")
     assert written(text, "run_15_0") == ring_post.VECTORS
-    assert f"alter vvi dc = {min(ring_post.VI_LEVELS)}\n" in text
+    assert f"let vi_level = {min(ring_post.VI_LEVELS)}\n" in text
     assert all(f"alter @vband{bit}[pwl] = [ 0 $&level 1u $&level ]" in text for bit in range(4))
+
+    # the same start, count, bound, first guess and step as the whole bench's band 15
+    whole = deck("ring.sp")
+    assert run_settings(text) == run_settings(whole)
+    assert counting_block(text) == counting_block(whole)
+    assert re.findall(r"(?m)^let guess = \d\S*$", text) == re.findall(r"(?m)^let guess = \d\S*$", whole)
+    assert "let step = 31p\n" in text and "let step = 13p + 1.2p * band\n" in whole
 
 
 # The post as signoff runs it
 
 def test_floor_post_prints_the_floor(tmp_path, monkeypatch, capsys):
     print("checking the floor post on a 260 MHz run of band 15 at 0.45 V")
-    write_run(tmp_path / "run_15_0", 260e6, 60e-9, band=15, vi=0.45)
+    write_run(tmp_path / "run_15_0", 260e6, 70e-9, band=15, vi=0.45)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setattr("sys.argv", ["ring_post", "--floor"])
