@@ -91,7 +91,7 @@ def main(argv=None):
     axes.set_xlabel("time from the request for 400 MHz (us)")
     axes.set_ylabel("output frequency (MHz),\nhighest in each 20 ns")
     axes.set_title(title(arguments.run), fontsize=8)
-    axes.legend(loc="center right", fontsize=7)
+    axes.legend(loc="upper left", bbox_to_anchor=(0.0, 0.92), fontsize=7)
     figure.tight_layout()
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output)

@@ -12,6 +12,8 @@ The after figures come from the loop bench (`signoff sim signoff/lyncet.toml loo
 | ss_hot | 952.4 MHz (26 to 27) | 867.7 MHz (31 to 32) | 41.1 % (26 to 27) | 13.4 % (18 to 19) |
 | ff_cold | 1012.5 MHz (30 to 31) | 920.3 MHz (31 to 32) | 47.5 % (17 to 18) | 19.5 % (21 to 22) |
 
+The DVFS bench (`signoff sim signoff/lyncet.toml dvfs --schematic`, lyncet_ctrl of a7d8d44 in Icarus around the model) finds the same code tables at every corner and the same figures in its walks: the highest frequency is 894.8, 867.7 and 920.2 MHz and the largest excess 18.0, 13.4 and 19.5 %, against 1051.0 MHz at tt and 1012.6 MHz at ff_cold in the DVFS run of b6c7977.
+
 The excess is the step's highest frequency over the higher of its two frequencies. It is zero for a step whose peak stays at or below that frequency, which every step down does. Relock is 1.48 us at worst at every corner (1.52 us at tt before). The trim-corner relock is 1.84, 1.88 and 1.84 us (1.88, 1.76 and 1.84 us before).
 
 ## What remains
