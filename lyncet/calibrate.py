@@ -43,6 +43,15 @@ LOCK_WINDOWS = 4
 WALK_CYCLES = 50
 CLOSE_CYCLES = KICK_SLOT + 2
 
+# Flag reads: VI is kicked from the preset to the farthest level that a ratio's windows reached, then past it by
+# half cycles of ICODE 0 current that make at least 50 mV at every corner. pump_i's KDN current at ss_hot is 13%
+# below its KUP current, so the down margin takes one half cycle more. A reach of up to 17 half cycles ends a
+# cycle before MARGIN_CYCLE, and the flags are read once the margin's last half has passed the synchronisers.
+FLAG_UP_HALVES = 3
+FLAG_DOWN_HALVES = 4
+FLAG_SLOT = 6
+MARGIN_CYCLE = HOLD_CYCLES + 10
+
 # Codes held while measuring
 BAND_PARK = 15
 ICODE_MEASURE = 0
@@ -184,8 +193,12 @@ class Pins:
         return bisect.bisect_left(self.fb_edges, high) - bisect.bisect_left(self.fb_edges, low)
 
     def synchronised_flags(self, posedge):
-        """VILO and VIHI as the controller reads them at a posedge, through its two flip-flops."""
-        return self.flags[2 * posedge - 3]
+        """VILO and VIHI as the controller reads them at a posedge, through its two flip-flops.
+
+        The decision at a posedge takes the second flip-flop's output from before that edge, which holds the
+        levels at the falling edge two and a half cycles earlier.
+        """
+        return self.flags[2 * posedge - 5]
 
 
 # Calibration sequence
@@ -200,6 +213,7 @@ class _Op:
     slot: int = 0
     park: bool = False
     force: int = 0
+    margin: int = 0
 
 
 class Calibration:
@@ -236,24 +250,33 @@ class Calibration:
             pins.run(idle)
 
     def op(self, ratio, step, spec):
-        """One window with its lead-in: hold, kick, band park and settling, then the count."""
+        """One window with its lead-in: hold, kick, band park and settling, then the count.
+
+        A margin kick runs at ICODE_MEASURE from MARGIN_CYCLE, after the main kick at the op's own code.
+        """
         pins = self.pins
         start = pins.cycle
         held = spec.hold_cycles
         lead = (held or 0) + spec.slot + SETTLE_CYCLES
+        if spec.margin and abs(spec.kick) > 2 * (MARGIN_CYCLE - (held or 0)) - 3:
+            raise ValueError(f"a kick of {spec.kick} half cycles runs into the margin kick")
         direction = 1 if spec.kick > 0 else -1
         for offset in range(lead + spec.window + 1):
             halves = []
             for part in (0, 1):
                 new_codes = offset > 0 or part == 1
-                codes = (ratio, self.pcode, spec.icode) if new_codes else (self.ratio, self.pcode, self.icode)
+                late = 2 * (offset - MARGIN_CYCLE) + part - 1
+                icode = ICODE_MEASURE if spec.margin and late >= 0 else spec.icode
+                codes = (ratio, self.pcode, icode) if new_codes else (self.ratio, self.pcode, self.icode)
                 hold = held is None or offset < held
                 band = BAND_PARK if spec.park and offset < (held or 0) + spec.slot else spec.band
                 index = 2 * (offset - (held or 0)) + part - 1
                 kick = direction if spec.kick and 0 <= index < abs(spec.kick) else 0
+                if spec.margin and 0 <= late < abs(spec.margin):
+                    kick = 1 if spec.margin > 0 else -1
                 halves.append(self._controls(*codes, band, hold, spec.force, kick))
             pins.run(*halves)
-        self.ratio, self.icode, self.band = ratio, spec.icode, spec.band
+        self.ratio, self.icode, self.band = ratio, ICODE_MEASURE if spec.margin else spec.icode, spec.band
         counting = start + lead
         count = pins.count(counting, spec.window)
         self.measurements.append(Measurement(ratio, step, count, (counting - 2) * PERIOD,
@@ -261,7 +284,8 @@ class Calibration:
         return count
 
     def kick_search(self, ratio, step, band, icode, upward, residual):
-        """The kick in the search direction whose count comes nearest the target, and whether one was found.
+        """The kick in the search direction whose count comes nearest the target, whether one was found, and the
+        largest trial.
 
         Upward trials go one half cycle at a time, so that no trial takes the ring more than one step past its
         target. Downward trials gallop from one and then halve the bracket. The count at no kick is the band
@@ -269,7 +293,9 @@ class Calibration:
         """
         low, high, trial, galloping = 0, KICK_LIMIT + 1, 1, not upward
         low_count, high_count = residual, residual
+        reach = 0
         while True:
+            reach = max(reach, trial)
             signed = trial if upward else -trial
             count = self.op(ratio, step, _Op(band, KICK_WINDOW, icode=icode, hold_cycles=HOLD_CYCLES,
                                             kick=signed, slot=KICK_SLOT, park=upward))
@@ -291,7 +317,7 @@ class Calibration:
             if done:
                 nearer = high <= KICK_LIMIT and abs(high_count - KICK_WINDOW) < abs(low_count - KICK_WINDOW)
                 magnitude = high if nearer else low
-                return (magnitude if upward else -magnitude), low < KICK_LIMIT
+                return (magnitude if upward else -magnitude), low < KICK_LIMIT, reach
 
     def integral_window(self, ratio, step, band, kick):
         """One integral window, counted in parts that each start from the preset and the same kick.
@@ -335,7 +361,8 @@ class Calibration:
         pcode, pcode_fits = pick_code(centre - pulled, PCODE_EDGES)
 
         # kick to the lock point at the measuring code
-        first_kick, first_reached = self.kick_search(ratio, "kick_measure", band, ICODE_MEASURE, upward, residual)
+        first_kick, first_reached, first_reach = self.kick_search(ratio, "kick_measure", band, ICODE_MEASURE,
+                                                                  upward, residual)
 
         # integral gain across the lock point: A and C half a nudge above it, B half a nudge below
         centred = first_kick + CENTRE_HALVES
@@ -346,9 +373,19 @@ class Calibration:
         icode, icode_fits = pick_code(first + third - 2 * second, ICODE_EDGES)
 
         # kick again at the stored code
-        kick, reached = self.kick_search(ratio, "kick", band, icode, upward, residual)
+        kick, reached, reach = self.kick_search(ratio, "kick", band, icode, upward, residual)
+
+        # flags past the highest and lowest windows at ICODE 0, and past the farthest trial at the stored code
+        lowest = min(0, centred - NUDGE_HALVES, 0 if upward else -first_reach)
+        reads = [(max(0, centred), ICODE_MEASURE, FLAG_UP_HALVES), (lowest, ICODE_MEASURE, -FLAG_DOWN_HALVES),
+                 (reach, icode, FLAG_UP_HALVES) if upward else (-reach, icode, -FLAG_DOWN_HALVES)]
+        flagged = False
+        for farthest, code, margin in reads:
+            self.op(ratio, "flags", _Op(BAND_PARK, 0, icode=code, hold_cycles=HOLD_CYCLES, kick=farthest,
+                                        slot=FLAG_SLOT, margin=margin))
+            flagged = flagged or any(pins.synchronised_flags(pins.cycle))
         self.after_search_peak[ratio] = max(pins.peaks[peaks_from:])
-        valid = pcode_fits and icode_fits and first_reached and reached and not (vilo or vihi)
+        valid = pcode_fits and icode_fits and first_reached and reached and not (vilo or vihi or flagged)
         return Entry(ratio, band, pcode, icode, kick, valid)
 
     def run(self):
@@ -428,7 +465,8 @@ def package_text():
              ("NUDGE_HALVES", NUDGE_HALVES), ("CENTRE_HALVES", CENTRE_HALVES),
              ("INTEGRAL_PARTS", INTEGRAL_PARTS), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
              ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
-             ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT)]
+             ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT), ("FLAG_UP_HALVES", FLAG_UP_HALVES),
+             ("FLAG_DOWN_HALVES", FLAG_DOWN_HALVES), ("FLAG_SLOT", FLAG_SLOT), ("MARGIN_CYCLE", MARGIN_CYCLE)]
     for name, value in named:
         lines.append(f"  localparam int {name} = {value};")
     lines.append("")

@@ -185,7 +185,8 @@ def calibration_cycles(ratios):
     gain = 2 * (c.SETTLE_CYCLES + c.GAIN_WINDOW + 1)
     kicks = 2 * c.KICK_LIMIT * (c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES + c.KICK_WINDOW + 1)
     integral = 3 * (c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES + c.INTEGRAL_WINDOW + 1)
-    return c.BIAS_CYCLES + c.DIVIDER_CYCLES + (band + gain + kicks + integral) * len(ratios) + 64
+    flags = 3 * (c.HOLD_CYCLES + c.FLAG_SLOT + c.SETTLE_CYCLES + 1)
+    return c.BIAS_CYCLES + c.DIVIDER_CYCLES + (band + gain + kicks + integral + flags) * len(ratios) + 64
 
 
 def r3_worst(search, after, margin):
@@ -284,14 +285,14 @@ RUNS = [
 
 def c1_phases(table, corner="tt", phases=16, microseconds=3.0):
     """Peak ring frequency from the band change that closes the loop at ratio 16, over evenly spread starting
-    phases; calibration leaves the ring at the last ratio's lock point."""
+    phases; calibration ends on a flag read, with the band parked and VI near the last ratio's lock point."""
     parameters_ = calibrate.fast_parameters(parameters(corner))
     last = table[max(entry.ratio for entry in table)]
     start_vi = parameters_.table.lock_vi(last.band, last.ratio * model.FREF)
     if math.isnan(start_vi):
         start_vi = parameters_.vi_preset
-    prior = model.Controls(ratio=last.ratio, band=last.band, pcode=calibrate.PCODE_MEASURE,
-                           icode=last.icode, enable=False)
+    prior = model.Controls(ratio=last.ratio, band=calibrate.BAND_PARK, pcode=calibrate.PCODE_MEASURE,
+                           icode=calibrate.ICODE_MEASURE, enable=False)
     entry = calibrate.closing_entry(table)
     closed = model.Controls(ratio=entry.ratio, band=entry.band, pcode=entry.pcode, icode=entry.icode,
                             enable=True)

@@ -41,7 +41,7 @@ module lyncet_ctrl
   typedef enum logic [2:0] {ST_START, ST_CAL, ST_CLOSE, ST_RUN, ST_STOP} state_t;
   typedef enum logic [3:0] {
     CAL_BAND, CAL_NEIGHBOUR, CAL_VP_CENTRE, CAL_VP_DOWN, CAL_KICK_MEASURE,
-    CAL_INT_A, CAL_INT_B, CAL_INT_C, CAL_KICK
+    CAL_INT_A, CAL_INT_B, CAL_INT_C, CAL_KICK, CAL_FLAGS
   } step_t;
 
   // FB cycle counter in the FB domain
@@ -106,6 +106,7 @@ module lyncet_ctrl
   logic op_park;
   logic op_force_down;
   logic signed [5:0] op_kick;
+  logic signed [3:0] op_margin;
   logic [3:0] op_band;
   logic [3:0] op_icode;
   logic counting;
@@ -126,6 +127,11 @@ module lyncet_ctrl
   logic [1:0] part;
   logic last_part;
   logic signed [5:0] centred, centred_kick;
+  logic [4:0] reach, first_reach;
+  logic signed [4:0] final_kick;
+  logic final_reached;
+  logic [1:0] flag_read;
+  logic flagged;
 
   // Walk, request and lock state
   logic [5:0] present, target, pending_ratio;
@@ -161,6 +167,7 @@ module lyncet_ctrl
   logic n_park;
   logic n_force_down;
   logic signed [5:0] n_kick;
+  logic signed [3:0] n_margin;
   logic [3:0] n_icode;
   logic n_start_op, n_finish;
   logic [10:0] lead, n_lead, n_offset;
@@ -177,6 +184,7 @@ module lyncet_ctrl
   logic [3:0] pcode_pick, icode_pick;
   logic pcode_in, icode_in;
   logic [11:0] window_total;
+  logic signed [5:0] highest_reach, lowest_reach, farthest_reach, below_centre, first_below;
 
   assign lead = (op_hold_all ? 11'd0 : 11'(op_hold_cycles)) + 11'(op_slot) + 11'(SETTLE_CYCLES);
   assign op_done = state == ST_CAL && op_cycle == lead + op_window;
@@ -192,6 +200,18 @@ module lyncet_ctrl
   assign last_part = part == 2'(INTEGRAL_PARTS - 1);
   assign centred = (upward ? $signed({1'b0, kick_found}) : -$signed({1'b0, kick_found})) + 6'(CENTRE_HALVES);
   assign icode_count = $signed({1'b0, count_a}) + $signed({1'b0, part_total}) - $signed({count_b, 1'b0});
+
+  // Farthest kicks of the windows, in half cycles from the preset
+  assign below_centre = centred_kick - 6'(NUDGE_HALVES);
+  assign first_below = upward ? 6'sd0 : -$signed({1'b0, first_reach});
+  assign highest_reach = centred_kick > 6'sd0 ? centred_kick : 6'sd0;
+  assign farthest_reach = upward ? $signed({1'b0, reach}) : -$signed({1'b0, reach});
+
+  always_comb begin
+    lowest_reach = 6'sd0;
+    if (below_centre < lowest_reach) lowest_reach = below_centre;
+    if (first_below < lowest_reach) lowest_reach = first_below;
+  end
 
   // Kick search: one half cycle a trial upward; downward, gallop from one and then halve the bracket
   assign n_kick_high = crossed ? kick_trial : kick_high;
@@ -234,6 +254,7 @@ module lyncet_ctrl
     n_park = op_park;
     n_force_down = op_force_down;
     n_kick = op_kick;
+    n_margin = op_margin;
     n_icode = op_icode;
     n_start_op = 1'b0;
     n_finish = 1'b0;
@@ -250,6 +271,7 @@ module lyncet_ctrl
       n_park = 1'b0;
       n_force_down = 1'b0;
       n_kick = '0;
+      n_margin = '0;
       n_icode = 4'(ICODE_MEASURE);
     end else if (op_done) begin
       n_start_op = 1'b1;
@@ -259,6 +281,7 @@ module lyncet_ctrl
       n_park = 1'b0;
       n_force_down = 1'b0;
       n_kick = '0;
+      n_margin = '0;
       n_icode = 4'(ICODE_MEASURE);
       n_band = chosen_band;
       case (step)
@@ -303,15 +326,38 @@ module lyncet_ctrl
             n_kick = centred;
             n_park = centred > 6'sd0;
             n_window = 11'(PART_WINDOW);
+          end else begin
+            n_step = CAL_FLAGS;
+            n_slot = 4'(FLAG_SLOT);
+            n_window = '0;
+            n_band = 4'(BAND_PARK);
+            n_park = 1'b0;
+            n_icode = 4'(ICODE_MEASURE);
+            n_kick = highest_reach;
+            n_margin = 4'(FLAG_UP_HALVES);
+          end
+        end
+
+        // Flags past the highest and lowest windows at ICODE 0, then past the farthest trial at the stored code
+        CAL_FLAGS: begin
+          if (flag_read != 2'd2) begin
+            n_hold_all = 1'b0;
+            n_hold_cycles = 2'(HOLD_CYCLES);
+            n_slot = 4'(FLAG_SLOT);
+            n_window = '0;
+            n_band = 4'(BAND_PARK);
+            if (flag_read == 2'd0) begin
+              n_kick = lowest_reach;
+              n_margin = -4'(FLAG_DOWN_HALVES);
+            end else begin
+              n_kick = farthest_reach;
+              n_icode = found_icode;
+              n_margin = upward ? 4'(FLAG_UP_HALVES) : -4'(FLAG_DOWN_HALVES);
+            end
           end else if (cal_ratio != 6'(CAL_HIGH)) begin
             n_step = CAL_BAND;
             n_ratio = cal_ratio + 6'd1;
             n_band = 4'd8;
-            n_hold_all = 1'b1;
-            n_hold_cycles = '0;
-            n_slot = '0;
-            n_park = 1'b0;
-            n_icode = 4'(ICODE_MEASURE);
             n_window = 11'(BAND_WINDOW);
           end else begin
             n_start_op = 1'b0;
@@ -419,6 +465,7 @@ module lyncet_ctrl
       op_park <= 1'b0;
       op_force_down <= 1'b0;
       op_kick <= '0;
+      op_margin <= '0;
       op_band <= 4'(BAND_PARK);
       op_icode <= 4'(ICODE_MEASURE);
       counting <= 1'b0;
@@ -448,6 +495,12 @@ module lyncet_ctrl
       part <= '0;
       part_sum <= '0;
       centred_kick <= '0;
+      reach <= '0;
+      first_reach <= '0;
+      final_kick <= '0;
+      final_reached <= 1'b0;
+      flag_read <= '0;
+      flagged <= 1'b0;
       for (int r = 0; r < ENTRIES; r++) begin
         table_band[r] <= '0;
         table_pcode[r] <= '0;
@@ -517,9 +570,10 @@ module lyncet_ctrl
         op_park <= n_park;
         op_force_down <= n_force_down;
         op_kick <= n_kick;
+        op_margin <= n_margin;
         op_icode <= n_icode;
         ratio_p <= n_ratio;
-        icode_p <= n_icode;
+        icode_p <= n_margin != 4'sd0 && n_offset >= 11'(MARGIN_CYCLE) ? 4'(ICODE_MEASURE) : n_icode;
         pcode_p <= 4'(PCODE_MEASURE);
         hold_cal <= n_hold_all || n_offset < 11'(n_hold_cycles);
         band <= n_park && n_offset < 11'(n_hold_cycles) + 11'(n_slot) ? 4'(BAND_PARK) : n_band;
@@ -529,6 +583,11 @@ module lyncet_ctrl
           kick_start <= 1'b1;
           kick_up <= n_kick > 6'sd0;
           kick_magnitude <= n_kick < 6'sd0 ? 5'(-n_kick) : 5'(n_kick);
+        end
+        if (n_margin != 4'sd0 && n_offset == 11'(MARGIN_CYCLE)) begin
+          kick_start <= 1'b1;
+          kick_up <= n_margin > 4'sd0;
+          kick_magnitude <= n_margin < 4'sd0 ? 5'(-n_margin) : 5'(n_margin);
         end
         if (n_offset == n_lead) window_count <= '0;
         else if (counting) window_count <= window_count + 12'(fb_step);
@@ -563,6 +622,7 @@ module lyncet_ctrl
             kick_high <= 5'd16;
             kick_trial <= 5'd1;
             galloping <= !upward;
+            reach <= '0;
           end
           CAL_KICK_MEASURE, CAL_KICK: begin
             kick_low <= n_kick_low;
@@ -571,19 +631,31 @@ module lyncet_ctrl
             kick_trial <= next_trial;
             kick_low_count <= n_low_count;
             kick_high_count <= n_high_count;
+            if (kick_trial > reach) reach <= kick_trial;
             if (kick_done && step == CAL_KICK_MEASURE) begin
               centred_kick <= centred;
               first_reached <= n_kick_low < 5'(KICK_LIMIT);
+              first_reach <= kick_trial > reach ? kick_trial : reach;
             end
             if (kick_done && step == CAL_KICK) begin
+              final_kick <= upward ? $signed(kick_found) : -$signed(kick_found);
+              final_reached <= n_kick_low < 5'(KICK_LIMIT);
+              flag_read <= '0;
+              flagged <= 1'b0;
+              search_band <= '0;
+              search_bit <= 4'd8;
+            end
+          end
+          CAL_FLAGS: begin
+            flag_read <= flag_read + 2'd1;
+            flagged <= flagged | flag_any;
+            if (flag_read == 2'd2) begin
               table_band[cal_index] <= chosen_band;
               table_pcode[cal_index] <= found_pcode;
               table_icode[cal_index] <= found_icode;
-              table_kick[cal_index] <= upward ? $signed(kick_found) : -$signed(kick_found);
-              table_valid[cal_index] <= pcode_fits && found_icode_fits && first_reached
-                                                        && n_kick_low < 5'(KICK_LIMIT) && !flags_at_lock;
-              search_band <= '0;
-              search_bit <= 4'd8;
+              table_kick[cal_index] <= final_kick;
+              table_valid[cal_index] <= pcode_fits && found_icode_fits && first_reached && final_reached
+                                        && !flags_at_lock && !flagged && !flag_any;
               if (n_finish) begin
                 state <= ST_CLOSE;
                 close_cycle <= '0;
@@ -617,6 +689,7 @@ module lyncet_ctrl
             kick_high <= 5'd16;
             kick_trial <= 5'd1;
             galloping <= !upward;
+            reach <= '0;
         end
       end
 

@@ -23,6 +23,10 @@ package lyncet_ctrl_pkg;
   localparam int ICODE_MEASURE = 0;
   localparam int PCODE_MEASURE = 0;
   localparam int KICK_LIMIT = 15;
+  localparam int FLAG_UP_HALVES = 3;
+  localparam int FLAG_DOWN_HALVES = 4;
+  localparam int FLAG_SLOT = 6;
+  localparam int MARGIN_CYCLE = 12;
 
   // count edges of the 16 code bins, nine bits each, code k between edges k and k + 1
   localparam logic [152:0] PCODE_EDGES = {9'd81, 9'd87, 9'd93, 9'd100, 9'd108, 9'd116, 9'd124, 9'd133, 9'd143, 9'd154, 9'd165, 9'd177, 9'd190, 9'd205, 9'd220, 9'd236, 9'd253};

@@ -126,9 +126,9 @@ def test_package_matches_the_constants():
 def test_flags_are_read_through_two_flip_flops():
     pins = calibrate.Pins(stand_in())
     pins.flags = [(False, False)] * 7 + [(True, False)] + [(False, True)] * 4
-    assert pins.synchronised_flags(5) == (True, False)
-    assert pins.synchronised_flags(6) == (False, True)
-    assert pins.synchronised_flags(4) == (False, False)
+    assert pins.synchronised_flags(6) == (True, False)
+    assert pins.synchronised_flags(7) == (False, True)
+    assert pins.synchronised_flags(5) == (False, False)
 
 
 def test_closing_at_the_lowest_ratio():
@@ -143,3 +143,76 @@ def test_closing_at_the_lowest_ratio():
     assert held.hold and held.band == 11
     assert kick.kick == -1 and kick.force == 0 and steps[3][0] == pytest.approx(3 * PERIOD / 2)
     assert (rest.force, rest.kick, rest.band) == (0, 0, 11)
+
+
+# Flag reads past the windows
+
+@pytest.mark.parametrize("icode, kick, margin, flag", [(14, 5, calibrate.FLAG_UP_HALVES, "vi_high"),
+                                                    (0, -3, -calibrate.FLAG_DOWN_HALVES, "vi_low")])
+def test_flag_read_kicks_past_the_trial_and_sees_its_last_half(icode, kick, margin, flag):
+    parameters = stand_in()
+    calibration = calibrate.Calibration(parameters, [24])
+    calibration.start_up()
+    pins = calibration.pins
+    pumps = parameters.pumps
+    level = 0.85 + (kick * pumps.ii(icode) + margin * pumps.ii(0)) * calibrate.HALF / pumps.ci_f
+    outward = 1 if margin > 0 else -1
+    seen = []
+    run = pins.run
+    pins.run = lambda *halves: (seen.extend(halves), run(*halves))
+    for offset, raised in ((-0.002, True), (0.002, False)):
+        setattr(pins.loop.parameters, flag, level + outward * offset)
+        seen.clear()
+        calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, icode=icode,
+                                                  hold_cycles=calibrate.HOLD_CYCLES, kick=kick,
+                                                  slot=calibrate.FLAG_SLOT, margin=margin))
+        kicks = [(controls.icode, controls.kick) for controls in seen if controls.kick]
+        print(f"{flag} {level + outward * offset:.4f} V, VI {pins.loop.state.vi:.4f} V, kicks {kicks}")
+        assert pins.loop.state.vi == pytest.approx(level, abs=1e-6)
+        assert kicks == [(icode, outward)] * abs(kick) + [(0, outward)] * abs(margin)
+        assert all(controls.band == calibrate.BAND_PARK for controls in seen)
+        assert any(pins.synchronised_flags(pins.cycle)) is raised
+
+
+def test_flag_read_refuses_a_kick_into_its_margin():
+    calibration = calibrate.Calibration(stand_in(), [24])
+    with pytest.raises(ValueError):
+        calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES,
+                                                  kick=18, slot=calibrate.FLAG_SLOT, margin=3))
+
+
+def test_flag_margins_make_50_mv_at_every_corner():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        pumps = logic_bench.pumps(corner)
+        step = pumps.ii(0) * calibrate.HALF / pumps.ci_f
+        print(f"{corner}: {calibrate.FLAG_UP_HALVES * step * 1e3:.1f} mV up, "
+              f"{calibrate.FLAG_DOWN_HALVES * step * 1e3:.1f} mV down")
+        assert calibrate.FLAG_UP_HALVES * step >= 0.05
+        assert calibrate.FLAG_DOWN_HALVES * step >= 0.05
+
+
+# Lock points on the stand-in ring: ratio 25 above the preset, ratio 23 below it
+LOCKS = {25: 0.9539, 23: 0.7722}
+
+
+@pytest.mark.parametrize("ratio, flag, distance, valid", [
+    (25, "vi_high", 0.08, False), (25, "vi_high", 0.15, True),
+    (23, "vi_low", -0.08, False), (23, "vi_low", -0.18, True),
+])
+def test_lock_point_near_a_flag_is_invalid(ratio, flag, distance, valid):
+    parameters = stand_in()
+    lock = LOCKS[ratio]
+    entry = calibrate.calibrate(replace(parameters, **{flag: lock + distance}), [ratio])[ratio]
+    print(f"ratio {ratio}, {flag} {lock + distance:.3f} V: {entry}")
+    assert parameters.table.lock_vi(entry.band, ratio * model.FREF) == pytest.approx(lock, abs=0.001)
+    assert entry.valid is valid
+
+
+@pytest.mark.parametrize("ratio, flag, distance", [(25, "vi_high", 0.08), (23, "vi_low", -0.08)])
+def test_near_flag_ratio_is_caught_by_the_margin_kick(monkeypatch, ratio, flag, distance):
+    lock = LOCKS[ratio]
+    monkeypatch.setattr(calibrate, "FLAG_UP_HALVES", 0)
+    monkeypatch.setattr(calibrate, "FLAG_DOWN_HALVES", 0)
+    entry = calibrate.calibrate(replace(stand_in(), **{flag: lock + distance}), [ratio])[ratio]
+    print(f"ratio {ratio} without the margin kick: {entry}")
+    assert entry.valid

@@ -6,4 +6,4 @@ The logic bench's near-flag case (x3_near_flag) runs the ss_hot table with band 
 
 The controller's calibration on the model (calibrate.Calibration, which the logic bench shows picks the controller's table) was run by a script outside the project for ratios 31 and 32, with ratio 32's lock point moved from 1.08 to 1.19 V in 10 mV steps. Ratio 32 stays valid up to a lock point of 1.12 V, and its highest window is then 1.165 V, 22 mV under VIHI. From 1.13 V on it is invalid. Windows A and C sit two half cycles of ICODE 0 current above the kick that the search finds (about 36 mV at ss_hot), and an upward kick trial can end one step past the lock point, so a lock point more than about 1.10 V at 1.71 V leaves a window inside the 50 mV. The measured tables meet the margin with room: the least margin of a valid ratio is 274 mV at tt, 64.3 mV at ss_hot (ratio 32) and 274 mV at ff_cold (same run).
 
-Not fixed. The margin can be kept by the logic alone if calibration reads the flags once more with VI kicked a few half cycles of ICODE 0 current past window A (three half cycles are 54 to 103 mV over the three corners with the logic bench's pump currents) and marks the ratio invalid when either flag rises. That adds one short window to every ratio and changes calibrate.py and the controller together.
+Fixed in the logic. Calibration now reads the flags three times at the end of each ratio, with VI kicked past the farthest windows by 3 half cycles of KUP or 4 of KDN at ICODE 0, and marks the ratio invalid when either flag rises (the note on the flag reads past the windows). In the near-flag case ratio 31 is now invalid as well, since its first read reaches 1.192 V, and the case's X3 check passes. With no valid ratio left in the case, its check of lock at the closing ratio is missed instead (`signoff sim signoff/lyncet.toml logic --out /work/runs/flags/logic_full`, model).
