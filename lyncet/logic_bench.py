@@ -279,7 +279,7 @@ RUNS = [
     *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_LOW, LEAKAGE_HIGH), leakage_a=amount,
           reference="ss_hot") for amount in (22e-9, -22e-9, 67e-9, -67e-9) for sign in ["+" if amount > 0 else "-"]),
     Run("c6_invalid_path", "invalid_path", "tt", (16, 19), table="hole18", hole=18),
-    Run("x3_near_flag", "near_flag", "ss_hot", (31, 32), table="near_flag32", twin=True),
+    Run("x3_near_flag", "near_flag", "ss_hot", (30, 32), table="near_flag32", twin=True),
 ]
 
 
