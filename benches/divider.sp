@@ -67,11 +67,21 @@ xdivk0 divk0_src 0 0 vdd vdd divk0 sky130_fd_sc_hd__buf_1
 xdiv vdd_divider 0 rstb divck divn2 divn1 divn0 divk1 divk0 muxout fb divider
 xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 
+* Keep only the vectors that the post and the power measure read, which halves the run's memory
+.save i(vdivider) v(vdd_divider) v(divck) v(muxout) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0)
++ v(xdiv.xfront.x) v(xdiv.xfront.y) v(xdiv.xfront.xb) v(xdiv.xfront.yb)
++ v(xdiv.xfront.c_x) v(xdiv.xfront.c_y) v(xdiv.xfront.c_xb) v(xdiv.xfront.c_yb)
++ v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb)
++ v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
+
 * KLU and device bypass shorten the run by about a third. The 1 Gohm shunts give the TSPC nodes that float at DC
 * a level, so the operating point converges without gmin stepping (where bypass once left a false state); they
 * leak 1.7 nA a node.
 .options klu rshunt=1e9 bypass=1
-.tran 2p {tp*466} 0 {tp/50}
+
+* The largest step, not the error control, sets the edge times: at a 40th of the input period the window margin and
+* quadrature figures stay within 2 ps of a 100th, and at a 25th the quadrature figure moves by 8 ps
+.tran 2p {tp*466} 0 {tp/40}
 
 .control
 set num_threads=1
@@ -81,6 +91,8 @@ meas tran divider_current avg i(vdivider) from=20n to=400n
 let divider_power_mw = -1000*divider_current*v(vdd_divider)[0]
 echo divider_power_mw = $&divider_power_mw
 wrdata divider.dat v(divck) v(muxout) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.x) v(xdiv.xfront.y) v(xdiv.xfront.xb) v(xdiv.xfront.yb) v(xdiv.xfront.c_x) v(xdiv.xfront.c_y) v(xdiv.xfront.c_xb) v(xdiv.xfront.c_yb) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
+* print the run's time and counts for the CPU table
+rusage all
 .endc
 
 .end

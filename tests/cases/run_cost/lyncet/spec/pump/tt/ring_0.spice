@@ -1,0 +1,2 @@
+* Lyncet ring speed
+.end
