@@ -50,10 +50,17 @@ xfbload fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__inv_1
 + v(xdiv.xcount.xp0.a_1283_21#)={vdd*(1-pointer0)}
 + v(xdiv.xcount.xp0.a_543_47#)={vdd*(1-pointer0)}
 
+* Keep only the vectors that the post reads
+.save v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0)
++ v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb)
++ v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
+
 * KLU for run time. The 1 Gohm shunts give the TSPC nodes that float at DC a level, so the operating point
 * converges with the states set below instead of falling back to a transient start. No device bypass.
 .options klu rshunt=1e9
-.tran 2p {tp*89} 0 {tp/50}
+
+* The largest step is a 40th of the input period, as in the divider bench
+.tran 2p {tp*89} 0 {tp/40}
 
 .control
 * case 1: ratio 16, XB latch set alone, pointer at X, K = 0
@@ -108,6 +115,8 @@ reset
 run
 wrdata divider_startup_4.dat v(divck) v(fb) v(divn2) v(divn1) v(divn0) v(divk1) v(divk0) v(xdiv.xfront.on_x) v(xdiv.xfront.on_y) v(xdiv.xfront.on_xb) v(xdiv.xfront.on_yb) v(xdiv.sx) v(xdiv.sy) v(xdiv.sxb) v(xdiv.syb)
 
+* print the time and counts of all four cases for the CPU table
+rusage all
 .endc
 
 .end
