@@ -74,8 +74,9 @@ test: setup netlists layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off every configuration at once, print each log and the open items whatever the verdict, and keep the
-# worst exit code. The drawn front end's short run takes the cores that the loop's long lock runs leave free.
+# Sign off every configuration at once, print each log, the open items and the CPU time by bench whatever the
+# verdict, and keep the worst exit code. The drawn front end's short run takes one core beside the loop's, whose
+# pool fills every core.
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -83,14 +84,21 @@ signoff: netlists layout
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); rm -f build/logs/signoff-$$name.*; \
-		( $(SIGNOFF) run $$config > build/logs/signoff-$$name.log 2>&1; \
+		jobs=$$(test $$name = divider_front && echo "-j 1"); \
+		( $(SIGNOFF) run $$config $$jobs > build/logs/signoff-$$name.log 2>&1; \
 		  echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
 		test "$$(cat build/logs/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	$(MAKE) --no-print-directory run-cost || status=1; exit $$status
+
+# CPU time of the last sign-off run, by bench and run
+.PHONY: run-cost
+run-cost:
+	$(PYTHON) -m lyncet.run_cost $(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config))))
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -129,7 +137,7 @@ plots:
 # not stop on one. The divider runs at 800 MHz only. loop_margin's block runs start three ngspice processes of
 # their own, so it runs alone on two cores.
 CROSSINGS ?= ss_cold ff_hot_low ss_low_passives ff_high_passives
-CROSSING_BENCHES := ring ring_floor divider_startup pump bias
+CROSSING_BENCHES := ring ring_floor divider_startup pump pump_codes bias
 CROSSING_CONFIG := signoff/crossings/lyncet.toml
 CROSSING_FRONT_CONFIG := signoff/crossings/divider_front.toml
 

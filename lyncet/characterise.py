@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, spice
+from . import measure, model, run_cost, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 RING_WIRES = ROOT / "spice" / "ring_wires.spice"
@@ -592,3 +592,5 @@ if __name__ == "__main__":
     except (RuntimeError, ValueError, OSError) as error:
         print(f"characterise failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.usage_line(), flush=True)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, characterise, logic_bench, loop_bench, model, spice
+from . import calibrate, characterise, logic_bench, loop_bench, model, run_cost, spice
 
 HIGH = calibrate.RATIO_HIGH
 LOW = calibrate.RATIO_LOW
@@ -326,3 +326,5 @@ if __name__ == "__main__":
     except (RuntimeError, ValueError, OSError) as error:
         print(f"dvfs bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.usage_line(), flush=True)

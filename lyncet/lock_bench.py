@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import characterise
+from . import characterise, run_cost
 from . import calibrate as calibration
 from . import lockmeasure, measure, model, spice
 from .loop_bench import RATIOS
@@ -416,3 +416,5 @@ if __name__ == "__main__":
     except (RuntimeError, ValueError) as error:
         print(f"lock bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.usage_line(), flush=True)

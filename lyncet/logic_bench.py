@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, model
+from . import calibrate, model, run_cost
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "lyncet_ctrl_pkg.sv", ROOT / "rtl" / "lyncet_ctrl.sv"]
@@ -410,4 +410,7 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    try:
+        sys.exit(main(sys.argv[1:]))
+    finally:
+        print(run_cost.usage_line(), flush=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, model, spice
+from . import characterise, model, run_cost, spice
 
 RATIOS = range(16, 33)
 RELOCK_WINDOW_S = 100e-12
@@ -296,7 +296,16 @@ def main(argv=None):
                         help="only calibrate at -40 C and run at 125 C with the codes held, and the reverse")
     parser.add_argument("--margin", action="store_true",
                         help="only the block runs, the calibration and the least phase margin over every ratio")
+    parser.add_argument("--processes", type=int, default=characterise.PROCESSES,
+                        help="ngspice processes at once in the block runs and the noise runs")
     options = parser.parse_args(argv)
+    if options.processes < 1:
+        parser.error("--processes takes a whole number from 1")
+
+    # keep to the cores that signoff's pool gives this run
+    characterise.PROCESSES = options.processes
+    from . import noise
+    noise.PROCESSES = min(noise.PROCESSES, options.processes)
     from . import calibrate
 
     header, netlist = spice.signoff_files()
@@ -385,3 +394,5 @@ if __name__ == "__main__":
     except (RuntimeError, ValueError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.usage_line(), flush=True)

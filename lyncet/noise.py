@@ -13,6 +13,9 @@ from . import characterise, measure, model, spice
 BAND_HZ = (10e3, 12.5e6)
 POINTS_PER_DECADE = 10
 
+# ngspice runs side by side
+PROCESSES = 2
+
 # Impulse sensitivity: small charge kicks on OUTP, one every few ring cycles, each a little later in its cycle
 KICKS = 20
 KICK_SPACING = 3
@@ -428,7 +431,7 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
           f"band {entry.band}, VI {vi:.3f} V", flush=True)
     deck, kicks, step_at = isf_deck(header, netlist, vdd, entry.band, vi, period)
     plain_deck, _, _ = isf_deck(header, netlist, vdd, entry.band, vi, period, reference=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         characterise.results([pool.submit(spice.run, deck, folder / "isf", "isf", outputs=["isf"]),
                               pool.submit(spice.run, plain_deck, folder / "isf", "isf_reference",
                                           outputs=["isf_reference"])])
@@ -458,7 +461,7 @@ def jitter_budget(header, netlist, folder, vdd, parameters, entry, vi, write_spe
     print("noise: bias, pumps, Rp and the ring's bias devices by .noise at lock", flush=True)
     outputs = [f"core_{phase}" for phase in range(PHASES)]
     levels_static = {node: float(levels[node][0]) for node in CORE_NODES}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         characterise.results([
             pool.submit(spice.run, core_deck(header, netlist, vdd, entry.band, vi, levels), folder / "core", "core",
                         outputs=outputs),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice
+from . import measure, run_cost, spice
 
 REFERENCE_HZ = 25e6
 PERIOD = 1 / REFERENCE_HZ
@@ -607,3 +607,5 @@ if __name__ == "__main__":
     except (RuntimeError, ValueError, OSError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.usage_line(), flush=True)

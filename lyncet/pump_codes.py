@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, spice
+from . import characterise, run_cost, spice
 
 PUMPS = {"p": "pump_p", "i": "pump_i"}
 
@@ -89,3 +89,5 @@ if __name__ == "__main__":
     except (RuntimeError, ValueError, OSError) as error:
         print(f"pump code bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.usage_line(), flush=True)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, lock_bench, lockmeasure, model, spice
+from . import characterise, lock_bench, lockmeasure, model, run_cost, spice
 from .loop_bench import RATIOS
 
 FREF = model.FREF
@@ -281,3 +281,5 @@ if __name__ == "__main__":
     except (RuntimeError, ValueError) as error:
         print(f"ratio cycles failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(run_cost.usage_line(), flush=True)
