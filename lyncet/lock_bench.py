@@ -362,7 +362,7 @@ def main(argv=None):
     print(f"{RUN}: REF {STEP * 1e9:g} ns ahead of FB, {cycles} reference cycles", flush=True)
     run = run_transistors(header, netlist, folder, vdd, ratio, entry, vi, cycles)
     print(f"cost: the {RUN} simulated {run['simulated'] * 1e9:.1f} ns in {run['points']} time points and "
-          f"{run['seconds']:.1f} CPU s", flush=True)
+          f"{run['seconds']:.1f} s of ngspice analysis (wall clock)", flush=True)
     offset = lockmeasure.free_offset_pct(run["free_period"], PERIOD)
     print(f"{RUN}: FB period {run['free_period'] * 1e9:.4f} ns before the detector starts, so the ring runs "
           f"{abs(offset):.3f} % {'slow' if offset > 0 else 'fast'} at the preset codes and VI", flush=True)

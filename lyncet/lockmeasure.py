@@ -168,7 +168,10 @@ def count_errors(counts, ratio):
 
 
 def run_cost(log):
-    """(time points, CPU seconds) of the last analysis in an ngspice log with rusage output."""
+    """(time points, seconds) of the last analysis in an ngspice log with rusage output.
+
+    ngspice's analysis time is wall-clock time, so it grows when more processes run than there are cores.
+    """
     points = re.findall(r"(?m)^Transient timepoints = (\d+)\s*$", log)
     seconds = re.findall(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", log)
     if not points or not seconds:

@@ -64,7 +64,9 @@ and VIHI low. A window that differs by two or more, or a VI flag held for a whol
 | en | out | 1 | bias enable, high from the first cycle after reset |
 | rstb | out | 1 | divider reset, low for the first 128 cycles |
 | pfden | out | 1 | detector enable, high once the loop is closed |
-| fup, fdn | out | 1 each | force both pumps up or down |
+| fup | out | 1 | tied low; pump_p's FUP pin is not used yet |
+| fdn | out | 1 | forces pump_p down for the proportional-gain window |
+| kup, kdn | out | 1 each | force pump_i up or down for KICK, the integral-gain windows and the flag reads |
 | hold | out | 1 | preset VI |
 | pcode, icode, band | out | 4 each | pump codes and ring band |
 | divn, divk | out | 3, 2 | N - 1 and K |
@@ -98,14 +100,15 @@ and window lengths are shared with the model's copy of the algorithm through `rt
 | EN | in | bias enable |
 | PFDEN | in | detector enable; low holds UP and DN off |
 | RSTB | in | divider reset, active low |
-| FUP, FDN | in | force both pumps up or down (calibration and KICK) |
+| FUP, FDN | in | force pump_p up or down (the proportional-gain window) |
+| KUP, KDN | in | force pump_i up or down (KICK, the integral-gain windows and the flag reads) |
 | HOLD | in | presets VI from its own divider inside pump_i |
 | PCODE[3:0], ICODE[3:0] | in | pump currents, Ip = I0p·1.074^PCODE and Ii = I0i·1.074^ICODE |
 | BAND[3:0] | in | ring band, 0 fastest |
 | DIVN[2:0], DIVK[1:0] | in | ratio 4N + K |
 | CLKOUT | out | tile clock, drives a 200 fF clock root |
 | FB | out | divided clock at the detector |
-| VILO, VIHI | out | VI below 0.45 V or above 1.25 V |
+| VILO, VIHI | out | VI below 9/36 or above 25/36 of VDD (0.45 V and 1.25 V at 1.8 V) |
 
 ## Performance
 
