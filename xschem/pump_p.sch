@@ -21,9 +21,9 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p14 lab=VMID}
 C {devices/opin.sym} -400 -120 0 0 {name=p15 lab=VP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MREF
 L=1
-W=9.78
+W=0.5
 nf=1
-mult=1
+mult=18
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=IPU}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IPU}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {diode on IPU, sized so the port sits near VDD-0.8 V} 40 -60 0 0 0.2 0.2 {}
+T {diode on IPU, 18 0.5 um units, the unit of every chain mirror} 40 -60 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 260 0 0 0 {name=xcb0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 220 0 0 0 {name=l5 lab=PCODE0}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=PCODE0B}
@@ -56,9 +56,9 @@ C {devices/lab_pin.sym} 1080 0 0 0 {name=l12 lab=PCODE3B}
 T {code complement} 1070 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=MA
 L=1
-W=6.75
+W=0.5
 nf=1
-mult=1
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1320 30 0 0 {name=l13 lab=NAS}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l14 lab=IPU}
 C {devices/lab_pin.sym} 1320 -30 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l16 lab=VDD}
-T {chain unit, 13.8 uA} 1340 -60 0 0 0.2 0.2 {}
+T {chain unit, 13 units} 1340 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=MAS
 L=0.15
 W=1
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1840 30 0 0 {name=l21 lab=NAXS}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l22 lab=IPU}
 C {devices/lab_pin.sym} 1840 -30 0 0 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 1840 0 0 0 {name=l24 lab=VDD}
-T {extra leg 0.074 of unit} 1860 -60 0 0 0.2 0.2 {}
+T {extra leg, 1 unit of 13: x1.077} 1860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 0 0 0 {name=MAXS
 L=0.15
 W=1
@@ -132,9 +132,9 @@ C {devices/lab_pin.sym} 2100 0 0 0 {name=l28 lab=VDD}
 T {code switch} 2120 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 0 0 0 {name=MNA
 L=1
-W=4
+W=0.5
 nf=1
-mult=1
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 2360 -30 0 0 {name=l29 lab=NA}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l30 lab=NA}
 C {devices/lab_pin.sym} 2360 30 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 2360 0 0 0 {name=l32 lab=VSS}
-T {stage diode} 2380 -60 0 0 0.2 0.2 {}
+T {stage diode, 13 units} 2380 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MB
 L=1
-W=4
+W=0.5
 nf=1
-mult=1
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -167,7 +167,7 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l33 lab=NBS}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l34 lab=NA}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l36 lab=VSS}
-T {chain unit} 40 200 0 0 0.2 0.2 {}
+T {chain unit, 13 units} 40 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 260 0 0 {name=MBS
 L=0.15
 W=0.5
@@ -189,9 +189,9 @@ C {devices/lab_pin.sym} 280 260 0 0 {name=l40 lab=VSS}
 T {always-on twin of the code switch} 300 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 260 0 0 {name=MBX
 L=1
-W=0.614
+W=0.5
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 540 230 0 0 {name=l41 lab=NBXS}
 C {devices/lab_pin.sym} 500 260 0 0 {name=l42 lab=NA}
 C {devices/lab_pin.sym} 540 290 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 540 260 0 0 {name=l44 lab=VSS}
-T {extra leg 0.1535 of unit} 560 200 0 0 0.2 0.2 {}
+T {extra leg, 2 units of 13: x1.154} 560 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 260 0 0 {name=MBXS
 L=0.15
 W=0.5
@@ -227,9 +227,9 @@ C {devices/lab_pin.sym} 800 260 0 0 {name=l48 lab=VSS}
 T {code switch} 820 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 260 0 0 {name=MPB
 L=1
-W=6.75
+W=0.5
 nf=1
-mult=1
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -243,12 +243,12 @@ C {devices/lab_pin.sym} 1060 290 0 0 {name=l49 lab=NB}
 C {devices/lab_pin.sym} 1020 260 0 0 {name=l50 lab=NB}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l51 lab=VDD}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l52 lab=VDD}
-T {stage diode} 1080 200 0 0 0.2 0.2 {}
+T {stage diode, 12 units} 1080 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 260 0 0 {name=MC
 L=1
-W=6.75
+W=0.5
 nf=1
-mult=1
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -262,7 +262,7 @@ C {devices/lab_pin.sym} 1320 290 0 0 {name=l53 lab=NCS}
 C {devices/lab_pin.sym} 1280 260 0 0 {name=l54 lab=NB}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l55 lab=VDD}
 C {devices/lab_pin.sym} 1320 260 0 0 {name=l56 lab=VDD}
-T {chain unit} 1340 200 0 0 0.2 0.2 {}
+T {chain unit, 12 units} 1340 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 260 0 0 {name=MCS
 L=0.15
 W=1
@@ -284,9 +284,9 @@ C {devices/lab_pin.sym} 1580 260 0 0 {name=l60 lab=VDD}
 T {always-on twin of the code switch} 1600 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 260 0 0 {name=MCX
 L=1
-W=2.231
+W=0.5
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} 1840 290 0 0 {name=l61 lab=NCXS}
 C {devices/lab_pin.sym} 1800 260 0 0 {name=l62 lab=NB}
 C {devices/lab_pin.sym} 1840 230 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1840 260 0 0 {name=l64 lab=VDD}
-T {extra leg 0.3305 of unit} 1860 200 0 0 0.2 0.2 {}
+T {extra leg, 4 units of 12: x1.333} 1860 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 260 0 0 {name=MCXS
 L=0.15
 W=1
@@ -322,9 +322,9 @@ C {devices/lab_pin.sym} 2100 260 0 0 {name=l68 lab=VDD}
 T {code switch} 2120 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 260 0 0 {name=MNC
 L=1
-W=4
+W=0.5
 nf=1
-mult=1
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -338,12 +338,12 @@ C {devices/lab_pin.sym} 2360 230 0 0 {name=l69 lab=NC}
 C {devices/lab_pin.sym} 2320 260 0 0 {name=l70 lab=NC}
 C {devices/lab_pin.sym} 2360 290 0 0 {name=l71 lab=VSS}
 C {devices/lab_pin.sym} 2360 260 0 0 {name=l72 lab=VSS}
-T {stage diode} 2380 200 0 0 0.2 0.2 {}
+T {stage diode, 13 units} 2380 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MD
 L=1
-W=3.24
+W=0.5
 nf=1
-mult=1
+mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 20 490 0 0 {name=l73 lab=NDS}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l74 lab=NC}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l76 lab=VSS}
-T {last chain unit, 0.81 of its stage diode, sets the code-0 current} 40 460 0 0 0.2 0.2 {}
+T {last chain unit, 10 units of the 13 in its diode, sets the code-0 current} 40 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 520 0 0 {name=MDS
 L=0.15
 W=0.5
@@ -379,9 +379,9 @@ C {devices/lab_pin.sym} 280 520 0 0 {name=l80 lab=VSS}
 T {always-on twin of the code switch} 300 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 520 0 0 {name=MDX
 L=1
-W=2.496
+W=0.5
 nf=1
-mult=1
+mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -395,7 +395,7 @@ C {devices/lab_pin.sym} 540 490 0 0 {name=l81 lab=NDXS}
 C {devices/lab_pin.sym} 500 520 0 0 {name=l82 lab=NC}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 540 520 0 0 {name=l84 lab=VSS}
-T {extra leg 0.7704 of unit} 560 460 0 0 0.2 0.2 {}
+T {extra leg, 8 units of 10: x1.8, well above the lower bits' product of 1.66} 560 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MDXS
 L=0.15
 W=0.5
