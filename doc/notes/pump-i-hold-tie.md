@@ -2,7 +2,7 @@
 
 HOLD presets VI from pump_i's own divider through a 40 um transmission gate. With HOLD low both divider switches were off and the divider's output VPRE floated up to 1.50 V, so the whole difference to VI lay across the off lvt PMOS of the gate, which carried 140 nA into Ci at ff, 125 C, 1.71 V. The loop cancels that current with net down charge in every cycle, and at ratio 32's codes the static phase error reached -117.5 ps there.
 
-VPRE is now tied to VDUMP while HOLD is low, through a small transmission gate (MTN, MTP). VDUMP is the output of the pump's own follower and sits within a few millivolts of VI, so the off hold gate sees almost no voltage. The tie and the divider never conduct together. The tie's gate is on only while HOLD is low and the divider's top switch is off (TIE = !HOLD & HOLDDB), and the divider's bottom switch turns on only once HOLD is high and the tie is off (HOLDD = HOLD & TIEB). Both are kit nor2b cells, so the chain settles in one way for each level of HOLD.
+VPRE is now tied to VDUMP while HOLD is low, through a small transmission gate (MTN, MTP). VDUMP is the output of the pump's own follower and sits within a few millivolts of VI, so the off hold gate sees almost no voltage. The tie and the divider never conduct together. The tie's gate is on only while HOLD is low and the divider's top switch is off (TIE = !HOLD & HOLDDB), and the divider's bottom switch turns on only once HOLD is high and the tie is off (HOLDD = HOLD & TIEB). Both are kit nor2b cells, so the chain settles in one way for each level of HOLD. At ss, -40 C, 1.71 V the tie opens 0.3 ns after HOLD rises and the divider's bottom switch closes 1.2 ns after that; when HOLD falls the divider's top switch is off 1.6 ns after HOLD and the tie closes 0.3 ns later (a transient of the pump_i bench's preset with the gate nodes written, schematic).
 
 Whatever leaks into VPRE now flows through the tie into the dump, where the replica-bias amplifier answers it with a down current offset. With the old top switch (pfet_01v8, 40 um) that was 0.3 to 1.4 uA at ff, 125 C, several percent of pump_i's current at the codes used there. The top switch is now a 200 um pfet_01v8_hvt, which leaks 3 to 5 nA in the same operating point.
 

@@ -25,6 +25,9 @@ The pump bench, which closes the detector and both pumps at the lock point, give
 | same, 8 mismatch samples, worst spur | -30.85 dBc | -38.09 dBc |
 | tt: static phase error, spur | +10.2 ps, -39.09 dBc | -21.2 ps, -61.42 dBc |
 | ff_cold: static phase error, spur | -14.1 ps, -40.25 dBc | -41.5 ps, -50.64 dBc |
+| ss_hot: static phase error, spur | not run (-46.3 dBc in CI) | +5.7 ps, -57.03 dBc |
+| tt, 8 mismatch samples: worst spur, static phase error from and to | -35.07 dBc in CI | -39.80 dBc, -40.1 to +2.0 ps |
+| ss_hot with temp -40 C, PCODE 8 and ICODE 13 (ratio 32's codes after the repair) | not run | +24.4 ps, -44.17 dBc |
 
 The match of 5 % over VI 0.5 to 1.2 V at every corner is not met. With the detector's own edges the up pulse carries 5 to 22 % more than the down pulse at most corners away from ss, -40 C, at the shortest widths, and the pair offsets reach +32 ps at tt and +55 ps at ff_cold. The pump bench's static phase error moved accordingly, by -31 ps at tt and -27 ps at ff_cold, while the spur fell, because the proportional pump's own net charge at the new zero-charge offset is smaller. The attempts that did not close the gap, all on the schematic and the buffer-driven version of the bench unless marked:
 
