@@ -254,6 +254,18 @@ async def calibrate_and_close(harness, record, ratios):
     return table, watch
 
 
+async def start_calibrated(dut, record):
+    """Reset the controller at this run's corner, calibrate its ratios and close the loop; record the table."""
+    parameters = corner_parameters()
+    ratios = run_ratios()
+    harness = Harness(dut, parameters)
+    await harness.reset()
+    table, watch = await calibrate_and_close(harness, record, ratios)
+    if table is not None:
+        record.figures["table"] = table.rows()
+    return parameters, ratios, harness, table, watch
+
+
 def table_text(table):
     return " ".join(f"{e.ratio}:{e.band}/{e.pcode}/{e.icode}/{e.kick:+d}{'' if e.valid else '!'}" for e in table)
 
@@ -404,14 +416,9 @@ async def reset_case(dut, record):
 
 
 async def normal_case(dut, record):
-    parameters = corner_parameters()
-    ratios = run_ratios()
-    harness = Harness(dut, parameters)
-    await harness.reset()
-    table, watch = await calibrate_and_close(harness, record, ratios)
+    parameters, ratios, harness, table, watch = await start_calibrated(dut, record)
     if table is None:
         return
-    record.figures["table"] = table.rows()
     record.check("every ratio valid", not table.failed and not int(dut.cal_fail.value), table_text(table))
     if os.environ.get("LYNCET_TWIN"):
         check_twin(record, parameters, ratios, table)
@@ -434,14 +441,9 @@ async def normal_case(dut, record):
 
 
 async def unreachable_case(dut, record):
-    parameters = corner_parameters()
-    ratios = run_ratios()
-    harness = Harness(dut, parameters)
-    await harness.reset()
-    table, _ = await calibrate_and_close(harness, record, ratios)
+    parameters, ratios, harness, table, _ = await start_calibrated(dut, record)
     if table is None:
         return
-    record.figures["table"] = table.rows()
     record.check("calibration fails and raises CAL_FAIL",
                  bool(int(dut.cal_fail.value)) and not table[calibrate.RATIO_HIGH].valid, table_text(table))
     await harness.run(200)
@@ -449,11 +451,7 @@ async def unreachable_case(dut, record):
 
 
 async def pinned_case(dut, record):
-    parameters = corner_parameters()
-    ratios = run_ratios()
-    harness = Harness(dut, parameters)
-    await harness.reset()
-    table, _ = await calibrate_and_close(harness, record, ratios)
+    parameters, ratios, harness, table, _ = await start_calibrated(dut, record)
     if table is None:
         return
     bound = (calibrate.LOCK_WINDOWS + 6) * calibrate.LOCK_WINDOW
@@ -479,14 +477,9 @@ async def pinned_case(dut, record):
 
 
 async def leakage_case(dut, record):
-    parameters = corner_parameters()
-    ratios = run_ratios()
-    harness = Harness(dut, parameters)
-    await harness.reset()
-    table, _ = await calibrate_and_close(harness, record, ratios)
+    parameters, ratios, harness, table, _ = await start_calibrated(dut, record)
     if table is None:
         return
-    record.figures["table"] = table.rows()
     reference = logic_bench.reference_icodes(os.environ["LYNCET_REFERENCE"])
     misses = [f"{entry.ratio}: ICODE {entry.icode} against {reference.get(entry.ratio)}" for entry in table
               if entry.ratio not in reference or abs(entry.icode - reference[entry.ratio]) > 1 or not entry.valid]
@@ -495,15 +488,10 @@ async def leakage_case(dut, record):
 
 
 async def invalid_path_case(dut, record):
-    parameters = corner_parameters()
-    ratios = run_ratios()
     hole = int(os.environ["LYNCET_HOLE"])
-    harness = Harness(dut, parameters)
-    await harness.reset()
-    table, _ = await calibrate_and_close(harness, record, ratios)
+    parameters, ratios, harness, table, _ = await start_calibrated(dut, record)
     if table is None:
         return
-    record.figures["table"] = table.rows()
     pattern = all(entry.valid == (entry.ratio != hole) for entry in table)
     record.check(f"C6: ratio {hole} alone invalid, CAL_FAIL raised", pattern and int(dut.cal_fail.value),
                  table_text(table))
@@ -519,14 +507,9 @@ async def invalid_path_case(dut, record):
 
 
 async def near_flag_case(dut, record):
-    parameters = corner_parameters()
-    ratios = run_ratios()
-    harness = Harness(dut, parameters)
-    await harness.reset()
-    table, _ = await calibrate_and_close(harness, record, ratios)
+    parameters, ratios, harness, table, _ = await start_calibrated(dut, record)
     if table is None:
         return
-    record.figures["table"] = table.rows()
     if os.environ.get("LYNCET_TWIN"):
         check_twin(record, parameters, ratios, table)
     for entry in table:
