@@ -140,5 +140,7 @@ foreach vi 0.5 0.7 0.85 1.03 1.2
   echo finished VI $vi V
   destroy all
 end
+* print the run's time and counts for the CPU table
+rusage all
 .endc
 .end

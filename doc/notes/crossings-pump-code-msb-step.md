@@ -14,3 +14,11 @@ The circuit has not been changed. The proposed mend is to size the bit legs so t
 the product of the lower three, with some margin, at every corner and crossing, for example by trimming bits 0
 and 2 toward their design factors. Calibration's thresholds assume codes that rise, so the margin matters more
 than the exact weights.
+
+## After the repair
+
+Every code leg of both pumps is now a count of one unit device (the note on the code legs), so each bit factor is
+a count ratio at every corner. In the crossings run on commit 5e45983 (the commands of make crossings, schematic)
+the least code step of both pumps is 6.52, 5.60, 5.26 and 6.29 % at ss_cold, ff_hot_low, ss_low_passives and
+ff_high_passives, and loop_margin's calibration at ff_high_passives marks no ratio invalid, with a least phase
+margin of 59.18 deg (model) and ratio 32 at band 1, PCODE 5, ICODE 10.

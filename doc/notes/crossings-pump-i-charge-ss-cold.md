@@ -15,3 +15,12 @@ offset scales with it. The spur carries the whole offset through pump_p into the
 The circuit has not been changed. The proposed mend is to match pump_i's charge per pulse at the high end of
 VI at ss and -40 C (the drive of the down-side steering switches and their turn-on against the up side), and to
 hold the detector's reset pulse nearer its 200 to 250 ps at this crossing.
+
+## After the repair
+
+pump_i's steering and forcing gates now have lvt NMOS halves (the note on pump_i's down pulses at ss, -40 C).
+The pump bench at ss_cold with ratio 32's codes there (PCODE 8, ICODE 13, the own rows static_phase_error_cold
+and reference_spur_cold) gives +24.4 ps and -44.17 dBc, and at PCODE 8 and ICODE 8 +11.9 ps and -39.39 dBc
+(crossings run on commit 5e45983, schematic). The charge per pulse still differs: the pump_i bench's worst over
+VI 0.5 to 1.2 V is -22.0 % at ss_cold and -28.5 % at ff_high_passives, against the 5 % of the own row
+pump_i_pulse_match, which stays on signoff/pending.

@@ -17,3 +17,11 @@ The circuit has not been changed. The proposed mend is to keep VPRE from floatin
 example a second gate in series with the node between the two held at VI by a small follower, so that no off
 switch sees a voltage across it. A higher-threshold or longer PMOS in the gate would cut the leakage too, but
 the gate was made low-threshold so that the preset reaches 1.2 V within 20 ns.
+
+## After the repair
+
+While HOLD is low the preset node is now tied to the pump's own follower output, which sits within a few mV of
+VI (the note on the hold tie). pump_i's leakage onto Ci at ff, 125 C, 1.71 V is +1.42 nA (was -139.38 nA), and
+the pump bench at ff_hot_low with ratio 32's codes there (PCODE 5, ICODE 3) gives -25.3 ps and -52.94 dBc (was
+-117.5 ps and -29.67 dBc at PCODE 6, ICODE 3), the own rows static_phase_error_hot_low, reference_spur_hot_low
+and pump_i_leakage_hot_low (crossings run on commit 5e45983, schematic).

@@ -14,3 +14,10 @@ opened band bit, all from the schematic. That copy is a diagnostic and is not ke
 The benches have not been changed. The proposed mend is to read each run a count of cycles after the
 differential swing first passes a set level, instead of from a fixed 10 ns, or to start each run with a small
 kick on OUTP and OUTN so that it does not wait on the balanced operating point.
+
+## After the change
+
+The ring and ring_floor benches now read each run 8 cycles after the outputs' difference first reaches 0.4 V (the
+note on the ring bench's start count). In the crossings run on commit 5e45983 ss_cold gives 161.6 MHz at the low
+end, 888.8 MHz at the top, 36.30 % least overlap, 0.0141 % drift after the opened bit and 860.7 MHz in band 0 at
+VI 1.2 V (schematic), the figures of the diagnostic copy within 0.5 MHz.

@@ -16,3 +16,6 @@ but the row's 10 % of room above 800 MHz for drift after calibration is not ther
 The ring has not been changed. The proposed mend is more speed at the top of band 0 (for example less fixed
 load on the stage nodes, or more range from the VI transconductor), so that band 0 at VI 1.2 V reaches 880 MHz
 at ss_cold, and ring_lock_top held at ss_cold as well as at ss_hot.
+
+The crossings run on commit 5e45983 (schematic) gives 860.7 MHz again; the ring is unchanged, and the item stays
+on signoff/pending (crossings-ring-top-ss-cold).

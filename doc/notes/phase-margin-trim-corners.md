@@ -33,3 +33,10 @@ Every loop row is met at every corner. The logic bench, however, then misses C3 
 A third attempt was not run, because none was found that meets both rows. The search ran the model on the clean-clone block runs, which reproduces that run's loop figures exactly. ss_hot only reaches 55 deg once ratio 32 drops to ICODE 13, which needs ICODE_CENTRE at or below 188.9. Keeping ratio 30 of the logic bench's tt loop at ICODE 7 needs ICODE_CENTRE above 190.9. None of about 20 pairs tried, with fc from 1.8 to 1.9 MHz and wc/wz from 4.6 to 5.1, met the trim row, the trim relock and the walk together. At 1.8 MHz, and at some pairs near 1.85 MHz, the trim relock at ss_hot reaches 2.04 to 2.08 us. Scaling Cp by 0.75 in the model, with the present constants, gives 55.2 deg at ss_hot (no schematic run).
 
 Both causes can be removed in the controller. Measuring the proportional gain after the kick, at the lock point, takes out the Kvp error. Taking ICODE relative to the measured PCODE keeps wc/wz on target when the proportional gain misses.
+
+## After the pump repairs
+
+With the pumps' code legs drawn from one unit device, pump_p's code steps run 6.3 to 9.5 % at tt where they ran
+3 to 11 %, and the row is met at every corner: the clean-clone CI run of 5e45983 printed no failure under it, and
+signoff asked for its pending entry to be removed. The controller still counts PCODE at the preset and sets ICODE
+against fixed thresholds; measuring both at the lock point is not built (gain-at-lock-point).
