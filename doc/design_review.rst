@@ -314,8 +314,9 @@ those figures, and the model was rerun from the lock bench's own block runs.
        one-ratio steps, past the divider's 1 GHz.
      - serious
      - Force pins of pump_i's own (KUP, KDN) for KICK and the integral-gain step; VP is left to the detector.
-     - Not built yet (``kick-forces-pump-p``). An own row will hold the highest output frequency over every
-       one-ratio step below 1000 MHz.
+     - Own row ``step_peak`` (loop bench, model, every corner): the highest output frequency over every
+       one-ratio step up and down, band changes with HOLD and KICK included, below 1000 MHz; 890.9, 869.5 and 918.3 MHz at tt, ss_hot and ff_cold in the
+       clean-clone CI run of 1c2c974. KUP and KDN are built (see W5).
    * - T3
      - pump_p's idle current goes into VMID, which VP is referred to, so its noise reaches the ring through
        Kvp: 8.1 ps of the 11.8 ps jitter estimate at tt.
@@ -329,8 +330,10 @@ those figures, and the model was rerun from the lock bench's own block runs.
        thresholds on ideal steps, so phase_margin_trim_corners falls to 54.1 degrees at ss_hot.
      - moderate
      - Measure the proportional gain at the lock point in three windows and set ICODE from the measured G.
-     - Row ``phase_margin_trim_corners``, still on ``signoff/pending``, and ``gain-at-lock-point``. The
-       tuning table's VP slope at the lock point now reads 0.4 to 1.3 % below the ring's own (was 3.8 to 6.5 %).
+     - Row ``phase_margin_trim_corners``, met since the pump repairs of W1 to W3 (56.5, 55.3 and 57.4 deg at tt, ss_hot and ff_cold
+       in the clean-clone CI run of 1c2c974); the measurement at the lock point itself is not built yet
+       (``gain-at-lock-point``). The tuning table's VP slope at the lock point now reads 0.4 to 1.3 % below the
+       ring's own (was 3.8 to 6.5 %).
    * - T5
      - With K not 0 the phase pointer rotates through all four phases, so each phase's MUXOUT delay returns
        as a spur at a quarter or half the reference frequency: about -34 dBc for the worst ss_hot divider
@@ -420,3 +423,145 @@ recorded tables. Nothing was simulated in ngspice.
      - Own row ``ring_open_bit_drift``: bit 3 opened mid-run, at most 0.1 % from 50 ns on, every corner.
        0.0012, 0.0040 and 0.0001 % in the CI run of 7970dc3, against 0.229, 0.316
        and 0.169 % with the plates floating.
+
+Findings on the fourth landing
+------------------------------
+
+The netlists of pump_i and the ring's plate hold, the flow, the crossings' notes and table, the DVFS plot, the
+lock transient, the open items and the configuration were read after the fourth landing, with a clean-clone CI
+run. The whole loop met 37 of its 38 rows at the three corners; the findings lie between the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - With HOLD low both switches of pump_i's preset divider were off, the preset node floated to 1.50 V,
+       and the hold gate's off lvt PMOS carried 140 nA into Ci at ff, 125 °C, 1.71 V: static phase error
+       -117.5 ps and reference spur -29.7 dBc with ratio 32's codes.
+     - serious
+     - While HOLD is low the preset node is tied to the output of pump_i's own follower, which sits within a
+       few mV of VI; break-before-make from kit nor2b cells; a 200 um hvt top switch; a stronger preset that
+       reaches its level within 20 ns (the design note on the hold tie).
+     - Own rows ``static_phase_error_hot_low`` and ``reference_spur_hot_low`` (pump bench at ff_cold with
+       125 °C, 1.71 V and ratio 32's codes there, PCODE 5 and ICODE 3), ``pump_i_leakage_hot_low`` (±10 nA)
+       and ``pump_i_preset`` (±10 mV after 20 ns). Leakage -139.38 to +1.42 nA, and -117.5 ps, -29.67 dBc to
+       -25.3 ps, -52.94 dBc (pump_i and pump benches, schematic of 1e5e0fd); the same figures in the clean-clone
+       CI run of 1c2c974.
+   * - W2
+     - At ss, -40 °C, 1.71 V with high passives pump_i's down pulses carried about 15 % less charge than its
+       up pulses, and the reference spur was -32.0 dBc.
+     - serious
+     - lvt NMOS halves in every steering and forcing gate, narrower pulse gates, wider always-on gates (the
+       design note on pump_i's down pulses, with five attempts that did not close the rest).
+     - Own rows ``static_phase_error_cold`` and ``reference_spur_cold`` (pump bench at ss_hot with -40 °C and
+       ratio 32's codes there, PCODE 8 and ICODE 13): +24.4 ps, -44.17 dBc (schematic of 1e5e0fd);
+       the same figures in the clean-clone CI run of 1c2c974. The 5 % match of up and down charge over VI 0.5 to
+       1.2 V (own row ``pump_i_pulse_match``) is not met: -15.1 % at tt, -22.2 % at ff_cold, -22.3 % at ss,
+       -40 °C (VI 1.2 V), and the inner offset there is 24.4 ps against its 15 ps budget; it stays on
+       ``signoff/pending`` (``lyncet:spec:pump_i_pulse_match``).
+   * - W3
+     - pump_i's code 8 gave 1.0 % less current than code 7 at ff, -40 °C, 1.89 V with high passives, so
+       calibration stopped there.
+     - serious
+     - Every code leg of both pumps, its stage diode and the reference diode are counts of one 0.5 by 1 um
+       unit device, so each bit factor is a count ratio at every corner (the design note on the code legs).
+     - Own rows ``pump_code_step`` (every corner) and ``pump_code_step_hot_low`` (ff with 125 °C, 1.71 V), at
+       least 2 % from one code to the next: 6.33, 6.17 and 6.35 % at tt, ss_hot and ff_cold (pump_codes bench,
+       schematic of 1e5e0fd), the same figures in the clean-clone CI run of 1c2c974. The high-passives
+       crossing, which no ``at`` reaches: 6.29 % at ff_high_passives (make crossings on 5e45983).
+   * - W4
+     - Band 0 at VI 1.2 V gave 886.8 MHz at ss_hot against the own row's 880 MHz, and 861.2 MHz at ss,
+       -40 °C, 1.71 V, so the ring has no headroom for the wire its layout will add.
+     - serious, for the next drawn block
+     - Headroom in the ring before it is drawn.
+     - Not built (``crossings-ring-top-ss-cold``, with its figure, 860.7 MHz on the ring bench at ss_cold).
+   * - W5
+     - In the DVFS sequence on the model, one-ratio steps took the output up to 1051 MHz at tt, because KICK
+       drove both pumps (T2).
+     - moderate
+     - KUP and KDN, force pins of pump_i's own; lyncet_ctrl and the model kick pump_i alone, and FUP and FDN
+       stay on pump_p for the proportional-gain window. The loop and DVFS benches print each step's excess
+       over the higher of its two frequencies.
+     - Own row ``step_peak`` below 1000 MHz (890.9, 869.5 and 918.3 MHz at tt, ss_hot and ff_cold in the clean-clone CI run of 1c2c974), the
+       excess printed beside it (own stretch row ``step_excess``, 5 % goal, on ``signoff/pending`` as
+       ``step-excess-goal``), and the logic bench's walk cases held below the divider's 1 GHz.
+   * - W6
+     - The lock rows stood after the block rows, so the four whole transistor runs started 28 to 34 minutes
+       into CI and set its end (80 to 88 minutes).
+     - serious
+     - The locked limits list the lock rows first, and the project's copy follows them.
+     - The timed clean-clone CI in the README: the clean-clone CI run of 1c2c974 took 42.3 minutes, with the four lock runs started within the first minute and ended 28.9 to 39.9 minutes in.
+
+Findings on the plan for the pump repairs
+-----------------------------------------
+
+One reviewer read the specification, the amended architecture, W1 to W6 and the work items that carry them,
+and checked the landed pump_i netlist, the crossings' notes and the controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The pump bench's own codes (PCODE 8, ICODE 8) read -80.0 ps at ff, 125 °C, 1.71 V before the repair,
+       inside the limit, while ratio 32's calibrated codes there gave -117.5 ps; an offset from leakage grows
+       as 1/Ii.
+     - serious
+     - Each crossing row runs at the codes that calibration picks for ratio 32 at that crossing, passed
+       through the row's ``at`` (the pump bench reads SIGNOFF_PCODE and SIGNOFF_ICODE).
+     - The four crossing rows of W1 and W2, at PCODE 5, ICODE 3 and PCODE 8, ICODE 13, the codes that
+       loop_margin picked for ratio 32 at those crossings on the repaired pumps.
+   * - X2
+     - With the lock rows first the longest lock run with its block runs still set about 55 to 60 minutes,
+       and the runs outside the lock runs took about 275 worker-minutes.
+     - serious
+     - Each bench's CPU-minutes are tabulated after every sign-off run (``make run-cost``); the divider decks
+       save only the vectors they read and take a coarser maximum step (11 % fewer iterations, figures within
+       about 1 ps); the loop benches run their block characterisations one process at a time; the front
+       end's configuration runs one worker beside the loop's (the design notes on the run cost).
+     - The timed clean-clone CI with its CPU-minutes by bench in the README: the clean-clone CI run of 1c2c974 took 42.3 minutes, with the four lock runs started within the first minute and ended 28.9 to 39.9 minutes in.
+   * - X3
+     - pump_i's ladder puts VIHI at 25/36 of VDD, 1.19 V at 1.71 V, while the model and the logic bench used
+       1.25 V, so a lock point just under 1.2 V could hold VIHI up and the loop would never declare lock.
+     - moderate
+     - The model and the logic bench take VILO and VIHI as 9/36 and 25/36 of each corner's VDD, and
+       calibration ends each ratio with three flag reads that kick VI past its farthest windows by a margin
+       and mark the ratio invalid if a flag rises (the design note on the flag reads).
+     - Own row ``vi_flag_margin`` (at least 50 mV from every lock point and calibration window to the
+       flags, loop bench): 328.0, 102.5 and 318.2 mV at tt, ss_hot and ff_cold in the clean-clone CI run of 1c2c974; the logic bench's case
+       x3_near_flag.
+   * - X4
+     - The ring bench read every run from 10 ns, and at ss, -40 °C band 15 leaves its balanced point only at
+       13.5 ns, so the run gave no figure.
+     - moderate
+     - The ring and ring_floor benches read each run 8 cycles after the outputs' difference first reaches
+       0.4 V.
+     - make crossings on 5e45983: ss_cold gives 860.7 MHz for band 0 at VI 1.2 V; the row stays on
+       ``signoff/pending`` (``crossings-ring-top-ss-cold``) until the ring has its headroom (W4).
+   * - X5
+     - A code-step row at the three corners alone missed the thinnest steps: +1.7 % at ff, 125 °C, 1.71 V
+       and -1.0 % at ff, -40 °C, 1.89 V with high passives.
+     - moderate
+     - The code-step row also runs at ff with 125 °C and 1.71 V through ``at``; make crossings judges the
+       high-passives crossing.
+     - Own row ``pump_code_step_hot_low`` (5.60 % in the clean-clone CI run of 1c2c974)
+       and make crossings (6.29 % at ff_high_passives, make crossings on 5e45983).
+   * - X6
+     - The architecture's integral-gain step gave three 1024-cycle windows with two-cycle nudges, a scheme
+       measured two to five codes off with 67 nA of leakage; the controller counts four 256-cycle parts a
+       window, each from the preset with the same kick.
+     - moderate
+     - The architecture's step now describes the landed scheme, and the datasheet's calibration steps say
+       the same.
+     - The logic bench's leakage cases (R6, ICODE within one step of the leakage-free code at 22 and 67 nA).

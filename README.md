@@ -15,7 +15,7 @@ Programmable Divider for HiPerLAN in 0.25-um CMOS", Sections II and III).
                                                    ▲
                                    ring (BAND) ─► clkbuf ─┴─ DIVCK        clkbuf ─► CLKOUT (200 fF root)
  bias ─► IRING, IPU, IIU, VMID
- lyncet_ctrl (SystemVerilog, clocked by REF) ─► EN PFDEN RSTB FUP FDN HOLD PCODE ICODE BAND DIVN DIVK
+ lyncet_ctrl (SystemVerilog, clocked by REF) ─► EN PFDEN RSTB FDN KUP KDN HOLD PCODE ICODE BAND DIVN DIVK
 ```
 
 The controller lyncet_ctrl calibrates a band and both pump codes for every ratio at start-up, by counting FB
@@ -31,56 +31,73 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 22 Dec on commit 3d10230 (`signoff run` of
-`signoff/lyncet.toml` and `signoff/divider_front.toml`); the run of 7970dc3 before the flow, DVFS and
-ten-cycle benches were added gave the same figure in every row. Every lock figure comes from the whole transistor loop,
+Every figure comes from the clean-clone CI run of 23 Dec on commit 1c2c974 (`signoff run` of
+`signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
-| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.36 us, +8.8 ps, agreement 6.2 %, 0 count errors) | | | lock, ratio 31 | met |
-| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.48 us) | 1 (0.32 us) | lock | met |
-| static_phase_error (S) | ±100 ps | +7.8 ps | -22.3 ps | -12.2 ps | lock | met |
-| model_agreement (S against M) | ≤ 20 % | 5.6 % | 6.8 % | 8.8 % | lock | met |
-| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.021 % | -0.078 % | +0.083 % | lock | met |
+| lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.40 us) | | | lock | met |
+| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -21.5 ps, agreement 6.9 %, 0 count errors) | | | lock, ratio 31 | met |
+| lock_corners (S) | 1 | 1 (0.40 us) | 1 (0.48 us) | 1 (0.12 us) | lock | met |
+| static_phase_error (S) | ±100 ps | -9.9 ps | +7.8 ps | -54.5 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 6.0 % | 4.6 % | 8.8 % | lock | met |
+| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.055 % | -0.073 % | +0.103 % | lock | met |
 | lock_count, ring count errors in every cycle (S, own row) | 0 | 0 | 0 | 0 | lock | met |
-| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 4.73 mW | 4.41 mW | 5.26 mW | lock | met |
+| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 4.65 mW | 4.39 mW | 5.22 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | ring | met |
 | range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 327.4 MHz | ring_floor | met |
-| range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1066.8 MHz | 905.0 MHz | 1257.5 MHz | ring | met |
-| band_overlap (S) | ≥ 5 % | 28.3 % | 22.4 % | 33.7 % | ring | met |
-| ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 886.8 MHz | | ring | met |
+| range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1066.8 MHz | 904.8 MHz | 1257.6 MHz | ring | met |
+| band_overlap (S) | ≥ 5 % | 28.4 % | 22.5 % | 33.7 % | ring | met |
+| ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 886.5 MHz | | ring | met |
 | ring_open_bit_drift, band bit 3 opened mid-run (S, own row) | ≤ 0.1 % | 0.0012 % | 0.0040 % | 0.0001 % | ring | met |
 | divider_corners, miscounts at 800 MHz, ratio changed every cycle (S) | 0 | 0 | 0 | 0 | divider | met |
-| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 365.2 ps | 486.3 ps | 282.9 ps | divider | met |
-| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 483.0 ps | | divider | met |
+| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 367.5 ps | 486.8 ps | 284.6 ps | divider | met |
+| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 483.6 ps | | divider | met |
 | divider_overspeed, 1 GHz (S) | 0 | | 0 | | divider | met |
 | divider_startup, cycles to a right count (S) | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
 | front_window, front end alone at 1 GHz (X) | ≥ 100 ps | 364.0 ps | 485.7 ps | 281.2 ps | front | met |
 | front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.6 ps | 169.9 ps | 501.0 ps | front | met |
 | front_quadrature, quadrature spacing error at 1 GHz (X, own row) | ≤ 10 ps | 1.5 ps | 3.3 ps | 2.0 ps | front | met |
 | divider_front.area_um2 (X) | recorded | 1134.4 um2 | | | lvs | recorded |
-| reference_spur (S) | ≤ -35 dBc | -39.1 dBc | -46.3 dBc | -40.3 dBc | pump | met |
-| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -47.4 to -35.07 dBc | | | pump | met |
-| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -10.6 to +35.6 ps | | | pump | met |
-| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.81 to 2.06 MHz | 1.62 to 1.99 MHz | 1.91 to 2.06 MHz | loop | met |
-| phase_margin, every ratio (M) | ≥ 55 deg | 59.3 deg | 57.7 deg | 60.5 deg | loop | met |
-| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.0 deg | 54.1 deg | 57.3 deg | loop | open |
-| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 57.7 deg | | loop_margin | met |
+| reference_spur, ratio 32's codes (S) | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | pump | met |
+| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -66.0 to -39.80 dBc | | | pump | met |
+| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -40.1 to +2.0 ps | | | pump | met |
+| static_phase_error_hot_low and reference_spur_hot_low, ff with 125 C, 1.71 V, PCODE 5, ICODE 3 (S, own rows) | ±100 ps, ≤ -35 dBc | | | -25.3 ps, -52.94 dBc | pump | met |
+| static_phase_error_cold and reference_spur_cold, ss with -40 C, PCODE 8, ICODE 13 (S, own rows) | ±100 ps, ≤ -35 dBc | | +24.4 ps, -44.17 dBc | | pump | met |
+| pump_code_step, least rise from one code to the next, both pumps (S, own row) | ≥ 2 % | 6.33 % | 6.17 % | 6.35 % | pump_codes | met |
+| pump_code_step_hot_low, ff with 125 C, 1.71 V (S, own row) | ≥ 2 % | | | 5.60 % | pump_codes | met |
+| pump_i_preset, VI from its level 20 ns after HOLD (S, own row) | ±10 mV | +0.4 mV | +5.1 mV | +0.0 mV | pump_i | met |
+| pump_i_forced_match, KDN against KUP (S, own row) | ±5 % | +1.9 % | +1.8 % | +2.3 % | pump_i | met |
+| pump_i_pulse_match, down against up charge per pulse (S, own row) | ±5 % | -15.1 % | -9.0 % | -22.2 % | pump_i | open |
+| pump_i_leakage_hot_low, onto Ci at ff, 125 C, 1.71 V, ICODE 3 (S, own row) | ±10 nA | | | +1.42 nA | pump_i | met |
+| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.79 to 1.99 MHz | 1.66 to 1.99 MHz | 1.83 to 2.00 MHz | loop | met |
+| phase_margin, every ratio (M) | ≥ 55 deg | 59.7 deg | 58.6 deg | 60.6 deg | loop | met |
+| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.5 deg | 55.3 deg | 57.4 deg | loop | met |
+| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 58.6 deg | | loop_margin | met |
 | lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V | loop | met |
-| relock, every one-ratio step (M) | ≤ 2 us | 1.52 us | 1.48 us | 1.48 us | loop | met |
-| relock_trim_corners (M, own row) | ≤ 2 us | 1.88 us | 1.76 us | 1.84 us | loop | met |
+| vi_flag_margin, lock points and calibration windows to VILO and VIHI (M, own row) | ≥ 50 mV | 328.0 mV | 102.5 mV | 318.2 mV | loop | met |
+| relock, every one-ratio step (M) | ≤ 2 us | 1.52 us | 1.48 us | 1.44 us | loop | met |
+| relock_trim_corners (M, own row) | ≤ 2 us | 1.88 us | 1.84 us | 1.80 us | loop | met |
+| step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 890.9 MHz | 869.5 MHz | 918.3 MHz | loop | met |
+| step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 17.0 % | 13.5 % | 19.1 % | loop | missed, gates nothing |
 | calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
-| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.6 ps | 11.3 ps | 12.2 ps | loop | met |
-| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.52 us, 11.6 ps | 1.48 us, 11.3 ps | 1.48 us, 12.2 ps | loop | missed, gate nothing |
-| logic_bench, failed checks (M around Icarus) | 0 | 0 | | | logic | met |
+| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.8 ps | 11.1 ps | 12.1 ps | loop | met |
+| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.52 us, 11.8 ps | 1.48 us, 11.1 ps | 1.44 us, 12.1 ps | loop | missed, gate nothing |
+| logic_bench, failed checks (M around Icarus) | 0 | 4, listed misses of one case | | | logic | open |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
-| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.40 ns | | | flow | met |
-| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.141 ns | | | flow | met |
+| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.54 ns | | | flow | met |
+| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.127 ns | | | flow | met |
 | logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
-| logic_power, routed, fast cell corner (stretch, no limit) | printed | 1.95 mW | | | flow | printed |
-| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 6.68 mW | | | lock, flow | met |
+| logic_power, routed, fast cell corner (stretch, no limit) | printed | 1.99 mW | | | flow | printed |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 6.64 mW | | | lock, flow | met |
+
+The two open rows are on `signoff/pending` with their reasons: pump_i's down pulses still carry 9 to 22 % less
+charge than its up pulses (five recorded attempts), and the logic bench's case c6_invalid_path, whose stand-in
+ring the flag reads now refuse at ratio 17 as well as 18, and whose ratio 19 needs an ICODE one count outside
+the lowest bin. The crossing rows at ff, 125 C, 1.71 V and at ss, -40 C run at the codes that calibration
+picks for ratio 32 there. The four crossings of the specification's ranges, run outside CI with
+`make crossings`, are in the datasheet.
 
 Every open item is on `signoff/pending` with the reason for each.
 
@@ -92,10 +109,11 @@ measures FB's free-running period, whose offset from the reference period shows 
 describes the loop's own ring; the own row free_running_offset holds it within ±0.2 %. The table is taken
 with the loop's wire loads (`spice/ring_wires.spice`), pump_p idle on the bias and the loop's time step, and a
 clamp holds every open band plate, so the offset fell from +0.91 % at tt to within ±0.09 % at every corner.
-The model runs twice from the circuit's first FB error: from the table's lock point (4.1, 7.9 and 3.1 % of the
-step at tt, ss_hot and ff_cold) and from the measured free-running offset (5.6, 6.8 and 8.8 %, the figure of
-model_agreement). The pump bench's static phase error, with the detector driven through the same REF buffers
-and FB flip-flop, lies within 7.0 ps of the lock bench's at every corner (+10.2 against +7.8 ps at tt).
+The model runs twice from the circuit's first FB error: from the table's lock point (2.8, 8.6 and 5.5 % of the
+step at tt, ss_hot and ff_cold) and from the measured free-running offset (6.0, 4.6 and 8.8 %, the figure of
+model_agreement), in the CI run above. The pump bench's static phase error, with the detector driven through
+the same REF buffers and FB flip-flop, lies within 13 ps of the lock bench's at every corner (-21.2, +5.7 and
+-41.5 ps on the schematic of 1e5e0fd, against -9.9, +7.8 and -54.5 ps).
 
 ### Divider front end as drawn
 
@@ -105,7 +123,7 @@ rules, and LVS, are clean. The retimer's window margin of the front end alone at
 322.2 and 186.7 ps on the schematic (`signoff sim ... front --schematic`, 21 Dec, before the mux pairs below
 were changed) and 364.0, 485.7 and 281.2 ps on the extracted layout (CI run above), at tt, ss_hot and ff_cold.
 The whole divider's margin at 800 MHz (divider bench) was 334.4, 457.3 and 251.5 ps on the schematic before
-the front end was drawn (CI run of 945fd9d) and is 365.2, 486.3 and 282.9 ps with the extracted front end
+the front end was drawn (CI run of 945fd9d) and is 367.5, 486.8 and 284.6 ps with the extracted front end
 (CI run above). The drawn wire slows the retimer's gates more than the clocks, and the early side of each
 switch, which sets the margin, grows.
 
@@ -115,33 +133,45 @@ of 21 Dec on the first drawing). The mux now pairs X with XB and Y with YB, the 
 drawn side by side, the NOR2 stands between the two NAND2s, and the faster paths' wires run on past their last
 pins as matching loads, sized from the extracted capacitance and each node's measured delay per fF (see the
 design note on the wire balance). The own row front_quadrature (≤ 10 ps) now reads 1.5, 3.3 and 2.0 ps, and
-the divider bench 1.7, 1.2 and 2.6 ps (CI run above). Under mismatch the divider bench's 8 ss_hot samples still
-give 8.9 to 33.0 ps, which needs more device area in the per-phase path; it is on `signoff/pending`.
+the divider bench 2.5, 1.2 and 2.9 ps (CI run above). Under mismatch the divider bench's 8 ss_hot samples still
+give 10.2 to 33.0 ps, which needs more device area in the per-phase path; it is on `signoff/pending`.
 
 ![Divider front end layout](doc/plots/divider_front_layout.png)
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit 3d10230 (CI=true, empty HOME, 8 cores, ../shared beside it) ran from
-14:16 to 15:37 UTC on 22 Dec, 4822 s (80.4 minutes), and exited 0: pytest (503 tests) passed, the front end's
-configuration gave SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 37 of 38
-spec items met, the one failure (phase_margin_trim_corners) on `signoff/pending`, the goal ip_power_mw
-(6.68 mW) met and its three faults caught in 145 s. The same design and benches on commit 7f4c2c5 took 2668 s
-(44.5 minutes) in the morning of the same day, and 2138 s (35.6 minutes) in the CI run at its landing, and
-7970dc3, before the flow bench, 3068 s (51.1 minutes).
+`bash .ci/run` on a clean clone of commit 1c2c974 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+2537 s (42.3 minutes) on 23 Dec and exited 0: pytest (601 tests) passed, the front end's configuration gave
+SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 48 of 50 spec items met, the
+two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (6.64 mW) met and
+its three faults caught in 140 s.
 
-In the 80-minute run the four whole transistor lock runs started 24 to 27 minutes in, behind the block runs that
-signoff schedules before them (ring, divider, divider_startup, pump and their samples), and ended 62 to 78
-minutes in. They ran the same counts as before, 38 to 45 reference cycles and 66,337 to 84,959 time points,
-in 1920 to 2856 CPU seconds against 1362 to 2070 s in the run of 7970dc3: the host gave 1.4 times fewer time
-points a second than in that run, and the block runs ahead of the lock runs took longer in about the same ratio.
-The flow bench took 14 minutes on two threads beside them. So the 60-minute aim is met on the earlier hosts
-and missed on the afternoon's, and a host 1.5 times slower again would take about two hours; this is on
-`signoff/pending` (`ci-time`).
+signoff starts its runs in the order of the rows, and the lock rows come first, so the four whole transistor
+lock runs started within the first minute and ended 28.9 (ss_hot), 31.2 (tt), 33.2 (tt, ratio 31) and 39.9
+(ff_cold) minutes in. Each runs the whole loop until the model's residue of the step is below 5 ps and then
+eight judged cycles, a count of reference cycles (41 to 45) planned on the model and bounded by
+`--most-cycles 56` in the configuration. CPU-minutes by bench in that run, from `make run-cost` (a deck's
+CPU is ngspice's own time, which is wall clock and counts as CPU only while the run has a core to itself; see
+the design note on the run cost):
 
-The lock runs set the time, because each runs the whole loop until the model's residue of the step is below
-5 ps and then eight judged cycles, and the run's length is a count of reference cycles planned on the model,
-bounded by `--most-cycles 56` in the configuration.
+| Bench | Runs | CPU min |
+|---|---|---|
+| lock | 4 | 129.3 (27.8 to 39.3 a run) |
+| pump_i | 4 | 37.6 |
+| divider | 12 | 34.7 |
+| pump | 13 | 19.6 |
+| ring | 3 | 15.4 |
+| loop | 3 | 9.4 |
+| flow | 1 | 9.2 worker minutes on two threads (843 CPU s by the flow's own count) |
+| divider_startup | 3 | 8.7 |
+| loop_margin | 2 | 4.9 |
+| pump_codes | 4 | 1.8 |
+| logic | 1 | 1.5 |
+| fault commands | 2 | 0.6 |
+| ring_floor | 2 | 0.1 |
+
+The earlier clean-clone runs of the same commands took 80.4 minutes (3d10230, lock rows last) and 40.3 minutes
+(5e45983, lock rows first; it exited 2 on an entry of `signoff/pending` whose row was then met).
 
 ## Quick start
 
@@ -167,6 +197,7 @@ Other targets:
 | `make dvfs` | the DVFS sequence at every corner: lyncet_ctrl in Icarus calibrates the model, walks it from 800 to 400 MHz and back, and refuses 825 MHz (about 3 CPU minutes a corner) |
 | `make ratio-cycles` | ten reference cycles of the whole transistor loop at every ratio from 16 to 32 at `CORNER` (or the ratios of `CYCLE_RATIOS`), three runs at a time into `build/ratio_cycles/CORNER`, then a table of count errors, correction sign and verdict per ratio (about an hour at tt) |
 | `make crossings` | every block's shortest bench at the four crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives against the transistors), two runs at a time into `build/crossings`, then one table of every figure against its limit |
+| `make run-cost` | after `make test`, the CPU-minutes of every run and bench of the sign-off runs in `build/signoff/` (ngspice's own times are wall clock, see the design note on the run cost) |
 | `make flow` | runs lyncet_ctrl through the stock OpenROAD flow on sky130hd into `build/flow` and prints its slack, routing violations and power (about 10 minutes on two threads) |
 | `make behavioural` | an ideal loop for debugging the lock bench only; no figure of the project comes from it |
 
@@ -200,8 +231,8 @@ rows not met and parts not built yet, which CI prints.
 |---|---|---|
 | bias | VDD VSS EN IRING IPU IIU VMID | beta multiplier with start-up, ring and pump reference currents, VMID = 0.85 V |
 | pfd | VDD VSS REF FB EN UP UPB DN DNB | tristate detector with matched REF and FB buffers, 200 to 250 ps reset delay |
-| pump_p | VDD VSS UP UPB DN DNB FUP FDN PCODE[3:0] IPU VMID VP | proportional pump with steered sources, geometric 4-bit code, Rp and Cp to VMID |
-| pump_i | VDD VSS UP UPB DN DNB FUP FDN HOLD ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci with steered sources and a replica-bias amplifier, HOLD from a divider of its own, VI range flags |
+| pump_p | VDD VSS UP UPB DN DNB FUP FDN PCODE[3:0] IPU VMID VP | proportional pump with steered sources, geometric 4-bit code from legs of one unit device, Rp and Cp to VMID |
+| pump_i | VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci with steered sources and a replica-bias amplifier, code legs of one unit device, force pins of its own (KUP, KDN), HOLD from a divider of its own with the preset node tied to the follower while HOLD is low, VI range flags at 9/36 and 25/36 of VDD |
 | ring | VDD VSS VI VP BAND[3:0] IRING OUTP OUTN | three-stage pseudo-differential ring, 4-bit binary band bank, a clamp on every open band plate |
 | clkbuf | VDD VSS OUTP OUTN DIVCK CLKOUT | rail-to-rail restore, divider clock and 200 fF clock root |
 | divider_front | VDD VSS RSTB DIVCK SX SY SXB SYB MUXOUT | TSPC ÷2, quadrature ÷2, retimer, 4:1 mux |

@@ -15,7 +15,7 @@ ngspice's devices are silent in a transient.
 ## Operation
 
 After reset the controller enables the bias, holds the divider in reset for 128 reference cycles and
-calibrates every ratio from 16 to 32 with the loop open (about 3.7 ms). It then closes the loop at the lowest
+calibrates every ratio from 16 to 32 with the loop open (about 3.8 ms). It then closes the loop at the lowest
 valid ratio and walks one ratio at a time to the ratio you requested, waiting 50 reference cycles at each
 step. To move a tile, you set `ratio_req` and toggle `req`. A request outside 16 to 32, or one whose path
 crosses a ratio that calibration marked invalid, is refused and raises `refused`.
@@ -31,17 +31,28 @@ crosses a ratio that calibration marked invalid, is refused and raises `refused`
 Each ratio step changes DIVN, DIVK, PCODE and ICODE on a falling edge of REF, 20 ns away from the detector's
 activity, and the divider takes the new ratio at its next terminal count. BAND changes on the following rising
 edge. When the band changes, HOLD presets VI for half a cycle and the integral pump then runs for the stored
-KICK half cycles, so the ring starts near its new frequency.
+KICK half cycles, so the ring starts near its new frequency. pump_i's preset divider draws about 5 mA from VDD while HOLD is high, for that half cycle at each band change, and brings VI to within 6 mV of its level in 20 ns from anywhere in 0.5 to 1.2 V (pump_i bench, schematic of 1e5e0fd).
 
 Calibration of one ratio runs these steps, each a count of FB edges against a count of reference cycles:
 
 1. Band search over 128-cycle windows, a 4-step binary search and one more window on the neighbouring band,
    keeping the nearer of the two.
-2. Proportional gain: the FB count difference over 512 cycles between VP at VMID and VP forced down at
-   PCODE 0 sets PCODE by 16 fixed thresholds.
-3. KICK: a short search for the half cycles of integral pump that take VI from its preset to the lock point.
-4. Integral gain: three equal 1024-cycle windows around the lock point, counted as (A + C)/2 - B so that
-   leakage onto Ci cancels, set ICODE. KICK is then found again at the stored ICODE.
+2. Proportional gain: the FB count difference over 512 cycles between VP at VMID and VP forced down by FDN at
+   PCODE 0 sets PCODE by 16 fixed thresholds. VI stands at the preset while it is counted.
+3. KICK: a short search for the half cycles of KUP or KDN, at the middle ICODE, that take VI from its preset
+   to the lock point.
+4. Integral gain: three equal 1024-cycle windows (A, B, C), A kicked half a nudge above the lock point and B
+   half a nudge below it, counted as (A + C)/2 - B. Each window is counted in four parts of 256 cycles, and
+   every part starts from the preset with the same kick, so leakage onto Ci moves VI by no more than about
+   30 mV within a part. The count sets ICODE by 16 fixed thresholds. KICK is then found again at the stored
+   ICODE.
+5. Flag reads: three 17-cycle reads, with the band parked at 15, kick VI to the farthest level that the
+   windows reached and then 3 half cycles of KUP or 4 of KDN further at ICODE 0 (50 mV or more at every
+   corner). A VILO or VIHI raised at any read marks the ratio invalid, so every calibration window stays at
+   least 50 mV inside the flags.
+
+KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
+Calibration takes about 226 us a ratio (3844.6 us for the 17 ratios of the logic bench's case tt, controller in Icarus around the model, commit 47fab5c).
 
 Every step moves the ring down, never up, so the divider never runs faster than in band search. A ratio whose
 lock point is out of VI's reach, or whose count lies outside the code thresholds, is marked invalid and raises
@@ -119,7 +130,7 @@ to the same corner's block runs on the schematic.
 ### Rows of the specification
 
 Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
-bench that makes it. Every figure comes from the clean-clone CI run of 22 Dec on commit 3d10230 (`signoff run`
+bench that makes it. Every figure comes from the clean-clone CI run of 23 Dec on commit 1c2c974 (`signoff run`
 of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
 with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
 end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
@@ -129,42 +140,43 @@ specification, are in the README's table.
 | Row | Limit | tt | ss_hot | ff_cold | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
 | range_low | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | schematic | ring | met |
-| range_high | ≥ 800 MHz | 1066.8 MHz | 905.0 MHz | 1257.5 MHz | schematic | ring | met |
-| band_overlap | ≥ 5 % | 28.3 % | 22.4 % | 33.7 % | schematic | ring | met |
+| range_high | ≥ 800 MHz | 1066.8 MHz | 904.8 MHz | 1257.6 MHz | schematic | ring | met |
+| band_overlap | ≥ 5 % | 28.4 % | 22.5 % | 33.7 % | schematic | ring | met |
 | divider_corners | 0 miscounts | 0 | 0 | 0 | schematic | divider | met |
-| divider_window_corners | ≥ 100 ps | 365.2 ps | 486.3 ps | 282.9 ps | schematic | divider | met |
+| divider_window_corners | ≥ 100 ps | 367.5 ps | 486.8 ps | 284.6 ps | schematic | divider | met |
 | divider_mismatch, 8 samples | 0 miscounts | | 0 | | schematic | divider | met |
-| divider_window_mismatch, 8 samples | ≥ 100 ps | | 483.0 ps | | schematic | divider | met |
+| divider_window_mismatch, 8 samples | ≥ 100 ps | | 483.6 ps | | schematic | divider | met |
 | divider_overspeed, 1 GHz | 0 miscounts | | 0 | | schematic | divider | met |
 | divider_startup | ≤ 2 cycles | 1 | 1 | 1 | schematic | divider_startup | met |
-| reference_spur | ≤ -35 dBc | -39.1 dBc | -46.3 dBc | -40.3 dBc | schematic | pump | met |
-| static_phase_error_mismatch, 8 samples | ±100 ps | -10.6 to +35.6 ps | | | schematic | pump | met |
-| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.81 to 2.06 MHz | 1.62 to 1.99 MHz | 1.91 to 2.06 MHz | model | loop | met |
-| phase_margin, every ratio | ≥ 55 deg | 59.3 deg | 57.7 deg | 60.5 deg | model | loop | met |
-| relock, every one-ratio step | ≤ 2 us | 1.52 us | 1.48 us | 1.48 us | model | loop | met |
-| relock_stretch | ≤ 1 us | 1.52 us | 1.48 us | 1.48 us | model | loop | missed (stretch, gates nothing) |
+| reference_spur | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | schematic | pump | met |
+| static_phase_error_mismatch, 8 samples | ±100 ps | -40.1 to +2.0 ps | | | schematic | pump | met |
+| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.79 to 1.99 MHz | 1.66 to 1.99 MHz | 1.83 to 2.00 MHz | model | loop | met |
+| phase_margin, every ratio | ≥ 55 deg | 59.7 deg | 58.6 deg | 60.6 deg | model | loop | met |
+| relock, every one-ratio step | ≤ 2 us | 1.52 us | 1.48 us | 1.44 us | model | loop | met |
+| relock_stretch | ≤ 1 us | 1.52 us | 1.48 us | 1.44 us | model | loop | missed (stretch, gates nothing) |
 | lock_point_vi, every ratio | 0.5 to 1.2 V | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V | model | loop | met |
-| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.6 ps | 11.3 ps | 12.2 ps | model | loop | met |
-| jitter_stretch (estimate) | ≤ 10 ps | 11.6 ps | 11.3 ps | 12.2 ps | model | loop | missed (stretch, gates nothing) |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.8 ps | 11.1 ps | 12.1 ps | model | loop | met |
+| jitter_stretch (estimate) | ≤ 10 ps | 11.8 ps | 11.1 ps | 12.1 ps | model | loop | missed (stretch, gates nothing) |
 | lock_typical, 800 MHz | locks | 1 | | | schematic | lock | met |
 | lock_phase_steps, 775 MHz | locks | 1 | | | schematic | lock, ratio 31 | met |
 | lock_corners | locks | 1 | 1 | 1 | schematic | lock | met |
-| model_agreement | ≤ 20 % | 5.6 % | 6.8 % | 8.8 % | schematic against model | lock | met |
-| static_phase_error | ±100 ps | +7.8 ps | -22.3 ps | -12.2 ps | schematic | lock | met |
-| power, analog blocks | ≤ 28 mW | 4.73 mW | 4.41 mW | 5.26 mW | schematic | lock | met |
-| logic_bench | 0 failed checks | 0 | | | model around Icarus | logic | met |
+| model_agreement | ≤ 20 % | 6.0 % | 4.6 % | 8.8 % | schematic against model | lock | met |
+| static_phase_error | ±100 ps | -9.9 ps | +7.8 ps | -54.5 ps | schematic | lock | met |
+| power, analog blocks | ≤ 28 mW | 4.65 mW | 4.39 mW | 5.22 mW | schematic | lock | met |
+| logic_bench | 0 failed checks | 4 | | | model around Icarus | logic | open, listed misses |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
-| logic_setup_slack | ≥ 0 ns | 3.40 ns | | | routed, slow and fast cell corners | flow | met |
-| logic_hold_slack | ≥ 0 ns | 0.141 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_setup_slack | ≥ 0 ns | 3.54 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_hold_slack | ≥ 0 ns | 0.127 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_route_violations | 0 | 0 | | | routed | flow | met |
-| logic_power | printed | 1.95 mW | | | routed, fast cell corner | flow | printed |
-| ip_power_mw (goal) | ≤ 28 mW | 6.68 mW | | | schematic and routed | lock, flow | met |
+| logic_power | printed | 1.99 mW | | | routed, fast cell corner | flow | printed |
+| ip_power_mw (goal) | ≤ 28 mW | 6.64 mW | | | schematic and routed | lock, flow | met |
 | front_window, 1 GHz (drawn front end) | ≥ 100 ps | 364.0 ps | 485.7 ps | 281.2 ps | extracted | front | met |
 | divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
 | divider_front.area_um2 | recorded | 1134.4 um2 | | | extracted | lvs | recorded |
 
-phase_margin_trim_corners (56.0, 54.1 and 57.3 deg against 55 deg, model) is the one own row that is not met;
-it is on `signoff/pending` with its three recorded attempts.
+The logic bench's 4 failed checks are listed misses of one case (c6_invalid_path, see Limitations), on
+`signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
+that is not met; it is on `signoff/pending` with its recorded attempts.
 
 ### Closed loop
 
@@ -175,26 +187,26 @@ static phase error are judged on the eight cycles after that, and the run ends t
 transistors, with the divider front end extracted from its layout. Before the detector starts, the run
 measures FB's free-running period at the preset codes and VI.
 
-From the clean-clone CI run of 22 Dec on commit 7970dc3. Every figure comes from the whole transistor run of
+From the clean-clone CI run of 23 Dec on commit 1c2c974. Every figure comes from the whole transistor run of
 that corner, and the agreement from that run against the model.
 
 | Figure | tt, ratio 32 | tt, ratio 31 | ss_hot, ratio 32 | ff_cold, ratio 32 |
 |---|---|---|---|---|
-| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 7 | band 0, PCODE 9, ICODE 14 | band 3, PCODE 4, ICODE 2 |
-| VI preset at the table's lock point | 0.9126 V | 0.8599 V | 1.0852 V | 0.8442 V |
-| Free-running FB offset from 40 ns, + when slow | +0.021 % | +0.054 % | -0.078 % | +0.083 % |
+| Calibrated codes (model) | band 1, PCODE 6, ICODE 8 | band 1, PCODE 6, ICODE 8 | band 0, PCODE 9, ICODE 13 | band 3, PCODE 4, ICODE 3 |
+| Free-running FB offset from 40 ns, + when slow | +0.055 % | +0.067 % | -0.073 % | +0.103 % |
 | Locked | 1 | 1 | 1 | 1 |
-| Settles to within 100 ps | 0.36 us | 0.36 us | 0.48 us | 0.32 us |
-| Static phase error | +7.8 ps | +8.8 ps | -22.3 ps | -12.2 ps |
-| Largest difference from the model started at the measured offset, share of the step | 5.6 % | 6.2 % | 6.8 % | 8.8 % |
-| Largest difference from the model started at the table's lock point | 4.1 % | 4.8 % | 7.9 % | 3.1 % |
+| Settles to within 100 ps | 0.40 us | 0.32 us | 0.48 us | 0.12 us |
+| Static phase error | -9.9 ps | -21.5 ps | +7.8 ps | -54.5 ps |
+| Largest difference from the model started at the measured offset, share of the step | 6.0 % | 6.9 % | 4.6 % | 8.8 % |
+| Largest difference from the model started at the table's lock point | 2.8 % | 2.4 % | 8.6 % | 5.5 % |
 | Ring count errors, every reference cycle | 0 | 0 | 0 | 0 |
-| Power of the analog blocks, 200 fF root, judged cycles | 4.73 mW | 4.59 mW | 4.41 mW | 5.26 mW |
-| Reference cycles run, simulated time, CPU | 43, 1.85 us, 1759 s | 41, 1.77 us, 1705 s | 38, 1.65 us, 1362 s | 45, 1.93 us, 2070 s |
+| Power of the analog blocks, 200 fF root, judged cycles | 4.65 mW | 4.54 mW | 4.39 mW | 5.22 mW |
+| Reference cycles run, CPU of the whole run | 41, 30.1 min | 42, 32.0 min | 41, 27.8 min | 45, 39.3 min |
 
-The pump bench drives the detector through the same REF buffers and divn's FB flip-flop at the zero-charge
-offset. In the same CI run it gives +10.2, -15.2 and -14.1 ps of static phase error at tt, ss_hot and ff_cold,
-against +7.8, -22.3 and -12.2 ps in the lock runs, so the two benches agree within 7.0 ps.
+The static phase error at ff_cold moved from -12.2 ps (CI run of 7970dc3) to -54.5 ps with the repaired pump_i,
+whose up pulses carry up to 22 % more charge than its down pulses at ff_cold (pump_i_pulse_match); the limit is
+±100 ps. The pump bench, which drives the detector through the same REF buffers and divn's FB flip-flop, gives
+-21.2, +5.7 and -41.5 ps at tt, ss_hot and ff_cold (schematic of 1e5e0fd).
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
@@ -217,7 +229,8 @@ with `make ratio-cycles` (every ratio at `CORNER`, three runs at a time, then th
 some ratios with `make ratio-cycles CORNER=ss_hot CYCLE_RATIOS=16,24,32`. No row of sign-off uses it.
 
 Every figure below is from the schematic with the extracted divider front end. It comes from the ten-cycle
-runs of 22 Dec on commit b6c7977 with the bench added and the circuits unchanged. The tt runs are from
+runs of 22 Dec on commit b6c7977 with the bench added and the circuits unchanged, before the pump repairs of
+1e5e0fd; they have not been run since. The tt runs are from
 `make ratio-cycles` and the others from `signoff sim signoff/lyncet.toml ratio_cycles --corner CORNER --at
 ratio=16,24,32`. The start error is FB's error at the first REF edge and the end error is the error at the
 tenth REF edge after it, both positive when FB is late. The correction is the share of the starting error
@@ -263,23 +276,26 @@ one process. The tt sweep took 62 minutes on a shared host at three runs at a ti
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 22 Dec on commit 7970dc3. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 23 Dec on commit 1c2c974. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
-the stored codes and the band-change kick.
+the stored codes, HOLD and the band-change kick on pump_i alone.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| PCODE, ICODE over the ratios | 5 to 7, 6 to 7 | 7 to 9, 12 to 14 | 4 to 5, 1 to 3 |
-| Unity-gain frequency | 1.81 to 2.06 MHz | 1.62 to 1.99 MHz | 1.91 to 2.06 MHz |
-| Least phase margin | 59.3 deg | 57.7 deg | 60.5 deg |
+| Unity-gain frequency | 1.79 to 1.99 MHz | 1.66 to 1.99 MHz | 1.83 to 2.00 MHz |
+| Least phase margin | 59.7 deg | 58.6 deg | 60.6 deg |
 | VI at lock | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V |
-| Longest relock to within 100 ps | 1.52 us | 1.48 us | 1.48 us |
-| Highest output frequency during a step | 1051.0 MHz | 952.4 MHz | 1012.5 MHz |
-| Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.0 deg | 54.1 deg | 57.3 deg |
-| Longest relock, codes at the trim corners | 1.88 us | 1.76 us | 1.84 us |
+| Least distance from a lock point or calibration window to VILO or VIHI (vi_flag_margin, at least 50 mV) | 328.0 mV | 102.5 mV | 318.2 mV |
+| Longest relock to within 100 ps | 1.52 us | 1.48 us | 1.44 us |
+| Highest output frequency during a step (step_peak, below 1000 MHz) | 890.9 MHz | 869.5 MHz | 918.3 MHz |
+| Largest excess of a step's peak over the higher of its two frequencies (step_excess, 5 % goal) | 17.0 % | 13.5 % | 19.1 % |
+| Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.5 deg | 55.3 deg | 57.4 deg |
+| Longest relock, codes at the trim corners | 1.88 us | 1.84 us | 1.80 us |
 
-The short bench loop_margin (block runs and calibration alone) gives the same least margin, 57.7 deg at
-ss_hot, in the same CI run.
+The short bench loop_margin (block runs and calibration alone) gives the same least margin, 58.6 deg at
+ss_hot, in the same CI run. The highest frequency now comes in steps up inside a band, where no kick runs:
+pump_p's UP pulses lift the ring by about 100 MHz while FB catches up (the design note on the kick on pump_i
+alone). With KICK on both pumps it was 1051.0, 952.4 and 1012.5 MHz (CI run of 7970dc3).
 
 `make model-drift` calibrates at -40 C and runs at 125 C with the codes held, and the reverse, at tt and
 1.8 V. Its last run (21 Dec, on the schematics before the pump repairs) gave VI at lock from 0.73 to 0.94 V,
@@ -299,28 +315,31 @@ from the end of the step's own 2 us with the step's locked codes. Run it with `m
 `dvfs_steps.csv`, `dvfs_trace.csv` (frequency, VI and VP every half cycle), `dvfs_phase.csv` and
 `dvfs_events.csv` into `build/dvfs/spec/dvfs/CORNER/`.
 
-The figures below come from `signoff sim signoff/lyncet.toml dvfs --corner tt,ss_hot,ff_cold -j 1`, the command
-of `make dvfs`, run on 22 Dec on the schematics of commit b6c7977.
+The figures below come from `signoff sim signoff/lyncet.toml dvfs --schematic` at each corner, run on 22 Dec
+with lyncet_ctrl of commit a7d8d44 (KICK on KUP and KDN) and the block runs of the schematics before the pump
+repairs of 1e5e0fd; the sequence has not been run on the repaired pumps. The loop bench of the CI run of
+1c2c974, on the repaired pumps, gives highest frequencies within 4 MHz of these (890.9, 869.5 and 918.3 MHz).
 
 | Figure (M) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 800 to 400 MHz, request to the last step's relock | 31.44 us | 31.40 us | 31.44 us |
-| 400 to 800 MHz, request to the last step's relock | 31.36 us | 31.20 us | 31.48 us |
-| Whole sequence, down and up | 62.80 us | 62.60 us | 62.92 us |
+| 800 to 400 MHz, request to the last step's relock | 30.60 us | 30.80 us | 30.88 us |
+| 400 to 800 MHz, request to the last step's relock | 31.36 us | 31.20 us | 31.52 us |
+| Whole sequence, down and up | 61.96 us | 62.00 us | 62.40 us |
 | Request to `locked` at the new ratio, either way | 71.12 us | 71.12 us | 71.12 us |
-| Longest relock of the 32 steps | 1.52 us (19 to 18) | 1.48 us (26 to 27) | 1.48 us (22 to 21) |
-| Highest output frequency | 1051.0 MHz (30 to 29) | 952.4 MHz (26 to 27) | 1012.6 MHz (30 to 31) |
-| VI after each step has settled | 0.795 to 0.922 V | 0.779 to 1.085 V | 0.791 to 0.894 V |
+| Longest relock of the 32 steps | 1.48 us (18 to 17) | 1.48 us (21 to 20) | 1.48 us (22 to 21) |
+| Highest output frequency | 894.8 MHz (31 to 32) | 867.7 MHz (31 to 32) | 920.2 MHz (31 to 32) |
+| Largest excess over the step's higher frequency | 18.0 % (17 to 18) | 13.4 % (18 to 19) | 19.5 % (21 to 22) |
+| VI after each step has settled | 0.804 to 0.922 V | 0.779 to 1.085 V | 0.791 to 0.882 V |
 | Request for 825 MHz at 800 MHz | refused, ratio 32 | refused, ratio 32 | refused, ratio 32 |
 | Lock and phase over the 512 cycles after that request | held, 0.00 ps | held, 0.00 ps | held, 0.00 ps |
 
 The first step of a walk starts four reference cycles after the request and the sixteenth 30 us later, so the
-last step's relock (1.0 to 1.3 us) makes up the rest of each walk's time. The lock detector then needs four
-256-cycle windows, so `locked` returns 71.12 us after the request. The longest relock equals the loop bench's
-longest one-ratio step at every corner. The highest frequency comes from a band change whose kick forces both
-pumps (see Limitations). At tt and ff_cold it passes the 1 GHz at which the divider is held to count right: by
-51 MHz at tt, in the step from 30 to 29 (band 1 to 2, KICK +2), and by 12.6 MHz at ff_cold, in the step from
-30 to 31 (band 4 to 3, KICK -1).
+last step's relock makes up the rest of each walk's time. The lock detector then needs four 256-cycle windows,
+so `locked` returns 71.12 us after the request. Every step stays under the divider's 1 GHz. The highest
+frequency comes in steps up inside a band, where no kick runs and pump_p's UP pulses lift the ring while FB
+catches up; steps with a band change stay within 4.7 % of their higher frequency at tt and ss_hot and 6.9 % at
+ff_cold. With KICK on both pumps the same sequence reached 1051.0 MHz at tt and 1012.6 MHz at ff_cold (DVFS
+run of b6c7977).
 
 A request outside 16 to 32 is refused and raises `refused`. The loop stays at its ratio and in lock, and its
 phase does not move. A request whose path crosses a ratio that calibration marked invalid is refused the same
@@ -339,29 +358,31 @@ The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring
 function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
 bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
 it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
-included yet. The loop bench in the same CI run gives 11.6, 11.3 and 12.2 ps rms at tt, ss_hot and ff_cold.
-The ring's own bias devices and the bias block's IRING and VMID outputs are the largest terms.
+included yet. The loop bench of the clean-clone CI run of 1c2c974 gives 11.8, 11.1 and 12.1 ps rms at tt,
+ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.6 and 8.7 ps), the
+ring's own bias devices (6.1, 5.8 and 6.0 ps) and the bias block's IRING and VMID outputs (5.2, 5.5 and 4.9 ps);
+the ring core gives 3.4, 3.6 and 3.0 ps.
 `doc/plots/phase_noise_tt.png` shows the spectrum by source at tt.
 
 ### Stretch rows (M)
 
-**Relock within 1 us (relock_stretch).** With the present controller the longest relock after a one-ratio step
-is 1.52, 1.48 and 1.48 us at tt, ss_hot and ff_cold (model, loop bench on the schematics and the extracted
-divider front end, `signoff sim signoff/lyncet.toml loop` on commit b6c7977, 22 Dec). A step inside a band gets
+**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.52, 1.48 and 1.44 us
+at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of 1c2c974). A step inside a band gets
 no feed-forward, so the loop integrates the whole 25 MHz step, and a band change's kick is counted in half
 reference cycles at the stored ICODE (about 19 MHz a half cycle at ratio 32). Moving the calibration's fc and
 wc/wz targets within the bandwidth, phase-margin and code ranges gave no better than 1.40, 1.40 and 1.32 us
-(model, replay of the same block runs). A kick through pump_i alone, counted at ICODE 0, with band changes
-preset as now and steps inside a band kicked by the difference of two table entries without HOLD, gives 0.96,
-0.84 and 0.96 us (model, loop bench with that step sequence in the model and calibration, 22 Dec), with phase
-margin, bandwidth, VI at lock and the trim-corner rows unchanged and the highest frequency during a step at
-838 to 842 MHz. It needs pump_i's own force pins (KUP and KDN) and the same change in lyncet_ctrl, which has not
-been made, so the row stays missed. A kick of exactly the right length would relock in 0.52 to 0.64 us
-(model), and about 0.8 us with the count resolution of today's 128-cycle kick window.
+(model, replay of the block runs of commit b6c7977). A kick through pump_i alone, counted at ICODE 0, with band
+changes preset as now and steps inside a band kicked by the difference of two table entries without HOLD, gave
+0.96, 0.84 and 0.96 us (model, loop bench with that step sequence in the model and calibration, 22 Dec), with
+phase margin, bandwidth, VI at lock and the trim-corner rows unchanged and the highest frequency during a step
+at 838 to 842 MHz. pump_i now has its own force pins (KUP and KDN), but the kick inside a band is not built in
+lyncet_ctrl or the model, so the row stays missed. A kick of exactly the right length would relock in 0.52 to
+0.64 us (model), and about 0.8 us with the count resolution of today's 128-cycle kick window.
 
-**Jitter of 10 ps (jitter_stretch).** The estimate is 11.59, 11.26 and 12.19 ps rms at tt, ss_hot and ff_cold
-(model estimate from simulated sensitivities and device noise, reference ideal, same loop bench runs). The
-largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
+**Jitter of 10 ps (jitter_stretch).** The estimate is 11.8, 11.1 and 12.1 ps rms at tt, ss_hot and ff_cold
+(model estimate from simulated sensitivities and device noise, reference ideal, loop bench of the clean-clone
+CI run of 1c2c974). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
+12.19 ps then). The largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
 (5.8 to 5.9 ps) and the bias block's IRING and VMID outputs (4.8 to 5.5 ps). A wider loop (fc 2.1 MHz,
 wc/wz 5.25) gave 11.76, 10.84 and 11.68 ps (model, loop bench, 22 Dec) and marked ratio 32 invalid at ss_hot,
 because pump_p's idle noise grows with the proportional current that sets fc. Computed from the same noise
@@ -372,26 +393,34 @@ have to fall to 0.56 of today at ff_cold, which is 3.2 times their noise power i
 
 ### Blocks (S)
 
-From the clean-clone CI run of 22 Dec on commit 7970dc3. The divider rows hold the extracted front end.
+From the clean-clone CI run of 23 Dec on commit 1c2c974. The divider rows hold the extracted front end.
 
 | Parameter | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
 | Ring range over all bands, VI 0.45 to 1.25 V | 260 to 1067 MHz | 214 to 905 MHz | 327 to 1258 MHz | ring |
-| Band 0 at VI 1.2 V | | 887 MHz | | ring |
-| Least overlap of adjacent bands | 28.3 % | 22.4 % | 33.7 % | ring |
+| Band 0 at VI 1.2 V | | 886.5 MHz | | ring |
+| Least overlap of adjacent bands | 28.4 % | 22.5 % | 33.7 % | ring |
 | Frequency drift from 50 ns after band bit 3 opens | 0.0012 % | 0.0040 % | 0.0001 % | ring |
-| Reference spur at 800 MHz | -39.1 dBc | -46.3 dBc | -40.3 dBc | pump |
+| Reference spur at 800 MHz, ratio 32's codes | -61.4 dBc | -57.0 dBc | -50.6 dBc | pump |
+| Least rise from one pump code to the next, both pumps | 6.33 % | 6.17 % | 6.35 % | pump_codes |
+| VI from its level 20 ns after HOLD rises, worst from 0.5 to 1.2 V | +0.4 mV | +5.1 mV | +0.0 mV | pump_i |
+| pump_i's KDN current against its KUP current | +1.9 % | +1.8 % | +2.3 % | pump_i |
+| pump_i's down charge per pulse against its up charge, worst over VI 0.5 to 1.2 V | -15.1 % | -9.0 % | -22.2 % | pump_i |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
-| Least retimer window margin, whole divider | 365.2 ps | 486.3 ps | 282.9 ps | divider |
-| Quadrature spacing error, whole divider | 1.7 ps | 1.2 ps | 2.6 ps | divider |
+| Least retimer window margin, whole divider | 367.5 ps | 486.8 ps | 284.6 ps | divider |
+| Quadrature spacing error, whole divider | 2.5 ps | 1.2 ps | 2.9 ps | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
-Under mismatch, the 8 divider samples at ss_hot count right with at least 483.0 ps of window margin, and at
-1 GHz the divider counts right. Their quadrature spacing error is 8.9 to 33.0 ps, above the 10 ps of the plan. The 8 pump samples at tt give an offset of -10.6 to +35.6 ps and a spur of
--47.4 to -35.07 dBc (-48.0 to -35.7 dBc in the CI run of dc42383, before the ring's plate clamp and the new
-tuning table). The pump bench's figures carry about 1 ps and, in some samples, up to 1 dB of numerical
-error from the wander of the FB edge with its 100 ps time step, so the worst sample's 0.07 dB to the limit is
-inside that error.
+At ff, 125 C, 1.71 V pump_i leaks +1.42 nA onto Ci with both pumps off (-139.38 nA before the hold tie), and
+its least code step is 5.60 %; with ratio 32's codes there (PCODE 5, ICODE 3) the pump bench gives -25.3 ps
+and -52.94 dBc. At ss, -40 C with ratio 32's codes there (PCODE 8, ICODE 13) it gives +24.4 ps and -44.17 dBc.
+Same CI run.
+
+Under mismatch, the 8 divider samples at ss_hot count right with at least 483.6 ps of window margin, and at
+1 GHz the divider counts right. Their quadrature spacing error is 10.2 to 33.0 ps, above the 10 ps of the
+plan. The 8 pump samples at tt give an offset of -40.1 to +2.0 ps and a spur of -66.0 to -39.80 dBc (-47.4 to
+-35.07 dBc in the CI run of 7970dc3, before the pump repairs). The pump bench's figures carry about 1 ps and,
+in some samples, up to 1 dB of numerical error from the wander of the FB edge with its 100 ps time step.
 
 The ring's open band plates are clamped: in the ring bench's case that opens band bit 3 mid-run (band 8 to
 band 0 at VI 1.2 V), the frequency from 50 ns on stays within 0.004 % of its value 400 ns later at every
@@ -456,19 +485,22 @@ You run it with `make flow` (work folder `build/flow`) or as the `flow` bench of
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup slack, worst | 3.40 ns (rst_n into the FB counter, under the one-period bound) | slow |
-| setup slack, other corner | 3.81 ns | fast |
-| hold slack, worst | 0.141 ns (REF synchroniser flip-flop to flip-flop) | fast |
-| hold slack, other corner | 0.600 ns | slow |
+| setup slack, worst | 3.54 ns | slow |
+| setup slack, other corner | 3.86 ns | fast |
+| hold slack, worst | 0.127 ns | fast |
+| hold slack, other corner | 0.554 ns | slow |
 | routing violations after detailed routing | 0 | |
-| power, routed | 1.95 mW (1.30 mW at the slow corner) | fast |
-| cells | 5,217 placed cells, 675 of them flip-flops, and 1,403 tap cells | |
-| cell area | 51,033 um2 with taps (43,732 um2 after synthesis) | |
-| die | 332.65 by 332.65 um (110,656 um2), 47 % utilised | |
-| run time | 8 to 10 minutes on two threads (828 to 938 CPU seconds), 12.8 minutes on one | |
+| power, routed | 1.99 mW | fast |
+| cells | 6,392 cells with taps | |
+| cell area | 52,547 um2 with taps | |
+| die | 113,997 um2 | |
+| run time | 843 CPU seconds on two threads | |
 
-Every figure comes from `signoff sim signoff/lyncet.toml flow` of 22 Dec on the RTL of commit b6c7977, and
-from the layout that this flow extracts with OpenRCX. Two more runs of the same command, and one on a single
+Every figure comes from the `flow` bench of the clean-clone CI run of 1c2c974, on the RTL of commit a7d8d44 and
+later (lyncet_ctrl with its KUP and KDN outputs), and from the layout that this flow extracts with OpenRCX. The
+paths behind the worst slacks were not read out in that run; in the run of b6c7977 (RTL before KUP and KDN) the
+worst setup path was rst_n into the FB counter, under the one-period bound, and the worst hold path a REF
+synchroniser flip-flop to flip-flop, with 3.40 and 0.141 ns. Two more runs of that command, and one on a single
 thread, gave the same database at every step from floorplan on, the same DEF, and byte-equal timing and power
 reports. The power is OpenSTA's figure with its default activity (the clocks at their constrained rates, every
 other input 0.1 times a cycle), which overstates FB, because FB runs at 25 MHz in lock. It is taken at the fast
@@ -489,83 +521,100 @@ against the transistors:
 | ss_low_passives | ss | 1.71 V | 125 C | low |
 | ff_high_passives | ff | 1.89 V | -40 C | high |
 
-The figures below come from one run of `make crossings` on commit b6c7977 (22 Dec, circuits and benches as
-committed), which runs `signoff sim` on `signoff/crossings/lyncet.toml` and `signoff/crossings/divider_front.toml`
-into `build/crossings/` and gathers every figure with `python3 -m lyncet.crossings_table`. (S) marks a figure from
-the schematics; in the divider, divider_startup and loop_margin runs the divider front end is its extracted
-layout, which signoff's own label does not show. (X) marks the drawn front end alone, extracted. loop_margin's
-figures come from the model fitted to that crossing's block runs. The divider ran at 800 MHz only and the pump
-bench at its nominal sample only. The lock bench was not run at the crossings.
+The figures below come from the commands of `make crossings`, run on 23 Dec on the schematics of commit
+5e45983 with the four crossings side by side on two cores each, which run `signoff sim` on
+`signoff/crossings/lyncet.toml` and `signoff/crossings/divider_front.toml` into `build/crossings/` and gather
+every figure with `python3 -m lyncet.crossings_table`. (S) marks a figure from the schematics; in the divider,
+divider_startup and loop_margin runs the divider front end is its extracted layout, which signoff's own label
+does not show. (X) marks the drawn front end alone, extracted. loop_margin's figures (M) come from the model
+fitted to that crossing's block runs, with the controller's calibration of every ratio from 16 to 32. The
+divider ran at 800 MHz only, and the pump bench at its nominal sample with PCODE 8 and ICODE 8. The lock bench
+was not run at the crossings.
 
 | Row | Limit | ss_cold | ff_hot_low | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|
-| range_low, lowest band at VI 0.45 V (ring) | ≤ 400 MHz | no figure (a) | 355.2 MHz (S), met | 308.8 MHz (S), met | 223.1 MHz (S), met |
-| range_high, highest band at VI 1.25 V (ring) | ≥ 800 MHz | no figure (a) | 1120.8 MHz (S), met | 1006.7 MHz (S), met | 1111.0 MHz (S), met |
-| band_overlap (ring) | ≥ 5 % | no figure (a) | 23.69 % (S), met | 25.13 % (S), met | 28.44 % (S), met |
-| ring_lock_top, band 0 at VI 1.2 V (ring) | ≥ 880 MHz | no figure (a) | 1101.0 MHz (S), met | 987.7 MHz (S), met | 1081.9 MHz (S), met |
-| ring_open_bit_drift (ring) | ≤ 0.1 % | no figure (a) | 0.001 % (S), met | 0.002 % (S), met | 0.002 % (S), met |
-| range_low_floor, band 15 at VI 0.45 V (ring_floor) | ≤ 400 MHz | no figure (a) | 355.2 MHz (S), met | 308.8 MHz (S), met | 223.1 MHz (S), met |
+| range_low, lowest band at VI 0.45 V (ring) | ≤ 400 MHz | 161.6 MHz (S), met | 355.2 MHz (S), met | 308.8 MHz (S), met | 223.1 MHz (S), met |
+| range_high, highest band at VI 1.25 V (ring) | ≥ 800 MHz | 888.8 MHz (S), met | 1120.8 MHz (S), met | 1006.7 MHz (S), met | 1111.1 MHz (S), met |
+| band_overlap (ring) | ≥ 5 % | 36.30 % (S), met | 23.70 % (S), met | 25.15 % (S), met | 28.46 % (S), met |
+| ring_lock_top, band 0 at VI 1.2 V (ring) | ≥ 880 MHz | 860.7 MHz (S), missed | 1101.0 MHz (S), met | 987.7 MHz (S), met | 1082.0 MHz (S), met |
+| ring_open_bit_drift (ring) | ≤ 0.1 % | 0.0141 % (S), met | 0.001 % (S), met | 0.002 % (S), met | 0.002 % (S), met |
+| range_low_floor, band 15 at VI 0.45 V (ring_floor) | ≤ 400 MHz | 161.6 MHz (S), met | 355.2 MHz (S), met | 308.8 MHz (S), met | 223.1 MHz (S), met |
 | divider_corners, miscounts at 800 MHz (divider) | 0 | 0 (S), met | 0 (S), met | 0 (S), met | 0 (S), met |
-| divider_window_corners, least retimer margin (divider) | ≥ 100 ps | 471.3 ps (S), met | 360.1 ps (S), met | 486.3 ps (S), met | 282.9 ps (S), met |
-| quadrature spacing error, whole divider at 800 MHz (divider) | ≤ 10 ps | 3.3 ps (S), met | 2.3 ps (S), met | 1.2 ps (S), met | 2.6 ps (S), met |
+| divider_window_corners, least retimer margin (divider) | ≥ 100 ps | 471.9 ps (S), met | 362.1 ps (S), met | 486.8 ps (S), met | 284.6 ps (S), met |
+| quadrature spacing error, whole divider at 800 MHz (divider) | ≤ 10 ps | 3.7 ps (S), met | 1.9 ps (S), met | 1.2 ps (S), met | 2.9 ps (S), met |
 | divider_startup, cycles to a right count (divider_startup) | ≤ 2 | 1 (S), met | 2 (S), met | 1 (S), met | 1 (S), met |
 | front_window, front end alone at 1 GHz (front) | ≥ 100 ps | 470.8 ps (X), met | 360.1 ps (X), met | 485.7 ps (X), met | 281.2 ps (X), met |
 | front_clear_slack (front) | ≥ 100 ps | 162.2 ps (X), met | 382.7 ps (X), met | 169.9 ps (X), met | 501.0 ps (X), met |
 | front_quadrature (front) | ≤ 10 ps | 6.1 ps (X), met | 1.2 ps (X), met | 3.3 ps (X), met | 2.0 ps (X), met |
-| reference_spur, PCODE 8 and ICODE 8 (pump) | ≤ -35 dBc | -32.00 dBc (S), missed | -32.25 dBc (S), missed | -54.44 dBc (S), met | -40.13 dBc (S), met |
-| static phase error, detector and pumps, PCODE 8 and ICODE 8 (pump) | ±100 ps | -37.7 ps (S), met | -80.0 ps (S), met (b) | +23.3 ps (S), met | -19.2 ps (S), met |
+| reference_spur, PCODE 8 and ICODE 8 (pump) | ≤ -35 dBc | -39.39 dBc (S), met | -51.60 dBc (S), met | -40.29 dBc (S), met | -51.07 dBc (S), met |
+| static phase error, detector and pumps, PCODE 8 and ICODE 8 (pump) | ±100 ps | +11.9 ps (S), met | -15.8 ps (S), met | -3.6 ps (S), met | -54.4 ps (S), met |
+| pump_code_step, least rise from one code to the next, both pumps (pump_codes) | ≥ 2 % | 6.52 % (S), met | 5.60 % (S), met | 5.26 % (S), met | 6.29 % (S), met |
+| pump_i_preset, VI from its level 20 ns after HOLD (pump_i) | ±10 mV | +5.7 mV (S), met | +0.2 mV (S), met | +0.9 mV (S), met | -0.7 mV (S), met |
+| pump_i_forced_match, KDN against KUP (pump_i) | ±5 % | -2.2 % (S), met | +2.4 % (S), met | -1.7 % (S), met | +2.4 % (S), met |
+| pump_i_pulse_match, down against up charge per pulse, worst over VI 0.5 to 1.2 V (pump_i) | ±5 % | -22.0 % (S), missed | -14.7 % (S), missed | -6.8 % (S), missed | -28.5 % (S), missed |
 | bias start-up, supply up, nodes at 0 V (bias) | ≤ 5.12 us | 0.0004 us (S), met | 0.0004 us (S), met | 0.0006 us (S), met | 0.0002 us (S), met |
 | bias start-up, core held dead (bias) | ≤ 5.12 us | 0.067 us (S), met | 0.055 us (S), met | 0.081 us (S), met | 0.101 us (S), met |
 | IRING (bias) | recorded | 89.4 uA (S) | 121.6 uA (S) | 141.0 uA (S) | 83.2 uA (S) |
 | IPU, IIU (bias) | recorded | 17.9, 8.9 uA (S) | 24.3, 12.2 uA (S) | 28.2, 14.1 uA (S) | 16.6, 8.3 uA (S) |
 | VMID (bias) | recorded | 0.872 V (S) | 0.766 V (S) | 0.822 V (S) | 0.871 V (S) |
 | bias start-up from a 10 us supply ramp (bias) | recorded | 8.86 us (S) | 8.41 us (S) | 8.95 us (S) | 7.28 us (S) |
-| phase_margin_least, every ratio (loop_margin) | ≥ 55 deg | 59.1 deg (M), met | 60.4 deg (M), met | 59.5 deg (M), met | no figure (c) |
-| ratios marked invalid by calibration (loop_margin) | 0 | 0 (M), met | 0 (M), met | 0 (M), met | no figure (c) |
+| phase_margin_least, every ratio (loop_margin) | ≥ 55 deg | 58.05 deg (M), met | 60.34 deg (M), met | 60.05 deg (M), met | 59.18 deg (M), met |
+| ratios marked invalid by calibration (loop_margin) | 0 | 0 (M), met | 0 (M), met | 0 (M), met | 0 (M), met |
+| ratio 32's codes from calibration (loop_margin) | | band 0, PCODE 8, ICODE 13 | band 1, PCODE 5, ICODE 3 | band 0, PCODE 7, ICODE 4 | band 1, PCODE 5, ICODE 10 |
 
-(a) At ss_cold the ring takes 13.5 ns to leave its balanced operating point in band 15 at VI 0.45 V, and the
-ring bench reads every run from 10 ns, so its post stopped with "ring not settled". A copy of the bench that
-reads each run from 30 ns gives 161.6 MHz at the low end (met), 889.3 MHz at the top (met), 36.3 % overlap
-(met), 0.0141 % open-bit drift (met) and 861.2 MHz in band 0 at VI 1.2 V, which misses ring_lock_top's 880 MHz
-(schematic; the copy is a diagnostic outside the project).
+The crossings ss_cold and ff_hot_low are also rows of `signoff/lyncet.toml` itself, on the pump bench with ratio
+32's codes above: static_phase_error_cold and reference_spur_cold (ss_hot with -40 C, PCODE 8, ICODE 13) give
++24.4 ps and -44.17 dBc, and static_phase_error_hot_low and reference_spur_hot_low (ff_cold with 125 C and
+1.71 V, PCODE 5, ICODE 3) -25.3 ps and -52.94 dBc, with pump_i's leakage onto Ci at ff, 125 C, 1.71 V +1.42 nA
+(pump_i_leakage_hot_low) and the code steps at 5.60 % there (pump_code_step_hot_low); the same runs made at the
+crossings above give the same figures. The table of `make crossings` also prints those rows at the other
+crossings, where each takes the row's own temperature, supply and codes with that crossing's process and
+passives; every one of those is met, the closest -35.82 dBc (ss with passives low, -40 C, 1.71 V, PCODE 8,
+ICODE 13, codes that calibration does not pick there).
 
-(b) The pump bench runs PCODE 8 and ICODE 8. With the codes that calibration picks for ratio 32 at ff_hot_low
-(PCODE 6, ICODE 3) the same bench gives -117.5 ps, which misses the specification's 100 ps, and -29.67 dBc. At
-ss_cold, with PCODE 8 and ICODE 11, it gives -34.3 ps and -32.24 dBc. Both are schematic figures.
-
-(c) The block runs stopped because pump_i's current at code 8 is 1.0 % below code 7 at this crossing, so
-calibration has no codes that rise.
-
-The crossings show four faults that the sign-off corners do not: the ring's top is slowest at ss_cold, not at
-ss_hot; the off hold gate of pump_i leaks 140 nA onto Ci at ff_hot_low; pump_i's down pulses carry about 15 %
-less charge than its up pulses at ss_cold; and pump_i's code steps backwards from 7 to 8 at ff_high_passives.
-Each has a design note with its cause and the proposed mend, and none has been mended yet.
+Two figures miss at the crossings. Band 0 at VI 1.2 V reaches 860.7 MHz at ss_cold against the own row's
+880 MHz; 800 MHz still locks there below VI 1.2 V (ratio 32 at VI 1.047 V on loop_margin's calibration), and the
+ring needs headroom before it is drawn. pump_i's up and down charge per pulse differ by up to 28.5 %
+(ff_high_passives), which the spur and static-phase-error rows above absorb; both are on `signoff/pending`.
+Before the pump repairs the same crossings missed the reference spur at ss_cold and ff_hot_low (-32.00 and
+-32.25 dBc), the static phase error at ff_hot_low with ratio 32's codes (-117.5 ps), and calibration at
+ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings on commit b6c7977, 22 Dec).
 
 ## Limitations of this release
 
-- The whole transistor lock runs take 23 to 35 CPU minutes each, so CI runs each corner's once, at
+- The whole transistor lock runs take 28 to 39 CPU minutes each, so CI runs each corner's once, at
   ratio 32 (and 31 at tt). The model's agreement is judged on a 1 ns phase step only.
 - VMID's level moves with pump_p's code, so the ring in the loop still runs up to 0.08 % off its tuning
   table at the calibrated codes (+0.203 % at ff_cold, ratio 31, which no row judges).
-- FUP and FDN drive both pumps, so a KICK also pulls VP down. During some one-ratio steps the model's ring
-  then overshoots to 1012.5 MHz (ff_cold) and 1051.0 MHz (tt), past the 1 GHz at which the divider is held to
-  count right (loop bench, CI run of 7970dc3), and to the same figures in the DVFS sequence.
-- Under mismatch the quadrature spacing error of the divider bench's 8 ss_hot samples is 8.9 to 33.0 ps
-  (extracted front end, CI run of 7970dc3), against the 10 ps that keeps the fractional spurs low; without
-  mismatch it is 1.2 to 2.6 ps. Meeting 10 ps over the samples needs more device area in the per-phase path
+- A one-ratio step up inside a band, where no kick runs, takes the output up to 18.0, 13.4 and 19.5 % above
+  the step's higher frequency at tt, ss_hot and ff_cold, against a 5 % goal: pump_p's UP pulses lift the ring
+  by about 100 MHz while FB catches up. The highest output frequency in any step stays under the divider's
+  1 GHz (890.9, 869.5 and 918.3 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of 1c2c974). A kick inside a band is not built.
+- pump_i's down charge per detector pulse lies 5 to 29 % off its up charge over VI 0.5 to 1.2 V (-15.1 % at
+  tt, -22.2 % at ff_cold, -22.3 % at ss, -40 C, 1.71 V; pump_i bench, schematic of 1e5e0fd; -28.5 % at
+  ff_high_passives in make crossings on 5e45983), against the 5 %
+  that the own row pump_i_pulse_match asks. The inner offset at ss, -40 C is +24.4 ps against its 15 ps
+  budget, while the static phase error and spur rows there are met.
+- After a KUP or KDN window pump_i's replica-bias amplifier takes a few hundred ns to settle, so its down
+  current runs a few % high right after a band-change kick (pump_i bench, schematic). No loop run models it.
+- Each ICODE carries about one code of quantisation: an integral count that lies within a few FB edges of a
+  bin edge can fall either way with the ring's phase at the start of each window part.
+- The logic bench misses 4 of its checks, all in the case c6_invalid_path: with the flag reads its stand-in
+  ring marks ratio 17 invalid as well as 18, and ratio 19's integral count lies one count outside the lowest
+  ICODE bin. The case is kept as it is.
+- Under mismatch the quadrature spacing error of the divider bench's 8 ss_hot samples is 10.2 to 33.0 ps
+  (extracted front end, clean-clone CI run of 1c2c974), against the 10 ps that keeps the fractional spurs low;
+  without mismatch it is 1.2 to 2.9 ps. Meeting 10 ps over the samples needs more device area in the per-phase path
   (quadrature flip-flops, D2 and D2B buffers, phase buffers, replicas and mux gates).
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
   corner's own block runs.
-- The reference spur under mismatch keeps only 0.07 dB of margin in its worst tt sample (-35.07 dBc), inside
-  the pump bench's numerical spread, and the phase margin
-  with the codes at the corners of the trim tolerance misses 55 degrees at ss_hot (54.1 degrees, model),
-  because the proportional gain lands 19 % low at ratio 32 there. Measuring PCODE after the kick, at the lock
-  point, would remove most of that error.
-- At the crossings of the specification's ranges the pump bench misses the reference spur at ss_cold and
-  ff_hot_low (-32.0 and -32.3 dBc), the static phase error at ff_hot_low reaches -117.5 ps with ratio 32's
-  calibrated codes, pump_i's code 8 falls below code 7 at ff_high_passives, and band 0 reaches only 861.2 MHz
-  at VI 1.2 V at ss_cold (see Crossings of the ranges). None of these has been mended yet.
-- The controller's routed power, 1.95 mW at the fast cell corner with the flow's default activity, is above the
+- PCODE is counted at the 0.85 V preset, not at the lock point, and ICODE against fixed thresholds rather than
+  the measured proportional gain. The phase margin with the codes at the corners of the trim tolerance is met
+  (56.5, 55.3 and 57.4 deg at tt, ss_hot and ff_cold, model, clean-clone CI run of 1c2c974), with 0.3 deg of margin at ss_hot.
+- At the crossings of the specification's ranges band 0 reaches only 860.7 MHz at VI 1.2 V at ss_cold,
+  against the own row's 880 MHz that leaves room for the ring's layout; 800 MHz still locks there below VI
+  1.2 V. Every other row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
+- The controller's routed power, 1.99 mW at the fast cell corner with the flow's default activity, is above the
   1 mW budgeted for it; the whole IP stays far below 28 mW.
 - `signoff/pending` lists every open item.
