@@ -1,13 +1,11 @@
 """Divider bench: miscounts and retimer window margins"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from lyncet.measure import crossings
-from lyncet.spice import read_wrdata
+from lyncet.spice import read_wrdata, signoff_run
 
 PHASES = ("x", "y", "xb", "yb")
 CODES = ("divn2", "divn1", "divn0", "divk1", "divk0")
@@ -162,11 +160,7 @@ def quadrature_error(delays, period):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"divider_post: {missing.args[0]} is not set; run it through signoff")
+    folder, vdd = signoff_run()
     level = vdd / 2
     print(f"reading {folder / 'divider.dat'}")
     waves = read_wrdata(folder / "divider.dat", NAMES)

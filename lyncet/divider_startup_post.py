@@ -1,14 +1,12 @@
 """Divider start-up bench: output cycles before the count is right"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from lyncet.divider_post import CODES, PHASES, cycle_lengths, input_period, ratio_at
 from lyncet.measure import crossings
-from lyncet.spice import read_wrdata
+from lyncet.spice import read_wrdata, signoff_run
 
 CONFIRM = 2
 NAMES = ["divck", "fb", *CODES, *(f"on_{phase}" for phase in PHASES), *(f"s{phase}" for phase in PHASES)]
@@ -35,11 +33,7 @@ def cycles_until_right(fb_rises, period, ratio, start, end):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"divider_startup_post: {missing.args[0]} is not set; run it through signoff")
+    folder, vdd = signoff_run()
     level = vdd / 2
     # refuse a run whose operating point skipped the .ic states
     log = folder / "run.log"

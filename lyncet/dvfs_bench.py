@@ -301,12 +301,8 @@ def main(argv=None):
         return
 
     header, netlist = spice.signoff_files()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-    except KeyError as missing:
-        raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+    folder, vdd = spice.signoff_run()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # block runs, then the controller's calibration and the sequence in Icarus
     parameters = block_parameters(header, netlist, folder, vdd, corner)

@@ -1,15 +1,13 @@
 """Front bench: retimer windows of the divider front end alone"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from lyncet.divider_post import (PHASES, SELECTS, count_misses, cycle_lengths, edges, input_period, muxout_spacing,
                                  outgoing_falls, retimer_timing)
 from lyncet.measure import crossings
-from lyncet.spice import read_wrdata
+from lyncet.spice import read_wrdata, signoff_run
 
 NAMES = ["divck", "muxout", "rstb", *SELECTS.values(), *PHASES, *(f"c_{phase}" for phase in PHASES),
          *(f"on_{phase}" for phase in PHASES)]
@@ -98,11 +96,7 @@ def judge(waves, level):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"front_post: {missing.args[0]} is not set; run it through signoff")
+    folder, vdd = signoff_run()
     print(f"reading {folder / 'front.dat'}")
     figures = judge(read_wrdata(folder / "front.dat", NAMES), vdd / 2)
     for name, value in figures.items():

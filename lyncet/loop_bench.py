@@ -309,12 +309,8 @@ def main(argv=None):
     from . import calibrate
 
     header, netlist = spice.signoff_files()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-    except KeyError as missing:
-        raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+    folder, vdd = spice.signoff_run()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
 
     if options.temperature_drift:
         temperature_drift(header, netlist, folder, vdd, corner)

@@ -504,11 +504,7 @@ def code_setting(name, default):
 def main():
     header, netlist = spice.signoff_files()
     pcode, icode = code_setting("pcode", PCODE), code_setting("icode", ICODE)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+    folder, vdd = spice.signoff_run()
 
     # pick the band for 800 MHz at VI = 0.85 V
     decks = []

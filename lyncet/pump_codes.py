@@ -1,8 +1,6 @@
 """Pump code-step bench"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -58,11 +56,7 @@ def figures(currents):
 
 def main():
     header, netlist = spice.signoff_files()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+    folder, vdd = spice.signoff_run()
 
     # forced currents of both pumps at every code
     print("pump codes: both pumps at 16 codes, forced up and down, at DC", flush=True)

@@ -1,6 +1,5 @@
 """Integral pump bench: charge per pulse, forced windows and the VI preset"""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lyncet.measure import crossings
-from lyncet.spice import read_wrdata
+from lyncet.spice import read_wrdata, signoff_run
 
 NAMES = ["up", "dn", "kup", "kdn", "hold", "pump_current", "supply_current", "vi"]
 VI_LEVELS = (0.5, 0.7, 0.85, 1.03, 1.2)
@@ -195,11 +194,7 @@ def run_files(folder):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"pump_i_post: {missing.args[0]} is not set; run it through signoff")
+    folder, vdd = signoff_run()
     level = vdd / 2
     mismatches, offsets, forced, leakages, errors, steps, powers = [], [], [], [], [], [], []
 

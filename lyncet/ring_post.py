@@ -1,9 +1,7 @@
 """Ring bench: tuning range, band overlap and the opened band bit"""
 
 import csv
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -248,11 +246,7 @@ def floor(folder, vdd):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff") from None
+    folder, vdd = spice.signoff_run()
 
     # the low end alone
     if sys.argv[1:] == ["--floor"]:

@@ -26,6 +26,14 @@ def signoff_files():
     return header, netlist
 
 
+def signoff_run():
+    """The run folder and supply that signoff gives a bench or a deck's post."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise RuntimeError(f"{missing.args[0]} is not set: run the bench through signoff (signoff sim CONFIG BENCH)") from None
+
+
 def run(deck, folder, name, outputs=(), allow=()):
     """Write the deck, run ngspice in batch mode on one thread, and return its log.
 

@@ -109,9 +109,8 @@ def test_missing_and_garbled_files_raise(tmp_path):
 def test_post_needs_signoff_folder(monkeypatch):
     print("without SIGNOFF_DIR the script stops with an error")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SystemExit) as stop:
+    with pytest.raises(RuntimeError, match="SIGNOFF_DIR is not set"):
         divider_post.main()
-    assert stop.value.code != 0
 
 
 def test_startup_cycles_until_right():

@@ -185,6 +185,5 @@ def test_missing_and_garbled_files_fail(tmp_path, monkeypatch, capsys):
 def test_post_needs_signoff_folder(monkeypatch):
     print("without SIGNOFF_DIR the script stops with an error")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    with pytest.raises(SystemExit) as stop:
+    with pytest.raises(RuntimeError, match="SIGNOFF_DIR is not set"):
         front_post.main()
-    assert stop.value.code != 0

@@ -1,6 +1,8 @@
 """ngspice runner and kit cell tests"""
 
+import os
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -215,3 +217,37 @@ def test_read_wrdata_rejects_a_missing_file_or_no_names(tmp_path):
         read_wrdata(tmp_path / "none.dat", ["ref"])
     with pytest.raises(ValueError):
         read_wrdata(write(tmp_path, " 0.0 0.1\n"), [])
+
+
+def test_signoff_run_reads_folder_and_supply(monkeypatch, tmp_path):
+    print("signoff's run folder and supply come back as a path and a number")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    folder, vdd = spice.signoff_run()
+    assert folder == tmp_path and vdd == 1.71
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_signoff_run_needs_both(monkeypatch, tmp_path, missing):
+    print(f"without {missing} the run stops with an error naming it")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv(missing)
+    with pytest.raises(RuntimeError, match=missing):
+        spice.signoff_run()
+
+
+def test_signoff_run_garbled_supply(monkeypatch, tmp_path):
+    print("a supply that is not a number fails")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
+    with pytest.raises(ValueError):
+        spice.signoff_run()
+
+
+def test_post_script_without_signoff_exits_with_error():
+    print("a deck's post run by hand, outside signoff, exits non-zero and names the missing variable")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "lyncet.pump_i_post"], env=environment, capture_output=True,
+                            text=True, check=False)
+    assert result.returncode != 0 and "SIGNOFF_DIR is not set" in result.stderr
