@@ -38,3 +38,15 @@ The match of 5 % over VI 0.5 to 1.2 V at every corner is not met. With the detec
 - Narrower and wider pulse PMOS (3, 6, 12 um) at ss_cold VI 1.03 V: -6.3, -12.8, -17.1 % at 265 ps.
 
 The best figure kept is the one in the first table. What remains is set by the order in which the four halves of the output and dump gates open and close on the detector's complementary edges, which a later revision of the gates (or of the detector's output stage) has to address.
+
+## The charge of one pulse, read apart
+
+The pump_i bench at tt on commit 1c2c974 (`signoff sim signoff/lyncet.toml pump_i --corner tt`, schematic), read
+at VI 0.7 V, where the worst tt figure lies: up pulses of 261, 314 and 381 ps carry 12.72, 14.68 and 17.98 fC,
+and down pulses of the same widths 11.08, 13.07 and 16.93 fC. A line through each side gives 43.8 uA and
++1.28 fC for the up side and 48.8 uA and -1.73 fC for the down side, against 41.4 and 42.3 uA in the KUP and
+KDN windows. So about 3 fC a pulse pair is edge charge of opposite sign on the two sides, and the down side's
+current during a short pulse runs about 11 % above the up side's and 15 % above its own forced value; the pair
+fired together nets +1.41 fC (+32 ps). The current into VI peaks at +102 uA and -35 uA within an up pulse. A
+next revision has to take both out: the edge charge (the order of the gates' halves) and the down source's
+excess during a pulse, which points at its drain node's recovery after the dump gate closes.
