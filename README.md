@@ -170,6 +170,11 @@ the design note on the run cost):
 | fault commands | 2 | 0.6 |
 | ring_floor | 2 | 0.1 |
 
+A second clean-clone run, on commit 9e3601a (the benches' posts reading signoff's folder and supply through one
+function, and pump_i's time-out raised), exited 0 after 2812 s (46.9 minutes) with the same verdicts and the same
+figures in the lock, loop, pump and code-step rows compared; its lock runs ended 33.8 to 44.1 minutes in and took
+32.8 to 43.2 CPU minutes each, about 12 % more than in the run above for the same counts.
+
 The earlier clean-clone runs of the same commands took 80.4 minutes (3d10230, lock rows last) and 40.3 minutes
 (5e45983, lock rows first; it exited 2 on an entry of `signoff/pending` whose row was then met).
 
