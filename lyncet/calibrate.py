@@ -63,25 +63,53 @@ TARGET_FC_HZ = 1.9e6
 TARGET_RATIO_CZ = 4.75
 
 
-def code_edges(centre):
-    """The 17 count edges of 16 geometric code bins; code k is picked between edges k and k + 1."""
-    return tuple(round(centre * model.CODE_STEP ** (0.5 - k)) for k in range(17))
+# Code weights against code 0, times WEIGHT_ONE: the mean of the pump deck's forced currents at tt, ss_hot and
+# ff_cold (loop bench block runs of the clean-clone CI run of 9e3601a, schematic)
+WEIGHT_ONE = 256
+PCODE_WEIGHTS = (256, 273, 290, 310, 333, 355, 378, 403, 442, 471, 502, 535, 575, 614, 652, 695)
+ICODE_WEIGHTS = (256, 274, 291, 312, 336, 359, 383, 409, 444, 475, 507, 542, 584, 625, 667, 713)
 
 
-# With FDN at PCODE 0 the count falls by D = W·Kvp·I0p·Rp/(N·fref), and code p gives ωc = 2π·fref·D·1.074^p/W.
+def bin_edges(weights):
+    """Geometric means of neighbouring weights, 17 of them: code k lies between edges k and k + 1, and the ends
+    lie half a nominal step beyond codes 0 and 15."""
+    extended = [weights[0] / model.CODE_STEP, *weights, weights[-1] * model.CODE_STEP]
+    return tuple(math.sqrt(low * high) / WEIGHT_ONE for low, high in zip(extended, extended[1:]))
+
+
+# The proportional count P = A + C - 2B counts 2·D, where D = W·Kvp·I0p·Rp/(N·fref) is the fall of the count with
+# FDN at PCODE 0, and code p gives ωc = fref·D·w(p)/W.
 PCODE_CENTRE = 2 * math.pi * TARGET_FC_HZ * GAIN_WINDOW / model.FREF
-PCODE_EDGES = code_edges(PCODE_CENTRE)
+PCODE_EDGES = tuple(round(2 * PCODE_CENTRE / edge) for edge in bin_edges(PCODE_WEIGHTS))
 
-# Q = A + C - 2B counts 2·W·Gi·(2 T)/(N·fref) at ICODE 0, and Gi = ωc²·N/4.75 is the target.
+# The integral count Q = A + C - 2B counts 2·W·Gi·(2 T)/(N·fref) at ICODE_MEASURE, and Gi = ωc²·N/4.75 is the
+# target. With D·w(p) from the proportional count, Q·u(i) must equal c·(D·w(p))², where c is the count at the
+# target ωc over the proportional count there squared; N drops out. The logic forms G = P·weight(p), which is
+# 2·WEIGHT_ONE·D·w(p), and compares Q·ICODE_FACTORS[k] with G² >> GAIN_SHIFT for every bin edge k.
 ICODE_CENTRE = (2 * INTEGRAL_WINDOW * NUDGE_HALVES * HALF * (2 * math.pi * TARGET_FC_HZ) ** 2
                 / (TARGET_RATIO_CZ * model.FREF))
-ICODE_EDGES = code_edges(ICODE_CENTRE)
+GAIN_SHIFT = 2 * int(math.log2(2 * WEIGHT_ONE))
+ICODE_FACTORS = tuple(round(edge * PCODE_CENTRE ** 2 / ICODE_CENTRE) for edge in bin_edges(ICODE_WEIGHTS))
 
 
 def pick_code(count, edges):
     """The code whose bin holds a count, and whether the count lies inside the bins at all."""
     code = sum(count < edge for edge in edges[1:16])
     return code, edges[16] <= count <= edges[0]
+
+
+def integral_target(count, pcode):
+    """G² >> GAIN_SHIFT, with G the proportional count times the chosen code's weight; a count at or below zero
+    gives zero."""
+    gain = max(int(count), 0) * PCODE_WEIGHTS[pcode]
+    return (gain * gain) >> GAIN_SHIFT
+
+
+def pick_icode(count, target):
+    """ICODE for an integral count against the target from the proportional count, and whether it fits."""
+    count = max(int(count), 0)
+    code = sum(count * factor < target for factor in ICODE_FACTORS[1:16])
+    return code, count * ICODE_FACTORS[16] >= target and count * ICODE_FACTORS[0] <= target
 
 
 # Pins after reset
@@ -319,6 +347,11 @@ class Calibration:
                 magnitude = high if nearer else low
                 return (magnitude if upward else -magnitude), low < KICK_LIMIT, reach
 
+    def gain_window(self, ratio, step, band, kick, force=0):
+        """One proportional window from the preset and a kick, with pump_p forced or left off."""
+        return self.op(ratio, step, _Op(band, GAIN_WINDOW, hold_cycles=HOLD_CYCLES, kick=kick, slot=KICK_SLOT,
+                                        park=kick > 0, force=force))
+
     def integral_window(self, ratio, step, band, kick):
         """One integral window, counted in parts that each start from the preset and the same kick.
 
@@ -355,14 +388,16 @@ class Calibration:
         self.band_search_peak[ratio] = max(pins.peaks[peaks_from:])
         peaks_from = len(pins.peaks)
 
-        # proportional gain from FDN at PCODE 0
-        centre = self.op(ratio, "vp_centre", _Op(band, GAIN_WINDOW))
-        pulled = self.op(ratio, "vp_down", _Op(band, GAIN_WINDOW, force=-1))
-        pcode, pcode_fits = pick_code(centre - pulled, PCODE_EDGES)
-
         # kick to the lock point at the measuring code
         first_kick, first_reached, first_reach = self.kick_search(ratio, "kick_measure", band, ICODE_MEASURE,
                                                                   upward, residual)
+
+        # proportional gain at the lock point: FDN holds pump_p on at PCODE 0 in B alone
+        centre_a = self.gain_window(ratio, "gain_a", band, first_kick)
+        pulled = self.gain_window(ratio, "gain_b", band, first_kick, force=-1)
+        centre_c = self.gain_window(ratio, "gain_c", band, first_kick)
+        proportional = centre_a + centre_c - 2 * pulled
+        pcode, pcode_fits = pick_code(proportional, PCODE_EDGES)
 
         # integral gain across the lock point: A and C half a nudge above it, B half a nudge below
         centred = first_kick + CENTRE_HALVES
@@ -370,7 +405,7 @@ class Calibration:
         vilo, vihi = pins.synchronised_flags(pins.cycle)
         second = self.integral_window(ratio, "integral_b", band, centred - NUDGE_HALVES)
         third = self.integral_window(ratio, "integral_c", band, centred)
-        icode, icode_fits = pick_code(first + third - 2 * second, ICODE_EDGES)
+        icode, icode_fits = pick_icode(first + third - 2 * second, integral_target(proportional, pcode))
 
         # kick again at the stored code
         kick, reached, reach = self.kick_search(ratio, "kick", band, icode, upward, residual)
@@ -454,6 +489,14 @@ def closing_controls(table, last):
 
 # SystemVerilog package
 
+def packed(name, values, width=11):
+    """A packed SystemVerilog constant of unsigned fields, element 0 in the lowest bits."""
+    if any(not 0 <= value < 2 ** width for value in values):
+        raise ValueError(f"{name} does not fit {width} bits: {values}")
+    fields = ", ".join(f"{width}'d{value}" for value in reversed(values))
+    return f"  localparam logic [{width * len(values) - 1}:0] {name} = {{{fields}}};"
+
+
 def package_text():
     """The controller's shared constants as a SystemVerilog package."""
     lines = ["// Lyncet controller constants, generated by `python3 -m lyncet.calibrate --package`", "",
@@ -465,15 +508,19 @@ def package_text():
              ("NUDGE_HALVES", NUDGE_HALVES), ("CENTRE_HALVES", CENTRE_HALVES),
              ("INTEGRAL_PARTS", INTEGRAL_PARTS), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
              ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
-             ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT), ("FLAG_UP_HALVES", FLAG_UP_HALVES),
+             ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT), ("WEIGHT_ONE", WEIGHT_ONE), ("FLAG_UP_HALVES", FLAG_UP_HALVES),
              ("FLAG_DOWN_HALVES", FLAG_DOWN_HALVES), ("FLAG_SLOT", FLAG_SLOT), ("MARGIN_CYCLE", MARGIN_CYCLE)]
     for name, value in named:
         lines.append(f"  localparam int {name} = {value};")
     lines.append("")
-    lines.append("  // count edges of the 16 code bins, nine bits each, code k between edges k and k + 1")
-    for name, edges in (("PCODE_EDGES", PCODE_EDGES), ("ICODE_EDGES", ICODE_EDGES)):
-        values = ", ".join(f"9'd{edge}" for edge in reversed(edges))
-        lines.append(f"  localparam logic [152:0] {name} = {{{values}}};")
+    lines.append(f"  localparam int GAIN_SHIFT = {GAIN_SHIFT};")
+    lines.append("")
+    lines.append("  // proportional count edges of the 16 PCODE bins, code k between edges k and k + 1")
+    lines.append(packed("PCODE_EDGES", PCODE_EDGES))
+    lines.append("  // PCODE weights against code 0, times WEIGHT_ONE")
+    lines.append(packed("PCODE_WEIGHTS", PCODE_WEIGHTS))
+    lines.append("  // integral count factors of the 16 ICODE bins, compared with G squared")
+    lines.append(packed("ICODE_FACTORS", ICODE_FACTORS))
     lines += ["", "endpackage", ""]
     return "\n".join(lines)
 

@@ -23,13 +23,19 @@ package lyncet_ctrl_pkg;
   localparam int ICODE_MEASURE = 0;
   localparam int PCODE_MEASURE = 0;
   localparam int KICK_LIMIT = 15;
+  localparam int WEIGHT_ONE = 256;
   localparam int FLAG_UP_HALVES = 3;
   localparam int FLAG_DOWN_HALVES = 4;
   localparam int FLAG_SLOT = 6;
   localparam int MARGIN_CYCLE = 12;
 
-  // count edges of the 16 code bins, nine bits each, code k between edges k and k + 1
-  localparam logic [152:0] PCODE_EDGES = {9'd81, 9'd87, 9'd93, 9'd100, 9'd108, 9'd116, 9'd124, 9'd133, 9'd143, 9'd154, 9'd165, 9'd177, 9'd190, 9'd205, 9'd220, 9'd236, 9'd253};
-  localparam logic [152:0] ICODE_EDGES = {9'd65, 9'd70, 9'd75, 9'd81, 9'd87, 9'd93, 9'd100, 9'd107, 9'd115, 9'd124, 9'd133, 9'd143, 9'd153, 9'd164, 9'd177, 9'd190, 9'd204};
+  localparam int GAIN_SHIFT = 18;
+
+  // proportional count edges of the 16 PCODE bins, code k between edges k and k + 1
+  localparam logic [186:0] PCODE_EDGES = {11'd174, 11'd186, 11'd198, 11'd211, 11'd226, 11'd242, 11'd257, 11'd274, 11'd297, 11'd321, 11'd342, 11'd364, 11'd390, 11'd417, 11'd445, 11'd474, 11'd507};
+  // PCODE weights against code 0, times WEIGHT_ONE
+  localparam logic [175:0] PCODE_WEIGHTS = {11'd695, 11'd652, 11'd614, 11'd575, 11'd535, 11'd502, 11'd471, 11'd442, 11'd403, 11'd378, 11'd355, 11'd333, 11'd310, 11'd290, 11'd273, 11'd256};
+  // integral count factors of the 16 ICODE bins, compared with G squared
+  localparam logic [186:0] ICODE_FACTORS = {11'd877, 11'd819, 11'd767, 11'd717, 11'd668, 11'd622, 11'd583, 11'd545, 11'd506, 11'd470, 11'd440, 11'd412, 11'd384, 11'd358, 11'd335, 11'd315, 11'd293};
 
 endpackage

@@ -24,21 +24,66 @@ def typical():
 
 
 def expected_pcode(parameters, entry):
-    """PCODE from the count that FDN at code 0 takes off a 512-cycle window."""
+    """PCODE from the count that FDN at code 0 takes off a 512-cycle window at the ratio's lock point."""
     table, pumps = parameters.table, parameters.pumps
-    drop = table.frequency(entry.band, 0.85) - table.frequency(entry.band, 0.85, -pumps.ip(0) * pumps.rp_ohm)
+    lock = table.lock_vi(entry.band, entry.ratio * model.FREF)
+    drop = table.frequency(entry.band, lock) - table.frequency(entry.band, lock, -pumps.ip(0) * pumps.rp_ohm)
     count = calibrate.GAIN_WINDOW * drop / (entry.ratio * model.FREF)
     return math.log(calibrate.PCODE_CENTRE / count) / math.log(model.CODE_STEP)
 
 
-def test_code_bins_known_counts():
-    assert calibrate.pick_code(244, calibrate.PCODE_EDGES) == (0, True)
-    assert calibrate.pick_code(119, calibrate.PCODE_EDGES) == (10, True)
-    assert calibrate.pick_code(100, calibrate.PCODE_EDGES) == (12, True)
-    assert calibrate.pick_code(81, calibrate.PCODE_EDGES) == (15, True)
-    assert calibrate.pick_code(254, calibrate.PCODE_EDGES)[1] is False
-    assert calibrate.pick_code(80, calibrate.PCODE_EDGES)[1] is False
-    assert calibrate.pick_code(-5, calibrate.ICODE_EDGES)[1] is False
+def expected_icode(parameters, entry):
+    """ICODE that puts wc/wz on target with the chosen PCODE's gain at the lock point."""
+    table, pumps = parameters.table, parameters.pumps
+    lock = table.lock_vi(entry.band, entry.ratio * model.FREF)
+    kvi, kvp = table.gains(entry.band, lock, step=0.05)
+    omega = kvp * pumps.ip(entry.pcode) * pumps.rp_ohm / entry.ratio
+    wanted = omega ** 2 * entry.ratio / calibrate.TARGET_RATIO_CZ
+    return math.log(wanted * pumps.ci_f / (kvi * pumps.ii(0))) / math.log(model.CODE_STEP)
+
+
+@pytest.mark.parametrize("code", [0, 7, 8, 10, 15])
+def test_pcode_bins_sit_on_the_measured_weights(code):
+    # the count whose code gives the target gain at that code's measured weight
+    count = round(489 * calibrate.WEIGHT_ONE / calibrate.PCODE_WEIGHTS[code])
+    assert calibrate.pick_code(count, calibrate.PCODE_EDGES) == (code, True)
+
+
+def test_pcode_bins_known_counts():
+    assert calibrate.pick_code(489, calibrate.PCODE_EDGES) == (0, True)
+    assert calibrate.pick_code(249, calibrate.PCODE_EDGES) == (10, True)
+    assert calibrate.pick_code(2 * 254, calibrate.PCODE_EDGES)[1] is False
+    assert calibrate.pick_code(172, calibrate.PCODE_EDGES)[1] is False
+    assert calibrate.pick_code(-5, calibrate.PCODE_EDGES)[1] is False
+
+
+def test_integral_target_squares_the_weighted_count():
+    # 489 counts at PCODE 0 are the target loop gain: G = 489·256, so G² >> 18 = 489² · 256² / 2^18
+    assert calibrate.integral_target(489, 0) == (489 * 256) ** 2 >> 18
+    assert calibrate.integral_target(2 * 489, 0) == pytest.approx(4 * calibrate.integral_target(489, 0), abs=4)
+    assert calibrate.integral_target(489, 8) > 2.9 * calibrate.integral_target(489, 0)
+    assert calibrate.integral_target(-3, 5) == 0
+
+
+@pytest.mark.parametrize("code", [0, 4, 10, 15])
+def test_icode_follows_the_count_against_the_target(code):
+    # the count at which the code's measured weight gives the target integral gain
+    target = calibrate.integral_target(489, 0)
+    weight = calibrate.ICODE_WEIGHTS[code] / calibrate.WEIGHT_ONE
+    count = round(calibrate.ICODE_CENTRE / weight)
+    picked, fits = calibrate.pick_icode(count, target)
+    print(f"count {count} at weight {weight:.3f}: ICODE {picked}")
+    assert fits and picked == code
+
+
+def test_icode_doubles_with_the_proportional_gain():
+    # twice the proportional count asks for four times the integral gain, about 19 codes up: out of the bins
+    count = round(calibrate.ICODE_CENTRE)
+    assert calibrate.pick_icode(count, calibrate.integral_target(489, 0)) == (0, True)
+    assert calibrate.pick_icode(count, calibrate.integral_target(2 * 489, 0))[1] is False
+    assert calibrate.pick_icode(count, calibrate.integral_target(round(489 * 1.074 ** 4), 0))[0] == 8
+    assert calibrate.pick_icode(2 * count, calibrate.integral_target(489, 0))[1] is False
+    assert calibrate.pick_icode(0, calibrate.integral_target(489, 0))[1] is False
 
 
 def test_band_is_the_nearest(typical):
@@ -54,9 +99,9 @@ def test_band_is_the_nearest(typical):
 def test_codes_match_the_loop_gains(typical):
     parameters, table = typical
     for entry in table:
-        icode, kick, _ = logic_bench.ideal_codes(parameters, entry)
-        pcode = expected_pcode(parameters, entry)
-        print(f"ratio {entry.ratio}: PCODE {entry.pcode} ({pcode:.2f}), ICODE {entry.icode} ({icode}), "
+        _, kick, _ = logic_bench.ideal_codes(parameters, entry)
+        pcode, icode = expected_pcode(parameters, entry), expected_icode(parameters, entry)
+        print(f"ratio {entry.ratio}: PCODE {entry.pcode} ({pcode:.2f}), ICODE {entry.icode} ({icode:.2f}), "
               f"KICK {entry.kick} ({kick:.2f})")
         assert abs(entry.pcode - pcode) <= 1
         assert abs(entry.icode - icode) <= 1
