@@ -43,6 +43,9 @@ LOCK_WINDOWS = 4
 WALK_CYCLES = 50
 CLOSE_CYCLES = KICK_SLOT + 2
 
+# The integral code is picked one bin edge a cycle, with VI held at the preset meanwhile
+PICK_CYCLES = 16
+
 # Flag reads: VI is kicked from the preset to the farthest level that a ratio's windows reached, then past it by
 # half cycles of ICODE 0 current that make at least 50 mV at every corner. pump_i's KDN current at ss_hot is 13%
 # below its KUP current, so the down margin takes one half cycle more. A reach of up to 17 half cycles ends a
@@ -311,6 +314,13 @@ class Calibration:
                                              (counting + spec.window - 2) * PERIOD))
         return count
 
+    def pause(self, ratio, band, cycles):
+        """Cycles with VI held at the preset and the pumps off, the measuring codes and the band kept."""
+        held = self._controls(ratio, self.pcode, ICODE_MEASURE, band, True, 0)
+        for _ in range(cycles):
+            self.pins.run(held)
+        self.ratio, self.icode, self.band = ratio, ICODE_MEASURE, band
+
     def kick_search(self, ratio, step, band, icode, upward, residual):
         """The kick in the search direction whose count comes nearest the target, whether one was found, and the
         largest trial.
@@ -406,6 +416,7 @@ class Calibration:
         second = self.integral_window(ratio, "integral_b", band, centred - NUDGE_HALVES)
         third = self.integral_window(ratio, "integral_c", band, centred)
         icode, icode_fits = pick_icode(first + third - 2 * second, integral_target(proportional, pcode))
+        self.pause(ratio, band, PICK_CYCLES)
 
         # kick again at the stored code
         kick, reached, reach = self.kick_search(ratio, "kick", band, icode, upward, residual)
@@ -509,7 +520,8 @@ def package_text():
              ("INTEGRAL_PARTS", INTEGRAL_PARTS), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
              ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
              ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT), ("WEIGHT_ONE", WEIGHT_ONE), ("FLAG_UP_HALVES", FLAG_UP_HALVES),
-             ("FLAG_DOWN_HALVES", FLAG_DOWN_HALVES), ("FLAG_SLOT", FLAG_SLOT), ("MARGIN_CYCLE", MARGIN_CYCLE)]
+             ("FLAG_DOWN_HALVES", FLAG_DOWN_HALVES), ("FLAG_SLOT", FLAG_SLOT), ("MARGIN_CYCLE", MARGIN_CYCLE),
+             ("PICK_CYCLES", PICK_CYCLES)]
     for name, value in named:
         lines.append(f"  localparam int {name} = {value};")
     lines.append("")

@@ -28,6 +28,7 @@ package lyncet_ctrl_pkg;
   localparam int FLAG_DOWN_HALVES = 4;
   localparam int FLAG_SLOT = 6;
   localparam int MARGIN_CYCLE = 12;
+  localparam int PICK_CYCLES = 16;
 
   localparam int GAIN_SHIFT = 18;
 
