@@ -155,6 +155,12 @@ class TuningTable:
 
 # Pumps and loop filter
 
+RESET_DELAY_S = 230e-12
+MIDDLE_CODE = 8
+FORCED_QUANTITIES = ("p_up_a", "p_down_a", "i_up_a", "i_down_a")
+FILTER_QUANTITIES = ("rp_ohm", "cp_f", "ci_f", "leakage_a")
+
+
 @dataclass
 class Pumps:
     """Pump currents at every code, the loop filter and the small offsets that set the static phase error.
@@ -169,7 +175,7 @@ class Pumps:
     rp_ohm: float
     cp_f: float
     ci_f: float
-    reset_delay_s: float = 230e-12
+    reset_delay_s: float = RESET_DELAY_S
     offset_s: float = 0.0
     leakage_a: float = 0.0
 
@@ -184,6 +190,82 @@ class Pumps:
             raise ValueError("Rp, Cp and Ci must be positive")
         if not (math.isfinite(self.reset_delay_s) and self.reset_delay_s >= 0):
             raise ValueError("the reset delay must not be negative")
+
+    @classmethod
+    def from_forced(cls, proportional_up_a, proportional_down_a, integral_up_a, integral_down_a, rp_ohm, cp_f,
+                    ci_f, leakage_a, reset_delay_s=RESET_DELAY_S):
+        """Pumps from the forced up and down currents at every code, as the pump deck measures them.
+
+        Each code's current is the mean of up and down. pump_i's mismatch at the middle code, over the reset
+        pulse, becomes the offset at the detector.
+        """
+        up_p, down_p, up_i, down_i = (np.asarray(values, dtype=float) for values in
+                                      (proportional_up_a, proportional_down_a, integral_up_a, integral_down_a))
+        for name, values in (("proportional up", up_p), ("proportional down", down_p), ("integral up", up_i),
+                             ("integral down", down_i)):
+            if values.shape != (16,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+                raise ValueError(f"the {name} currents need 16 positive values, one a code")
+        if not math.isfinite(float(leakage_a)):
+            raise ValueError(f"the leakage must be a number of amperes, not {leakage_a}")
+        offset = (down_i[MIDDLE_CODE] - up_i[MIDDLE_CODE]) * reset_delay_s / up_i[MIDDLE_CODE]
+        pumps = cls((up_p + down_p) / 2, (up_i + down_i) / 2, float(rp_ohm), float(cp_f), float(ci_f),
+                    reset_delay_s=reset_delay_s, offset_s=offset, leakage_a=float(leakage_a))
+        pumps.forced_a = {"p_up_a": up_p, "p_down_a": down_p, "i_up_a": up_i, "i_down_a": down_i}
+        return pumps
+
+    @classmethod
+    def read_csv(cls, path):
+        """Pumps from a CSV file of forced currents at every code, Rp, Cp, Ci and leakage (columns quantity, code,
+        value); lines that start with '#' are comments."""
+        path = Path(path)
+        with open(path, newline="") as source:
+            reader = csv.DictReader(line for line in source if not line.lstrip().startswith("#"))
+            if reader.fieldnames is None or not {"quantity", "code", "value"} <= set(reader.fieldnames):
+                raise ValueError(f"{path} needs the columns code, quantity and value")
+            currents = {name: [math.nan] * 16 for name in FORCED_QUANTITIES}
+            filter_values = {}
+            for row in reader:
+                name, code, text = row["quantity"], row["code"], row["value"]
+                try:
+                    value = float(text)
+                except (TypeError, ValueError):
+                    raise ValueError(f"{path}: {name} holds {text!r}, not a number") from None
+                if name in currents:
+                    if code is None or not code.strip().isdigit() or not 0 <= int(code) <= 15:
+                        raise ValueError(f"{path}: {name} has no code from 0 to 15 ({code!r})")
+                    if not math.isnan(currents[name][int(code)]):
+                        raise ValueError(f"{path}: {name} at code {code} is given twice")
+                    currents[name][int(code)] = value
+                elif name in FILTER_QUANTITIES:
+                    if name in filter_values:
+                        raise ValueError(f"{path}: {name} is given twice")
+                    filter_values[name] = value
+                else:
+                    raise ValueError(f"{path}: unknown quantity {name!r}")
+        for name, values in currents.items():
+            if any(math.isnan(value) for value in values):
+                raise ValueError(f"{path}: {name} misses a code")
+        missing = [name for name in FILTER_QUANTITIES if name not in filter_values]
+        if missing:
+            raise ValueError(f"{path}: no {', '.join(missing)}")
+        return cls.from_forced(*(currents[name] for name in FORCED_QUANTITIES),
+                               *(filter_values[name] for name in FILTER_QUANTITIES))
+
+    def write_csv(self, path, comment=""):
+        """Write the forced currents and the filter; a comment goes first, on lines that start with '#'."""
+        forced = getattr(self, "forced_a", None)
+        if forced is None:
+            raise ValueError("these pumps hold no forced currents to write")
+        with open(path, "w", newline="") as out:
+            for line in comment.splitlines():
+                out.write(f"# {line}\n")
+            writer = csv.writer(out)
+            writer.writerow(["quantity", "code", "value"])
+            for name in FORCED_QUANTITIES:
+                for code, value in enumerate(forced[name]):
+                    writer.writerow([name, code, f"{value:.6e}"])
+            for name, value in zip(FILTER_QUANTITIES, (self.rp_ohm, self.cp_f, self.ci_f, self.leakage_a)):
+                writer.writerow([name, "", f"{value:.6e}"])
 
     @classmethod
     def geometric(cls, unit_p_a, unit_i_a, rp_ohm, cp_f, ci_f, **extra):
