@@ -62,15 +62,16 @@ PCODE_MEASURE = 0
 KICK_LIMIT = 15
 
 # Loop targets
-TARGET_FC_HZ = 1.9e6
-TARGET_RATIO_CZ = 4.75
+TARGET_FC_HZ = 1.855e6
+TARGET_RATIO_CZ = 4.85
 
 
-# Code weights against code 0, times WEIGHT_ONE: the mean of the pump deck's forced currents at tt, ss_hot and
-# ff_cold (loop bench block runs of the clean-clone CI run of 9e3601a, schematic)
+# Code weights against code 0, times WEIGHT_ONE: the mean over tt, ss_hot and ff_cold of each code's current
+# (forced up and down averaged) in tests/cases/pumps_{corner}.csv, from the ring_table bench's pump runs on the
+# schematic of commit 27c0b96
 WEIGHT_ONE = 256
-PCODE_WEIGHTS = (256, 273, 290, 310, 333, 355, 378, 403, 442, 471, 502, 535, 575, 614, 652, 695)
-ICODE_WEIGHTS = (256, 274, 291, 312, 336, 359, 383, 409, 444, 475, 507, 542, 584, 625, 667, 713)
+PCODE_WEIGHTS = (256, 273, 290, 310, 333, 356, 378, 404, 442, 472, 502, 535, 575, 613, 652, 695)
+ICODE_WEIGHTS = (256, 274, 292, 312, 336, 359, 383, 409, 444, 475, 507, 542, 585, 625, 667, 714)
 
 
 def bin_edges(weights):

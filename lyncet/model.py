@@ -28,12 +28,43 @@ def vi_flags(vdd):
 
 # Ring tuning table
 
+def hermite_slopes(points, values):
+    """Node slopes of a monotone cubic Hermite curve through the values.
+
+    Each slope is the parabola's through the node and its neighbours, so a quadratic is followed exactly. It is
+    zero where the values turn and held to three times the smaller neighbouring secant, so no segment overshoots.
+    """
+    widths = [high - low for low, high in zip(points, points[1:])]
+    secants = [(values[k + 1] - values[k]) / widths[k] for k in range(len(widths))]
+    if len(secants) == 1:
+        return [secants[0], secants[0]]
+    slopes = []
+    for k in range(len(points)):
+        if k == 0:
+            estimate = ((2 * widths[0] + widths[1]) * secants[0] - widths[0] * secants[1]) / (widths[0] + widths[1])
+            sides = (secants[0],)
+        elif k == len(points) - 1:
+            estimate = (((2 * widths[-1] + widths[-2]) * secants[-1] - widths[-1] * secants[-2])
+                        / (widths[-1] + widths[-2]))
+            sides = (secants[-1],)
+        else:
+            estimate = ((widths[k] * secants[k - 1] + widths[k - 1] * secants[k]) / (widths[k - 1] + widths[k]))
+            sides = (secants[k - 1], secants[k])
+        if any(side == 0 or (side > 0) != (estimate > 0) for side in sides):
+            slopes.append(0.0)
+        else:
+            bound = 3 * min(abs(side) for side in sides)
+            slopes.append(max(-bound, min(bound, estimate)))
+    return slopes
+
+
 @dataclass
 class TuningTable:
     """Ring frequency over BAND, VI and VP - VMID, measured by the ring's block runs at one corner.
 
-    frequency_hz has the shape (bands, vi points, vp points). Between points the table is interpolated
-    bilinearly, and beyond its ends it is extended along the end slopes.
+    frequency_hz has the shape (bands, vi points, vp points). Along VI each column is followed by a monotone cubic
+    Hermite curve, because the ring's VI slope bends between the 0.1 V points; along VP the table is interpolated
+    linearly. Beyond its VI ends the table is extended along the end slopes of the curves.
     """
 
     vi: np.ndarray
@@ -57,7 +88,14 @@ class TuningTable:
         # plain lists, since the loop looks the table up a few times an edge and numpy is slow on single values
         self._vi_points = self.vi.tolist()
         self._vp_points = self.vp.tolist()
+        self._widths = np.diff(self.vi).tolist()
         self._rows = self.frequency_hz.tolist()
+
+        # slopes along VI of every column, [band][vi][vp]
+        self._slopes = []
+        for band in self._rows:
+            columns = [hermite_slopes(self._vi_points, [row[j] for row in band]) for j in range(self.vp.size)]
+            self._slopes.append([[columns[j][i] for j in range(self.vp.size)] for i in range(self.vi.size)])
 
     @property
     def bands(self):
@@ -76,14 +114,36 @@ class TuningTable:
 
     def frequency(self, band, vi, vp=0.0):
         """Ring frequency in Hz at VI and VP - VMID, in volts."""
-        rows = self._rows[self._check_band(band)]
-        index, share = self._bracket(self._vi_points, float(vi))
-        low, high = rows[index], rows[index + 1]
-        if len(self._vp_points) == 1:
-            return low[0] + share * (high[0] - low[0])
-        column, part = self._bracket(self._vp_points, float(vp))
-        first = low[column] + share * (high[column] - low[column])
-        second = low[column + 1] + share * (high[column + 1] - low[column + 1])
+        if type(band) is not int or not 0 <= band < len(self._rows):
+            band = self._check_band(band)
+        rows, slopes, points = self._rows[band], self._slopes[band], self._vi_points
+
+        # Hermite weights of the two nodes around VI, or the end slope beyond them
+        vi = float(vi)
+        if vi <= points[0]:
+            index, value, slope, next_value, next_slope = 0, 1.0, vi - points[0], 0.0, 0.0
+        elif vi >= points[-1]:
+            index, value, slope, next_value, next_slope = len(points) - 2, 0.0, 0.0, 1.0, vi - points[-1]
+        else:
+            index = bisect.bisect_right(points, vi) - 1
+            width = self._widths[index]
+            t = (vi - points[index]) / width
+            square = t * t
+            cube = square * t
+            value, next_value = 2 * cube - 3 * square + 1, 3 * square - 2 * cube
+            slope, next_slope = (cube - 2 * square + t) * width, (cube - square) * width
+        low, high, low_slope, high_slope = rows[index], rows[index + 1], slopes[index], slopes[index + 1]
+
+        # linear along VP
+        vp_points = self._vp_points
+        if len(vp_points) == 1:
+            return value * low[0] + slope * low_slope[0] + next_value * high[0] + next_slope * high_slope[0]
+        column, part = self._bracket(vp_points, float(vp))
+        first = (value * low[column] + slope * low_slope[column] + next_value * high[column]
+                 + next_slope * high_slope[column])
+        column += 1
+        second = (value * low[column] + slope * low_slope[column] + next_value * high[column]
+                  + next_slope * high_slope[column])
         return first + part * (second - first)
 
     def gains(self, band, vi, vp=0.0, step=0.01):
@@ -93,19 +153,44 @@ class TuningTable:
         kvp = (self.frequency(band, vi, vp + step) - self.frequency(band, vi, vp - step)) / (2 * step)
         return kvi, kvp
 
-    def lock_vi(self, band, target_hz, vp=0.0):
+    def lock_vi(self, band, target_hz, vp=0.0, extend=False):
         """VI at which the band runs at the target with VP at vp, or NaN when the table's VI range misses it.
 
         The VI input is cut off at the bottom of the range, where the column may start flat; the lock point is
-        then taken on the rising part above it.
+        then taken on the rising part above it. With extend, a target beyond the rising part is reached along the
+        table's end slope at the top, and along the first rising segment at the bottom.
         """
         band = self._check_band(band)
-        column = np.array([self.frequency(band, level, vp) for level in self.vi])
-        rising = np.diff(column) > 0
-        start = int(np.argmax(rising)) if np.any(rising) else rising.size
-        if start == rising.size or not np.all(rising[start:]) or not column[start] <= target_hz <= column[-1]:
+        levels = self._vi_points
+        column = [self.frequency(band, level, vp) for level in levels]
+        rising = [high > low for low, high in zip(column, column[1:])]
+        if not any(rising):
             return math.nan
-        return float(np.interp(target_hz, column[start:], self.vi[start:]))
+        start = rising.index(True)
+        stop = len(rising) - rising[::-1].index(True)
+        if not extend and (not all(rising[start:]) or not column[start] <= target_hz <= column[-1]):
+            return math.nan
+        if target_hz < column[start]:
+            slope = (column[start + 1] - column[start]) / (levels[start + 1] - levels[start])
+            return levels[start] + (target_hz - column[start]) / slope
+        if target_hz > column[stop]:
+            if stop == len(levels) - 1:
+                slope = self.frequency(band, levels[-1] + 1.0, vp) - column[-1]
+                if slope > 0:
+                    return levels[-1] + (target_hz - column[-1]) / slope
+            slope = (column[stop] - column[stop - 1]) / (levels[stop] - levels[stop - 1])
+            return levels[stop] + (target_hz - column[stop]) / slope
+
+        # bisection on the curve inside the segment that holds the target, where the curve rises
+        segment = next(k for k in range(start, stop) if column[k] <= target_hz <= column[k + 1])
+        low, high = levels[segment], levels[segment + 1]
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.frequency(band, middle, vp) < target_hz:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
 
     @classmethod
     def from_rows(cls, rows):

@@ -33,10 +33,10 @@ package lyncet_ctrl_pkg;
   localparam int GAIN_SHIFT = 18;
 
   // proportional count edges of the 16 PCODE bins, code k between edges k and k + 1
-  localparam logic [186:0] PCODE_EDGES = {11'd174, 11'd186, 11'd198, 11'd211, 11'd226, 11'd242, 11'd257, 11'd274, 11'd297, 11'd321, 11'd342, 11'd364, 11'd390, 11'd417, 11'd445, 11'd474, 11'd507};
+  localparam logic [186:0] PCODE_EDGES = {11'd170, 11'd182, 11'd193, 11'd206, 11'd220, 11'd236, 11'd251, 11'd268, 11'd289, 11'd313, 11'd333, 11'd355, 11'd380, 11'd408, 11'd434, 11'd462, 11'd495};
   // PCODE weights against code 0, times WEIGHT_ONE
-  localparam logic [175:0] PCODE_WEIGHTS = {11'd695, 11'd652, 11'd614, 11'd575, 11'd535, 11'd502, 11'd471, 11'd442, 11'd403, 11'd378, 11'd355, 11'd333, 11'd310, 11'd290, 11'd273, 11'd256};
+  localparam logic [175:0] PCODE_WEIGHTS = {11'd695, 11'd652, 11'd613, 11'd575, 11'd535, 11'd502, 11'd472, 11'd442, 11'd404, 11'd378, 11'd356, 11'd333, 11'd310, 11'd290, 11'd273, 11'd256};
   // integral count factors of the 16 ICODE bins, compared with G squared
-  localparam logic [186:0] ICODE_FACTORS = {11'd877, 11'd819, 11'd767, 11'd717, 11'd668, 11'd622, 11'd583, 11'd545, 11'd506, 11'd470, 11'd440, 11'd412, 11'd384, 11'd358, 11'd335, 11'd315, 11'd293};
+  localparam logic [186:0] ICODE_FACTORS = {11'd897, 11'd837, 11'd783, 11'd733, 11'd683, 11'd636, 11'd595, 11'd557, 11'd517, 11'd480, 11'd450, 11'd421, 11'd393, 11'd366, 11'd343, 11'd321, 11'd300};
 
 endpackage

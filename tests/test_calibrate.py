@@ -2,18 +2,28 @@
 
 import math
 from dataclasses import replace
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lyncet import calibrate, logic_bench, model
 
 PERIOD = model.PERIOD
+CASES = Path(__file__).parent / "cases"
 
 
 def stand_in(scale=1.0, unit_p=logic_bench.UNIT_P_A):
-    pumps = model.Pumps.geometric(unit_p, logic_bench.UNIT_I_A, logic_bench.RP_OHM, logic_bench.CP_F,
-                                  logic_bench.CI_F)
+    """The stand-in ring with pumps whose codes step as the measured weights do."""
+    pumps = model.Pumps(unit_p * np.array(calibrate.PCODE_WEIGHTS) / calibrate.WEIGHT_ONE,
+                        logic_bench.UNIT_I_A * np.array(calibrate.ICODE_WEIGHTS) / calibrate.WEIGHT_ONE,
+                        logic_bench.RP_OHM, logic_bench.CP_F, logic_bench.CI_F)
     return model.Parameters(logic_bench.synthetic_table(scale), pumps)
+
+
+def fractional_code(share, weights):
+    """The code, with its fraction, whose weight against code 0 is share, stepping geometrically between codes."""
+    return float(np.interp(math.log(share), np.log(np.array(weights) / calibrate.WEIGHT_ONE), np.arange(16)))
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +39,7 @@ def expected_pcode(parameters, entry):
     lock = table.lock_vi(entry.band, entry.ratio * model.FREF)
     drop = table.frequency(entry.band, lock) - table.frequency(entry.band, lock, -pumps.ip(0) * pumps.rp_ohm)
     count = calibrate.GAIN_WINDOW * drop / (entry.ratio * model.FREF)
-    return math.log(calibrate.PCODE_CENTRE / count) / math.log(model.CODE_STEP)
+    return fractional_code(calibrate.PCODE_CENTRE / count, calibrate.PCODE_WEIGHTS)
 
 
 def expected_icode(parameters, entry):
@@ -39,36 +49,46 @@ def expected_icode(parameters, entry):
     kvi, kvp = table.gains(entry.band, lock, step=0.05)
     omega = kvp * pumps.ip(entry.pcode) * pumps.rp_ohm / entry.ratio
     wanted = omega ** 2 * entry.ratio / calibrate.TARGET_RATIO_CZ
-    return math.log(wanted * pumps.ci_f / (kvi * pumps.ii(0))) / math.log(model.CODE_STEP)
+    return fractional_code(wanted * pumps.ci_f / (kvi * pumps.ii(0)), calibrate.ICODE_WEIGHTS)
+
+
+@pytest.mark.parametrize("quantity, typed", [("proportional_a", calibrate.PCODE_WEIGHTS),
+                                             ("integral_a", calibrate.ICODE_WEIGHTS)])
+def test_code_weights_are_the_recorded_pump_currents(quantity, typed):
+    corners = [model.Pumps.read_csv(CASES / f"pumps_{corner}.csv") for corner in ("tt", "ss_hot", "ff_cold")]
+    shares = np.mean([getattr(pumps, quantity) / getattr(pumps, quantity)[0] for pumps in corners], axis=0)
+    recorded = tuple(int(value) for value in np.round(shares * calibrate.WEIGHT_ONE))
+    print(f"{quantity}: {recorded}")
+    assert typed == recorded
 
 
 @pytest.mark.parametrize("code", [0, 7, 8, 10, 15])
 def test_pcode_bins_sit_on_the_measured_weights(code):
     # the count whose code gives the target gain at that code's measured weight
-    count = round(489 * calibrate.WEIGHT_ONE / calibrate.PCODE_WEIGHTS[code])
+    count = round(477 * calibrate.WEIGHT_ONE / calibrate.PCODE_WEIGHTS[code])
     assert calibrate.pick_code(count, calibrate.PCODE_EDGES) == (code, True)
 
 
 def test_pcode_bins_known_counts():
-    assert calibrate.pick_code(489, calibrate.PCODE_EDGES) == (0, True)
-    assert calibrate.pick_code(249, calibrate.PCODE_EDGES) == (10, True)
+    assert calibrate.pick_code(477, calibrate.PCODE_EDGES) == (0, True)
+    assert calibrate.pick_code(243, calibrate.PCODE_EDGES) == (10, True)
     assert calibrate.pick_code(2 * 254, calibrate.PCODE_EDGES)[1] is False
-    assert calibrate.pick_code(172, calibrate.PCODE_EDGES)[1] is False
+    assert calibrate.pick_code(168, calibrate.PCODE_EDGES)[1] is False
     assert calibrate.pick_code(-5, calibrate.PCODE_EDGES)[1] is False
 
 
 def test_integral_target_squares_the_weighted_count():
-    # 489 counts at PCODE 0 are the target loop gain: G = 489·256, so G² >> 18 = 489² · 256² / 2^18
-    assert calibrate.integral_target(489, 0) == (489 * 256) ** 2 >> 18
-    assert calibrate.integral_target(2 * 489, 0) == pytest.approx(4 * calibrate.integral_target(489, 0), abs=4)
-    assert calibrate.integral_target(489, 8) > 2.9 * calibrate.integral_target(489, 0)
+    # 477 counts at PCODE 0 are the target loop gain: G = 477·256, so G² >> 18 = 477² · 256² / 2^18
+    assert calibrate.integral_target(477, 0) == (477 * 256) ** 2 >> 18
+    assert calibrate.integral_target(2 * 477, 0) == pytest.approx(4 * calibrate.integral_target(477, 0), abs=4)
+    assert calibrate.integral_target(477, 8) > 2.9 * calibrate.integral_target(477, 0)
     assert calibrate.integral_target(-3, 5) == 0
 
 
 @pytest.mark.parametrize("code", [0, 4, 10, 15])
 def test_icode_follows_the_count_against_the_target(code):
     # the count at which the code's measured weight gives the target integral gain
-    target = calibrate.integral_target(489, 0)
+    target = calibrate.integral_target(477, 0)
     weight = calibrate.ICODE_WEIGHTS[code] / calibrate.WEIGHT_ONE
     count = round(calibrate.ICODE_CENTRE / weight)
     picked, fits = calibrate.pick_icode(count, target)
@@ -79,11 +99,11 @@ def test_icode_follows_the_count_against_the_target(code):
 def test_icode_doubles_with_the_proportional_gain():
     # twice the proportional count asks for four times the integral gain, about 19 codes up: out of the bins
     count = round(calibrate.ICODE_CENTRE)
-    assert calibrate.pick_icode(count, calibrate.integral_target(489, 0)) == (0, True)
-    assert calibrate.pick_icode(count, calibrate.integral_target(2 * 489, 0))[1] is False
-    assert calibrate.pick_icode(count, calibrate.integral_target(round(489 * 1.074 ** 4), 0))[0] == 8
-    assert calibrate.pick_icode(2 * count, calibrate.integral_target(489, 0))[1] is False
-    assert calibrate.pick_icode(0, calibrate.integral_target(489, 0))[1] is False
+    assert calibrate.pick_icode(count, calibrate.integral_target(477, 0)) == (0, True)
+    assert calibrate.pick_icode(count, calibrate.integral_target(2 * 477, 0))[1] is False
+    assert calibrate.pick_icode(count, calibrate.integral_target(round(477 * 1.074 ** 4), 0))[0] == 8
+    assert calibrate.pick_icode(2 * count, calibrate.integral_target(477, 0))[1] is False
+    assert calibrate.pick_icode(0, calibrate.integral_target(477, 0))[1] is False
 
 
 def test_band_is_the_nearest(typical):
@@ -237,7 +257,7 @@ def test_flag_margins_make_50_mv_at_every_corner():
 
 
 # Lock points on the stand-in ring: ratio 25 above the preset, ratio 23 below it
-LOCKS = {25: 0.9539, 23: 0.7722}
+LOCKS = {25: 0.9539, 23: 0.7738}
 
 
 @pytest.mark.parametrize("ratio, flag, distance, valid", [

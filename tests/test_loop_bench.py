@@ -1,6 +1,7 @@
 """Tests of the loop bench's measurements"""
 
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -190,3 +191,54 @@ def test_flag_margin_refuses_no_rows_a_missing_point_or_swapped_flags():
         loop_bench.flag_margin([(16, math.nan, 1.9e6, 59.0)], 0.45, 1.25)
     with pytest.raises(ValueError):
         loop_bench.flag_margin([(16, 0.8, 1.9e6, 59.0)], 1.25, 0.45)
+
+
+def window(ratio, step, start_ns, end_ns):
+    return SimpleNamespace(ratio=ratio, step=step, start_s=start_ns * 1e-9, end_s=end_ns * 1e-9)
+
+
+TRACE = [(time * 1e-9, level) for time, level in
+         ((0, 0.85), (20, 0.85), (40, 1.10), (60, 1.12), (80, 0.85), (100, 0.62), (120, 0.60), (140, 0.85))]
+
+
+def test_window_flag_margin_takes_the_nearer_flag_in_either_order():
+    windows = [window(31, "gain_a", 40, 60), window(24, "integral_b", 100, 120)]
+    assert loop_bench.window_flag_margin(windows, TRACE, 0.45, 1.25) == \
+        pytest.approx((31, "gain_a", 0.13, "VIHI"))
+    assert loop_bench.window_flag_margin(windows[::-1], TRACE, 0.45, 1.25) == \
+        pytest.approx((31, "gain_a", 0.13, "VIHI"))
+    assert loop_bench.window_flag_margin(windows, TRACE, 0.50, 1.30) == \
+        pytest.approx((24, "integral_b", 0.10, "VILO"))
+
+    # the flag reads are left out, and a window past a flag gives a negative distance
+    reads = windows + [window(31, "flags", 60, 80)]
+    assert loop_bench.window_flag_margin(reads, TRACE, 0.45, 1.25)[1] == "gain_a"
+    assert loop_bench.window_flag_margin(windows, TRACE, 0.45, 1.10)[2] == pytest.approx(-0.02)
+
+
+def test_window_flag_margin_refuses_missing_samples_or_swapped_flags():
+    with pytest.raises(RuntimeError):
+        loop_bench.window_flag_margin([window(31, "gain_a", 200, 260)], TRACE, 0.45, 1.25)
+    with pytest.raises(RuntimeError):
+        loop_bench.window_flag_margin([window(31, "flags", 40, 60)], TRACE, 0.45, 1.25)
+    with pytest.raises(ValueError):
+        loop_bench.window_flag_margin([window(31, "gain_a", 40, 60)], TRACE, 1.25, 0.45)
+    garbled = TRACE[:3] + [(60e-9, math.nan)] + TRACE[4:]
+    with pytest.raises(RuntimeError):
+        loop_bench.window_flag_margin([window(31, "gain_a", 40, 60)], garbled, 0.45, 1.25)
+
+
+def test_traced_calibration_gives_the_plain_calibration_and_every_half():
+    from lyncet import calibrate
+    cases = Path(__file__).parent / "cases"
+    parameters = model.Parameters(model.TuningTable.read_csv(cases / "ring_table_tt.csv"),
+                                  model.Pumps.read_csv(cases / "pumps_tt.csv"))
+    print("calibrating ratio 24 at tt, traced and plain")
+    codes, windows, trace = loop_bench.traced_calibration(parameters, calibrate, ratios=[24])
+    assert codes.rows() == calibrate.calibrate(parameters, [24]).rows()
+    times = [time for time, _ in trace]
+    assert np.allclose(np.diff(times), model.PERIOD / 2)
+    assert {"band", "kick_measure", "gain_b", "integral_c", "kick", "flags"} <= {entry.step for entry in windows}
+    ratio, step, distance, flag = loop_bench.window_flag_margin(windows, trace, 0.45, 1.25)
+    print(f"nearest window: {step}, {distance * 1e3:.1f} mV inside {flag}")
+    assert ratio == 24 and 0.05 < distance < 0.4

@@ -234,3 +234,69 @@ def test_pumps_csv_rejects_a_garbled_file(tmp_path, change):
 def test_pumps_csv_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         model.Pumps.read_csv(tmp_path / "absent.csv")
+
+
+def bent_table(column):
+    """One band whose VMID column follows column(vi), with VP adding 1.2 GHz/V."""
+    vi = np.linspace(0.45, 1.25, 9)
+    vp = np.array([-0.1, 0.0, 0.1])
+    grid = np.array([[[column(level) + 1.2e9 * offset for offset in vp] for level in vi]])
+    return model.TuningTable(vi, vp, grid)
+
+
+def test_vi_slope_of_a_quadratic_column_between_the_points():
+    # the slope doubles over the range, as the ring's does; linear interpolation reads 1.0 MHz/V off at 0.84 V
+    column = lambda vi: 800e6 + 400e6 * (vi - 0.85) + 250e6 * (vi - 0.85) ** 2
+    table = bent_table(column)
+    for vi in (0.5, 0.84, 0.87, 1.02, 1.2):
+        slope = 400e6 + 500e6 * (vi - 0.85)
+        assert table.gains(0, vi)[0] == pytest.approx(slope, rel=2e-3)
+        assert table.frequency(0, vi) == pytest.approx(column(vi), rel=1e-6)
+    assert table.gains(0, 0.84, vp=0.05)[0] == pytest.approx(400e6 - 5e6, rel=2e-3)
+
+
+def test_vi_slope_of_a_linear_column_is_exact():
+    table = bent_table(lambda vi: 800e6 + 430e6 * (vi - 0.85))
+    for vi in (0.3, 0.45, 0.84, 0.9, 1.25, 1.4):
+        assert table.gains(0, vi)[0] == pytest.approx(430e6, rel=1e-9)
+        assert table.gains(0, vi)[1] == pytest.approx(1.2e9, rel=1e-9)
+        assert table.frequency(0, vi) == pytest.approx(800e6 + 430e6 * (vi - 0.85), rel=1e-12)
+
+
+def test_vi_curve_passes_its_points_and_never_overshoots_a_bend():
+    # a flat start that turns sharply upward: the curve stays inside each segment's two values
+    values = [700e6, 700e6, 701e6, 740e6, 800e6, 860e6, 920e6, 925e6, 926e6]
+    table = bent_table(lambda vi: values[int(round((vi - 0.45) / 0.1))])
+    fine = np.linspace(0.45, 1.25, 801)
+    curve = np.array([table.frequency(0, vi) for vi in fine])
+    assert np.all(np.diff(curve) >= -1e-6)
+    for k in range(8):
+        inside = curve[100 * k:100 * k + 101]
+        assert values[k] - 1e-3 <= inside.min() and inside.max() <= values[k + 1] + 1e-3
+        assert table.frequency(0, 0.45 + 0.1 * k) == pytest.approx(values[k], rel=1e-12)
+
+
+def test_hermite_slopes_known_answers():
+    assert model.hermite_slopes([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 4.0, 9.0]) == pytest.approx([0.0, 2.0, 4.0, 6.0])
+    assert model.hermite_slopes([0.0, 1.0], [2.0, 5.0]) == [3.0, 3.0]
+
+    # a turn gives a zero slope, and a steep rise next to a shallow one is held to three times the shallow one
+    assert model.hermite_slopes([0.0, 1.0, 2.0], [0.0, 1.0, 0.5])[1] == 0.0
+    assert model.hermite_slopes([0.0, 1.0, 2.0], [0.0, 0.1, 10.1])[1] == pytest.approx(0.3)
+    assert model.hermite_slopes([0.0, 1.0, 2.0], [10.1, 10.0, 0.0])[1] == pytest.approx(-0.3)
+
+
+def test_lock_vi_lands_on_the_curve():
+    column = lambda vi: 800e6 + 400e6 * (vi - 0.85) + 250e6 * (vi - 0.85) ** 2
+    table = bent_table(column)
+    for target in (700e6, 797e6, 800e6, 930e6):
+        vi = table.lock_vi(0, target)
+        assert table.frequency(0, vi) == pytest.approx(target, rel=1e-9)
+    assert table.lock_vi(0, 797e6) == pytest.approx(0.85 + (math.sqrt(400 ** 2 - 4 * 250 * 3) - 400) / 500, abs=1e-6)
+
+    # beyond the top the table's end slope carries the curve, and only extend reaches it
+    top = table.frequency(0, 1.25)
+    assert math.isnan(table.lock_vi(0, top + 10e6))
+    beyond = table.lock_vi(0, top + 10e6, extend=True)
+    assert beyond > 1.25
+    assert table.frequency(0, beyond) == pytest.approx(top + 10e6, rel=1e-9)
