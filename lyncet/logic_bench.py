@@ -6,7 +6,7 @@ import os
 import sys
 import time
 import tomllib
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -34,19 +34,18 @@ VI_SLOPE = 0.456
 VI_CURVE = 0.372
 VP_SLOPE = 1.66
 
-# Corner scales of the stand-in ring and pumps: ring, pump currents, Rp, Cp and Ci
-CORNERS = {
-    "tt": (1.0, 1.0, 1.0, 1.0, 1.0),
-    "ss_hot": (0.85, 0.8, 1.14, 1.115, 1.12),
-    "ff_cold": (1.2, 1.2, 0.86, 0.885, 0.88),
-}
+# Corner scales of the stand-in ring
+CORNERS = {"tt": 1.0, "ss_hot": 0.85, "ff_cold": 1.2}
 
-# Pumps at tt: code 0 currents, Rp, Cp and Ci
+# Stand-in pumps at tt for the calibration's own tests: code 0 currents, Rp, Cp and Ci
 UNIT_P_A = 107.7e-6
 UNIT_I_A = 25.2e-6
 RP_OHM = 1600.0
 CP_F = 3.3e-12
 CI_F = 20e-12
+
+# pump_p's code steps as drawn before the unit-leg repair, thin and thick in turn
+DRAWN_P_STEPS = (0.11, 0.03) * 7 + (0.11,)
 
 
 def synthetic_table(scale=1.0, band_scale=None):
@@ -66,7 +65,7 @@ def ring_table(corner):
     path = CASES_DIR / f"ring_table_{corner}.csv"
     if path.exists():
         return model.TuningTable.read_csv(path), path.name
-    return synthetic_table(CORNERS[corner][0]), "stand-in"
+    return synthetic_table(CORNERS[corner]), "stand-in"
 
 
 def corner_supply(corner, path=LIMITS):
@@ -83,13 +82,22 @@ def corner_supply(corner, path=LIMITS):
 
 
 def pumps(corner, leakage_a=0.0):
-    _, current, rp, cp, ci = CORNERS[corner]
-    return model.Pumps.geometric(UNIT_P_A * current, UNIT_I_A * current, RP_OHM * rp, CP_F * cp, CI_F * ci,
-                                 leakage_a=leakage_a)
+    """The corner's recorded pumps from tests/cases, with a case's leakage added to the recorded one."""
+    recorded = model.Pumps.read_csv(CASES_DIR / f"pumps_{corner}.csv")
+    return replace(recorded, leakage_a=recorded.leakage_a + leakage_a)
 
 
-def parameters(corner, leakage_a=0.0, table=""):
-    """Model parameters of a case: the corner's ring, pumps and VI flags, or a named special table."""
+def stepped_pumps(pumps, steps):
+    """The pumps with pump_p's codes rising from its code 0 current by the given fractional steps."""
+    if len(steps) != 15 or not all(0 < step < 1 for step in steps):
+        raise ValueError(f"pump_p needs 15 steps between 0 and 1, not {steps}")
+    weights = np.cumprod((1.0, *(1 + step for step in steps)))
+    return replace(pumps, proportional_a=pumps.proportional_a[0] * weights)
+
+
+def parameters(corner, leakage_a=0.0, table="", pump_p=""):
+    """Model parameters of a case: the corner's ring, pumps and VI flags, a named special table, and pump_p
+    as recorded or with its drawn steps."""
     if table == "unreachable":
         ring = synthetic_table(0.7)
     elif table.startswith("hole"):
@@ -98,8 +106,13 @@ def parameters(corner, leakage_a=0.0, table=""):
         ring = near_flag_table(ring_table(corner)[0], int(table[9:]), NEAR_FLAG_VI)
     else:
         ring, _ = ring_table(corner)
+    charge_pumps = pumps(corner, leakage_a)
+    if pump_p == "drawn":
+        charge_pumps = stepped_pumps(charge_pumps, DRAWN_P_STEPS)
+    elif pump_p:
+        raise ValueError(f"no pump_p variant {pump_p!r}")
     low, high = model.vi_flags(corner_supply(corner))
-    return model.Parameters(ring, pumps(corner, leakage_a), vi_low=low, vi_high=high, corner=corner)
+    return model.Parameters(ring, charge_pumps, vi_low=low, vi_high=high, corner=corner)
 
 
 # Lock point of the near-flag case: inside 1.14 to 1.19 V, so within 50 mV of VIHI at 1.71 V
@@ -145,30 +158,39 @@ def pinned_table(table, band, frequency_hz):
     return model.TuningTable(vi, table.vp, grid)
 
 
-def ideal_codes(parameters, entry):
-    """ICODE and KICK that are right at the ratio's lock point in its band.
+def fractional_code(currents, wanted_a):
+    """The code, with a fraction, at which a pump's current reaches wanted_a, on a log scale between codes and
+    along the end steps beyond codes 0 and 15."""
+    levels = np.log(np.asarray(currents, dtype=float))
+    if levels.shape != (16,) or np.any(np.diff(levels) <= 0):
+        raise ValueError("a pump needs 16 currents that rise with the code")
+    level = math.log(wanted_a)
+    index = min(max(int(np.searchsorted(levels, level)) - 1, 0), 14)
+    return index + (level - levels[index]) / (levels[index + 1] - levels[index])
 
-    The table is linear between its VI points, so its slope jumps at each point. Kvi is taken over one point
-    spacing centred on the lock point, the finest slope that the table resolves.
+
+def ideal_codes(parameters, entry):
+    """PCODE and ICODE as a pair, then KICK and the lock point: the codes that are right at the ratio's lock
+    point in its band, with fractions.
+
+    PCODE puts Kvp·Ip·Rp/N on the target ωc. ICODE puts ωz a ratio below the ωc of the PCODE that the
+    controller chose, and KICK moves VI from the preset to the lock point at the chosen ICODE. The table is
+    linear between its points, so its slopes jump at each point, and the gains are taken over one point spacing
+    centred on the lock point, the finest that the table resolves.
     """
     pumps, ring = parameters.pumps, parameters.table
-    target = entry.ratio * model.FREF
-    lock = ring.lock_vi(entry.band, target)
-    kvi, _ = ring.gains(entry.band, lock, step=float(np.min(np.diff(ring.vi))) / 2)
-    wanted = (2 * math.pi * calibrate.TARGET_FC_HZ) ** 2 * entry.ratio / calibrate.TARGET_RATIO_CZ
-    icode = math.log(wanted * pumps.ci_f / (kvi * pumps.ii(0))) / math.log(model.CODE_STEP)
-    icode = min(max(round(icode), 0), 15)
+    lock = ring.lock_vi(entry.band, entry.ratio * model.FREF)
+    if not math.isfinite(lock):
+        return (math.nan, math.nan), math.nan, lock
+    spacing = min(float(np.min(np.diff(ring.vi))), float(np.min(np.diff(ring.vp))) if ring.vp.size > 1 else 1.0)
+    kvi, kvp = ring.gains(entry.band, lock, step=spacing / 2)
+    omega = 2 * math.pi * calibrate.TARGET_FC_HZ
+    pcode = fractional_code(pumps.proportional_a, omega * entry.ratio / (kvp * pumps.rp_ohm))
+    chosen = kvp * pumps.ip(entry.pcode) * pumps.rp_ohm / entry.ratio
+    wanted = chosen ** 2 * entry.ratio / calibrate.TARGET_RATIO_CZ
+    icode = fractional_code(pumps.integral_a, wanted * pumps.ci_f / kvi)
     kick = (lock - parameters.vi_preset) * pumps.ci_f / (pumps.ii(entry.icode) * calibrate.HALF)
-    return icode, kick, lock
-
-
-def reference_icodes(path):
-    """ICODE a ratio from a table that an earlier case wrote."""
-    rows = json.loads(Path(path).read_text())
-    try:
-        return {int(ratio): int(icode) for ratio, _, _, icode, _, _ in rows}
-    except (TypeError, ValueError):
-        raise ValueError(f"{path} does not hold rows of ratio, band, PCODE, ICODE, KICK and valid") from None
+    return (pcode, icode), kick, lock
 
 
 def decode_entry(ratio, word):
@@ -181,12 +203,14 @@ def decode_entry(ratio, word):
 def calibration_cycles(ratios):
     """A bound on the cycles that start-up and calibration can take: every kick search at its longest."""
     c = calibrate
+    lead = c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES
     band = 5 * (c.SETTLE_CYCLES + c.BAND_WINDOW + 1)
-    gain = 2 * (c.SETTLE_CYCLES + c.GAIN_WINDOW + 1)
-    kicks = 2 * c.KICK_LIMIT * (c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES + c.KICK_WINDOW + 1)
-    integral = 3 * (c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES + c.INTEGRAL_WINDOW + 1)
+    kicks = 2 * c.KICK_LIMIT * (lead + c.KICK_WINDOW + 1)
+    gain = 3 * (lead + c.GAIN_WINDOW + 1)
+    integral = 3 * c.INTEGRAL_PARTS * (lead + c.INTEGRAL_WINDOW // c.INTEGRAL_PARTS + 1)
     flags = 3 * (c.HOLD_CYCLES + c.FLAG_SLOT + c.SETTLE_CYCLES + 1)
-    return c.BIAS_CYCLES + c.DIVIDER_CYCLES + (band + gain + kicks + integral + flags) * len(ratios) + 64
+    per_ratio = band + kicks + gain + integral + c.PICK_CYCLES + flags
+    return c.BIAS_CYCLES + c.DIVIDER_CYCLES + per_ratio * len(ratios) + 64
 
 
 def r3_worst(search, after, margin):
@@ -240,15 +264,19 @@ def window_margins(parameters, table, extremes):
     return margins, misses
 
 
-def p2_misses(parameters, table):
-    """Ratios whose ICODE or KICK is more than one step from its ideal at the lock point."""
-    misses = []
+def p2_misses(parameters, table, kick=True):
+    """Ratios whose PCODE, ICODE or KICK is more than one step from its ideal at the lock point, and every
+    ratio's codes against their ideals; kick=False leaves KICK out of the judgement."""
+    misses, rows = [], []
     for entry in table:
-        icode, kick, lock = ideal_codes(parameters, entry)
-        if abs(entry.icode - icode) > 1 or abs(entry.kick - kick) > 1:
-            misses.append(f"{entry.ratio}: ICODE {entry.icode} against {icode}, KICK {entry.kick} against "
-                          f"{kick:.2f} (VI at lock {lock:.3f} V)")
-    return misses
+        (pcode, icode), ideal_kick, lock = ideal_codes(parameters, entry)
+        text = (f"{entry.ratio}: PCODE {entry.pcode} ({pcode:.2f}), ICODE {entry.icode} ({icode:.2f}), "
+                f"KICK {entry.kick:+d} ({ideal_kick:+.2f}), VI at lock {lock:.3f} V")
+        rows.append(text)
+        off = abs(entry.pcode - pcode) > 1 or abs(entry.icode - icode) > 1
+        if off or (kick and abs(entry.kick - ideal_kick) > 1) or not math.isfinite(lock):
+            misses.append(text)
+    return misses, rows
 
 
 # Runs: one build of the controller a parameter set, one simulation a case
@@ -263,21 +291,21 @@ class Run:
     twin: bool = False
     leakage_a: float = 0.0
     table: str = ""
+    pump_p: str = ""
     hole: int = 0
-    reference: str = ""
-    env: dict = field(default_factory=dict)
 
 
-LEAKAGE_LOW, LEAKAGE_HIGH = 24, 25
+LEAKAGE_LOW, LEAKAGE_HIGH = 24, 32
 RUNS = [
     Run("reset", "reset", "tt", (16, 32)),
-    Run("tt", "normal", "tt", (16, 32), checks="r3,p2"),
+    Run("tt", "normal", "tt", (16, 32), checks="r3,p2", twin=True),
     Run("ss_hot", "normal", "ss_hot", (24, 32), checks="r1,r3", twin=True),
-    Run("ff_cold", "normal", "ff_cold", (16, 18), checks="r3"),
+    Run("ff_cold", "normal", "ff_cold", (16, 18), checks="r3,p2"),
+    Run("t4_drawn_steps", "normal", "tt", (16, 32), checks="p2", pump_p="drawn"),
     Run("unreachable", "unreachable", "tt", (31, 32), table="unreachable"),
     Run("r2_pinned", "pinned", "tt", (16, 16)),
-    *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_LOW, LEAKAGE_HIGH), leakage_a=amount,
-          reference="ss_hot") for amount in (22e-9, -22e-9, 67e-9, -67e-9) for sign in ["+" if amount > 0 else "-"]),
+    *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_LOW, LEAKAGE_HIGH), leakage_a=amount)
+      for amount in (22e-9, -22e-9, 67e-9, -67e-9) for sign in ["+" if amount > 0 else "-"]),
     Run("c6_invalid_path", "invalid_path", "tt", (16, 19), table="hole18", hole=18),
     Run("x3_near_flag", "near_flag", "ss_hot", (30, 32), table="near_flag32", twin=True),
 ]
@@ -324,11 +352,10 @@ def simulate(run, folder, built):
     results.unlink(missing_ok=True)
     env = {"LYNCET_CASE": run.case, "LYNCET_CORNER": run.corner, "LYNCET_RATIOS": f"{low}-{high}",
            "LYNCET_CHECKS": run.checks, "LYNCET_RESULTS": str(results), "LYNCET_LEAKAGE": repr(run.leakage_a),
-           "LYNCET_TABLE": run.table, "LYNCET_HOLE": str(run.hole), "COCOTB_RANDOM_SEED": "1"}
+           "LYNCET_TABLE": run.table, "LYNCET_PUMP_P": run.pump_p, "LYNCET_HOLE": str(run.hole),
+           "COCOTB_RANDOM_SEED": "1"}
     if run.twin:
         env["LYNCET_TWIN"] = "1"
-    if run.reference:
-        env["LYNCET_REFERENCE"] = str(folder / f"{run.reference}.table.json")
     runner.test(test_module="lyncet.logic_tests", hdl_toplevel="lyncet_ctrl", build_dir=build, test_dir=folder,
                 extra_env=env, results_xml=str(folder / f"{run.name}.xml"), log_file=folder / f"{run.name}.log",
                 seed=1)
@@ -370,7 +397,10 @@ def main(arguments):
             for name, value in record["figures"].items():
                 if name.endswith("_walk_peak_mhz"):
                     walks.append((run.name, name[:-len("_walk_peak_mhz")], value))
-                if name != "table" and value is not None:
+                if isinstance(value, list) and name != "table":
+                    for row in value:
+                        print(f"  {row}")
+                elif name != "table" and value is not None:
                     print(f"  {name} = {value:.3f}" if isinstance(value, float) else f"  {name} = {value}")
             if "table" in record["figures"]:
                 (folder / f"{run.name}.table.json").write_text(json.dumps(record["figures"]["table"]))

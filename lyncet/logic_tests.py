@@ -175,12 +175,12 @@ class Record:
 # Calibration bookkeeping from the controller's own state
 
 class CalibrationWatch:
-    """Peak ring frequency in each ratio's band search and after it."""
+    """Peak ring frequency in each ratio's band search and after it, and the cycle at which each ratio starts."""
 
     def __init__(self):
         self.search = {}
         self.after = {}
-
+        self.started = {}
         self.book = None
 
     def __call__(self, harness, controls, seen):
@@ -189,6 +189,7 @@ class CalibrationWatch:
             self.book = None
             if int(dut.state.value) == STATE_CAL:
                 self.ratio = int(dut.cal_ratio.value)
+                self.started.setdefault(self.ratio, harness.cycle)
                 self.book = self.search if int(dut.step.value) <= STEP_NEIGHBOUR else self.after
         if self.book is not None:
             self.book[self.ratio] = max(self.book.get(self.ratio, 0.0), seen.peak_hz)
@@ -217,6 +218,16 @@ class WindowWatch:
         self.extremes[ratio] = (min([lowest, *levels]), max([highest, *levels]))
 
 
+class PinLog:
+    """Every half cycle's pins as the model saw them."""
+
+    def __init__(self):
+        self.halves = []
+
+    def __call__(self, harness, controls, seen):
+        self.halves.append(controls)
+
+
 class PeakWatch:
     def __init__(self):
         self.peak = 0.0
@@ -238,14 +249,22 @@ def closed(harness):
 async def calibrate_and_close(harness, record, ratios):
     watch = CalibrationWatch()
     windows = WindowWatch()
-    harness.observers += [watch, windows]
+    pins = PinLog()
+    harness.observers += [watch, windows, pins]
     harness.windows = windows
+    harness.calibration_pins = pins.halves
     if not await harness.run(logic_bench.calibration_cycles(ratios), until=calibrated):
         record.check("calibration ends", False, f"still calibrating after {harness.cycle} cycles")
         return None, watch
-    harness.observers.remove(watch)
-    harness.observers.remove(windows)
+    for observer in (watch, windows, pins):
+        harness.observers.remove(observer)
     record.figures["calibration_us"] = harness.cycle * calibrate.PERIOD * 1e6
+
+    # Time of each ratio, from its first band window to the next ratio's
+    starts = sorted(watch.started.items())
+    ends = [cycle for _, cycle in starts[1:]] + [harness.cycle]
+    record.figures["ratio_times"] = ["calibration time by ratio: " + ", ".join(
+        f"{ratio} {(end - start) * calibrate.PERIOD * 1e6:.2f} us" for (ratio, start), end in zip(starts, ends))]
     close_peak = PeakWatch()
     harness.observers.append(close_peak)
     await harness.run(calibrate.CLOSE_CYCLES + 4, until=closed)
@@ -272,11 +291,30 @@ def table_text(table):
 
 # Checks on a calibrated table
 
-def check_twin(record, parameters, ratios, table):
-    twin = calibrate.Calibration(parameters, ratios).run()
+def check_twin(record, parameters, ratios, table, controller_pins):
+    calibration = calibrate.Calibration(parameters, ratios)
+    model_pins = []
+    half = calibration.pins.half
+    calibration.pins.half = lambda controls: (model_pins.append(controls), half(controls))[1]
+    twin = calibration.run()
     same = twin.rows() == table.rows()
     record.check("controller and calibrate.py pick the same table", same,
                  "" if same else f"controller {table_text(table)}, calibrate.py {table_text(twin)}")
+
+    # Compare the pins half cycle by half cycle up to the end of calibrate.py's sequence
+    cycles = len(model_pins) // 2
+    record.figures["twin_cycles"] = cycles
+    differ = next((index for index, (ours, theirs) in enumerate(zip(controller_pins, model_pins))
+                   if ours != theirs), None)
+    if differ is None and len(controller_pins) < len(model_pins):
+        differ = len(controller_pins)
+    detail = f"{cycles} cycles"
+    if differ is not None:
+        ours = controller_pins[differ] if differ < len(controller_pins) else "none"
+        detail = (f"first difference at cycle {differ // 2}, {'falling' if differ % 2 else 'rising'} half: "
+                  f"controller {ours}, calibrate.py {model_pins[differ]}")
+    record.check("controller and calibrate.py drive the same pins every half cycle of calibration",
+                 differ is None, detail)
 
 
 def check_r3(record, watch):
@@ -310,10 +348,11 @@ def check_x3(record, parameters, table, windows):
                  f"VI flags", not misses, "; ".join(detail + misses))
 
 
-def check_p2(record, parameters, table):
-    misses = logic_bench.p2_misses(parameters, table)
-    record.check("P2: ICODE and KICK within one step of their ideal at the lock point", not misses,
-                 "; ".join(misses))
+def check_p2(record, parameters, table, kick=True):
+    misses, rows = logic_bench.p2_misses(parameters, table, kick)
+    record.figures["codes_against_ideal"] = rows
+    judged = "PCODE, ICODE and KICK" if kick else "PCODE and ICODE"
+    record.check(f"P2: {judged} within one step of their ideal at the lock point", not misses, "; ".join(misses))
 
 
 # Walk and lock
@@ -376,7 +415,7 @@ async def walk(harness, record, to_ratio, name):
 
 def corner_parameters():
     return logic_bench.parameters(os.environ["LYNCET_CORNER"], float(os.environ.get("LYNCET_LEAKAGE", "0")),
-                                  os.environ.get("LYNCET_TABLE", ""))
+                                  os.environ.get("LYNCET_TABLE", ""), os.environ.get("LYNCET_PUMP_P", ""))
 
 
 def run_ratios():
@@ -421,7 +460,7 @@ async def normal_case(dut, record):
         return
     record.check("every ratio valid", not table.failed and not int(dut.cal_fail.value), table_text(table))
     if os.environ.get("LYNCET_TWIN"):
-        check_twin(record, parameters, ratios, table)
+        check_twin(record, parameters, ratios, table, harness.calibration_pins)
     checks = os.environ.get("LYNCET_CHECKS", "").split(",")
     if "r3" in checks:
         check_r3(record, watch)
@@ -480,11 +519,12 @@ async def leakage_case(dut, record):
     parameters, ratios, harness, table, _ = await start_calibrated(dut, record)
     if table is None:
         return
-    reference = logic_bench.reference_icodes(os.environ["LYNCET_REFERENCE"])
-    misses = [f"{entry.ratio}: ICODE {entry.icode} against {reference.get(entry.ratio)}" for entry in table
-              if entry.ratio not in reference or abs(entry.icode - reference[entry.ratio]) > 1 or not entry.valid]
-    record.check(f"R6: ICODE within one step of the leakage-free code, {os.environ['LYNCET_LEAKAGE']} A on VI",
-                 not misses, "; ".join(misses) or table_text(table))
+    leakage = float(os.environ["LYNCET_LEAKAGE"])
+    record.check(f"R6: every ratio valid with {leakage * 1e9:+.0f} nA more leakage on VI",
+                 not table.failed, table_text(table))
+
+    # KICK answers for the leakage in its search, so only the gains are held to their ideal
+    check_p2(record, parameters, table, kick=False)
 
 
 async def invalid_path_case(dut, record):
@@ -511,7 +551,7 @@ async def near_flag_case(dut, record):
     if table is None:
         return
     if os.environ.get("LYNCET_TWIN"):
-        check_twin(record, parameters, ratios, table)
+        check_twin(record, parameters, ratios, table, harness.calibration_pins)
     for entry in table:
         record.figures[f"lock_vi_{entry.ratio}_v"] = parameters.table.lock_vi(entry.band, entry.ratio * model.FREF)
     check_x3(record, parameters, table, harness.windows)

@@ -38,11 +38,23 @@ module lyncet_ctrl
   localparam int ENTRIES = RATIO_HIGH - RATIO_LOW + 1;
   localparam int PART_WINDOW = INTEGRAL_WINDOW / INTEGRAL_PARTS;
 
+  // Integral target arithmetic
+  localparam int COUNT_BITS = 10;
+  localparam int FIELD_BITS = 11;
+  localparam int GAIN_BITS = COUNT_BITS + FIELD_BITS;
+  localparam int TARGET_BITS = 2 * GAIN_BITS - GAIN_SHIFT;
+  localparam int BIN_EDGES = 15;
+
   typedef enum logic [2:0] {ST_START, ST_CAL, ST_CLOSE, ST_RUN, ST_STOP} state_t;
   typedef enum logic [3:0] {
-    CAL_BAND, CAL_NEIGHBOUR, CAL_VP_CENTRE, CAL_VP_DOWN, CAL_KICK_MEASURE,
-    CAL_INT_A, CAL_INT_B, CAL_INT_C, CAL_KICK, CAL_FLAGS
+    CAL_BAND, CAL_NEIGHBOUR, CAL_KICK_MEASURE, CAL_GAIN_A, CAL_GAIN_B, CAL_GAIN_C,
+    CAL_INT_A, CAL_INT_B, CAL_INT_C, CAL_PICK, CAL_KICK, CAL_FLAGS
   } step_t;
+
+  // The pick compares one ICODE bin edge a cycle and must be done before the pause ends
+  if (PICK_CYCLES < BIN_EDGES + 1) begin : g_pick_check
+    $error("PICK_CYCLES (%0d) leaves no room for %0d bin edges", PICK_CYCLES, BIN_EDGES);
+  end
 
   // FB cycle counter in the FB domain
   logic [3:0] fb_binary, fb_gray;
@@ -117,9 +129,12 @@ module lyncet_ctrl
   logic [11:0] search_count;
   logic [3:0] chosen_band;
   logic upward;
-  logic [11:0] centre_count;
   logic [3:0] found_pcode, found_icode;
-  logic pcode_fits, found_icode_fits, first_reached, flags_at_lock;
+  logic pcode_fits, icode_fits_high, icode_fits_low, first_reached, flags_at_lock;
+  logic [COUNT_BITS-1:0] gain_count, integral_count;
+  logic [GAIN_BITS-1:0] gain, square_high, square_low;
+  logic [4:0] square_left, pick_edge;
+  logic gain_load, picking;
   logic [4:0] kick_low, kick_high, kick_trial;
   logic [11:0] residual_count, kick_low_count, kick_high_count;
   logic galloping;
@@ -170,7 +185,7 @@ module lyncet_ctrl
   logic signed [3:0] n_margin;
   logic [3:0] n_icode;
   logic n_start_op, n_finish;
-  logic [10:0] lead, n_lead, n_offset;
+  logic [10:0] lead, op_last, n_lead, n_offset;
 
   // Decision inputs
   logic op_done, crossed, kept;
@@ -179,15 +194,19 @@ module lyncet_ctrl
   logic [4:0] next_trial, kick_found;
   logic [11:0] n_low_count, n_high_count, low_distance, high_distance;
   logic [3:0] neighbour_band, best_band;
-  logic [11:0] fast_count, slow_count, best_count;
-  logic signed [12:0] pcode_count, icode_count;
-  logic [3:0] pcode_pick, icode_pick;
-  logic pcode_in, icode_in;
+  logic [11:0] fast_count, slow_count, best_count, n_residual;
+  logic n_upward;
+  logic [11:0] third_count;
+  logic signed [13:0] three_count;
+  logic [COUNT_BITS-1:0] three_clamped;
+  logic [3:0] pcode_pick;
+  logic pcode_in;
   logic [11:0] window_total;
   logic signed [5:0] highest_reach, lowest_reach, farthest_reach, below_centre, first_below;
 
   assign lead = (op_hold_all ? 11'd0 : 11'(op_hold_cycles)) + 11'(op_slot) + 11'(SETTLE_CYCLES);
-  assign op_done = state == ST_CAL && op_cycle == lead + op_window;
+  assign op_last = step == CAL_PICK ? 11'(PICK_CYCLES - 1) : lead + op_window;
+  assign op_done = state == ST_CAL && op_cycle == op_last;
   assign kept = window_count >= 12'(BAND_WINDOW);
   assign crossed = upward ? window_count >= 12'(KICK_WINDOW) : window_count < 12'(KICK_WINDOW);
   assign neighbour_band = kept ? op_band + 4'd1 : search_band;
@@ -195,11 +214,24 @@ module lyncet_ctrl
   assign slow_count = search_kept ? window_count : search_count;
   assign best_band = 13'(fast_count) + 13'(slow_count) > 13'(2 * BAND_WINDOW) ? search_band + 4'd1 : search_band;
   assign best_count = best_band == search_band ? fast_count : slow_count;
-  assign pcode_count = $signed({1'b0, centre_count}) - $signed({1'b0, window_count});
   assign part_total = part_sum + window_count;
   assign last_part = part == 2'(INTEGRAL_PARTS - 1);
   assign centred = (upward ? $signed({1'b0, kick_found}) : -$signed({1'b0, kick_found})) + 6'(CENTRE_HALVES);
-  assign icode_count = $signed({1'b0, count_a}) + $signed({1'b0, part_total}) - $signed({count_b, 1'b0});
+
+  // Direction of the first kick search, from the band search's residual
+  assign n_residual = step == CAL_NEIGHBOUR ? best_count : window_count;
+  assign n_upward = n_residual < 12'(BAND_WINDOW);
+
+  // Three-window count A + C - 2B of the gain windows or the integral windows
+  assign third_count = step == CAL_GAIN_C ? window_count : part_total;
+  assign three_count = $signed({2'b0, count_a}) + $signed({2'b0, third_count}) - $signed({1'b0, count_b, 1'b0});
+
+  // Clamp it to the multiplier's input
+  always_comb begin
+    if (three_count < 14'sd0) three_clamped = '0;
+    else if (three_count > 14'sd0 + 14'((1 << COUNT_BITS) - 1)) three_clamped = '1;
+    else three_clamped = COUNT_BITS'(three_count);
+  end
 
   // Farthest kicks of the windows, in half cycles from the preset
   assign below_centre = centred_kick - 6'(NUDGE_HALVES);
@@ -230,17 +262,36 @@ module lyncet_ctrl
                                                           : 12'(KICK_WINDOW) - n_high_count;
   assign kick_found = n_kick_high <= 5'(KICK_LIMIT) && high_distance < low_distance ? n_kick_high : n_kick_low;
 
-  // Code bins
+  // PCODE bins
   always_comb begin
     pcode_pick = '0;
-    icode_pick = '0;
-    for (int k = 1; k < 16; k++) begin
-      if (pcode_count < $signed(13'(PCODE_EDGES[9 * k +: 9]))) pcode_pick = pcode_pick + 4'd1;
-      if (icode_count < $signed(13'(ICODE_EDGES[9 * k +: 9]))) icode_pick = icode_pick + 4'd1;
-    end
-    pcode_in = pcode_count >= $signed(13'(PCODE_EDGES[9 * 16 +: 9])) && pcode_count <= $signed(13'(PCODE_EDGES[9 * 0 +: 9]));
-    icode_in = icode_count >= $signed(13'(ICODE_EDGES[9 * 16 +: 9])) && icode_count <= $signed(13'(ICODE_EDGES[9 * 0 +: 9]));
+    for (int k = 1; k < 16; k++)
+      if (three_count < $signed(14'(PCODE_EDGES[FIELD_BITS * k +: FIELD_BITS]))) pcode_pick = pcode_pick + 4'd1;
+    pcode_in = three_count >= $signed(14'(PCODE_EDGES[FIELD_BITS * 16 +: FIELD_BITS]))
+               && three_count <= $signed(14'(PCODE_EDGES[0 +: FIELD_BITS]));
   end
+
+  // Shared multiplier: G from the proportional count, then the integral count against each ICODE bin edge
+  logic [FIELD_BITS-1:0] weight, factor, multiplier_field;
+  logic [4:0] factor_edge;
+  logic [COUNT_BITS-1:0] multiplier_count;
+  logic [GAIN_BITS-1:0] product;
+  logic [TARGET_BITS-1:0] target_gain;
+  logic [GAIN_BITS:0] square_sum;
+  logic below_target, above_target;
+
+  assign weight = PCODE_WEIGHTS[FIELD_BITS * found_pcode +: FIELD_BITS];
+  assign factor_edge = pick_edge > 5'd16 ? 5'd0 : pick_edge;
+  assign factor = ICODE_FACTORS[FIELD_BITS * factor_edge +: FIELD_BITS];
+  assign multiplier_count = picking ? integral_count : gain_count;
+  assign multiplier_field = picking ? factor : weight;
+  assign product = GAIN_BITS'(multiplier_count) * GAIN_BITS'(multiplier_field);
+
+  // G squared, one bit of G a cycle
+  assign target_gain = TARGET_BITS'({square_high, square_low} >> GAIN_SHIFT);
+  assign square_sum = {1'b0, square_high} + (square_low[0] ? {1'b0, gain} : '0);
+  assign below_target = (TARGET_BITS + 1)'(product) < (TARGET_BITS + 1)'(target_gain);
+  assign above_target = (TARGET_BITS + 1)'(product) > (TARGET_BITS + 1)'(target_gain);
 
   // Next calibration operation
   always_comb begin
@@ -290,9 +341,8 @@ module lyncet_ctrl
             n_band = (kept ? op_band : search_band) | (search_bit >> 1);
             n_window = 11'(BAND_WINDOW);
           end else if (kept && op_band == 4'd15) begin
-            n_step = CAL_VP_CENTRE;
+            n_step = CAL_KICK_MEASURE;
             n_band = 4'd15;
-            n_window = 11'(GAIN_WINDOW);
           end else begin
             n_step = CAL_NEIGHBOUR;
             n_band = neighbour_band;
@@ -300,32 +350,23 @@ module lyncet_ctrl
           end
         end
         CAL_NEIGHBOUR: begin
-          n_step = CAL_VP_CENTRE;
+          n_step = CAL_KICK_MEASURE;
           n_band = best_band;
-          n_window = 11'(GAIN_WINDOW);
         end
-        CAL_VP_CENTRE: begin
-          n_step = CAL_VP_DOWN;
-          n_window = 11'(GAIN_WINDOW);
-          n_force_down = 1'b1;
-        end
-        CAL_VP_DOWN, CAL_KICK_MEASURE, CAL_KICK: begin
+        CAL_KICK_MEASURE, CAL_KICK: begin
           n_hold_all = 1'b0;
           n_hold_cycles = 2'(HOLD_CYCLES);
           n_slot = 4'(KICK_SLOT);
           n_window = 11'(KICK_WINDOW);
           n_park = upward;
           n_icode = step == CAL_KICK ? found_icode : 4'(ICODE_MEASURE);
-          if (step == CAL_VP_DOWN) begin
-            n_step = CAL_KICK_MEASURE;
-            n_kick = upward ? 6'sd1 : -6'sd1;
-          end else if (!kick_done) begin
+          if (!kick_done) begin
             n_kick = upward ? $signed({1'b0, next_trial}) : -$signed({1'b0, next_trial});
           end else if (step == CAL_KICK_MEASURE) begin
-            n_step = CAL_INT_A;
-            n_kick = centred;
-            n_park = centred > 6'sd0;
-            n_window = 11'(PART_WINDOW);
+            n_step = CAL_GAIN_A;
+            n_kick = centred - 6'(CENTRE_HALVES);
+            n_park = n_kick > 6'sd0;
+            n_window = 11'(GAIN_WINDOW);
           end else begin
             n_step = CAL_FLAGS;
             n_slot = 4'(FLAG_SLOT);
@@ -364,6 +405,26 @@ module lyncet_ctrl
             n_finish = 1'b1;
           end
         end
+        // Proportional windows at the lock point, FDN in B alone
+        CAL_GAIN_A, CAL_GAIN_B, CAL_GAIN_C: begin
+          n_hold_all = 1'b0;
+          n_hold_cycles = 2'(HOLD_CYCLES);
+          n_slot = 4'(KICK_SLOT);
+          n_window = 11'(GAIN_WINDOW);
+          n_kick = op_kick;
+          n_force_down = step == CAL_GAIN_A;
+          if (step == CAL_GAIN_A) begin
+            n_step = CAL_GAIN_B;
+          end else if (step == CAL_GAIN_B) begin
+            n_step = CAL_GAIN_C;
+          end else begin
+            n_step = CAL_INT_A;
+            n_kick = centred_kick;
+            n_window = 11'(PART_WINDOW);
+          end
+          n_park = n_kick > 6'sd0;
+        end
+
         CAL_INT_A, CAL_INT_B: begin
           n_hold_all = 1'b0;
           n_hold_cycles = 2'(HOLD_CYCLES);
@@ -385,19 +446,40 @@ module lyncet_ctrl
           n_hold_cycles = 2'(HOLD_CYCLES);
           n_slot = 4'(KICK_SLOT);
           if (last_part) begin
-            n_step = CAL_KICK;
-            n_window = 11'(KICK_WINDOW);
-            n_park = upward;
-            n_kick = upward ? 6'sd1 : -6'sd1;
-            n_icode = icode_pick;
+            n_step = CAL_PICK;
+            n_hold_all = 1'b1;
+            n_hold_cycles = '0;
+            n_slot = '0;
+            n_window = '0;
           end else begin
             n_window = 11'(PART_WINDOW);
             n_kick = op_kick;
             n_park = op_kick > 6'sd0;
           end
         end
+        // Kick search at the picked ICODE after the pause
+        CAL_PICK: begin
+          n_step = CAL_KICK;
+          n_hold_all = 1'b0;
+          n_hold_cycles = 2'(HOLD_CYCLES);
+          n_slot = 4'(KICK_SLOT);
+          n_window = 11'(KICK_WINDOW);
+          n_park = upward;
+          n_kick = upward ? 6'sd1 : -6'sd1;
+          n_icode = found_icode;
+        end
         default: ;
       endcase
+
+      // First trial of the kick search at the measuring code
+      if (n_step == CAL_KICK_MEASURE && step != CAL_KICK_MEASURE) begin
+        n_hold_all = 1'b0;
+        n_hold_cycles = 2'(HOLD_CYCLES);
+        n_slot = 4'(KICK_SLOT);
+        n_window = 11'(KICK_WINDOW);
+        n_park = n_upward;
+        n_kick = n_upward ? 6'sd1 : -6'sd1;
+      end
     end
   end
 
@@ -476,11 +558,20 @@ module lyncet_ctrl
       search_count <= '0;
       chosen_band <= '0;
       upward <= 1'b0;
-      centre_count <= '0;
       found_pcode <= '0;
       found_icode <= '0;
       pcode_fits <= 1'b0;
-      found_icode_fits <= 1'b0;
+      icode_fits_high <= 1'b0;
+      icode_fits_low <= 1'b0;
+      gain_count <= '0;
+      integral_count <= '0;
+      gain <= '0;
+      square_high <= '0;
+      square_low <= '0;
+      square_left <= '0;
+      pick_edge <= '0;
+      gain_load <= 1'b0;
+      picking <= 1'b0;
       first_reached <= 1'b0;
       flags_at_lock <= 1'b0;
       kick_low <= '0;
@@ -601,29 +692,9 @@ module lyncet_ctrl
             search_bit <= search_bit >> 1;
             search_kept <= kept;
             search_count <= window_count;
-            if (search_bit == 4'd1 && kept && op_band == 4'd15) begin
-              chosen_band <= 4'd15;
-              upward <= window_count < 12'(BAND_WINDOW);
-              residual_count <= window_count;
-            end
+            if (search_bit == 4'd1 && kept && op_band == 4'd15) chosen_band <= 4'd15;
           end
-          CAL_NEIGHBOUR: begin
-            chosen_band <= best_band;
-            upward <= best_count < 12'(BAND_WINDOW);
-            residual_count <= best_count;
-          end
-          CAL_VP_CENTRE: centre_count <= window_count;
-          CAL_VP_DOWN: begin
-            found_pcode <= pcode_pick;
-            pcode_fits <= pcode_in;
-            kick_low_count <= residual_count;
-            kick_high_count <= residual_count;
-            kick_low <= '0;
-            kick_high <= 5'd16;
-            kick_trial <= 5'd1;
-            galloping <= !upward;
-            reach <= '0;
-          end
+          CAL_NEIGHBOUR: chosen_band <= best_band;
           CAL_KICK_MEASURE, CAL_KICK: begin
             kick_low <= n_kick_low;
             kick_high <= n_kick_high;
@@ -654,8 +725,8 @@ module lyncet_ctrl
               table_pcode[cal_index] <= found_pcode;
               table_icode[cal_index] <= found_icode;
               table_kick[cal_index] <= final_kick;
-              table_valid[cal_index] <= pcode_fits && found_icode_fits && first_reached && final_reached
-                                        && !flags_at_lock && !flagged && !flag_any;
+              table_valid[cal_index] <= pcode_fits && icode_fits_high && icode_fits_low && first_reached
+                                        && final_reached && !flags_at_lock && !flagged && !flag_any;
               if (n_finish) begin
                 state <= ST_CLOSE;
                 close_cycle <= '0;
@@ -664,6 +735,14 @@ module lyncet_ctrl
                 counting <= 1'b0;
               end
             end
+          end
+          CAL_GAIN_A: count_a <= window_count;
+          CAL_GAIN_B: count_b <= window_count;
+          CAL_GAIN_C: begin
+            found_pcode <= pcode_pick;
+            pcode_fits <= pcode_in;
+            gain_count <= three_clamped;
+            gain_load <= 1'b1;
           end
           CAL_INT_A, CAL_INT_B: begin
             part <= last_part ? 2'd0 : part + 2'd1;
@@ -677,19 +756,62 @@ module lyncet_ctrl
           CAL_INT_C: begin
             part <= last_part ? 2'd0 : part + 2'd1;
             part_sum <= last_part ? 12'd0 : part_total;
+            if (last_part) begin
+              integral_count <= three_clamped;
+              found_icode <= '0;
+              pick_edge <= 5'd1;
+              picking <= 1'b1;
+            end
           end
           default: ;
         endcase
-        if (op_done && step == CAL_INT_C && last_part) begin
-            found_icode <= icode_pick;
-            found_icode_fits <= icode_in;
-            kick_low_count <= residual_count;
-            kick_high_count <= residual_count;
-            kick_low <= '0;
-            kick_high <= 5'd16;
-            kick_trial <= 5'd1;
-            galloping <= !upward;
-            reach <= '0;
+
+        // Start the first kick search once the band is chosen
+        if (n_step == CAL_KICK_MEASURE && step != CAL_KICK_MEASURE) begin
+          upward <= n_upward;
+          residual_count <= n_residual;
+          kick_low_count <= n_residual;
+          kick_high_count <= n_residual;
+          kick_low <= '0;
+          kick_high <= 5'd16;
+          kick_trial <= 5'd1;
+          galloping <= !n_upward;
+          reach <= '0;
+        end
+
+        // Start the final kick search after the integral windows
+        if (step == CAL_INT_C && last_part) begin
+          kick_low_count <= residual_count;
+          kick_high_count <= residual_count;
+          kick_low <= '0;
+          kick_high <= 5'd16;
+          kick_trial <= 5'd1;
+          galloping <= !upward;
+          reach <= '0;
+        end
+      end
+
+      // Form G, then square it
+      if (gain_load) begin
+        gain_load <= 1'b0;
+        gain <= product;
+        square_high <= '0;
+        square_low <= product;
+        square_left <= 5'(GAIN_BITS);
+      end else if (square_left != 5'd0) begin
+        square_high <= square_sum[GAIN_BITS:1];
+        square_low <= {square_sum[0], square_low[GAIN_BITS-1:1]};
+        square_left <= square_left - 5'd1;
+      end
+
+      // Pick ICODE one bin edge a cycle: edges 1 to 15 count, then the outer edges 16 and 0 bound the bins
+      if (picking) begin
+        pick_edge <= pick_edge + 5'd1;
+        if (pick_edge <= 5'(BIN_EDGES) && below_target) found_icode <= found_icode + 4'd1;
+        if (pick_edge == 5'd16) icode_fits_high <= !below_target;
+        if (pick_edge == 5'd17) begin
+          icode_fits_low <= !above_target;
+          picking <= 1'b0;
         end
       end
 

@@ -1,6 +1,5 @@
 """Logic bench measurement tests"""
 
-import json
 import math
 
 import numpy as np
@@ -36,18 +35,30 @@ def test_entry_word_decodes_every_field():
 def test_ideal_codes_by_hand():
     parameters = linear_parameters(ci_f=13e-12)
     entry = calibrate.Entry(32, 0, 8, 8, 0, True)
-    icode, kick, lock = logic_bench.ideal_codes(parameters, entry)
+    (pcode, icode), kick, lock = logic_bench.ideal_codes(parameters, entry)
     assert lock == pytest.approx(0.85, abs=1e-6)
-    kvi = 800e6 * 0.5
-    wanted = (2 * math.pi * 1.9e6) ** 2 * 32 / 4.75
-    by_hand = math.log(wanted * 13e-12 / (kvi * 30e-6)) / math.log(1.074)
-    print(f"ideal ICODE {icode}, by hand {by_hand:.2f}")
-    assert icode == round(by_hand)
+    kvi, kvp = 800e6 * 0.5, 800e6 * 1.5
+    omega = 2 * math.pi * 1.9e6
+    pcode_by_hand = math.log(omega * 32 / (kvp * 1600.0 * 120e-6)) / math.log(1.074)
+    chosen = kvp * 120e-6 * 1.074 ** 8 * 1600.0 / 32
+    icode_by_hand = math.log(chosen ** 2 * 32 / 4.75 * 13e-12 / (kvi * 30e-6)) / math.log(1.074)
+    print(f"ideal PCODE {pcode:.3f} ({pcode_by_hand:.3f}), ICODE {icode:.3f} ({icode_by_hand:.3f})")
+    assert pcode == pytest.approx(pcode_by_hand, abs=1e-6)
+    assert icode == pytest.approx(icode_by_hand, abs=1e-6)
     assert kick == pytest.approx(0.0, abs=1e-6)
 
-    # twice Ci wants about ten codes more
-    doubled, _, _ = logic_bench.ideal_codes(linear_parameters(ci_f=26e-12), entry)
-    assert doubled - icode in (9, 10)
+    # twice Ci wants about ten codes more ICODE and the same PCODE
+    (doubled, more), _, _ = logic_bench.ideal_codes(linear_parameters(ci_f=26e-12), entry)
+    assert doubled == pytest.approx(pcode)
+    assert more - icode == pytest.approx(math.log(2) / math.log(1.074))
+
+
+def test_ideal_icode_follows_the_chosen_pcode():
+    # one PCODE step more asks for two ICODE steps more, since the integral gain goes with the square
+    parameters = linear_parameters()
+    (_, low), _, _ = logic_bench.ideal_codes(parameters, calibrate.Entry(30, 0, 6, 8, 0, True))
+    (_, high), _, _ = logic_bench.ideal_codes(parameters, calibrate.Entry(30, 0, 7, 8, 0, True))
+    assert high - low == pytest.approx(2.0)
 
 
 def test_ideal_kick_sign_and_size():
@@ -56,6 +67,19 @@ def test_ideal_kick_sign_and_size():
     _, kick, lock = logic_bench.ideal_codes(parameters, entry)
     by_hand = (lock - 0.85) * 20e-12 / (30e-6 * 1.074 ** 8 * calibrate.HALF)
     assert lock < 0.85 and kick == pytest.approx(by_hand) and kick < -1
+
+
+def test_fractional_code_between_and_beyond_the_codes():
+    currents = 10e-6 * 1.1 ** np.arange(16)
+    assert logic_bench.fractional_code(currents, 10e-6 * 1.1 ** 4.5) == pytest.approx(4.5)
+    assert logic_bench.fractional_code(currents, 10e-6 / 1.1) == pytest.approx(-1.0)
+    assert logic_bench.fractional_code(currents, 10e-6 * 1.1 ** 16.25) == pytest.approx(16.25)
+    uneven = currents.copy()
+    uneven[5] = uneven[4]
+    with pytest.raises(ValueError):
+        logic_bench.fractional_code(uneven, 20e-6)
+    with pytest.raises(ValueError):
+        logic_bench.fractional_code(currents[:15], 20e-6)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -91,14 +115,40 @@ def test_r1_flags_the_farther_band():
     assert len(logic_bench.r1_misses(parameters, bad)) == 1
 
 
-def test_p2_flags_two_codes_off():
+def fitting_entry(parameters, ratio=32):
+    """An entry whose PCODE is the nearest to its ideal and whose ICODE is the nearest for that PCODE."""
+    (pcode, _), _, _ = logic_bench.ideal_codes(parameters, calibrate.Entry(ratio, 0, 0, 0, 0, True))
+    entry = calibrate.Entry(ratio, 0, round(pcode), 0, 0, True)
+    (_, icode), _, _ = logic_bench.ideal_codes(parameters, entry)
+    entry.icode = round(icode)
+    return entry
+
+
+@pytest.mark.parametrize("field, offset, missed", [("pcode", 0, False), ("pcode", 2, True), ("pcode", -2, True),
+                                                   ("icode", 2, True), ("icode", -2, True), ("kick", 2, True)])
+def test_p2_flags_two_codes_off(field, offset, missed):
     parameters = linear_parameters()
-    entry = calibrate.Entry(32, 0, 8, 8, 0, True)
-    icode, _, _ = logic_bench.ideal_codes(parameters, entry)
-    close = calibrate.CodeTable({32: calibrate.Entry(32, 0, 8, icode + 1, 0, True)})
-    far = calibrate.CodeTable({32: calibrate.Entry(32, 0, 8, icode - 2, 0, True)})
-    assert logic_bench.p2_misses(parameters, close) == []
-    assert len(logic_bench.p2_misses(parameters, far)) == 1
+    entry = fitting_entry(parameters)
+    print(f"fitting entry {entry}")
+    if field == "pcode":
+        # keep ICODE right for the moved PCODE, so that PCODE alone is off
+        entry.pcode += offset
+        (_, icode), _, _ = logic_bench.ideal_codes(parameters, entry)
+        entry.icode = round(icode)
+    else:
+        setattr(entry, field, getattr(entry, field) + offset)
+    misses, rows = logic_bench.p2_misses(parameters, calibrate.CodeTable({32: entry}))
+    assert len(rows) == 1 and rows[0].startswith("32: PCODE")
+    assert bool(misses) == missed
+
+
+def test_p2_leaves_kick_out_when_asked():
+    parameters = linear_parameters()
+    entry = fitting_entry(parameters)
+    entry.kick += 3
+    table = calibrate.CodeTable({32: entry})
+    assert len(logic_bench.p2_misses(parameters, table)[0]) == 1
+    assert logic_bench.p2_misses(parameters, table, kick=False)[0] == []
 
 
 def test_pinned_band_cannot_go_slower():
@@ -121,20 +171,54 @@ def test_hole_leaves_no_band_at_its_ratio():
     assert neighbours
 
 
-def test_reference_codes_read_and_garbled(tmp_path):
-    path = tmp_path / "ss_hot.table.json"
-    path.write_text(json.dumps([[25, 1, 7, 9, 0, 1], [26, 1, 7, 8, 1, 1]]))
-    assert logic_bench.reference_icodes(path) == {25: 9, 26: 8}
-    path.write_text("[[25, 1, 7]]")
-    with pytest.raises(ValueError):
-        logic_bench.reference_icodes(path)
-    with pytest.raises(FileNotFoundError):
-        logic_bench.reference_icodes(tmp_path / "missing.json")
-
-
 def test_calibration_bound_covers_the_longest_searches():
     per_ratio = logic_bench.calibration_cycles(range(16, 17)) - logic_bench.calibration_cycles(range(16, 16))
-    assert per_ratio > 2 * calibrate.KICK_LIMIT * calibrate.KICK_WINDOW + 3 * calibrate.INTEGRAL_WINDOW
+    # 5 band windows, 30 kick trials, 3 gain windows, 12 integral parts, the pick pause and 3 flag reads
+    by_hand = 5 * 137 + 30 * 149 + 3 * 533 + 12 * 277 + 16 + 3 * 17
+    assert per_ratio == by_hand
+
+
+# Pumps of each corner
+
+def test_corner_pumps_are_their_own_recorded_ones():
+    typical, slow = logic_bench.pumps("tt"), logic_bench.pumps("ss_hot")
+    recorded = model.Pumps.read_csv(logic_bench.CASES_DIR / "pumps_ss_hot.csv")
+    assert slow.ip(0) == pytest.approx(recorded.ip(0))
+    assert slow.ci_f == pytest.approx(recorded.ci_f)
+    assert slow.ip(0) < typical.ip(0) and slow.ii(0) < typical.ii(0)
+
+
+def test_case_leakage_adds_to_the_recorded_one():
+    recorded = logic_bench.pumps("ss_hot").leakage_a
+    assert logic_bench.pumps("ss_hot", 67e-9).leakage_a == pytest.approx(recorded + 67e-9)
+    assert logic_bench.pumps("ss_hot", -22e-9).leakage_a == pytest.approx(recorded - 22e-9)
+
+
+def test_missing_corner_pumps_fail():
+    with pytest.raises((FileNotFoundError, ValueError)):
+        logic_bench.pumps("tt_missing")
+
+
+def test_drawn_steps_alternate_within_3_to_11_percent():
+    steps = np.array(logic_bench.DRAWN_P_STEPS)
+    assert steps.size == 15 and steps.min() >= 0.03 and steps.max() <= 0.11
+    assert np.all(np.sign(np.diff(steps)) == np.tile([-1, 1], 7))
+    drawn = logic_bench.parameters("tt", pump_p="drawn").pumps
+    recorded = logic_bench.pumps("tt")
+    assert drawn.ip(0) == pytest.approx(recorded.ip(0))
+    assert drawn.ip(1) / drawn.ip(0) == pytest.approx(1 + steps[0])
+    assert drawn.ip(15) / drawn.ip(14) == pytest.approx(1 + steps[14])
+    assert np.array_equal(drawn.integral_a, recorded.integral_a)
+
+
+def test_stepped_pumps_refuse_bad_steps():
+    pumps = logic_bench.pumps("tt")
+    with pytest.raises(ValueError):
+        logic_bench.stepped_pumps(pumps, (0.05,) * 14)
+    with pytest.raises(ValueError):
+        logic_bench.stepped_pumps(pumps, (0.05,) * 14 + (-0.01,))
+    with pytest.raises(ValueError):
+        logic_bench.parameters("tt", pump_p="repaired")
 
 
 # VI flags and windows
@@ -238,3 +322,11 @@ def test_harness_maps_force_to_pump_p_and_kick_to_pump_i(levels, force, kick):
     assert (controls.force, controls.kick) == (force, kick)
     assert (controls.ratio, controls.band, controls.pcode, controls.icode) == (30, 3, 5, 7)
     assert "kup" in logic_tests.OUTPUTS and "kdn" in logic_tests.OUTPUTS
+
+
+def test_p2_misses_a_ratio_without_a_lock_point():
+    parameters = linear_parameters()
+    table = calibrate.CodeTable({32: calibrate.Entry(32, 15, 8, 8, 0, True)})
+    assert math.isnan(parameters.table.lock_vi(15, 32 * FREF))
+    misses, _ = logic_bench.p2_misses(parameters, table)
+    assert len(misses) == 1 and "nan" in misses[0]
