@@ -25,6 +25,9 @@ DIVIDER_LIMIT_HZ = 1e9
 LOCK_RANGE_V = (0.5, 1.2)
 FLAG_MARGIN_V = 0.05
 
+# Half span of the slopes taken at a lock point
+GAIN_STEP_V = 0.01
+
 # Stand-in ring: band 0 spans 740 to 1048 MHz over VI at tt, with the VI slope rising threefold across it
 SYNTHETIC_VI = np.linspace(0.45, 1.25, 9)
 SYNTHETIC_VP = np.array([-0.3, 0.0, 0.3])
@@ -174,16 +177,14 @@ def ideal_codes(parameters, entry):
     point in its band, with fractions.
 
     PCODE puts Kvp·Ip·Rp/N on the target ωc. ICODE puts ωz a ratio below the ωc of the PCODE that the
-    controller chose, and KICK moves VI from the preset to the lock point at the chosen ICODE. The table is
-    linear between its points, so its slopes jump at each point, and the gains are taken over one point spacing
-    centred on the lock point, the finest that the table resolves.
+    controller chose, and KICK moves VI from the preset to the lock point at the chosen ICODE. The gains are the
+    table's slopes at the lock point, where VP's is the mean of its two sides.
     """
     pumps, ring = parameters.pumps, parameters.table
     lock = ring.lock_vi(entry.band, entry.ratio * model.FREF)
     if not math.isfinite(lock):
         return (math.nan, math.nan), math.nan, lock
-    spacing = min(float(np.min(np.diff(ring.vi))), float(np.min(np.diff(ring.vp))) if ring.vp.size > 1 else 1.0)
-    kvi, kvp = ring.gains(entry.band, lock, step=spacing / 2)
+    kvi, kvp = ring.gains(entry.band, lock, step=GAIN_STEP_V)
     omega = 2 * math.pi * calibrate.TARGET_FC_HZ
     pcode = fractional_code(pumps.proportional_a, omega * entry.ratio / (kvp * pumps.rp_ohm))
     chosen = kvp * pumps.ip(entry.pcode) * pumps.rp_ohm / entry.ratio

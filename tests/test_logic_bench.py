@@ -38,10 +38,11 @@ def test_ideal_codes_by_hand():
     (pcode, icode), kick, lock = logic_bench.ideal_codes(parameters, entry)
     assert lock == pytest.approx(0.85, abs=1e-6)
     kvi, kvp = 800e6 * 0.5, 800e6 * 1.5
-    omega = 2 * math.pi * 1.9e6
+    omega = 2 * math.pi * calibrate.TARGET_FC_HZ
     pcode_by_hand = math.log(omega * 32 / (kvp * 1600.0 * 120e-6)) / math.log(1.074)
     chosen = kvp * 120e-6 * 1.074 ** 8 * 1600.0 / 32
-    icode_by_hand = math.log(chosen ** 2 * 32 / 4.75 * 13e-12 / (kvi * 30e-6)) / math.log(1.074)
+    wanted = chosen ** 2 * 32 / calibrate.TARGET_RATIO_CZ
+    icode_by_hand = math.log(wanted * 13e-12 / (kvi * 30e-6)) / math.log(1.074)
     print(f"ideal PCODE {pcode:.3f} ({pcode_by_hand:.3f}), ICODE {icode:.3f} ({icode_by_hand:.3f})")
     assert pcode == pytest.approx(pcode_by_hand, abs=1e-6)
     assert icode == pytest.approx(icode_by_hand, abs=1e-6)
