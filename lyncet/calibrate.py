@@ -62,6 +62,10 @@ PCODE_MEASURE = 0
 KICK_LIMIT = 15
 
 # Loop targets
+# Both sit off the loop's nominal 1.9 MHz and 4.75. The integral path lifts the crossing about 3.5 % above
+# G/(2 pi N) and PCODE's rounding adds up to 3.5 %, so at ss_hot the trim corner of fc x1.06 and wc/wz x0.85 needs
+# the lower fc and the higher ratio to keep 55 deg. A ratio above about 4.85 slows the relock at fc x0.94 and
+# wc/wz x1.15 to 2 us at tt.
 TARGET_FC_HZ = 1.855e6
 TARGET_RATIO_CZ = 4.85
 
