@@ -19,4 +19,4 @@ The table now follows each column along VI with a monotone cubic Hermite curve. 
 
 The ring run is `signoff sim` of a scratch bench at ff_cold (schematic). It holds the table's deck in band 3 at VI 0.80, 0.82, 0.83, 0.84, 0.85, 0.86 and 0.88 V with VP at VMID, each dwell settled as the table's are and measured over 8 periods. Its 0.85 V dwell reads 802.786 MHz against the table's 802.775 MHz. The quadratic fit leaves 83 kHz of residual, so the local secants are the better figure at the lock point. The table figures are from tests/cases/ring_table_ff_cold.csv (ring_table bench, schematic) read by the model.
 
-At 0.80 V the new curve reads 778.25 MHz against the ring's 778.73 MHz, and the old straight line 779.37 MHz. Between the points the new curve is within 0.06 % of the ring.
+At the run's seven points the new curve lies within 0.02 % of the ring from 0.82 to 0.88 V and 0.06 % low at 0.80 V, where the old straight lines lay 0.03 to 0.09 % high.
