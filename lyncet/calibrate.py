@@ -106,16 +106,21 @@ def pick_code(count, edges):
     return code, edges[16] <= count <= edges[0]
 
 
+# The logic holds both three-window counts to ten bits before its multiplier
+COUNT_LIMIT = 1023
+
+
 def integral_target(count, pcode):
-    """G² >> GAIN_SHIFT, with G the proportional count times the chosen code's weight; a count at or below zero
-    gives zero."""
-    gain = max(int(count), 0) * PCODE_WEIGHTS[pcode]
+    """G² >> GAIN_SHIFT, with G the proportional count, held to 0 to COUNT_LIMIT, times the chosen code's
+    weight."""
+    gain = min(max(int(count), 0), COUNT_LIMIT) * PCODE_WEIGHTS[pcode]
     return (gain * gain) >> GAIN_SHIFT
 
 
 def pick_icode(count, target):
-    """ICODE for an integral count against the target from the proportional count, and whether it fits."""
-    count = max(int(count), 0)
+    """ICODE for an integral count, held to 0 to COUNT_LIMIT, against the target from the proportional count,
+    and whether it fits."""
+    count = min(max(int(count), 0), COUNT_LIMIT)
     code = sum(count * factor < target for factor in ICODE_FACTORS[1:16])
     return code, count * ICODE_FACTORS[16] >= target and count * ICODE_FACTORS[0] <= target
 

@@ -281,3 +281,11 @@ def test_near_flag_ratio_is_caught_by_the_margin_kick(monkeypatch, ratio, flag, 
     entry = calibrate.calibrate(replace(stand_in(), **{flag: lock + distance}), [ratio])[ratio]
     print(f"ratio {ratio} without the margin kick: {entry}")
     assert entry.valid
+
+
+def test_counts_are_held_to_ten_bits():
+    # the logic's multiplier takes counts of 0 to 1023, so larger counts read as 1023
+    assert calibrate.integral_target(5000, 3) == calibrate.integral_target(1023, 3)
+    assert calibrate.integral_target(1022, 3) < calibrate.integral_target(1023, 3)
+    target = calibrate.integral_target(489, 0)
+    assert calibrate.pick_icode(4000, target) == calibrate.pick_icode(1023, target)
