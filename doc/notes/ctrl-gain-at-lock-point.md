@@ -25,6 +25,24 @@ Note that the controller holds P and Q to 1023, while calibrate.py clamps them a
 
 A ratio now takes 573 cycles more than before. The third gain window and the lead-ins of all three add 557 cycles, and the pause adds 16. In the logic bench's tt case the 17 ratios calibrate in 4258.1 µs, 238.9 to 262.8 µs a ratio depending on the kick searches, against 3844.6 µs (225.8 µs a ratio) in the run of 47fab5c on the earlier ring tables. At ss_hot the ratios take 238.9 to 340.2 µs, the longest at ratio 32, whose upward kick searches take the most trials.
 
+## Synthesis and timing
+
+The new steps, the multiplier, the serial square and the pick add about 1,500 cells. The flow was run with `signoff sim signoff/lyncet.toml flow --out /work/runs/ctrl22/flow2` on a copy of commit 6068214. The column before is the flow bench of the clean-clone CI run of 1c2c974, on the RTL of a7d8d44.
+
+| Figure | Before | After |
+|---|---|---|
+| setup slack, worst (slow corner, FB to REF crossing) | 3.54 ns | 3.54 ns |
+| setup slack of the REF paths, slow corner | | 7.83 ns |
+| hold slack, worst (fast corner) | 0.127 ns | 0.144 ns |
+| routing violations | 0 | 0 |
+| power, routed, fast corner | 1.99 mW | 2.19 mW |
+| cells with taps | 6,392 | 7,901 |
+| cell area with taps | 52,547 um2 | 62,374 um2 |
+| die | 113,997 um2 | 136,878 um2 |
+| flow CPU time on two threads | 843 s | 1,266 s |
+
+The flow ran for about 12 minutes of wall time, against the bench's 20-minute limit. A first attempt in the shared checkout (`/work/runs/ctrl22/flow1`) timed out, because the package file was written again during the run and the flow's make started over from synthesis.
+
 ## Checks
 
 The logic bench's twin check now compares the pins of every half cycle of calibration with calibrate.Calibration on the same model, as well as the final table. It runs in the cases tt, ss_hot and x3_near_flag. To confirm that it sees a timing slip, you can shorten the pause by one cycle in a copy of the RTL. The x3_near_flag case then reports the first difference at cycle 7257, in the pause of ratio 30, although ratio 30's table entry still agrees (scratch run `/work/runs/ctrl22/short_pause.log`).
