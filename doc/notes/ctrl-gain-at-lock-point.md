@@ -19,7 +19,7 @@ ICODE is set against the square of the weighted proportional count. The controll
 
 A single 10 by 11 bit multiplier forms both products. It gives G in the cycle after gain window C ends, and G² is then built by shift and add over the next 21 cycles, inside the first integral part's lead-in. T is 24 bits wide. At the rising edge that ends integral window C the controller registers Q, and on each of the next 15 rising edges it compares Q times one factor with T. ICODE is therefore complete one cycle before the pause ends, when the first trial of the final kick search takes it. Edge 16 is compared at the last edge of the pause and edge 0 at the first edge of the kick search. Both only feed the valid bit, which is written at the end of the ratio. The build stops with an error if PICK_CYCLES is set below 16.
 
-Note that the controller holds P and Q to 1023, while calibrate.py clamps them at zero only. The two agree for every count that fits the PCODE bins (P up to PCODE_EDGES[0], 495). A ratio with P above 1023 is invalid in both, but its stored ICODE could differ.
+Note that P and Q are held to 0 to 1023 (COUNT_LIMIT in calibrate.py) before the multiplier. A count above that lies far outside its bins, because the PCODE bins end at 495 and an integral count that high fails ICODE's lowest edge, so the ratio is invalid either way.
 
 ## Timing
 
