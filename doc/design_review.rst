@@ -330,10 +330,11 @@ those figures, and the model was rerun from the lock bench's own block runs.
        thresholds on ideal steps, so phase_margin_trim_corners falls to 54.1 degrees at ss_hot.
      - moderate
      - Measure the proportional gain at the lock point in three windows and set ICODE from the measured G.
-     - Row ``phase_margin_trim_corners``, met since the pump repairs of W1 to W3 (56.5, 55.3 and 57.4 deg at tt, ss_hot and ff_cold
-       in the clean-clone CI run of 1c2c974); the measurement at the lock point itself is not built yet
-       (``gain-at-lock-point``). The tuning table's VP slope at the lock point now reads 0.4 to 1.3 % below the
-       ring's own (was 3.8 to 6.5 %).
+     - Row ``phase_margin_trim_corners``: 56.83, 55.89 and 57.93 deg at tt, ss_hot and ff_cold (model,
+       loop bench on a7e1184), with the proportional gain counted at the lock point in three windows (A, B
+       and C, each from the preset with the first KICK, FDN at PCODE 0 in B) and ICODE set against the
+       measured gain. The logic bench's case t4_drawn_steps runs pump_p with steps of 3 to 11 % (the note
+       on the controller's gains at the lock point).
    * - T5
      - With K not 0 the phase pointer rotates through all four phases, so each phase's MUXOUT delay returns
        as a spur at a quarter or half the reference frequency: about -34 dBc for the worst ss_hot divider
@@ -406,15 +407,20 @@ recorded tables. Nothing was simulated in ngspice.
      - moderate
      - Start each window from the preset with the same KICK, and add VP points at VI levels that span every
        lock point.
-     - The VP points are at VI 0.75 and 1.15 V. The restarted windows and the logic-bench cases at 22 and
-       67 nA are not built yet (``gain-at-lock-point``).
+     - The VP points are at VI 0.75 and 1.15 V, and every gain window starts from the preset with the
+       first KICK. The logic bench's leakage cases at ss_hot (+22, -22, +67 and -67 nA, ratios 24 to 32)
+       judge PCODE and ICODE against their ideals at the lock point: within one step with 22 nA, and
+       three ratios beyond it with 67 nA (listed misses on ``signoff/pending``).
    * - V4
      - Thresholds on the integral count alone leave PCODE's rounding in ωc/ωz, about -16 % at ss_hot,
        ratio 32.
      - moderate
      - Compare the integral count with an integer product of the proportional count and the chosen code's
        measured weight, and centre ICODE so that ss_hot, ratio 32 lands at 14 or lower.
-     - Row ``phase_margin_trim_corners``. Not built yet (``gain-at-lock-point``).
+     - Row ``phase_margin_trim_corners`` (see T4). The controller forms G = P·PCODE_WEIGHTS[PCODE] and
+       compares Q·ICODE_FACTORS[k] with G² >> 18, one bin edge a cycle over a 16-cycle pause, with both
+       weights on the pump deck's recorded code currents. ss_hot ratio 32 lands at ICODE 13 in the loop
+       bench and 12 in the logic bench (a7e1184, cb42815).
    * - V5
      - A slow plate hold is the creep again after every band change that opens a bit: 1 % with a 0.3 to
        1 us time constant keeps the phase beyond 100 ps for up to 1.6 us.
@@ -538,8 +544,9 @@ and checked the landed pump_i netlist, the crossings' notes and the controller.
      - The model and the logic bench take VILO and VIHI as 9/36 and 25/36 of each corner's VDD, and
        calibration ends each ratio with three flag reads that kick VI past its farthest windows by a margin
        and mark the ratio invalid if a flag rises (the design note on the flag reads).
-     - Own row ``vi_flag_margin`` (at least 50 mV from every lock point and calibration window to the
-       flags, loop bench): 328.0, 102.5 and 318.2 mV at tt, ss_hot and ff_cold in the clean-clone CI run of 1c2c974; the logic bench's case
+     - Own rows ``vi_flag_margin`` (every lock point) and ``window_flag_margin`` (every calibration
+       counting window), each at least 50 mV inside the flags: 327.7, 102.8 and 320.7 mV, and 285.4, 70.2
+       and 253.7 mV at tt, ss_hot and ff_cold (model, loop bench on a7e1184); the logic bench's case
        x3_near_flag.
    * - X4
      - The ring bench read every run from 10 ns, and at ss, -40 °C band 15 leaves its balanced point only at
