@@ -315,21 +315,21 @@ from the end of the step's own 2 us with the step's locked codes. Run it with `m
 `dvfs_steps.csv`, `dvfs_trace.csv` (frequency, VI and VP every half cycle), `dvfs_phase.csv` and
 `dvfs_events.csv` into `build/dvfs/spec/dvfs/CORNER/`.
 
-The figures below come from `signoff sim signoff/lyncet.toml dvfs --schematic` at each corner, run on 22 Dec
-with lyncet_ctrl of commit a7d8d44 (KICK on KUP and KDN) and the block runs of the schematics before the pump
-repairs of 1e5e0fd; the sequence has not been run on the repaired pumps. The loop bench of the CI run of
-1c2c974, on the repaired pumps, gives highest frequencies within 4 MHz of these (890.9, 869.5 and 918.3 MHz).
+The figures below come from `make dvfs` (`signoff sim signoff/lyncet.toml dvfs --corner tt,ss_hot,ff_cold`)
+with lyncet_ctrl and the model of commit cb42815, which count both gains at the lock point, on each corner's
+block runs of the repaired pumps.
 
 | Figure (M) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 800 to 400 MHz, request to the last step's relock | 30.60 us | 30.80 us | 30.88 us |
-| 400 to 800 MHz, request to the last step's relock | 31.36 us | 31.20 us | 31.52 us |
-| Whole sequence, down and up | 61.96 us | 62.00 us | 62.40 us |
+| 800 to 400 MHz, request to the last step's relock | 30.64 us | 31.08 us | 30.80 us |
+| 400 to 800 MHz, request to the last step's relock | 31.52 us | 31.48 us | 31.60 us |
+| Whole sequence, down and up | 62.16 us | 62.56 us | 62.40 us |
 | Request to `locked` at the new ratio, either way | 71.12 us | 71.12 us | 71.12 us |
-| Longest relock of the 32 steps | 1.48 us (18 to 17) | 1.48 us (21 to 20) | 1.48 us (22 to 21) |
-| Highest output frequency | 894.8 MHz (31 to 32) | 867.7 MHz (31 to 32) | 920.2 MHz (31 to 32) |
-| Largest excess over the step's higher frequency | 18.0 % (17 to 18) | 13.4 % (18 to 19) | 19.5 % (21 to 22) |
-| VI after each step has settled | 0.804 to 0.922 V | 0.779 to 1.085 V | 0.791 to 0.882 V |
+| Longest relock of the 32 steps | 1.52 us (21 to 22) | 1.56 us (25 to 24) | 1.48 us (22 to 21) |
+| Highest output frequency | 894.9 MHz (31 to 32) | 873.5 MHz (31 to 32) | 919.4 MHz (31 to 32) |
+| Largest excess over the step's higher frequency | 17.5 % (18 to 19) | 14.1 % (18 to 19) | 19.9 % (21 to 22) |
+| Largest excess in a step that changes band | 4.7 % (30 to 29) | 4.5 % (16 to 17) | 6.5 % (23 to 24) |
+| VI after each step has settled | 0.796 to 0.922 V | 0.780 to 1.085 V | 0.793 to 0.895 V |
 | Request for 825 MHz at 800 MHz | refused, ratio 32 | refused, ratio 32 | refused, ratio 32 |
 | Lock and phase over the 512 cycles after that request | held, 0.00 ps | held, 0.00 ps | held, 0.00 ps |
 
@@ -337,8 +337,7 @@ The first step of a walk starts four reference cycles after the request and the 
 last step's relock makes up the rest of each walk's time. The lock detector then needs four 256-cycle windows,
 so `locked` returns 71.12 us after the request. Every step stays under the divider's 1 GHz. The highest
 frequency comes in steps up inside a band, where no kick runs and pump_p's UP pulses lift the ring while FB
-catches up; steps with a band change stay within 4.7 % of their higher frequency at tt and ss_hot and 6.9 % at
-ff_cold. With KICK on both pumps the same sequence reached 1051.0 MHz at tt and 1012.6 MHz at ff_cold (DVFS
+catches up. With KICK on both pumps the same sequence reached 1051.0 MHz at tt and 1012.6 MHz at ff_cold (DVFS
 run of b6c7977).
 
 A request outside 16 to 32 is refused and raises `refused`. The loop stays at its ratio and in lock, and its
