@@ -13,7 +13,7 @@ comma := ,
 TEMP ?= 27
 
 .PHONY: all setup netlists lock test pytest signoff pending behavioural benches plots clean ring-tables loop \
-	model-drift plot-noise layout plot-layout
+	model-drift plot-noise layout plot-layout band-step
 
 all: netlists
 
@@ -58,6 +58,10 @@ ring-tables: setup netlists
 # Phase-domain model at one corner: block runs, calibration and the loop figures
 loop: setup netlists
 	signoff sim signoff/lyncet.toml loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# One band-changing ratio step at tt on transistors against the model (outside CI)
+band-step: setup netlists layout
+	signoff sim signoff/lyncet.toml band_step --corner tt --out build/band_step
 
 # Temperature drift after calibration at tt (longer than the loop bench, so outside CI)
 model-drift: setup netlists

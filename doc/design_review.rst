@@ -278,7 +278,12 @@ Findings on the plan for the controller, the model and the corners
      - serious
      - HOLD presets VI from a divider of its own inside pump_i through a wide switch, so Ci's charge no
        longer lands on VMID.
-     - Row ``relock`` and the recorded transistor run of one band-changing step. Row ``relock`` is met at every corner (model). The transistor run of one band-changing step is not made yet (``run-ratio-step-transistors``).
+     - Row ``relock`` (model, every corner) and the transistor run of one band-changing step, ``make
+       band-step``: at tt, ratio 29 to 30 (band 2 to 1, KICK -1), the whole transistor loop relocks in
+       1.00 us against the model's 0.60 us, and its highest ring period is 802.7 MHz against 770.4 MHz, in
+       the period in which BAND switches (schematic with the extracted front end, 5b554e2). The difference
+       comes from VI preset 9 mV high, a KDN half cycle 13 % short and a 3.5 mV dip of VMID after HOLD,
+       none of which the model has (the note on the band step's transistor run, ``model-band-step-kick``).
 
 Findings on the third landing
 -----------------------------
@@ -359,8 +364,10 @@ those figures, and the model was rerun from the lock bench's own block runs.
        currents scaled from tt, and the pump bench's static phase error against the lock bench's.
      - moderate
      - Build each as P4, P5 and C4 ask.
-     - The comparison of P4 is made (see P4). The rest is not built yet (``run-ratio-step-transistors``,
-       ``model-detector-noise``, ``logic-bench-pump-stand-ins``).
+     - The comparison of P4 is made (see P4), and the band-changing step on transistors is run (see P5).
+       The logic bench's pumps are each corner's own, recorded by ``make ring-tables`` into
+       ``tests/cases/pumps_*.csv`` with the ring tables. The detector's noise is not in the estimate yet
+       (``model-detector-noise``).
    * - T9
      - The lock bench chose its run from the seconds its ten-cycle run took, so the same commit ran the
        whole loop on one host and a behavioural substitute on another, with different verdicts.
