@@ -193,7 +193,8 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/lyncet.toml loop_margin --corner ss_hot` | the block runs, the calibration and the least phase margin over every ratio, about a minute |
-| `make ring-tables` | writes the ring tuning tables of the three corners into `tests/cases/`, for the logic bench |
+| `make ring-tables` | writes the ring tuning tables and the pump currents of the three corners into `tests/cases/`, for the logic bench |
+| `make band-step` | one band-changing ratio step at tt (29 to 30) on the whole transistor loop, with the controller's pins driven through kit buffers, against the model's run of the same step (about 46 CPU minutes) |
 | `make model-drift` | calibrates the model at -40 C and runs it at 125 C with the codes held, and the reverse |
 | `make plot-noise`, `make plots` | the phase-noise estimate by source, the tuning curves and the lock transient |
 | `make benches` | the bias, detector and clock-buffer decks at one corner, set by `CORNER`, `VDD` and `TEMP` |

@@ -37,22 +37,30 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
 
 1. Band search over 128-cycle windows, a 4-step binary search and one more window on the neighbouring band,
    keeping the nearer of the two.
-2. Proportional gain: the FB count difference over 512 cycles between VP at VMID and VP forced down by FDN at
-   PCODE 0 sets PCODE by 16 fixed thresholds. VI stands at the preset while it is counted.
-3. KICK: a short search for the half cycles of KUP or KDN, at the middle ICODE, that take VI from its preset
-   to the lock point.
-4. Integral gain: three equal 1024-cycle windows (A, B, C), A kicked half a nudge above the lock point and B
-   half a nudge below it, counted as (A + C)/2 - B. Each window is counted in four parts of 256 cycles, and
-   every part starts from the preset with the same kick, so leakage onto Ci moves VI by no more than about
-   30 mV within a part. The count sets ICODE by 16 fixed thresholds. KICK is then found again at the stored
-   ICODE.
+2. KICK: a short search for the half cycles of KUP or KDN, at ICODE 0, that take VI from its preset to the
+   lock point. ICODE 0 is used rather than the middle code because its half cycle moves VI about 25 mV
+   instead of 45 mV, so the gain windows below sit nearer the lock point. Each trial starts from the preset.
+3. Proportional gain at the lock point: three 512-cycle windows (A, B, C), each started from the preset with
+   the KICK of step 2, with FDN holding pump_p on at PCODE 0 in B alone. P = A + C - 2B counts twice the
+   proportional gain where the loop will run, with VI's leakage drift cancelled, and sets PCODE against 16
+   thresholds placed on pump_p's measured code weights.
+4. Integral gain at the lock point: three equal 1024-cycle windows (A, B, C), A and C kicked half a nudge
+   above the lock point and B half a nudge below it, counted as Q = A + C - 2B. Each window is counted in
+   four parts of 256 cycles, and every part starts from the preset with the same kick, so leakage onto Ci
+   moves VI by no more than about 30 mV within a part. ICODE is set against the gain that the chosen PCODE
+   gives, so PCODE's rounding does not move ωc/ωz: the controller forms G = P·PCODE_WEIGHTS[PCODE] and picks
+   the ICODE bin by comparing Q·ICODE_FACTORS[k] with G² >> 18, one bin edge a cycle over a 16-cycle pause
+   with VI held at the preset. Both weight tables come from the pump deck's code currents, recorded by `make
+   ring-tables`. KICK is then found again at the stored ICODE.
 5. Flag reads: three 17-cycle reads, with the band parked at 15, kick VI to the farthest level that the
    windows reached and then 3 half cycles of KUP or 4 of KDN further at ICODE 0 (50 mV or more at every
    corner). A VILO or VIHI raised at any read marks the ratio invalid, so every calibration window stays at
    least 50 mV inside the flags.
 
 KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
-Calibration takes about 226 us a ratio (3844.6 us for the 17 ratios of the logic bench's case tt, controller in Icarus around the model, commit 47fab5c).
+Calibration takes 239 to 263 us a ratio at tt, 4258.1 us for the 17 ratios of the logic bench's case tt
+(controller in Icarus around the model, commit ff1aa5e), and up to 340 us a ratio at ss_hot, where ratio 32's
+upward kick searches take the most trials.
 
 Every step moves the ring down, never up, so the divider never runs faster than in band search. A ratio whose
 lock point is out of VI's reach, or whose count lies outside the code thresholds, is marked invalid and raises
@@ -350,6 +358,30 @@ C6 case.
 The plot shows the output frequency, the highest in each 20 ns, through the sequence at every corner, from the
 same run. The flat stretches are the waits for `locked` after each walk and the 512 cycles after the refused
 request.
+
+### Band-changing step on transistors (S)
+
+`make band-step` runs one ratio step whose band changes on the whole transistor loop at tt (schematics with the
+extracted divider front end). The loop starts in lock at ratio 29 (band 2, PCODE 7, ICODE 6, KICK 2), and the
+controller's pins are driven through kit buffers as lyncet_ctrl drives them for the step to ratio 30 (band 1,
+PCODE 5, ICODE 7, KICK -1): DIVN, DIVK, PCODE and ICODE 20 ns after a REF rising edge, BAND and HOLD on the next
+rising edge, then KDN for one half cycle. The model runs the same step on the same block runs. The figures come
+from that bench's run on commit 5b554e2 (46 CPU minutes).
+
+| Figure | Transistors (S) | Model (M) |
+|---|---|---|
+| Relock, FB within 100 ps of its settled phase | 1.00 us | 0.60 us |
+| Highest output frequency, one ring period | 802.7 MHz | 770.4 MHz |
+| Highest output frequency from 5 ns after BAND switches | 771.9 MHz | 770.4 MHz |
+| Settled phase, FB - REF | -31.9 ps | +0.3 ps |
+
+The transistor loop relocks 0.4 us later than the model because HOLD presets VI to 0.859 V rather than 0.85 V,
+the KDN half cycle moves VI 32.0 mV rather than the model's 36.7 mV, and VMID dips about 3.5 mV after HOLD and
+recovers in about 0.6 us, while the model holds VMID ideal. Read at each instant's VI and VP, the tuning table
+gives the measured ring frequency within 0.8 MHz from 80 ns after the step. The 802.7 MHz period is the one in
+which BAND switches. Both relock times are within the 2 us limit.
+
+![Band-changing step at tt](plots/band_step_tt.png)
 
 ### Jitter estimate (M)
 
