@@ -629,20 +629,23 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
 - After a KUP or KDN window pump_i's replica-bias amplifier takes a few hundred ns to settle, so its down
   current runs a few % high right after a band-change kick (pump_i bench, schematic). No loop run models it.
 - Each ICODE carries about one code of quantisation: an integral count that lies within a few FB edges of a
-  bin edge can fall either way with the ring's phase at the start of each window part.
-- The logic bench misses 4 of its checks, all in the case c6_invalid_path: with the flag reads its stand-in
-  ring marks ratio 17 invalid as well as 18, and ratio 19's integral count lies one count outside the lowest
-  ICODE bin. The case is kept as it is.
+  bin edge can fall either way with the ring's phase at the start of each window part, and the four parts of a
+  window start at nearly the same phase, so their rounding adds up (ss_hot ratio 24 lands 1.6 codes above its
+  ideal in the logic bench of cb42815).
+- The logic bench misses 7 of its checks (logic bench of cb42815). Four are in the case c6_invalid_path: with
+  the flag reads its stand-in ring marks ratio 17 invalid as well as 18, and ratio 19 needs more than ICODE 15.
+  One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 % as drawn before the unit-leg repair: codes 5
+  and 7 run 4.3 and 5.1 % above the controller's weights, so ICODE lands 1.2 to 2.1 codes under its ideal at
+  six ratios. Two are in the leakage cases at ss_hot: with +67 nA ratios 27 and 28, and with -67 nA ratio 30,
+  land 1.2 to 1.7 codes of ICODE off their ideals, from VI's drift within each window part. The cases are kept.
+- A band-changing step on transistors relocks 0.4 us later than the model's run of the same step (1.00 against
+  0.60 us at tt), because HOLD's preset, the kick's charge and VMID's dip after HOLD differ from the model's
+  (see Band-changing step on transistors).
 - Under mismatch the quadrature spacing error of the divider bench's 8 ss_hot samples is 10.2 to 33.0 ps
   (extracted front end, clean-clone CI run of 1c2c974), against the 10 ps that keeps the fractional spurs low;
   without mismatch it is 1.2 to 2.9 ps. Meeting 10 ps over the samples needs more device area in the per-phase path
   (quadrature flip-flops, D2 and D2B buffers, phase buffers, replicas and mux gates).
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
-- The logic bench's pump currents at ss_hot and ff_cold are the tt figures scaled by corner, not each
-  corner's own block runs.
-- PCODE is counted at the 0.85 V preset, not at the lock point, and ICODE against fixed thresholds rather than
-  the measured proportional gain. The phase margin with the codes at the corners of the trim tolerance is met
-  (56.5, 55.3 and 57.4 deg at tt, ss_hot and ff_cold, model, clean-clone CI run of 1c2c974), with 0.3 deg of margin at ss_hot.
 - At the crossings of the specification's ranges band 0 reaches only 860.7 MHz at VI 1.2 V at ss_cold,
   against the own row's 880 MHz that leaves room for the ring's layout; 800 MHz still locks there below VI
   1.2 V. Every other row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
