@@ -31,20 +31,20 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 23 Dec on commit 1c2c974 (`signoff run` of
+Every figure comes from the clean-clone CI run of 23 Dec on commit 33a69e6 (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.40 us) | | | lock | met |
-| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -21.5 ps, agreement 6.9 %, 0 count errors) | | | lock, ratio 31 | met |
-| lock_corners (S) | 1 | 1 (0.40 us) | 1 (0.48 us) | 1 (0.12 us) | lock | met |
-| static_phase_error (S) | ±100 ps | -9.9 ps | +7.8 ps | -54.5 ps | lock | met |
-| model_agreement (S against M) | ≤ 20 % | 6.0 % | 4.6 % | 8.8 % | lock | met |
-| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.055 % | -0.073 % | +0.103 % | lock | met |
+| lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
+| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.12 us, -25.0 ps, agreement 7.3 %, 0 count errors) | | | lock, ratio 31 | met |
+| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.44 us) | 1 (0.12 us) | lock | met |
+| static_phase_error (S) | ±100 ps | -11.4 ps | +7.4 ps | -57.8 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 6.0 % | 4.9 % | 8.1 % | lock | met |
+| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.014 % | -0.093 % | +0.081 % | lock | met |
 | lock_count, ring count errors in every cycle (S, own row) | 0 | 0 | 0 | 0 | lock | met |
-| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 4.65 mW | 4.39 mW | 5.22 mW | lock | met |
+| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 4.69 mW | 4.45 mW | 5.21 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | ring | met |
 | range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 327.4 MHz | ring_floor | met |
 | range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1066.8 MHz | 904.8 MHz | 1257.6 MHz | ring | met |
@@ -71,32 +71,38 @@ run at every corner from a 1 ns phase step until the step has settled.
 | pump_i_forced_match, KDN against KUP (S, own row) | ±5 % | +1.9 % | +1.8 % | +2.3 % | pump_i | met |
 | pump_i_pulse_match, down against up charge per pulse (S, own row) | ±5 % | -15.1 % | -9.0 % | -22.2 % | pump_i | open |
 | pump_i_leakage_hot_low, onto Ci at ff, 125 C, 1.71 V, ICODE 3 (S, own row) | ±10 nA | | | +1.42 nA | pump_i | met |
-| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.79 to 1.99 MHz | 1.66 to 1.99 MHz | 1.83 to 2.00 MHz | loop | met |
-| phase_margin, every ratio (M) | ≥ 55 deg | 59.7 deg | 58.6 deg | 60.6 deg | loop | met |
-| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.5 deg | 55.3 deg | 57.4 deg | loop | met |
-| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 58.6 deg | | loop_margin | met |
-| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V | loop | met |
-| vi_flag_margin, lock points and calibration windows to VILO and VIHI (M, own row) | ≥ 50 mV | 328.0 mV | 102.5 mV | 318.2 mV | loop | met |
-| relock, every one-ratio step (M) | ≤ 2 us | 1.52 us | 1.48 us | 1.44 us | loop | met |
-| relock_trim_corners (M, own row) | ≤ 2 us | 1.88 us | 1.84 us | 1.80 us | loop | met |
-| step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 890.9 MHz | 869.5 MHz | 918.3 MHz | loop | met |
-| step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 17.0 % | 13.5 % | 19.1 % | loop | missed, gates nothing |
+| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.85 to 1.98 MHz | 1.84 to 1.97 MHz | 1.85 to 1.97 MHz | loop | met |
+| phase_margin, every ratio (M) | ≥ 55 deg | 59.9 deg | 59.0 deg | 61.0 deg | loop | met |
+| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.8 deg | 55.9 deg | 57.9 deg | loop | met |
+| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 59.0 deg | | loop_margin | met |
+| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.80 to 0.92 V | 0.78 to 1.08 V | 0.79 to 0.90 V | loop | met |
+| vi_flag_margin, lock points to VILO and VIHI (M, own row) | ≥ 50 mV | 327.7 mV | 102.8 mV | 320.7 mV | loop | met |
+| window_flag_margin, calibration counting windows to VILO and VIHI (M, own row) | ≥ 50 mV | 285.4 mV | 70.2 mV | 253.7 mV | loop | met |
+| relock, every one-ratio step (M) | ≤ 2 us | 1.52 us | 1.56 us | 1.48 us | loop | met |
+| relock_trim_corners (M, own row) | ≤ 2 us | 1.88 us | 1.96 us | 1.88 us | loop | met |
+| step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 894.6 MHz | 873.3 MHz | 919.4 MHz | loop | met |
+| step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 17.5 % | 14.1 % | 19.9 % | loop | missed, gates nothing |
 | calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
-| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.8 ps | 11.1 ps | 12.1 ps | loop | met |
-| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.52 us, 11.8 ps | 1.48 us, 11.1 ps | 1.44 us, 12.1 ps | loop | missed, gate nothing |
-| logic_bench, failed checks (M around Icarus) | 0 | 4, listed misses of one case | | | logic | open |
+| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.3 ps | loop | met |
+| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.52 us, 11.5 ps | 1.56 us, 10.6 ps | 1.48 us, 12.3 ps | loop | missed, gate nothing |
+| logic_bench, failed checks (M around Icarus) | 0 | 7, listed misses of three cases | | | logic | open |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
 | logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.54 ns | | | flow | met |
-| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.127 ns | | | flow | met |
+| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.144 ns | | | flow | met |
 | logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
-| logic_power, routed, fast cell corner (stretch, no limit) | printed | 1.99 mW | | | flow | printed |
-| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 6.64 mW | | | lock, flow | met |
+| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.19 mW | | | flow | printed |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 6.88 mW | | | lock, flow | met |
 
 The two open rows are on `signoff/pending` with their reasons: pump_i's down pulses still carry 9 to 22 % less
-charge than its up pulses (five recorded attempts), and the logic bench's case c6_invalid_path, whose stand-in
-ring the flag reads now refuse at ratio 17 as well as 18, and whose ratio 19 needs an ICODE one count outside
-the lowest bin. The crossing rows at ff, 125 C, 1.71 V and at ss, -40 C run at the codes that calibration
-picks for ratio 32 there. The four crossings of the specification's ranges, run outside CI with
+charge than its up pulses (five recorded attempts), and the logic bench's seven listed misses. Four are in the
+case c6_invalid_path, whose stand-in ring the flag reads refuse at ratio 17 as well as 18 and whose ratio 19
+needs more than ICODE 15. One is in t4_drawn_steps, which runs pump_p with the 3 to 11 % steps drawn before its
+unit-leg repair, so ICODE lands up to 2.1 codes under its ideal at six ratios. Two are in the ss_hot leakage
+cases with 67 nA, where three ratios land 1.2 to 1.7 codes of ICODE off their ideals. Calibration now counts
+both gains at the lock point: PCODE from three windows started from the preset with the same KICK, and ICODE
+against the squared gain that the chosen PCODE gives. The crossing rows at ff, 125 C, 1.71 V and at ss, -40 C
+run at the codes that calibration picked for ratio 32 there before that change (make crossings on 5e45983),
+and make crossings has not been rerun since. The four crossings of the specification's ranges, run outside CI with
 `make crossings`, are in the datasheet.
 
 Every open item is on `signoff/pending` with the reason for each.
@@ -109,11 +115,16 @@ measures FB's free-running period, whose offset from the reference period shows 
 describes the loop's own ring; the own row free_running_offset holds it within ±0.2 %. The table is taken
 with the loop's wire loads (`spice/ring_wires.spice`), pump_p idle on the bias and the loop's time step, and a
 clamp holds every open band plate, so the offset fell from +0.91 % at tt to within ±0.09 % at every corner.
-The model runs twice from the circuit's first FB error: from the table's lock point (2.8, 8.6 and 5.5 % of the
-step at tt, ss_hot and ff_cold) and from the measured free-running offset (6.0, 4.6 and 8.8 %, the figure of
+The model runs twice from the circuit's first FB error: from the table's lock point (4.9, 8.7 and 5.8 % of the
+step at tt, ss_hot and ff_cold) and from the measured free-running offset (6.0, 4.9 and 8.1 %, the figure of
 model_agreement), in the CI run above. The pump bench's static phase error, with the detector driven through
-the same REF buffers and FB flip-flop, lies within 13 ps of the lock bench's at every corner (-21.2, +5.7 and
--41.5 ps on the schematic of 1e5e0fd, against -9.9, +7.8 and -54.5 ps).
+the same REF buffers and FB flip-flop, lies within 17 ps of the lock bench's at every corner (-21.2, +5.7 and
+-41.5 ps, against -11.4, +7.4 and -57.8 ps, both in the CI run above).
+
+`make band-step` runs one band-changing ratio step at tt (29 to 30) on the whole transistor loop with the
+controller's pins driven through kit buffers. It relocks in 1.00 us against the model's 0.60 us for the same
+step, because HOLD's preset, the kick's charge and VMID's dip after HOLD differ from the model's (datasheet,
+Band-changing step on transistors).
 
 ### Divider front end as drawn
 
@@ -140,43 +151,41 @@ give 10.2 to 33.0 ps, which needs more device area in the per-phase path; it is 
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit 1c2c974 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-2537 s (42.3 minutes) on 23 Dec and exited 0: pytest (601 tests) passed, the front end's configuration gave
-SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 48 of 50 spec items met, the
-two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (6.64 mW) met and
-its three faults caught in 140 s.
+`bash .ci/run` on a clean clone of commit 33a69e6 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+2095 s (34.9 minutes) on 23 Dec and exited 0: pytest (678 tests) passed, the front end's configuration gave
+SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 49 of 51 spec items met, the
+two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (6.88 mW) met and
+its three faults caught in 143 s.
 
 signoff starts its runs in the order of the rows, and the lock rows come first, so the four whole transistor
-lock runs started within the first minute and ended 28.9 (ss_hot), 31.2 (tt), 33.2 (tt, ratio 31) and 39.9
+lock runs started within the first minutes and ended 25.0 (ss_hot), 27.4 (tt), 29.2 (tt, ratio 31) and 32.5
 (ff_cold) minutes in. Each runs the whole loop until the model's residue of the step is below 5 ps and then
-eight judged cycles, a count of reference cycles (41 to 45) planned on the model and bounded by
+eight judged cycles, a count of reference cycles (44 to 47) planned on the model and bounded by
 `--most-cycles 56` in the configuration. CPU-minutes by bench in that run, from `make run-cost` (a deck's
 CPU is ngspice's own time, which is wall clock and counts as CPU only while the run has a core to itself; see
 the design note on the run cost):
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| lock | 4 | 129.3 (27.8 to 39.3 a run) |
-| pump_i | 4 | 37.6 |
-| divider | 12 | 34.7 |
-| pump | 13 | 19.6 |
-| ring | 3 | 15.4 |
-| loop | 3 | 9.4 |
-| flow | 1 | 9.2 worker minutes on two threads (843 CPU s by the flow's own count) |
-| divider_startup | 3 | 8.7 |
-| loop_margin | 2 | 4.9 |
-| pump_codes | 4 | 1.8 |
-| logic | 1 | 1.5 |
-| fault commands | 2 | 0.6 |
+| lock | 4 | 104.0 (22.7 to 30.1 a run) |
+| divider | 12 | 30.8 |
+| pump_i | 4 | 27.0 |
+| pump | 13 | 19.0 |
+| ring | 3 | 14.5 |
+| flow | 1 | 10.2 worker minutes on two threads |
+| loop | 3 | 8.9 |
+| divider_startup | 3 | 6.8 |
+| loop_margin | 2 | 4.7 |
+| logic | 1 | 4.4 |
+| pump_codes | 4 | 1.6 |
+| fault commands | 2 | 1.2 |
 | ring_floor | 2 | 0.1 |
 
-A second clean-clone run, on commit 9e3601a (the benches' posts reading signoff's folder and supply through one
-function, and pump_i's time-out raised), exited 0 after 2812 s (46.9 minutes) with the same verdicts and the same
-figures in the lock, loop, pump and code-step rows compared; its lock runs ended 33.8 to 44.1 minutes in and took
-32.8 to 43.2 CPU minutes each, about 12 % more than in the run above for the same counts.
-
-The earlier clean-clone runs of the same commands took 80.4 minutes (3d10230, lock rows last) and 40.3 minutes
-(5e45983, lock rows first; it exited 2 on an entry of `signoff/pending` whose row was then met).
+The same commands took 42.3 minutes on commit 1c2c974 and 46.9 minutes on 9e3601a earlier on 23 Dec, whose
+lock runs took 27.8 to 43.2 CPU minutes each for 41 to 45 cycles. Per reference cycle the lock runs above took
+about 23 % less CPU time than in the run of 1c2c974; whether the host or the new codes made the difference was
+not measured. The earlier clean-clone runs took 80.4 minutes (3d10230, lock rows last) and 40.3
+minutes (5e45983, lock rows first; it exited 2 on an entry of `signoff/pending` whose row was then met).
 
 ## Quick start
 
