@@ -138,7 +138,7 @@ to the same corner's block runs on the schematic.
 ### Rows of the specification
 
 Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
-bench that makes it. Every figure comes from the clean-clone CI run of 23 Dec on commit 1c2c974 (`signoff run`
+bench that makes it. Every figure comes from the clean-clone CI run of 23 Dec on commit 33a69e6 (`signoff run`
 of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
 with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
 end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
@@ -158,32 +158,32 @@ specification, are in the README's table.
 | divider_startup | ≤ 2 cycles | 1 | 1 | 1 | schematic | divider_startup | met |
 | reference_spur | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | schematic | pump | met |
 | static_phase_error_mismatch, 8 samples | ±100 ps | -40.1 to +2.0 ps | | | schematic | pump | met |
-| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.79 to 1.99 MHz | 1.66 to 1.99 MHz | 1.83 to 2.00 MHz | model | loop | met |
-| phase_margin, every ratio | ≥ 55 deg | 59.7 deg | 58.6 deg | 60.6 deg | model | loop | met |
-| relock, every one-ratio step | ≤ 2 us | 1.52 us | 1.48 us | 1.44 us | model | loop | met |
-| relock_stretch | ≤ 1 us | 1.52 us | 1.48 us | 1.44 us | model | loop | missed (stretch, gates nothing) |
-| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V | model | loop | met |
-| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.8 ps | 11.1 ps | 12.1 ps | model | loop | met |
-| jitter_stretch (estimate) | ≤ 10 ps | 11.8 ps | 11.1 ps | 12.1 ps | model | loop | missed (stretch, gates nothing) |
+| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.85 to 1.98 MHz | 1.84 to 1.97 MHz | 1.85 to 1.97 MHz | model | loop | met |
+| phase_margin, every ratio | ≥ 55 deg | 59.9 deg | 59.0 deg | 61.0 deg | model | loop | met |
+| relock, every one-ratio step | ≤ 2 us | 1.52 us | 1.56 us | 1.48 us | model | loop | met |
+| relock_stretch | ≤ 1 us | 1.52 us | 1.56 us | 1.48 us | model | loop | missed (stretch, gates nothing) |
+| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.80 to 0.92 V | 0.78 to 1.08 V | 0.79 to 0.90 V | model | loop | met |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.3 ps | model | loop | met |
+| jitter_stretch (estimate) | ≤ 10 ps | 11.5 ps | 10.6 ps | 12.3 ps | model | loop | missed (stretch, gates nothing) |
 | lock_typical, 800 MHz | locks | 1 | | | schematic | lock | met |
 | lock_phase_steps, 775 MHz | locks | 1 | | | schematic | lock, ratio 31 | met |
 | lock_corners | locks | 1 | 1 | 1 | schematic | lock | met |
-| model_agreement | ≤ 20 % | 6.0 % | 4.6 % | 8.8 % | schematic against model | lock | met |
-| static_phase_error | ±100 ps | -9.9 ps | +7.8 ps | -54.5 ps | schematic | lock | met |
-| power, analog blocks | ≤ 28 mW | 4.65 mW | 4.39 mW | 5.22 mW | schematic | lock | met |
-| logic_bench | 0 failed checks | 4 | | | model around Icarus | logic | open, listed misses |
+| model_agreement | ≤ 20 % | 6.0 % | 4.9 % | 8.1 % | schematic against model | lock | met |
+| static_phase_error | ±100 ps | -11.4 ps | +7.4 ps | -57.8 ps | schematic | lock | met |
+| power, analog blocks | ≤ 28 mW | 4.69 mW | 4.45 mW | 5.21 mW | schematic | lock | met |
+| logic_bench | 0 failed checks | 7 | | | model around Icarus | logic | open, listed misses |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
 | logic_setup_slack | ≥ 0 ns | 3.54 ns | | | routed, slow and fast cell corners | flow | met |
-| logic_hold_slack | ≥ 0 ns | 0.127 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_hold_slack | ≥ 0 ns | 0.144 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_route_violations | 0 | 0 | | | routed | flow | met |
-| logic_power | printed | 1.99 mW | | | routed, fast cell corner | flow | printed |
-| ip_power_mw (goal) | ≤ 28 mW | 6.64 mW | | | schematic and routed | lock, flow | met |
+| logic_power | printed | 2.19 mW | | | routed, fast cell corner | flow | printed |
+| ip_power_mw (goal) | ≤ 28 mW | 6.88 mW | | | schematic and routed | lock, flow | met |
 | front_window, 1 GHz (drawn front end) | ≥ 100 ps | 364.0 ps | 485.7 ps | 281.2 ps | extracted | front | met |
 | divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
 | divider_front.area_um2 | recorded | 1134.4 um2 | | | extracted | lvs | recorded |
 
-The logic bench's 4 failed checks are listed misses of one case (c6_invalid_path, see Limitations), on
-`signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
+The logic bench's 7 failed checks are listed misses of three cases (c6_invalid_path, t4_drawn_steps and the
+67 nA leakage cases, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
 that is not met; it is on `signoff/pending` with its recorded attempts.
 
 ### Closed loop
@@ -195,26 +195,28 @@ static phase error are judged on the eight cycles after that, and the run ends t
 transistors, with the divider front end extracted from its layout. Before the detector starts, the run
 measures FB's free-running period at the preset codes and VI.
 
-From the clean-clone CI run of 23 Dec on commit 1c2c974. Every figure comes from the whole transistor run of
+From the clean-clone CI run of 23 Dec on commit 33a69e6. Every figure comes from the whole transistor run of
 that corner, and the agreement from that run against the model.
 
 | Figure | tt, ratio 32 | tt, ratio 31 | ss_hot, ratio 32 | ff_cold, ratio 32 |
 |---|---|---|---|---|
-| Calibrated codes (model) | band 1, PCODE 6, ICODE 8 | band 1, PCODE 6, ICODE 8 | band 0, PCODE 9, ICODE 13 | band 3, PCODE 4, ICODE 3 |
-| Free-running FB offset from 40 ns, + when slow | +0.055 % | +0.067 % | -0.073 % | +0.103 % |
+| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 7 | band 0, PCODE 11, ICODE 13 | band 3, PCODE 4, ICODE 1 |
+| Free-running FB offset from 40 ns, + when slow | +0.014 % | +0.053 % | -0.093 % | +0.081 % |
 | Locked | 1 | 1 | 1 | 1 |
-| Settles to within 100 ps | 0.40 us | 0.32 us | 0.48 us | 0.12 us |
-| Static phase error | -9.9 ps | -21.5 ps | +7.8 ps | -54.5 ps |
-| Largest difference from the model started at the measured offset, share of the step | 6.0 % | 6.9 % | 4.6 % | 8.8 % |
-| Largest difference from the model started at the table's lock point | 2.8 % | 2.4 % | 8.6 % | 5.5 % |
+| Settles to within 100 ps | 0.36 us | 0.12 us | 0.44 us | 0.12 us |
+| Static phase error | -11.4 ps | -25.0 ps | +7.4 ps | -57.8 ps |
+| Largest difference from the model started at the measured offset, share of the step | 6.0 % | 7.3 % | 4.9 % | 8.1 % |
+| Largest difference from the model started at the table's lock point | 4.9 % | 3.5 % | 8.7 % | 5.8 % |
 | Ring count errors, every reference cycle | 0 | 0 | 0 | 0 |
-| Power of the analog blocks, 200 fF root, judged cycles | 4.65 mW | 4.54 mW | 4.39 mW | 5.22 mW |
-| Reference cycles run, CPU of the whole run | 41, 30.1 min | 42, 32.0 min | 41, 27.8 min | 45, 39.3 min |
+| Power of the analog blocks, 200 fF root, judged cycles | 4.69 mW | 4.55 mW | 4.45 mW | 5.21 mW |
+| Reference cycles run, CPU of the whole run | 45, 24.8 min | 45, 26.5 min | 44, 22.7 min | 47, 30.1 min |
 
-The static phase error at ff_cold moved from -12.2 ps (CI run of 7970dc3) to -54.5 ps with the repaired pump_i,
-whose up pulses carry up to 22 % more charge than its down pulses at ff_cold (pump_i_pulse_match); the limit is
-±100 ps. The pump bench, which drives the detector through the same REF buffers and divn's FB flip-flop, gives
--21.2, +5.7 and -41.5 ps at tt, ss_hot and ff_cold (schematic of 1e5e0fd).
+The codes are those of the calibration that counts both gains at the lock point, so ss_hot's ratio 32 runs at
+PCODE 11 where the earlier calibration, counting at the preset, gave 9. The static phase error at ff_cold lies
+near -55 ps since pump_i's repair, whose up pulses carry up to 22 % more charge than its down pulses at ff_cold
+(pump_i_pulse_match); the limit is ±100 ps. The pump bench, which drives the detector through the same REF
+buffers and divn's FB flip-flop at its own fixed codes, gives -21.2, +5.7 and -41.5 ps at tt, ss_hot and
+ff_cold in the same run.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
@@ -284,18 +286,27 @@ one process. The tt sweep took 62 minutes on a shared host at three runs at a ti
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 23 Dec on commit 1c2c974. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 23 Dec on commit 33a69e6. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
-the stored codes, HOLD and the band-change kick on pump_i alone.
+the stored codes, HOLD and the band-change kick on pump_i alone. The trim-corner rows run the same codes with
+the pump currents moved to fc ±6 % and ωc/ωz ±15 %.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unity-gain frequency | 1.79 to 1.99 MHz | 1.66 to 1.99 MHz | 1.83 to 2.00 MHz |
-| Least phase margin | 59.7 deg | 58.6 deg | 60.6 deg |
-| VI at lock | 0.79 to 0.92 V | 0.78 to 1.09 V | 0.79 to 0.89 V |
-| Least distance from a lock point or calibration window to VILO or VIHI (vi_flag_margin, at least 50 mV) | 328.0 mV | 102.5 mV | 318.2 mV |
-| Longest relock to within 100 ps | 1.52 us | 1.48 us | 1.44 us |
-| Highest output frequency during a step (step_peak, below 1000 MHz) | 890.9 MHz | 869.5 MHz | 918.3 MHz |
+| Unity-gain frequency | 1.85 to 1.98 MHz | 1.84 to 1.97 MHz | 1.85 to 1.97 MHz |
+| Least phase margin | 59.9 deg | 59.0 deg | 61.0 deg |
+| Least phase margin at the trim corners (phase_margin_trim_corners, at least 55 deg) | 56.8 deg | 55.9 deg | 57.9 deg |
+| Longest relock at the trim corners (relock_trim_corners, at most 2 us) | 1.88 us | 1.96 us | 1.88 us |
+| VI at lock | 0.80 to 0.92 V | 0.78 to 1.08 V | 0.79 to 0.90 V |
+| Least distance from a lock point to VILO or VIHI (vi_flag_margin, at least 50 mV) | 327.7 mV | 102.8 mV | 320.7 mV |
+| Least distance from a calibration counting window to VILO or VIHI (window_flag_margin, at least 50 mV) | 285.4 mV | 70.2 mV | 253.7 mV |
+| Longest relock to within 100 ps | 1.52 us | 1.56 us | 1.48 us |
+| Highest output frequency during a step (step_peak, below 1000 MHz) | 894.6 MHz | 873.3 MHz | 919.4 MHz |
+| Ratio 32's codes (PCODE, ICODE) | 7, 7 | 11, 13 | 4, 1 |
+
+Before the gains were counted at the lock point (clean-clone CI run of 1c2c974, PCODE counted at the 0.85 V
+preset and ICODE against fixed thresholds) the trim-corner margin was 56.5, 55.3 and 57.4 deg. The design notes
+on the trim-corner phase margin and on the tuning table's VI bend give the attempts and the model changes.
 | Largest excess of a step's peak over the higher of its two frequencies (step_excess, 5 % goal) | 17.0 % | 13.5 % | 19.1 % |
 | Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.5 deg | 55.3 deg | 57.4 deg |
 | Longest relock, codes at the trim corners | 1.88 us | 1.84 us | 1.80 us |
@@ -389,16 +400,16 @@ The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring
 function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
 bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
 it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
-included yet. The loop bench of the clean-clone CI run of 1c2c974 gives 11.8, 11.1 and 12.1 ps rms at tt,
-ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.6 and 8.7 ps), the
-ring's own bias devices (6.1, 5.8 and 6.0 ps) and the bias block's IRING and VMID outputs (5.2, 5.5 and 4.9 ps);
-the ring core gives 3.4, 3.6 and 3.0 ps.
+included yet. The loop bench of the clean-clone CI run of 33a69e6 gives 11.5, 10.6 and 12.3 ps rms at tt,
+ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.4 and 8.8 ps), the
+ring's own bias devices (5.9, 5.4 and 6.1 ps) and the bias block's IRING and VMID outputs (5.1, 5.3 and 4.9 ps);
+the ring core gives 2.7, 3.3 and 3.4 ps.
 `doc/plots/phase_noise_tt.png` shows the spectrum by source at tt.
 
 ### Stretch rows (M)
 
-**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.52, 1.48 and 1.44 us
-at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of 1c2c974). A step inside a band gets
+**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.52, 1.56 and 1.48 us
+at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of 33a69e6). A step inside a band gets
 no feed-forward, so the loop integrates the whole 25 MHz step, and a band change's kick is counted in half
 reference cycles at the stored ICODE (about 19 MHz a half cycle at ratio 32). Moving the calibration's fc and
 wc/wz targets within the bandwidth, phase-margin and code ranges gave no better than 1.40, 1.40 and 1.32 us
@@ -410,9 +421,9 @@ at 838 to 842 MHz. pump_i now has its own force pins (KUP and KDN), but the kick
 lyncet_ctrl or the model, so the row stays missed. A kick of exactly the right length would relock in 0.52 to
 0.64 us (model), and about 0.8 us with the count resolution of today's 128-cycle kick window.
 
-**Jitter of 10 ps (jitter_stretch).** The estimate is 11.8, 11.1 and 12.1 ps rms at tt, ss_hot and ff_cold
+**Jitter of 10 ps (jitter_stretch).** The estimate is 11.5, 10.6 and 12.3 ps rms at tt, ss_hot and ff_cold
 (model estimate from simulated sensitivities and device noise, reference ideal, loop bench of the clean-clone
-CI run of 1c2c974). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
+CI run of 33a69e6). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
 12.19 ps then). The largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
 (5.8 to 5.9 ps) and the bias block's IRING and VMID outputs (4.8 to 5.5 ps). A wider loop (fc 2.1 MHz,
 wc/wz 5.25) gave 11.76, 10.84 and 11.68 ps (model, loop bench, 22 Dec) and marked ratio 32 invalid at ss_hot,
@@ -424,7 +435,9 @@ have to fall to 0.56 of today at ff_cold, which is 3.2 times their noise power i
 
 ### Blocks (S)
 
-From the clean-clone CI run of 23 Dec on commit 1c2c974. The divider rows hold the extracted front end.
+From the clean-clone CI run of 23 Dec on commit 1c2c974. The blocks' circuits have not changed since, and in the
+clean-clone CI run of 33a69e6 the worst, least and greatest figures of the ring, divider and pump rows in
+signoff's table read the same. The divider rows hold the extracted front end.
 
 | Parameter | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
@@ -517,18 +530,20 @@ You run it with `make flow` (work folder `build/flow`) or as the `flow` bench of
 | Figure | Value | Corner |
 |---|---|---|
 | setup slack, worst | 3.54 ns | slow |
-| setup slack, other corner | 3.86 ns | fast |
-| hold slack, worst | 0.127 ns | fast |
-| hold slack, other corner | 0.554 ns | slow |
+| setup slack, other corner | 3.84 ns | fast |
+| hold slack, worst | 0.144 ns | fast |
+| hold slack, other corner | 0.603 ns | slow |
 | routing violations after detailed routing | 0 | |
-| power, routed | 1.99 mW | fast |
-| cells | 6,392 cells with taps | |
-| cell area | 52,547 um2 with taps | |
-| die | 113,997 um2 | |
-| run time | 843 CPU seconds on two threads | |
+| power, routed | 2.19 mW | fast |
+| cells | 7,901 cells with taps | |
+| cell area | 62,374 um2 with taps | |
+| die | 136,878 um2 | |
+| run time | 985 CPU seconds on two threads | |
 
-Every figure comes from the `flow` bench of the clean-clone CI run of 1c2c974, on the RTL of commit a7d8d44 and
-later (lyncet_ctrl with its KUP and KDN outputs), and from the layout that this flow extracts with OpenRCX. The
+Every figure comes from the `flow` bench of the clean-clone CI run of 33a69e6, on the RTL that counts both
+gains at the lock point (its serial square, shared multiplier and ICODE pick add about 1,500 cells against the
+RTL of a7d8d44, which gave 1.99 mW, 6,392 cells and a die of 113,997 um2), and from the layout that this flow
+extracts with OpenRCX. The
 paths behind the worst slacks were not read out in that run; in the run of b6c7977 (RTL before KUP and KDN) the
 worst setup path was rst_n into the FB counter, under the one-period bound, and the worst hold path a REF
 synchroniser flip-flop to flip-flop, with 3.40 and 0.141 ns. Two more runs of that command, and one on a single
@@ -617,10 +632,10 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
   ratio 32 (and 31 at tt). The model's agreement is judged on a 1 ns phase step only.
 - VMID's level moves with pump_p's code, so the ring in the loop still runs up to 0.08 % off its tuning
   table at the calibrated codes (+0.203 % at ff_cold, ratio 31, which no row judges).
-- A one-ratio step up inside a band, where no kick runs, takes the output up to 18.0, 13.4 and 19.5 % above
+- A one-ratio step up inside a band, where no kick runs, takes the output up to 17.5, 14.1 and 19.9 % above
   the step's higher frequency at tt, ss_hot and ff_cold, against a 5 % goal: pump_p's UP pulses lift the ring
   by about 100 MHz while FB catches up. The highest output frequency in any step stays under the divider's
-  1 GHz (890.9, 869.5 and 918.3 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of 1c2c974). A kick inside a band is not built.
+  1 GHz (894.6, 873.3 and 919.4 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of 33a69e6). A kick inside a band is not built.
 - pump_i's down charge per detector pulse lies 5 to 29 % off its up charge over VI 0.5 to 1.2 V (-15.1 % at
   tt, -22.2 % at ff_cold, -22.3 % at ss, -40 C, 1.71 V; pump_i bench, schematic of 1e5e0fd; -28.5 % at
   ff_high_passives in make crossings on 5e45983), against the 5 %
@@ -649,6 +664,6 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
 - At the crossings of the specification's ranges band 0 reaches only 860.7 MHz at VI 1.2 V at ss_cold,
   against the own row's 880 MHz that leaves room for the ring's layout; 800 MHz still locks there below VI
   1.2 V. Every other row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
-- The controller's routed power, 1.99 mW at the fast cell corner with the flow's default activity, is above the
+- The controller's routed power, 2.19 mW at the fast cell corner with the flow's default activity, is above the
   1 mW budgeted for it; the whole IP stays far below 28 mW.
 - `signoff/pending` lists every open item.
