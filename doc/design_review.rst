@@ -351,7 +351,7 @@ those figures, and the model was rerun from the lock bench's own block runs.
      - The lock transient plot was from the first landing.
      - minor
      - The plot is redrawn from the latest whole transistor run at tt, and its title names the run.
-     - ``doc/plots/lock_transient_tt.png``. Redrawn from the CI run of 7970dc3.
+     - ``doc/plots/lock_transient_tt.png``. Redrawn from the clean-clone CI run of 33a69e6.
    * - T7
      - The lock bench calibrated ratio 32 alone and took ICODE 6 at tt, where the whole calibration gives 7.
      - moderate
