@@ -41,20 +41,20 @@ def hermite_slopes(points, values):
     slopes = []
     for k in range(len(points)):
         if k == 0:
-            estimate = ((2 * widths[0] + widths[1]) * secants[0] - widths[0] * secants[1]) / (widths[0] + widths[1])
+            parabola = ((2 * widths[0] + widths[1]) * secants[0] - widths[0] * secants[1]) / (widths[0] + widths[1])
             sides = (secants[0],)
         elif k == len(points) - 1:
-            estimate = (((2 * widths[-1] + widths[-2]) * secants[-1] - widths[-1] * secants[-2])
+            parabola = (((2 * widths[-1] + widths[-2]) * secants[-1] - widths[-1] * secants[-2])
                         / (widths[-1] + widths[-2]))
             sides = (secants[-1],)
         else:
-            estimate = ((widths[k] * secants[k - 1] + widths[k - 1] * secants[k]) / (widths[k - 1] + widths[k]))
+            parabola = ((widths[k] * secants[k - 1] + widths[k - 1] * secants[k]) / (widths[k - 1] + widths[k]))
             sides = (secants[k - 1], secants[k])
-        if any(side == 0 or (side > 0) != (estimate > 0) for side in sides):
+        if any(side == 0 or (side > 0) != (parabola > 0) for side in sides):
             slopes.append(0.0)
         else:
             bound = 3 * min(abs(side) for side in sides)
-            slopes.append(max(-bound, min(bound, estimate)))
+            slopes.append(max(-bound, min(bound, parabola)))
     return slopes
 
 

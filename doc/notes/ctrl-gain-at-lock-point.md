@@ -17,13 +17,13 @@ ICODE is set against the square of the weighted proportional count. The controll
 | found_icode | 4 | edges 1 to 15 whose product lies below T |
 | icode_fits_high, icode_fits_low | 1 each | Q inside edge 16 and edge 0 |
 
-A single 10 by 11 bit multiplier forms both products. It gives G in the cycle after gain window C ends, and G² is then built by shift and add over the next 21 cycles, inside the first integral part's lead-in. T is 24 bits wide. At the rising edge that ends integral window C the controller registers Q, and on each of the next 15 rising edges it compares Q times one factor with T. ICODE is therefore complete one cycle before the pause ends, when the first trial of the final kick search takes it. Edge 16 is compared at the last edge of the pause and edge 0 at the first edge of the kick search. Both only feed the valid bit, which is written at the end of the ratio. The build stops with an error if PICK_CYCLES is set below 16.
+A single 10 by 11 bit multiplier forms both products. It gives G in the cycle after gain window C ends, and G² is then built by shift and add over the next 21 cycles, inside the hold and kick cycles before the first integral part's count. T is 24 bits wide. At the rising edge that ends integral window C the controller registers Q, and on each of the next 15 rising edges it compares Q times one factor with T. ICODE is therefore complete one cycle before the pause ends, when the first trial of the final kick search takes it. Edge 16 is compared at the last edge of the pause and edge 0 at the first edge of the kick search. Both only feed the valid bit, which is written at the end of the ratio. The build stops with an error if PICK_CYCLES is set below 16.
 
 Note that P and Q are held to 0 to 1023 (COUNT_LIMIT in calibrate.py) before the multiplier. A count above that lies far outside its bins, because the PCODE bins end at 495 and an integral count that high fails ICODE's lowest edge, so the ratio is invalid either way.
 
 ## Timing
 
-A ratio now takes 573 cycles more than before. The third gain window and the lead-ins of all three add 557 cycles, and the pause adds 16. In the logic bench's tt case the 17 ratios calibrate in 4258.1 µs, 238.9 to 262.8 µs a ratio depending on the kick searches, against 3844.6 µs (225.8 µs a ratio) in the run of 47fab5c on the earlier ring tables. At ss_hot the ratios take 238.9 to 340.2 µs, the longest at ratio 32, whose upward kick searches take the most trials.
+A ratio now takes 573 cycles more than before. The third gain window and the hold, kick and settling cycles before each of the three counts add 557 cycles, and the pause adds 16. In the logic bench's tt case the 17 ratios calibrate in 4258.1 µs, 238.9 to 262.8 µs a ratio depending on the kick searches, against 3844.6 µs (225.8 µs a ratio) in the run of 47fab5c on the earlier ring tables. At ss_hot the ratios take 238.9 to 340.2 µs, the longest at ratio 32, whose upward kick searches take the most trials.
 
 ## Synthesis and timing
 
