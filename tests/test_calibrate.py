@@ -1,6 +1,5 @@
 """Controller calibration tests on a stand-in ring"""
 
-import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -21,11 +20,6 @@ def stand_in(scale=1.0, unit_p=logic_bench.UNIT_P_A):
     return model.Parameters(logic_bench.synthetic_table(scale), pumps)
 
 
-def fractional_code(share, weights):
-    """The code, with its fraction, whose weight against code 0 is share, stepping geometrically between codes."""
-    return float(np.interp(math.log(share), np.log(np.array(weights) / calibrate.WEIGHT_ONE), np.arange(16)))
-
-
 @pytest.fixture(scope="module")
 def typical():
     parameters = stand_in()
@@ -39,17 +33,7 @@ def expected_pcode(parameters, entry):
     lock = table.lock_vi(entry.band, entry.ratio * model.FREF)
     drop = table.frequency(entry.band, lock) - table.frequency(entry.band, lock, -pumps.ip(0) * pumps.rp_ohm)
     count = calibrate.GAIN_WINDOW * drop / (entry.ratio * model.FREF)
-    return fractional_code(calibrate.PCODE_CENTRE / count, calibrate.PCODE_WEIGHTS)
-
-
-def expected_icode(parameters, entry):
-    """ICODE that puts wc/wz on target with the chosen PCODE's gain at the lock point."""
-    table, pumps = parameters.table, parameters.pumps
-    lock = table.lock_vi(entry.band, entry.ratio * model.FREF)
-    kvi, kvp = table.gains(entry.band, lock, step=0.05)
-    omega = kvp * pumps.ip(entry.pcode) * pumps.rp_ohm / entry.ratio
-    wanted = omega ** 2 * entry.ratio / calibrate.TARGET_RATIO_CZ
-    return fractional_code(wanted * pumps.ci_f / (kvi * pumps.ii(0)), calibrate.ICODE_WEIGHTS)
+    return logic_bench.fractional_code(calibrate.PCODE_WEIGHTS, calibrate.PCODE_CENTRE / count * calibrate.WEIGHT_ONE)
 
 
 @pytest.mark.parametrize("quantity, typed", [("proportional_a", calibrate.PCODE_WEIGHTS),
@@ -119,8 +103,8 @@ def test_band_is_the_nearest(typical):
 def test_codes_match_the_loop_gains(typical):
     parameters, table = typical
     for entry in table:
-        _, kick, _ = logic_bench.ideal_codes(parameters, entry)
-        pcode, icode = expected_pcode(parameters, entry), expected_icode(parameters, entry)
+        (_, icode), kick, _ = logic_bench.ideal_codes(parameters, entry)
+        pcode = expected_pcode(parameters, entry)
         print(f"ratio {entry.ratio}: PCODE {entry.pcode} ({pcode:.2f}), ICODE {entry.icode} ({icode:.2f}), "
               f"KICK {entry.kick} ({kick:.2f})")
         assert abs(entry.pcode - pcode) <= 1
