@@ -47,7 +47,8 @@ RP_OHM = 1600.0
 CP_F = 3.3e-12
 CI_F = 20e-12
 
-# pump_p's code steps as drawn before the unit-leg repair, thin and thick in turn
+# pump_p's code steps thin and thick in turn, at the 3 and 11 % ends of the spread that the pump gave
+# before its unit-leg repair (the order is the case's own, not that pump's)
 DRAWN_P_STEPS = (0.11, 0.03) * 7 + (0.11,)
 
 

@@ -649,9 +649,9 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
   ideal in the logic bench of cb42815).
 - The logic bench misses 7 of its checks (logic bench of cb42815). Four are in the case c6_invalid_path: with
   the flag reads its stand-in ring marks ratio 17 invalid as well as 18, and ratio 19 needs more than ICODE 15.
-  One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 % as drawn before the unit-leg repair: codes 5
-  and 7 run 4.3 and 5.1 % above the controller's weights, so ICODE lands 1.2 to 2.1 codes under its ideal at
-  six ratios. Two are in the leakage cases at ss_hot: with +67 nA ratios 27 and 28, and with -67 nA ratio 30,
+  One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 %, the ends of the spread that the pump gave
+  before its unit-leg repair: codes 5 and 7 run 4.3 and 5.1 % above the controller's weights, so ICODE lands
+  1.2 to 2.1 codes under its ideal at six ratios. Two are in the leakage cases at ss_hot: with +67 nA ratios 27 and 28, and with -67 nA ratio 30,
   land 1.2 to 1.7 codes of ICODE off their ideals, from VI's drift within each window part. The cases are kept.
 - A band-changing step on transistors relocks 0.4 us later than the model's run of the same step (1.00 against
   0.60 us at tt), because HOLD's preset, the kick's charge and VMID's dip after HOLD differ from the model's
