@@ -181,6 +181,10 @@ the design note on the run cost):
 | fault commands | 2 | 1.2 |
 | ring_floor | 2 | 0.1 |
 
+A second clean-clone run, on commit d3f5560 (docs, open-item text, a variable renamed in the model and the
+calibration tests using the logic bench's ideal codes), exited 0 after 2074 s (34.6 minutes) with the same
+verdicts and the same lock, loop, logic and flow figures; its lock runs ended 24.7 to 32.2 minutes in.
+
 The same commands took 42.3 minutes on commit 1c2c974 and 46.9 minutes on 9e3601a earlier on 23 Dec, whose
 lock runs took 27.8 to 43.2 CPU minutes each for 41 to 45 cycles. Per reference cycle the lock runs above took
 about 23 % less CPU time than in the run of 1c2c974; whether the host or the new codes made the difference was
