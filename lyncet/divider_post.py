@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from lyncet import fractional_spur
 from lyncet.measure import crossings
 from lyncet.spice import read_wrdata, signoff_run
 
@@ -143,12 +144,12 @@ def phase_delays(clock_rises, mux_rises, selected, period):
     return {phase: period * np.angle(np.mean(np.exp(1j * np.array(values)))) / (2 * np.pi) for phase, values in angles.items()}
 
 
-def muxout_spacing(waves, clock_rises, mux_rises, period, level):
-    """Quadrature spacing error of MUXOUT: each rise is timed from the last DIVCK rise and put to the one phase whose
-    latch output is high at it (rises with none or more than one are left out)."""
+def muxout_delays(waves, clock_rises, mux_rises, period, level):
+    """MUXOUT's delay from DIVCK for each phase: each rise is timed from the last DIVCK rise and put to the one phase
+    whose latch output is high at it (rises with none or more than one are left out)."""
     on = np.array([np.interp(mux_rises, *waves[f"on_{phase}"]) > level for phase in PHASES])
     selected = [PHASES[np.argmax(column)] if column.sum() == 1 else None for column in on.T]
-    return quadrature_error(phase_delays(clock_rises, mux_rises, selected, period), period)
+    return phase_delays(clock_rises, mux_rises, selected, period)
 
 
 def quadrature_error(delays, period):
@@ -194,7 +195,18 @@ def main():
     # time MUXOUT from each phase against DIVCK
     mux_rises = crossings(*waves["muxout"], level, 1)
     mux_rises = mux_rises[mux_rises > fb_rises[1]]
-    spread = muxout_spacing(waves, clock_rises, mux_rises, period, level)
+    delays = muxout_delays(waves, clock_rises, mux_rises, period, level)
+    spread = quadrature_error(delays, period)
+
+    # carry each phase's delay through the closed loop to the output
+    errors = fractional_spur.phase_errors(delays, period)
+    print("MUXOUT delay from the mean of the four phases: "
+          + ", ".join(f"{phase.upper()} {error * 1e12:+.1f} ps" for phase, error in zip(PHASES, errors)))
+    carrier_ratio = fractional_spur.top_ratio(RATIOS)
+    spurs = fractional_spur.spurs(errors, carrier_ratio)
+    for k, (level_dbc, frequency) in spurs.items():
+        print(f"fractional spur with K = {k} at ratio {carrier_ratio(k)}: {level_dbc:.1f} dBc at "
+              f"{frequency / 1e6:.2f} MHz offset")
 
     print(f"cycles_judged = {len(lengths)}")
     print(f"miscounts = {misses}")
@@ -202,6 +214,7 @@ def main():
     print(f"late_side_ps = {late * 1e12:.1f}")
     print(f"window_margin_ps = {min(early, late) * 1e12:.1f}")
     print(f"quadrature_error_ps = {spread * 1e12:.1f}")
+    print(f"fractional_spur_dbc = {max(level_dbc for level_dbc, _ in spurs.values()):.2f}")
     if setups:
         print(f"select_setup_ps = {min(setups) * 1e12:.1f}")
     if holds:

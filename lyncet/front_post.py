@@ -4,8 +4,9 @@ import sys
 
 import numpy as np
 
-from lyncet.divider_post import (PHASES, SELECTS, count_misses, cycle_lengths, edges, input_period, muxout_spacing,
-                                 outgoing_falls, retimer_timing)
+from lyncet import fractional_spur
+from lyncet.divider_post import (PHASES, SELECTS, count_misses, cycle_lengths, edges, input_period, muxout_delays,
+                                 outgoing_falls, quadrature_error, retimer_timing)
 from lyncet.measure import crossings
 from lyncet.spice import read_wrdata, signoff_run
 
@@ -81,7 +82,11 @@ def judge(waves, level):
     slacks = clear_slacks(phases, selects, switches, period, end)
 
     # time MUXOUT from each phase against DIVCK
-    spread = muxout_spacing(waves, clock_rises, mux_rises[mux_rises >= start], period, level)
+    delays = muxout_delays(waves, clock_rises, mux_rises[mux_rises >= start], period, level)
+    spread = quadrature_error(delays, period)
+    errors = fractional_spur.phase_errors(delays, period)
+    print("MUXOUT delay from the mean of the four phases: "
+          + ", ".join(f"{phase.upper()} {error * 1e12:+.1f} ps" for phase, error in zip(PHASES, errors)))
 
     early = min(side[1] for side in sides)
     late = min(side[2] for side in sides)
