@@ -307,75 +307,76 @@ proc rails {r x1 x2} {
 }
 
 # Stack the rows, bottom to top: flip, NMOS and PMOS widths, tracks
-row 0 0 1.5 2.0 5
-row 1 1 1.5 3.0 8
-row 2 0 1.5 1.5 9
-row 3 1 1.26 2.5 9
-row 4 0 1.5 1.5 9
+row 0 0 1.5 2.52 5
+row 1 1 3.36 5.04 9
+row 2 0 3.0 3.0 9
+row 3 1 3.36 3.36 9
+row 4 0 3.0 3.0 9
 
 # Place row 0: divide by 2 (toggle A, inverter, toggle B), its dummy load and the clock buffers
 cell 0 0 1.5 1.5 {- - qa da_b:2.0 VDD qa . DIVCK da_a - VDD DIVCK da_b} {qa DIVCK . da_b VSS qa:0.84 da_a - da_b da_a . DIVCK VSS}
 cell 0 7 0.84 0.42 {VDD qa qa_n} {VSS qa qa_n}
-cell 0 9 1.26 0.64 {d2_i qa VDD d2_i:1.68 d2} {d2_i qa VSS d2_i:0.84 d2}
-cell 0 12 1.5 1.5 {- - qb db_b:2.0 VDD qa_n . DIVCK db_a - VDD DIVCK db_b} {qb DIVCK . db_b VSS qa_n:0.84 db_a - db_b db_a . DIVCK VSS}
-cell 0 19 1.17 0.63 {VDD qb qb_dummy qb VDD} {VSS qb qb_dummy qb VSS}
-cell 0 22 1.26 0.64 {d2b_i qb VDD d2b_i:1.68 d2b} {d2b_i qb VSS d2b_i:0.84 d2b}
+cell 0 9 2.52 1.28 {d2_i qa VDD d2_i d2 d2_i VDD} {d2_i qa VSS d2_i:1.26 d2 d2_i:1.26 VSS}
+cell 0 13 1.5 1.5 {- - qb db_b:2.0 VDD qa_n . DIVCK db_a - VDD DIVCK db_b} {qb DIVCK . db_b VSS qa_n:0.84 db_a - db_b db_a . DIVCK VSS}
+cell 0 20 1.17 0.63 {VDD qb qb_dummy qb VDD} {VSS qb qb_dummy qb VSS}
+cell 0 23 2.52 1.28 {d2b_i qb VDD d2b_i d2b d2b_i VDD} {d2b_i qb VSS d2b_i:1.26 d2b d2b_i:1.26 VSS}
 
 # Place row 1: quadrature flip-flops, phase buffers, inverters and dummy loads
-cell 1 0 0.84 0.84 {- - qx qx_b:1.26 VDD y . d2 qx_a - VDD d2 qx_b} {qx d2 . qx_b VSS y:0.42 qx_a - qx_b qx_a . d2 VSS}
-cell 1 7 0.84 0.84 {- - qy qy_b:1.26 VDD x_n . d2b qy_a - VDD d2b qy_b} {qy d2b . qy_b VSS x_n:0.42 qy_a - qy_b qy_a . d2b VSS}
-cell 1 14 1.26 0.64 {x_i qx VDD x_i:3.0 x} {x_i qx VSS x_i:1.5 x}
-cell 1 17 0.84 0.42 {VDD x x_n} {VSS x x_n}
-cell 1 19 1.26 0.64 {y_i qy VDD y_i:3.0 y} {y_i qy VSS y_i:1.5 y}
-cell 1 22 0.84 0.42 {VDD y y_n} {VSS y y_n}
-cell 1 24 1.26 0.64 {xb_i qxb VDD xb_i:3.0 xb} {xb_i qxb VSS xb_i:1.5 xb}
-cell 1 27 0.84 0.42 {xb_load1 xb VDD xb xb_load2} {xb_load1 xb VSS xb xb_load2}
-cell 1 30 1.26 0.64 {yb_i qyb VDD yb_i:3.0 yb} {yb_i qyb VSS yb_i:1.5 yb}
-cell 1 33 0.84 0.42 {yb_load1 yb VDD yb yb_load2} {yb_load1 yb VSS yb yb_load2}
-cell 1 36 0.84 0.84 {- - qxb qxb_b:1.26 VDD y_n . d2 qxb_a - VDD d2 qxb_b} {qxb d2 . qxb_b VSS y_n:0.42 qxb_a - qxb_b qxb_a . d2 VSS}
-cell 1 43 0.84 0.84 {- - qyb qyb_b:1.26 VDD x . d2b qyb_a - VDD d2b qyb_b} {qyb d2b . qyb_b VSS x:0.42 qyb_a - qyb_b qyb_a . d2b VSS}
+cell 1 0 0.84 0.84 {- - qx qx_b:5.04 VDD y . d2 qx_a - VDD d2:1.68 qx_b} {qx d2:1.68 . qx_b:1.68 VSS y:0.42 qx_a - qx_b qx_a:3.36 . d2:3.36 VSS}
+cell 1 7 0.84 0.84 {- - qy qy_b:5.04 VDD x_n . d2b qy_a - VDD d2b:1.68 qy_b} {qy d2b:1.68 . qy_b:1.68 VSS x_n:0.42 qy_a - qy_b qy_a:3.36 . d2b:3.36 VSS}
+cell 1 14 5.04 2.56 {x_i qx VDD x_i:4.0 x x_i:4.0 VDD x_i:4.0 x} {x_i qx VSS x_i:2.0 x x_i:2.0 VSS x_i:2.0 x}
+cell 1 19 0.84 0.42 {x_n x VDD} {x_n x VSS}
+cell 1 21 5.04 2.56 {y_i qy VDD y_i:4.0 y y_i:4.0 VDD y_i:4.0 y} {y_i qy VSS y_i:2.0 y y_i:2.0 VSS y_i:2.0 y}
+cell 1 26 0.84 0.42 {VDD y y_n} {VSS y y_n}
+cell 1 29 5.04 2.56 {xb_i qxb VDD xb_i:4.0 xb xb_i:4.0 VDD xb_i:4.0 xb} {xb_i qxb VSS xb_i:2.0 xb xb_i:2.0 VSS xb_i:2.0 xb}
+cell 1 34 0.84 0.42 {xb_load1 xb VDD xb xb_load2} {xb_load1 xb VSS xb xb_load2}
+cell 1 37 5.04 2.56 {yb_i qyb VDD yb_i:4.0 yb yb_i:4.0 VDD yb_i:4.0 yb} {yb_i qyb VSS yb_i:2.0 yb yb_i:2.0 VSS yb_i:2.0 yb}
+cell 1 42 0.84 0.42 {yb_load1 yb VDD yb yb_load2} {yb_load1 yb VSS yb yb_load2}
+cell 1 45 0.84 0.84 {- - qxb qxb_b:5.04 VDD y_n . d2 qxb_a - VDD d2:1.68 qxb_b} {qxb d2:1.68 . qxb_b:1.68 VSS y_n:0.42 qxb_a - qxb_b qxb_a:3.36 . d2:3.36 VSS}
+cell 1 52 0.84 0.84 {- - qyb qyb_b:5.04 VDD x . d2b qyb_a - VDD d2b:1.68 qyb_b} {qyb d2b:1.68 . qyb_b:1.68 VSS x:0.42 qyb_a - qyb_b qyb_a:3.36 . d2b:3.36 VSS}
 
 # Place row 2: retimer latches, replica delays and select gate of X and Y
 cell 2 0 1.5 1.5 {on_x setb_x VDD onb_x on_x RSTB VDD on_x onb_x clrb_x VDD} {on_x setb_x . onb_x . RSTB VSS on_x . clrb_x onb_x}
-cell 2 6 0.64 1.5 {r_x x VDD VDD r_x VDD VDD VDD:0.84 c_x r_x:0.84 VDD} {r_x x . VDD . VDD VSS VDD:0.64 . r_x:0.64 c_x}
+cell 2 6 0.64 3.0 {r_x x:1.28 VDD VDD r_x VDD VDD VDD:0.84 c_x r_x:3.0 VDD} {r_x x . VDD . VDD VSS VDD:1.28 . r_x:1.28 c_x}
 cell 2 12 0.64 1.5 {sn_x SX:0.84 VDD SX setb_x yb VDD x setb_x} {sn_x SX:0.42 VSS SX . yb . x setb_x}
 cell 2 17 0.42 1.5 {clrb_x sn_x VDD y clrb_x x VDD selset clrb_x} {VSS sn_x . y . x . selset clrb_x}
 cell 2 22 1.0 1.5 {as1_m on_x VDD SX as1_m SY selb1 on_y as1_m} {VSS on_x . SX selb1 SY . on_y VSS}
 cell 2 27 0.42 1.5 {clrb_y selset VDD y clrb_y xb VDD sn_y clrb_y} {clrb_y selset . y . xb . sn_y VSS}
 cell 2 32 0.64 1.5 {setb_y y VDD x setb_y SY VDD SY:0.84 sn_y} {setb_y y . x . SY VSS SY:0.42 sn_y}
-cell 2 37 0.64 1.5 {VDD r_y:0.84 c_y VDD:0.84 VDD VDD r_y VDD VDD y r_y} {c_y r_y:0.64 . VDD:0.64 VSS VDD . VDD . y r_y}
+cell 2 37 0.64 3.0 {VDD r_y:3.0 c_y VDD:0.84 VDD VDD r_y VDD VDD y:1.28 r_y} {c_y r_y:1.28 . VDD:1.28 VSS VDD . VDD . y r_y}
 cell 2 43 1.5 1.5 {onb_y clrb_y VDD on_y onb_y RSTB VDD onb_y on_y setb_y VDD} {onb_y clrb_y . on_y . RSTB VSS onb_y . setb_y on_y}
 
 # Place row 3: the 4:1 mux tree with its output inverter, and the set-select NAND. Each NAND2 joins the two phases
 # whose select gates stand beside it (X with XB on the left, Y with YB on the right), and the NOR2 stands between
 # the NAND2s, so m_* and mo_* are about equally long on every phase.
-cell 3 3 0.84 0.84 {m_x c_x VDD on_x m_x} {m_x c_x . on_x VSS}
-cell 3 6 0.84 0.84 {m_xb c_xb VDD on_xb m_xb} {m_xb c_xb . on_xb VSS}
-cell 3 9 0.84 0.84 {- - mo_a m_x VDD m_xb mo_a - -} {VSS m_xb . m_x mo_a m_xb . m_x VSS}
-cell 3 17 1.68 1.26 {VDD mo_a . mo_b mob mo_a . mo_b VDD mob MUXOUT mob VDD} {- - VSS mo_b mob mo_a VSS - VSS mob:0.84 MUXOUT mob:0.84 VSS}
+cell 3 3 0.84 0.84 {m_x c_x:1.68 VDD on_x m_x} {m_x c_x:3.36 . on_x:1.68 VSS}
+cell 3 6 0.84 0.84 {m_xb c_xb:1.68 VDD on_xb m_xb} {m_xb c_xb:3.36 . on_xb:1.68 VSS}
+cell 3 9 3.36 1.68 {- - mo_a m_x VDD m_xb mo_a - -} {VSS m_xb . m_x mo_a m_xb . m_x VSS}
+cell 3 17 1.68 3.36 {VDD mo_a . mo_b mob mo_a . mo_b VDD mob MUXOUT mob VDD} {- - VSS mo_b mob mo_a VSS - VSS mob:0.84 MUXOUT mob:0.84 VSS}
 cell 3 14 2.5 0.64 {selset selb1 VDD selb2 selset} {selset selb1 . selb2 VSS}
-cell 3 24 0.84 0.84 {- - mo_b m_y VDD m_yb mo_b - -} {VSS m_yb . m_y mo_b m_yb . m_y VSS}
-cell 3 29 0.84 0.84 {m_y c_y VDD on_y m_y} {m_y c_y . on_y VSS}
-cell 3 32 0.84 0.84 {m_yb c_yb VDD on_yb m_yb} {m_yb c_yb . on_yb VSS}
+cell 3 24 3.36 1.68 {- - mo_b m_y VDD m_yb mo_b - -} {VSS m_yb . m_y mo_b m_yb . m_y VSS}
+cell 3 29 0.84 0.84 {m_y c_y:1.68 VDD on_y m_y} {m_y c_y:3.36 . on_y:1.68 VSS}
+cell 3 32 0.84 0.84 {m_yb c_yb:1.68 VDD on_yb m_yb} {m_yb c_yb:3.36 . on_yb:1.68 VSS}
 
 # Place row 4: retimer latches, replica delays and select gate of XB and YB
 cell 4 0 1.5 1.5 {onb_xb clrb_xb VDD on_xb onb_xb RSTB VDD onb_xb on_xb setb_xb VDD} {onb_xb clrb_xb . on_xb . RSTB VSS onb_xb . setb_xb on_xb}
-cell 4 6 0.64 1.5 {r_xb xb VDD VDD r_xb VDD VDD VDD:0.84 c_xb r_xb:0.84 VDD} {r_xb xb . VDD . VDD VSS VDD:0.64 . r_xb:0.64 c_xb}
+cell 4 6 0.64 3.0 {r_xb xb:1.28 VDD VDD r_xb VDD VDD VDD:0.84 c_xb r_xb:3.0 VDD} {r_xb xb . VDD . VDD VSS VDD:1.28 . r_xb:1.28 c_xb}
 cell 4 12 0.64 1.5 {sn_xb SXB:0.84 VDD SXB setb_xb y VDD xb setb_xb} {sn_xb SXB:0.42 VSS SXB . y . xb setb_xb}
 cell 4 17 0.42 1.5 {clrb_xb sn_xb VDD yb clrb_xb xb VDD selset clrb_xb} {VSS sn_xb . yb . xb . selset clrb_xb}
 cell 4 22 1.0 1.5 {as2_m on_xb VDD SXB as2_m SYB selb2 on_yb as2_m} {VSS on_xb . SXB selb2 SYB . on_yb VSS}
 cell 4 27 0.42 1.5 {clrb_yb selset VDD yb clrb_yb x VDD sn_yb clrb_yb} {clrb_yb selset . yb . x . sn_yb VSS}
 cell 4 32 0.64 1.5 {setb_yb yb VDD xb setb_yb SYB VDD SYB:0.84 sn_yb} {setb_yb yb . xb . SYB VSS SYB:0.42 sn_yb}
-cell 4 37 0.64 1.5 {VDD r_yb:0.84 c_yb VDD:0.84 VDD VDD r_yb VDD VDD yb r_yb} {c_yb r_yb:0.64 . VDD:0.64 VSS VDD . VDD . yb r_yb}
+cell 4 37 0.64 3.0 {VDD r_yb:3.0 c_yb VDD:0.84 VDD VDD r_yb VDD VDD yb:1.28 r_yb} {c_yb r_yb:1.28 . VDD:1.28 VSS VDD . VDD . yb r_yb}
 cell 4 43 1.5 1.5 {onb_yb clrb_yb VDD on_yb onb_yb RSTB VDD onb_yb on_yb setb_yb VDD} {onb_yb clrb_yb . on_yb . RSTB VSS onb_yb . setb_yb on_yb}
 
 # Trunks with -reach below run on past their pins as matching loads. The XB and YB paths carry less wire than X
-# and Y (X and Y reach the far flip-flops of row 1, c_x the far NAND2 input); each stub is sized from the extracted
-# capacitance and the path's measured delay per fF at that node, so the four phases reach MUXOUT within a few ps.
+# and Y (c_x reaches the far NAND2 input); each stub is sized from the extracted capacitance and the path's
+# measured delay per fF at that node, so the four phases reach MUXOUT within a few ps. Row 1 has no stub: its
+# flip-flops and phase buffers are strong enough that its unequal wire moves no phase by more than about 2 ps.
 
 # Register the risers between rows
 riser d2 5 {0 1}
-riser d2b 25 {0 1}
+riser d2b 24 {0 1}
 riser y 15 {1 2 4}
 riser yb 17 {1 2 4}
 riser x 20 {1 2 4}
@@ -424,19 +425,19 @@ wire 1 xb_load2 3
 wire 1 yb_i 3
 wire 1 yb_load1 3
 wire 1 yb_load2 3
-wire 1 qxb_b 3 -reach {24.0}
+wire 1 qxb_b 3
 wire 1 qy_b 4
 wire 1 x_i 4
 wire 1 y_i 4
-wire 1 qxb 4
+wire 1 qxb 8
 wire 1 qxb_a 4
 wire 1 qy_a 5
-wire 1 yb 5 -label 1 -reach {24.0}
+wire 1 yb 5 -label 1
 wire 1 qx 6
 wire 1 x 6 -label 1
 wire 1 x_n 7
-wire 1 xb 7 -label 1 -reach {9.9}
-wire 1 qyb 7 -reach {25.0}
+wire 1 xb 7 -label 1
+wire 1 qyb 7
 
 # Route row 2
 wire 2 c_x 0 -label 1
@@ -522,7 +523,7 @@ check_poly_contacts
 
 # Draw rails, taps and wells across the block
 set left -1.6
-set right 26.2
+set right 30.6
 foreach r $rows { rails $r $left $right }
 
 # Join every rail with supply straps on the left edge
