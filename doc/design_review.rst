@@ -346,7 +346,11 @@ those figures, and the model was rerun from the lock bench's own block runs.
        sample, which no row sees.
      - serious
      - More device area in the per-phase path, or FB retimed by DIVCK with its setup margin kept.
-     - Not built yet (``quadrature-mismatch``, ``fractional-spur-row``).
+     - Rows ``fractional_spur`` and ``fractional_spur_mismatch`` (divider bench, every corner, 8 samples a
+       corner), from each phase's MUXOUT delay through the closed loop at its most gain over fc 1.5 to
+       2.2 MHz and wc/wz 3.2 to 5.6. The per-phase path is four times larger: the worst sample went
+       from -33.0 to -45.2 dBc at ss_hot on the extracted front end (the note on quadrature spacing
+       under mismatch).
    * - T6
      - The lock transient plot was from the first landing.
      - minor
