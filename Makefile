@@ -41,7 +41,7 @@ build/layout/divider_front.mag: layout/divider_front.tcl
 
 # Layout plot for the datasheet
 plot-layout: layout
-	$(PYTHON) -m lyncet.plot_layout build/layout/divider_front.gds doc/plots/divider_front_layout.png
+	$(PYTHON) -m lyncet.plot_layout build/layout/divider_front.gds doc/plots/divider_front_layout.png --width 480
 
 # Lock bench at one corner and ratio: the whole transistor loop from a phase step, against the model
 RATIO ?= 32

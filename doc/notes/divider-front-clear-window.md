@@ -22,3 +22,5 @@ The retimer window margin bounds the outgoing select's fall by the outgoing cloc
 | ff_cold | 501.2 ps | 277.0 ps | 683.3 ps | 186.7 ps |
 
 Every run counted 27 switches with no miscount. The faster clear also shortens the early side of the window (from the handover to the outgoing select's fall), which sets the window margin at every corner, so on the schematic at ff_cold the margin fell from 251.8 to 186.7 ps. The front end's power at tt rose from 0.624 to 0.687 mW on the extraction.
+
+The phase buffers, replicas and mux gates were later made about four times larger against mismatch (see the note on quadrature spacing under mismatch), and the block grew to 1758.3 um2. The clear slack at ss_hot is 209.7 ps on that extraction (front bench, signoff run of the front end on 20ee348).

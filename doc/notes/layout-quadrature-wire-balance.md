@@ -13,3 +13,5 @@ Fix, in layout/divider_front.tcl and the schematic:
 - The trunks of the faster paths run on past their last pin (`wire ... -reach`), a matching load sized from the sensitivities above and the extracted capacitance: c_xb, qxb_b, r_xb and XB on the XB path; qyb, c_yb, m_yb and YB on the YB path. Each stub stays on its own track, so the script's spacing check covers it.
 
 Front bench on the extracted netlist, 1 GHz, scratch runs of 21 Dec with signoff's .spiceinit: quadrature spacing error 1.5 / 3.3 / 2.0 ps at tt / ss_hot / ff_cold (was 15.5 / 22.1 / 11.4 ps); the clean-clone CI run of dc42383 gives the same through the new row front_quadrature. The area is unchanged.
+
+When the per-phase path was made four times larger against mismatch (see the note on quadrature spacing under mismatch), row 1 was redrawn and its stubs (qxb_b, XB, YB and qyb) were left out, because the front bench on that extraction reads 2.2 ps at tt and ss_hot without them. The stubs of rows 2 to 4 are kept as sized here.
