@@ -31,20 +31,20 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 23 Dec on commit 33a69e6 (`signoff run` of
+Every figure comes from the clean-clone CI run of 23 Dec on commit 71c6c92 (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
-| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.12 us, -25.0 ps, agreement 7.3 %, 0 count errors) | | | lock, ratio 31 | met |
-| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.44 us) | 1 (0.12 us) | lock | met |
-| static_phase_error (S) | ±100 ps | -11.4 ps | +7.4 ps | -57.8 ps | lock | met |
-| model_agreement (S against M) | ≤ 20 % | 6.0 % | 4.9 % | 8.1 % | lock | met |
-| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.014 % | -0.093 % | +0.081 % | lock | met |
+| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -22.7 ps, agreement 6.5 %, 0 count errors) | | | lock, ratio 31 | met |
+| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.48 us) | 1 (0.12 us) | lock | met |
+| static_phase_error (S) | ±100 ps | -16.8 ps | +6.9 ps | -58.9 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 6.2 % | 4.4 % | 9.9 % | lock | met |
+| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.016 % | -0.093 % | +0.086 % | lock | met |
 | lock_count, ring count errors in every cycle (S, own row) | 0 | 0 | 0 | 0 | lock | met |
-| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 4.69 mW | 4.45 mW | 5.21 mW | lock | met |
+| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 5.01 mW | 4.74 mW | 5.55 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | ring | met |
 | range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 327.4 MHz | ring_floor | met |
 | range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1066.8 MHz | 904.8 MHz | 1257.6 MHz | ring | met |
@@ -52,14 +52,16 @@ run at every corner from a 1 ns phase step until the step has settled.
 | ring_lock_top, band 0 at VI 1.2 V (S, own row) | ≥ 880 MHz | | 886.5 MHz | | ring | met |
 | ring_open_bit_drift, band bit 3 opened mid-run (S, own row) | ≤ 0.1 % | 0.0012 % | 0.0040 % | 0.0001 % | ring | met |
 | divider_corners, miscounts at 800 MHz, ratio changed every cycle (S) | 0 | 0 | 0 | 0 | divider | met |
-| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 367.5 ps | 486.8 ps | 284.6 ps | divider | met |
-| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 483.6 ps | | divider | met |
+| divider_window_corners, least retimer margin (S) | ≥ 100 ps | 406.2 ps | 538.3 ps | 313.0 ps | divider | met |
+| divider_mismatch and divider_window_mismatch, 8 samples (S) | 0, ≥ 100 ps | | 0, 534.1 ps | | divider | met |
 | divider_overspeed, 1 GHz (S) | 0 | | 0 | | divider | met |
 | divider_startup, cycles to a right count (S) | ≤ 2 | 1 | 1 | 1 | divider_startup | met |
-| front_window, front end alone at 1 GHz (X) | ≥ 100 ps | 364.0 ps | 485.7 ps | 281.2 ps | front | met |
-| front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 363.6 ps | 169.9 ps | 501.0 ps | front | met |
-| front_quadrature, quadrature spacing error at 1 GHz (X, own row) | ≤ 10 ps | 1.5 ps | 3.3 ps | 2.0 ps | front | met |
-| divider_front.area_um2 (X) | recorded | 1134.4 um2 | | | lvs | recorded |
+| fractional_spur, largest over K = 1, 2, 3 (S, own row) | ≤ -35 dBc | -65.6 dBc | -53.6 dBc | -51.1 dBc | divider | met |
+| fractional_spur_mismatch, 8 samples a corner (S, own row) | ≤ -35 dBc | -68.0 to -53.8 dBc | -70.7 to -45.2 dBc | -64.9 to -51.8 dBc | divider | met |
+| front_window, front end alone at 1 GHz (X) | ≥ 100 ps | 403.9 ps | 537.3 ps | 312.7 ps | front | met |
+| front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 402.2 ps | 209.7 ps | 528.7 ps | front | met |
+| front_quadrature, quadrature spacing error at 1 GHz (X, own row) | ≤ 10 ps | 2.2 ps | 2.2 ps | 0.9 ps | front | met |
+| divider_front.area_um2 (X) | recorded | 1758.3 um2 | | | lvs | recorded |
 | reference_spur, ratio 32's codes (S) | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | pump | met |
 | reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -66.0 to -39.80 dBc | | | pump | met |
 | static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -40.1 to +2.0 ps | | | pump | met |
@@ -91,7 +93,7 @@ run at every corner from a 1 ns phase step until the step has settled.
 | logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.144 ns | | | flow | met |
 | logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
 | logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.19 mW | | | flow | printed |
-| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 6.88 mW | | | lock, flow | met |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.20 mW | | | lock, flow | met |
 
 The two open rows are on `signoff/pending` with their reasons: pump_i's down pulses still carry 9 to 22 % less
 charge than its up pulses (five recorded attempts), and the logic bench's seven listed misses. Four are in the
@@ -128,68 +130,60 @@ Band-changing step on transistors).
 
 ### Divider front end as drawn
 
-`layout/divider_front.tcl` draws the front end in Magic as five rows of hand-placed gates, 27.8 by 40.2 um
-(1134.4 um2), with 343 fF of extracted wiring capacitance. DRC in the kit's KLayout deck and in Magic's full
-rules, and LVS, are clean. The retimer's window margin of the front end alone at 1 GHz (front bench) is 243.8,
-322.2 and 186.7 ps on the schematic (`signoff sim ... front --schematic`, 21 Dec, before the mux pairs below
-were changed) and 364.0, 485.7 and 281.2 ps on the extracted layout (CI run above), at tt, ss_hot and ff_cold.
-The whole divider's margin at 800 MHz (divider bench) was 334.4, 457.3 and 251.5 ps on the schematic before
-the front end was drawn (CI run of 945fd9d) and is 367.5, 486.8 and 284.6 ps with the extracted front end
-(CI run above). The drawn wire slows the retimer's gates more than the clocks, and the early side of each
-switch, which sets the margin, grows.
+`layout/divider_front.tcl` draws the front end in Magic as five rows of hand-placed gates, 32.2 by 54.0 um
+(1758.3 um2), with 451 fF of extracted wiring capacitance. DRC in the kit's KLayout deck and in Magic's full
+rules, and LVS, are clean. The retimer's window margin of the front end alone at 1 GHz (front bench) is 403.9,
+537.3 and 312.7 ps on the extracted layout at tt, ss_hot and ff_cold, and the whole divider's at 800 MHz
+(divider bench) is 406.2, 538.3 and 313.0 ps (CI run above).
 
-The first drawing gave the four phase paths unequal wire, and the quadrature spacing error of the front end
-alone was 15.5, 22.1 and 11.4 ps at tt, ss_hot and ff_cold (from the front bench's waveforms of a signoff run
-of 21 Dec on the first drawing). The mux now pairs X with XB and Y with YB, the phases whose select gates are
-drawn side by side, the NOR2 stands between the two NAND2s, and the faster paths' wires run on past their last
-pins as matching loads, sized from the extracted capacitance and each node's measured delay per fF (see the
-design note on the wire balance). The own row front_quadrature (≤ 10 ps) now reads 1.5, 3.3 and 2.0 ps, and
-the divider bench 2.5, 1.2 and 2.9 ps (CI run above). Under mismatch the divider bench's 8 ss_hot samples still
-give 10.2 to 33.0 ps, which needs more device area in the per-phase path; it is on `signoff/pending`.
+The four phase paths carry matched wire, and the devices that carry each phase's rising edge to MUXOUT (the
+quadrature flip-flops, the phase buffers, the replica delays and the mux gates) are about four times larger
+than the first drawing's, so that device mismatch moves the four MUXOUT delays apart by little. With K other
+than 0 the pointer visits the phases in turn, and that difference would return as a fractional spur at 6.25 or
+12.5 MHz from the carrier. The own rows fractional_spur and fractional_spur_mismatch hold it at -35 dBc: the
+worst of the 24 divider samples now reads -45.2 dBc (ss_hot), against -33.0 dBc before the repair, which cost
+0.32 mW at tt and 624 um2 (datasheet, Fractional spurs, and the design note on quadrature spacing under
+mismatch).
 
 ![Divider front end layout](doc/plots/divider_front_layout.png)
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit 33a69e6 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-2095 s (34.9 minutes) on 23 Dec and exited 0: pytest (678 tests) passed, the front end's configuration gave
-SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 49 of 51 spec items met, the
-two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (6.88 mW) met and
-its three faults caught in 143 s.
+`bash .ci/run` on a clean clone of commit 71c6c92 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3388 s (56.5 minutes) on 23 Dec and exited 0: pytest (686 tests) passed, the front end's configuration gave
+SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 51 of 53 spec items met, the
+two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.20 mW) met and
+its three faults caught in 175 s.
 
 signoff starts its runs in the order of the rows, and the lock rows come first, so the four whole transistor
-lock runs started within the first minutes and ended 25.0 (ss_hot), 27.4 (tt), 29.2 (tt, ratio 31) and 32.5
+lock runs started within the first minutes and ended 34.7 (ss_hot), 38.8 (tt), 40.4 (tt, ratio 31) and 45.0
 (ff_cold) minutes in. Each runs the whole loop until the model's residue of the step is below 5 ps and then
 eight judged cycles, a count of reference cycles (44 to 47) planned on the model and bounded by
-`--most-cycles 56` in the configuration. CPU-minutes by bench in that run, from `make run-cost` (a deck's
-CPU is ngspice's own time, which is wall clock and counts as CPU only while the run has a core to itself; see
-the design note on the run cost):
+`--most-cycles 56` in the configuration. The fractional spur's mismatch row runs the divider bench on 8 samples
+at every corner, 28 divider runs in all, which keep the other cores busy while the lock runs last, so each lock
+run had less of a core than before. CPU-minutes by bench in that run, from `make run-cost` (a deck's CPU is
+ngspice's own time, which is wall clock and counts as CPU only while the run has a core to itself; see the
+design note on the run cost):
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| lock | 4 | 104.0 (22.7 to 30.1 a run) |
-| divider | 12 | 30.8 |
-| pump_i | 4 | 27.0 |
-| pump | 13 | 19.0 |
-| ring | 3 | 14.5 |
-| flow | 1 | 10.2 worker minutes on two threads |
-| loop | 3 | 8.9 |
-| divider_startup | 3 | 6.8 |
-| loop_margin | 2 | 4.7 |
-| logic | 1 | 4.4 |
-| pump_codes | 4 | 1.6 |
+| lock | 4 | 146.3 |
+| divider | 28 | 119.0 |
+| pump_i | 4 | 28.4 |
+| pump | 13 | 22.6 |
+| ring | 3 | 18.8 |
+| flow | 1 | 13.1 worker minutes on two threads |
+| front | 3 | 12.6 worker minutes |
+| loop | 3 | 12.0 |
+| divider_startup | 3 | 10.3 |
+| logic | 1 | 5.7 |
+| loop_margin | 2 | 5.7 |
+| pump_codes | 4 | 2.0 |
 | fault commands | 2 | 1.2 |
 | ring_floor | 2 | 0.1 |
 
-A second clean-clone run, on commit d3f5560 (docs, open-item text, a variable renamed in the model and the
-calibration tests using the logic bench's ideal codes), exited 0 after 2074 s (34.6 minutes) with the same
-verdicts and the same lock, loop, logic and flow figures; its lock runs ended 24.7 to 32.2 minutes in.
-
-The same commands took 42.3 minutes on commit 1c2c974 and 46.9 minutes on 9e3601a earlier on 23 Dec, whose
-lock runs took 27.8 to 43.2 CPU minutes each for 41 to 45 cycles. Per reference cycle the lock runs above took
-about 23 % less CPU time than in the run of 1c2c974; whether the host or the new codes made the difference was
-not measured. The earlier clean-clone runs took 80.4 minutes (3d10230, lock rows last) and 40.3
-minutes (5e45983, lock rows first; it exited 2 on an entry of `signoff/pending` whose row was then met).
+Before the fractional spur rows, the same commands took 34.9 minutes on commit 33a69e6 (12 divider runs, lock
+runs ended 25.0 to 32.5 minutes in) and 34.6 minutes on d3f5560.
 
 ## Quick start
 

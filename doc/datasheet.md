@@ -138,7 +138,7 @@ to the same corner's block runs on the schematic.
 ### Rows of the specification
 
 Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
-bench that makes it. Every figure comes from the clean-clone CI run of 23 Dec on commit 33a69e6 (`signoff run`
+bench that makes it. Every figure comes from the clean-clone CI run of 23 Dec on commit 71c6c92 (`signoff run`
 of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
 with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
 end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
@@ -151,9 +151,9 @@ specification, are in the README's table.
 | range_high | ≥ 800 MHz | 1066.8 MHz | 904.8 MHz | 1257.6 MHz | schematic | ring | met |
 | band_overlap | ≥ 5 % | 28.4 % | 22.5 % | 33.7 % | schematic | ring | met |
 | divider_corners | 0 miscounts | 0 | 0 | 0 | schematic | divider | met |
-| divider_window_corners | ≥ 100 ps | 367.5 ps | 486.8 ps | 284.6 ps | schematic | divider | met |
+| divider_window_corners | ≥ 100 ps | 406.2 ps | 538.3 ps | 313.0 ps | schematic | divider | met |
 | divider_mismatch, 8 samples | 0 miscounts | | 0 | | schematic | divider | met |
-| divider_window_mismatch, 8 samples | ≥ 100 ps | | 483.6 ps | | schematic | divider | met |
+| divider_window_mismatch, 8 samples | ≥ 100 ps | | 534.1 ps | | schematic | divider | met |
 | divider_overspeed, 1 GHz | 0 miscounts | | 0 | | schematic | divider | met |
 | divider_startup | ≤ 2 cycles | 1 | 1 | 1 | schematic | divider_startup | met |
 | reference_spur | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | schematic | pump | met |
@@ -168,19 +168,19 @@ specification, are in the README's table.
 | lock_typical, 800 MHz | locks | 1 | | | schematic | lock | met |
 | lock_phase_steps, 775 MHz | locks | 1 | | | schematic | lock, ratio 31 | met |
 | lock_corners | locks | 1 | 1 | 1 | schematic | lock | met |
-| model_agreement | ≤ 20 % | 6.0 % | 4.9 % | 8.1 % | schematic against model | lock | met |
-| static_phase_error | ±100 ps | -11.4 ps | +7.4 ps | -57.8 ps | schematic | lock | met |
-| power, analog blocks | ≤ 28 mW | 4.69 mW | 4.45 mW | 5.21 mW | schematic | lock | met |
+| model_agreement | ≤ 20 % | 6.2 % | 4.4 % | 9.9 % | schematic against model | lock | met |
+| static_phase_error | ±100 ps | -16.8 ps | +6.9 ps | -58.9 ps | schematic | lock | met |
+| power, analog blocks | ≤ 28 mW | 5.01 mW | 4.74 mW | 5.55 mW | schematic | lock | met |
 | logic_bench | 0 failed checks | 7 | | | model around Icarus | logic | open, listed misses |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
 | logic_setup_slack | ≥ 0 ns | 3.54 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_hold_slack | ≥ 0 ns | 0.144 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_route_violations | 0 | 0 | | | routed | flow | met |
 | logic_power | printed | 2.19 mW | | | routed, fast cell corner | flow | printed |
-| ip_power_mw (goal) | ≤ 28 mW | 6.88 mW | | | schematic and routed | lock, flow | met |
-| front_window, 1 GHz (drawn front end) | ≥ 100 ps | 364.0 ps | 485.7 ps | 281.2 ps | extracted | front | met |
+| ip_power_mw (goal) | ≤ 28 mW | 7.20 mW | | | schematic and routed | lock, flow | met |
+| front_window, 1 GHz (drawn front end) | ≥ 100 ps | 403.9 ps | 537.3 ps | 312.7 ps | extracted | front | met |
 | divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
-| divider_front.area_um2 | recorded | 1134.4 um2 | | | extracted | lvs | recorded |
+| divider_front.area_um2 | recorded | 1758.3 um2 | | | extracted | lvs | recorded |
 
 The logic bench's 7 failed checks are listed misses of three cases (c6_invalid_path, t4_drawn_steps and the
 67 nA leakage cases, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
@@ -435,9 +435,10 @@ have to fall to 0.56 of today at ff_cold, which is 3.2 times their noise power i
 
 ### Blocks (S)
 
-From the clean-clone CI run of 23 Dec on commit 1c2c974. The blocks' circuits have not changed since, and in the
-clean-clone CI run of 33a69e6 the worst, least and greatest figures of the ring, divider and pump rows in
-signoff's table read the same. The divider rows hold the extracted front end.
+The ring and pump rows are from the clean-clone CI run of 23 Dec on commit 1c2c974. Those circuits have not
+changed since, and in the clean-clone CI run of 33a69e6 the worst, least and greatest figures of the ring and
+pump rows in signoff's table read the same. The divider rows are from the clean-clone CI run of 71c6c92 and hold
+the extracted front end with its larger per-phase path.
 
 | Parameter | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|
@@ -451,8 +452,10 @@ signoff's table read the same. The divider rows hold the extracted front end.
 | pump_i's KDN current against its KUP current | +1.9 % | +1.8 % | +2.3 % | pump_i |
 | pump_i's down charge per pulse against its up charge, worst over VI 0.5 to 1.2 V | -15.1 % | -9.0 % | -22.2 % | pump_i |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
-| Least retimer window margin, whole divider | 367.5 ps | 486.8 ps | 284.6 ps | divider |
-| Quadrature spacing error, whole divider | 2.5 ps | 1.2 ps | 2.9 ps | divider |
+| Least retimer window margin, whole divider | 406.2 ps | 538.3 ps | 313.0 ps | divider |
+| Quadrature spacing error, whole divider | 2.0 ps | 3.1 ps | 3.9 ps | divider |
+| Fractional spur, largest over K = 1, 2, 3 | -65.6 dBc | -53.6 dBc | -51.1 dBc | divider |
+| Divider power at 800 MHz | 0.909 mW | 0.843 mW | 0.984 mW | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
 At ff, 125 C, 1.71 V pump_i leaks +1.42 nA onto Ci with both pumps off (-139.38 nA before the hold tie), and
@@ -460,9 +463,8 @@ its least code step is 5.60 %; with ratio 32's codes there (PCODE 5, ICODE 3) th
 and -52.94 dBc. At ss, -40 C with ratio 32's codes there (PCODE 8, ICODE 13) it gives +24.4 ps and -44.17 dBc.
 Same CI run.
 
-Under mismatch, the 8 divider samples at ss_hot count right with at least 483.6 ps of window margin, and at
-1 GHz the divider counts right. Their quadrature spacing error is 10.2 to 33.0 ps, above the 10 ps of the
-plan. The 8 pump samples at tt give an offset of -40.1 to +2.0 ps and a spur of -66.0 to -39.80 dBc (-47.4 to
+Under mismatch, the 8 divider samples at ss_hot count right with at least 534.1 ps of window margin, and at
+1 GHz the divider counts right (clean-clone CI run of 71c6c92, extracted front end). The 8 pump samples at tt give an offset of -40.1 to +2.0 ps and a spur of -66.0 to -39.80 dBc (-47.4 to
 -35.07 dBc in the CI run of 7970dc3, before the pump repairs). The pump bench's figures carry about 1 ps and,
 in some samples, up to 1 dB of numerical error from the wander of the FB edge with its 100 ps time step.
 
@@ -475,12 +477,49 @@ The VMID followers' gates are filtered, so VMID's noise at tt (bias block alone,
 4.5 nV/√Hz at 10 kHz, 100 kHz and 1 MHz, against 247, 102 and 52 nV/√Hz before.
 
 
+### Fractional spurs (S)
+
+With K other than 0 the divider's pointer visits the quadrature phases in turn, so a difference between the four
+phases' MUXOUT delays returns as an FB timing error at a quarter of the reference (K = 1 or 3) or at half of it
+(K = 2). The loop passes that error to the output as spurs at 6.25 or 12.5 MHz from the carrier. The divider
+bench measures each phase's MUXOUT delay from DIVCK and carries it through the closed loop at its most gain over
+fc 1.5 to 2.2 MHz and wc/wz 3.2 to 5.6, which holds the calibration's targets with their trim tolerance (|H| is
+0.509 at 6.25 MHz and 0.179 at 12.5 MHz). Each K is taken on the carrier of its highest ratio (29, 30 and 31).
+The figure is the largest spur over K = 1, 2 and 3, and the rows fractional_spur and fractional_spur_mismatch
+hold it at -35 dBc, the reference spur's limit.
+
+Clean-clone CI run of 71c6c92 (divider bench, schematic with the extracted front end, 800 MHz):
+
+| Corner | Nominal | Sample 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -65.6 dBc | -53.8 | -54.7 | -66.2 | -64.5 | -62.4 | -68.0 | -64.0 | -60.6 |
+| ss_hot | -53.6 dBc | -45.2 | -46.3 | -70.7 | -62.1 | -50.1 | -54.4 | -48.4 | -48.5 |
+| ff_cold | -51.1 dBc | -52.3 | -52.7 | -53.5 | -53.5 | -51.8 | -61.0 | -64.9 | -58.4 |
+
+The quadrature spacing error of the same samples is 1.6 to 3.7 ps at tt, 1.2 to 9.9 ps at ss_hot and 1.1 to
+5.2 ps at ff_cold. The worst sample's MUXOUT delays (ss_hot, sample 1) lie +3.6, +2.2, +0.2 and -6.0 ps from
+their mean for X, Y, XB and YB.
+
+Before the per-phase path was made larger, the same bench gave these figures on the earlier drawing (ss_hot from
+the clean-clone CI run of d3f5560, tt and ff_cold from `signoff sim signoff/lyncet.toml divider --corner
+tt,ff_cold` on f307323). Four samples missed the limit, with MUXOUT delay errors of up to 21 ps.
+
+| Corner | Nominal | Sample 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -60.1 dBc | -35.7 | -41.8 | -37.1 | -41.8 | -53.4 | -39.3 | -42.0 | -53.4 |
+| ss_hot | -58.3 dBc | -33.0 | -36.3 | -34.7 | -40.3 | -47.6 | -35.8 | -38.4 | -48.2 |
+| ff_cold | -55.6 dBc | -37.8 | -45.2 | -42.4 | -41.8 | -59.9 | -40.5 | -46.7 | -52.5 |
+
+The repair costs power and area. The divider takes 0.909 mW at tt and 800 MHz against 0.590 mW before (divider
+bench), and the front end alone 1.107 mW at 1 GHz against 0.697 mW. The front end grew from 1134.4 to
+1758.3 um2. The repair is described in the note on quadrature spacing under mismatch.
+
 ### Divider front end as drawn
 
 The front end (both divide-by-2 stages, the retimer and the 4:1 multiplexer) is drawn by a Magic script,
 `layout/divider_front.tcl`, as five rows of hand-placed gates between shared rails, with the retimer's
 latches and select gates in the middle rows beside the multiplexer. `make layout` builds it into `build/layout/`.
-It measures 27.8 by 40.2 um (1134.4 um2) and carries 343 fF of extracted wiring capacitance. DRC in the kit's
+It measures 32.2 by 54.0 um (1758.3 um2) and carries 451 fF of extracted wiring capacitance. DRC in the kit's
 KLayout deck and in Magic's full rules, and LVS against the schematic, are clean. The benches simulate the
 capacitance-only extraction.
 
@@ -491,12 +530,14 @@ is the time from the outgoing latch's clear to the end of its own window.
 
 | Figure, front end alone at 1 GHz | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Window margin, schematic | 243.8 ps | 322.2 ps | 186.7 ps | front bench, `signoff sim ... front --schematic`, 21 Dec |
-| Window margin, extracted layout | 364.0 ps | 485.7 ps | 281.2 ps | `signoff run signoff/divider_front.toml`, CI run of dc42383 |
-| Clear slack, schematic | 593.9 ps | 469.5 ps | 683.3 ps | front bench, `--schematic`, 21 Dec |
-| Clear slack, extracted layout | 363.6 ps | 169.9 ps | 501.0 ps | `signoff run signoff/divider_front.toml`, CI run of dc42383 |
+| Window margin, extracted layout | 403.9 ps | 537.3 ps | 312.7 ps | `signoff run signoff/divider_front.toml`, CI run of 71c6c92 |
+| Clear slack, extracted layout | 402.2 ps | 209.7 ps | 528.7 ps | same run |
+| Quadrature spacing error, extracted layout (front_quadrature, ≤ 10 ps) | 2.2 ps | 2.2 ps | 0.9 ps | same run |
+| Front end power | 1.107 mW | 1.028 mW | 1.197 mW | same run |
+| Window margin, extracted, before the mismatch repair | 364.0 ps | 485.7 ps | 281.2 ps | CI run of dc42383 |
+| Clear slack, extracted, before the mismatch repair | 363.6 ps | 169.9 ps | 501.0 ps | CI run of dc42383 |
+| Quadrature spacing error, extracted, before the mismatch repair | 1.5 ps | 3.3 ps | 2.0 ps | CI run of dc42383 |
 | Quadrature spacing error, first drawing | 15.5 ps | 22.1 ps | 11.4 ps | front bench waveforms of a signoff run of 21 Dec |
-| Quadrature spacing error, extracted layout (front_quadrature, ≤ 10 ps) | 1.5 ps | 3.3 ps | 2.0 ps | `signoff run signoff/divider_front.toml`, CI run of dc42383 |
 | Miscounts | 0 | 0 | 0 | both |
 
 The drawn wire slows the retimer's gates more than it slows the clocks, so the early side of each switch, which
@@ -508,8 +549,9 @@ The first drawing also gave the four phase paths unequal wire: the mux paired ph
 at opposite ends of the block, and X ran to a flip-flop at the far end of its row. The mux now pairs X with XB
 and Y with YB, the NOR2 stands between the two NAND2s, and the faster paths' wires run on past their last pins
 as matching loads, sized from the extracted capacitance and each node's delay per fF measured with test
-capacitors. The area did not change. The schematic window margins above were run before the mux pairs were
-changed; the pairing changes no device.
+capacitors. The area did not change. Later the per-phase path was made about four times larger against
+mismatch (see Fractional spurs), and row 1 was redrawn without its matching stubs, because the front bench on
+that extraction reads 2.2 ps without them.
 
 ![Divider front end layout](plots/divider_front_layout.png)
 
@@ -656,10 +698,6 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
 - A band-changing step on transistors relocks 0.4 us later than the model's run of the same step (1.00 against
   0.60 us at tt), because HOLD's preset, the kick's charge and VMID's dip after HOLD differ from the model's
   (see Band-changing step on transistors).
-- Under mismatch the quadrature spacing error of the divider bench's 8 ss_hot samples is 10.2 to 33.0 ps
-  (extracted front end, clean-clone CI run of 1c2c974), against the 10 ps that keeps the fractional spurs low;
-  without mismatch it is 1.2 to 2.9 ps. Meeting 10 ps over the samples needs more device area in the per-phase path
-  (quadrature flip-flops, D2 and D2B buffers, phase buffers, replicas and mux gates).
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - At the crossings of the specification's ranges band 0 reaches only 860.7 MHz at VI 1.2 V at ss_cold,
   against the own row's 880 MHz that leaves room for the ring's layout; 800 MHz still locks there below VI
