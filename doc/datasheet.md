@@ -501,7 +501,7 @@ The quadrature spacing error of the same samples is 1.6 to 3.7 ps at tt, 1.2 to 
 their mean for X, Y, XB and YB.
 
 Before the per-phase path was made larger, the same bench gave these figures on the earlier drawing (ss_hot from
-the clean-clone CI run of d3f5560, tt and ff_cold from `signoff sim signoff/lyncet.toml divider --corner
+the divider runs of the clean-clone CI run of d3f5560, read again by the post of 3291225, tt and ff_cold from `signoff sim signoff/lyncet.toml divider --corner
 tt,ff_cold` on f307323). Four samples missed the limit, with MUXOUT delay errors of up to 21 ps.
 
 | Corner | Nominal | Sample 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
