@@ -8,7 +8,7 @@ from lyncet import fractional_spur
 from lyncet.measure import crossings
 from lyncet.spice import read_wrdata, signoff_run
 
-PHASES = ("x", "y", "xb", "yb")
+PHASES = fractional_spur.PHASES
 CODES = ("divn2", "divn1", "divn0", "divk1", "divk0")
 NAMES = ["divck", "muxout", "fb", *CODES, *PHASES, *(f"c_{phase}" for phase in PHASES), *(f"on_{phase}" for phase in PHASES),
          "sx", "sy", "sxb", "syb"]
@@ -200,8 +200,7 @@ def main():
 
     # carry each phase's delay through the closed loop to the output
     errors = fractional_spur.phase_errors(delays, period)
-    print("MUXOUT delay from the mean of the four phases: "
-          + ", ".join(f"{phase.upper()} {error * 1e12:+.1f} ps" for phase, error in zip(PHASES, errors)))
+    print(fractional_spur.describe(errors))
     carrier_ratio = fractional_spur.top_ratio(RATIOS)
     spurs = fractional_spur.spurs(errors, carrier_ratio)
     for k, (level_dbc, frequency) in spurs.items():

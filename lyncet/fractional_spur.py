@@ -6,6 +6,7 @@ import numpy as np
 
 from lyncet import model
 
+# Quadrature phases in lagging order, the order the pointer steps through
 PHASES = ("x", "y", "xb", "yb")
 
 # Loop shapes the spur is judged over: the calibration's targets (fc 1.855 MHz, wc/wz 4.85) with its trim tolerance
@@ -40,6 +41,12 @@ def phase_errors(delays, period):
         raise ValueError(f"a MUXOUT delay is not a finite number: {values}")
     offsets = np.array([(value - values[0] + period / 2) % period - period / 2 for value in values])
     return offsets - offsets.mean()
+
+
+def describe(errors):
+    """One line of each phase's MUXOUT delay from the mean of the four."""
+    return "MUXOUT delay from the mean of the four phases: " + ", ".join(
+        f"{phase.upper()} {error * 1e12:+.1f} ps" for phase, error in zip(PHASES, errors))
 
 
 def pointer_sequences(k):

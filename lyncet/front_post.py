@@ -85,8 +85,7 @@ def judge(waves, level):
     delays = muxout_delays(waves, clock_rises, mux_rises[mux_rises >= start], period, level)
     spread = quadrature_error(delays, period)
     errors = fractional_spur.phase_errors(delays, period)
-    print("MUXOUT delay from the mean of the four phases: "
-          + ", ".join(f"{phase.upper()} {error * 1e12:+.1f} ps" for phase, error in zip(PHASES, errors)))
+    print(fractional_spur.describe(errors))
 
     early = min(side[1] for side in sides)
     late = min(side[2] for side in sides)
