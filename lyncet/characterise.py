@@ -50,13 +50,19 @@ SPEED_SKIP_CYCLES = 5
 PROCESSES = 3
 RUN_BANDS = (6, 5, 3, 2)
 
-# Pumps and filter
-PRESET_VI = 0.85
+# Pumps and filter, measured with VI held at 0.85 V
+HELD_VI = 0.85
 IDLE_CODE = 8
 CODES = range(16)
 RESISTANCE_HZ = 1e3
 CAPACITANCE_HZ = 10e6
 RESET_DELAY_S = model.RESET_DELAY_S
+
+# VI's hold resistor, closed for the pump currents and open for pump_i's own HOLD preset, which must lie inside
+# the lock range
+HOLD_CLOSED_OHM = 1e-3
+HOLD_OPEN_OHM = 1e12
+PRESET_RANGE_V = (0.5, 1.2)
 
 
 # Deck helpers
@@ -405,30 +411,32 @@ def ring_table(header, netlist, folder, vdd, pool=None):
 # Pumps and loop filter
 
 def pump_deck(header, netlist, vdd):
-    """Both pumps at DC with VP held at VMID and VI at the preset: currents at every code, forced up and down,
-    then the impedances at VP and VI with the pumps off."""
+    """Both pumps at DC with VP held at VMID and VI at 0.85 V: currents at every code, forced up and down, then
+    the impedances at VP and VI with the pumps off, and last the level at which pump_i holds VI with HOLD high
+    and VI's hold opened."""
     lines, text = head(header, netlist, "Lyncet pump currents and loop filter")
     forced = ("FUP", "FDN")
     lines += [
         instance(text, "bias", "xbias", bias_nets()),
 
-        # codes and forcing pins through kit buffers
+        # codes, forcing pins and HOLD through kit buffers
         *(f"v{pin.lower()} {pin.lower()}_source 0 0\n"
           f"x{pin.lower()} {pin.lower()}_source vss vss vdd vdd {pin.lower()} sky130_fd_sc_hd__buf_1"
-          for pin in [*(f"CODE{bit}" for bit in range(4)), *forced]),
+          for pin in [*(f"CODE{bit}" for bit in range(4)), *forced, "HOLD"]),
 
-        # VP held at VMID and VI at the preset, through zero-volt senses
+        # VP held at VMID and VI at 0.85 V, through zero-volt senses and VI's hold resistor
         "evp vp_level 0 vmid 0 1",
         "vsense_p vp_level vp dc 0 ac 0",
         "vsense_i vi_level vi dc 0 ac 0",
-        f"vvi vi_level 0 {PRESET_VI}",
+        f"rvi_hold vi_held vi_level {HOLD_CLOSED_OHM:g}",
+        f"vvi vi_held 0 {HELD_VI}",
         instance(text, "pump_p", "xpump_p", {
             "VDD": "vdd", "VSS": "vss", "UP": "tie_lo", "UPB": "tie_hi", "DN": "tie_lo", "DNB": "tie_hi",
             "FUP": "fup", "FDN": "fdn", "IPU": "ipu", "VMID": "vmid", "VP": "vp",
             **{f"PCODE{bit}": f"code{bit}" for bit in range(4)}}),
         instance(text, "pump_i", "xpump_i", {
             "VDD": "vdd", "VSS": "vss", "UP": "tie_lo", "UPB": "tie_hi", "DN": "tie_lo", "DNB": "tie_hi",
-            "KUP": "fup", "KDN": "fdn", "HOLD": "tie_lo", "IIU": "iiu", "VMID": "vmid", "VI": "vi",
+            "KUP": "fup", "KDN": "fdn", "HOLD": "hold", "IIU": "iiu", "VMID": "vmid", "VI": "vi",
             "VILO": "vilo", "VIHI": "vihi", **{f"ICODE{bit}": f"code{bit}" for bit in range(4)}}),
         "xvilo vilo vss vss vdd vdd vilo_load sky130_fd_sc_hd__buf_1",
         "xvihi vihi vss vss vdd vdd vihi_load sky130_fd_sc_hd__buf_1",
@@ -471,6 +479,11 @@ def pump_deck(header, netlist, vdd):
                       "let conductance = real(admittance)", "let susceptance = imag(admittance)",
                       f"echo y_{node}_{name} = $&conductance $&susceptance", "destroy all"]
         lines.append(f"alter @vsense_{node}[acmag] = 0")
+
+    # Open VI's hold and raise HOLD last, so the runs above stay as they were
+    lines += [f"alter vhold dc = {vdd}", f"alter rvi_hold = {HOLD_OPEN_OHM:g}", "op", "let preset = v(vi)",
+              "echo preset_vi = $&preset", "destroy all", "alter vhold dc = 0",
+              f"alter rvi_hold = {HOLD_CLOSED_OHM:g}"]
     lines += [".endc", ".end"]
     return "\n".join(lines).replace("{vdd}", f"{vdd}") + "\n"
 
@@ -521,21 +534,35 @@ def pump_figures(log):
     return currents, rp, cp, ci, leakage
 
 
+def preset_level(log):
+    """pump_i's HOLD preset from the pump deck's log; a missing, garbled or implausible level raises."""
+    values = echoed(log, "preset_vi")
+    if len(values) != 1:
+        raise RuntimeError(f"preset_vi holds {len(values)} numbers, not one")
+    if not PRESET_RANGE_V[0] <= values[0] <= PRESET_RANGE_V[1]:
+        raise RuntimeError(f"pump_i presets VI to {values[0]:.4f} V, outside {PRESET_RANGE_V[0]} to "
+                           f"{PRESET_RANGE_V[1]} V")
+    return values[0]
+
+
 def pump_start(header, netlist, folder, vdd, pool):
     """The pump run, started in pool; its future gives the log."""
-    print("characterise: pump currents at 16 codes, forced up and down, and the loop filter", flush=True)
+    print("characterise: pump currents at 16 codes, forced up and down, the loop filter and pump_i's preset",
+          flush=True)
     return pool.submit(spice.run, pump_deck(header, netlist, vdd), folder, "pumps")
 
 
 def pump_model(log):
-    """Pump currents at every code (the mean of forced up and down), Rp, Cp, Ci and leakage from the pump log."""
+    """Pump currents at every code (the mean of forced up and down), Rp, Cp, Ci, leakage and pump_i's VI preset
+    from the pump log."""
     currents, rp, cp, ci, leakage = pump_figures(log)
     (up_p, down_p), (up_i, down_i) = currents["p"], currents["i"]
-    result = model.Pumps.from_forced(up_p, down_p, up_i, down_i, rp, cp, ci, leakage, reset_delay_s=RESET_DELAY_S)
+    result = model.Pumps.from_forced(up_p, down_p, up_i, down_i, rp, cp, ci, leakage, preset_level(log),
+                                     reset_delay_s=RESET_DELAY_S)
     print(f"characterise: Ip {result.ip(0) * 1e6:.1f} to {result.ip(15) * 1e6:.1f} uA, "
           f"Ii {result.ii(0) * 1e6:.1f} to {result.ii(15) * 1e6:.1f} uA, Rp {rp:.0f} Ohm, Cp {cp * 1e12:.3f} pF, "
-          f"Ci {ci * 1e12:.2f} pF, leakage {leakage * 1e9:+.2f} nA, offset {result.offset_s * 1e12:+.2f} ps",
-          flush=True)
+          f"Ci {ci * 1e12:.2f} pF, leakage {leakage * 1e9:+.2f} nA, offset {result.offset_s * 1e12:+.2f} ps, "
+          f"VI preset {result.vi_preset_v:.4f} V", flush=True)
     return result
 
 
@@ -550,7 +577,7 @@ def parameters(header, netlist, folder, vdd, corner):
     # VI flags from pump_i's ladder at this supply
     low, high = model.vi_flags(vdd)
     print(f"characterise: VI flags at {low:.3f} and {high:.3f} V", flush=True)
-    return model.Parameters(table, pumps, vi_low=low, vi_high=high, corner=corner)
+    return model.Parameters(table, pumps, vi_preset=pumps.vi_preset_v, vi_low=low, vi_high=high, corner=corner)
 
 
 # Command line: tuning tables for tests/cases

@@ -71,7 +71,7 @@ def block_parameters(header, netlist, folder, vdd, corner):
         pumps = characterise.pump_model(characterise.pump_start(header, netlist, folder, vdd, pool).result())
         table = characterise.ring_table(header, netlist, folder, vdd, pool)
     low, high = model.vi_flags(vdd)
-    return model.Parameters(table, pumps, vi_low=low, vi_high=high, corner=corner)
+    return model.Parameters(table, pumps, vi_preset=pumps.vi_preset_v, vi_low=low, vi_high=high, corner=corner)
 
 
 # Controller run

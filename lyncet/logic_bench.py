@@ -100,23 +100,24 @@ def stepped_pumps(pumps, steps):
 
 
 def parameters(corner, leakage_a=0.0, table="", pump_p=""):
-    """Model parameters of a case: the corner's ring, pumps and VI flags, a named special table, and pump_p
-    as recorded or with its drawn steps."""
+    """Model parameters of a case: the corner's ring, pumps, VI preset and VI flags, a named special table, and
+    pump_p as recorded or with its drawn steps."""
+    charge_pumps = pumps(corner, leakage_a)
     if table == "unreachable":
         ring = synthetic_table(0.7)
     elif table.startswith("hole"):
         ring = hole_table(int(table[4:]))
     elif table.startswith("near_flag"):
-        ring = near_flag_table(ring_table(corner)[0], int(table[9:]), NEAR_FLAG_VI)
+        ring = near_flag_table(ring_table(corner)[0], int(table[9:]), NEAR_FLAG_VI, charge_pumps.vi_preset_v)
     else:
         ring, _ = ring_table(corner)
-    charge_pumps = pumps(corner, leakage_a)
     if pump_p == "drawn":
         charge_pumps = stepped_pumps(charge_pumps, DRAWN_P_STEPS)
     elif pump_p:
         raise ValueError(f"no pump_p variant {pump_p!r}")
     low, high = model.vi_flags(corner_supply(corner))
-    return model.Parameters(ring, charge_pumps, vi_low=low, vi_high=high, corner=corner)
+    return model.Parameters(ring, charge_pumps, vi_preset=charge_pumps.vi_preset_v, vi_low=low, vi_high=high,
+                            corner=corner)
 
 
 # Lock point of the near-flag case: inside 1.14 to 1.19 V, so within 50 mV of VIHI at 1.71 V

@@ -244,6 +244,7 @@ RESET_DELAY_S = 230e-12
 MIDDLE_CODE = 8
 FORCED_QUANTITIES = ("p_up_a", "p_down_a", "i_up_a", "i_down_a")
 FILTER_QUANTITIES = ("rp_ohm", "cp_f", "ci_f", "leakage_a")
+PRESET_QUANTITY = "vi_preset_v"
 
 
 @dataclass
@@ -252,7 +253,8 @@ class Pumps:
 
     proportional_a and integral_a hold the current at each of the 16 codes. offset_s is the detector and pump
     offset as a time at the detector inputs (positive: the loop settles with FB late). leakage_a is drawn from
-    Ci (positive pulls VI down).
+    Ci (positive pulls VI down). vi_preset_v is the level at which pump_i holds VI while HOLD is high, as measured
+    at the corner, or None for pumps that were not measured.
     """
 
     proportional_a: np.ndarray
@@ -263,6 +265,7 @@ class Pumps:
     reset_delay_s: float = RESET_DELAY_S
     offset_s: float = 0.0
     leakage_a: float = 0.0
+    vi_preset_v: float | None = None
 
     def __post_init__(self):
         self.proportional_a = np.asarray(self.proportional_a, dtype=float)
@@ -275,11 +278,16 @@ class Pumps:
             raise ValueError("Rp, Cp and Ci must be positive")
         if not (math.isfinite(self.reset_delay_s) and self.reset_delay_s >= 0):
             raise ValueError("the reset delay must not be negative")
+        if self.vi_preset_v is not None:
+            self.vi_preset_v = float(self.vi_preset_v)
+            if not (math.isfinite(self.vi_preset_v) and self.vi_preset_v > 0):
+                raise ValueError(f"the VI preset must be a positive number of volts, not {self.vi_preset_v}")
 
     @classmethod
     def from_forced(cls, proportional_up_a, proportional_down_a, integral_up_a, integral_down_a, rp_ohm, cp_f,
-                    ci_f, leakage_a, reset_delay_s=RESET_DELAY_S):
-        """Pumps from the forced up and down currents at every code, as the pump deck measures them.
+                    ci_f, leakage_a, vi_preset_v, reset_delay_s=RESET_DELAY_S):
+        """Pumps from the forced up and down currents at every code and pump_i's HOLD preset, as the pump deck
+        measures them.
 
         Each code's current is the mean of up and down. pump_i's mismatch at the middle code, over the reset
         pulse, becomes the offset at the detector.
@@ -292,23 +300,26 @@ class Pumps:
                 raise ValueError(f"the {name} currents need 16 positive values, one a code")
         if not math.isfinite(float(leakage_a)):
             raise ValueError(f"the leakage must be a number of amperes, not {leakage_a}")
+        if vi_preset_v is None:
+            raise ValueError("measured pumps need pump_i's VI preset")
         offset = (down_i[MIDDLE_CODE] - up_i[MIDDLE_CODE]) * reset_delay_s / up_i[MIDDLE_CODE]
         pumps = cls((up_p + down_p) / 2, (up_i + down_i) / 2, float(rp_ohm), float(cp_f), float(ci_f),
-                    reset_delay_s=reset_delay_s, offset_s=offset, leakage_a=float(leakage_a))
+                    reset_delay_s=reset_delay_s, offset_s=offset, leakage_a=float(leakage_a),
+                    vi_preset_v=float(vi_preset_v))
         pumps.forced_a = {"p_up_a": up_p, "p_down_a": down_p, "i_up_a": up_i, "i_down_a": down_i}
         return pumps
 
     @classmethod
     def read_csv(cls, path):
-        """Pumps from a CSV file of forced currents at every code, Rp, Cp, Ci and leakage (columns quantity, code,
-        value); lines that start with '#' are comments."""
+        """Pumps from a CSV file of forced currents at every code, Rp, Cp, Ci, leakage and the VI preset (columns
+        quantity, code, value); lines that start with '#' are comments."""
         path = Path(path)
         with open(path, newline="") as source:
             reader = csv.DictReader(line for line in source if not line.lstrip().startswith("#"))
             if reader.fieldnames is None or not {"quantity", "code", "value"} <= set(reader.fieldnames):
                 raise ValueError(f"{path} needs the columns code, quantity and value")
             currents = {name: [math.nan] * 16 for name in FORCED_QUANTITIES}
-            filter_values = {}
+            scalars = {}
             for row in reader:
                 name, code, text = row["quantity"], row["code"], row["value"]
                 try:
@@ -321,26 +332,29 @@ class Pumps:
                     if not math.isnan(currents[name][int(code)]):
                         raise ValueError(f"{path}: {name} at code {code} is given twice")
                     currents[name][int(code)] = value
-                elif name in FILTER_QUANTITIES:
-                    if name in filter_values:
+                elif name in (*FILTER_QUANTITIES, PRESET_QUANTITY):
+                    if name in scalars:
                         raise ValueError(f"{path}: {name} is given twice")
-                    filter_values[name] = value
+                    scalars[name] = value
                 else:
                     raise ValueError(f"{path}: unknown quantity {name!r}")
         for name, values in currents.items():
             if any(math.isnan(value) for value in values):
                 raise ValueError(f"{path}: {name} misses a code")
-        missing = [name for name in FILTER_QUANTITIES if name not in filter_values]
+        missing = [name for name in (*FILTER_QUANTITIES, PRESET_QUANTITY) if name not in scalars]
         if missing:
             raise ValueError(f"{path}: no {', '.join(missing)}")
         return cls.from_forced(*(currents[name] for name in FORCED_QUANTITIES),
-                               *(filter_values[name] for name in FILTER_QUANTITIES))
+                               *(scalars[name] for name in (*FILTER_QUANTITIES, PRESET_QUANTITY)))
 
     def write_csv(self, path, comment=""):
-        """Write the forced currents and the filter; a comment goes first, on lines that start with '#'."""
+        """Write the forced currents, the filter and the VI preset; a comment goes first, on lines that start with
+        '#'."""
         forced = getattr(self, "forced_a", None)
         if forced is None:
             raise ValueError("these pumps hold no forced currents to write")
+        if self.vi_preset_v is None:
+            raise ValueError("these pumps hold no measured VI preset to write")
         with open(path, "w", newline="") as out:
             for line in comment.splitlines():
                 out.write(f"# {line}\n")
@@ -351,6 +365,7 @@ class Pumps:
                     writer.writerow([name, code, f"{value:.6e}"])
             for name, value in zip(FILTER_QUANTITIES, (self.rp_ohm, self.cp_f, self.ci_f, self.leakage_a)):
                 writer.writerow([name, "", f"{value:.6e}"])
+            writer.writerow([PRESET_QUANTITY, "", f"{self.vi_preset_v:.6e}"])
 
     @classmethod
     def geometric(cls, unit_p_a, unit_i_a, rp_ohm, cp_f, ci_f, **extra):
@@ -379,7 +394,9 @@ class Pumps:
 class Parameters:
     """Everything the model takes from one corner's block runs.
 
-    vi_low and vi_high are pump_i's VI flags at the corner's supply; the defaults are their levels at 1.80 V.
+    vi_preset is the level that HOLD ties VI to. Measured pumps carry it as vi_preset_v, and the default stands in
+    only where no pump was measured. vi_low and vi_high are pump_i's VI flags at the corner's supply; the defaults
+    are their levels at 1.80 V.
     """
 
     table: TuningTable

@@ -93,7 +93,8 @@ def block_parameters(header, netlist, folder, vdd, corner, processes):
         if processes == 1:
             pumps.result()
         table = characterise.ring_table(header, netlist, folder, vdd, pool)
-        return model.Parameters(table, characterise.pump_model(pumps.result()), corner=corner)
+        measured = characterise.pump_model(pumps.result())
+        return model.Parameters(table, measured, vi_preset=measured.vi_preset_v, corner=corner)
 
 
 # Records

@@ -115,6 +115,7 @@ leak_i = 2e-10
 y_p_low = -9.0e-4 -1e-9
 y_p_high = -9.0e-4 -2.0e-4
 y_i_high = 0 -1.256637e-3
+preset_vi = 0.823107
 """
 
 
@@ -147,6 +148,31 @@ def test_pump_figures_reject_wrong_sense_and_missing_lines():
         characterise.pump_figures(pump_log().replace("leak_i = 2e-10", "leak_i = nan"))
     with pytest.raises(RuntimeError):
         characterise.pump_figures(pump_log().replace("leak_i = 2e-10", "leak_i = two"))
+
+
+def test_preset_level_reads_the_one_echoed_level():
+    assert characterise.preset_level(pump_log()) == pytest.approx(0.823107)
+    assert characterise.preset_level(pump_log().replace("0.823107", "0.90042")) == pytest.approx(0.90042)
+
+
+@pytest.mark.parametrize("change", [
+    ("preset_vi = 0.823107\n", ""),
+    ("preset_vi = 0.823107", "preset_vi = 0.823107\npreset_vi = 0.823107"),
+    ("preset_vi = 0.823107", "preset_vi = 0.823107\npreset_vi = 0.85"),
+    ("preset_vi = 0.823107", "preset_vi = low"),
+    ("preset_vi = 0.823107", "preset_vi = nan"),
+    ("preset_vi = 0.823107", "preset_vi = 0.823107 0.85"),
+    ("preset_vi = 0.823107", "preset_vi ="),
+    ("preset_vi = 0.823107", "preset_vi = 1.8"),
+    ("preset_vi = 0.823107", "preset_vi = 0.0"),
+])
+def test_preset_level_rejects_a_missing_doubled_or_garbled_line(change):
+    log = pump_log()
+    assert change[0] in log
+    with pytest.raises(RuntimeError):
+        characterise.preset_level(log.replace(change[0], change[1]))
+    with pytest.raises(RuntimeError):
+        characterise.pump_model(log.replace(change[0], change[1]))
 
 
 def test_instance_connects_ports_by_name():
@@ -331,6 +357,7 @@ def test_pump_model_takes_the_mean_and_pump_i_mismatch():
     assert pumps.offset_s == pytest.approx(0.1 / 0.95 * characterise.RESET_DELAY_S)
     assert characterise.pump_model(pump_log(up=1.05, down=0.95)).offset_s == pytest.approx(-0.1 / 1.05 * 230e-12)
     assert pumps.leakage_a == pytest.approx(2e-10)
+    assert pumps.vi_preset_v == pytest.approx(0.823107)
 
 
 def test_pump_csv_of_the_pump_log_reads_back(tmp_path):
@@ -340,6 +367,79 @@ def test_pump_csv_of_the_pump_log_reads_back(tmp_path):
     assert np.allclose(again.integral_a, pumps.integral_a, rtol=1e-6)
     assert again.offset_s == pytest.approx(pumps.offset_s, rel=1e-5)
     assert again.rp_ohm == pytest.approx(pumps.rp_ohm, rel=1e-6)
+    assert again.vi_preset_v == pytest.approx(0.823107, rel=1e-6)
+
+
+def pump_deck_lines(tmp_path, monkeypatch, vdd=1.71):
+    monkeypatch.setattr(characterise, "kit_cells_missing", lambda text, extra=(): "")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    return characterise.pump_deck("header.spice", netlist, vdd).split("\n")
+
+
+def test_pump_deck_drives_hold_through_a_kit_buffer_and_holds_vi_through_a_resistor(tmp_path, monkeypatch):
+    lines = pump_deck_lines(tmp_path, monkeypatch)
+    assert "vhold hold_source 0 0" in lines
+    assert "xhold hold_source vss vss vdd vdd hold sky130_fd_sc_hd__buf_1" in lines
+    pump = [line.split() for line in lines if line.startswith("xpump_i ")]
+    nets = dict(zip(characterise.ports(CELLS, "pump_i"), pump[0][1:-1]))
+    assert (nets["HOLD"], nets["VI"]) == ("hold", "vi")
+
+    # VI held at 0.85 V by the source, through 1 mOhm and the sense
+    assert "vvi vi_held 0 0.85" in lines
+    assert "rvi_hold vi_held vi_level 0.001" in lines
+    assert "vsense_i vi_level vi dc 0 ac 0" in lines
+    assert not any(line.split()[:1] == ["vvi"] and "vi_level" in line for line in lines)
+
+
+def test_pump_deck_measures_the_preset_last_with_hold_high_and_vi_open(tmp_path, monkeypatch):
+    lines = pump_deck_lines(tmp_path, monkeypatch)
+    control = lines[lines.index(".control"):]
+    opened = control.index("alter rvi_hold = 1e+12")
+
+    # every current and impedance comes before HOLD rises and the hold opens
+    echoes = [index for index, line in enumerate(control) if line.startswith("echo ")]
+    assert [control[index] for index in echoes if index > opened] == ["echo preset_vi = $&preset"]
+    assert control.index("alter vhold dc = 1.71") == opened - 1
+    assert not any("vhold" in line or "rvi_hold" in line for line in control[:opened - 1])
+    assert control[opened + 1:opened + 4] == ["op", "let preset = v(vi)", "echo preset_vi = $&preset"]
+
+    # both are put back after the preset
+    assert control[opened + 5:opened + 7] == ["alter vhold dc = 0", "alter rvi_hold = 0.001"]
+    assert control[-2:] == [".end", ""]
+
+
+def measured_builders():
+    from lyncet import dvfs_bench, ratio_cycles
+    return {
+        "characterise": lambda folder: characterise.parameters("h", "n", folder, 1.71, "ss_hot"),
+        "dvfs_bench": lambda folder: dvfs_bench.block_parameters("h", "n", folder, 1.71, "ss_hot"),
+        "ratio_cycles": lambda folder: ratio_cycles.block_parameters("h", "n", folder, 1.71, "ss_hot", 1),
+    }
+
+
+@pytest.mark.parametrize("builder", ["characterise", "dvfs_bench", "ratio_cycles"])
+@pytest.mark.parametrize("level", [0.823107, 0.90042])
+def test_block_runs_give_the_model_the_measured_preset(tmp_path, monkeypatch, builder, level):
+    from test_model import linear_table
+
+    def pump_start(header, netlist, folder, vdd, pool):
+        return pool.submit(lambda: pump_log().replace("0.823107", f"{level}"))
+
+    monkeypatch.setattr(characterise, "pump_start", pump_start)
+    monkeypatch.setattr(characterise, "ring_table", lambda header, netlist, folder, vdd, pool=None: linear_table())
+    parameters = measured_builders()[builder](tmp_path)
+    assert parameters.vi_preset == pytest.approx(level)
+    assert parameters.pumps.vi_preset_v == pytest.approx(level)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_logic_bench_cases_take_the_recorded_preset(corner):
+    from lyncet import logic_bench
+    recorded = model.Pumps.read_csv(ROOT / "tests" / "cases" / f"pumps_{corner}.csv").vi_preset_v
+    for table in ("", "unreachable", "hole18"):
+        assert logic_bench.parameters(corner, table=table).vi_preset == recorded
+    assert logic_bench.parameters(corner, pump_p="drawn").vi_preset == recorded
 
 
 def test_command_line_writes_the_table_and_the_pumps_with_their_generator(tmp_path, monkeypatch):
@@ -366,6 +466,7 @@ def test_command_line_writes_the_table_and_the_pumps_with_their_generator(tmp_pa
                          "command: make ring-tables")
     pumps = model.Pumps.read_csv(tmp_path / "pumps_ss_hot.csv")
     assert pumps.ii(15) == pytest.approx(40e-6 * 1.074 ** 15, rel=1e-6)
+    assert pumps.vi_preset_v == pytest.approx(0.823107, rel=1e-6)
     assert model.TuningTable.read_csv(tmp_path / "ring_table_ss_hot.csv").bands == 16
 
     # without --pumps the pump deck is not run
