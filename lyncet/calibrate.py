@@ -41,7 +41,23 @@ CENTRE_HALVES = NUDGE_HALVES // 2
 LOCK_WINDOW = 256
 LOCK_WINDOWS = 4
 WALK_CYCLES = 50
-CLOSE_CYCLES = KICK_SLOT + 2
+
+# Kick search limits, in half cycles from the preset
+# Upward trials go one half cycle at a time as far as the flag reads would let a ratio stand at ss, -40 C,
+# 1.71 V, where pump_i's preset and its ICODE 0 half cycle are least. Downward trials gallop to 8 and halve the
+# bracket below 16.
+KICK_UP_LIMIT = 23
+KICK_DOWN_LIMIT = 15
+
+
+def kick_slot(kick):
+    """Cycles after HOLD that the band stays parked for a kick of that many half cycles: KICK_SLOT, or longer for
+    a kick that would not have ended a cycle before the band leaves its park."""
+    return max(KICK_SLOT, (abs(kick) + 2) // 2 + 1)
+
+
+# The detector starts once the closing kick has ended, as a window would start counting
+CLOSE_CYCLES = kick_slot(KICK_UP_LIMIT) + 2
 
 # The integral code is picked one bin edge a cycle, with VI held at the preset meanwhile
 PICK_CYCLES = 16
@@ -55,11 +71,17 @@ FLAG_DOWN_HALVES = 4
 FLAG_SLOT = 6
 MARGIN_CYCLE = HOLD_CYCLES + 10
 
+
+def margin_delay(kick):
+    """Cycles by which a read's margin kick, and the read's end, move back behind a reach longer than 17 half
+    cycles, so the margin still starts a cycle after the reach has ended."""
+    return max(0, (abs(kick) + 4) // 2 - (MARGIN_CYCLE - HOLD_CYCLES))
+
+
 # Codes held while measuring
 BAND_PARK = 15
 ICODE_MEASURE = 0
 PCODE_MEASURE = 0
-KICK_LIMIT = 15
 
 # Loop targets
 # Both sit off the loop's nominal 1.9 MHz and 4.75. The integral path lifts the crossing about 3.5 % above
@@ -293,20 +315,25 @@ class Calibration:
     def op(self, ratio, step, spec):
         """One window with its lead-in: hold, kick, band park and settling, then the count.
 
-        A margin kick runs at ICODE_MEASURE from MARGIN_CYCLE, after the main kick at the op's own code.
+        A margin kick runs at ICODE_MEASURE from MARGIN_CYCLE, or later behind a long reach, after the main kick
+        at the op's own code.
         """
         pins = self.pins
         start = pins.cycle
         held = spec.hold_cycles
         lead = (held or 0) + spec.slot + SETTLE_CYCLES
-        if spec.margin and abs(spec.kick) > 2 * (MARGIN_CYCLE - (held or 0)) - 3:
+        margin_cycle = MARGIN_CYCLE + margin_delay(spec.kick)
+        if spec.margin and abs(spec.kick) > 2 * (margin_cycle - (held or 0)) - 3:
             raise ValueError(f"a kick of {spec.kick} half cycles runs into the margin kick")
+        if spec.margin and spec.slot < FLAG_SLOT + margin_delay(spec.kick):
+            raise ValueError(f"a read of slot {spec.slot} ends before the margin after a kick of {spec.kick} half "
+                             "cycles has passed the synchronisers")
         direction = 1 if spec.kick > 0 else -1
         for offset in range(lead + spec.window + 1):
             halves = []
             for part in (0, 1):
                 new_codes = offset > 0 or part == 1
-                late = 2 * (offset - MARGIN_CYCLE) + part - 1
+                late = 2 * (offset - margin_cycle) + part - 1
                 icode = ICODE_MEASURE if spec.margin and late >= 0 else spec.icode
                 codes = (ratio, self.pcode, icode) if new_codes else (self.ratio, self.pcode, self.icode)
                 hold = held is None or offset < held
@@ -339,21 +366,22 @@ class Calibration:
         target. Downward trials gallop from one and then halve the bracket. The count at no kick is the band
         search's residual.
         """
-        low, high, trial, galloping = 0, KICK_LIMIT + 1, 1, not upward
+        limit = KICK_UP_LIMIT if upward else KICK_DOWN_LIMIT
+        low, high, trial, galloping = 0, limit + 1, 1, not upward
         low_count, high_count = residual, residual
         reach = 0
         while True:
             reach = max(reach, trial)
             signed = trial if upward else -trial
             count = self.op(ratio, step, _Op(band, KICK_WINDOW, icode=icode, hold_cycles=HOLD_CYCLES,
-                                            kick=signed, slot=KICK_SLOT, park=upward))
+                                            kick=signed, slot=kick_slot(signed), park=upward))
             crossed = count >= KICK_WINDOW if upward else count < KICK_WINDOW
             if crossed:
                 high, high_count, galloping = trial, count, False
             else:
                 low, low_count = trial, count
             if upward:
-                done = crossed or trial == KICK_LIMIT
+                done = crossed or trial == limit
                 trial += 1
             elif galloping and trial < 8:
                 done = False
@@ -363,14 +391,14 @@ class Calibration:
                 done = high - low <= 1
                 trial = (low + high) // 2
             if done:
-                nearer = high <= KICK_LIMIT and abs(high_count - KICK_WINDOW) < abs(low_count - KICK_WINDOW)
+                nearer = high <= limit and abs(high_count - KICK_WINDOW) < abs(low_count - KICK_WINDOW)
                 magnitude = high if nearer else low
-                return (magnitude if upward else -magnitude), low < KICK_LIMIT, reach
+                return (magnitude if upward else -magnitude), low < limit, reach
 
     def gain_window(self, ratio, step, band, kick, force=0):
         """One proportional window from the preset and a kick, with pump_p forced or left off."""
-        return self.op(ratio, step, _Op(band, GAIN_WINDOW, hold_cycles=HOLD_CYCLES, kick=kick, slot=KICK_SLOT,
-                                        park=kick > 0, force=force))
+        return self.op(ratio, step, _Op(band, GAIN_WINDOW, hold_cycles=HOLD_CYCLES, kick=kick,
+                                        slot=kick_slot(kick), park=kick > 0, force=force))
 
     def integral_window(self, ratio, step, band, kick):
         """One integral window, counted in parts that each start from the preset and the same kick.
@@ -379,7 +407,7 @@ class Calibration:
         slope to shift ICODE by several codes, so VI is set again before every part.
         """
         part = INTEGRAL_WINDOW // INTEGRAL_PARTS
-        return sum(self.op(ratio, step, _Op(band, part, hold_cycles=HOLD_CYCLES, kick=kick, slot=KICK_SLOT,
+        return sum(self.op(ratio, step, _Op(band, part, hold_cycles=HOLD_CYCLES, kick=kick, slot=kick_slot(kick),
                                            park=kick > 0))
                    for _ in range(INTEGRAL_PARTS))
 
@@ -438,7 +466,7 @@ class Calibration:
         flagged = False
         for farthest, code, margin in reads:
             self.op(ratio, "flags", _Op(BAND_PARK, 0, icode=code, hold_cycles=HOLD_CYCLES, kick=farthest,
-                                        slot=FLAG_SLOT, margin=margin))
+                                        slot=FLAG_SLOT + margin_delay(farthest), margin=margin))
             flagged = flagged or any(pins.synchronised_flags(pins.cycle))
         self.after_search_peak[ratio] = max(pins.peaks[peaks_from:])
         valid = pcode_fits and icode_fits and first_reached and reached and not (vilo or vihi or flagged)
@@ -493,7 +521,7 @@ def closing_controls(table, last):
     """The pins from the rising edge that ends calibration until the detector is enabled at the lowest valid ratio.
 
     last holds the pins of calibration's final cycle. The codes change one and a half cycles on, the band one
-    cycle later, and the detector is enabled CLOSE_CYCLES after the rising edge.
+    cycle later, and the detector is enabled two cycles after the closing kick's slot from the rising edge.
     """
     entry = closing_entry(table)
     if entry is None:
@@ -504,7 +532,7 @@ def closing_controls(table, last):
     if entry.kick:
         steps.append((abs(entry.kick) * HALF, replace(codes, band=entry.band, kick=1 if entry.kick > 0 else -1)))
     used = sum(duration for duration, _ in steps)
-    steps.append((CLOSE_CYCLES * PERIOD - used, replace(codes, band=entry.band)))
+    steps.append(((kick_slot(entry.kick) + 2) * PERIOD - used, replace(codes, band=entry.band)))
     return steps
 
 
@@ -529,7 +557,8 @@ def package_text():
              ("NUDGE_HALVES", NUDGE_HALVES), ("CENTRE_HALVES", CENTRE_HALVES),
              ("INTEGRAL_PARTS", INTEGRAL_PARTS), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
              ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
-             ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_LIMIT", KICK_LIMIT), ("WEIGHT_ONE", WEIGHT_ONE), ("FLAG_UP_HALVES", FLAG_UP_HALVES),
+             ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_UP_LIMIT", KICK_UP_LIMIT),
+             ("KICK_DOWN_LIMIT", KICK_DOWN_LIMIT), ("WEIGHT_ONE", WEIGHT_ONE), ("FLAG_UP_HALVES", FLAG_UP_HALVES),
              ("FLAG_DOWN_HALVES", FLAG_DOWN_HALVES), ("FLAG_SLOT", FLAG_SLOT), ("MARGIN_CYCLE", MARGIN_CYCLE),
              ("PICK_CYCLES", PICK_CYCLES)]
     for name, value in named:

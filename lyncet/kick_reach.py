@@ -37,7 +37,7 @@ def halves_setting():
     """The kick's half cycles from SIGNOFF_KICK_HALVES (a row's at), or the upward limit where it is not set."""
     text = os.environ.get("SIGNOFF_KICK_HALVES")
     if text is None:
-        return calibrate.KICK_LIMIT
+        return calibrate.KICK_UP_LIMIT
     try:
         value = float(text)
     except ValueError:
@@ -62,24 +62,17 @@ class Schedule:
     window_end: float
     stop: float
 
-    @property
-    def kick_past_band(self):
-        return self.kick_end > self.band_switch
-
 
 def schedule(halves):
-    """HOLD for HOLD_CYCLES, KUP from the next falling edge for halves half cycles, the band parked for KICK_SLOT
-    cycles more and the counting window SETTLE_CYCLES after the band switch, as lyncet_ctrl runs a trial."""
+    """HOLD for HOLD_CYCLES, KUP from the next falling edge for halves half cycles, the band parked for the kick's
+    slot and the counting window SETTLE_CYCLES after the band switch, as lyncet_ctrl runs a trial."""
     if isinstance(halves, bool) or not isinstance(halves, (int, np.integer)) or halves < 1:
         raise ValueError(f"a kick is a whole number of at least one half cycle, not {halves!r}")
     hold_end = calibrate.HOLD_CYCLES * PERIOD
     kick_start = hold_end + HALF
     kick_end = kick_start + halves * HALF
-    band_switch = (calibrate.HOLD_CYCLES + calibrate.KICK_SLOT) * PERIOD
+    band_switch = (calibrate.HOLD_CYCLES + calibrate.kick_slot(halves)) * PERIOD
     window_start = band_switch + calibrate.SETTLE_CYCLES * PERIOD
-    if kick_end > window_start:
-        raise ValueError(f"a kick of {halves} half cycles ends at {kick_end * 1e9:g} ns, after the counting window "
-                         f"starts at {window_start * 1e9:g} ns")
     window_end = window_start + WINDOW_S
     return Schedule(int(halves), hold_end, kick_start, kick_end, band_switch, window_start, window_end,
                     window_end + TAIL_S)
@@ -257,14 +250,11 @@ def main():
     plan = schedule(halves)
     print(f"kick reach: corner {corner}, {temperature} C, {vdd:g} V, ICODE {calibrate.ICODE_MEASURE}, PCODE "
           f"{calibrate.PCODE_MEASURE}, UP and DN off", flush=True)
-    print(f"kick reach: HOLD_CYCLES {calibrate.HOLD_CYCLES}, KICK_SLOT {calibrate.KICK_SLOT}, SETTLE_CYCLES "
-          f"{calibrate.SETTLE_CYCLES}, upward limit {calibrate.KICK_LIMIT}, this trial {halves} half cycles", flush=True)
+    print(f"kick reach: HOLD_CYCLES {calibrate.HOLD_CYCLES}, slot {calibrate.kick_slot(halves)}, SETTLE_CYCLES "
+          f"{calibrate.SETTLE_CYCLES}, upward limit {calibrate.KICK_UP_LIMIT}, this trial {halves} half cycles", flush=True)
     print(f"kick reach: HOLD falls at {plan.hold_end * 1e9:g} ns, KUP from {plan.kick_start * 1e9:g} to "
           f"{plan.kick_end * 1e9:g} ns, band 15 to 0 at {plan.band_switch * 1e9:g} ns, DIVCK counted from "
           f"{plan.window_start * 1e9:g} to {plan.window_end * 1e9:g} ns", flush=True)
-    if plan.kick_past_band:
-        print(f"kick reach: the kick runs {(plan.kick_end - plan.band_switch) * 1e9:g} ns past the band switch",
-              flush=True)
 
     # run one kick trial on transistors
     log = spice.run(deck(header, netlist, vdd, plan), folder, "kick", outputs=[TRACE])

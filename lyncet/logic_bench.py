@@ -198,20 +198,21 @@ def ideal_codes(parameters, entry):
 
 def decode_entry(ratio, word):
     """A table entry from the controller's read port: valid, KICK, BAND, PCODE and ICODE from the top."""
-    kick = (word >> 12) & 31
-    return calibrate.Entry(ratio, (word >> 8) & 15, (word >> 4) & 15, word & 15, kick - 32 if kick >= 16 else kick,
-                           bool((word >> 17) & 1))
+    kick = (word >> 12) & 63
+    return calibrate.Entry(ratio, (word >> 8) & 15, (word >> 4) & 15, word & 15, kick - 64 if kick >= 32 else kick,
+                           bool((word >> 18) & 1))
 
 
 def calibration_cycles(ratios):
     """A bound on the cycles that start-up and calibration can take: every kick search at its longest."""
     c = calibrate
-    lead = c.HOLD_CYCLES + c.KICK_SLOT + c.SETTLE_CYCLES
+    longest = c.KICK_UP_LIMIT + c.CENTRE_HALVES
+    lead = c.HOLD_CYCLES + c.kick_slot(longest) + c.SETTLE_CYCLES
     band = 5 * (c.SETTLE_CYCLES + c.BAND_WINDOW + 1)
-    kicks = 2 * c.KICK_LIMIT * (lead + c.KICK_WINDOW + 1)
+    kicks = 2 * max(c.KICK_UP_LIMIT, c.KICK_DOWN_LIMIT) * (lead + c.KICK_WINDOW + 1)
     gain = 3 * (lead + c.GAIN_WINDOW + 1)
     integral = 3 * c.INTEGRAL_PARTS * (lead + c.INTEGRAL_WINDOW // c.INTEGRAL_PARTS + 1)
-    flags = 3 * (c.HOLD_CYCLES + c.FLAG_SLOT + c.SETTLE_CYCLES + 1)
+    flags = 3 * (c.HOLD_CYCLES + c.FLAG_SLOT + c.margin_delay(longest) + c.SETTLE_CYCLES + 1)
     per_ratio = band + kicks + gain + integral + c.PICK_CYCLES + flags
     return c.BIAS_CYCLES + c.DIVIDER_CYCLES + per_ratio * len(ratios) + 64
 
@@ -305,7 +306,7 @@ RUNS = [
     Run("ss_hot", "normal", "ss_hot", (24, 32), checks="r1,r3", twin=True),
     Run("ff_cold", "normal", "ff_cold", (16, 18), checks="r3,p2"),
     Run("t4_drawn_steps", "normal", "tt", (16, 32), checks="p2", pump_p="drawn"),
-    Run("unreachable", "unreachable", "tt", (31, 32), table="unreachable"),
+    Run("unreachable", "unreachable", "tt", (31, 32), table="unreachable", twin=True),
     Run("r2_pinned", "pinned", "tt", (16, 16)),
     *(Run(f"r6_leakage_{sign}{abs(amount)}", "leakage", "ss_hot", (LEAKAGE_LOW, LEAKAGE_HIGH), leakage_a=amount)
       for amount in (22e-9, -22e-9, 67e-9, -67e-9) for sign in ["+" if amount > 0 else "-"]),

@@ -483,6 +483,8 @@ async def unreachable_case(dut, record):
     parameters, ratios, harness, table, _ = await start_calibrated(dut, record)
     if table is None:
         return
+    if os.environ.get("LYNCET_TWIN"):
+        check_twin(record, parameters, ratios, table, harness.calibration_pins)
     record.check("calibration fails and raises CAL_FAIL",
                  bool(int(dut.cal_fail.value)) and not table[calibrate.RATIO_HIGH].valid, table_text(table))
     await harness.run(200)

@@ -32,7 +32,7 @@ module lyncet_ctrl
   output logic       locked,
   output logic       refused,
   output logic [5:0] ratio,
-  output logic [17:0] read_entry
+  output logic [18:0] read_entry
 );
 
   localparam int ENTRIES = RATIO_HIGH - RATIO_LOW + 1;
@@ -55,6 +55,33 @@ module lyncet_ctrl
   if (PICK_CYCLES < BIN_EDGES + 1) begin : g_pick_check
     $error("PICK_CYCLES (%0d) leaves no room for %0d bin edges", PICK_CYCLES, BIN_EDGES);
   end
+
+  // Kick trials, the longest kick's slot with the closing count, and the longest read must fit their registers
+  localparam int LONGEST_KICK = KICK_UP_LIMIT + CENTRE_HALVES;
+  if (KICK_UP_LIMIT > 30 || KICK_DOWN_LIMIT > 15 || (LONGEST_KICK + 2) / 2 + 1 > 14 || KICK_SLOT > 14
+      || FLAG_SLOT + (LONGEST_KICK + 4) / 2 - (MARGIN_CYCLE - HOLD_CYCLES) > 15) begin : g_kick_check
+    $error("kick limits %0d and %0d do not fit the slot, close and read registers", KICK_UP_LIMIT,
+           KICK_DOWN_LIMIT);
+  end
+
+  // Half cycles of a signed kick
+  function automatic logic [4:0] kick_halves(input logic signed [5:0] kick);
+    return kick < 6'sd0 ? 5'(-kick) : 5'(kick);
+  endfunction
+
+  // Slot that parks the band until a cycle after the kick has ended
+  function automatic logic [3:0] kick_slot(input logic signed [5:0] kick);
+    logic [4:0] needed;
+    needed = 5'((6'(kick_halves(kick)) + 6'd2) >> 1) + 5'd1;
+    return needed > 5'(KICK_SLOT) ? 4'(needed) : 4'(KICK_SLOT);
+  endfunction
+
+  // Delay of a read's margin behind a reach longer than MARGIN_CYCLE allows for
+  function automatic logic [3:0] margin_delay(input logic signed [5:0] kick);
+    logic [4:0] needed;
+    needed = 5'((6'(kick_halves(kick)) + 6'd4) >> 1);
+    return needed > 5'(MARGIN_CYCLE - HOLD_CYCLES) ? 4'(needed - 5'(MARGIN_CYCLE - HOLD_CYCLES)) : 4'd0;
+  endfunction
 
   // FB cycle counter in the FB domain
   logic [3:0] fb_binary, fb_gray;
@@ -102,7 +129,7 @@ module lyncet_ctrl
   logic [3:0] table_band [ENTRIES];
   logic [3:0] table_pcode [ENTRIES];
   logic [3:0] table_icode [ENTRIES];
-  logic signed [4:0] table_kick [ENTRIES];
+  logic signed [5:0] table_kick [ENTRIES];
   logic [ENTRIES-1:0] table_valid;
 
   // Controller state
@@ -143,7 +170,7 @@ module lyncet_ctrl
   logic last_part;
   logic signed [5:0] centred, centred_kick;
   logic [4:0] reach, first_reach;
-  logic signed [4:0] final_kick;
+  logic signed [5:0] final_kick;
   logic final_reached;
   logic [1:0] flag_read;
   logic flagged;
@@ -185,13 +212,13 @@ module lyncet_ctrl
   logic signed [3:0] n_margin;
   logic [3:0] n_icode;
   logic n_start_op, n_finish;
-  logic [10:0] lead, op_last, n_lead, n_offset;
+  logic [10:0] lead, op_last, n_lead, n_offset, n_margin_cycle;
 
   // Decision inputs
   logic op_done, crossed, kept;
   logic [4:0] n_kick_low, n_kick_high;
   logic n_galloping, kick_done;
-  logic [4:0] next_trial, kick_found;
+  logic [4:0] next_trial, kick_found, kick_limit;
   logic [11:0] n_low_count, n_high_count, low_distance, high_distance;
   logic [3:0] neighbour_band, best_band;
   logic [11:0] fast_count, slow_count, best_count, n_residual;
@@ -246,10 +273,11 @@ module lyncet_ctrl
   end
 
   // Kick search: one half cycle a trial upward; downward, gallop from one and then halve the bracket
+  assign kick_limit = upward ? 5'(KICK_UP_LIMIT) : 5'(KICK_DOWN_LIMIT);
   assign n_kick_high = crossed ? kick_trial : kick_high;
   assign n_kick_low = crossed ? kick_low : kick_trial;
   assign n_galloping = galloping && !crossed && kick_trial < 5'd8;
-  assign kick_done = upward ? crossed || kick_trial == 5'(KICK_LIMIT)
+  assign kick_done = upward ? crossed || kick_trial == kick_limit
                             : !n_galloping && n_kick_high - n_kick_low <= 5'd1;
   assign next_trial = upward ? kick_trial + 5'd1 : n_galloping ? kick_trial << 1 : (n_kick_low + n_kick_high) >> 1;
 
@@ -260,7 +288,7 @@ module lyncet_ctrl
                                                         : 12'(KICK_WINDOW) - n_low_count;
   assign high_distance = n_high_count >= 12'(KICK_WINDOW) ? n_high_count - 12'(KICK_WINDOW)
                                                           : 12'(KICK_WINDOW) - n_high_count;
-  assign kick_found = n_kick_high <= 5'(KICK_LIMIT) && high_distance < low_distance ? n_kick_high : n_kick_low;
+  assign kick_found = n_kick_high <= kick_limit && high_distance < low_distance ? n_kick_high : n_kick_low;
 
   // PCODE bins
   always_comb begin
@@ -480,10 +508,15 @@ module lyncet_ctrl
         n_park = n_upward;
         n_kick = n_upward ? 6'sd1 : -6'sd1;
       end
+
+      // Lengthen a kick's slot and a read's lead-in behind a long kick
+      if (n_margin != 4'sd0) n_slot = 4'(FLAG_SLOT) + margin_delay(n_kick);
+      else if (n_slot == 4'(KICK_SLOT)) n_slot = kick_slot(n_kick);
     end
   end
 
   assign n_lead = (n_hold_all ? 11'd0 : 11'(n_hold_cycles)) + 11'(n_slot) + 11'(SETTLE_CYCLES);
+  assign n_margin_cycle = 11'(MARGIN_CYCLE) + 11'(margin_delay(n_kick));
   assign n_offset = n_start_op ? 11'd0 : op_cycle + 11'd1;
 
   // Table indices
@@ -575,7 +608,7 @@ module lyncet_ctrl
       first_reached <= 1'b0;
       flags_at_lock <= 1'b0;
       kick_low <= '0;
-      kick_high <= 5'd16;
+      kick_high <= 5'(KICK_DOWN_LIMIT + 1);
       kick_trial <= 5'd1;
       galloping <= 1'b1;
       residual_count <= '0;
@@ -664,7 +697,7 @@ module lyncet_ctrl
         op_margin <= n_margin;
         op_icode <= n_icode;
         ratio_p <= n_ratio;
-        icode_p <= n_margin != 4'sd0 && n_offset >= 11'(MARGIN_CYCLE) ? 4'(ICODE_MEASURE) : n_icode;
+        icode_p <= n_margin != 4'sd0 && n_offset >= n_margin_cycle ? 4'(ICODE_MEASURE) : n_icode;
         pcode_p <= 4'(PCODE_MEASURE);
         hold_cal <= n_hold_all || n_offset < 11'(n_hold_cycles);
         band <= n_park && n_offset < 11'(n_hold_cycles) + 11'(n_slot) ? 4'(BAND_PARK) : n_band;
@@ -675,7 +708,7 @@ module lyncet_ctrl
           kick_up <= n_kick > 6'sd0;
           kick_magnitude <= n_kick < 6'sd0 ? 5'(-n_kick) : 5'(n_kick);
         end
-        if (n_margin != 4'sd0 && n_offset == 11'(MARGIN_CYCLE)) begin
+        if (n_margin != 4'sd0 && n_offset == n_margin_cycle) begin
           kick_start <= 1'b1;
           kick_up <= n_margin > 4'sd0;
           kick_magnitude <= n_margin < 4'sd0 ? 5'(-n_margin) : 5'(n_margin);
@@ -705,12 +738,12 @@ module lyncet_ctrl
             if (kick_trial > reach) reach <= kick_trial;
             if (kick_done && step == CAL_KICK_MEASURE) begin
               centred_kick <= centred;
-              first_reached <= n_kick_low < 5'(KICK_LIMIT);
+              first_reached <= n_kick_low < kick_limit;
               first_reach <= kick_trial > reach ? kick_trial : reach;
             end
             if (kick_done && step == CAL_KICK) begin
-              final_kick <= upward ? $signed(kick_found) : -$signed(kick_found);
-              final_reached <= n_kick_low < 5'(KICK_LIMIT);
+              final_kick <= upward ? $signed({1'b0, kick_found}) : -$signed({1'b0, kick_found});
+              final_reached <= n_kick_low < kick_limit;
               flag_read <= '0;
               flagged <= 1'b0;
               search_band <= '0;
@@ -773,7 +806,7 @@ module lyncet_ctrl
           kick_low_count <= n_residual;
           kick_high_count <= n_residual;
           kick_low <= '0;
-          kick_high <= 5'd16;
+          kick_high <= n_upward ? 5'(KICK_UP_LIMIT + 1) : 5'(KICK_DOWN_LIMIT + 1);
           kick_trial <= 5'd1;
           galloping <= !n_upward;
           reach <= '0;
@@ -784,7 +817,7 @@ module lyncet_ctrl
           kick_low_count <= residual_count;
           kick_high_count <= residual_count;
           kick_low <= '0;
-          kick_high <= 5'd16;
+          kick_high <= kick_limit + 5'd1;
           kick_trial <= 5'd1;
           galloping <= !upward;
           reach <= '0;
@@ -831,14 +864,14 @@ module lyncet_ctrl
         if (close_cycle == 4'd1) begin
           band <= table_band[lowest_index];
           hold_half_p <= 1'b1;
-          if (table_kick[lowest_index] != 5'sd0) begin
+          if (table_kick[lowest_index] != 6'sd0) begin
             kick_start <= 1'b1;
-            kick_up <= table_kick[lowest_index] > 5'sd0;
-            kick_magnitude <= table_kick[lowest_index] < 5'sd0 ? 5'(-table_kick[lowest_index])
+            kick_up <= table_kick[lowest_index] > 6'sd0;
+            kick_magnitude <= table_kick[lowest_index] < 6'sd0 ? 5'(-table_kick[lowest_index])
                                                                : 5'(table_kick[lowest_index]);
           end
         end
-        if (close_cycle == 4'(KICK_SLOT + 1)) begin
+        if (close_cycle == kick_slot(table_kick[lowest_index]) + 4'd1) begin
           pfden <= 1'b1;
           cal_done <= 1'b1;
           state <= ST_RUN;
@@ -863,10 +896,10 @@ module lyncet_ctrl
           if (table_band[present_index] != band) begin
             band <= table_band[present_index];
             hold_half_p <= 1'b1;
-            if (table_kick[present_index] != 5'sd0) begin
+            if (table_kick[present_index] != 6'sd0) begin
               kick_start <= 1'b1;
-              kick_up <= table_kick[present_index] > 5'sd0;
-              kick_magnitude <= table_kick[present_index] < 5'sd0
+              kick_up <= table_kick[present_index] > 6'sd0;
+              kick_magnitude <= table_kick[present_index] < 6'sd0
                                 ? 5'(-table_kick[present_index])
                                 : 5'(table_kick[present_index]);
             end

@@ -127,6 +127,29 @@ def test_ring_out_of_reach_is_invalid():
     assert table.failed
 
 
+@pytest.mark.parametrize("halves, upward, kick, reached", [
+    (19.5, True, (19, 20), True),
+    (calibrate.KICK_UP_LIMIT + 1.5, True, (calibrate.KICK_UP_LIMIT,), False),
+    (9.5, False, (-9, -10), True),
+    (calibrate.KICK_DOWN_LIMIT + 1.5, False, (-calibrate.KICK_DOWN_LIMIT,), False),
+])
+def test_kick_search_reaches_its_own_limit_in_each_direction(halves, upward, kick, reached):
+    parameters = stand_in()
+    pumps = parameters.pumps
+    step = pumps.ii(calibrate.ICODE_MEASURE) * calibrate.HALF / pumps.ci_f
+    lock = parameters.table.lock_vi(1, 32 * model.FREF)
+    preset = lock - halves * step if upward else lock + halves * step
+    calibration = calibrate.Calibration(replace(parameters, vi_preset=preset, vi_low=0.0, vi_high=5.0), [32])
+    calibration.start_up()
+    residual = round(calibrate.BAND_WINDOW * parameters.table.frequency(1, preset) / (32 * model.FREF))
+    found, found_reached, reach = calibration.kick_search(32, "kick_measure", 1, calibrate.ICODE_MEASURE, upward,
+                                                          residual)
+    print(f"lock {lock:.4f} V, preset {preset:.4f} V, {halves} half cycles away: kick {found}, reached "
+          f"{found_reached}, largest trial {reach}")
+    assert found in kick
+    assert found_reached is reached
+
+
 def test_window_counts_fb_edges_two_cycles_back():
     pins = calibrate.Pins(stand_in())
     pins.fb_edges = [(index + 0.25) * PERIOD for index in range(40)]
@@ -184,7 +207,7 @@ def test_closing_at_the_lowest_ratio():
     table = calibrate.CodeTable({16: calibrate.Entry(16, 11, 3, 4, -3, True)})
     last = model.Controls(ratio=32, band=1, pcode=0, icode=4, enable=False, hold=True, force=1)
     steps = calibrate.closing_controls(table, last)
-    assert sum(duration for duration, _ in steps) == pytest.approx(calibrate.CLOSE_CYCLES * PERIOD)
+    assert sum(duration for duration, _ in steps) == pytest.approx((calibrate.KICK_SLOT + 2) * PERIOD)
     assert not any(controls.enable for _, controls in steps)
     first, codes, held, kick, rest = (controls for _, controls in steps)
     assert (first.ratio, first.band, first.force, first.hold) == (32, 1, 0, False)
@@ -194,10 +217,36 @@ def test_closing_at_the_lowest_ratio():
     assert (rest.force, rest.kick, rest.band) == (0, 0, 11)
 
 
+def test_closing_waits_for_the_longest_kick():
+    table = calibrate.CodeTable({16: calibrate.Entry(16, 11, 3, 4, calibrate.KICK_UP_LIMIT, True)})
+    last = model.Controls(ratio=32, band=1, pcode=0, icode=4, enable=False, hold=True)
+    steps = calibrate.closing_controls(table, last)
+    print(f"closing after a kick of {calibrate.KICK_UP_LIMIT} half cycles: {len(steps)} steps, "
+          f"{sum(duration for duration, _ in steps) / PERIOD:.1f} cycles")
+    assert sum(duration for duration, _ in steps) == pytest.approx(calibrate.CLOSE_CYCLES * PERIOD)
+    assert steps[3][1].kick == 1 and steps[3][0] == pytest.approx(calibrate.KICK_UP_LIMIT * PERIOD / 2)
+    assert steps[-1][0] >= PERIOD
+
+
+@pytest.mark.parametrize("kick, slot", [(1, 10), (17, 10), (18, 11), (19, 11), (23, 13), (-25, 14)])
+def test_kick_slot_parks_the_band_a_cycle_past_the_kick(kick, slot):
+    assert calibrate.kick_slot(kick) == slot
+    # the kick runs from half a cycle after HOLD and must end a cycle before the band leaves its park
+    assert 0.5 + abs(kick) / 2 + 1 <= calibrate.kick_slot(kick)
+
+
+@pytest.mark.parametrize("kick, delay", [(0, 0), (17, 0), (-17, 0), (18, 1), (19, 1), (25, 4)])
+def test_margin_follows_a_long_reach(kick, delay):
+    assert calibrate.margin_delay(kick) == delay
+    start = calibrate.MARGIN_CYCLE + delay - calibrate.HOLD_CYCLES
+    assert 0.5 + abs(kick) / 2 + 1 <= start
+
+
 # Flag reads past the windows
 
 @pytest.mark.parametrize("icode, kick, margin, flag", [(14, 5, calibrate.FLAG_UP_HALVES, "vi_high"),
-                                                    (0, -3, -calibrate.FLAG_DOWN_HALVES, "vi_low")])
+                                                    (0, -3, -calibrate.FLAG_DOWN_HALVES, "vi_low"),
+                                                    (0, 25, calibrate.FLAG_UP_HALVES, "vi_high")])
 def test_flag_read_kicks_past_the_trial_and_sees_its_last_half(icode, kick, margin, flag):
     parameters = stand_in()
     calibration = calibrate.Calibration(parameters, [24])
@@ -214,7 +263,8 @@ def test_flag_read_kicks_past_the_trial_and_sees_its_last_half(icode, kick, marg
         seen.clear()
         calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, icode=icode,
                                                   hold_cycles=calibrate.HOLD_CYCLES, kick=kick,
-                                                  slot=calibrate.FLAG_SLOT, margin=margin))
+                                                  slot=calibrate.FLAG_SLOT + calibrate.margin_delay(kick),
+                                                  margin=margin))
         kicks = [(controls.icode, controls.kick) for controls in seen if controls.kick]
         print(f"{flag} {level + outward * offset:.4f} V, VI {pins.loop.state.vi:.4f} V, kicks {kicks}")
         assert pins.loop.state.vi == pytest.approx(level, abs=1e-6)
@@ -223,11 +273,17 @@ def test_flag_read_kicks_past_the_trial_and_sees_its_last_half(icode, kick, marg
         assert any(pins.synchronised_flags(pins.cycle)) is raised
 
 
-def test_flag_read_refuses_a_kick_into_its_margin():
+def test_flag_read_refuses_a_lead_in_short_of_its_margin():
     calibration = calibrate.Calibration(stand_in(), [24])
+    kick = 2 * (calibrate.MARGIN_CYCLE - calibrate.HOLD_CYCLES) - 2
     with pytest.raises(ValueError):
         calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES,
-                                                  kick=18, slot=calibrate.FLAG_SLOT, margin=3))
+                                                  kick=kick, slot=calibrate.FLAG_SLOT, margin=3))
+    with pytest.raises(ValueError):
+        calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES + 3,
+                                                  kick=17, slot=calibrate.FLAG_SLOT, margin=3))
+    calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES, kick=kick,
+                                              slot=calibrate.FLAG_SLOT + calibrate.margin_delay(kick), margin=3))
 
 
 def test_flag_margins_make_50_mv_at_every_corner():

@@ -59,7 +59,7 @@ def joined(*parts):
 def test_halves_come_from_the_row_or_the_limit(monkeypatch):
     print("checking kick_halves from SIGNOFF_KICK_HALVES and from the limit")
     monkeypatch.delenv("SIGNOFF_KICK_HALVES", raising=False)
-    assert kick_reach.halves_setting() == calibrate.KICK_LIMIT
+    assert kick_reach.halves_setting() == calibrate.KICK_UP_LIMIT
     for text, value in (("21", 21), ("18.0", 18)):
         monkeypatch.setenv("SIGNOFF_KICK_HALVES", text)
         assert kick_reach.halves_setting() == value
@@ -82,9 +82,9 @@ def test_schedule_follows_the_constants(halves):
     assert plan.hold_end == pytest.approx(calibrate.HOLD_CYCLES * PERIOD)
     assert plan.kick_start == pytest.approx((calibrate.HOLD_CYCLES + 0.5) * PERIOD)
     assert plan.kick_end - plan.kick_start == pytest.approx(halves * HALF)
-    assert plan.band_switch == pytest.approx((calibrate.HOLD_CYCLES + calibrate.KICK_SLOT) * PERIOD)
-    assert plan.window_start == pytest.approx(
-        (calibrate.HOLD_CYCLES + calibrate.KICK_SLOT + calibrate.SETTLE_CYCLES) * PERIOD)
+    slot = {1: 10, 15: 10, 23: 13}[halves]
+    assert plan.band_switch == pytest.approx((calibrate.HOLD_CYCLES + slot) * PERIOD)
+    assert plan.window_start == pytest.approx((calibrate.HOLD_CYCLES + slot + calibrate.SETTLE_CYCLES) * PERIOD)
     assert plan.window_end - plan.window_start == pytest.approx(600e-9)
     assert plan.window_end < plan.stop <= plan.window_end + 2e-9
 
@@ -102,12 +102,12 @@ def test_schedule_refuses_a_kick_that_is_not_whole(halves):
         kick_reach.schedule(halves)
 
 
-def test_schedule_refuses_a_kick_into_the_window():
-    longest = 2 * (calibrate.KICK_SLOT + calibrate.SETTLE_CYCLES) - 1
-    print(f"checking that {longest} half cycles fit before the window and {longest + 1} do not")
-    kick_reach.schedule(longest)
-    with pytest.raises(ValueError, match="counting window"):
-        kick_reach.schedule(longest + 1)
+def test_band_leaves_its_park_a_cycle_after_every_kick():
+    for halves in range(1, 31):
+        plan = kick_reach.schedule(halves)
+        assert plan.band_switch - plan.kick_end >= PERIOD - 1e-15
+        if calibrate.kick_slot(halves) > calibrate.KICK_SLOT:
+            assert plan.band_switch - plan.kick_end < 2 * PERIOD
 
 
 # Deck
@@ -135,7 +135,7 @@ def test_deck_times_the_pins_from_the_constants(tmp_path, halves):
     for bit in range(4):
         band = pwl_points(deck, f"band{bit}")
         assert band[0] == (0.0, pytest.approx(VDD))
-        assert moves(band) == [(pytest.approx((calibrate.HOLD_CYCLES + calibrate.KICK_SLOT) * PERIOD), -1,
+        assert moves(band) == [(pytest.approx((calibrate.HOLD_CYCLES + calibrate.kick_slot(halves)) * PERIOD), -1,
                                 pytest.approx(edge))]
 
 

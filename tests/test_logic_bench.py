@@ -25,11 +25,13 @@ def linear_parameters(slope_per_v=0.5, ci_f=20e-12):
 
 
 def test_entry_word_decodes_every_field():
-    word = (1 << 17) | ((-3 & 31) << 12) | (5 << 8) | (9 << 4) | 12
+    word = (1 << 18) | ((-3 & 63) << 12) | (5 << 8) | (9 << 4) | 12
     entry = logic_bench.decode_entry(24, word)
     assert (entry.ratio, entry.band, entry.pcode, entry.icode, entry.kick, entry.valid) == (24, 5, 9, 12, -3, True)
-    entry = logic_bench.decode_entry(17, (7 << 12) | 3)
-    assert (entry.kick, entry.valid, entry.icode) == (7, False, 3)
+    entry = logic_bench.decode_entry(17, (23 << 12) | 3)
+    assert (entry.kick, entry.valid, entry.icode) == (23, False, 3)
+    entry = logic_bench.decode_entry(31, (1 << 18) | ((-17 & 63) << 12))
+    assert (entry.kick, entry.valid, entry.band) == (-17, True, 0)
 
 
 def test_ideal_codes_by_hand():
@@ -174,8 +176,8 @@ def test_hole_leaves_no_band_at_its_ratio():
 
 def test_calibration_bound_covers_the_longest_searches():
     per_ratio = logic_bench.calibration_cycles(range(16, 17)) - logic_bench.calibration_cycles(range(16, 16))
-    # 5 band windows, 30 kick trials, 3 gain windows, 12 integral parts, the pick pause and 3 flag reads
-    by_hand = 5 * 137 + 30 * 149 + 3 * 533 + 12 * 277 + 16 + 3 * 17
+    # 5 band windows, 46 kick trials, 3 gain windows, 12 integral parts, the pick pause and 3 flag reads
+    by_hand = 5 * 137 + 46 * 153 + 3 * 537 + 12 * 281 + 16 + 3 * 21
     assert per_ratio == by_hand
 
 
