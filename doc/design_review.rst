@@ -583,3 +583,9 @@ and checked the landed pump_i netlist, the crossings' notes and the controller.
      - The architecture's step now describes the landed scheme, and the datasheet's calibration steps say
        the same.
      - The logic bench's leakage cases (R6, ICODE within one step of the leakage-free code at 22 and 67 nA).
+   * - X7
+     - At ss, -40 °C, 1.71 V the upward kick search stopped after 15 half cycles with band 0 at 786 MHz, so
+       ratio 32 was refused.
+     - serious
+     - Upward limit 23; the model takes pump_i's measured preset.
+     - Own rows ``kick_reach`` and ``kick_reach_cold``.

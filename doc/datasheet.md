@@ -40,6 +40,9 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
 2. KICK: a short search for the half cycles of KUP or KDN, at ICODE 0, that take VI from its preset to the
    lock point. ICODE 0 is used rather than the middle code because its half cycle moves VI about 25 mV
    instead of 45 mV, so the gain windows below sit nearer the lock point. Each trial starts from the preset.
+   Upward trials add one half cycle at a time, up to 23, with the band parked at 15 until a cycle after the
+   kick has ended. Downward trials gallop through 1, 2, 4 and 8 half cycles and then halve the bracket, up to
+   15. A ratio whose 128-cycle count does not cross its target within those limits is marked invalid.
 3. Proportional gain at the lock point: three 512-cycle windows (A, B, C), each started from the preset with
    the KICK of step 2, with FDN holding pump_p on at PCODE 0 in B alone. P = A + C - 2B counts twice the
    proportional gain where the loop will run, with VI's leakage drift cancelled, and sets PCODE against 16
@@ -52,9 +55,9 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
    the ICODE bin by comparing Q·ICODE_FACTORS[k] with G² >> 18, one bin edge a cycle over a 16-cycle pause
    with VI held at the preset. Both weight tables come from the pump deck's code currents, recorded by `make
    ring-tables`. KICK is then found again at the stored ICODE.
-5. Flag reads: three 17-cycle reads, with the band parked at 15, kick VI to the farthest level that the
-   windows reached and then 3 half cycles of KUP or 4 of KDN further at ICODE 0 (50 mV or more at every
-   corner). A VILO or VIHI raised at any read marks the ratio invalid, so every calibration window stays at
+5. Flag reads: three reads of 17 cycles (up to 21 behind a reach of more than 17 half cycles), with the band
+   parked at 15, kick VI to the farthest level that the windows reached and then 3 half cycles of KUP or 4 of
+   KDN further at ICODE 0 (50 mV or more at every corner). A VILO or VIHI raised at any read marks the ratio invalid, so every calibration window stays at
    least 50 mV inside the flags.
 
 KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
@@ -94,14 +97,14 @@ and VIHI low. A window that differs by two or more, or a VI flag held for a whol
 | locked | out | 1 | lock detector |
 | refused | out | 1 | the last request is out of range or its path crosses an invalid ratio |
 | ratio | out | 6 | present ratio |
-| read_entry | out | 18 | code table entry at read_ratio |
+| read_entry | out | 19 | code table entry at read_ratio |
 
 ### Code table entry
 
 | Bits | Field | Meaning |
 |---|---|---|
-| 17 | valid | the ratio calibrated within every code range and VI limit |
-| 16:12 | KICK | signed half cycles of integral pump after a band change, -15 to 15 |
+| 18 | valid | the ratio calibrated within every code range and VI limit |
+| 17:12 | KICK | signed half cycles of integral pump after a band change, -15 to 23 |
 | 11:8 | BAND | ring band, 0 fastest |
 | 7:4 | PCODE | proportional pump code |
 | 3:0 | ICODE | integral pump code |
@@ -386,7 +389,8 @@ from that bench's run on commit 5b554e2 (46 CPU minutes).
 | Highest output frequency from 5 ns after BAND switches | 771.9 MHz | 770.4 MHz |
 | Settled phase, FB - REF | -31.9 ps | +0.3 ps |
 
-The transistor loop relocks 0.4 us later than the model because HOLD presets VI to 0.859 V rather than 0.85 V,
+The transistor loop relocks 0.4 us later than the model because in that run the model held VI's preset at
+0.85 V where HOLD presets it to 0.859 V (the model now takes the circuit's preset, and the run was not repeated),
 the KDN half cycle moves VI 32.0 mV rather than the model's 36.7 mV, and VMID dips about 3.5 mV after HOLD and
 recovers in about 0.6 us, while the model holds VMID ideal. Read at each instant's VI and VP, the tuning table
 gives the measured ring frequency within 0.8 MHz from 80 ns after the step. The 802.7 MHz period is the one in
