@@ -31,7 +31,7 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 23 Dec on commit 71c6c92 (`signoff run` of
+Every figure comes from the clean-clone CI run of 24 Dec on commit 5a1a30b (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
@@ -40,11 +40,11 @@ run at every corner from a 1 ns phase step until the step has settled.
 | lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
 | lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -22.7 ps, agreement 6.5 %, 0 count errors) | | | lock, ratio 31 | met |
 | lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.48 us) | 1 (0.12 us) | lock | met |
-| static_phase_error (S) | ±100 ps | -16.8 ps | +6.9 ps | -58.9 ps | lock | met |
-| model_agreement (S against M) | ≤ 20 % | 6.2 % | 4.4 % | 9.9 % | lock | met |
-| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.016 % | -0.093 % | +0.086 % | lock | met |
+| static_phase_error (S) | ±100 ps | -16.8 ps | +5.9 ps | -51.4 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 6.2 % | 4.3 % | 8.8 % | lock | met |
+| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.016 % | -0.093 % | +0.071 % | lock | met |
 | lock_count, ring count errors in every cycle (S, own row) | 0 | 0 | 0 | 0 | lock | met |
-| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 5.01 mW | 4.74 mW | 5.55 mW | lock | met |
+| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.60 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | ring | met |
 | range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 327.4 MHz | ring_floor | met |
 | range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1066.8 MHz | 904.8 MHz | 1257.6 MHz | ring | met |
@@ -73,39 +73,43 @@ run at every corner from a 1 ns phase step until the step has settled.
 | pump_i_forced_match, KDN against KUP (S, own row) | ±5 % | +1.9 % | +1.8 % | +2.3 % | pump_i | met |
 | pump_i_pulse_match, down against up charge per pulse (S, own row) | ±5 % | -15.1 % | -9.0 % | -22.2 % | pump_i | open |
 | pump_i_leakage_hot_low, onto Ci at ff, 125 C, 1.71 V, ICODE 3 (S, own row) | ±10 nA | | | +1.42 nA | pump_i | met |
-| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.85 to 1.98 MHz | 1.84 to 1.97 MHz | 1.85 to 1.97 MHz | loop | met |
-| phase_margin, every ratio (M) | ≥ 55 deg | 59.9 deg | 59.0 deg | 61.0 deg | loop | met |
-| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 56.8 deg | 55.9 deg | 57.9 deg | loop | met |
+| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.95 MHz | 1.85 to 1.98 MHz | loop | met |
+| phase_margin, every ratio (M) | ≥ 55 deg | 60.5 deg | 59.0 deg | 61.0 deg | loop | met |
+| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 57.5 deg | 55.8 deg | 58.0 deg | loop | met |
 | phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 59.0 deg | | loop_margin | met |
-| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.80 to 0.92 V | 0.78 to 1.08 V | 0.79 to 0.90 V | loop | met |
-| vi_flag_margin, lock points to VILO and VIHI (M, own row) | ≥ 50 mV | 327.7 mV | 102.8 mV | 320.7 mV | loop | met |
-| window_flag_margin, calibration counting windows to VILO and VIHI (M, own row) | ≥ 50 mV | 285.4 mV | 70.2 mV | 253.7 mV | loop | met |
-| relock, every one-ratio step (M) | ≤ 2 us | 1.52 us | 1.56 us | 1.48 us | loop | met |
-| relock_trim_corners (M, own row) | ≤ 2 us | 1.88 us | 1.96 us | 1.88 us | loop | met |
-| step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 894.6 MHz | 873.3 MHz | 919.4 MHz | loop | met |
-| step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 17.5 % | 14.1 % | 19.9 % | loop | missed, gates nothing |
+| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.93 V | loop | met |
+| vi_flag_margin, lock points to VILO and VIHI (M, own row) | ≥ 50 mV | 327.7 mV | 102.8 mV | 348.0 mV | loop | met |
+| window_flag_margin, calibration counting windows to VILO and VIHI (M, own row) | ≥ 50 mV | 276.2 mV | 61.2 mV | 280.2 mV | loop | met |
+| relock, every one-ratio step (M) | ≤ 2 us | 1.56 us | 1.52 us | 1.52 us | loop | met |
+| relock_trim_corners (M, own row) | ≤ 2 us | 1.96 us | 1.92 us | 1.92 us | loop | met |
+| step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 894.6 MHz | 873.7 MHz | 894.8 MHz | loop | met |
+| step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 18.0 % | 15.1 % | 23.0 % | loop | missed, gates nothing |
 | calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
-| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.3 ps | loop | met |
-| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.52 us, 11.5 ps | 1.56 us, 10.6 ps | 1.48 us, 12.3 ps | loop | missed, gate nothing |
+| kick_reach and kick_reach_cold, band 0 after the upward kick search's last trial, ss_hot and ss with -40 C (S, own rows) | ≥ 800 MHz | | 853.5 MHz, 848.6 MHz | | kick_reach | met |
+| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.0 ps | loop | met |
+| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.56 us, 11.5 ps | 1.52 us, 10.6 ps | 1.52 us, 12.0 ps | loop | missed, gate nothing |
 | logic_bench, failed checks (M around Icarus) | 0 | 7, listed misses of three cases | | | logic | open |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
-| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.54 ns | | | flow | met |
-| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.144 ns | | | flow | met |
+| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.61 ns | | | flow | met |
+| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.136 ns | | | flow | met |
 | logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
-| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.19 mW | | | flow | printed |
-| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.20 mW | | | lock, flow | met |
+| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.27 mW | | | flow | printed |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.28 mW | | | lock, flow | met |
 
 The two open rows are on `signoff/pending` with their reasons: pump_i's down pulses still carry 9 to 22 % less
 charge than its up pulses (five recorded attempts), and the logic bench's seven listed misses. Four are in the
 case c6_invalid_path, whose stand-in ring the flag reads refuse at ratio 17 as well as 18 and whose ratio 19
 needs more than ICODE 15. One is in t4_drawn_steps, which runs pump_p with the 3 to 11 % steps drawn before its
-unit-leg repair, so ICODE lands up to 2.1 codes under its ideal at six ratios. Two are in the ss_hot leakage
-cases with 67 nA, where three ratios land 1.2 to 1.7 codes of ICODE off their ideals. Calibration now counts
-both gains at the lock point: PCODE from three windows started from the preset with the same KICK, and ICODE
-against the squared gain that the chosen PCODE gives. The crossing rows at ff, 125 C, 1.71 V and at ss, -40 C
-run at the codes that calibration picked for ratio 32 there before that change (make crossings on 5e45983),
-and make crossings has not been rerun since. The four crossings of the specification's ranges, run outside CI with
-`make crossings`, are in the datasheet.
+unit-leg repair, so ICODE lands up to 1.7 codes under its ideal at six ratios. Two are in the ss_hot leakage
+cases with -22 and +67 nA, where ratio 27 lands 1.5 codes of ICODE off its ideal. Calibration counts both
+gains at the lock point: PCODE from three windows started from the preset with the same KICK, and ICODE
+against the squared gain that the chosen PCODE gives. The model presets VI to pump_i's own level at each
+corner (0.859, 0.823 and 0.885 V), measured by the pump deck, and the upward kick search reaches 23 half
+cycles, so ratio 32 calibrates at ss, -40 C, 1.71 V (the own rows kick_reach and kick_reach_cold, and the
+design note on the kick search's reach). The four crossings of the specification's ranges, run outside CI
+with `make crossings`, are in the datasheet; ss_cold was rerun on 14f7d5f, where calibration now refuses
+ratio 25 (on `signoff/pending`), and the other three were last run on 5e45983. The crossing rows at
+ff, 125 C, 1.71 V and at ss, -40 C run at the codes that calibration picked for ratio 32 there on 5e45983.
 
 Every open item is on `signoff/pending` with the reason for each.
 
@@ -117,16 +121,16 @@ measures FB's free-running period, whose offset from the reference period shows 
 describes the loop's own ring; the own row free_running_offset holds it within ±0.2 %. The table is taken
 with the loop's wire loads (`spice/ring_wires.spice`), pump_p idle on the bias and the loop's time step, and a
 clamp holds every open band plate, so the offset fell from +0.91 % at tt to within ±0.09 % at every corner.
-The model runs twice from the circuit's first FB error: from the table's lock point (4.9, 8.7 and 5.8 % of the
-step at tt, ss_hot and ff_cold) and from the measured free-running offset (6.0, 4.9 and 8.1 %, the figure of
+The model runs twice from the circuit's first FB error: from the table's lock point (5.0, 9.2 and 5.8 % of the
+step at tt, ss_hot and ff_cold) and from the measured free-running offset (6.2, 4.3 and 8.8 %, the figure of
 model_agreement), in the CI run above. The pump bench's static phase error, with the detector driven through
-the same REF buffers and FB flip-flop, lies within 17 ps of the lock bench's at every corner (-21.2, +5.7 and
--41.5 ps, against -11.4, +7.4 and -57.8 ps, both in the CI run above).
+the same REF buffers and FB flip-flop, lies within 10 ps of the lock bench's at every corner (-21.2, +5.7 and
+-41.5 ps, against -16.8, +5.9 and -51.4 ps, both in the CI run above).
 
 `make band-step` runs one band-changing ratio step at tt (29 to 30) on the whole transistor loop with the
 controller's pins driven through kit buffers. It relocks in 1.00 us against the model's 0.60 us for the same
-step, because HOLD's preset, the kick's charge and VMID's dip after HOLD differ from the model's (datasheet,
-Band-changing step on transistors).
+step, because the kick's charge and VMID's dip after HOLD differ from the model's, and in that run the model
+also held VI's preset 9 mV below HOLD's (datasheet, Band-changing step on transistors).
 
 ### Divider front end as drawn
 
@@ -149,41 +153,42 @@ mismatch).
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit 71c6c92 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-3388 s (56.5 minutes) on 23 Dec and exited 0: pytest (686 tests) passed, the front end's configuration gave
-SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 51 of 53 spec items met, the
-two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.20 mW) met and
-its three faults caught in 175 s.
+`bash .ci/run` on a clean clone of commit 5a1a30b (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3340 s (55.7 minutes) on 24 Dec and exited 0: pytest (779 tests) passed, the front end's configuration gave
+SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 53 of 55 spec items met, the
+two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.28 mW) met and
+its three faults caught in 164 s.
 
 signoff starts its runs in the order of the rows, and the lock rows come first, so the four whole transistor
-lock runs started within the first minutes and ended 34.7 (ss_hot), 38.8 (tt), 40.4 (tt, ratio 31) and 45.0
+lock runs started within the first minutes and ended 34.8 (ss_hot), 37.1 (tt, ratio 31), 38.7 (tt) and 43.9
 (ff_cold) minutes in. Each runs the whole loop until the model's residue of the step is below 5 ps and then
-eight judged cycles, a count of reference cycles (44 to 47) planned on the model and bounded by
+eight judged cycles, a count of reference cycles (45 to 47) planned on the model and bounded by
 `--most-cycles 56` in the configuration. The fractional spur's mismatch row runs the divider bench on 8 samples
-at every corner, 28 divider runs in all, which keep the other cores busy while the lock runs last, so each lock
-run had less of a core than before. CPU-minutes by bench in that run, from `make run-cost` (a deck's CPU is
-ngspice's own time, which is wall clock and counts as CPU only while the run has a core to itself; see the
-design note on the run cost):
+at every corner, 28 divider runs in all, which keep the other cores busy while the lock runs last. pump_i's
+four runs are listed ahead of those samples, so that the last runs to start are short ones. CPU-minutes by
+bench in that run, from `make run-cost` (a deck's CPU is ngspice's own time, which is wall clock and counts as
+CPU only while the run has a core to itself; see the design note on the run cost):
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| lock | 4 | 146.3 |
-| divider | 28 | 119.0 |
-| pump_i | 4 | 28.4 |
-| pump | 13 | 22.6 |
-| ring | 3 | 18.8 |
-| flow | 1 | 13.1 worker minutes on two threads |
-| front | 3 | 12.6 worker minutes |
-| loop | 3 | 12.0 |
-| divider_startup | 3 | 10.3 |
-| logic | 1 | 5.7 |
-| loop_margin | 2 | 5.7 |
-| pump_codes | 4 | 2.0 |
-| fault commands | 2 | 1.2 |
+| lock | 4 | 141.5 |
+| divider | 28 | 114.9 |
+| pump_i | 4 | 35.3 |
+| pump | 13 | 20.7 |
+| ring | 3 | 17.3 |
+| flow | 1 | 15.2 worker minutes on two threads |
+| front | 3 | 10.3 worker minutes |
+| loop | 3 | 10.4 |
+| divider_startup | 3 | 10.2 |
+| kick_reach | 2 | 7.5 |
+| logic | 1 | 5.4 |
+| loop_margin | 2 | 5.3 |
+| pump_codes | 4 | 1.9 |
+| fault commands | 2 | 1.3 |
 | ring_floor | 2 | 0.1 |
 
-Before the fractional spur rows, the same commands took 34.9 minutes on commit 33a69e6 (12 divider runs, lock
-runs ended 25.0 to 32.5 minutes in) and 34.6 minutes on d3f5560.
+The same commands took 56.5 minutes on commit 71c6c92, before the kick_reach rows, and 34.9 minutes on commit
+33a69e6, before the fractional spur rows (12 divider runs, lock runs ended 25.0 to 32.5 minutes in).
 
 ## Quick start
 
@@ -200,7 +205,8 @@ Other targets:
 | Command | What it does |
 |---|---|
 | `signoff sim signoff/lyncet.toml loop_margin --corner ss_hot` | the block runs, the calibration and the least phase margin over every ratio, about a minute |
-| `make ring-tables` | writes the ring tuning tables and the pump currents of the three corners into `tests/cases/`, for the logic bench |
+| `signoff sim signoff/lyncet.toml kick_reach --corner ss_hot` | one upward kick trial at the search's limit on transistors from pump_i's HOLD preset, then band 0 counted at DIVCK, at ss_hot and at ss with -40 C (about 4 CPU minutes a run); `--at kick_halves=N` runs another count of half cycles |
+| `make ring-tables` | writes the ring tuning tables, the pump currents and pump_i's VI preset of the three corners into `tests/cases/`, for the logic bench |
 | `make band-step` | one band-changing ratio step at tt (29 to 30) on the whole transistor loop, with the controller's pins driven through kit buffers, against the model's run of the same step (about 46 CPU minutes) |
 | `make model-drift` | calibrates the model at -40 C and runs it at 125 C with the codes held, and the reverse |
 | `make plot-noise`, `make plots` | the phase-noise estimate by source, the tuning curves and the lock transient |

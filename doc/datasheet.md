@@ -61,9 +61,9 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
    least 50 mV inside the flags.
 
 KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
-Calibration takes 239 to 263 us a ratio at tt, 4258.1 us for the 17 ratios of the logic bench's case tt
-(controller in Icarus around the model, commit ff1aa5e), and up to 340 us a ratio at ss_hot, where ratio 32's
-upward kick searches take the most trials.
+Calibration takes 239 to 263 us a ratio at tt, 4246.2 us for the 17 ratios of the logic bench's case tt
+(controller in Icarus around the model, clean-clone CI run of 5a1a30b), and up to 358 us a ratio at ss_hot,
+where ratio 32's upward kick searches take the most trials.
 
 Every step moves the ring down, never up, so the divider never runs faster than in band search. A ratio whose
 lock point is out of VI's reach, or whose count lies outside the code thresholds, is marked invalid and raises
@@ -141,7 +141,7 @@ to the same corner's block runs on the schematic.
 ### Rows of the specification
 
 Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
-bench that makes it. Every figure comes from the clean-clone CI run of 23 Dec on commit 71c6c92 (`signoff run`
+bench that makes it. Every figure comes from the clean-clone CI run of 24 Dec on commit 5a1a30b (`signoff run`
 of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
 with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
 end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
@@ -161,32 +161,32 @@ specification, are in the README's table.
 | divider_startup | ≤ 2 cycles | 1 | 1 | 1 | schematic | divider_startup | met |
 | reference_spur | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | schematic | pump | met |
 | static_phase_error_mismatch, 8 samples | ±100 ps | -40.1 to +2.0 ps | | | schematic | pump | met |
-| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.85 to 1.98 MHz | 1.84 to 1.97 MHz | 1.85 to 1.97 MHz | model | loop | met |
-| phase_margin, every ratio | ≥ 55 deg | 59.9 deg | 59.0 deg | 61.0 deg | model | loop | met |
-| relock, every one-ratio step | ≤ 2 us | 1.52 us | 1.56 us | 1.48 us | model | loop | met |
-| relock_stretch | ≤ 1 us | 1.52 us | 1.56 us | 1.48 us | model | loop | missed (stretch, gates nothing) |
-| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.80 to 0.92 V | 0.78 to 1.08 V | 0.79 to 0.90 V | model | loop | met |
-| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.3 ps | model | loop | met |
-| jitter_stretch (estimate) | ≤ 10 ps | 11.5 ps | 10.6 ps | 12.3 ps | model | loop | missed (stretch, gates nothing) |
+| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.95 MHz | 1.85 to 1.98 MHz | model | loop | met |
+| phase_margin, every ratio | ≥ 55 deg | 60.5 deg | 59.0 deg | 61.0 deg | model | loop | met |
+| relock, every one-ratio step | ≤ 2 us | 1.56 us | 1.52 us | 1.52 us | model | loop | met |
+| relock_stretch | ≤ 1 us | 1.56 us | 1.52 us | 1.52 us | model | loop | missed (stretch, gates nothing) |
+| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.93 V | model | loop | met |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.0 ps | model | loop | met |
+| jitter_stretch (estimate) | ≤ 10 ps | 11.5 ps | 10.6 ps | 12.0 ps | model | loop | missed (stretch, gates nothing) |
 | lock_typical, 800 MHz | locks | 1 | | | schematic | lock | met |
 | lock_phase_steps, 775 MHz | locks | 1 | | | schematic | lock, ratio 31 | met |
 | lock_corners | locks | 1 | 1 | 1 | schematic | lock | met |
-| model_agreement | ≤ 20 % | 6.2 % | 4.4 % | 9.9 % | schematic against model | lock | met |
-| static_phase_error | ±100 ps | -16.8 ps | +6.9 ps | -58.9 ps | schematic | lock | met |
-| power, analog blocks | ≤ 28 mW | 5.01 mW | 4.74 mW | 5.55 mW | schematic | lock | met |
+| model_agreement | ≤ 20 % | 6.2 % | 4.3 % | 8.8 % | schematic against model | lock | met |
+| static_phase_error | ±100 ps | -16.8 ps | +5.9 ps | -51.4 ps | schematic | lock | met |
+| power, analog blocks | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.60 mW | schematic | lock | met |
 | logic_bench | 0 failed checks | 7 | | | model around Icarus | logic | open, listed misses |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
-| logic_setup_slack | ≥ 0 ns | 3.54 ns | | | routed, slow and fast cell corners | flow | met |
-| logic_hold_slack | ≥ 0 ns | 0.144 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_setup_slack | ≥ 0 ns | 3.61 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_hold_slack | ≥ 0 ns | 0.136 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_route_violations | 0 | 0 | | | routed | flow | met |
-| logic_power | printed | 2.19 mW | | | routed, fast cell corner | flow | printed |
-| ip_power_mw (goal) | ≤ 28 mW | 7.20 mW | | | schematic and routed | lock, flow | met |
+| logic_power | printed | 2.27 mW | | | routed, fast cell corner | flow | printed |
+| ip_power_mw (goal) | ≤ 28 mW | 7.28 mW | | | schematic and routed | lock, flow | met |
 | front_window, 1 GHz (drawn front end) | ≥ 100 ps | 403.9 ps | 537.3 ps | 312.7 ps | extracted | front | met |
 | divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
 | divider_front.area_um2 | recorded | 1758.3 um2 | | | extracted | lvs | recorded |
 
 The logic bench's 7 failed checks are listed misses of three cases (c6_invalid_path, t4_drawn_steps and the
-67 nA leakage cases, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
+ss_hot leakage cases, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
 that is not met; it is on `signoff/pending` with its recorded attempts.
 
 ### Closed loop
@@ -198,25 +198,24 @@ static phase error are judged on the eight cycles after that, and the run ends t
 transistors, with the divider front end extracted from its layout. Before the detector starts, the run
 measures FB's free-running period at the preset codes and VI.
 
-From the clean-clone CI run of 23 Dec on commit 33a69e6. Every figure comes from the whole transistor run of
+From the clean-clone CI run of 24 Dec on commit 5a1a30b. Every figure comes from the whole transistor run of
 that corner, and the agreement from that run against the model.
 
 | Figure | tt, ratio 32 | tt, ratio 31 | ss_hot, ratio 32 | ff_cold, ratio 32 |
 |---|---|---|---|---|
-| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 7 | band 0, PCODE 11, ICODE 13 | band 3, PCODE 4, ICODE 1 |
-| Free-running FB offset from 40 ns, + when slow | +0.014 % | +0.053 % | -0.093 % | +0.081 % |
+| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 7 | band 0, PCODE 11, ICODE 12 | band 3, PCODE 5, ICODE 3 |
+| Free-running FB offset from 40 ns, + when slow | +0.016 % | +0.037 % | -0.093 % | +0.071 % |
 | Locked | 1 | 1 | 1 | 1 |
-| Settles to within 100 ps | 0.36 us | 0.12 us | 0.44 us | 0.12 us |
-| Static phase error | -11.4 ps | -25.0 ps | +7.4 ps | -57.8 ps |
-| Largest difference from the model started at the measured offset, share of the step | 6.0 % | 7.3 % | 4.9 % | 8.1 % |
-| Largest difference from the model started at the table's lock point | 4.9 % | 3.5 % | 8.7 % | 5.8 % |
+| Settles to within 100 ps | 0.36 us | 0.32 us | 0.48 us | 0.12 us |
+| Static phase error | -16.8 ps | -22.7 ps | +5.9 ps | -51.4 ps |
+| Largest difference from the model started at the measured offset, share of the step | 6.2 % | 6.5 % | 4.3 % | 8.8 % |
+| Largest difference from the model started at the table's lock point | 5.0 % | 3.8 % | 9.2 % | 5.8 % |
 | Ring count errors, every reference cycle | 0 | 0 | 0 | 0 |
-| Power of the analog blocks, 200 fF root, judged cycles | 4.69 mW | 4.55 mW | 4.45 mW | 5.21 mW |
-| Reference cycles run, CPU of the whole run | 45, 24.8 min | 45, 26.5 min | 44, 22.7 min | 47, 30.1 min |
+| Power of the analog blocks, 200 fF root, judged cycles | 5.01 mW | 4.86 mW | 4.73 mW | 5.60 mW |
+| Reference cycles run, CPU of the whole run | 45, 35.3 min | 45, 33.9 min | 47, 31.7 min | 45, 40.6 min |
 
-The codes are those of the calibration that counts both gains at the lock point, so ss_hot's ratio 32 runs at
-PCODE 11 where the earlier calibration, counting at the preset, gave 9. The static phase error at ff_cold lies
-near -55 ps since pump_i's repair, whose up pulses carry up to 22 % more charge than its down pulses at ff_cold
+The codes are those of the calibration that counts both gains at the lock point, from pump_i's measured
+preset. The static phase error at ff_cold lies near -50 ps since pump_i's repair, whose up pulses carry up to 22 % more charge than its down pulses at ff_cold
 (pump_i_pulse_match); the limit is ±100 ps. The pump bench, which drives the detector through the same REF
 buffers and divn's FB flip-flop at its own fixed codes, gives -21.2, +5.7 and -41.5 ps at tt, ss_hot and
 ff_cold in the same run.
@@ -289,32 +288,30 @@ one process. The tt sweep took 62 minutes on a shared host at three runs at a ti
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 23 Dec on commit 33a69e6. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 24 Dec on commit 5a1a30b. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes, HOLD and the band-change kick on pump_i alone. The trim-corner rows run the same codes with
 the pump currents moved to fc ±6 % and ωc/ωz ±15 %.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unity-gain frequency | 1.85 to 1.98 MHz | 1.84 to 1.97 MHz | 1.85 to 1.97 MHz |
-| Least phase margin | 59.9 deg | 59.0 deg | 61.0 deg |
-| Least phase margin at the trim corners (phase_margin_trim_corners, at least 55 deg) | 56.8 deg | 55.9 deg | 57.9 deg |
-| Longest relock at the trim corners (relock_trim_corners, at most 2 us) | 1.88 us | 1.96 us | 1.88 us |
-| VI at lock | 0.80 to 0.92 V | 0.78 to 1.08 V | 0.79 to 0.90 V |
-| Least distance from a lock point to VILO or VIHI (vi_flag_margin, at least 50 mV) | 327.7 mV | 102.8 mV | 320.7 mV |
-| Least distance from a calibration counting window to VILO or VIHI (window_flag_margin, at least 50 mV) | 285.4 mV | 70.2 mV | 253.7 mV |
-| Longest relock to within 100 ps | 1.52 us | 1.56 us | 1.48 us |
-| Highest output frequency during a step (step_peak, below 1000 MHz) | 894.6 MHz | 873.3 MHz | 919.4 MHz |
-| Ratio 32's codes (PCODE, ICODE) | 7, 7 | 11, 13 | 4, 1 |
+| Unity-gain frequency | 1.85 to 1.96 MHz | 1.85 to 1.95 MHz | 1.85 to 1.98 MHz |
+| Least phase margin | 60.5 deg | 59.0 deg | 61.0 deg |
+| Least phase margin at the trim corners (phase_margin_trim_corners, at least 55 deg) | 57.5 deg | 55.8 deg | 58.0 deg |
+| Longest relock at the trim corners (relock_trim_corners, at most 2 us) | 1.96 us | 1.92 us | 1.92 us |
+| VI at lock | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.93 V |
+| Least distance from a lock point to VILO or VIHI (vi_flag_margin, at least 50 mV) | 327.7 mV | 102.8 mV | 348.0 mV |
+| Least distance from a calibration counting window to VILO or VIHI (window_flag_margin, at least 50 mV) | 276.2 mV | 61.2 mV | 280.2 mV |
+| Longest relock to within 100 ps | 1.56 us | 1.52 us | 1.52 us |
+| Highest output frequency during a step (step_peak, below 1000 MHz) | 894.6 MHz | 873.7 MHz | 894.8 MHz |
+| Largest excess of a step's peak over the higher of its two frequencies (step_excess, 5 % goal) | 18.0 % | 15.1 % | 23.0 % |
+| Ratio 32's codes (PCODE, ICODE) | 7, 7 | 11, 12 | 5, 3 |
 
 Before the gains were counted at the lock point (clean-clone CI run of 1c2c974, PCODE counted at the 0.85 V
 preset and ICODE against fixed thresholds) the trim-corner margin was 56.5, 55.3 and 57.4 deg. The design notes
 on the trim-corner phase margin and on the tuning table's VI bend give the attempts and the model changes.
-| Largest excess of a step's peak over the higher of its two frequencies (step_excess, 5 % goal) | 17.0 % | 13.5 % | 19.1 % |
-| Least phase margin, codes at the trim corners (fc ±6 %, ωc/ωz ±15 %) | 56.5 deg | 55.3 deg | 57.4 deg |
-| Longest relock, codes at the trim corners | 1.88 us | 1.84 us | 1.80 us |
 
-The short bench loop_margin (block runs and calibration alone) gives the same least margin, 58.6 deg at
+The short bench loop_margin (block runs and calibration alone) gives the same least margin, 59.0 deg at
 ss_hot, in the same CI run. The highest frequency now comes in steps up inside a band, where no kick runs:
 pump_p's UP pulses lift the ring by about 100 MHz while FB catches up (the design note on the kick on pump_i
 alone). With KICK on both pumps it was 1051.0, 952.4 and 1012.5 MHz (CI run of 7970dc3).
@@ -404,16 +401,16 @@ The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring
 function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
 bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
 it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
-included yet. The loop bench of the clean-clone CI run of 33a69e6 gives 11.5, 10.6 and 12.3 ps rms at tt,
-ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.4 and 8.8 ps), the
-ring's own bias devices (5.9, 5.4 and 6.1 ps) and the bias block's IRING and VMID outputs (5.1, 5.3 and 4.9 ps);
-the ring core gives 2.7, 3.3 and 3.4 ps.
+included yet. The loop bench of the clean-clone CI run of 5a1a30b gives 11.5, 10.6 and 12.0 ps rms at tt,
+ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.4 and 8.6 ps), the
+ring's own bias devices (5.9, 5.4 and 5.8 ps) and the bias block's IRING and VMID outputs (5.1, 5.3 and 4.8 ps);
+the ring core gives 2.7, 3.3 and 3.2 ps.
 `doc/plots/phase_noise_tt.png` shows the spectrum by source at tt.
 
 ### Stretch rows (M)
 
-**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.52, 1.56 and 1.48 us
-at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of 33a69e6). A step inside a band gets
+**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.56, 1.52 and 1.52 us
+at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of 5a1a30b). A step inside a band gets
 no feed-forward, so the loop integrates the whole 25 MHz step, and a band change's kick is counted in half
 reference cycles at the stored ICODE (about 19 MHz a half cycle at ratio 32). Moving the calibration's fc and
 wc/wz targets within the bandwidth, phase-margin and code ranges gave no better than 1.40, 1.40 and 1.32 us
@@ -425,9 +422,9 @@ at 838 to 842 MHz. pump_i now has its own force pins (KUP and KDN), but the kick
 lyncet_ctrl or the model, so the row stays missed. A kick of exactly the right length would relock in 0.52 to
 0.64 us (model), and about 0.8 us with the count resolution of today's 128-cycle kick window.
 
-**Jitter of 10 ps (jitter_stretch).** The estimate is 11.5, 10.6 and 12.3 ps rms at tt, ss_hot and ff_cold
+**Jitter of 10 ps (jitter_stretch).** The estimate is 11.5, 10.6 and 12.0 ps rms at tt, ss_hot and ff_cold
 (model estimate from simulated sensitivities and device noise, reference ideal, loop bench of the clean-clone
-CI run of 33a69e6). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
+CI run of 5a1a30b). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
 12.19 ps then). The largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
 (5.8 to 5.9 ps) and the bias block's IRING and VMID outputs (4.8 to 5.5 ps). A wider loop (fc 2.1 MHz,
 wc/wz 5.25) gave 11.76, 10.84 and 11.68 ps (model, loop bench, 22 Dec) and marked ratio 32 invalid at ss_hot,
@@ -575,21 +572,22 @@ You run it with `make flow` (work folder `build/flow`) or as the `flow` bench of
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup slack, worst | 3.54 ns | slow |
-| setup slack, other corner | 3.84 ns | fast |
-| hold slack, worst | 0.144 ns | fast |
-| hold slack, other corner | 0.603 ns | slow |
+| setup slack, worst | 3.61 ns | slow |
+| setup slack, other corner | 3.87 ns | fast |
+| hold slack, worst | 0.136 ns | fast |
+| hold slack, other corner | 0.583 ns | slow |
 | routing violations after detailed routing | 0 | |
-| power, routed | 2.19 mW | fast |
-| cells | 7,901 cells with taps | |
-| cell area | 62,374 um2 with taps | |
-| die | 136,878 um2 | |
-| run time | 985 CPU seconds on two threads | |
+| power, routed | 2.27 mW | fast |
+| cells | 8,056 cells with taps | |
+| cell area | 64,398 um2 with taps | |
+| die | 141,447 um2 | |
+| run time | 1449 CPU seconds on two threads | |
 
-Every figure comes from the `flow` bench of the clean-clone CI run of 33a69e6, on the RTL that counts both
-gains at the lock point (its serial square, shared multiplier and ICODE pick add about 1,500 cells against the
-RTL of a7d8d44, which gave 1.99 mW, 6,392 cells and a die of 113,997 um2), and from the layout that this flow
-extracts with OpenRCX. The
+Every figure comes from the `flow` bench of the clean-clone CI run of 5a1a30b, on the RTL that counts both
+gains at the lock point and searches upward to 23 half cycles (the serial square, shared multiplier and ICODE
+pick added about 1,500 cells against the RTL of a7d8d44, which gave 1.99 mW, 6,392 cells and a die of
+113,997 um2, and the longer kick slots and wider KICK entries 155 more against the 7,901 of 33a69e6), and from
+the layout that this flow extracts with OpenRCX. The
 paths behind the worst slacks were not read out in that run; in the run of b6c7977 (RTL before KUP and KDN) the
 worst setup path was rst_n into the FB counter, under the one-period bound, and the worst hold path a REF
 synchroniser flip-flop to flip-flop, with 3.40 and 0.141 ns. Two more runs of that command, and one on a single
@@ -613,8 +611,10 @@ against the transistors:
 | ss_low_passives | ss | 1.71 V | 125 C | low |
 | ff_high_passives | ff | 1.89 V | -40 C | high |
 
-The figures below come from the commands of `make crossings`, run on 23 Dec on the schematics of commit
-5e45983 with the four crossings side by side on two cores each, which run `signoff sim` on
+The ss_cold column comes from `make crossings CROSSINGS=ss_cold` on commit 14f7d5f (24 Dec), and the other
+three from `make crossings` on commit 5e45983 (23 Dec, the four crossings side by side on two cores each),
+before the front end's per-phase repair, the gains counted at the lock point and the model's measured preset.
+Both run `signoff sim` on
 `signoff/crossings/lyncet.toml` and `signoff/crossings/divider_front.toml` into `build/crossings/` and gather
 every figure with `python3 -m lyncet.crossings_table`. (S) marks a figure from the schematics; in the divider,
 divider_startup and loop_margin runs the divider front end is its extracted layout, which signoff's own label
@@ -632,12 +632,12 @@ was not run at the crossings.
 | ring_open_bit_drift (ring) | ≤ 0.1 % | 0.0141 % (S), met | 0.001 % (S), met | 0.002 % (S), met | 0.002 % (S), met |
 | range_low_floor, band 15 at VI 0.45 V (ring_floor) | ≤ 400 MHz | 161.6 MHz (S), met | 355.2 MHz (S), met | 308.8 MHz (S), met | 223.1 MHz (S), met |
 | divider_corners, miscounts at 800 MHz (divider) | 0 | 0 (S), met | 0 (S), met | 0 (S), met | 0 (S), met |
-| divider_window_corners, least retimer margin (divider) | ≥ 100 ps | 471.9 ps (S), met | 362.1 ps (S), met | 486.8 ps (S), met | 284.6 ps (S), met |
-| quadrature spacing error, whole divider at 800 MHz (divider) | ≤ 10 ps | 3.7 ps (S), met | 1.9 ps (S), met | 1.2 ps (S), met | 2.9 ps (S), met |
+| divider_window_corners, least retimer margin (divider) | ≥ 100 ps | 524.9 ps (S), met | 362.1 ps (S), met | 486.8 ps (S), met | 284.6 ps (S), met |
+| quadrature spacing error, whole divider at 800 MHz (divider) | ≤ 10 ps | 3.2 ps (S), met | 1.9 ps (S), met | 1.2 ps (S), met | 2.9 ps (S), met |
 | divider_startup, cycles to a right count (divider_startup) | ≤ 2 | 1 (S), met | 2 (S), met | 1 (S), met | 1 (S), met |
-| front_window, front end alone at 1 GHz (front) | ≥ 100 ps | 470.8 ps (X), met | 360.1 ps (X), met | 485.7 ps (X), met | 281.2 ps (X), met |
-| front_clear_slack (front) | ≥ 100 ps | 162.2 ps (X), met | 382.7 ps (X), met | 169.9 ps (X), met | 501.0 ps (X), met |
-| front_quadrature (front) | ≤ 10 ps | 6.1 ps (X), met | 1.2 ps (X), met | 3.3 ps (X), met | 2.0 ps (X), met |
+| front_window, front end alone at 1 GHz (front) | ≥ 100 ps | 523.9 ps (X), met | 360.1 ps (X), met | 485.7 ps (X), met | 281.2 ps (X), met |
+| front_clear_slack (front) | ≥ 100 ps | 226.0 ps (X), met | 382.7 ps (X), met | 169.9 ps (X), met | 501.0 ps (X), met |
+| front_quadrature (front) | ≤ 10 ps | 1.1 ps (X), met | 1.2 ps (X), met | 3.3 ps (X), met | 2.0 ps (X), met |
 | reference_spur, PCODE 8 and ICODE 8 (pump) | ≤ -35 dBc | -39.39 dBc (S), met | -51.60 dBc (S), met | -40.29 dBc (S), met | -51.07 dBc (S), met |
 | static phase error, detector and pumps, PCODE 8 and ICODE 8 (pump) | ±100 ps | +11.9 ps (S), met | -15.8 ps (S), met | -3.6 ps (S), met | -54.4 ps (S), met |
 | pump_code_step, least rise from one code to the next, both pumps (pump_codes) | ≥ 2 % | 6.52 % (S), met | 5.60 % (S), met | 5.26 % (S), met | 6.29 % (S), met |
@@ -650,38 +650,43 @@ was not run at the crossings.
 | IPU, IIU (bias) | recorded | 17.9, 8.9 uA (S) | 24.3, 12.2 uA (S) | 28.2, 14.1 uA (S) | 16.6, 8.3 uA (S) |
 | VMID (bias) | recorded | 0.872 V (S) | 0.766 V (S) | 0.822 V (S) | 0.871 V (S) |
 | bias start-up from a 10 us supply ramp (bias) | recorded | 8.86 us (S) | 8.41 us (S) | 8.95 us (S) | 7.28 us (S) |
-| phase_margin_least, every ratio (loop_margin) | ≥ 55 deg | 58.05 deg (M), met | 60.34 deg (M), met | 60.05 deg (M), met | 59.18 deg (M), met |
-| ratios marked invalid by calibration (loop_margin) | 0 | 0 (M), met | 0 (M), met | 0 (M), met | 0 (M), met |
-| ratio 32's codes from calibration (loop_margin) | | band 0, PCODE 8, ICODE 13 | band 1, PCODE 5, ICODE 3 | band 0, PCODE 7, ICODE 4 | band 1, PCODE 5, ICODE 10 |
+| phase_margin_least, every ratio (loop_margin) | ≥ 55 deg | 58.85 deg (M), met | 60.34 deg (M), met | 60.05 deg (M), met | 59.18 deg (M), met |
+| ratios marked invalid by calibration (loop_margin) | 0 | 1 (M, ratio 25), missed | 0 (M), met | 0 (M), met | 0 (M), met |
+| ratio 32's codes from calibration (loop_margin) | | band 0, PCODE 10, ICODE 12 | band 1, PCODE 5, ICODE 3 | band 0, PCODE 7, ICODE 4 | band 1, PCODE 5, ICODE 10 |
 
-The crossings ss_cold and ff_hot_low are also rows of `signoff/lyncet.toml` itself, on the pump bench with ratio
-32's codes above: static_phase_error_cold and reference_spur_cold (ss_hot with -40 C, PCODE 8, ICODE 13) give
+The crossings ss_cold and ff_hot_low are also rows of `signoff/lyncet.toml` itself, on the pump bench with the
+codes that calibration picked for ratio 32 there on 5e45983: static_phase_error_cold and reference_spur_cold (ss_hot with -40 C, PCODE 8, ICODE 13) give
 +24.4 ps and -44.17 dBc, and static_phase_error_hot_low and reference_spur_hot_low (ff_cold with 125 C and
 1.71 V, PCODE 5, ICODE 3) -25.3 ps and -52.94 dBc, with pump_i's leakage onto Ci at ff, 125 C, 1.71 V +1.42 nA
 (pump_i_leakage_hot_low) and the code steps at 5.60 % there (pump_code_step_hot_low); the same runs made at the
 crossings above give the same figures. The table of `make crossings` also prints those rows at the other
 crossings, where each takes the row's own temperature, supply and codes with that crossing's process and
 passives; every one of those is met, the closest -35.82 dBc (ss with passives low, -40 C, 1.71 V, PCODE 8,
-ICODE 13, codes that calibration does not pick there).
+ICODE 13, codes that calibration does not pick there). The kick_reach bench's own row kick_reach_cold (ss_hot
+with -40 C) puts band 0 at 848.6 MHz after the upward kick search's last trial there, and the fractional spur
+at ss_cold is -52.54 dBc (divider bench, 800 MHz).
 
-Two figures miss at the crossings. Band 0 at VI 1.2 V reaches 860.7 MHz at ss_cold against the own row's
+Three figures miss at the crossings. Band 0 at VI 1.2 V reaches 860.7 MHz at ss_cold against the own row's
 880 MHz; 800 MHz still locks there below VI 1.2 V (ratio 32 at VI 1.047 V on loop_margin's calibration), and the
-ring needs headroom before it is drawn. pump_i's up and down charge per pulse differ by up to 28.5 %
-(ff_high_passives), which the spur and static-phase-error rows above absorb; both are on `signoff/pending`.
+ring needs headroom before it is drawn. At ss_cold calibration marks ratio 25 invalid: from pump_i's preset
+of 0.807 V the band search keeps band 0, the lock point lies at VI 0.711 V where band 0's VI gain is low, and
+the integral count needs more than ICODE 15. pump_i's up and down charge per pulse differ by up to 28.5 %
+(ff_high_passives), which the spur and static-phase-error rows above absorb. All three are on `signoff/pending`.
 Before the pump repairs the same crossings missed the reference spur at ss_cold and ff_hot_low (-32.00 and
 -32.25 dBc), the static phase error at ff_hot_low with ratio 32's codes (-117.5 ps), and calibration at
 ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings on commit b6c7977, 22 Dec).
 
 ## Limitations of this release
 
-- The whole transistor lock runs take 28 to 39 CPU minutes each, so CI runs each corner's once, at
+- The whole transistor lock runs take 32 to 41 CPU minutes each, so CI runs each corner's once, at
   ratio 32 (and 31 at tt). The model's agreement is judged on a 1 ns phase step only.
 - VMID's level moves with pump_p's code, so the ring in the loop still runs up to 0.08 % off its tuning
   table at the calibrated codes (+0.203 % at ff_cold, ratio 31, which no row judges).
-- A one-ratio step up inside a band, where no kick runs, takes the output up to 17.5, 14.1 and 19.9 % above
+- A one-ratio step up inside a band, where no kick runs, takes the output up to 18.0, 15.1 and 23.0 % above
   the step's higher frequency at tt, ss_hot and ff_cold, against a 5 % goal: pump_p's UP pulses lift the ring
   by about 100 MHz while FB catches up. The highest output frequency in any step stays under the divider's
-  1 GHz (894.6, 873.3 and 919.4 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of 33a69e6). A kick inside a band is not built.
+  1 GHz (894.6, 873.7 and 894.8 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of 5a1a30b). A kick
+  inside a band is not built.
 - pump_i's down charge per detector pulse lies 5 to 29 % off its up charge over VI 0.5 to 1.2 V (-15.1 % at
   tt, -22.2 % at ff_cold, -22.3 % at ss, -40 C, 1.71 V; pump_i bench, schematic of 1e5e0fd; -28.5 % at
   ff_high_passives in make crossings on 5e45983), against the 5 %
@@ -693,19 +698,23 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
   bin edge can fall either way with the ring's phase at the start of each window part, and the four parts of a
   window start at nearly the same phase, so their rounding adds up (ss_hot ratio 24 lands 1.6 codes above its
   ideal in the logic bench of cb42815).
-- The logic bench misses 7 of its checks (logic bench of cb42815). Four are in the case c6_invalid_path: with
-  the flag reads its stand-in ring marks ratio 17 invalid as well as 18, and ratio 19 needs more than ICODE 15.
-  One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 %, the ends of the spread that the pump gave
-  before its unit-leg repair: codes 5 and 7 run 4.3 and 5.1 % above the controller's weights, so ICODE lands
-  1.2 to 2.1 codes under its ideal at six ratios. Two are in the leakage cases at ss_hot: with +67 nA ratios 27 and 28, and with -67 nA ratio 30,
-  land 1.2 to 1.7 codes of ICODE off their ideals, from VI's drift within each window part. The cases are kept.
+- The logic bench misses 7 of its checks (logic bench of the clean-clone CI run of 5a1a30b). Four are in the
+  case c6_invalid_path: with the flag reads its stand-in ring marks ratio 17 invalid as well as 18, and ratio 19
+  needs more than ICODE 15. One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 %, the ends of the
+  spread that the pump gave before its unit-leg repair: codes 5 and 7 run 4.3 and 5.1 % above the controller's
+  weights, so ICODE lands 1.1 to 1.7 codes under its ideal at six ratios. Two are in the leakage cases at
+  ss_hot: with -22 nA and with +67 nA ratio 27 lands 1.5 codes of ICODE off its ideal, from VI's drift within
+  each window part and the count's quantisation. The cases are kept.
 - A band-changing step on transistors relocks 0.4 us later than the model's run of the same step (1.00 against
-  0.60 us at tt), because HOLD's preset, the kick's charge and VMID's dip after HOLD differ from the model's
+  0.60 us at tt), because the kick's charge and VMID's dip after HOLD differ from the model's, and in that run
+  the model also held a preset 9 mV below HOLD's
   (see Band-changing step on transistors).
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - At the crossings of the specification's ranges band 0 reaches only 860.7 MHz at VI 1.2 V at ss_cold,
   against the own row's 880 MHz that leaves room for the ring's layout; 800 MHz still locks there below VI
-  1.2 V. Every other row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
-- The controller's routed power, 2.19 mW at the fast cell corner with the flow's default activity, is above the
+  1.2 V. At ss_cold calibration also marks ratio 25 invalid, because its lock point in band 0 needs more
+  than ICODE 15, so a request for 625 MHz or a walk across it is refused at ss, -40 C, 1.71 V. Every other
+  row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
+- The controller's routed power, 2.27 mW at the fast cell corner with the flow's default activity, is above the
   1 mW budgeted for it; the whole IP stays far below 28 mW.
 - `signoff/pending` lists every open item.
