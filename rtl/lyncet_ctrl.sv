@@ -509,9 +509,9 @@ module lyncet_ctrl
         n_kick = n_upward ? 6'sd1 : -6'sd1;
       end
 
-      // Lengthen a kick's slot and a read's lead-in behind a long kick
+      // Lengthen a read's lead-in behind a long reach, and any kick's slot until a cycle after the kick
       if (n_margin != 4'sd0) n_slot = 4'(FLAG_SLOT) + margin_delay(n_kick);
-      else if (n_slot == 4'(KICK_SLOT)) n_slot = kick_slot(n_kick);
+      else if (n_kick != 6'sd0 && kick_slot(n_kick) > n_slot) n_slot = kick_slot(n_kick);
     end
   end
 
