@@ -31,7 +31,7 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 24 Dec on commit 5a1a30b (`signoff run` of
+Every figure comes from the clean-clone CI run of 24 Dec on commit ce90db1 (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
@@ -90,11 +90,11 @@ run at every corner from a 1 ns phase step until the step has settled.
 | relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.56 us, 11.5 ps | 1.52 us, 10.6 ps | 1.52 us, 12.0 ps | loop | missed, gate nothing |
 | logic_bench, failed checks (M around Icarus) | 0 | 7, listed misses of three cases | | | logic | open |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
-| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.61 ns | | | flow | met |
-| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.136 ns | | | flow | met |
+| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.68 ns | | | flow | met |
+| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.148 ns | | | flow | met |
 | logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
-| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.27 mW | | | flow | printed |
-| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.28 mW | | | lock, flow | met |
+| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.23 mW | | | flow | printed |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.24 mW | | | lock, flow | met |
 
 The two open rows are on `signoff/pending` with their reasons: pump_i's down pulses still carry 9 to 22 % less
 charge than its up pulses (five recorded attempts), and the logic bench's seven listed misses. Four are in the
@@ -153,14 +153,14 @@ mismatch).
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit 5a1a30b (CI=true, empty HOME, 8 cores, ../shared beside it) took
-3340 s (55.7 minutes) on 24 Dec and exited 0: pytest (779 tests) passed, the front end's configuration gave
+`bash .ci/run` on a clean clone of commit ce90db1 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3141 s (52.4 minutes) on 24 Dec and exited 0: pytest (779 tests) passed, the front end's configuration gave
 SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 53 of 55 spec items met, the
-two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.28 mW) met and
-its three faults caught in 164 s.
+two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.24 mW) met and
+its three faults caught in 146 s.
 
 signoff starts its runs in the order of the rows, and the lock rows come first, so the four whole transistor
-lock runs started within the first minutes and ended 34.8 (ss_hot), 37.1 (tt, ratio 31), 38.7 (tt) and 43.9
+lock runs started within the first minutes and ended 34.5 (ss_hot), 35.9 (tt, ratio 31), 36.2 (tt) and 40.6
 (ff_cold) minutes in. Each runs the whole loop until the model's residue of the step is below 5 ps and then
 eight judged cycles, a count of reference cycles (45 to 47) planned on the model and bounded by
 `--most-cycles 56` in the configuration. The fractional spur's mismatch row runs the divider bench on 8 samples
@@ -171,23 +171,24 @@ CPU only while the run has a core to itself; see the design note on the run cost
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| lock | 4 | 141.5 |
-| divider | 28 | 114.9 |
-| pump_i | 4 | 35.3 |
-| pump | 13 | 20.7 |
-| ring | 3 | 17.3 |
-| flow | 1 | 15.2 worker minutes on two threads |
-| front | 3 | 10.3 worker minutes |
-| loop | 3 | 10.4 |
-| divider_startup | 3 | 10.2 |
-| kick_reach | 2 | 7.5 |
-| logic | 1 | 5.4 |
-| loop_margin | 2 | 5.3 |
-| pump_codes | 4 | 1.9 |
+| lock | 4 | 135.4 |
+| divider | 28 | 109.3 |
+| pump_i | 4 | 28.9 |
+| pump | 13 | 21.6 |
+| ring | 3 | 15.7 |
+| flow | 1 | 11.7 worker minutes on two threads |
+| divider_startup | 3 | 11.3 |
+| loop | 3 | 9.4 |
+| front | 3 | 8.7 worker minutes |
+| kick_reach | 2 | 7.3 |
+| loop_margin | 2 | 5.1 |
+| logic | 1 | 4.7 |
+| pump_codes | 4 | 2.1 |
 | fault commands | 2 | 1.3 |
 | ring_floor | 2 | 0.1 |
 
-The same commands took 56.5 minutes on commit 71c6c92, before the kick_reach rows, and 34.9 minutes on commit
+The same commands took 55.7 minutes on commit 5a1a30b (the same figures but the flow's), 56.5 minutes on
+commit 71c6c92, before the kick_reach rows, and 34.9 minutes on commit
 33a69e6, before the fractional spur rows (12 divider runs, lock runs ended 25.0 to 32.5 minutes in).
 
 ## Quick start

@@ -62,7 +62,7 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
 
 KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
 Calibration takes 239 to 263 us a ratio at tt, 4246.2 us for the 17 ratios of the logic bench's case tt
-(controller in Icarus around the model, clean-clone CI run of 5a1a30b), and up to 358 us a ratio at ss_hot,
+(controller in Icarus around the model, clean-clone CI run of ce90db1), and up to 358 us a ratio at ss_hot,
 where ratio 32's upward kick searches take the most trials.
 
 Every step moves the ring down, never up, so the divider never runs faster than in band search. A ratio whose
@@ -141,7 +141,7 @@ to the same corner's block runs on the schematic.
 ### Rows of the specification
 
 Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
-bench that makes it. Every figure comes from the clean-clone CI run of 24 Dec on commit 5a1a30b (`signoff run`
+bench that makes it. Every figure comes from the clean-clone CI run of 24 Dec on commit ce90db1 (`signoff run`
 of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
 with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
 end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
@@ -176,11 +176,11 @@ specification, are in the README's table.
 | power, analog blocks | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.60 mW | schematic | lock | met |
 | logic_bench | 0 failed checks | 7 | | | model around Icarus | logic | open, listed misses |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
-| logic_setup_slack | ≥ 0 ns | 3.61 ns | | | routed, slow and fast cell corners | flow | met |
-| logic_hold_slack | ≥ 0 ns | 0.136 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_setup_slack | ≥ 0 ns | 3.68 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_hold_slack | ≥ 0 ns | 0.148 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_route_violations | 0 | 0 | | | routed | flow | met |
-| logic_power | printed | 2.27 mW | | | routed, fast cell corner | flow | printed |
-| ip_power_mw (goal) | ≤ 28 mW | 7.28 mW | | | schematic and routed | lock, flow | met |
+| logic_power | printed | 2.23 mW | | | routed, fast cell corner | flow | printed |
+| ip_power_mw (goal) | ≤ 28 mW | 7.24 mW | | | schematic and routed | lock, flow | met |
 | front_window, 1 GHz (drawn front end) | ≥ 100 ps | 403.9 ps | 537.3 ps | 312.7 ps | extracted | front | met |
 | divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
 | divider_front.area_um2 | recorded | 1758.3 um2 | | | extracted | lvs | recorded |
@@ -198,7 +198,7 @@ static phase error are judged on the eight cycles after that, and the run ends t
 transistors, with the divider front end extracted from its layout. Before the detector starts, the run
 measures FB's free-running period at the preset codes and VI.
 
-From the clean-clone CI run of 24 Dec on commit 5a1a30b. Every figure comes from the whole transistor run of
+From the clean-clone CI run of 24 Dec on commit ce90db1. Every figure comes from the whole transistor run of
 that corner, and the agreement from that run against the model.
 
 | Figure | tt, ratio 32 | tt, ratio 31 | ss_hot, ratio 32 | ff_cold, ratio 32 |
@@ -212,7 +212,7 @@ that corner, and the agreement from that run against the model.
 | Largest difference from the model started at the table's lock point | 5.0 % | 3.8 % | 9.2 % | 5.8 % |
 | Ring count errors, every reference cycle | 0 | 0 | 0 | 0 |
 | Power of the analog blocks, 200 fF root, judged cycles | 5.01 mW | 4.86 mW | 4.73 mW | 5.60 mW |
-| Reference cycles run, CPU of the whole run | 45, 35.3 min | 45, 33.9 min | 47, 31.7 min | 45, 40.6 min |
+| Reference cycles run, CPU of the whole run | 45, 33.2 min | 45, 32.9 min | 47, 31.6 min | 45, 37.8 min |
 
 The codes are those of the calibration that counts both gains at the lock point, from pump_i's measured
 preset. The static phase error at ff_cold lies near -50 ps since pump_i's repair, whose up pulses carry up to 22 % more charge than its down pulses at ff_cold
@@ -288,7 +288,7 @@ one process. The tt sweep took 62 minutes on a shared host at three runs at a ti
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 24 Dec on commit 5a1a30b. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 24 Dec on commit ce90db1. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes, HOLD and the band-change kick on pump_i alone. The trim-corner rows run the same codes with
 the pump currents moved to fc ±6 % and ωc/ωz ±15 %.
@@ -401,7 +401,7 @@ The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring
 function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
 bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
 it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
-included yet. The loop bench of the clean-clone CI run of 5a1a30b gives 11.5, 10.6 and 12.0 ps rms at tt,
+included yet. The loop bench of the clean-clone CI run of ce90db1 gives 11.5, 10.6 and 12.0 ps rms at tt,
 ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.4 and 8.6 ps), the
 ring's own bias devices (5.9, 5.4 and 5.8 ps) and the bias block's IRING and VMID outputs (5.1, 5.3 and 4.8 ps);
 the ring core gives 2.7, 3.3 and 3.2 ps.
@@ -410,7 +410,7 @@ the ring core gives 2.7, 3.3 and 3.2 ps.
 ### Stretch rows (M)
 
 **Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.56, 1.52 and 1.52 us
-at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of 5a1a30b). A step inside a band gets
+at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of ce90db1). A step inside a band gets
 no feed-forward, so the loop integrates the whole 25 MHz step, and a band change's kick is counted in half
 reference cycles at the stored ICODE (about 19 MHz a half cycle at ratio 32). Moving the calibration's fc and
 wc/wz targets within the bandwidth, phase-margin and code ranges gave no better than 1.40, 1.40 and 1.32 us
@@ -424,7 +424,7 @@ lyncet_ctrl or the model, so the row stays missed. A kick of exactly the right l
 
 **Jitter of 10 ps (jitter_stretch).** The estimate is 11.5, 10.6 and 12.0 ps rms at tt, ss_hot and ff_cold
 (model estimate from simulated sensitivities and device noise, reference ideal, loop bench of the clean-clone
-CI run of 5a1a30b). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
+CI run of ce90db1). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
 12.19 ps then). The largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
 (5.8 to 5.9 ps) and the bias block's IRING and VMID outputs (4.8 to 5.5 ps). A wider loop (fc 2.1 MHz,
 wc/wz 5.25) gave 11.76, 10.84 and 11.68 ps (model, loop bench, 22 Dec) and marked ratio 32 invalid at ss_hot,
@@ -572,21 +572,21 @@ You run it with `make flow` (work folder `build/flow`) or as the `flow` bench of
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup slack, worst | 3.61 ns | slow |
-| setup slack, other corner | 3.87 ns | fast |
-| hold slack, worst | 0.136 ns | fast |
-| hold slack, other corner | 0.583 ns | slow |
+| setup slack, worst | 3.68 ns | slow |
+| setup slack, other corner | 3.89 ns | fast |
+| hold slack, worst | 0.148 ns | fast |
+| hold slack, other corner | 0.618 ns | slow |
 | routing violations after detailed routing | 0 | |
-| power, routed | 2.27 mW | fast |
-| cells | 8,056 cells with taps | |
-| cell area | 64,398 um2 with taps | |
-| die | 141,447 um2 | |
-| run time | 1449 CPU seconds on two threads | |
+| power, routed | 2.23 mW | fast |
+| cells | 8,284 cells with taps | |
+| cell area | 64,546 um2 with taps | |
+| die | 141,771 um2 | |
+| run time | 1099 CPU seconds on two threads | |
 
-Every figure comes from the `flow` bench of the clean-clone CI run of 5a1a30b, on the RTL that counts both
+Every figure comes from the `flow` bench of the clean-clone CI run of ce90db1, on the RTL that counts both
 gains at the lock point and searches upward to 23 half cycles (the serial square, shared multiplier and ICODE
 pick added about 1,500 cells against the RTL of a7d8d44, which gave 1.99 mW, 6,392 cells and a die of
-113,997 um2, and the longer kick slots and wider KICK entries 155 more against the 7,901 of 33a69e6), and from
+113,997 um2, and the longer kick slots and wider KICK entries 383 more against the 7,901 of 33a69e6), and from
 the layout that this flow extracts with OpenRCX. The
 paths behind the worst slacks were not read out in that run; in the run of b6c7977 (RTL before KUP and KDN) the
 worst setup path was rst_n into the FB counter, under the one-period bound, and the worst hold path a REF
@@ -678,14 +678,14 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
 
 ## Limitations of this release
 
-- The whole transistor lock runs take 32 to 41 CPU minutes each, so CI runs each corner's once, at
+- The whole transistor lock runs take 32 to 38 CPU minutes each, so CI runs each corner's once, at
   ratio 32 (and 31 at tt). The model's agreement is judged on a 1 ns phase step only.
 - VMID's level moves with pump_p's code, so the ring in the loop still runs up to 0.08 % off its tuning
   table at the calibrated codes (+0.203 % at ff_cold, ratio 31, which no row judges).
 - A one-ratio step up inside a band, where no kick runs, takes the output up to 18.0, 15.1 and 23.0 % above
   the step's higher frequency at tt, ss_hot and ff_cold, against a 5 % goal: pump_p's UP pulses lift the ring
   by about 100 MHz while FB catches up. The highest output frequency in any step stays under the divider's
-  1 GHz (894.6, 873.7 and 894.8 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of 5a1a30b). A kick
+  1 GHz (894.6, 873.7 and 894.8 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of ce90db1). A kick
   inside a band is not built.
 - pump_i's down charge per detector pulse lies 5 to 29 % off its up charge over VI 0.5 to 1.2 V (-15.1 % at
   tt, -22.2 % at ff_cold, -22.3 % at ss, -40 C, 1.71 V; pump_i bench, schematic of 1e5e0fd; -28.5 % at
@@ -698,7 +698,7 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
   bin edge can fall either way with the ring's phase at the start of each window part, and the four parts of a
   window start at nearly the same phase, so their rounding adds up (ss_hot ratio 24 lands 1.6 codes above its
   ideal in the logic bench of cb42815).
-- The logic bench misses 7 of its checks (logic bench of the clean-clone CI run of 5a1a30b). Four are in the
+- The logic bench misses 7 of its checks (logic bench of the clean-clone CI run of ce90db1). Four are in the
   case c6_invalid_path: with the flag reads its stand-in ring marks ratio 17 invalid as well as 18, and ratio 19
   needs more than ICODE 15. One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 %, the ends of the
   spread that the pump gave before its unit-leg repair: codes 5 and 7 run 4.3 and 5.1 % above the controller's
@@ -715,6 +715,6 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
   1.2 V. At ss_cold calibration also marks ratio 25 invalid, because its lock point in band 0 needs more
   than ICODE 15, so a request for 625 MHz or a walk across it is refused at ss, -40 C, 1.71 V. Every other
   row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
-- The controller's routed power, 2.27 mW at the fast cell corner with the flow's default activity, is above the
+- The controller's routed power, 2.23 mW at the fast cell corner with the flow's default activity, is above the
   1 mW budgeted for it; the whole IP stays far below 28 mW.
 - `signoff/pending` lists every open item.
