@@ -141,7 +141,7 @@ plots:
 # not stop on one. The divider runs at 800 MHz only. loop_margin's block runs start three ngspice processes of
 # their own, so it runs alone on two cores.
 CROSSINGS ?= ss_cold ff_hot_low ss_low_passives ff_high_passives
-CROSSING_BENCHES := ring ring_floor divider_startup pump pump_codes pump_i bias
+CROSSING_BENCHES := ring ring_floor divider_startup pump pump_codes pump_i pump_i_flags bias
 CROSSING_CONFIG := signoff/crossings/lyncet.toml
 CROSSING_FRONT_CONFIG := signoff/crossings/divider_front.toml
 

@@ -18,7 +18,7 @@
 .subckt pump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP
 .include ../build/xschem/pump_p.spice
 .ends
-.subckt pump_i VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI
+.subckt pump_i VDD VSS UP UPB DN DNB KUP KDN HOLD FLAGM ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI
 .include ../build/xschem/pump_i.spice
 .ends
 
@@ -112,7 +112,7 @@ xhold hold_source vss vss vdd vdd hold sky130_fd_sc_hd__buf_1
 
 * Both pumps on the detector's lines, as in the loop; pump_p idle into its own filter
 xpump_p vdd vss up upb dn dnb tie_lo tie_lo pcode3 pcode2 pcode1 pcode0 ipu vmid vp pump_p
-xpump_i vdd_pump_i vss up upb dn dnb kup kdn hold icode3 icode2 icode1 icode0 iiu vmid vi vilo vihi pump_i
+xpump_i vdd_pump_i vss up upb dn dnb kup kdn hold tie_lo icode3 icode2 icode1 icode0 iiu vmid vi vilo vihi pump_i
 
 * Ring input stand-ins on VP and VI, flag loads
 xvp_load vss vp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5

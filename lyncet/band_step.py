@@ -127,7 +127,8 @@ def net(name):
 
 def pin_nets():
     nets = {name: net(name) for name in DRIVEN}
-    return nets | {"EN": lock_bench.tie(1), "FUP": lock_bench.tie(0), "FDN": lock_bench.tie(0)}
+    return nets | {"EN": lock_bench.tie(1), "FUP": lock_bench.tie(0), "FDN": lock_bench.tie(0),
+                   "FLAGM": lock_bench.tie(0)}
 
 
 def pin_lines(pins, vdd):

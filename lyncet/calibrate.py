@@ -62,20 +62,19 @@ CLOSE_CYCLES = kick_slot(KICK_UP_LIMIT) + 2
 # The integral code is picked one bin edge a cycle, with VI held at the preset meanwhile
 PICK_CYCLES = 16
 
-# Flag reads: VI is kicked from the preset to the farthest level that a ratio's windows reached, then past it by
-# half cycles of ICODE 0 current that make at least 50 mV at every corner. pump_i's KDN current at ss_hot is 13%
-# below its KUP current, so the down margin takes one half cycle more. A reach of up to 17 half cycles ends a
-# cycle before MARGIN_CYCLE, and the flags are read once the margin's last half has passed the synchronisers.
-FLAG_UP_HALVES = 3
-FLAG_DOWN_HALVES = 4
+# Flag reads: VI is kicked from the preset to the farthest level that a ratio's windows reached, and the flags are
+# read with FLAGM high, which moves pump_i's comparators to ladder taps 1.5 units of VDD/36 above VILO and 1.15
+# below VIHI (at least 50 mV on the comparators at every corner). A fixed count of ICODE 0 half cycles past the
+# window cannot stand in for that margin, since the half cycle runs from 14 mV at ss, -40 C, 1.71 V to 38 mV at
+# ff, 125 C, 1.89 V. A reach of up to READ_REACH half cycles has ended at least two cycles before the flags that a
+# read decides on were sampled.
 FLAG_SLOT = 6
-MARGIN_CYCLE = HOLD_CYCLES + 10
+READ_REACH = 17
 
 
-def margin_delay(kick):
-    """Cycles by which a read's margin kick, and the read's end, move back behind a reach longer than 17 half
-    cycles, so the margin still starts a cycle after the reach has ended."""
-    return max(0, (abs(kick) + 4) // 2 - (MARGIN_CYCLE - HOLD_CYCLES))
+def read_delay(kick):
+    """Cycles by which a read's end moves back behind a reach longer than READ_REACH half cycles."""
+    return max(0, (abs(kick) - READ_REACH + 1) // 2)
 
 
 # Codes held while measuring
@@ -276,7 +275,7 @@ class _Op:
     slot: int = 0
     park: bool = False
     force: int = 0
-    margin: int = 0
+    read: bool = False
 
 
 class Calibration:
@@ -299,9 +298,9 @@ class Calibration:
         self.after_search_peak = {}
         self.progress = progress
 
-    def _controls(self, ratio, pcode, icode, band, hold, force, kick=0):
+    def _controls(self, ratio, pcode, icode, band, hold, force, kick=0, flagm=False):
         return model.Controls(ratio=ratio, band=band, pcode=pcode, icode=icode, enable=False, force=force,
-                              kick=kick, hold=hold)
+                              kick=kick, hold=hold, flagm=flagm)
 
     def start_up(self):
         pins = self.pins
@@ -315,36 +314,28 @@ class Calibration:
     def op(self, ratio, step, spec):
         """One window with its lead-in: hold, kick, band park and settling, then the count.
 
-        A margin kick runs at ICODE_MEASURE from MARGIN_CYCLE, or later behind a long reach, after the main kick
-        at the op's own code.
+        A flag read holds FLAGM high from its first cycle to its last.
         """
         pins = self.pins
         start = pins.cycle
         held = spec.hold_cycles
         lead = (held or 0) + spec.slot + SETTLE_CYCLES
-        margin_cycle = MARGIN_CYCLE + margin_delay(spec.kick)
-        if spec.margin and abs(spec.kick) > 2 * (margin_cycle - (held or 0)) - 3:
-            raise ValueError(f"a kick of {spec.kick} half cycles runs into the margin kick")
-        if spec.margin and spec.slot < FLAG_SLOT + margin_delay(spec.kick):
-            raise ValueError(f"a read of slot {spec.slot} ends before the margin after a kick of {spec.kick} half "
-                             "cycles has passed the synchronisers")
+        if spec.read and spec.slot < FLAG_SLOT + read_delay(spec.kick):
+            raise ValueError(f"a read of slot {spec.slot} ends before a kick of {spec.kick} half cycles has passed "
+                             "the synchronisers")
         direction = 1 if spec.kick > 0 else -1
         for offset in range(lead + spec.window + 1):
             halves = []
             for part in (0, 1):
                 new_codes = offset > 0 or part == 1
-                late = 2 * (offset - margin_cycle) + part - 1
-                icode = ICODE_MEASURE if spec.margin and late >= 0 else spec.icode
-                codes = (ratio, self.pcode, icode) if new_codes else (self.ratio, self.pcode, self.icode)
+                codes = (ratio, self.pcode, spec.icode) if new_codes else (self.ratio, self.pcode, self.icode)
                 hold = held is None or offset < held
                 band = BAND_PARK if spec.park and offset < (held or 0) + spec.slot else spec.band
                 index = 2 * (offset - (held or 0)) + part - 1
                 kick = direction if spec.kick and 0 <= index < abs(spec.kick) else 0
-                if spec.margin and 0 <= late < abs(spec.margin):
-                    kick = 1 if spec.margin > 0 else -1
-                halves.append(self._controls(*codes, band, hold, spec.force, kick))
+                halves.append(self._controls(*codes, band, hold, spec.force, kick, spec.read))
             pins.run(*halves)
-        self.ratio, self.icode, self.band = ratio, ICODE_MEASURE if spec.margin else spec.icode, spec.band
+        self.ratio, self.icode, self.band = ratio, spec.icode, spec.band
         counting = start + lead
         count = pins.count(counting, spec.window)
         self.measurements.append(Measurement(ratio, step, count, (counting - 2) * PERIOD,
@@ -459,14 +450,14 @@ class Calibration:
         # kick again at the stored code
         kick, reached, reach = self.kick_search(ratio, "kick", band, icode, upward, residual)
 
-        # flags past the highest and lowest windows at ICODE 0, and past the farthest trial at the stored code
+        # flags at the read taps, at the highest and lowest windows at ICODE 0 and at the farthest trial at the
+        # stored code
         lowest = min(0, centred - NUDGE_HALVES, 0 if upward else -first_reach)
-        reads = [(max(0, centred), ICODE_MEASURE, FLAG_UP_HALVES), (lowest, ICODE_MEASURE, -FLAG_DOWN_HALVES),
-                 (reach, icode, FLAG_UP_HALVES) if upward else (-reach, icode, -FLAG_DOWN_HALVES)]
+        reads = [(max(0, centred), ICODE_MEASURE), (lowest, ICODE_MEASURE), (reach if upward else -reach, icode)]
         flagged = False
-        for farthest, code, margin in reads:
+        for farthest, code in reads:
             self.op(ratio, "flags", _Op(BAND_PARK, 0, icode=code, hold_cycles=HOLD_CYCLES, kick=farthest,
-                                        slot=FLAG_SLOT + margin_delay(farthest), margin=margin))
+                                        slot=FLAG_SLOT + read_delay(farthest), read=True))
             flagged = flagged or any(pins.synchronised_flags(pins.cycle))
         self.after_search_peak[ratio] = max(pins.peaks[peaks_from:])
         valid = pcode_fits and icode_fits and first_reached and reached and not (vilo or vihi or flagged)
@@ -558,9 +549,8 @@ def package_text():
              ("INTEGRAL_PARTS", INTEGRAL_PARTS), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
              ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
              ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_UP_LIMIT", KICK_UP_LIMIT),
-             ("KICK_DOWN_LIMIT", KICK_DOWN_LIMIT), ("WEIGHT_ONE", WEIGHT_ONE), ("FLAG_UP_HALVES", FLAG_UP_HALVES),
-             ("FLAG_DOWN_HALVES", FLAG_DOWN_HALVES), ("FLAG_SLOT", FLAG_SLOT), ("MARGIN_CYCLE", MARGIN_CYCLE),
-             ("PICK_CYCLES", PICK_CYCLES)]
+             ("KICK_DOWN_LIMIT", KICK_DOWN_LIMIT), ("WEIGHT_ONE", WEIGHT_ONE), ("FLAG_SLOT", FLAG_SLOT),
+             ("READ_REACH", READ_REACH), ("PICK_CYCLES", PICK_CYCLES)]
     for name, value in named:
         lines.append(f"  localparam int {name} = {value};")
     lines.append("")

@@ -436,7 +436,7 @@ def pump_deck(header, netlist, vdd):
             **{f"PCODE{bit}": f"code{bit}" for bit in range(4)}}),
         instance(text, "pump_i", "xpump_i", {
             "VDD": "vdd", "VSS": "vss", "UP": "tie_lo", "UPB": "tie_hi", "DN": "tie_lo", "DNB": "tie_hi",
-            "KUP": "fup", "KDN": "fdn", "HOLD": "hold", "IIU": "iiu", "VMID": "vmid", "VI": "vi",
+            "KUP": "fup", "KDN": "fdn", "HOLD": "hold", "FLAGM": "tie_lo", "IIU": "iiu", "VMID": "vmid", "VI": "vi",
             "VILO": "vilo", "VIHI": "vihi", **{f"ICODE{bit}": f"code{bit}" for bit in range(4)}}),
         "xvilo vilo vss vss vdd vdd vilo_load sky130_fd_sc_hd__buf_1",
         "xvihi vihi vss vss vdd vdd vihi_load sky130_fd_sc_hd__buf_1",

@@ -120,8 +120,8 @@ def block_nets():
     return {
         "bias": characterise.bias_nets() | {"VDD": "vdd"},
         "pump_p": {"VDD": "vdd", "VSS": "vss", **pins, "FUP": low, "FDN": low, "VP": "vp", **codes},
-        "pump_i": {"VDD": "vdd", "VSS": "vss", **pins, "KUP": "kup", "KDN": low, "HOLD": "hold", "VI": "vi",
-                   "VILO": "vilo", "VIHI": "vihi", **codes},
+        "pump_i": {"VDD": "vdd", "VSS": "vss", **pins, "KUP": "kup", "KDN": low, "HOLD": "hold", "FLAGM": low,
+                   "VI": "vi", "VILO": "vilo", "VIHI": "vihi", **codes},
         "ring": characterise.ring_nets() | {"VDD": "vdd"},
         "clkbuf": {"VDD": "vdd", "VSS": "vss", "OUTP": "outp", "OUTN": "outn", "DIVCK": "divck", "CLKOUT": "clkout"},
     }

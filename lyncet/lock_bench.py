@@ -169,7 +169,7 @@ def plan(parameters, controls, vi, most_cycles):
 
 def pin_levels(ratio, entry):
     codes = ratio_codes(ratio) | bits("PCODE", entry.pcode, 4) | bits("ICODE", entry.icode, 4) | bits("BAND", entry.band, 4)
-    codes |= {"FUP": 0, "FDN": 0, "KUP": 0, "KDN": 0, "HOLD": 0, "EN": 1}
+    codes |= {"FUP": 0, "FDN": 0, "KUP": 0, "KDN": 0, "HOLD": 0, "FLAGM": 0, "EN": 1}
     return {name: tie(level) for name, level in codes.items()}
 
 
@@ -186,7 +186,8 @@ def common_lines(header, netlist, title, vdd, cells):
 
 def top_instance(pins, cell):
     return "\n".join([
-        "xpll vdd_ip vss ref {EN} pfden rstb {FUP} {FDN} {KUP} {KDN} {HOLD} {PCODE3} {PCODE2} {PCODE1} {PCODE0}".format(**pins),
+        "xpll vdd_ip vss ref {EN} pfden rstb {FUP} {FDN} {KUP} {KDN} {HOLD} {FLAGM}".format(**pins),
+        "+ {PCODE3} {PCODE2} {PCODE1} {PCODE0}".format(**pins),
         "+ {ICODE3} {ICODE2} {ICODE1} {ICODE0} {BAND3} {BAND2} {BAND1} {BAND0}".format(**pins),
         "+ {DIVN2} {DIVN1} {DIVN0} {DIVK1} {DIVK0} clkout fb vilo vihi ".format(**pins) + cell])
 

@@ -212,7 +212,7 @@ def calibration_cycles(ratios):
     kicks = 2 * max(c.KICK_UP_LIMIT, c.KICK_DOWN_LIMIT) * (lead + c.KICK_WINDOW + 1)
     gain = 3 * (lead + c.GAIN_WINDOW + 1)
     integral = 3 * c.INTEGRAL_PARTS * (lead + c.INTEGRAL_WINDOW // c.INTEGRAL_PARTS + 1)
-    flags = 3 * (c.HOLD_CYCLES + c.FLAG_SLOT + c.margin_delay(longest) + c.SETTLE_CYCLES + 1)
+    flags = 3 * (c.HOLD_CYCLES + c.FLAG_SLOT + c.read_delay(longest) + c.SETTLE_CYCLES + 1)
     per_ratio = band + kicks + gain + integral + c.PICK_CYCLES + flags
     return c.BIAS_CYCLES + c.DIVIDER_CYCLES + per_ratio * len(ratios) + 64
 

@@ -14,8 +14,8 @@ from . import calibrate, logic_bench, model
 FEMTO = 1e-15
 HALF_FS = round(calibrate.HALF / FEMTO)
 FB_WIDTH_FS = 4_000_000
-OUTPUTS = ["en", "pfden", "rstb", "fup", "fdn", "kup", "kdn", "hold", "pcode", "icode", "band", "divn", "divk",
-           "cal_done", "cal_fail", "locked", "refused", "ratio", "read_entry"]
+OUTPUTS = ["en", "pfden", "rstb", "fup", "fdn", "kup", "kdn", "hold", "flagm", "pcode", "icode", "band", "divn",
+           "divk", "cal_done", "cal_fail", "locked", "refused", "ratio", "read_entry"]
 STATE_CAL, STATE_RUN, STATE_STOP = 1, 3, 4
 STEP_NEIGHBOUR = 1
 LIMIT_HZ = logic_bench.DIVIDER_LIMIT_HZ
@@ -87,7 +87,7 @@ class Harness:
         ratio, pcode, icode = self.falling_pins
         band, enable, _ = self.rising_pins
         self.last = model.Controls(ratio=ratio, band=band, pcode=pcode, icode=icode, enable=enable, force=force,
-                                   kick=kick, hold=bool(int(dut.hold.value)))
+                                   kick=kick, hold=bool(int(dut.hold.value)), flagm=bool(int(dut.flagm.value)))
         return self.last
 
     async def run(self, cycles, until=None):

@@ -13,9 +13,13 @@ PERIOD = 1 / FREF
 CODE_STEP = 1.074
 BANDS = 16
 
-# pump_i's ladder sets VILO and VIHI at 9/36 and 25/36 of VDD
+# pump_i's ladder sets VILO and VIHI at 9/36 and 25/36 of VDD, and FLAGM moves the comparators to read taps 1.5
+# ladder units above VILO and 1.15 below VIHI. The low tap lies further in because the VILO comparator's trip
+# rises less than its reference at ff and 125 C.
 VILO_SHARE = 9 / 36
 VIHI_SHARE = 25 / 36
+READ_TAP_LOW_UNITS = 1.5
+READ_TAP_HIGH_UNITS = 1.15
 
 
 def vi_flags(vdd):
@@ -406,6 +410,12 @@ class Parameters:
     vi_high: float = 1.25
     corner: str = ""
 
+    @property
+    def read_taps(self):
+        """VI levels of the flags with FLAGM high, the ladder's 16 units between the flags setting the unit."""
+        unit = (self.vi_high - self.vi_low) / 16
+        return self.vi_low + READ_TAP_LOW_UNITS * unit, self.vi_high - READ_TAP_HIGH_UNITS * unit
+
 
 # Controls and state
 
@@ -416,6 +426,7 @@ class Controls:
     A new ratio is taken at the divider's next terminal count. force is +1 for FUP, -1 for FDN and 0 for none,
     and drives pump_p alone; kick is +1 for KUP, -1 for KDN and 0 for none, and drives pump_i alone. A pump that
     is not forced follows the detector. hold ties VI to the preset. enable low keeps the detector's UP and DN off.
+    flagm moves both flags to their read taps.
     """
 
     ratio: int = 32
@@ -426,6 +437,7 @@ class Controls:
     force: int = 0
     kick: int = 0
     hold: bool = False
+    flagm: bool = False
 
 
 @dataclass
@@ -615,7 +627,11 @@ class Loop:
         if not controls.enable:
             state.up = state.dn = False
         seen.vi, seen.vp = state.vi, state.vp
-        seen.vilo, seen.vihi = state.vi < self.parameters.vi_low, state.vi > self.parameters.vi_high
+        if controls.flagm:
+            low, high = self.parameters.read_taps
+        else:
+            low, high = self.parameters.vi_low, self.parameters.vi_high
+        seen.vilo, seen.vihi = state.vi < low, state.vi > high
         return seen
 
     def cycle(self, controls=None):

@@ -339,8 +339,8 @@ def front_deck(header, netlist, vdd, band, codes, vi, levels, supply_level):
             **{f"PCODE{bit}": f"pcode{bit}" for bit in range(4)}}),
         characterise.instance(text, "pump_i", "xpump_i", {
             "VDD": "vdd", "VSS": "vss", "UP": "tie_lo", "UPB": "tie_hi", "DN": "tie_lo", "DNB": "tie_hi",
-            "KUP": "force", "KDN": "force", "HOLD": "tie_lo", "IIU": "iiu", "VMID": "vmid", "VI": "vi",
-            "VILO": "vilo", "VIHI": "vihi", **{f"ICODE{bit}": f"icode{bit}" for bit in range(4)}}),
+            "KUP": "force", "KDN": "force", "HOLD": "tie_lo", "FLAGM": "tie_lo", "IIU": "iiu", "VMID": "vmid",
+            "VI": "vi", "VILO": "vilo", "VIHI": "vihi", **{f"ICODE{bit}": f"icode{bit}" for bit in range(4)}}),
         "xvilo vilo vss vss vdd vdd vilo_load sky130_fd_sc_hd__buf_1",
         "xvihi vihi vss vss vdd vdd vihi_load sky130_fd_sc_hd__buf_1",
 

@@ -324,12 +324,12 @@ def pump_deck(header, netlist, vi_lock, offsets_ps, skew=0.0, pcode=PCODE, icode
         "xpfden pfden_source vss vss vdd vdd pfden sky130_fd_sc_hd__buf_1",
         "xpfd vdd vss ref fb pfden up upb dn dnb pfd",
 
-        # static codes; force and hold inputs low
+        # static codes; force, hold and FLAGM inputs low
         *static_bits("pcode", pcode),
         *static_bits("icode", icode),
         "xpump_p vdd_pump_p vss up upb dn dnb tie_lo tie_lo pcode3 pcode2 pcode1 pcode0 ipu vmid vp pump_p",
-        "xpump_i vdd_pump_i vss up upb dn dnb tie_lo tie_lo tie_lo icode3 icode2 icode1 icode0 iiu vmid vi vilo vihi "
-        "pump_i",
+        "xpump_i vdd_pump_i vss up upb dn dnb tie_lo tie_lo tie_lo tie_lo icode3 icode2 icode1 icode0 iiu vmid vi vilo "
+        "vihi pump_i",
 
         # ring input stand-ins on VP and VI, flag loads
         "xvp_load vss vp vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5",

@@ -22,6 +22,7 @@ module lyncet_ctrl
   output logic       kup,
   output logic       kdn,
   output logic       hold,
+  output logic       flagm,
   output logic [3:0] pcode,
   output logic [3:0] icode,
   output logic [3:0] band,
@@ -59,7 +60,7 @@ module lyncet_ctrl
   // Kick trials, the longest kick's slot with the closing count, and the longest read must fit their registers
   localparam int LONGEST_KICK = KICK_UP_LIMIT + CENTRE_HALVES;
   if (KICK_UP_LIMIT > 30 || KICK_DOWN_LIMIT > 15 || (LONGEST_KICK + 2) / 2 + 1 > 14 || KICK_SLOT > 14
-      || FLAG_SLOT + (LONGEST_KICK + 4) / 2 - (MARGIN_CYCLE - HOLD_CYCLES) > 15) begin : g_kick_check
+      || FLAG_SLOT + (LONGEST_KICK - READ_REACH + 1) / 2 > 15) begin : g_kick_check
     $error("kick limits %0d and %0d do not fit the slot, close and read registers", KICK_UP_LIMIT,
            KICK_DOWN_LIMIT);
   end
@@ -76,11 +77,9 @@ module lyncet_ctrl
     return needed > 5'(KICK_SLOT) ? 4'(needed) : 4'(KICK_SLOT);
   endfunction
 
-  // Delay of a read's margin behind a reach longer than MARGIN_CYCLE allows for
-  function automatic logic [3:0] margin_delay(input logic signed [5:0] kick);
-    logic [4:0] needed;
-    needed = 5'((6'(kick_halves(kick)) + 6'd4) >> 1);
-    return needed > 5'(MARGIN_CYCLE - HOLD_CYCLES) ? 4'(needed - 5'(MARGIN_CYCLE - HOLD_CYCLES)) : 4'd0;
+  // Delay of a read's end behind a reach longer than READ_REACH
+  function automatic logic [3:0] read_delay(input logic signed [5:0] kick);
+    return kick_halves(kick) > 5'(READ_REACH) ? 4'((kick_halves(kick) - 5'(READ_REACH) + 5'd1) >> 1) : 4'd0;
   endfunction
 
   // FB cycle counter in the FB domain
@@ -145,7 +144,7 @@ module lyncet_ctrl
   logic op_park;
   logic op_force_down;
   logic signed [5:0] op_kick;
-  logic signed [3:0] op_margin;
+  logic op_read;
   logic [3:0] op_band;
   logic [3:0] op_icode;
   logic counting;
@@ -209,10 +208,10 @@ module lyncet_ctrl
   logic n_park;
   logic n_force_down;
   logic signed [5:0] n_kick;
-  logic signed [3:0] n_margin;
+  logic n_read;
   logic [3:0] n_icode;
   logic n_start_op, n_finish;
-  logic [10:0] lead, op_last, n_lead, n_offset, n_margin_cycle;
+  logic [10:0] lead, op_last, n_lead, n_offset;
 
   // Decision inputs
   logic op_done, crossed, kept;
@@ -333,7 +332,7 @@ module lyncet_ctrl
     n_park = op_park;
     n_force_down = op_force_down;
     n_kick = op_kick;
-    n_margin = op_margin;
+    n_read = op_read;
     n_icode = op_icode;
     n_start_op = 1'b0;
     n_finish = 1'b0;
@@ -350,7 +349,7 @@ module lyncet_ctrl
       n_park = 1'b0;
       n_force_down = 1'b0;
       n_kick = '0;
-      n_margin = '0;
+      n_read = 1'b0;
       n_icode = 4'(ICODE_MEASURE);
     end else if (op_done) begin
       n_start_op = 1'b1;
@@ -360,7 +359,7 @@ module lyncet_ctrl
       n_park = 1'b0;
       n_force_down = 1'b0;
       n_kick = '0;
-      n_margin = '0;
+      n_read = 1'b0;
       n_icode = 4'(ICODE_MEASURE);
       n_band = chosen_band;
       case (step)
@@ -403,11 +402,12 @@ module lyncet_ctrl
             n_park = 1'b0;
             n_icode = 4'(ICODE_MEASURE);
             n_kick = highest_reach;
-            n_margin = 4'(FLAG_UP_HALVES);
+            n_read = 1'b1;
           end
         end
 
-        // Flags past the highest and lowest windows at ICODE 0, then past the farthest trial at the stored code
+        // Flags at the read taps, at the highest and lowest windows at ICODE 0, then at the farthest trial at the
+        // stored code
         CAL_FLAGS: begin
           if (flag_read != 2'd2) begin
             n_hold_all = 1'b0;
@@ -415,13 +415,12 @@ module lyncet_ctrl
             n_slot = 4'(FLAG_SLOT);
             n_window = '0;
             n_band = 4'(BAND_PARK);
+            n_read = 1'b1;
             if (flag_read == 2'd0) begin
               n_kick = lowest_reach;
-              n_margin = -4'(FLAG_DOWN_HALVES);
             end else begin
               n_kick = farthest_reach;
               n_icode = found_icode;
-              n_margin = upward ? 4'(FLAG_UP_HALVES) : -4'(FLAG_DOWN_HALVES);
             end
           end else if (cal_ratio != 6'(CAL_HIGH)) begin
             n_step = CAL_BAND;
@@ -510,13 +509,12 @@ module lyncet_ctrl
       end
 
       // Lengthen a read's lead-in behind a long reach, and any kick's slot until a cycle after the kick
-      if (n_margin != 4'sd0) n_slot = 4'(FLAG_SLOT) + margin_delay(n_kick);
+      if (n_read) n_slot = 4'(FLAG_SLOT) + read_delay(n_kick);
       else if (n_kick != 6'sd0 && kick_slot(n_kick) > n_slot) n_slot = kick_slot(n_kick);
     end
   end
 
   assign n_lead = (n_hold_all ? 11'd0 : 11'(n_hold_cycles)) + 11'(n_slot) + 11'(SETTLE_CYCLES);
-  assign n_margin_cycle = 11'(MARGIN_CYCLE) + 11'(margin_delay(n_kick));
   assign n_offset = n_start_op ? 11'd0 : op_cycle + 11'd1;
 
   // Table indices
@@ -580,7 +578,7 @@ module lyncet_ctrl
       op_park <= 1'b0;
       op_force_down <= 1'b0;
       op_kick <= '0;
-      op_margin <= '0;
+      op_read <= 1'b0;
       op_band <= 4'(BAND_PARK);
       op_icode <= 4'(ICODE_MEASURE);
       counting <= 1'b0;
@@ -656,6 +654,7 @@ module lyncet_ctrl
       icode_p <= 4'(ICODE_MEASURE);
       band <= 4'(BAND_PARK);
       hold_cal <= 1'b1;
+      flagm <= 1'b0;
       hold_half_p <= 1'b0;
       cal_fdn <= 1'b0;
       kick_start <= 1'b0;
@@ -694,12 +693,13 @@ module lyncet_ctrl
         op_park <= n_park;
         op_force_down <= n_force_down;
         op_kick <= n_kick;
-        op_margin <= n_margin;
+        op_read <= n_read;
         op_icode <= n_icode;
         ratio_p <= n_ratio;
-        icode_p <= n_margin != 4'sd0 && n_offset >= n_margin_cycle ? 4'(ICODE_MEASURE) : n_icode;
+        icode_p <= n_icode;
         pcode_p <= 4'(PCODE_MEASURE);
         hold_cal <= n_hold_all || n_offset < 11'(n_hold_cycles);
+        flagm <= n_read;
         band <= n_park && n_offset < 11'(n_hold_cycles) + 11'(n_slot) ? 4'(BAND_PARK) : n_band;
         cal_fdn <= n_force_down;
         counting <= n_offset >= n_lead && n_offset < n_lead + n_window;
@@ -707,11 +707,6 @@ module lyncet_ctrl
           kick_start <= 1'b1;
           kick_up <= n_kick > 6'sd0;
           kick_magnitude <= n_kick < 6'sd0 ? 5'(-n_kick) : 5'(n_kick);
-        end
-        if (n_margin != 4'sd0 && n_offset == n_margin_cycle) begin
-          kick_start <= 1'b1;
-          kick_up <= n_margin > 4'sd0;
-          kick_magnitude <= n_margin < 4'sd0 ? 5'(-n_margin) : 5'(n_margin);
         end
         if (n_offset == n_lead) window_count <= '0;
         else if (counting) window_count <= window_count + 12'(fb_step);
@@ -764,6 +759,7 @@ module lyncet_ctrl
                 state <= ST_CLOSE;
                 close_cycle <= '0;
                 hold_cal <= 1'b0;
+                flagm <= 1'b0;
                 cal_fdn <= 1'b0;
                 counting <= 1'b0;
               end

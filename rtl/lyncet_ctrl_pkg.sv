@@ -25,10 +25,8 @@ package lyncet_ctrl_pkg;
   localparam int KICK_UP_LIMIT = 23;
   localparam int KICK_DOWN_LIMIT = 15;
   localparam int WEIGHT_ONE = 256;
-  localparam int FLAG_UP_HALVES = 3;
-  localparam int FLAG_DOWN_HALVES = 4;
   localparam int FLAG_SLOT = 6;
-  localparam int MARGIN_CYCLE = 12;
+  localparam int READ_REACH = 17;
   localparam int PICK_CYCLES = 16;
 
   localparam int GAIN_SHIFT = 18;

@@ -2,7 +2,7 @@
 
 .include "ring_wires.spice"
 
-.subckt lyncet_pll VDD VSS REF EN PFDEN RSTB FUP FDN KUP KDN HOLD
+.subckt lyncet_pll VDD VSS REF EN PFDEN RSTB FUP FDN KUP KDN HOLD FLAGM
 + PCODE3 PCODE2 PCODE1 PCODE0 ICODE3 ICODE2 ICODE1 ICODE0
 + BAND3 BAND2 BAND1 BAND0 DIVN2 DIVN1 DIVN0 DIVK1 DIVK0 CLKOUT FB VILO VIHI
 
@@ -14,7 +14,7 @@ xpfd VDD VSS REF FB PFDEN UP UPB DN DNB pfd
 
 * proportional and integral pumps, each forced by its own pins
 xpump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP pump_p
-xpump_i VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI pump_i
+xpump_i VDD VSS UP UPB DN DNB KUP KDN HOLD FLAGM ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI pump_i
 
 * oscillator and clock restore
 xring VDD VSS VI VP BAND3 BAND2 BAND1 BAND0 IRING OUTP OUTN ring

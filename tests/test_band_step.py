@@ -106,7 +106,7 @@ def test_deck_moves_only_the_changing_pins(tmp_path):
     assert "vctl_hold ctl_hold_src 0 pulse(0 1.8 1 2e-10 2e-10 1.98e-08 2)" in text
     assert "xctl_hold ctl_hold_src vss vss vdd_bench vdd_bench ctl_hold sky130_fd_sc_hd__buf_2" in text
     assert "+ ctl_divn2 ctl_divn1 ctl_divn0 ctl_divk1 ctl_divk0 clkout fb" in text
-    assert "xpll vdd_ip vss ref tie_hi pfden rstb tie_lo tie_lo ctl_kup ctl_kdn ctl_hold" in text
+    assert "xpll vdd_ip vss ref tie_hi pfden rstb tie_lo tie_lo ctl_kup ctl_kdn ctl_hold tie_lo\n" in text
     assert ".ic v(xpll.vi)=0.90000" in text
     pins = band_step.pin_schedule(Entry(29, 2, 7, 6, 2, True), Entry(30, 1, 6, 8, -1, True))
     alters = "\n".join(band_step.pin_alters(pins, 1.8))

@@ -236,64 +236,87 @@ def test_kick_slot_parks_the_band_a_cycle_past_the_kick(kick, slot):
 
 
 @pytest.mark.parametrize("kick, delay", [(0, 0), (17, 0), (-17, 0), (18, 1), (19, 1), (25, 4)])
-def test_margin_follows_a_long_reach(kick, delay):
-    assert calibrate.margin_delay(kick) == delay
-    start = calibrate.MARGIN_CYCLE + delay - calibrate.HOLD_CYCLES
-    assert 0.5 + abs(kick) / 2 + 1 <= start
+def test_read_ends_after_a_long_reach(kick, delay):
+    assert calibrate.read_delay(kick) == delay
+    # the read decides on flags sampled two and a half cycles before its last posedge, at least two cycles after
+    # the reach has ended
+    sampled = calibrate.HOLD_CYCLES + calibrate.FLAG_SLOT + delay + calibrate.SETTLE_CYCLES - 2.5
+    assert calibrate.HOLD_CYCLES + 0.5 + abs(kick) / 2 + 2 <= sampled
 
 
-# Flag reads past the windows
+def read_flags(low, high, threshold, side):
+    """Flags whose read tap on one side lies at threshold, the other flag kept."""
+    if side == "vi_high":
+        share = model.READ_TAP_HIGH_UNITS / 16
+        return low, (threshold - share * low) / (1 - share)
+    share = model.READ_TAP_LOW_UNITS / 16
+    return (threshold - share * high) / (1 - share), high
 
-@pytest.mark.parametrize("icode, kick, margin, flag", [(14, 5, calibrate.FLAG_UP_HALVES, "vi_high"),
-                                                    (0, -3, -calibrate.FLAG_DOWN_HALVES, "vi_low"),
-                                                    (0, 25, calibrate.FLAG_UP_HALVES, "vi_high")])
-def test_flag_read_kicks_past_the_trial_and_sees_its_last_half(icode, kick, margin, flag):
+
+# Flag reads at the taps
+
+@pytest.mark.parametrize("icode, kick, side", [(14, 5, "vi_high"), (0, -3, "vi_low"), (0, 25, "vi_high")])
+def test_flag_read_sees_the_trial_level_at_the_read_tap(icode, kick, side):
     parameters = stand_in()
     calibration = calibrate.Calibration(parameters, [24])
     calibration.start_up()
     pins = calibration.pins
     pumps = parameters.pumps
-    level = 0.85 + (kick * pumps.ii(icode) + margin * pumps.ii(0)) * calibrate.HALF / pumps.ci_f
-    outward = 1 if margin > 0 else -1
+    level = 0.85 + kick * pumps.ii(icode) * calibrate.HALF / pumps.ci_f
+    outward = 1 if side == "vi_high" else -1
     seen = []
     run = pins.run
     pins.run = lambda *halves: (seen.extend(halves), run(*halves))
     for offset, raised in ((-0.002, True), (0.002, False)):
-        setattr(pins.loop.parameters, flag, level + outward * offset)
+        low, high = read_flags(0.45, 1.25, level + outward * offset, side)
+        pins.loop.parameters.vi_low, pins.loop.parameters.vi_high = low, high
         seen.clear()
         calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, icode=icode,
                                                   hold_cycles=calibrate.HOLD_CYCLES, kick=kick,
-                                                  slot=calibrate.FLAG_SLOT + calibrate.margin_delay(kick),
-                                                  margin=margin))
+                                                  slot=calibrate.FLAG_SLOT + calibrate.read_delay(kick), read=True))
         kicks = [(controls.icode, controls.kick) for controls in seen if controls.kick]
-        print(f"{flag} {level + outward * offset:.4f} V, VI {pins.loop.state.vi:.4f} V, kicks {kicks}")
+        print(f"{side} read tap {level + outward * offset:.4f} V (flags {low:.4f}, {high:.4f} V), "
+              f"VI {pins.loop.state.vi:.4f} V")
         assert pins.loop.state.vi == pytest.approx(level, abs=1e-6)
-        assert kicks == [(icode, outward)] * abs(kick) + [(0, outward)] * abs(margin)
-        assert all(controls.band == calibrate.BAND_PARK for controls in seen)
+        assert kicks == [(icode, outward)] * abs(kick)
+        assert all(controls.band == calibrate.BAND_PARK and controls.flagm for controls in seen)
         assert any(pins.synchronised_flags(pins.cycle)) is raised
+        assert not any((pins.loop.state.vi < low, pins.loop.state.vi > high))
 
 
-def test_flag_read_refuses_a_lead_in_short_of_its_margin():
+def test_flagm_is_high_in_the_reads_alone():
     calibration = calibrate.Calibration(stand_in(), [24])
-    kick = 2 * (calibrate.MARGIN_CYCLE - calibrate.HOLD_CYCLES) - 2
+    seen = []
+    half = calibration.pins.half
+    calibration.pins.half = lambda controls: (seen.append(controls), half(controls))[1]
+    calibration.run()
+    reads = [index for index, controls in enumerate(seen) if controls.flagm]
+    lead = calibrate.HOLD_CYCLES + calibrate.FLAG_SLOT + calibrate.SETTLE_CYCLES + 1
+    print(f"{len(reads)} of {len(seen)} half cycles with FLAGM high")
+    # the three reads end the ratio's calibration, one after the other
+    assert reads == list(range(len(seen) - len(reads), len(seen)))
+    assert 3 * 2 * lead <= len(reads) <= 3 * 2 * (lead + max(calibrate.read_delay(k) for k in range(26)))
+
+
+def test_flag_read_refuses_a_slot_short_of_its_reach():
+    calibration = calibrate.Calibration(stand_in(), [24])
     with pytest.raises(ValueError):
         calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES,
-                                                  kick=kick, slot=calibrate.FLAG_SLOT, margin=3))
-    with pytest.raises(ValueError):
-        calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES + 3,
-                                                  kick=17, slot=calibrate.FLAG_SLOT, margin=3))
-    calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES, kick=kick,
-                                              slot=calibrate.FLAG_SLOT + calibrate.margin_delay(kick), margin=3))
+                                                  kick=18, slot=calibrate.FLAG_SLOT, read=True))
+    calibration.op(24, "flags", calibrate._Op(calibrate.BAND_PARK, 0, hold_cycles=calibrate.HOLD_CYCLES, kick=18,
+                                              slot=calibrate.FLAG_SLOT + calibrate.read_delay(18), read=True))
 
 
-def test_flag_margins_make_50_mv_at_every_corner():
-    for corner in ("tt", "ss_hot", "ff_cold"):
-        pumps = logic_bench.pumps(corner)
-        step = pumps.ii(0) * calibrate.HALF / pumps.ci_f
-        print(f"{corner}: {calibrate.FLAG_UP_HALVES * step * 1e3:.1f} mV up, "
-              f"{calibrate.FLAG_DOWN_HALVES * step * 1e3:.1f} mV down")
-        assert calibrate.FLAG_UP_HALVES * step >= 0.05
-        assert calibrate.FLAG_DOWN_HALVES * step >= 0.05
+def test_read_taps_lie_50_mv_inside_the_flags_at_every_supply():
+    for vdd in (1.71, 1.8, 1.89):
+        low, high = model.vi_flags(vdd)
+        tap_low, tap_high = replace(stand_in(), vi_low=low, vi_high=high).read_taps
+        print(f"{vdd} V: read taps {(tap_low - low) * 1e3:.1f} mV above {low:.4f} V and {(high - tap_high) * 1e3:.1f} "
+              f"mV below {high:.4f} V")
+        assert tap_low - low >= 0.05 and high - tap_high >= 0.05
+    low, high = model.vi_flags(1.71)
+    tap_low, tap_high = replace(stand_in(), vi_low=low, vi_high=high).read_taps
+    assert (tap_low - low, high - tap_high) == pytest.approx((0.07125, 0.0546), abs=0.0002)
 
 
 # Lock points on the stand-in ring: ratio 25 above the preset, ratio 23 below it
@@ -314,12 +337,12 @@ def test_lock_point_near_a_flag_is_invalid(ratio, flag, distance, valid):
 
 
 @pytest.mark.parametrize("ratio, flag, distance", [(25, "vi_high", 0.08), (23, "vi_low", -0.08)])
-def test_near_flag_ratio_is_caught_by_the_margin_kick(monkeypatch, ratio, flag, distance):
+def test_near_flag_ratio_is_caught_by_the_read_taps(monkeypatch, ratio, flag, distance):
     lock = LOCKS[ratio]
-    monkeypatch.setattr(calibrate, "FLAG_UP_HALVES", 0)
-    monkeypatch.setattr(calibrate, "FLAG_DOWN_HALVES", 0)
+    monkeypatch.setattr(model, "READ_TAP_LOW_UNITS", 0.0)
+    monkeypatch.setattr(model, "READ_TAP_HIGH_UNITS", 0.0)
     entry = calibrate.calibrate(replace(stand_in(), **{flag: lock + distance}), [ratio])[ratio]
-    print(f"ratio {ratio} without the margin kick: {entry}")
+    print(f"ratio {ratio} with the reads at the flags themselves: {entry}")
     assert entry.valid
 
 

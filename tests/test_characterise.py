@@ -217,7 +217,8 @@ def test_results_keep_order_and_cancel_the_rest_on_a_failure():
 
 
 PUMPS = (".subckt pump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP\n.ends\n"
-         ".subckt pump_i VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI\n.ends\n")
+         ".subckt pump_i VDD VSS UP UPB DN DNB KUP KDN HOLD FLAGM ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI\n"
+         ".ends\n")
 STUB = (Path(__file__).parent / "cases" / "ring_cells_stub.spice").read_text()
 CELLS = STUB + PUMPS
 ROOT = Path(__file__).resolve().parent.parent
@@ -383,7 +384,7 @@ def test_pump_deck_drives_hold_through_a_kit_buffer_and_holds_vi_through_a_resis
     assert "xhold hold_source vss vss vdd vdd hold sky130_fd_sc_hd__buf_1" in lines
     pump = [line.split() for line in lines if line.startswith("xpump_i ")]
     nets = dict(zip(characterise.ports(CELLS, "pump_i"), pump[0][1:-1]))
-    assert (nets["HOLD"], nets["VI"]) == ("hold", "vi")
+    assert (nets["HOLD"], nets["FLAGM"], nets["VI"]) == ("hold", "tie_lo", "vi")
 
     # VI held at 0.85 V by the source, through 1 mOhm and the sense
     assert "vvi vi_held 0 0.85" in lines

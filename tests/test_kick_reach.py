@@ -11,7 +11,7 @@ from lyncet.kick_reach import HALF, PERIOD
 VDD = 1.71
 CELLS = (".subckt bias VDD VSS EN IRING IPU IIU VMID\n.ends\n"
          ".subckt pump_p VDD VSS UP UPB DN DNB FUP FDN PCODE3 PCODE2 PCODE1 PCODE0 IPU VMID VP\n.ends\n"
-         ".subckt pump_i VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI\n"
+         ".subckt pump_i VDD VSS UP UPB DN DNB KUP KDN HOLD FLAGM ICODE3 ICODE2 ICODE1 ICODE0 IIU VMID VI VILO VIHI\n"
          ".ends\n"
          ".subckt ring VDD VSS VI VP BAND3 BAND2 BAND1 BAND0 IRING OUTP OUTN\n.ends\n"
          ".subckt clkbuf VDD VSS OUTP OUTN DIVCK CLKOUT\n.ends\n"
@@ -153,8 +153,8 @@ def test_deck_connects_the_blocks_as_the_top_does(tmp_path):
     assert "\nxbias vdd vss tie_hi iring ipu iiu vmid bias\n" in deck
     assert ("\nxpump_p vdd vss up upb dn dnb tie_lo tie_lo tie_lo tie_lo tie_lo tie_lo ipu vmid vp pump_p\n"
             in deck)
-    assert ("\nxpump_i vdd vss up upb dn dnb kup tie_lo hold tie_lo tie_lo tie_lo tie_lo iiu vmid vi vilo vihi "
-            "pump_i\n" in deck)
+    assert ("\nxpump_i vdd vss up upb dn dnb kup tie_lo hold tie_lo tie_lo tie_lo tie_lo tie_lo iiu vmid vi vilo "
+            "vihi pump_i\n" in deck)
     assert "\nxring vdd vss vi vp band3 band2 band1 band0 iring outp outn ring\n" in deck
     assert "\nxclkbuf vdd vss outp outn divck clkout clkbuf\n" in deck
 

@@ -210,11 +210,12 @@ def test_transistor_deck_is_bounded_by_simulated_time(tmp_path):
     lines = deck.split("\n")
     instance = " ".join(line.lstrip("+ ") for line in lines if line.startswith(("xpll", "+ ")))
     pins = instance.split()[1:-1]
-    assert pins[6:11] == ["tie_lo"] * 5
-    assert pins[11:15] == ["tie_lo", "tie_hi", "tie_lo", "tie_lo"]
-    assert pins[15:19] == ["tie_lo", "tie_lo", "tie_hi", "tie_lo"]
-    assert pins[19:23] == ["tie_lo", "tie_hi", "tie_lo", "tie_hi"]
-    assert pins[23:28] == ["tie_hi", "tie_hi", "tie_lo", "tie_hi", "tie_hi"]
+    assert pins[6:12] == ["tie_lo"] * 6
+    assert pins[12:16] == ["tie_lo", "tie_hi", "tie_lo", "tie_lo"]
+    assert pins[16:20] == ["tie_lo", "tie_lo", "tie_hi", "tie_lo"]
+    assert pins[20:24] == ["tie_lo", "tie_hi", "tie_lo", "tie_hi"]
+    assert pins[24:29] == ["tie_hi", "tie_hi", "tie_lo", "tie_hi", "tie_hi"]
+    assert pins[29:] == ["clkout", "fb", "vilo", "vihi"]
     assert ".ic v(xpll.vi)=0.90000 v(xpll.outp)=0 v(xpll.outn)=1.8" in lines
     assert "let finish = ref_start + 4.030000000e-07" in lines
     assert "let ref_start = fb_second + fb_cycles * fb_period - 1.000000000e-09" in lines

@@ -309,22 +309,24 @@ class Pin:
 
 class Pins:
     def __init__(self, **levels):
-        pins = dict(band=3, pfden=1, rstb=1, divn=6, divk=2, pcode=5, icode=7, fup=0, fdn=0, kup=0, kdn=0, hold=0)
+        pins = dict(band=3, pfden=1, rstb=1, divn=6, divk=2, pcode=5, icode=7, fup=0, fdn=0, kup=0, kdn=0, hold=0,
+                    flagm=0)
         pins.update(levels)
         for name, value in pins.items():
             setattr(self, name, Pin(value))
 
 
-@pytest.mark.parametrize("levels, force, kick", [({}, 0, 0), ({"fup": 1}, 1, 0), ({"fdn": 1}, -1, 0),
-                                                 ({"kup": 1}, 0, 1), ({"kdn": 1}, 0, -1)])
-def test_harness_maps_force_to_pump_p_and_kick_to_pump_i(levels, force, kick):
+@pytest.mark.parametrize("levels, force, kick, flagm", [({}, 0, 0, False), ({"fup": 1}, 1, 0, False),
+                                                        ({"fdn": 1}, -1, 0, False), ({"kup": 1}, 0, 1, False),
+                                                        ({"kdn": 1}, 0, -1, False), ({"flagm": 1}, 0, 0, True)])
+def test_harness_maps_force_to_pump_p_and_kick_to_pump_i(levels, force, kick, flagm):
     from lyncet import logic_tests
 
     harness = logic_tests.Harness(Pins(**levels), linear_parameters())
     controls = harness.controls(True)
-    assert (controls.force, controls.kick) == (force, kick)
+    assert (controls.force, controls.kick, controls.flagm) == (force, kick, flagm)
     assert (controls.ratio, controls.band, controls.pcode, controls.icode) == (30, 3, 5, 7)
-    assert "kup" in logic_tests.OUTPUTS and "kdn" in logic_tests.OUTPUTS
+    assert all(name in logic_tests.OUTPUTS for name in ("kup", "kdn", "flagm"))
 
 
 def test_p2_misses_a_ratio_without_a_lock_point():

@@ -1,6 +1,7 @@
 """Tests of the phase-domain model"""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -162,6 +163,26 @@ def test_vi_flags_scale_with_the_supply():
     for vdd in (0.0, -1.8, math.nan):
         with pytest.raises(ValueError):
             model.vi_flags(vdd)
+
+
+@pytest.mark.parametrize("vi, with_flagm, without", [(0.44, (True, False), (True, False)),
+                                                    (0.52, (True, False), (False, False)),
+                                                    (0.53, (False, False), (False, False)),
+                                                    (1.19, (False, False), (False, False)),
+                                                    (1.20, (False, True), (False, False)),
+                                                    (1.26, (False, True), (False, True))])
+def test_flagm_moves_both_flags_to_their_read_taps(vi, with_flagm, without):
+    params = replace(parameters(), vi_low=0.45, vi_high=1.25)
+    # 1.5 and 1.15 of the ladder's 16 units between the flags, 75 and 57.5 mV here
+    assert params.read_taps == pytest.approx((0.525, 1.1925))
+    seen = {}
+    for flagm in (True, False):
+        loop = model.Loop(params, model.Controls(hold=True), vi=vi)
+        cycle = loop.advance(model.PERIOD / 2, model.Controls(enable=False, flagm=flagm))
+        seen[flagm] = (cycle.vilo, cycle.vihi)
+    print(f"VI {vi} V: with FLAGM {seen[True]}, without {seen[False]}")
+    assert seen[True] == with_flagm
+    assert seen[False] == without
 
 
 def forced_currents():

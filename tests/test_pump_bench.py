@@ -447,4 +447,5 @@ def test_pump_deck_sets_each_pump_code(monkeypatch, pcode, icode):
     assert code_levels(deck, "pcode") == pcode
     assert code_levels(deck, "icode") == icode
     assert re.search(r"(?m)^xpump_p .* pcode3 pcode2 pcode1 pcode0 ", deck)
-    assert re.search(r"(?m)^xpump_i .* icode3 icode2 icode1 icode0 ", deck)
+    assert re.search(r"(?m)^xpump_i vdd_pump_i vss up upb dn dnb tie_lo tie_lo tie_lo tie_lo icode3 icode2 icode1 icode0 "
+                     r"iiu vmid vi vilo vihi pump_i$", deck)
