@@ -553,8 +553,9 @@ and checked the landed pump_i netlist, the crossings' notes and the controller.
        1.25 V, so a lock point just under 1.2 V could hold VIHI up and the loop would never declare lock.
      - moderate
      - The model and the logic bench take VILO and VIHI as 9/36 and 25/36 of each corner's VDD, and
-       calibration ends each ratio with three flag reads that kick VI past its farthest windows by a margin
-       and mark the ratio invalid if a flag rises (the design note on the flag reads).
+       calibration ends each ratio with three flag reads at its farthest windows, with pump_i's comparators
+       at read taps inside the flags, and marks the ratio invalid if a flag rises (the design notes on the
+       flag reads).
      - Own rows ``vi_flag_margin`` (every lock point) and ``window_flag_margin`` (every calibration
        counting window), each at least 50 mV inside the flags: 327.7, 102.8 and 320.7 mV, and 285.4, 70.2
        and 253.7 mV at tt, ss_hot and ff_cold (model, loop bench on a7e1184); the logic bench's case
@@ -589,3 +590,8 @@ and checked the landed pump_i netlist, the crossings' notes and the controller.
      - serious
      - Upward limit 23; the model takes pump_i's measured preset.
      - Own rows ``kick_reach`` and ``kick_reach_cold``.
+   * - X8
+     - At ff, 125 °C, 1.89 V the flag read's four KDN half cycles made 150 mV and refused ratio 16.
+     - serious
+     - Reads at pump_i read taps inside the flags, selected by FLAGM.
+     - Own rows ``calibration_valid_hot_high``, ``pump_i_read_margin``.

@@ -252,7 +252,7 @@ rows not met and parts not built yet, which CI prints.
 | bias | VDD VSS EN IRING IPU IIU VMID | beta multiplier with start-up, ring and pump reference currents, VMID = 0.85 V |
 | pfd | VDD VSS REF FB EN UP UPB DN DNB | tristate detector with matched REF and FB buffers, 200 to 250 ps reset delay |
 | pump_p | VDD VSS UP UPB DN DNB FUP FDN PCODE[3:0] IPU VMID VP | proportional pump with steered sources, geometric 4-bit code from legs of one unit device, Rp and Cp to VMID |
-| pump_i | VDD VSS UP UPB DN DNB KUP KDN HOLD ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci with steered sources and a replica-bias amplifier, code legs of one unit device, force pins of its own (KUP, KDN), HOLD from a divider of its own with the preset node tied to the follower while HOLD is low, VI range flags at 9/36 and 25/36 of VDD |
+| pump_i | VDD VSS UP UPB DN DNB KUP KDN HOLD FLAGM ICODE[3:0] IIU VMID VI VILO VIHI | integral pump into Ci with steered sources and a replica-bias amplifier, code legs of one unit device, force pins of its own (KUP, KDN), HOLD from a divider of its own with the preset node tied to the follower while HOLD is low, VI range flags at 9/36 and 25/36 of VDD, read taps 1.5 and 1.15 ladder units inside them while FLAGM is high |
 | ring | VDD VSS VI VP BAND[3:0] IRING OUTP OUTN | three-stage pseudo-differential ring, 4-bit binary band bank, a clamp on every open band plate |
 | clkbuf | VDD VSS OUTP OUTN DIVCK CLKOUT | rail-to-rail restore, divider clock and 200 fF clock root |
 | divider_front | VDD VSS RSTB DIVCK SX SY SXB SYB MUXOUT | TSPC ÷2, quadrature ÷2, retimer, 4:1 mux |

@@ -56,9 +56,11 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
    with VI held at the preset. Both weight tables come from the pump deck's code currents, recorded by `make
    ring-tables`. KICK is then found again at the stored ICODE.
 5. Flag reads: three reads of 17 cycles (up to 21 behind a reach of more than 17 half cycles), with the band
-   parked at 15, kick VI to the farthest level that the windows reached and then 3 half cycles of KUP or 4 of
-   KDN further at ICODE 0 (50 mV or more at every corner). A VILO or VIHI raised at any read marks the ratio invalid, so every calibration window stays at
-   least 50 mV inside the flags.
+   parked at 15, kick VI to the farthest level that the windows reached, the first two at ICODE 0 and the third
+   at the stored ICODE, and read VILO and VIHI with FLAGM high. FLAGM moves pump_i's comparators to read taps
+   1.5 ladder units of VDD/36 above VILO and 1.15 below VIHI, so a read trips at least 50 mV inside each flag
+   at every corner (the own rows pump_i_read_margin). A flag raised at any read marks the ratio invalid, so
+   every calibration window stays at least 50 mV inside the flags.
 
 KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
 Calibration takes 239 to 263 us a ratio at tt, 4246.2 us for the 17 ratios of the logic bench's case tt
@@ -90,6 +92,7 @@ and VIHI low. A window that differs by two or more, or a VI flag held for a whol
 | fdn | out | 1 | forces pump_p down for the proportional-gain window |
 | kup, kdn | out | 1 each | force pump_i up or down for KICK, the integral-gain windows and the flag reads |
 | hold | out | 1 | preset VI |
+| flagm | out | 1 | high through each flag read; moves pump_i's VI comparators to their read taps |
 | pcode, icode, band | out | 4 each | pump codes and ring band |
 | divn, divk | out | 3, 2 | N - 1 and K |
 | cal_done | out | 1 | calibration finished and loop closed |
@@ -125,6 +128,7 @@ and window lengths are shared with the model's copy of the algorithm through `rt
 | FUP, FDN | in | force pump_p up or down (the proportional-gain window) |
 | KUP, KDN | in | force pump_i up or down (KICK, the integral-gain windows and the flag reads) |
 | HOLD | in | presets VI from its own divider inside pump_i |
+| FLAGM | in | moves VILO's comparator 1.5 and VIHI's 1.15 ladder units of VDD/36 inside the flags (the flag reads) |
 | PCODE[3:0], ICODE[3:0] | in | pump currents, Ip = I0p·1.074^PCODE and Ii = I0i·1.074^ICODE |
 | BAND[3:0] | in | ring band, 0 fastest |
 | DIVN[2:0], DIVK[1:0] | in | ratio 4N + K |
