@@ -595,3 +595,9 @@ and checked the landed pump_i netlist, the crossings' notes and the controller.
      - serious
      - Reads at pump_i read taps inside the flags, selected by FLAGM.
      - Own rows ``calibration_valid_hot_high``, ``pump_i_read_margin``.
+   * - X9
+     - The datasheet did not say that codes calibrated at one supply need not hold at another within 1.71 to
+       1.89 V, and the controller never calibrates again.
+     - moderate
+     - The datasheet tells the user to reset after a supply change.
+     - Datasheet only, no run.

@@ -15,9 +15,11 @@ ngspice's devices are silent in a transient.
 ## Operation
 
 After reset the controller enables the bias, holds the divider in reset for 128 reference cycles and
-calibrates every ratio from 16 to 32 with the loop open (about 3.8 ms). It then closes the loop at the lowest
-valid ratio and walks one ratio at a time to the ratio you requested, waiting 50 reference cycles at each
-step. To move a tile, you set `ratio_req` and toggle `req`. A request outside 16 to 32, or one whose path
+calibrates every ratio from 16 to 32 with the loop open (about 3.8 ms). The stored codes hold for the supply
+at which calibration ran. The controller does not calibrate again, and a move of VDD within 1.71 to 1.89 V
+after calibration can take the lock points past the VI flags, so reset the controller after a supply change.
+After calibration the controller closes the loop at the lowest valid ratio and walks one ratio at a time to the
+ratio you requested, waiting 50 reference cycles at each step. To move a tile, you set `ratio_req` and toggle `req`. A request outside 16 to 32, or one whose path
 crosses a ratio that calibration marked invalid, is refused and raises `refused`.
 
 | Ratio | Output | N | DIVN[2:0] | K | DIVK[1:0] |
@@ -719,6 +721,8 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
   1.2 V. At ss_cold calibration also marks ratio 25 invalid, because its lock point in band 0 needs more
   than ICODE 15, so a request for 625 MHz or a walk across it is refused at ss, -40 C, 1.71 V. Every other
   row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
+- The controller calibrates once, after reset, and its codes hold for the supply at which it ran. No run of the
+  project holds the codes of one supply at another, so reset the controller after VDD has changed.
 - The controller's routed power, 2.23 mW at the fast cell corner with the flow's default activity, is above the
   1 mW budgeted for it; the whole IP stays far below 28 mW.
 - `signoff/pending` lists every open item.
