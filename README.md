@@ -31,18 +31,18 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 24 Dec on commit ce90db1 (`signoff run` of
+Every figure comes from the clean-clone CI run of 24 Dec on commit affb716 (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
-| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -22.7 ps, agreement 6.5 %, 0 count errors) | | | lock, ratio 31 | met |
+| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -25.5 ps, agreement 5.7 %, 0 count errors) | | | lock, ratio 31 | met |
 | lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.48 us) | 1 (0.12 us) | lock | met |
-| static_phase_error (S) | ±100 ps | -16.8 ps | +5.9 ps | -51.4 ps | lock | met |
-| model_agreement (S against M) | ≤ 20 % | 6.2 % | 4.3 % | 8.8 % | lock | met |
-| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.016 % | -0.093 % | +0.071 % | lock | met |
+| static_phase_error (S) | ±100 ps | -16.5 ps | +5.9 ps | -50.0 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 6.0 % | 4.3 % | 8.8 % | lock | met |
+| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.014 % | -0.093 % | +0.071 % | lock | met |
 | lock_count, ring count errors in every cycle (S, own row) | 0 | 0 | 0 | 0 | lock | met |
 | power, analog blocks, 200 fF root (S) | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.60 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | ring | met |
@@ -62,53 +62,59 @@ run at every corner from a 1 ns phase step until the step has settled.
 | front_clear_slack, front end alone at 1 GHz (X, own row) | ≥ 100 ps | 402.2 ps | 209.7 ps | 528.7 ps | front | met |
 | front_quadrature, quadrature spacing error at 1 GHz (X, own row) | ≤ 10 ps | 2.2 ps | 2.2 ps | 0.9 ps | front | met |
 | divider_front.area_um2 (X) | recorded | 1758.3 um2 | | | lvs | recorded |
-| reference_spur, ratio 32's codes (S) | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | pump | met |
-| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -66.0 to -39.80 dBc | | | pump | met |
-| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -40.1 to +2.0 ps | | | pump | met |
+| reference_spur, ratio 32's codes (S) | ≤ -35 dBc | -60.9 dBc | -57.5 dBc | -50.7 dBc | pump | met |
+| reference_spur_mismatch, 8 samples (S, own row) | ≤ -35 dBc | -65.7 to -39.76 dBc | | | pump | met |
+| static_phase_error_mismatch, detector and pumps, 8 samples (S) | ±100 ps | -40.1 to +1.4 ps | | | pump | met |
 | static_phase_error_hot_low and reference_spur_hot_low, ff with 125 C, 1.71 V, PCODE 5, ICODE 3 (S, own rows) | ±100 ps, ≤ -35 dBc | | | -25.3 ps, -52.94 dBc | pump | met |
-| static_phase_error_cold and reference_spur_cold, ss with -40 C, PCODE 8, ICODE 13 (S, own rows) | ±100 ps, ≤ -35 dBc | | +24.4 ps, -44.17 dBc | | pump | met |
+| static_phase_error_cold and reference_spur_cold, ss with -40 C, PCODE 8, ICODE 13 (S, own rows) | ±100 ps, ≤ -35 dBc | | +23.5 ps, -44.25 dBc | | pump | met |
 | pump_code_step, least rise from one code to the next, both pumps (S, own row) | ≥ 2 % | 6.33 % | 6.17 % | 6.35 % | pump_codes | met |
 | pump_code_step_hot_low, ff with 125 C, 1.71 V (S, own row) | ≥ 2 % | | | 5.60 % | pump_codes | met |
 | pump_i_preset, VI from its level 20 ns after HOLD (S, own row) | ±10 mV | +0.4 mV | +5.1 mV | +0.0 mV | pump_i | met |
 | pump_i_forced_match, KDN against KUP (S, own row) | ±5 % | +1.9 % | +1.8 % | +2.3 % | pump_i | met |
 | pump_i_pulse_match, down against up charge per pulse (S, own row) | ±5 % | -15.1 % | -9.0 % | -22.2 % | pump_i | open |
 | pump_i_leakage_hot_low, onto Ci at ff, 125 C, 1.71 V, ICODE 3 (S, own row) | ±10 nA | | | +1.42 nA | pump_i | met |
-| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.95 MHz | 1.85 to 1.98 MHz | loop | met |
-| phase_margin, every ratio (M) | ≥ 55 deg | 60.5 deg | 59.0 deg | 61.0 deg | loop | met |
-| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 57.5 deg | 55.8 deg | 58.0 deg | loop | met |
-| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 59.0 deg | | loop_margin | met |
-| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.93 V | loop | met |
+| pump_i_read_margin, each flag's trip with FLAGM high inside its trip with FLAGM low, the lesser (S, own row) | ≥ 50 mV | 57.2 mV | 54.3 mV | 60.1 mV | pump_i_flags | met |
+| pump_i_read_margin_hot_high and _hot_low, ff with 125 C at 1.89 V and at 1.71 V (S, own rows) | ≥ 50 mV | | | 59.8 mV, 54.3 mV | pump_i_flags | met |
+| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.98 MHz | 1.85 to 1.99 MHz | loop | met |
+| phase_margin, every ratio (M) | ≥ 55 deg | 60.5 deg | 59.2 deg | 61.0 deg | loop | met |
+| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 57.5 deg | 56.1 deg | 58.0 deg | loop | met |
+| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 59.2 deg | | loop_margin | met |
+| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.94 V | loop | met |
 | vi_flag_margin, lock points to VILO and VIHI (M, own row) | ≥ 50 mV | 327.7 mV | 102.8 mV | 348.0 mV | loop | met |
-| window_flag_margin, calibration counting windows to VILO and VIHI (M, own row) | ≥ 50 mV | 276.2 mV | 61.2 mV | 280.2 mV | loop | met |
-| relock, every one-ratio step (M) | ≤ 2 us | 1.56 us | 1.52 us | 1.52 us | loop | met |
-| relock_trim_corners (M, own row) | ≤ 2 us | 1.96 us | 1.92 us | 1.92 us | loop | met |
+| window_flag_margin, calibration counting windows to VILO and VIHI (M, own row) | ≥ 50 mV | 299.1 mV | 79.0 mV | 280.2 mV | loop | met |
+| relock, every one-ratio step (M) | ≤ 2 us | 1.56 us | 1.56 us | 1.52 us | loop | met |
+| relock_trim_corners (M, own row) | ≤ 2 us | 1.96 us | 1.96 us | 1.92 us | loop | met |
 | step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 894.6 MHz | 873.7 MHz | 894.8 MHz | loop | met |
 | step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 18.0 % | 15.1 % | 23.0 % | loop | missed, gates nothing |
 | calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
+| calibration_valid_hot_high, ratios marked invalid at ff, 125 C, 1.89 V (M, own row) | 0 | | | 0 | loop_margin | met |
 | kick_reach and kick_reach_cold, band 0 after the upward kick search's last trial, ss_hot and ss with -40 C (S, own rows) | ≥ 800 MHz | | 853.5 MHz, 848.6 MHz | | kick_reach | met |
 | jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.0 ps | loop | met |
-| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.56 us, 11.5 ps | 1.52 us, 10.6 ps | 1.52 us, 12.0 ps | loop | missed, gate nothing |
+| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.56 us, 11.5 ps | 1.56 us, 10.6 ps | 1.52 us, 12.0 ps | loop | missed, gate nothing |
 | logic_bench, failed checks (M around Icarus) | 0 | 7, listed misses of three cases | | | logic | open |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
-| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.68 ns | | | flow | met |
-| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.148 ns | | | flow | met |
+| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 2.87 ns | | | flow | met |
+| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.153 ns | | | flow | met |
 | logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
-| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.23 mW | | | flow | printed |
-| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.24 mW | | | lock, flow | met |
+| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.25 mW | | | flow | printed |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.26 mW | | | lock, flow | met |
 
 The two open rows are on `signoff/pending` with their reasons: pump_i's down pulses still carry 9 to 22 % less
 charge than its up pulses (five recorded attempts), and the logic bench's seven listed misses. Four are in the
 case c6_invalid_path, whose stand-in ring the flag reads refuse at ratio 17 as well as 18 and whose ratio 19
 needs more than ICODE 15. One is in t4_drawn_steps, which runs pump_p with the 3 to 11 % steps drawn before its
-unit-leg repair, so ICODE lands up to 1.7 codes under its ideal at six ratios. Two are in the ss_hot leakage
-cases with -22 and +67 nA, where ratio 27 lands 1.5 codes of ICODE off its ideal. Calibration counts both
-gains at the lock point: PCODE from three windows started from the preset with the same KICK, and ICODE
+unit-leg repair, so ICODE lands up to 1.7 codes under its ideal at eight ratios. One is in ff_cold, where ratio
+18's ICODE (0) lies 1.05 codes under its ideal, and one in the ss_hot leakage case with -67 nA, where ratio 30's
+lies 1.18 under, each from the count's quantisation. Calibration counts both gains at the lock point: PCODE from three windows started from the preset with the same KICK, and ICODE
 against the squared gain that the chosen PCODE gives. The model presets VI to pump_i's own level at each
 corner (0.859, 0.823 and 0.885 V), measured by the pump deck, and the upward kick search reaches 23 half
 cycles, so ratio 32 calibrates at ss, -40 C, 1.71 V (the own rows kick_reach and kick_reach_cold, and the
-design note on the kick search's reach). The four crossings of the specification's ranges, run outside CI
+design note on the kick search's reach). Each ratio's flag reads kick VI to its farthest windows and read
+VILO and VIHI with FLAGM high, which moves pump_i's comparators to read taps at least 50 mV inside the flags at
+every corner (the own rows pump_i_read_margin), so ratio 16 calibrates at ff, 125 C, 1.89 V
+(calibration_valid_hot_high and the design note on the read taps). The four crossings of the specification's ranges, run outside CI
 with `make crossings`, are in the datasheet; ss_cold was rerun on 14f7d5f, where calibration now refuses
-ratio 25 (on `signoff/pending`), and the other three were last run on 5e45983. The crossing rows at
+ratio 25 (on `signoff/pending`, and again with the read taps), and the other three were last run on 5e45983. The crossing rows at
 ff, 125 C, 1.71 V and at ss, -40 C run at the codes that calibration picked for ratio 32 there on 5e45983.
 
 Every open item is on `signoff/pending` with the reason for each.
@@ -121,11 +127,11 @@ measures FB's free-running period, whose offset from the reference period shows 
 describes the loop's own ring; the own row free_running_offset holds it within ±0.2 %. The table is taken
 with the loop's wire loads (`spice/ring_wires.spice`), pump_p idle on the bias and the loop's time step, and a
 clamp holds every open band plate, so the offset fell from +0.91 % at tt to within ±0.09 % at every corner.
-The model runs twice from the circuit's first FB error: from the table's lock point (5.0, 9.2 and 5.8 % of the
-step at tt, ss_hot and ff_cold) and from the measured free-running offset (6.2, 4.3 and 8.8 %, the figure of
+The model runs twice from the circuit's first FB error: from the table's lock point (5.0, 9.2 and 5.4 % of the
+step at tt, ss_hot and ff_cold) and from the measured free-running offset (6.0, 4.3 and 8.8 %, the figure of
 model_agreement), in the CI run above. The pump bench's static phase error, with the detector driven through
-the same REF buffers and FB flip-flop, lies within 10 ps of the lock bench's at every corner (-21.2, +5.7 and
--41.5 ps, against -16.8, +5.9 and -51.4 ps, both in the CI run above).
+the same REF buffers and FB flip-flop, lies within 10 ps of the lock bench's at every corner (-21.6, +5.8 and
+-41.8 ps, against -16.5, +5.9 and -50.0 ps, both in the CI run above).
 
 `make band-step` runs one band-changing ratio step at tt (29 to 30) on the whole transistor loop with the
 controller's pins driven through kit buffers. It relocks in 1.00 us against the model's 0.60 us for the same
@@ -153,43 +159,49 @@ mismatch).
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit ce90db1 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-3141 s (52.4 minutes) on 24 Dec and exited 0: pytest (779 tests) passed, the front end's configuration gave
-SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 53 of 55 spec items met, the
-two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.24 mW) met and
-its three faults caught in 146 s.
+`bash .ci/run` on a clean clone of commit affb716 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3777 s (62.9 minutes) on 24 Dec and exited 0: pytest (800 tests) passed, the front end's configuration gave
+SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 57 of 59 spec items met, the
+two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.26 mW) met and
+its three faults caught in 192 s. That is past the 60 minutes aimed at (on `signoff/pending` as ci-time).
 
 signoff starts its runs in the order of the rows, and the lock rows come first, so the four whole transistor
-lock runs started within the first minutes and ended 34.5 (ss_hot), 35.9 (tt, ratio 31), 36.2 (tt) and 40.6
-(ff_cold) minutes in. Each runs the whole loop until the model's residue of the step is below 5 ps and then
-eight judged cycles, a count of reference cycles (45 to 47) planned on the model and bounded by
-`--most-cycles 56` in the configuration. The fractional spur's mismatch row runs the divider bench on 8 samples
-at every corner, 28 divider runs in all, which keep the other cores busy while the lock runs last. pump_i's
-four runs are listed ahead of those samples, so that the last runs to start are short ones. CPU-minutes by
-bench in that run, from `make run-cost` (a deck's CPU is ngspice's own time, which is wall clock and counts as
-CPU only while the run has a core to itself; see the design note on the run cost):
+lock runs started within the first minutes of the loop's configuration and ended 41.3 (ss_hot), 43.4 (tt),
+45.6 (tt, ratio 31) and 49.6 (ff_cold) minutes after CI began. Each runs the whole loop until the model's
+residue of the step is below 5 ps and then eight judged cycles, a count of reference cycles (45 to 47) planned
+on the model and bounded by `--most-cycles 56` in the configuration. The fractional spur's mismatch row runs
+the divider bench on 8 samples at every corner, 28 divider runs in all, which keep the other cores busy while
+the lock runs last. pump_i's four runs and pump_i_flags' five are listed ahead of those samples, so that the
+last runs to start are short ones. CPU-minutes by bench in that run, from `make run-cost` (a deck's CPU is
+ngspice's own time, which is wall clock and counts as CPU only while the run has a core to itself; see the
+design note on the run cost):
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| lock | 4 | 135.4 |
-| divider | 28 | 109.3 |
-| pump_i | 4 | 28.9 |
-| pump | 13 | 21.6 |
-| ring | 3 | 15.7 |
-| flow | 1 | 11.7 worker minutes on two threads |
-| divider_startup | 3 | 11.3 |
-| loop | 3 | 9.4 |
-| front | 3 | 8.7 worker minutes |
-| kick_reach | 2 | 7.3 |
-| loop_margin | 2 | 5.1 |
-| logic | 1 | 4.7 |
+| lock | 4 | 167.4 |
+| divider | 28 | 125.9 |
+| pump_i | 4 | 41.1 |
+| pump | 13 | 22.8 |
+| ring | 3 | 19.9 |
+| loop | 3 | 12.6 |
+| divider_startup | 3 | 10.9 |
+| flow | 1 | 10.4 worker minutes on two threads |
+| front | 3 | 11.3 worker minutes |
+| loop_margin | 3 | 8.9 |
+| kick_reach | 2 | 8.4 |
+| logic | 1 | 6.2 |
 | pump_codes | 4 | 2.1 |
-| fault commands | 2 | 1.3 |
+| fault commands | 2 | 1.5 |
+| pump_i_flags | 5 | 1.0 |
 | ring_floor | 2 | 0.1 |
 
-The same commands took 55.7 minutes on commit 5a1a30b (the same figures but the flow's), 56.5 minutes on
-commit 71c6c92, before the kick_reach rows, and 34.9 minutes on commit
-33a69e6, before the fractional spur rows (12 divider runs, lock runs ended 25.0 to 32.5 minutes in).
+The ring and the divider, which did not change, took 27 and 15 % more CPU than in the clean-clone CI run of
+ce90db1 on the same host (19.9 against 15.7 and 125.9 against 109.3 CPU minutes), and the pump_i deck at tt
+takes the same 91,762 time points and 234,034 iterations as before the read taps (234,048), so the longer run
+comes mostly from the host's pace that day. The rows added for the read taps add about 5 CPU minutes.
+The same commands took 52.4 minutes on commit ce90db1, 55.7 minutes on commit 5a1a30b, 56.5 minutes on commit
+71c6c92, before the kick_reach rows, and 34.9 minutes on commit 33a69e6, before the fractional spur rows (12
+divider runs, lock runs ended 25.0 to 32.5 minutes in).
 
 ## Quick start
 

@@ -65,8 +65,8 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
    every calibration window stays at least 50 mV inside the flags.
 
 KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
-Calibration takes 239 to 263 us a ratio at tt, 4246.2 us for the 17 ratios of the logic bench's case tt
-(controller in Icarus around the model, clean-clone CI run of ce90db1), and up to 358 us a ratio at ss_hot,
+Calibration takes 239 to 263 us a ratio at tt, 4276.0 us for the 17 ratios of the logic bench's case tt
+(controller in Icarus around the model, clean-clone CI run of affb716), and up to 358 us a ratio at ss_hot,
 where ratio 32's upward kick searches take the most trials.
 
 Every step moves the ring down, never up, so the divider never runs faster than in band search. A ratio whose
@@ -147,7 +147,7 @@ to the same corner's block runs on the schematic.
 ### Rows of the specification
 
 Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
-bench that makes it. Every figure comes from the clean-clone CI run of 24 Dec on commit ce90db1 (`signoff run`
+bench that makes it. Every figure comes from the clean-clone CI run of 24 Dec on commit affb716 (`signoff run`
 of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
 with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
 end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
@@ -165,34 +165,34 @@ specification, are in the README's table.
 | divider_window_mismatch, 8 samples | ≥ 100 ps | | 534.1 ps | | schematic | divider | met |
 | divider_overspeed, 1 GHz | 0 miscounts | | 0 | | schematic | divider | met |
 | divider_startup | ≤ 2 cycles | 1 | 1 | 1 | schematic | divider_startup | met |
-| reference_spur | ≤ -35 dBc | -61.4 dBc | -57.0 dBc | -50.6 dBc | schematic | pump | met |
-| static_phase_error_mismatch, 8 samples | ±100 ps | -40.1 to +2.0 ps | | | schematic | pump | met |
-| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.95 MHz | 1.85 to 1.98 MHz | model | loop | met |
-| phase_margin, every ratio | ≥ 55 deg | 60.5 deg | 59.0 deg | 61.0 deg | model | loop | met |
-| relock, every one-ratio step | ≤ 2 us | 1.56 us | 1.52 us | 1.52 us | model | loop | met |
-| relock_stretch | ≤ 1 us | 1.56 us | 1.52 us | 1.52 us | model | loop | missed (stretch, gates nothing) |
-| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.93 V | model | loop | met |
+| reference_spur | ≤ -35 dBc | -60.9 dBc | -57.5 dBc | -50.7 dBc | schematic | pump | met |
+| static_phase_error_mismatch, 8 samples | ±100 ps | -40.1 to +1.4 ps | | | schematic | pump | met |
+| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.98 MHz | 1.85 to 1.99 MHz | model | loop | met |
+| phase_margin, every ratio | ≥ 55 deg | 60.5 deg | 59.2 deg | 61.0 deg | model | loop | met |
+| relock, every one-ratio step | ≤ 2 us | 1.56 us | 1.56 us | 1.52 us | model | loop | met |
+| relock_stretch | ≤ 1 us | 1.56 us | 1.56 us | 1.52 us | model | loop | missed (stretch, gates nothing) |
+| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.94 V | model | loop | met |
 | jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.0 ps | model | loop | met |
 | jitter_stretch (estimate) | ≤ 10 ps | 11.5 ps | 10.6 ps | 12.0 ps | model | loop | missed (stretch, gates nothing) |
 | lock_typical, 800 MHz | locks | 1 | | | schematic | lock | met |
 | lock_phase_steps, 775 MHz | locks | 1 | | | schematic | lock, ratio 31 | met |
 | lock_corners | locks | 1 | 1 | 1 | schematic | lock | met |
-| model_agreement | ≤ 20 % | 6.2 % | 4.3 % | 8.8 % | schematic against model | lock | met |
-| static_phase_error | ±100 ps | -16.8 ps | +5.9 ps | -51.4 ps | schematic | lock | met |
+| model_agreement | ≤ 20 % | 6.0 % | 4.3 % | 8.8 % | schematic against model | lock | met |
+| static_phase_error | ±100 ps | -16.5 ps | +5.9 ps | -50.0 ps | schematic | lock | met |
 | power, analog blocks | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.60 mW | schematic | lock | met |
 | logic_bench | 0 failed checks | 7 | | | model around Icarus | logic | open, listed misses |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
-| logic_setup_slack | ≥ 0 ns | 3.68 ns | | | routed, slow and fast cell corners | flow | met |
-| logic_hold_slack | ≥ 0 ns | 0.148 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_setup_slack | ≥ 0 ns | 2.87 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_hold_slack | ≥ 0 ns | 0.153 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_route_violations | 0 | 0 | | | routed | flow | met |
-| logic_power | printed | 2.23 mW | | | routed, fast cell corner | flow | printed |
-| ip_power_mw (goal) | ≤ 28 mW | 7.24 mW | | | schematic and routed | lock, flow | met |
+| logic_power | printed | 2.25 mW | | | routed, fast cell corner | flow | printed |
+| ip_power_mw (goal) | ≤ 28 mW | 7.26 mW | | | schematic and routed | lock, flow | met |
 | front_window, 1 GHz (drawn front end) | ≥ 100 ps | 403.9 ps | 537.3 ps | 312.7 ps | extracted | front | met |
 | divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
 | divider_front.area_um2 | recorded | 1758.3 um2 | | | extracted | lvs | recorded |
 
-The logic bench's 7 failed checks are listed misses of three cases (c6_invalid_path, t4_drawn_steps and the
-ss_hot leakage cases, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
+The logic bench's 7 failed checks are listed misses of four cases (c6_invalid_path, t4_drawn_steps, ff_cold and
+the ss_hot leakage case with -67 nA, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
 that is not met; it is on `signoff/pending` with its recorded attempts.
 
 ### Closed loop
@@ -204,26 +204,26 @@ static phase error are judged on the eight cycles after that, and the run ends t
 transistors, with the divider front end extracted from its layout. Before the detector starts, the run
 measures FB's free-running period at the preset codes and VI.
 
-From the clean-clone CI run of 24 Dec on commit ce90db1. Every figure comes from the whole transistor run of
+From the clean-clone CI run of 24 Dec on commit affb716. Every figure comes from the whole transistor run of
 that corner, and the agreement from that run against the model.
 
 | Figure | tt, ratio 32 | tt, ratio 31 | ss_hot, ratio 32 | ff_cold, ratio 32 |
 |---|---|---|---|---|
-| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 7 | band 0, PCODE 11, ICODE 12 | band 3, PCODE 5, ICODE 3 |
-| Free-running FB offset from 40 ns, + when slow | +0.016 % | +0.037 % | -0.093 % | +0.071 % |
+| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 6 | band 0, PCODE 11, ICODE 12 | band 3, PCODE 5, ICODE 3 |
+| Free-running FB offset from 40 ns, + when slow | +0.014 % | +0.038 % | -0.093 % | +0.071 % |
 | Locked | 1 | 1 | 1 | 1 |
 | Settles to within 100 ps | 0.36 us | 0.32 us | 0.48 us | 0.12 us |
-| Static phase error | -16.8 ps | -22.7 ps | +5.9 ps | -51.4 ps |
-| Largest difference from the model started at the measured offset, share of the step | 6.2 % | 6.5 % | 4.3 % | 8.8 % |
-| Largest difference from the model started at the table's lock point | 5.0 % | 3.8 % | 9.2 % | 5.8 % |
+| Static phase error | -16.5 ps | -25.5 ps | +5.9 ps | -50.0 ps |
+| Largest difference from the model started at the measured offset, share of the step | 6.0 % | 5.7 % | 4.3 % | 8.8 % |
+| Largest difference from the model started at the table's lock point | 5.0 % | 3.0 % | 9.2 % | 5.4 % |
 | Ring count errors, every reference cycle | 0 | 0 | 0 | 0 |
-| Power of the analog blocks, 200 fF root, judged cycles | 5.01 mW | 4.86 mW | 4.73 mW | 5.60 mW |
-| Reference cycles run, CPU of the whole run | 45, 33.2 min | 45, 32.9 min | 47, 31.6 min | 45, 37.8 min |
+| Power of the analog blocks, 200 fF root, judged cycles | 5.01 mW | 4.85 mW | 4.73 mW | 5.60 mW |
+| Reference cycles run, CPU of the whole run | 45, 40.2 min | 47, 42.3 min | 47, 38.1 min | 45, 46.9 min |
 
 The codes are those of the calibration that counts both gains at the lock point, from pump_i's measured
 preset. The static phase error at ff_cold lies near -50 ps since pump_i's repair, whose up pulses carry up to 22 % more charge than its down pulses at ff_cold
 (pump_i_pulse_match); the limit is ±100 ps. The pump bench, which drives the detector through the same REF
-buffers and divn's FB flip-flop at its own fixed codes, gives -21.2, +5.7 and -41.5 ps at tt, ss_hot and
+buffers and divn's FB flip-flop at its own fixed codes, gives -21.6, +5.8 and -41.8 ps at tt, ss_hot and
 ff_cold in the same run.
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
@@ -294,21 +294,21 @@ one process. The tt sweep took 62 minutes on a shared host at three runs at a ti
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 24 Dec on commit ce90db1. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 24 Dec on commit affb716. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes, HOLD and the band-change kick on pump_i alone. The trim-corner rows run the same codes with
 the pump currents moved to fc ±6 % and ωc/ωz ±15 %.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unity-gain frequency | 1.85 to 1.96 MHz | 1.85 to 1.95 MHz | 1.85 to 1.98 MHz |
-| Least phase margin | 60.5 deg | 59.0 deg | 61.0 deg |
-| Least phase margin at the trim corners (phase_margin_trim_corners, at least 55 deg) | 57.5 deg | 55.8 deg | 58.0 deg |
-| Longest relock at the trim corners (relock_trim_corners, at most 2 us) | 1.96 us | 1.92 us | 1.92 us |
-| VI at lock | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.93 V |
+| Unity-gain frequency | 1.85 to 1.96 MHz | 1.85 to 1.98 MHz | 1.85 to 1.99 MHz |
+| Least phase margin | 60.5 deg | 59.2 deg | 61.0 deg |
+| Least phase margin at the trim corners (phase_margin_trim_corners, at least 55 deg) | 57.5 deg | 56.1 deg | 58.0 deg |
+| Longest relock at the trim corners (relock_trim_corners, at most 2 us) | 1.96 us | 1.96 us | 1.92 us |
+| VI at lock | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.94 V |
 | Least distance from a lock point to VILO or VIHI (vi_flag_margin, at least 50 mV) | 327.7 mV | 102.8 mV | 348.0 mV |
-| Least distance from a calibration counting window to VILO or VIHI (window_flag_margin, at least 50 mV) | 276.2 mV | 61.2 mV | 280.2 mV |
-| Longest relock to within 100 ps | 1.56 us | 1.52 us | 1.52 us |
+| Least distance from a calibration counting window to VILO or VIHI (window_flag_margin, at least 50 mV) | 299.1 mV | 79.0 mV | 280.2 mV |
+| Longest relock to within 100 ps | 1.56 us | 1.56 us | 1.52 us |
 | Highest output frequency during a step (step_peak, below 1000 MHz) | 894.6 MHz | 873.7 MHz | 894.8 MHz |
 | Largest excess of a step's peak over the higher of its two frequencies (step_excess, 5 % goal) | 18.0 % | 15.1 % | 23.0 % |
 | Ratio 32's codes (PCODE, ICODE) | 7, 7 | 11, 12 | 5, 3 |
@@ -317,8 +317,11 @@ Before the gains were counted at the lock point (clean-clone CI run of 1c2c974, 
 preset and ICODE against fixed thresholds) the trim-corner margin was 56.5, 55.3 and 57.4 deg. The design notes
 on the trim-corner phase margin and on the tuning table's VI bend give the attempts and the model changes.
 
-The short bench loop_margin (block runs and calibration alone) gives the same least margin, 59.0 deg at
-ss_hot, in the same CI run. The highest frequency now comes in steps up inside a band, where no kick runs:
+The short bench loop_margin (block runs and calibration alone) gives the same least margin, 59.2 deg at
+ss_hot, in the same CI run, and at ff, 125 C, 1.89 V (calibration_valid_hot_high) it calibrates every ratio with
+at least 60.8 deg. The flag reads at pump_i's read taps moved some ratios' codes by one to three ICODE steps,
+as a read without its former margin kick leaves the ring at another phase for the next ratio's band search
+(the design note on the read taps); ratio 32's codes are unchanged. The highest frequency now comes in steps up inside a band, where no kick runs:
 pump_p's UP pulses lift the ring by about 100 MHz while FB catches up (the design note on the kick on pump_i
 alone). With KICK on both pumps it was 1051.0, 952.4 and 1012.5 MHz (CI run of 7970dc3).
 
@@ -407,7 +410,7 @@ The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring
 function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
 bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
 it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
-included yet. The loop bench of the clean-clone CI run of ce90db1 gives 11.5, 10.6 and 12.0 ps rms at tt,
+included yet. The loop bench of the clean-clone CI run of affb716 gives 11.5, 10.6 and 12.0 ps rms at tt,
 ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.4 and 8.6 ps), the
 ring's own bias devices (5.9, 5.4 and 5.8 ps) and the bias block's IRING and VMID outputs (5.1, 5.3 and 4.8 ps);
 the ring core gives 2.7, 3.3 and 3.2 ps.
@@ -415,8 +418,8 @@ the ring core gives 2.7, 3.3 and 3.2 ps.
 
 ### Stretch rows (M)
 
-**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.56, 1.52 and 1.52 us
-at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of ce90db1). A step inside a band gets
+**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.56, 1.56 and 1.52 us
+at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of affb716). A step inside a band gets
 no feed-forward, so the loop integrates the whole 25 MHz step, and a band change's kick is counted in half
 reference cycles at the stored ICODE (about 19 MHz a half cycle at ratio 32). Moving the calibration's fc and
 wc/wz targets within the bandwidth, phase-margin and code ranges gave no better than 1.40, 1.40 and 1.32 us
@@ -430,7 +433,7 @@ lyncet_ctrl or the model, so the row stays missed. A kick of exactly the right l
 
 **Jitter of 10 ps (jitter_stretch).** The estimate is 11.5, 10.6 and 12.0 ps rms at tt, ss_hot and ff_cold
 (model estimate from simulated sensitivities and device noise, reference ideal, loop bench of the clean-clone
-CI run of ce90db1). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
+CI run of affb716). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
 12.19 ps then). The largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
 (5.8 to 5.9 ps) and the bias block's IRING and VMID outputs (4.8 to 5.5 ps). A wider loop (fc 2.1 MHz,
 wc/wz 5.25) gave 11.76, 10.84 and 11.68 ps (model, loop bench, 22 Dec) and marked ratio 32 invalid at ss_hot,
@@ -458,6 +461,7 @@ the extracted front end with its larger per-phase path.
 | VI from its level 20 ns after HOLD rises, worst from 0.5 to 1.2 V | +0.4 mV | +5.1 mV | +0.0 mV | pump_i |
 | pump_i's KDN current against its KUP current | +1.9 % | +1.8 % | +2.3 % | pump_i |
 | pump_i's down charge per pulse against its up charge, worst over VI 0.5 to 1.2 V | -15.1 % | -9.0 % | -22.2 % | pump_i |
+| Read taps with FLAGM high, each comparator's trip inside its flag's, the lesser | 57.2 mV | 54.3 mV | 60.1 mV | pump_i_flags |
 | Divider miscounts, ratio changed every output cycle, 800 MHz | 0 | 0 | 0 | divider |
 | Least retimer window margin, whole divider | 406.2 ps | 538.3 ps | 313.0 ps | divider |
 | Quadrature spacing error, whole divider | 2.0 ps | 3.1 ps | 3.9 ps | divider |
@@ -465,10 +469,13 @@ the extracted front end with its larger per-phase path.
 | Divider power at 800 MHz | 0.909 mW | 0.843 mW | 0.984 mW | divider |
 | Output cycles to a right count from a stuck retimer | 1 | 1 | 1 | divider_startup |
 
+The read-tap row is from the clean-clone CI run of affb716; at ff, 125 C it is 59.8 mV at 1.89 V and 54.3 mV
+at 1.71 V (the VILO side 62.7 and 55.5 mV, pump_i_flags in the same run).
+
 At ff, 125 C, 1.71 V pump_i leaks +1.42 nA onto Ci with both pumps off (-139.38 nA before the hold tie), and
 its least code step is 5.60 %; with ratio 32's codes there (PCODE 5, ICODE 3) the pump bench gives -25.3 ps
-and -52.94 dBc. At ss, -40 C with ratio 32's codes there (PCODE 8, ICODE 13) it gives +24.4 ps and -44.17 dBc.
-Same CI run.
+and -52.94 dBc (same CI run as the table). At ss, -40 C with ratio 32's codes there (PCODE 8, ICODE 13) it
+gives +23.5 ps and -44.25 dBc (clean-clone CI run of affb716).
 
 Under mismatch, the 8 divider samples at ss_hot count right with at least 534.1 ps of window margin, and at
 1 GHz the divider counts right (clean-clone CI run of 71c6c92, extracted front end). The 8 pump samples at tt give an offset of -40.1 to +2.0 ps and a spur of -66.0 to -39.80 dBc (-47.4 to
@@ -578,21 +585,22 @@ You run it with `make flow` (work folder `build/flow`) or as the `flow` bench of
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup slack, worst | 3.68 ns | slow |
-| setup slack, other corner | 3.89 ns | fast |
-| hold slack, worst | 0.148 ns | fast |
-| hold slack, other corner | 0.618 ns | slow |
+| setup slack, worst | 2.87 ns | slow |
+| setup slack, other corner | 3.64 ns | fast |
+| hold slack, worst | 0.153 ns | fast |
+| hold slack, other corner | 0.636 ns | slow |
 | routing violations after detailed routing | 0 | |
-| power, routed | 2.23 mW | fast |
-| cells | 8,284 cells with taps | |
-| cell area | 64,546 um2 with taps | |
-| die | 141,771 um2 | |
-| run time | 1099 CPU seconds on two threads | |
+| power, routed | 2.25 mW | fast |
+| cells | 7,684 cells with taps | |
+| cell area | 63,525 um2 with taps | |
+| die | 139,543 um2 | |
+| run time | 941 CPU seconds on two threads | |
 
-Every figure comes from the `flow` bench of the clean-clone CI run of ce90db1, on the RTL that counts both
-gains at the lock point and searches upward to 23 half cycles (the serial square, shared multiplier and ICODE
-pick added about 1,500 cells against the RTL of a7d8d44, which gave 1.99 mW, 6,392 cells and a die of
-113,997 um2, and the longer kick slots and wider KICK entries 383 more against the 7,901 of 33a69e6), and from
+Every figure comes from the `flow` bench of the clean-clone CI run of affb716, on the RTL that counts both
+gains at the lock point, searches upward to 23 half cycles and reads the flags with FLAGM in place of a margin
+kick (the serial square, shared multiplier and ICODE pick added about 1,500 cells against the RTL of a7d8d44,
+which gave 1.99 mW, 6,392 cells and a die of 113,997 um2; the RTL of ce90db1, with the margin kicks, gave
+8,284 cells, 2.23 mW and 3.68 ns of setup slack), and from
 the layout that this flow extracts with OpenRCX. The
 paths behind the worst slacks were not read out in that run; in the run of b6c7977 (RTL before KUP and KDN) the
 worst setup path was rst_n into the FB counter, under the one-period bound, and the worst hold path a REF
@@ -662,7 +670,7 @@ was not run at the crossings.
 
 The crossings ss_cold and ff_hot_low are also rows of `signoff/lyncet.toml` itself, on the pump bench with the
 codes that calibration picked for ratio 32 there on 5e45983: static_phase_error_cold and reference_spur_cold (ss_hot with -40 C, PCODE 8, ICODE 13) give
-+24.4 ps and -44.17 dBc, and static_phase_error_hot_low and reference_spur_hot_low (ff_cold with 125 C and
++23.5 ps and -44.25 dBc (clean-clone CI run of affb716), and static_phase_error_hot_low and reference_spur_hot_low (ff_cold with 125 C and
 1.71 V, PCODE 5, ICODE 3) -25.3 ps and -52.94 dBc, with pump_i's leakage onto Ci at ff, 125 C, 1.71 V +1.42 nA
 (pump_i_leakage_hot_low) and the code steps at 5.60 % there (pump_code_step_hot_low); the same runs made at the
 crossings above give the same figures. The table of `make crossings` also prints those rows at the other
@@ -682,6 +690,13 @@ Before the pump repairs the same crossings missed the reference spur at ss_cold 
 -32.25 dBc), the static phase error at ff_hot_low with ratio 32's codes (-117.5 ps), and calibration at
 ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings on commit b6c7977, 22 Dec).
 
+Since the flag reads moved to pump_i's read taps, loop_margin at ss_cold was run once more (`signoff sim
+signoff/crossings/lyncet.toml loop_margin --corner ss_cold` with the read taps in the model and calibration,
+24 Dec): ratio 25 is still marked invalid for its ICODE, ratio 32 keeps band 0, PCODE 10 and ICODE 12, and the
+least phase margin is 59.22 deg. The fast, hot crossing at 1.89 V, which the four crossings above do not hold,
+is judged in CI by the own rows calibration_valid_hot_high and pump_i_read_margin_hot_high. `make crossings`
+now also runs pump_i_flags, but was not run again.
+
 ## Limitations of this release
 
 - The whole transistor lock runs take 32 to 38 CPU minutes each, so CI runs each corner's once, at
@@ -691,26 +706,31 @@ ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings 
 - A one-ratio step up inside a band, where no kick runs, takes the output up to 18.0, 15.1 and 23.0 % above
   the step's higher frequency at tt, ss_hot and ff_cold, against a 5 % goal: pump_p's UP pulses lift the ring
   by about 100 MHz while FB catches up. The highest output frequency in any step stays under the divider's
-  1 GHz (894.6, 873.7 and 894.8 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of ce90db1). A kick
+  1 GHz (894.6, 873.7 and 894.8 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of affb716). A kick
   inside a band is not built.
 - pump_i's down charge per detector pulse lies 5 to 29 % off its up charge over VI 0.5 to 1.2 V (-15.1 % at
   tt, -22.2 % at ff_cold, -22.3 % at ss, -40 C, 1.71 V; pump_i bench, schematic of 1e5e0fd; -28.5 % at
   ff_high_passives in make crossings on 5e45983), against the 5 %
   that the own row pump_i_pulse_match asks. The inner offset at ss, -40 C is +24.4 ps against its 15 ps
   budget, while the static phase error and spur rows there are met.
+- pump_i's VILO comparator trips up to 40 mV above its ladder level when fast and hot (0.513 V against
+  0.4725 V at ff, 125 C, 1.89 V, pump_i_flags in the clean-clone CI run of affb716), while the model takes the
+  flags at their ladder levels. The flag reads judge each window against the comparator itself, so no window
+  loses its 50 mV guard, but the model's distances to VILO read up to that much too far there.
 - After a KUP or KDN window pump_i's replica-bias amplifier takes a few hundred ns to settle, so its down
   current runs a few % high right after a band-change kick (pump_i bench, schematic). No loop run models it.
 - Each ICODE carries about one code of quantisation: an integral count that lies within a few FB edges of a
   bin edge can fall either way with the ring's phase at the start of each window part, and the four parts of a
   window start at nearly the same phase, so their rounding adds up (ss_hot ratio 24 lands 1.6 codes above its
   ideal in the logic bench of cb42815).
-- The logic bench misses 7 of its checks (logic bench of the clean-clone CI run of ce90db1). Four are in the
+- The logic bench misses 7 of its checks (logic bench of the clean-clone CI run of affb716). Four are in the
   case c6_invalid_path: with the flag reads its stand-in ring marks ratio 17 invalid as well as 18, and ratio 19
   needs more than ICODE 15. One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 %, the ends of the
   spread that the pump gave before its unit-leg repair: codes 5 and 7 run 4.3 and 5.1 % above the controller's
-  weights, so ICODE lands 1.1 to 1.7 codes under its ideal at six ratios. Two are in the leakage cases at
-  ss_hot: with -22 nA and with +67 nA ratio 27 lands 1.5 codes of ICODE off its ideal, from VI's drift within
-  each window part and the count's quantisation. The cases are kept.
+  weights, so ICODE lands 1.0 to 1.7 codes under its ideal at eight ratios. One is in ff_cold, where ratio 18's
+  ICODE 0 lies 1.05 codes under its ideal, and one in the leakage case at ss_hot with -67 nA, where ratio 30's
+  ICODE lies 1.18 codes under, from the count's quantisation and VI's drift within each window part. The cases
+  are kept.
 - A band-changing step on transistors relocks 0.4 us later than the model's run of the same step (1.00 against
   0.60 us at tt), because the kick's charge and VMID's dip after HOLD differ from the model's, and in that run
   the model also held a preset 9 mV below HOLD's

@@ -100,6 +100,11 @@ reference cycles. The logic bench keeps 7 listed misses, with the controller and
 pins in every case that compares them; two misses moved (ff_cold ratio 18, ICODE 0 against 1.05, and ss_hot
 with -67 nA ratio 30, in place of ss_hot ratio 27 with -22 and +67 nA).
 
+The clean-clone CI run of affb716 gives the same: calibration_valid_hot_high 0, pump_i_read_margin 57.2, 54.3
+and 60.1 mV, pump_i_read_margin_hot_high and _hot_low 59.8 and 54.3 mV, window_flag_margin 299.1, 79.0 and
+280.2 mV, phase_margin_trim_corners 57.5, 56.1 and 58.0 deg, relock_trim_corners 1.96, 1.96 and 1.92 us, and
+the four lock runs lock at ratio 32 (and 31 at tt) with ratio 31 at tt on ICODE 6 over 47 cycles.
+
 ## Limits
 
 The reads now guard every window with at least 54 mV on the comparators, so at the slow, cold crossing they are
