@@ -114,3 +114,9 @@ ICODE 12) and still refuses ratio 25 for its ICODE (`signoff sim signoff/crossin
 flags and the read taps at their ladder levels, while the schematic's VILO trips up to 40 mV above its tap when
 fast and hot; with the read margin measured on the comparators this costs no window its guard, but the model's
 window distances at the low flag read that much too far.
+
+At ff and 125 C the VILO comparator has little gain: its flag falls from 90 to 10 % of VDD over 73 mV of VI
+with FLAGM low and 43 mV with FLAGM high (3 to 6 mV at the three corners), so the read margin depends on the
+level at which the controller's input resolves the flag. At half supply it is 59.8 mV at 1.89 V and 54.3 mV at
+1.71 V, between the 10 % points 44.2 and 41.7 mV (pump_i_flags in the clean-clone CI run of affb716). A
+comparator stage with room for its output swing is not built; it is on the open items.
