@@ -77,6 +77,25 @@ def read_delay(kick):
     return max(0, (abs(kick) - READ_REACH + 1) // 2)
 
 
+# The neighbour step weighs a band that runs above the target at the preset by NEIGHBOUR_WEIGHT times its excess and
+# one below it by its shortfall. The ring's VI curve flattens towards its foot below the preset, most with slow
+# transistors at -40 C, where the foot lies only about 0.1 V under the preset: a lock point well below the preset
+# has too little VI gain for ICODE 15 there, while above the preset the curve keeps its slope. The faster band is
+# kept only when it lies within a fifth of the band step above the target.
+NEIGHBOUR_WEIGHT = 4
+
+
+def band_error(frequency, target):
+    """How far a band running at frequency at the preset lies from the target, as the neighbour step weighs it."""
+    return NEIGHBOUR_WEIGHT * (frequency - target) if frequency > target else target - frequency
+
+
+def slower_kept(fast, slow):
+    """Whether the neighbour step keeps the slower of two neighbouring bands, from their counts at the preset: when
+    the slower band's shortfall below BAND_WINDOW is less than NEIGHBOUR_WEIGHT times the faster band's excess."""
+    return NEIGHBOUR_WEIGHT * fast + slow > (NEIGHBOUR_WEIGHT + 1) * BAND_WINDOW
+
+
 # Codes held while measuring
 BAND_PARK = 15
 ICODE_MEASURE = 0
@@ -415,12 +434,11 @@ class Calibration:
             if kept:
                 band = trial
 
-        # keep the nearer of the last band and its neighbour
+        # keep the last band or its slower neighbour, the faster one only when it lies near the target
         if not (kept and band == 15):
             neighbour = band + 1 if kept else band
             counts[neighbour] = self.op(ratio, "neighbour", _Op(neighbour, BAND_WINDOW))
-            fast, slow = counts[band], counts[band + 1]
-            if BAND_WINDOW - slow < fast - BAND_WINDOW:
+            if slower_kept(counts[band], counts[band + 1]):
                 band = band + 1
         residual = counts[band]
         upward = residual < BAND_WINDOW
@@ -547,7 +565,7 @@ def package_text():
              ("HOLD_CYCLES", HOLD_CYCLES), ("KICK_SLOT", KICK_SLOT),
              ("NUDGE_HALVES", NUDGE_HALVES), ("CENTRE_HALVES", CENTRE_HALVES),
              ("INTEGRAL_PARTS", INTEGRAL_PARTS), ("LOCK_WINDOW", LOCK_WINDOW), ("LOCK_WINDOWS", LOCK_WINDOWS),
-             ("WALK_CYCLES", WALK_CYCLES), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
+             ("WALK_CYCLES", WALK_CYCLES), ("NEIGHBOUR_WEIGHT", NEIGHBOUR_WEIGHT), ("BAND_PARK", BAND_PARK), ("ICODE_MEASURE", ICODE_MEASURE),
              ("PCODE_MEASURE", PCODE_MEASURE), ("KICK_UP_LIMIT", KICK_UP_LIMIT),
              ("KICK_DOWN_LIMIT", KICK_DOWN_LIMIT), ("WEIGHT_ONE", WEIGHT_ONE), ("FLAG_SLOT", FLAG_SLOT),
              ("READ_REACH", READ_REACH), ("PICK_CYCLES", PICK_CYCLES)]

@@ -239,15 +239,18 @@ def lock_bounds(parameters):
 
 
 def r1_misses(parameters, table):
-    """Ratios whose band is not the nearest at the preset, within a count, or whose lock VI is out of bounds."""
+    """Ratios whose band is not the nearest at the preset as the neighbour step weighs it (calibrate.band_error),
+    within a count on either band, or whose lock VI is out of bounds."""
     ring = parameters.table
     low, high = lock_bounds(parameters)
     misses = []
     for entry in table:
         target = entry.ratio * model.FREF
-        errors = [abs(ring.frequency(band, parameters.vi_preset) - target) for band in range(ring.bands)]
+        errors = [calibrate.band_error(ring.frequency(band, parameters.vi_preset), target)
+                  for band in range(ring.bands)]
         lock = ring.lock_vi(entry.band, target)
-        if errors[entry.band] > min(errors) + target / calibrate.BAND_WINDOW or not low <= lock <= high:
+        count = target / calibrate.BAND_WINDOW
+        if errors[entry.band] > min(errors) + (calibrate.NEIGHBOUR_WEIGHT + 1) * count or not low <= lock <= high:
             misses.append(f"{entry.ratio}: band {entry.band}, VI at lock {lock:.3f} V")
     return misses
 

@@ -238,7 +238,9 @@ module lyncet_ctrl
   assign neighbour_band = kept ? op_band + 4'd1 : search_band;
   assign fast_count = search_kept ? search_count : window_count;
   assign slow_count = search_kept ? window_count : search_count;
-  assign best_band = 13'(fast_count) + 13'(slow_count) > 13'(2 * BAND_WINDOW) ? search_band + 4'd1 : search_band;
+  // Keep the slower band unless the faster one's excess is at most 1/NEIGHBOUR_WEIGHT of the slower one's shortfall
+  assign best_band = 15'(NEIGHBOUR_WEIGHT * fast_count) + 15'(slow_count) > 15'((NEIGHBOUR_WEIGHT + 1) * BAND_WINDOW)
+                     ? search_band + 4'd1 : search_band;
   assign best_count = best_band == search_band ? fast_count : slow_count;
   assign part_total = part_sum + window_count;
   assign last_part = part == 2'(INTEGRAL_PARTS - 1);

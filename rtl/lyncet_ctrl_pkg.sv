@@ -19,6 +19,7 @@ package lyncet_ctrl_pkg;
   localparam int LOCK_WINDOW = 256;
   localparam int LOCK_WINDOWS = 4;
   localparam int WALK_CYCLES = 50;
+  localparam int NEIGHBOUR_WEIGHT = 4;
   localparam int BAND_PARK = 15;
   localparam int ICODE_MEASURE = 0;
   localparam int PCODE_MEASURE = 0;

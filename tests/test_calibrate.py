@@ -94,10 +94,28 @@ def test_band_is_the_nearest(typical):
     parameters, table = typical
     for entry in table:
         target = entry.ratio * model.FREF
-        errors = [abs(parameters.table.frequency(band, 0.85) - target) for band in range(16)]
+        errors = [calibrate.band_error(parameters.table.frequency(band, 0.85), target) for band in range(16)]
         print(f"ratio {entry.ratio}: band {entry.band}, nearest {errors.index(min(errors))}")
         assert errors[entry.band] <= min(errors) + target / calibrate.BAND_WINDOW
         assert entry.valid
+
+
+@pytest.mark.parametrize("fast, slow, slower", [
+    (137, 118, True),    # 9 counts over and 10 under: the slower band, though the faster one is nearer
+    (129, 115, False),   # 1 over and 13 under: the faster band
+    (131, 116, False),   # 3 over and 12 under, four times the excess: still the faster band
+    (131, 117, True),    # 3 over and 11 under
+    (128, 100, False),   # the faster band on target
+    (120, 100, False),   # both under: band 0, the fastest, whatever the slower one counts
+])
+def test_neighbour_step_weighs_the_excess_four_times(fast, slow, slower):
+    assert calibrate.slower_kept(fast, slow) is slower
+
+
+def test_band_error_weighs_only_an_excess():
+    assert calibrate.band_error(650e6, 625e6) == pytest.approx(100e6)
+    assert calibrate.band_error(600e6, 625e6) == pytest.approx(25e6)
+    assert calibrate.band_error(625e6, 625e6) == 0
 
 
 def test_codes_match_the_loop_gains(typical):
@@ -319,13 +337,13 @@ def test_read_taps_lie_50_mv_inside_the_flags_at_every_supply():
     assert (tap_low - low, high - tap_high) == pytest.approx((0.07125, 0.0546), abs=0.0002)
 
 
-# Lock points on the stand-in ring: ratio 25 above the preset, ratio 23 below it
-LOCKS = {25: 0.9539, 23: 0.7738}
+# Lock points on the stand-in ring: ratio 25 above the preset, ratio 26 below it
+LOCKS = {25: 0.9539, 26: 0.8180}
 
 
 @pytest.mark.parametrize("ratio, flag, distance, valid", [
     (25, "vi_high", 0.08, False), (25, "vi_high", 0.15, True),
-    (23, "vi_low", -0.08, False), (23, "vi_low", -0.18, True),
+    (26, "vi_low", -0.08, False), (26, "vi_low", -0.18, True),
 ])
 def test_lock_point_near_a_flag_is_invalid(ratio, flag, distance, valid):
     parameters = stand_in()
@@ -336,7 +354,7 @@ def test_lock_point_near_a_flag_is_invalid(ratio, flag, distance, valid):
     assert entry.valid is valid
 
 
-@pytest.mark.parametrize("ratio, flag, distance", [(25, "vi_high", 0.08), (23, "vi_low", -0.08)])
+@pytest.mark.parametrize("ratio, flag, distance", [(25, "vi_high", 0.08), (26, "vi_low", -0.08)])
 def test_near_flag_ratio_is_caught_by_the_read_taps(monkeypatch, ratio, flag, distance):
     lock = LOCKS[ratio]
     monkeypatch.setattr(model, "READ_TAP_LOW_UNITS", 0.0)

@@ -110,12 +110,21 @@ def test_r3_without_figures_fails():
 def test_r1_flags_the_farther_band():
     parameters = linear_parameters()
     target = 30 * FREF
-    errors = [abs(parameters.table.frequency(band, 0.85) - target) for band in range(16)]
+    errors = [calibrate.band_error(parameters.table.frequency(band, 0.85), target) for band in range(16)]
     nearest = errors.index(min(errors))
     good = calibrate.CodeTable({30: calibrate.Entry(30, nearest, 8, 8, 0, True)})
     bad = calibrate.CodeTable({30: calibrate.Entry(30, nearest + 2, 8, 8, 0, True)})
     assert logic_bench.r1_misses(parameters, good) == []
     assert len(logic_bench.r1_misses(parameters, bad)) == 1
+
+
+@pytest.mark.parametrize("band, missed", [(1, True), (2, False), (3, True)])
+def test_r1_weighs_the_faster_band(band, missed):
+    # at the preset band 1 runs at 727.3 MHz, 27.3 above 700 MHz, and band 2 at 666.7 MHz, 33.3 below: the
+    # plain nearer band is 1, and the neighbour step, which weighs an excess four times, keeps 2
+    parameters = linear_parameters()
+    table = calibrate.CodeTable({28: calibrate.Entry(28, band, 8, 8, 0, True)})
+    assert bool(logic_bench.r1_misses(parameters, table)) == missed
 
 
 def fitting_entry(parameters, ratio=32):
