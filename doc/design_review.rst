@@ -23,8 +23,9 @@ Findings of the first review
      - A sign-only band search ends next to the best band, so VI must make up a whole band step and leaves
        its range (ss_hot, ratio 25 needs VI = 0.37 V).
      - serious
-     - One more 128-cycle window on the neighbouring band keeps the nearer band. Each band spans at least
-       35 % of its centre over VI. A ratio whose residual is beyond reach is marked invalid.
+     - One more 128-cycle window on the neighbouring band keeps the slower band unless the faster one lies
+       within a fifth of the band step above the target (X10). Each band spans at least 35 % of its centre over
+       VI. A ratio whose residual is beyond reach is marked invalid.
      - Row ``lock_point_vi`` (loop bench, every ratio at every corner), the logic bench's ss_hot case with
        the measured band table, and the fault ``ctrl_farther_band``, which the ss_hot case catches.
    * - R2
@@ -601,3 +602,9 @@ and checked the landed pump_i netlist, the crossings' notes and the controller.
      - moderate
      - The datasheet tells the user to reset after a supply change.
      - Datasheet only, no run.
+   * - X10
+     - At ss, -40 °C, 1.71 V ratio 25 locked on band 0's flat foot (0.711 V), beyond ICODE 15; 625 to
+       800 MHz were refused.
+     - serious
+     - The neighbour step weighs the faster band's excess four times.
+     - Own row ``calibration_valid_cold_low``.

@@ -37,8 +37,10 @@ KICK half cycles, so the ring starts near its new frequency. pump_i's preset div
 
 Calibration of one ratio runs these steps, each a count of FB edges against a count of reference cycles:
 
-1. Band search over 128-cycle windows, a 4-step binary search and one more window on the neighbouring band,
-   keeping the nearer of the two.
+1. Band search over 128-cycle windows at pump_i's HOLD preset, a 4-step binary search and one more window on
+   the neighbouring band. The slower of the two is kept unless the faster one's excess over 128 counts is at
+   most a quarter of the slower one's shortfall, so a lock point lies below the preset, where the ring's VI
+   curve flattens towards its foot, by no more than a fifth of the band step.
 2. KICK: a short search for the half cycles of KUP or KDN, at ICODE 0, that take VI from its preset to the
    lock point. ICODE 0 is used rather than the middle code because its half cycle moves VI about 25 mV
    instead of 45 mV, so the gain windows below sit nearer the lock point. Each trial starts from the preset.
