@@ -31,20 +31,20 @@ runs are schematics. Figures marked (X) are from the extracted front end alone, 
 from the phase-domain model, fitted to that corner's block runs. Jitter is an estimate from simulated
 sensitivities and device noise.
 
-Every figure comes from the clean-clone CI run of 24 Dec on commit affb716 (`signoff run` of
+Every figure comes from the clean-clone CI run of 24 Dec on commit f5e0701 (`signoff run` of
 `signoff/lyncet.toml` and `signoff/divider_front.toml`). Every lock figure comes from the whole transistor loop,
 run at every corner from a 1 ns phase step until the step has settled.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
 | lock_typical, loop locks at 800 MHz (S) | 1 | 1 (settles in 0.36 us) | | | lock | met |
-| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -25.5 ps, agreement 5.7 %, 0 count errors) | | | lock, ratio 31 | met |
-| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.48 us) | 1 (0.12 us) | lock | met |
-| static_phase_error (S) | ±100 ps | -16.5 ps | +5.9 ps | -50.0 ps | lock | met |
-| model_agreement (S against M) | ≤ 20 % | 6.0 % | 4.3 % | 8.8 % | lock | met |
-| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.014 % | -0.093 % | +0.071 % | lock | met |
+| lock_phase_steps, 775 MHz, three phase steps a cycle (S) | 1 | 1 (0.32 us, -23.8 ps, agreement 6.5 %, 0 count errors) | | | lock, ratio 31 | met |
+| lock_corners (S) | 1 | 1 (0.36 us) | 1 (0.48 us) | 1 (0.36 us) | lock | met |
+| static_phase_error (S) | ±100 ps | -16.5 ps | +5.9 ps | -31.9 ps | lock | met |
+| model_agreement (S against M) | ≤ 20 % | 6.0 % | 4.3 % | 6.6 % | lock | met |
+| free_running_offset, FB before the detector starts (S, own row) | ±0.2 % | +0.014 % | -0.093 % | -0.009 % | lock | met |
 | lock_count, ring count errors in every cycle (S, own row) | 0 | 0 | 0 | 0 | lock | met |
-| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.60 mW | lock | met |
+| power, analog blocks, 200 fF root (S) | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.98 mW | lock | met |
 | range_low, lowest band at VI 0.45 V (S) | ≤ 400 MHz | 260.2 MHz | 213.6 MHz | 327.4 MHz | ring | met |
 | range_low_floor, band 15 at VI 0.45 V (S, own row) | ≤ 400 MHz | | | 327.4 MHz | ring_floor | met |
 | range_high, highest band at VI 1.25 V (S) | ≥ 800 MHz | 1066.8 MHz | 904.8 MHz | 1257.6 MHz | ring | met |
@@ -75,47 +75,53 @@ run at every corner from a 1 ns phase step until the step has settled.
 | pump_i_leakage_hot_low, onto Ci at ff, 125 C, 1.71 V, ICODE 3 (S, own row) | ±10 nA | | | +1.42 nA | pump_i | met |
 | pump_i_read_margin, each flag's trip with FLAGM high inside its trip with FLAGM low, the lesser (S, own row) | ≥ 50 mV | 57.2 mV | 54.3 mV | 60.1 mV | pump_i_flags | met |
 | pump_i_read_margin_hot_high and _hot_low, ff with 125 C at 1.89 V and at 1.71 V (S, own rows) | ≥ 50 mV | | | 59.8 mV, 54.3 mV | pump_i_flags | met |
-| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.98 MHz | 1.85 to 1.99 MHz | loop | met |
-| phase_margin, every ratio (M) | ≥ 55 deg | 60.5 deg | 59.2 deg | 61.0 deg | loop | met |
-| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 57.5 deg | 56.1 deg | 58.0 deg | loop | met |
-| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 59.2 deg | | loop_margin | met |
-| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.94 V | loop | met |
-| vi_flag_margin, lock points to VILO and VIHI (M, own row) | ≥ 50 mV | 327.7 mV | 102.8 mV | 348.0 mV | loop | met |
-| window_flag_margin, calibration counting windows to VILO and VIHI (M, own row) | ≥ 50 mV | 299.1 mV | 79.0 mV | 280.2 mV | loop | met |
-| relock, every one-ratio step (M) | ≤ 2 us | 1.56 us | 1.56 us | 1.52 us | loop | met |
-| relock_trim_corners (M, own row) | ≤ 2 us | 1.96 us | 1.96 us | 1.92 us | loop | met |
-| step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 894.6 MHz | 873.7 MHz | 894.8 MHz | loop | met |
-| step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 18.0 % | 15.1 % | 23.0 % | loop | missed, gates nothing |
+| bandwidth, every ratio (M) | 1.5 to 2.5 MHz | 1.84 to 1.99 MHz | 1.84 to 1.98 MHz | 1.85 to 1.99 MHz | loop | met |
+| phase_margin, every ratio (M) | ≥ 55 deg | 60.5 deg | 58.8 deg | 60.9 deg | loop | met |
+| phase_margin_trim_corners (M, own row) | ≥ 55 deg | 57.4 deg | 55.7 deg | 57.9 deg | loop | met |
+| phase_margin_least, block runs and calibration alone (M, own row) | ≥ 55 deg | | 58.8 deg | | loop_margin | met |
+| lock_point_vi, every ratio (M) | 0.5 to 1.2 V | 0.84 to 0.98 V | 0.78 to 1.08 V | 0.82 to 0.98 V | loop | met |
+| vi_flag_margin, lock points to VILO and VIHI (M, own row) | ≥ 50 mV | 270.7 mV | 102.8 mV | 335.7 mV | loop | met |
+| window_flag_margin, calibration counting windows to VILO and VIHI (M, own row) | ≥ 50 mV | 230.4 mV | 79.0 mV | 272.8 mV | loop | met |
+| relock, every one-ratio step (M) | ≤ 2 us | 1.48 us | 1.52 us | 1.52 us | loop | met |
+| relock_trim_corners (M, own row) | ≤ 2 us | 1.84 us | 1.92 us | 1.92 us | loop | met |
+| step_peak, highest output frequency in any one-ratio step (M, own row) | ≤ 1000 MHz | 894.6 MHz | 873.7 MHz | 920.5 MHz | loop | met |
+| step_excess, a step's peak over its higher frequency (M, own stretch row) | ≤ 5 % | 16.3 % | 14.2 % | 23.0 % | loop | missed, gates nothing |
 | calibration_valid, ratios marked invalid (M, own row) | 0 | 0 | 0 | 0 | loop | met |
 | calibration_valid_hot_high, ratios marked invalid at ff, 125 C, 1.89 V (M, own row) | 0 | | | 0 | loop_margin | met |
+| calibration_valid_cold_low, ratios marked invalid at ss, -40 C, 1.71 V (M, own row) | 0 | | 0 | | loop_margin | met |
 | kick_reach and kick_reach_cold, band 0 after the upward kick search's last trial, ss_hot and ss with -40 C (S, own rows) | ≥ 800 MHz | | 853.5 MHz, 848.6 MHz | | kick_reach | met |
-| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.0 ps | loop | met |
-| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.56 us, 11.5 ps | 1.56 us, 10.6 ps | 1.52 us, 12.0 ps | loop | missed, gate nothing |
-| logic_bench, failed checks (M around Icarus) | 0 | 7, listed misses of three cases | | | logic | open |
+| jitter, 10 kHz to 12.5 MHz at 800 MHz (M, estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 11.0 ps | loop | met |
+| relock_stretch, jitter_stretch (M) | ≤ 1 us, ≤ 10 ps | 1.48 us, 11.5 ps | 1.52 us, 10.6 ps | 1.52 us, 11.0 ps | loop | missed, gate nothing |
+| logic_bench, failed checks (M around Icarus) | 0 | 8, listed misses of five cases | | | logic | open |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic | met |
-| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 2.87 ns | | | flow | met |
-| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.153 ns | | | flow | met |
+| logic_setup_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 3.36 ns | | | flow | met |
+| logic_hold_slack, slow and fast cell corners, 5 % derate (routed) | ≥ 0 ns | 0.155 ns | | | flow | met |
 | logic_route_violations, after detailed routing | 0 | 0 | | | flow | met |
-| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.25 mW | | | flow | printed |
-| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.26 mW | | | lock, flow | met |
+| logic_power, routed, fast cell corner (stretch, no limit) | printed | 2.28 mW | | | flow | printed |
+| ip_power_mw, analog blocks and logic (goal) | ≤ 28 mW | 7.29 mW | | | lock, flow | met |
 
 The two open rows are on `signoff/pending` with their reasons: pump_i's down pulses still carry 9 to 22 % less
-charge than its up pulses (five recorded attempts), and the logic bench's seven listed misses. Four are in the
+charge than its up pulses (five recorded attempts), and the logic bench's eight listed misses. Four are in the
 case c6_invalid_path, whose stand-in ring the flag reads refuse at ratio 17 as well as 18 and whose ratio 19
 needs more than ICODE 15. One is in t4_drawn_steps, which runs pump_p with the 3 to 11 % steps drawn before its
-unit-leg repair, so ICODE lands up to 1.7 codes under its ideal at eight ratios. One is in ff_cold, where ratio
-18's ICODE (0) lies 1.05 codes under its ideal, and one in the ss_hot leakage case with -67 nA, where ratio 30's
-lies 1.18 under, each from the count's quantisation. Calibration counts both gains at the lock point: PCODE from three windows started from the preset with the same KICK, and ICODE
+unit-leg repair, so ICODE lands 1.1 to 1.7 codes under its ideal at six ratios and PCODE 1.05 codes over at a
+seventh. One is in ff_cold, where ratio
+18's ICODE (0) lies 1.05 codes under its ideal, and two in the ss_hot leakage cases with 67 nA, where ratio 27's
+ICODE lies 1.46 codes over its ideal (+67 nA) and ratio 24's 1.38 under (-67 nA), each from the count's
+quantisation and VI's drift within a window part. Calibration counts both gains at the lock point: PCODE from three windows started from the preset with the same KICK, and ICODE
 against the squared gain that the chosen PCODE gives. The model presets VI to pump_i's own level at each
 corner (0.859, 0.823 and 0.885 V), measured by the pump deck, and the upward kick search reaches 23 half
 cycles, so ratio 32 calibrates at ss, -40 C, 1.71 V (the own rows kick_reach and kick_reach_cold, and the
 design note on the kick search's reach). Each ratio's flag reads kick VI to its farthest windows and read
 VILO and VIHI with FLAGM high, which moves pump_i's comparators to read taps at least 50 mV inside the flags at
 every corner (the own rows pump_i_read_margin), so ratio 16 calibrates at ff, 125 C, 1.89 V
-(calibration_valid_hot_high and the design note on the read taps). The four crossings of the specification's ranges, run outside CI
-with `make crossings`, are in the datasheet; ss_cold was rerun on 14f7d5f, where calibration now refuses
-ratio 25 (on `signoff/pending`, and again with the read taps), and the other three were last run on 5e45983. The crossing rows at
-ff, 125 C, 1.71 V and at ss, -40 C run at the codes that calibration picked for ratio 32 there on 5e45983.
+(calibration_valid_hot_high and the design note on the read taps). The band search's neighbour step keeps the
+slower of its two bands unless the faster one lies within a fifth of the band step above the target, so no
+lock point falls on the flat foot of a band's VI curve under pump_i's preset, and every ratio calibrates at
+ss, -40 C, 1.71 V (calibration_valid_cold_low and the design note on the band choice at the ring's foot). The
+four crossings of the specification's ranges, run outside CI with `make crossings`, are in the datasheet;
+ss_cold was rerun on 22af8d5, and the other three were last run on 5e45983. The crossing rows at ff, 125 C,
+1.71 V and at ss, -40 C run at the codes that calibration picked for ratio 32 there on 5e45983.
 
 Every open item is on `signoff/pending` with the reason for each.
 
@@ -159,16 +165,16 @@ mismatch).
 
 ### Clean-clone CI
 
-`bash .ci/run` on a clean clone of commit affb716 (CI=true, empty HOME, 8 cores, ../shared beside it) took
-3777 s (62.9 minutes) on 24 Dec and exited 0: pytest (800 tests) passed, the front end's configuration gave
-SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 57 of 59 spec items met, the
-two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.26 mW) met and
-its three faults caught in 192 s. That is past the 60 minutes aimed at (on `signoff/pending` as ci-time).
+`bash .ci/run` on a clean clone of commit f5e0701 (CI=true, empty HOME, 8 cores, ../shared beside it) took
+3579 s (59.7 minutes) on 24 Dec and exited 0: pytest (810 tests) passed, the front end's configuration gave
+SIGNOFF PASS with its layout fault caught, and the loop's gave SIGNOFF OPEN with 58 of 60 spec items met, the
+two failures (logic_bench and pump_i_pulse_match) on `signoff/pending`, the goal ip_power_mw (7.29 mW) met and
+its three faults caught in 182 s. That is within the 60 minutes aimed at, by 0.3 minutes.
 
 signoff starts its runs in the order of the rows, and the lock rows come first, so the four whole transistor
-lock runs started within the first minutes of the loop's configuration and ended 41.3 (ss_hot), 43.4 (tt),
-45.6 (tt, ratio 31) and 49.6 (ff_cold) minutes after CI began. Each runs the whole loop until the model's
-residue of the step is below 5 ps and then eight judged cycles, a count of reference cycles (45 to 47) planned
+lock runs started within the first minutes of the loop's configuration and ended 39.3 (ss_hot), 41.9 (tt),
+43.0 (tt, ratio 31) and 46.1 (ff_cold) minutes after CI began. Each runs the whole loop until the model's
+residue of the step is below 5 ps and then eight judged cycles, a count of reference cycles (43 to 47) planned
 on the model and bounded by `--most-cycles 56` in the configuration. The fractional spur's mismatch row runs
 the divider bench on 8 samples at every corner, 28 divider runs in all, which keep the other cores busy while
 the lock runs last. pump_i's four runs and pump_i_flags' five are listed ahead of those samples, so that the
@@ -178,28 +184,27 @@ design note on the run cost):
 
 | Bench | Runs | CPU min |
 |---|---|---|
-| lock | 4 | 167.4 |
-| divider | 28 | 125.9 |
-| pump_i | 4 | 41.1 |
-| pump | 13 | 22.8 |
-| ring | 3 | 19.9 |
-| loop | 3 | 12.6 |
-| divider_startup | 3 | 10.9 |
-| flow | 1 | 10.4 worker minutes on two threads |
-| front | 3 | 11.3 worker minutes |
-| loop_margin | 3 | 8.9 |
-| kick_reach | 2 | 8.4 |
-| logic | 1 | 6.2 |
+| lock | 4 | 157.1 |
+| divider | 28 | 117.3 |
+| pump_i | 4 | 37.8 |
+| pump | 13 | 21.6 |
+| ring | 3 | 18.4 |
+| loop | 3 | 11.8 |
+| divider_startup | 3 | 11.1 |
+| flow | 1 | 14.9 worker minutes on two threads |
+| front | 3 | 11.1 worker minutes |
+| loop_margin | 4 | 12.2 |
+| kick_reach | 2 | 8.1 |
+| logic | 1 | 6.1 |
 | pump_codes | 4 | 2.1 |
 | fault commands | 2 | 1.5 |
-| pump_i_flags | 5 | 1.0 |
+| pump_i_flags | 5 | 1.1 |
 | ring_floor | 2 | 0.1 |
 
-The ring and the divider, which did not change, took 27 and 15 % more CPU than in the clean-clone CI run of
-ce90db1 on the same host (19.9 against 15.7 and 125.9 against 109.3 CPU minutes), and the pump_i deck at tt
-takes the same 91,762 time points and 234,034 iterations as before the read taps (234,048), so the longer run
-comes mostly from the host's pace that day. The rows added for the read taps add about 5 CPU minutes.
-The same commands took 52.4 minutes on commit ce90db1, 55.7 minutes on commit 5a1a30b, 56.5 minutes on commit
+The row calibration_valid_cold_low adds one loop_margin run (about 3 CPU minutes). The same commands took 62.9
+minutes on commit affb716, where the ring and the divider, which have not changed since, took 19.9 and 125.9
+CPU minutes against 18.4 and 117.3 here, and the lock runs ended 41.3 to 49.6 minutes in; 52.4 minutes on
+commit ce90db1, 55.7 minutes on commit 5a1a30b, 56.5 minutes on commit
 71c6c92, before the kick_reach rows, and 34.9 minutes on commit 33a69e6, before the fractional spur rows (12
 divider runs, lock runs ended 25.0 to 32.5 minutes in).
 

@@ -15,7 +15,7 @@ ngspice's devices are silent in a transient.
 ## Operation
 
 After reset the controller enables the bias, holds the divider in reset for 128 reference cycles and
-calibrates every ratio from 16 to 32 with the loop open (about 3.8 ms). The stored codes hold for the supply
+calibrates every ratio from 16 to 32 with the loop open (about 4.3 ms at tt). The stored codes hold for the supply
 at which calibration ran. The controller does not calibrate again, and a move of VDD within 1.71 to 1.89 V
 after calibration can take the lock points past the VI flags, so reset the controller after a supply change.
 After calibration the controller closes the loop at the lowest valid ratio and walks one ratio at a time to the
@@ -67,9 +67,10 @@ Calibration of one ratio runs these steps, each a count of FB edges against a co
    every calibration window stays at least 50 mV inside the flags.
 
 KICK and the integral-gain windows drive pump_i alone, through KUP and KDN; FUP and FDN drive pump_p alone.
-Calibration takes 239 to 263 us a ratio at tt, 4276.0 us for the 17 ratios of the logic bench's case tt
-(controller in Icarus around the model, clean-clone CI run of affb716), and up to 358 us a ratio at ss_hot,
-where ratio 32's upward kick searches take the most trials.
+Calibration takes 4293.9 us for the 17 ratios of the logic bench's case tt (controller in Icarus around the
+model, clean-clone CI run of f5e0701). The model's copy of the algorithm on the tables in tests/cases gives 239
+to 275 us a ratio at tt and up to 358 us at ss_hot, where ratio 32's upward kick searches take the most
+trials.
 
 Every step moves the ring down, never up, so the divider never runs faster than in band search. A ratio whose
 lock point is out of VI's reach, or whose count lies outside the code thresholds, is marked invalid and raises
@@ -149,7 +150,7 @@ to the same corner's block runs on the schematic.
 ### Rows of the specification
 
 Every row of the specification, with its limit, its figure at each corner, where the figure comes from and the
-bench that makes it. Every figure comes from the clean-clone CI run of 24 Dec on commit affb716 (`signoff run`
+bench that makes it. Every figure comes from the clean-clone CI run of 24 Dec on commit f5e0701 (`signoff run`
 of `signoff/lyncet.toml` and `signoff/divider_front.toml`). Source: schematic means ngspice on the schematics
 with the divider front end's extraction wherever the front end is in the run; extracted means the drawn front
 end alone; model means the phase-domain model fitted to that corner's block runs; routed means the stock
@@ -169,32 +170,32 @@ specification, are in the README's table.
 | divider_startup | ≤ 2 cycles | 1 | 1 | 1 | schematic | divider_startup | met |
 | reference_spur | ≤ -35 dBc | -60.9 dBc | -57.5 dBc | -50.7 dBc | schematic | pump | met |
 | static_phase_error_mismatch, 8 samples | ±100 ps | -40.1 to +1.4 ps | | | schematic | pump | met |
-| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.85 to 1.96 MHz | 1.85 to 1.98 MHz | 1.85 to 1.99 MHz | model | loop | met |
-| phase_margin, every ratio | ≥ 55 deg | 60.5 deg | 59.2 deg | 61.0 deg | model | loop | met |
-| relock, every one-ratio step | ≤ 2 us | 1.56 us | 1.56 us | 1.52 us | model | loop | met |
-| relock_stretch | ≤ 1 us | 1.56 us | 1.56 us | 1.52 us | model | loop | missed (stretch, gates nothing) |
-| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.94 V | model | loop | met |
-| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 12.0 ps | model | loop | met |
-| jitter_stretch (estimate) | ≤ 10 ps | 11.5 ps | 10.6 ps | 12.0 ps | model | loop | missed (stretch, gates nothing) |
+| bandwidth, every ratio | 1.5 to 2.5 MHz | 1.84 to 1.99 MHz | 1.84 to 1.98 MHz | 1.85 to 1.99 MHz | model | loop | met |
+| phase_margin, every ratio | ≥ 55 deg | 60.5 deg | 58.8 deg | 60.9 deg | model | loop | met |
+| relock, every one-ratio step | ≤ 2 us | 1.48 us | 1.52 us | 1.52 us | model | loop | met |
+| relock_stretch | ≤ 1 us | 1.48 us | 1.52 us | 1.52 us | model | loop | missed (stretch, gates nothing) |
+| lock_point_vi, every ratio | 0.5 to 1.2 V | 0.84 to 0.98 V | 0.78 to 1.08 V | 0.82 to 0.98 V | model | loop | met |
+| jitter, 10 kHz to 12.5 MHz (estimate) | ≤ 15 ps | 11.5 ps | 10.6 ps | 11.0 ps | model | loop | met |
+| jitter_stretch (estimate) | ≤ 10 ps | 11.5 ps | 10.6 ps | 11.0 ps | model | loop | missed (stretch, gates nothing) |
 | lock_typical, 800 MHz | locks | 1 | | | schematic | lock | met |
 | lock_phase_steps, 775 MHz | locks | 1 | | | schematic | lock, ratio 31 | met |
 | lock_corners | locks | 1 | 1 | 1 | schematic | lock | met |
-| model_agreement | ≤ 20 % | 6.0 % | 4.3 % | 8.8 % | schematic against model | lock | met |
-| static_phase_error | ±100 ps | -16.5 ps | +5.9 ps | -50.0 ps | schematic | lock | met |
-| power, analog blocks | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.60 mW | schematic | lock | met |
-| logic_bench | 0 failed checks | 7 | | | model around Icarus | logic | open, listed misses |
+| model_agreement | ≤ 20 % | 6.0 % | 4.3 % | 6.6 % | schematic against model | lock | met |
+| static_phase_error | ±100 ps | -16.5 ps | +5.9 ps | -31.9 ps | schematic | lock | met |
+| power, analog blocks | ≤ 28 mW | 5.01 mW | 4.73 mW | 5.98 mW | schematic | lock | met |
+| logic_bench | 0 failed checks | 8 | | | model around Icarus | logic | open, listed misses |
 | logic_reset | 0 unknown outputs | 0 | | | Icarus | logic | met |
-| logic_setup_slack | ≥ 0 ns | 2.87 ns | | | routed, slow and fast cell corners | flow | met |
-| logic_hold_slack | ≥ 0 ns | 0.153 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_setup_slack | ≥ 0 ns | 3.36 ns | | | routed, slow and fast cell corners | flow | met |
+| logic_hold_slack | ≥ 0 ns | 0.155 ns | | | routed, slow and fast cell corners | flow | met |
 | logic_route_violations | 0 | 0 | | | routed | flow | met |
-| logic_power | printed | 2.25 mW | | | routed, fast cell corner | flow | printed |
-| ip_power_mw (goal) | ≤ 28 mW | 7.26 mW | | | schematic and routed | lock, flow | met |
+| logic_power | printed | 2.28 mW | | | routed, fast cell corner | flow | printed |
+| ip_power_mw (goal) | ≤ 28 mW | 7.29 mW | | | schematic and routed | lock, flow | met |
 | front_window, 1 GHz (drawn front end) | ≥ 100 ps | 403.9 ps | 537.3 ps | 312.7 ps | extracted | front | met |
 | divider_front DRC, LVS | clean | clean | | | extracted | drc, lvs | met |
 | divider_front.area_um2 | recorded | 1758.3 um2 | | | extracted | lvs | recorded |
 
-The logic bench's 7 failed checks are listed misses of four cases (c6_invalid_path, t4_drawn_steps, ff_cold and
-the ss_hot leakage case with -67 nA, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
+The logic bench's 8 failed checks are listed misses of five cases (c6_invalid_path, t4_drawn_steps, ff_cold and
+the two ss_hot leakage cases with 67 nA, see Limitations), on `signoff/pending`. Of the own rows, pump_i_pulse_match (-15.1, -9.0 and -22.2 % against ±5 %) is the one
 that is not met; it is on `signoff/pending` with its recorded attempts.
 
 ### Closed loop
@@ -206,24 +207,26 @@ static phase error are judged on the eight cycles after that, and the run ends t
 transistors, with the divider front end extracted from its layout. Before the detector starts, the run
 measures FB's free-running period at the preset codes and VI.
 
-From the clean-clone CI run of 24 Dec on commit affb716. Every figure comes from the whole transistor run of
+From the clean-clone CI run of 24 Dec on commit f5e0701. Every figure comes from the whole transistor run of
 that corner, and the agreement from that run against the model.
 
 | Figure | tt, ratio 32 | tt, ratio 31 | ss_hot, ratio 32 | ff_cold, ratio 32 |
 |---|---|---|---|---|
-| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 6 | band 0, PCODE 11, ICODE 12 | band 3, PCODE 5, ICODE 3 |
-| Free-running FB offset from 40 ns, + when slow | +0.014 % | +0.038 % | -0.093 % | +0.071 % |
+| Calibrated codes (model) | band 1, PCODE 7, ICODE 7 | band 1, PCODE 6, ICODE 7 | band 0, PCODE 11, ICODE 12 | band 4, PCODE 7, ICODE 4 |
+| Free-running FB offset from 40 ns, + when slow | +0.014 % | +0.037 % | -0.093 % | -0.009 % |
 | Locked | 1 | 1 | 1 | 1 |
-| Settles to within 100 ps | 0.36 us | 0.32 us | 0.48 us | 0.12 us |
-| Static phase error | -16.5 ps | -25.5 ps | +5.9 ps | -50.0 ps |
-| Largest difference from the model started at the measured offset, share of the step | 6.0 % | 5.7 % | 4.3 % | 8.8 % |
-| Largest difference from the model started at the table's lock point | 5.0 % | 3.0 % | 9.2 % | 5.4 % |
+| Settles to within 100 ps | 0.36 us | 0.32 us | 0.48 us | 0.36 us |
+| Static phase error | -16.5 ps | -23.8 ps | +5.9 ps | -31.9 ps |
+| Largest difference from the model started at the measured offset, share of the step | 6.0 % | 6.5 % | 4.3 % | 6.6 % |
+| Largest difference from the model started at the table's lock point | 5.0 % | 3.8 % | 9.2 % | 7.2 % |
 | Ring count errors, every reference cycle | 0 | 0 | 0 | 0 |
-| Power of the analog blocks, 200 fF root, judged cycles | 5.01 mW | 4.85 mW | 4.73 mW | 5.60 mW |
-| Reference cycles run, CPU of the whole run | 45, 40.2 min | 47, 42.3 min | 47, 38.1 min | 45, 46.9 min |
+| Power of the analog blocks, 200 fF root, judged cycles | 5.01 mW | 4.86 mW | 4.73 mW | 5.98 mW |
+| Reference cycles run, CPU of the whole run | 45, 38.6 min | 45, 39.4 min | 47, 36.4 min | 43, 42.6 min |
 
 The codes are those of the calibration that counts both gains at the lock point, from pump_i's measured
-preset. The static phase error at ff_cold lies near -50 ps since pump_i's repair, whose up pulses carry up to 22 % more charge than its down pulses at ff_cold
+preset. Ratio 32 at ff_cold takes band 4 above the preset since the neighbour step weighs the faster band's
+excess (band 3 below the preset before, with -50.0 ps in the CI run of affb716). The static phase error at
+ff_cold comes mostly from pump_i's up pulses, which carry up to 22 % more charge than its down pulses there
 (pump_i_pulse_match); the limit is ±100 ps. The pump bench, which drives the detector through the same REF
 buffers and divn's FB flip-flop at its own fixed codes, gives -21.6, +5.8 and -41.8 ps at tt, ss_hot and
 ff_cold in the same run.
@@ -296,32 +299,35 @@ one process. The tt sweep took 62 minutes on a shared host at three runs at a ti
 
 ### Loop dynamics after calibration (M)
 
-From the loop bench in the clean-clone CI run of 24 Dec on commit affb716. Each ratio from 16 to 32 is
+From the loop bench in the clean-clone CI run of 24 Dec on commit f5e0701. Each ratio from 16 to 32 is
 calibrated by the controller's own algorithm on the model, and every one-ratio step up and down is run with
 the stored codes, HOLD and the band-change kick on pump_i alone. The trim-corner rows run the same codes with
 the pump currents moved to fc ±6 % and ωc/ωz ±15 %.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Unity-gain frequency | 1.85 to 1.96 MHz | 1.85 to 1.98 MHz | 1.85 to 1.99 MHz |
-| Least phase margin | 60.5 deg | 59.2 deg | 61.0 deg |
-| Least phase margin at the trim corners (phase_margin_trim_corners, at least 55 deg) | 57.5 deg | 56.1 deg | 58.0 deg |
-| Longest relock at the trim corners (relock_trim_corners, at most 2 us) | 1.96 us | 1.96 us | 1.92 us |
-| VI at lock | 0.81 to 0.92 V | 0.76 to 1.08 V | 0.82 to 0.94 V |
-| Least distance from a lock point to VILO or VIHI (vi_flag_margin, at least 50 mV) | 327.7 mV | 102.8 mV | 348.0 mV |
-| Least distance from a calibration counting window to VILO or VIHI (window_flag_margin, at least 50 mV) | 299.1 mV | 79.0 mV | 280.2 mV |
-| Longest relock to within 100 ps | 1.56 us | 1.56 us | 1.52 us |
-| Highest output frequency during a step (step_peak, below 1000 MHz) | 894.6 MHz | 873.7 MHz | 894.8 MHz |
-| Largest excess of a step's peak over the higher of its two frequencies (step_excess, 5 % goal) | 18.0 % | 15.1 % | 23.0 % |
-| Ratio 32's codes (PCODE, ICODE) | 7, 7 | 11, 12 | 5, 3 |
+| Unity-gain frequency | 1.84 to 1.99 MHz | 1.84 to 1.98 MHz | 1.85 to 1.99 MHz |
+| Least phase margin | 60.5 deg | 58.8 deg | 60.9 deg |
+| Least phase margin at the trim corners (phase_margin_trim_corners, at least 55 deg) | 57.4 deg | 55.7 deg | 57.9 deg |
+| Longest relock at the trim corners (relock_trim_corners, at most 2 us) | 1.84 us | 1.92 us | 1.92 us |
+| VI at lock | 0.84 to 0.98 V | 0.78 to 1.08 V | 0.82 to 0.98 V |
+| Least distance from a lock point to VILO or VIHI (vi_flag_margin, at least 50 mV) | 270.7 mV | 102.8 mV | 335.7 mV |
+| Least distance from a calibration counting window to VILO or VIHI (window_flag_margin, at least 50 mV) | 230.4 mV | 79.0 mV | 272.8 mV |
+| Longest relock to within 100 ps | 1.48 us | 1.52 us | 1.52 us |
+| Highest output frequency during a step (step_peak, below 1000 MHz) | 894.6 MHz | 873.7 MHz | 920.5 MHz |
+| Largest excess of a step's peak over the higher of its two frequencies (step_excess, 5 % goal) | 16.3 % | 14.2 % | 23.0 % |
+| Ratio 32's codes (PCODE, ICODE) | 7, 7 | 11, 12 | 7, 4 |
 
 Before the gains were counted at the lock point (clean-clone CI run of 1c2c974, PCODE counted at the 0.85 V
 preset and ICODE against fixed thresholds) the trim-corner margin was 56.5, 55.3 and 57.4 deg. The design notes
 on the trim-corner phase margin and on the tuning table's VI bend give the attempts and the model changes.
 
-The short bench loop_margin (block runs and calibration alone) gives the same least margin, 59.2 deg at
-ss_hot, in the same CI run, and at ff, 125 C, 1.89 V (calibration_valid_hot_high) it calibrates every ratio with
-at least 60.8 deg. The flag reads at pump_i's read taps moved some ratios' codes by one to three ICODE steps,
+The short bench loop_margin (block runs and calibration alone) gives the same least margin, 58.8 deg at
+ss_hot, in the same CI run; at ff, 125 C, 1.89 V (calibration_valid_hot_high) and at ss, -40 C, 1.71 V
+(calibration_valid_cold_low) it calibrates every ratio. The weighted neighbour step puts more lock points above
+pump_i's preset: ratio 32 at ff_cold takes band 4 at 0.977 V in place of band 3 at 0.844 V, and the least
+trim-corner margin at ss_hot, 55.7 deg, is 0.4 deg below that of the CI run of affb716 (the design note on the
+band choice at the ring's foot). The flag reads at pump_i's read taps moved some ratios' codes by one to three ICODE steps,
 as a read without its former margin kick leaves the ring at another phase for the next ratio's band search
 (the design note on the read taps); ratio 32's codes are unchanged. The highest frequency now comes in steps up inside a band, where no kick runs:
 pump_p's UP pulses lift the ring by about 100 MHz while FB catches up (the design note on the kick on pump_i
@@ -412,16 +418,17 @@ The estimate at 800 MHz, integrated from 10 kHz to 12.5 MHz, comes from the ring
 function (small charge kicks across one cycle in one transient), .noise of the ring's devices at the cycle's
 bias points, and .noise of the pumps, Rp and the bias outputs, each times the ring's measured sensitivity to
 it, shaped by the model's closed loop. The reference is taken as ideal, and the detector's own noise is not
-included yet. The loop bench of the clean-clone CI run of affb716 gives 11.5, 10.6 and 12.0 ps rms at tt,
-ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.4 and 8.6 ps), the
-ring's own bias devices (5.9, 5.4 and 5.8 ps) and the bias block's IRING and VMID outputs (5.1, 5.3 and 4.8 ps);
-the ring core gives 2.7, 3.3 and 3.2 ps.
+included yet. The loop bench of the clean-clone CI run of f5e0701 gives 11.5, 10.6 and 11.0 ps rms at tt,
+ss_hot and ff_cold. The largest terms are pump_p's idle sources dumping into VMID (7.8, 6.4 and 7.9 ps), the
+ring's own bias devices (5.9, 5.4 and 5.3 ps) and the bias block's IRING and VMID outputs (5.1, 5.3 and 4.3 ps);
+the ring core gives 2.7, 3.3 and 3.2 ps. At ff_cold ratio 32 now locks in band 4 at 0.977 V, where it locked
+in band 3 at 0.844 V with 12.0 ps in the CI run of affb716.
 `doc/plots/phase_noise_tt.png` shows the spectrum by source at tt.
 
 ### Stretch rows (M)
 
-**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.56, 1.56 and 1.52 us
-at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of affb716). A step inside a band gets
+**Relock within 1 us (relock_stretch).** The longest relock after a one-ratio step is 1.48, 1.52 and 1.52 us
+at tt, ss_hot and ff_cold (model, loop bench of the clean-clone CI run of f5e0701). A step inside a band gets
 no feed-forward, so the loop integrates the whole 25 MHz step, and a band change's kick is counted in half
 reference cycles at the stored ICODE (about 19 MHz a half cycle at ratio 32). Moving the calibration's fc and
 wc/wz targets within the bandwidth, phase-margin and code ranges gave no better than 1.40, 1.40 and 1.32 us
@@ -433,9 +440,9 @@ at 838 to 842 MHz. pump_i now has its own force pins (KUP and KDN), but the kick
 lyncet_ctrl or the model, so the row stays missed. A kick of exactly the right length would relock in 0.52 to
 0.64 us (model), and about 0.8 us with the count resolution of today's 128-cycle kick window.
 
-**Jitter of 10 ps (jitter_stretch).** The estimate is 11.5, 10.6 and 12.0 ps rms at tt, ss_hot and ff_cold
+**Jitter of 10 ps (jitter_stretch).** The estimate is 11.5, 10.6 and 11.0 ps rms at tt, ss_hot and ff_cold
 (model estimate from simulated sensitivities and device noise, reference ideal, loop bench of the clean-clone
-CI run of affb716). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
+CI run of f5e0701). The figures that follow are from the loop bench runs of commit b6c7977 (11.59, 11.26 and
 12.19 ps then). The largest term is pump_p's idle sources dumping into VMID (7.77, 6.69 and 8.82 ps), then the ring's bias devices
 (5.8 to 5.9 ps) and the bias block's IRING and VMID outputs (4.8 to 5.5 ps). A wider loop (fc 2.1 MHz,
 wc/wz 5.25) gave 11.76, 10.84 and 11.68 ps (model, loop bench, 22 Dec) and marked ratio 32 invalid at ss_hot,
@@ -587,22 +594,22 @@ You run it with `make flow` (work folder `build/flow`) or as the `flow` bench of
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup slack, worst | 2.87 ns | slow |
-| setup slack, other corner | 3.64 ns | fast |
-| hold slack, worst | 0.153 ns | fast |
-| hold slack, other corner | 0.636 ns | slow |
+| setup slack, worst | 3.36 ns | slow |
+| setup slack, other corner | 3.81 ns | fast |
+| hold slack, worst | 0.155 ns | fast |
+| hold slack, other corner | 0.639 ns | slow |
 | routing violations after detailed routing | 0 | |
-| power, routed | 2.25 mW | fast |
-| cells | 7,684 cells with taps | |
-| cell area | 63,525 um2 with taps | |
-| die | 139,543 um2 | |
-| run time | 941 CPU seconds on two threads | |
+| power, routed | 2.28 mW | fast |
+| cells | 8,052 cells with taps | |
+| cell area | 64,727 um2 with taps | |
+| die | 141,963 um2 | |
 
-Every figure comes from the `flow` bench of the clean-clone CI run of affb716, on the RTL that counts both
-gains at the lock point, searches upward to 23 half cycles and reads the flags with FLAGM in place of a margin
-kick (the serial square, shared multiplier and ICODE pick added about 1,500 cells against the RTL of a7d8d44,
-which gave 1.99 mW, 6,392 cells and a die of 113,997 um2; the RTL of ce90db1, with the margin kicks, gave
-8,284 cells, 2.23 mW and 3.68 ns of setup slack), and from
+Every figure comes from the `flow` bench of the clean-clone CI run of f5e0701, on the RTL that counts both
+gains at the lock point, searches upward to 23 half cycles, reads the flags with FLAGM in place of a margin
+kick and weighs the neighbour step (the serial square, shared multiplier and ICODE pick added about 1,500 cells
+against the RTL of a7d8d44, which gave 1.99 mW, 6,392 cells and a die of 113,997 um2; the RTL of affb716, with
+the plain neighbour step, gave 7,684 cells, 2.25 mW and 2.87 ns of setup slack, and that of ce90db1, with the
+margin kicks, 8,284 cells, 2.23 mW and 3.68 ns), and from
 the layout that this flow extracts with OpenRCX. The
 paths behind the worst slacks were not read out in that run; in the run of b6c7977 (RTL before KUP and KDN) the
 worst setup path was rst_n into the FB counter, under the one-period bound, and the worst hold path a REF
@@ -627,9 +634,10 @@ against the transistors:
 | ss_low_passives | ss | 1.71 V | 125 C | low |
 | ff_high_passives | ff | 1.89 V | -40 C | high |
 
-The ss_cold column comes from `make crossings CROSSINGS=ss_cold` on commit 14f7d5f (24 Dec), and the other
+The ss_cold column comes from `make crossings CROSSINGS=ss_cold` on commit 22af8d5 (24 Dec), and the other
 three from `make crossings` on commit 5e45983 (23 Dec, the four crossings side by side on two cores each),
-before the front end's per-phase repair, the gains counted at the lock point and the model's measured preset.
+before the front end's per-phase repair, the gains counted at the lock point, the model's measured preset,
+pump_i's read taps and the weighted neighbour step.
 Both run `signoff sim` on
 `signoff/crossings/lyncet.toml` and `signoff/crossings/divider_front.toml` into `build/crossings/` and gather
 every figure with `python3 -m lyncet.crossings_table`. (S) marks a figure from the schematics; in the divider,
@@ -654,20 +662,21 @@ was not run at the crossings.
 | front_window, front end alone at 1 GHz (front) | ≥ 100 ps | 523.9 ps (X), met | 360.1 ps (X), met | 485.7 ps (X), met | 281.2 ps (X), met |
 | front_clear_slack (front) | ≥ 100 ps | 226.0 ps (X), met | 382.7 ps (X), met | 169.9 ps (X), met | 501.0 ps (X), met |
 | front_quadrature (front) | ≤ 10 ps | 1.1 ps (X), met | 1.2 ps (X), met | 3.3 ps (X), met | 2.0 ps (X), met |
-| reference_spur, PCODE 8 and ICODE 8 (pump) | ≤ -35 dBc | -39.39 dBc (S), met | -51.60 dBc (S), met | -40.29 dBc (S), met | -51.07 dBc (S), met |
-| static phase error, detector and pumps, PCODE 8 and ICODE 8 (pump) | ±100 ps | +11.9 ps (S), met | -15.8 ps (S), met | -3.6 ps (S), met | -54.4 ps (S), met |
+| reference_spur, PCODE 8 and ICODE 8 (pump) | ≤ -35 dBc | -39.58 dBc (S), met | -51.60 dBc (S), met | -40.29 dBc (S), met | -51.07 dBc (S), met |
+| static phase error, detector and pumps, PCODE 8 and ICODE 8 (pump) | ±100 ps | +11.4 ps (S), met | -15.8 ps (S), met | -3.6 ps (S), met | -54.4 ps (S), met |
 | pump_code_step, least rise from one code to the next, both pumps (pump_codes) | ≥ 2 % | 6.52 % (S), met | 5.60 % (S), met | 5.26 % (S), met | 6.29 % (S), met |
 | pump_i_preset, VI from its level 20 ns after HOLD (pump_i) | ±10 mV | +5.7 mV (S), met | +0.2 mV (S), met | +0.9 mV (S), met | -0.7 mV (S), met |
 | pump_i_forced_match, KDN against KUP (pump_i) | ±5 % | -2.2 % (S), met | +2.4 % (S), met | -1.7 % (S), met | +2.4 % (S), met |
 | pump_i_pulse_match, down against up charge per pulse, worst over VI 0.5 to 1.2 V (pump_i) | ±5 % | -22.0 % (S), missed | -14.7 % (S), missed | -6.8 % (S), missed | -28.5 % (S), missed |
+| pump_i_read_margin, each flag's trip with FLAGM high inside its trip with FLAGM low (pump_i_flags) | ≥ 50 mV | 54.5 mV (S), met | not run | not run | not run |
 | bias start-up, supply up, nodes at 0 V (bias) | ≤ 5.12 us | 0.0004 us (S), met | 0.0004 us (S), met | 0.0006 us (S), met | 0.0002 us (S), met |
 | bias start-up, core held dead (bias) | ≤ 5.12 us | 0.067 us (S), met | 0.055 us (S), met | 0.081 us (S), met | 0.101 us (S), met |
 | IRING (bias) | recorded | 89.4 uA (S) | 121.6 uA (S) | 141.0 uA (S) | 83.2 uA (S) |
 | IPU, IIU (bias) | recorded | 17.9, 8.9 uA (S) | 24.3, 12.2 uA (S) | 28.2, 14.1 uA (S) | 16.6, 8.3 uA (S) |
 | VMID (bias) | recorded | 0.872 V (S) | 0.766 V (S) | 0.822 V (S) | 0.871 V (S) |
 | bias start-up from a 10 us supply ramp (bias) | recorded | 8.86 us (S) | 8.41 us (S) | 8.95 us (S) | 7.28 us (S) |
-| phase_margin_least, every ratio (loop_margin) | ≥ 55 deg | 58.85 deg (M), met | 60.34 deg (M), met | 60.05 deg (M), met | 59.18 deg (M), met |
-| ratios marked invalid by calibration (loop_margin) | 0 | 1 (M, ratio 25), missed | 0 (M), met | 0 (M), met | 0 (M), met |
+| phase_margin_least, every ratio (loop_margin) | ≥ 55 deg | 59.39 deg (M), met | 60.34 deg (M), met | 60.05 deg (M), met | 59.18 deg (M), met |
+| ratios marked invalid by calibration (loop_margin) | 0 | 0 (M), met | 0 (M), met | 0 (M), met | 0 (M), met |
 | ratio 32's codes from calibration (loop_margin) | | band 0, PCODE 10, ICODE 12 | band 1, PCODE 5, ICODE 3 | band 0, PCODE 7, ICODE 4 | band 1, PCODE 5, ICODE 10 |
 
 The crossings ss_cold and ff_hot_low are also rows of `signoff/lyncet.toml` itself, on the pump bench with the
@@ -682,33 +691,33 @@ ICODE 13, codes that calibration does not pick there). The kick_reach bench's ow
 with -40 C) puts band 0 at 848.6 MHz after the upward kick search's last trial there, and the fractional spur
 at ss_cold is -52.54 dBc (divider bench, 800 MHz).
 
-Three figures miss at the crossings. Band 0 at VI 1.2 V reaches 860.7 MHz at ss_cold against the own row's
+Two figures miss at the crossings. Band 0 at VI 1.2 V reaches 860.7 MHz at ss_cold against the own row's
 880 MHz; 800 MHz still locks there below VI 1.2 V (ratio 32 at VI 1.047 V on loop_margin's calibration), and the
-ring needs headroom before it is drawn. At ss_cold calibration marks ratio 25 invalid: from pump_i's preset
-of 0.807 V the band search keeps band 0, the lock point lies at VI 0.711 V where band 0's VI gain is low, and
-the integral count needs more than ICODE 15. pump_i's up and down charge per pulse differ by up to 28.5 %
-(ff_high_passives), which the spur and static-phase-error rows above absorb. All three are on `signoff/pending`.
+ring needs headroom before it is drawn. pump_i's up and down charge per pulse differ by up to 28.5 %
+(ff_high_passives), which the spur and static-phase-error rows above absorb. Both are on `signoff/pending`.
+At ss_cold every ratio calibrates, with lock points from 0.799 to 1.047 V; the ratios whose band at the
+preset lies a little above their target take the slower band and lock above the preset (ratio 25 in band 1
+at 0.912 V, ICODE 9), since the ring's VI curve flattens about 0.1 V under the preset there (the design
+note on the band choice at the ring's foot).
 Before the pump repairs the same crossings missed the reference spur at ss_cold and ff_hot_low (-32.00 and
 -32.25 dBc), the static phase error at ff_hot_low with ratio 32's codes (-117.5 ps), and calibration at
 ff_high_passives, where pump_i's code 8 fell 1.0 % below code 7 (make crossings on commit b6c7977, 22 Dec).
 
-Since the flag reads moved to pump_i's read taps, loop_margin at ss_cold was run once more (`signoff sim
-signoff/crossings/lyncet.toml loop_margin --corner ss_cold` with the read taps in the model and calibration,
-24 Dec): ratio 25 is still marked invalid for its ICODE, ratio 32 keeps band 0, PCODE 10 and ICODE 12, and the
-least phase margin is 59.22 deg. The fast, hot crossing at 1.89 V, which the four crossings above do not hold,
-is judged in CI by the own rows calibration_valid_hot_high and pump_i_read_margin_hot_high. `make crossings`
-now also runs pump_i_flags, but was not run again.
+The fast, hot crossing at 1.89 V, which the four crossings above do not hold, is judged in CI by the own rows
+calibration_valid_hot_high and pump_i_read_margin_hot_high, and calibration at the slow, cold crossing by
+calibration_valid_cold_low. ff_hot_low, ss_low_passives and ff_high_passives were not run again since
+5e45983.
 
 ## Limitations of this release
 
-- The whole transistor lock runs take 32 to 38 CPU minutes each, so CI runs each corner's once, at
+- The whole transistor lock runs take 36 to 43 CPU minutes each, so CI runs each corner's once, at
   ratio 32 (and 31 at tt). The model's agreement is judged on a 1 ns phase step only.
 - VMID's level moves with pump_p's code, so the ring in the loop still runs up to 0.08 % off its tuning
   table at the calibrated codes (+0.203 % at ff_cold, ratio 31, which no row judges).
-- A one-ratio step up inside a band, where no kick runs, takes the output up to 18.0, 15.1 and 23.0 % above
+- A one-ratio step up inside a band, where no kick runs, takes the output up to 16.3, 14.2 and 23.0 % above
   the step's higher frequency at tt, ss_hot and ff_cold, against a 5 % goal: pump_p's UP pulses lift the ring
   by about 100 MHz while FB catches up. The highest output frequency in any step stays under the divider's
-  1 GHz (894.6, 873.7 and 894.8 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of affb716). A kick
+  1 GHz (894.6, 873.7 and 920.5 MHz at tt, ss_hot and ff_cold, model, clean-clone CI run of f5e0701). A kick
   inside a band is not built.
 - pump_i's down charge per detector pulse lies 5 to 29 % off its up charge over VI 0.5 to 1.2 V (-15.1 % at
   tt, -22.2 % at ff_cold, -22.3 % at ss, -40 C, 1.71 V; pump_i bench, schematic of 1e5e0fd; -28.5 % at
@@ -725,14 +734,15 @@ now also runs pump_i_flags, but was not run again.
   bin edge can fall either way with the ring's phase at the start of each window part, and the four parts of a
   window start at nearly the same phase, so their rounding adds up (ss_hot ratio 24 lands 1.6 codes above its
   ideal in the logic bench of cb42815).
-- The logic bench misses 7 of its checks (logic bench of the clean-clone CI run of affb716). Four are in the
+- The logic bench misses 8 of its checks (logic bench of the clean-clone CI run of f5e0701). Four are in the
   case c6_invalid_path: with the flag reads its stand-in ring marks ratio 17 invalid as well as 18, and ratio 19
   needs more than ICODE 15. One is in t4_drawn_steps, whose pump_p steps alternate 11 and 3 %, the ends of the
   spread that the pump gave before its unit-leg repair: codes 5 and 7 run 4.3 and 5.1 % above the controller's
-  weights, so ICODE lands 1.0 to 1.7 codes under its ideal at eight ratios. One is in ff_cold, where ratio 18's
-  ICODE 0 lies 1.05 codes under its ideal, and one in the leakage case at ss_hot with -67 nA, where ratio 30's
-  ICODE lies 1.18 codes under, from the count's quantisation and VI's drift within each window part. The cases
-  are kept.
+  weights, so ICODE lands 1.1 to 1.7 codes under its ideal at six ratios, and PCODE 1.05 codes over at ratio 20.
+  One is in ff_cold, where ratio 18's ICODE 0 lies 1.05 codes under its ideal, and two are in the leakage cases
+  at ss_hot: with +67 nA ratio 27's ICODE lies 1.46 codes over (band 0, its lock point at 0.780 V below the
+  preset), and with -67 nA ratio 24's 1.38 under, from the count's quantisation and
+  VI's drift within each window part. The cases are kept.
 - A band-changing step on transistors relocks 0.4 us later than the model's run of the same step (1.00 against
   0.60 us at tt), because the kick's charge and VMID's dip after HOLD differ from the model's, and in that run
   the model also held a preset 9 mV below HOLD's
@@ -740,11 +750,9 @@ now also runs pump_i_flags, but was not run again.
 - The jitter estimate has no detector noise, and the reference is taken as ideal.
 - At the crossings of the specification's ranges band 0 reaches only 860.7 MHz at VI 1.2 V at ss_cold,
   against the own row's 880 MHz that leaves room for the ring's layout; 800 MHz still locks there below VI
-  1.2 V. At ss_cold calibration also marks ratio 25 invalid, because its lock point in band 0 needs more
-  than ICODE 15, so a request for 625 MHz or a walk across it is refused at ss, -40 C, 1.71 V. Every other
-  row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
+  1.2 V. Every other row met at the crossings, apart from pump_i's pulse match (see Crossings of the ranges).
 - The controller calibrates once, after reset, and its codes hold for the supply at which it ran. No run of the
   project holds the codes of one supply at another, so reset the controller after VDD has changed.
-- The controller's routed power, 2.23 mW at the fast cell corner with the flow's default activity, is above the
+- The controller's routed power, 2.28 mW at the fast cell corner with the flow's default activity, is above the
   1 mW budgeted for it; the whole IP stays far below 28 mW.
 - `signoff/pending` lists every open item.

@@ -73,3 +73,15 @@ with +67 nA of leakage now at ratio 27, which sits at the tie (ICODE 12 against 
 -67 nA at ratio 24 (ICODE 10 against 11.38), in place of ratio 30; the drawn-steps case at ratios 20, 21, 23,
 24, 27, 29 and 32. The planted bug ctrl_farther_band, which reverses the new comparison, is caught by the
 ss_hot case (MISS R1).
+
+`make crossings CROSSINGS=ss_cold` on 22af8d5 gives the same calibration at the crossing (every ratio valid,
+least phase margin 59.39 deg); its other figures are those of the blocks, which did not change.
+
+In the clean-clone CI run of f5e0701 (model figures at tt, ss_hot and ff_cold, each from that corner's block
+runs): calibration_valid_cold_low 0; lock points 0.84 to 0.98, 0.78 to 1.08 and 0.82 to 0.98 V, against 0.81
+to 0.92, 0.76 to 1.08 and 0.82 to 0.94 V in the CI run of affb716; trim-corner phase margin 57.4, 55.7 and
+57.9 deg (57.5, 56.1 and 58.0); trim-corner relock 1.84, 1.92 and 1.92 us (1.96, 1.96 and 1.92); window
+distance from the VI flags 230.4, 79.0 and 272.8 mV (299.1, 79.0 and 280.2). Ratio 32 at ff_cold now takes
+band 4 at 0.977 V (band 3 at 0.844 V before), so the lock bench there runs other codes: static phase error
+-31.9 ps, agreement 6.6 %, analog power 5.98 mW (S), and the jitter estimate is 11.0 ps (M). tt and ss_hot keep
+ratio 32's codes.
