@@ -240,7 +240,8 @@ def lock_bounds(parameters):
 
 def r1_misses(parameters, table):
     """Ratios whose band is not the nearest at the preset as the neighbour step weighs it (calibrate.band_error),
-    within a count on either band, or whose lock VI is out of bounds."""
+    within a count of each band's window (NEIGHBOUR_WEIGHT + 1 counts once weighed), or whose lock VI is out of
+    bounds."""
     ring = parameters.table
     low, high = lock_bounds(parameters)
     misses = []
