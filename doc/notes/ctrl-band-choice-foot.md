@@ -29,6 +29,11 @@ band's shortfall: it keeps the slower band when 4·fast + slow > 5·128. A lock 
 by at most a fifth of the band step, and above it by up to four fifths, where the curve keeps its slope. The
 same weighing is calibrate.band_error, which the logic bench's R1 takes for the band it expects.
 
+The foot could also be moved in the circuit, with a HOLD preset in pump_i that follows the ring's threshold
+rather than VDD. That would move every corner's lock points, the kick search's reach and the flag reads with
+it, and was not tried; the band choice is where the controller decides which side of the preset a lock point
+falls on.
+
 ## Attempts
 
 Each weight was run through the model's calibration on the block runs of nine corners and crossings: tt,
